@@ -1,0 +1,46 @@
+* pa: large-signal transient at full drive (4 dBm available from 50 ohm), amplifier active
+* The run enters the ON state as the sequencer makes it: bias and cascode are enabled and settled (the
+* operating point), fast charge is off, and drv_en rises at 2 ns; the bank bits decode the band as the
+* sequencer does (700: a and b, 900: a, 1200: none). The run is
+* 320 cycles of f0: the gate's coupling cap starts from the driver's DC operating point and recovers
+* through the bias resistor with an effective 38 ns, so the shortest run (267 ns at 1200 MHz) is about
+* seven of those; the measurement checks the last 20 whole cycles against the 20 before them
+* (settle_db, and the supply current within 1%) and refuses a record that is still moving. The step is
+* held at T/200 for the FFT.
+.include $ROOT/cells/mirrortank.spice
+.include $ROOT/benches/inc/save_stress.spice
+
+* Defaults for running by hand; the sign-off tool's corner and row parameters come after and win.
+.param vdd=3.3 vddd=1.8 band=900
+.param f0={band*1e6} tper={1/(band*1e6)} va={band<1000?vddd:0} vb={band<800?vddd:0}
+
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Vbias bias_en 0 {vddd}
+Vfc fc 0 0
+Vcas cas_en 0 {vddd}
+Vdrv drv_en 0 pwl(0 0 2n 0 2.2n {vddd})
+Vba bank_a 0 {va}
+Vbb bank_b 0 {vb}
+* 4 dBm available: 1 V peak EMF behind 50 ohm.
+Vsrc src 0 sin(0 1 {f0})
+Rsrc src rfin 50
+Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b mirrortank
+Rload rfout 0 50
+
+.save v(rfout) v(vdd) v(vddd) i(vdd) i(vddd) i(v.xdut.vprobe_drv)
+.tran {tper/200} {320*tper} 0 {tper/200}
+
+.control
+set num_threads=1
+run
+let vout = v(rfout)
+let vsup = v(vdd)
+let isup = -i(vdd)
+let vsupd = v(vddd)
+let isupd = -i(vddd)
+let idrv = i(v.xdut.vprobe_drv)
+set filetype=binary
+write pa.raw
+.endc
+.end

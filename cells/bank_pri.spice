@@ -1,0 +1,38 @@
+* bank_pri: the primary's switched cap_mim_m3_1 bank, from the drain to vss (vdd is the primary's AC
+* ground, so the bank may return to vss). Coding: 1200 MHz no bit, 900 MHz bit a, 700 MHz bits a and b.
+* Each switch is two nfet_g5v0d10v5 in series (review R4): the upper gate sits at vdd, so with the off
+* node swinging up to 2.2 vdd the upper Vgd stays within 5.0 V and the lower device sees at most vdd.
+* The off node is pulled to vdd through a poly resistor from the bit's complement: when the bit is on,
+* the complement is at vss and the on switch holds the node at vss too, so no DC flows in power-down
+* with the bank latched (the plan's bank bias budget of 1 uA).
+.subckt bank_pri drain a b vdd vss
+* Fixed section: with the cell's drain (0.65 pF at tt) and the off sections (0.15 of each, measured at
+* tt) it makes the 1200 MHz primary capacitance, 3.62 pF for L1 1.9 nH at 1.6 f0.
+XCf drain vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28.87 m=1
+* Bit a section: 3.30 pF brings the primary to 6.43 pF at 900 MHz (1.6 f0).
+XCa drain xa sky130_fd_pr__cap_mim_m3_1 w=30 l=27.21 m=2
+* Bit a switch: 1440 um each, so the off section keeps 0.15 of its capacitance (measured at tt; the
+* tuning range needs the off state small) while the stack's 3 ohm keeps the branch Q near 17 at 900 MHz.
+XSua xa vdd ya vss sky130_fd_pr__nfet_g5v0d10v5 w=720 l=0.5 nf=48 m=2 ad=104 as=104 pd=749 ps=749
+XSla ya ag vss vss sky130_fd_pr__nfet_g5v0d10v5 w=720 l=0.5 nf=48 m=2 ad=104 as=104 pd=749 ps=749
+* Off-node pull-up: 50 kohm is far above the section's reactance (50 ohm), so it costs no Q, and it
+* recovers the node's DC (which the upper device's conduction at the swing's troughs pumps) in
+* 50 k x 4 pF = 0.2 us; at 200 kohm the 1200 MHz records were still drifting after 170 ns.
+XRa xa ab vss sky130_fd_pr__res_high_po w=0.35 l=50
+* Bit b section: 4.93 pF brings the primary to 10.63 pF at 700 MHz.
+XCb drain xb sky130_fd_pr__cap_mim_m3_1 w=30 l=27.1 m=3
+* Bit b switch: 2144 um each, scaled with its section.
+XSub xb vdd yb vss sky130_fd_pr__nfet_g5v0d10v5 w=715 l=0.5 nf=48 m=3 ad=104 as=104 pd=745 ps=745
+XSlb yb bg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=715 l=0.5 nf=48 m=3 ad=104 as=104 pd=745 ps=745
+XRb xb bb vss sky130_fd_pr__res_high_po w=0.35 l=50
+* Local buffers: a -> ab (the complement, for the pull-up) -> ag (drives 1440-2144 um of switch gate,
+* about 3-5 pF, so the level shifter sees only a small inverter). Switching happens only in idle.
+XIa1n ab a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIa1p ab a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XIa2n ag ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=23 ps=23
+XIa2p ag ab vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=7.25 pd=57 ps=57
+XIb1n bb b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIb1p bb b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XIb2n bg bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=23 ps=23
+XIb2p bg bb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=4 ad=7.25 as=7.25 pd=57 ps=57
+.ends bank_pri

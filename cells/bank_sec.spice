@@ -1,0 +1,33 @@
+* bank_sec: the secondary's switched cap_mim_m3_1 bank, across the secondary (rfout to vss).
+* Coding as the primary: 1200 MHz no bit, 900 MHz bit a, 700 MHz bits a and b.
+* One nfet_g5v0d10v5 a switch; its off node is held at vsoff, a fixed 2.4 V from bias_gen (review R4),
+* so with the port swinging about 2.5 V peak the off node stays within 0.1-4.7 V: no junction opens and
+* the switch's Vgd stays under 5.0 V.
+.subckt bank_sec out a b vsoff vdd vss
+* Fixed section: 7.23 pF with the off sections (0.15 of each, measured at tt) gives 11.08 pF at
+* 1200 MHz (L2 1.2 nH at 1.15 f0).
+XCf out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.83 m=4
+* Bit a section: 10.18 pF brings the secondary to 19.71 pF at 900 MHz.
+XCa out xa sky130_fd_pr__cap_mim_m3_1 w=30 l=27.99 m=6
+* Bit a switch: 6400 um; 0.34 ohm against the section's 17 ohm gives a branch Q near 45 at 900 MHz.
+XSa xa ag vss vss sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=53 m=8 ad=116 as=116 pd=832 ps=832
+* Off-node bias: 500 kohm to vsoff, far above the section's 16 ohm; vsoff is switched off in power-down,
+* so an on switch draws nothing there.
+XRa xa vsoff vss sky130_fd_pr__res_high_po w=0.35 l=540
+* Bit b section: 15.16 pF brings the secondary to 32.57 pF at 700 MHz.
+XCb out xb sky130_fd_pr__cap_mim_m3_1 w=30 l=27.78 m=9
+* Bit b switch: 9550 um, scaled with its section.
+XSb xb bg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=796 l=0.5 nf=53 m=12 ad=115 as=115 pd=828 ps=828
+XRb xb vsoff vss sky130_fd_pr__res_high_po w=0.35 l=540
+* Local buffers: two inverters per bit; the second drives 6.4-9.6 mm of gate (about 13-19 pF), slowly,
+* which is fine since the band changes only in idle. Its n device is wide (200 um, about 11 ohm) because
+* an off switch's Cgd (about 2 pF) returns to vss through it: at 40 um the all-off bank's Q fell to 30.
+XIa1n ab a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIa1p ab a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XIa2n ag ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=14 ad=29 as=29 pd=229 ps=229
+XIa2p ag ab vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=8 ad=14.5 as=14.5 pd=113 ps=113
+XIb1n bb b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIb1p bb b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XIb2n bg bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=14 ad=29 as=29 pd=229 ps=229
+XIb2p bg bb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=8 ad=14.5 as=14.5 pd=113 ps=113
+.ends bank_sec

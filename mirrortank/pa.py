@@ -1,0 +1,135 @@
+"""Large-signal figures at full drive, from RUN_DIR/pa.raw (transient).
+
+Over the last 20 whole cycles of f0 = band, resampled at M = 256 points a cycle (N = 20 M):
+
+    Vn        = (2 / N) sum_k vout_k exp(-j 2 pi n k / M)          harmonic n of the port voltage
+    pout_dbm  = 10 log10(|V1|^2 / (2 x 50 ohm) / 1 mW)
+    hn_dbc    = 20 log10(|Vn| / |V1|),  n = 2, 3
+    pdc_mw    = < vsup isup + vsupd isupd >                         every supply of the macro
+    pdrv_mw   = < vsup idrv >                                       the driver's share of it
+    pae_pct   = 100 (Pout - Pavail) / Pdc,  Pavail = 4 dBm = 2.512 mW
+    settle_db = | 20 log10(|V1| / |V1 of the 20 cycles before|) |   refused over 0.1 dB
+    stress    = mirrortank.stress over the whole record
+
+Refused: fewer than 40 whole cycles, steps coarser than T/100, supply current of the two windows
+apart by over 1%, and vectors whose contents are not what their names say (a swapped column):
+vsup and vsupd must be supplies (mean 1-5 V, under 5% rms AC), vout must carry RF (|V1| over
+0.05 V or over 10 |mean|) with a mean under 0.2 |V1|, isup must average positive, idrv no more
+than isup.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from mirrortank import common, stress
+from mirrortank.common import MeasureError
+from mirrortank.raw import coarse_steps, read_raw, uniform, whole_cycles
+
+WINDOW = 20                           # cycles in each FFT window
+PORT_OHM = 50.0
+AVAILABLE_W = 10 ** (4 / 10) * 1e-3   # 4 dBm available drive
+SETTLE_DB = 0.1
+CURRENT_MATCH = 0.01
+VECTORS = ("vout", "vsup", "isup", "vsupd", "isupd", "idrv")
+KINDS = {name: "voltage" if name[0] == "v" else "current" for name in VECTORS}
+
+
+def harmonics(x, cycles, orders=(1, 2, 3)):
+    """(mean, {n: phasor Vn}) of x resampled over `cycles` whole cycles; Vn sits in bin n x cycles."""
+    spectrum = np.fft.rfft(x) * 2 / len(x)
+    return spectrum[0].real / 2, {n: spectrum[n * cycles] for n in orders}
+
+
+def check_supply(name, x):
+    """A supply pin is steady: its mean lies within 1-5 V and it wavers by under 5% rms."""
+    mean, ripple = float(np.mean(x)), float(np.std(x))
+    if not 1.0 <= mean <= 5.0:
+        raise MeasureError(f"{name} is not a supply: mean {mean:.4g} V, not within 1-5 V (swapped vectors?)")
+    if ripple > 0.05 * mean:
+        raise MeasureError(f"{name} is not a steady supply: {ripple:.4g} V rms of AC on a mean of "
+                           f"{mean:.4g} V (swapped vectors?)")
+
+
+def check_port(name, mean, v1):
+    """The port voltage carries RF and no DC of its own (a transformer or a block sits before it)."""
+    if not (v1 > 0.05 or v1 > 10 * abs(mean)):
+        raise MeasureError(f"{name} carries no RF: fundamental {v1:.4g} V against a mean of {mean:.4g} V")
+    if abs(mean) > 0.2 * v1:
+        raise MeasureError(f"{name} is not a port voltage: mean {mean:.4g} V against a fundamental of "
+                           f"{v1:.4g} V (swapped vectors?)")
+
+
+def measure(plot, f0):
+    t = plot.time()
+    plot.require(VECTORS, KINDS)
+    cycles = whole_cycles(t, f0)
+    if cycles < 2 * WINDOW:
+        raise MeasureError(f"{plot.path.name}: {cycles} whole cycles of {f0 / 1e6:g} MHz; the measure "
+                           f"needs {2 * WINDOW} (two windows of {WINDOW}) to judge that they settled")
+    end = t[-1]
+    last, before = end - WINDOW / f0, end - 2 * WINDOW / f0
+    coarse_steps(t, before, end, f0)
+    vec = {name: plot.vector(name, KINDS[name]) for name in VECTORS}
+
+    def take(name, start):
+        return uniform(t, vec[name], start, WINDOW, f0)
+
+    check_supply("vsup", take("vsup", last))
+    check_supply("vsupd", take("vsupd", last))
+    mean, v = harmonics(take("vout", last), WINDOW)
+    v1 = abs(v[1])
+    check_port("vout", mean, v1)
+    isup, isup_before = float(np.mean(take("isup", last))), float(np.mean(take("isup", before)))
+    if isup <= 0:
+        raise MeasureError(f"isup averages {isup * 1e3:.4g} mA: a supply current into the macro is "
+                           "positive (swapped vectors, or the wrong sign in the deck's let?)")
+    idrv = float(np.mean(take("idrv", last)))
+    if idrv > isup * (1 + 1e-3):
+        raise MeasureError(f"idrv averages {idrv * 1e3:.4g} mA, more than isup's {isup * 1e3:.4g} mA, "
+                           "of which it is part (swapped vectors?)")
+
+    _, v_before = harmonics(take("vout", before), WINDOW, (1,))
+    settle = abs(20 * math.log10(v1 / abs(v_before[1]))) if abs(v_before[1]) > 0 else math.inf
+    if settle > SETTLE_DB:
+        raise MeasureError(f"not settled: the fundamental moved {settle:.3g} dB between the last two "
+                           f"windows of {WINDOW} cycles (at most {SETTLE_DB} dB)")
+    if abs(isup - isup_before) > CURRENT_MATCH * abs(isup):
+        raise MeasureError(f"not settled: isup averages {isup_before * 1e3:.5g} mA and then "
+                           f"{isup * 1e3:.5g} mA over the last two windows (at most 1% apart)")
+
+    pout = v1 ** 2 / (2 * PORT_OHM)
+    pdc = float(np.mean(take("vsup", last) * take("isup", last) + take("vsupd", last) * take("isupd", last)))
+    pdrv = float(np.mean(take("vsup", last) * take("idrv", last)))
+    if pdc <= 0:
+        raise MeasureError(f"supply power {pdc * 1e3:.4g} mW is not positive")
+    figures = {
+        "pout_dbm": 10 * math.log10(pout / 1e-3),
+        "h2_dbc": 20 * math.log10(abs(v[2]) / v1),
+        "h3_dbc": 20 * math.log10(abs(v[3]) / v1),
+        "pdc_mw": pdc * 1e3,
+        "pdrv_mw": pdrv * 1e3,
+        "pae_pct": 100 * (pout - AVAILABLE_W) / pdc,
+        "settle_db": settle,
+    }
+    comments = [f"pa: f0 {f0 / 1e6:g} MHz, {cycles} whole cycles, windows {before * 1e9:.4g}-"
+                f"{last * 1e9:.4g}-{end * 1e9:.4g} ns, vout fundamental {v1:.4g} V, isup {isup * 1e3:.4g} mA"]
+    return figures, comments
+
+
+def main(argv=None):
+    args = common.parser("pa figures from RUN_DIR/pa.raw").parse_args(argv)
+
+    def run():
+        f0 = common.band_mhz(args.band) * 1e6
+        plot = read_raw(Path(args.run_dir) / "pa.raw")
+        figures, comments = measure(plot, f0)
+        figures["stress"], worst = stress.measure(args.run_dir, plot)
+        return figures, comments + [worst]
+
+    common.run(run)
+
+
+if __name__ == "__main__":
+    main()

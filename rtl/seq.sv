@@ -1,0 +1,211 @@
+// mirrortank wake-up sequencer.
+//
+// Brings the class-F power amplifier up in a fixed order so that no device sees a voltage outside its
+// rating while the bias and cascode nodes are still moving, and latches the band (bank code) only
+// while the amplifier is not active:
+//
+//   IDLE -> LOAD -> BIAS -> CASC -> ON
+//
+//   bias_en  high in BIAS, CASC, ON   (bias generators on)
+//   fc       high in BIAS only        (fast charge of the bias gate nodes)
+//   cas_en   high in CASC, ON         (cascode gate driven)
+//   drv_en   high in ON only          (drive stage enabled)
+//   active   high in BIAS, CASC, ON   (the amplifier reports itself active)
+//
+// Power-down: en low clears the state, the step counter, every output flop and the en synchroniser
+// asynchronously, so the amplifier reaches IDLE at once, with or without a running clock.
+//
+// Every output is taken straight from a flop: nothing is decoded after the register, so a change of
+// state can never glitch an enable line into the analog core.
+//
+// Condition of use: band[1:0] must be stable from en rising until active rises. A band written in the
+// same register write as en is taken (see the LOAD step); vddd must come up with en held low, since
+// the bank flops have no reset (below).
+
+`timescale 1ns / 1ps
+
+module seq (
+    input  logic       clk,     // 32 MHz crystal reference (31.25 ns)
+    input  logic       en,      // enable, asynchronous to clk; low = power-down
+    input  logic [1:0] band,    // 00 = 700 MHz, 01 = 900 MHz, 10 = 1200 MHz, 11 reserved (acts as 10)
+    output logic       bias_en,
+    output logic       fc,
+    output logic       cas_en,
+    output logic       drv_en,
+    output logic       bank_a,
+    output logic       bank_b,
+    output logic       active
+);
+
+  // ---- Step lengths, in clk cycles at 32 MHz (31.25 ns). Total en -> drv_en is 2 to 3 cycles of
+  // synchroniser and IDLE exit plus these 12 cycles, about 440 to 470 ns, which leaves over half of the
+  // 1 us wake-up budget (wake_900) for the output envelope to settle.
+
+  // LOAD: 2 cycles. The band code written together with en crosses its own two synchroniser flops in
+  // the same two clocks as en does; staying in LOAD (active low) until both have passed lets the bank
+  // flops take the new code one full cycle before bias_en and active rise.
+  localparam int unsigned LOAD_CYCLES = 2;
+  // BIAS: 6 cycles (187.5 ns) with fc high, the window the plan gives the fast charge to bring the bias
+  // gate nodes to their operating point before the cascode is driven, so the cascode never switches
+  // on over an unbiased stack. The wake bench judges whether it is long enough.
+  localparam int unsigned BIAS_CYCLES = 6;
+  // CASC: 4 cycles (125 ns) for the cascode gate to settle before the drive stage swings the drain,
+  // so the power device never carries the full drain swing with its cascode still rising.
+  localparam int unsigned CASC_CYCLES = 4;
+
+  // The bank load sits one cycle before the end of LOAD, so LOAD must last at least two cycles.
+  if (LOAD_CYCLES < 2) begin : g_load_too_short
+    $error("seq: LOAD_CYCLES must be at least 2 (the bank loads one cycle before active rises)");
+  end
+
+  localparam int unsigned CNT_W = 3;  // holds BIAS_CYCLES - 1 = 5, the longest count
+
+  // State codes: plain constants rather than an enum, so that a bench may force any 3-bit value
+  // (unused codes included) into the register.
+  localparam logic [2:0] IDLE = 3'd0;
+  localparam logic [2:0] LOAD = 3'd1;
+  localparam logic [2:0] BIAS = 3'd2;
+  localparam logic [2:0] CASC = 3'd3;
+  localparam logic [2:0] ON   = 3'd4;
+
+  // ---- en synchroniser. A reset synchroniser: en low clears both flops at once (power-down needs no
+  // clock); en rising is taken in through two flops, so the release meets the state register's timing
+  // whatever its phase against clk.
+  logic en_s1, en_s2;
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      en_s1 <= 1'b0;
+      en_s2 <= 1'b0;
+    end else begin
+      en_s1 <= 1'b1;
+      en_s2 <= en_s1;
+    end
+  end
+
+  // ---- band synchroniser. Not reset by en: the bank code must survive power-down, and the IDLE
+  // loading below depends on these flops following band while en is low.
+  logic [1:0] band_s1, band_s2;
+  always_ff @(posedge clk) begin
+    band_s1 <= band;
+    band_s2 <= band_s1;
+  end
+
+  // ---- Next state. en_s2 is low only while en is low or for the two clocks after en rises; the state
+  // register is held in IDLE across both, so its own asynchronous release by en is never timing
+  // critical (its D input equals its reset value then).
+  // fsm_encoding none: synthesis keeps this binary encoding (and its recovery from unused codes)
+  // rather than re-encoding, so the bench's forced-state cases hold for the netlist as well.
+  (* fsm_encoding = "none" *) logic [2:0] state_q;
+  logic [2:0]       state_d;
+  logic [CNT_W-1:0] cnt_q, cnt_d;
+
+  always_comb begin
+    state_d = state_q;
+    cnt_d   = cnt_q;
+    case (state_q)
+      IDLE: begin
+        if (en_s2) begin
+          state_d = LOAD;
+          cnt_d   = CNT_W'(LOAD_CYCLES - 1);
+        end
+      end
+      LOAD: begin
+        if (cnt_q == '0) begin
+          state_d = BIAS;
+          cnt_d   = CNT_W'(BIAS_CYCLES - 1);
+        end else begin
+          cnt_d = cnt_q - 1'b1;
+        end
+      end
+      BIAS: begin
+        if (cnt_q == '0) begin
+          state_d = CASC;
+          cnt_d   = CNT_W'(CASC_CYCLES - 1);
+        end else begin
+          cnt_d = cnt_q - 1'b1;
+        end
+      end
+      CASC: begin
+        if (cnt_q == '0) begin
+          state_d = ON;
+          cnt_d   = '0;
+        end else begin
+          cnt_d = cnt_q - 1'b1;
+        end
+      end
+      ON: begin
+        cnt_d = '0;
+      end
+      default: begin
+        // Unused codes (5 to 7) restart the wake-up from IDLE rather than lock up.
+        state_d = IDLE;
+        cnt_d   = '0;
+      end
+    endcase
+    // Belt and braces: a state other than IDLE with en_s2 low cannot arise (en low clears both), but
+    // if it did, the amplifier goes down rather than stays up unsynchronised.
+    if (!en_s2) begin
+      state_d = IDLE;
+      cnt_d   = '0;
+    end
+  end
+
+  // ---- State and output register. The enables are registered from the next state, so each is a
+  // flop output and all change on one clock edge; en low clears them all in the same instant.
+  logic bias_q, fc_q, cas_q, drv_q;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      state_q <= IDLE;
+      cnt_q   <= '0;
+      bias_q  <= 1'b0;
+      fc_q    <= 1'b0;
+      cas_q   <= 1'b0;
+      drv_q   <= 1'b0;
+    end else begin
+      state_q <= state_d;
+      cnt_q   <= cnt_d;
+      bias_q  <= (state_d == BIAS) || (state_d == CASC) || (state_d == ON);
+      fc_q    <= (state_d == BIAS);
+      cas_q   <= (state_d == CASC) || (state_d == ON);
+      drv_q   <= (state_d == ON);
+    end
+  end
+
+  // ---- Bank flops (the band latch). Loaded from the second band flop only while the amplifier is not
+  // active:
+  //   (a) in IDLE while the synchronised en is low, every clock, so the banks follow band in
+  //       power-down and a power-up X is replaced within three clocks (two band flops and this one);
+  //   (b) once more at the clock that starts the last LOAD cycle. By then band_s2 holds a band written
+  //       together with en (both crossed two flops; one extra clock of metastability resolution on a
+  //       band bit is covered), and the banks settle a full cycle before bias_en and active rise.
+  // Never loaded in BIAS, CASC or ON: the band code is never applied while active is high. The
+  // load is also gated by the active flop itself, so the invariant holds from any register contents
+  // (an upset or an unreachable state), not only along the legal sequence; neither load ever falls
+  // on the edge where active rises (both keep the next state in IDLE or LOAD).
+  // No reset: the banks stay tuned through power-down.
+  logic bank_load;
+  logic bank_a_q, bank_b_q;
+
+  assign bank_load = !bias_q && (((state_q == IDLE) && !en_s2) ||
+                                 ((state_q == LOAD) && (cnt_q == CNT_W'(1))));
+
+  always_ff @(posedge clk) begin
+    if (bank_load) begin
+      // 00 -> both banks in (700 MHz); 01 -> bank_a only (900 MHz); 10 and 11 -> none (1200 MHz).
+      bank_a_q <= ~band_s2[1];
+      bank_b_q <= ~band_s2[1] & ~band_s2[0];
+    end
+  end
+
+  assign bias_en = bias_q;
+  assign fc      = fc_q;
+  assign cas_en  = cas_q;
+  assign drv_en  = drv_q;
+  assign bank_a  = bank_a_q;
+  assign bank_b  = bank_b_q;
+  // active names the same states as bias_en; sharing the flop means the reported state and the bias
+  // can never disagree, even for one clock.
+  assign active  = bias_q;
+
+endmodule

@@ -1,0 +1,507 @@
+// Self-checking bench of the mirrortank wake-up sequencer (rtl/seq.sv), directed cases:
+//   0. power-up with en low: outputs low at once, the bank code known within three clocks
+//   1. normal wake: exact cycle of every step, thermometer order, fc only in BIAS, active timing
+//   2. en falls in every state, clock running and clock stopped: all enables and active low at once
+//   3. band changes while active: the bank outputs hold
+//   4. band written together with en at any phase (00 -> 10), and 01 -> 10 with its bits skewed
+//   5. random state, counter and output flops forced while active: en low still brings IDLE at once,
+//      and with en held high the sequencer recovers to ON (no lock-up)
+//   6. band code 11 acts as 10
+// Prints "FAIL: ..." for each failed check, then "N passed, N failed" and "band_while_active = N".
+// The expected step lengths are written here from the specification, not read from the design,
+// so a changed count in the RTL shows as failures.
+
+`timescale 1ns / 1ps
+
+module seq_tb;
+
+  localparam int SEED = 20261222;  // fixed seed: every run draws the same phases and states
+
+  localparam realtime TCLK = 31.25;  // 32 MHz reference
+  localparam int LOAD_CYCLES = 2;
+  localparam int BIAS_CYCLES = 6;
+  localparam int CASC_CYCLES = 4;
+  // First clock edge after en rises is edge 1: en_s1 at 1, en_s2 at 2, IDLE -> LOAD at 3.
+  localparam int K_LOAD = 3;
+  localparam int K_BIAS = K_LOAD + LOAD_CYCLES;  // 5
+  localparam int K_CASC = K_BIAS + BIAS_CYCLES;  // 11
+  localparam int K_ON   = K_CASC + CASC_CYCLES;  // 15
+
+  // State codes of rtl/seq.sv, needed only to force and observe the state register.
+  localparam logic [2:0] S_IDLE = 3'd0, S_LOAD = 3'd1, S_BIAS = 3'd2, S_CASC = 3'd3, S_ON = 3'd4;
+
+  // Indices into outs below.
+  localparam int I_BIAS = 6, I_FC = 5, I_CAS = 4, I_DRV = 3, I_BA = 2, I_BB = 1, I_ACT = 0;
+
+  logic       clk = 1'b0;
+  logic       en;  // left X until the first initial statement, so en = 0 is a real negedge
+  logic [1:0] band = 2'b01;
+  bit         clk_run = 1'b1;
+
+  wire bias_en, fc, cas_en, drv_en, bank_a, bank_b, active;
+
+  seq dut (
+      .clk(clk), .en(en), .band(band),
+      .bias_en(bias_en), .fc(fc), .cas_en(cas_en), .drv_en(drv_en),
+      .bank_a(bank_a), .bank_b(bank_b), .active(active)
+  );
+
+  wire [6:0] outs = {bias_en, fc, cas_en, drv_en, bank_a, bank_b, active};
+
+  int     n_pass = 0, n_fail = 0;
+  int     band_while_active = 0;
+  integer seed = SEED;
+
+  // ---- Clock: toggles on a fixed 15.625 ns grid; clk_run = 0 holds it at its present level.
+  always begin
+    #(TCLK / 2);
+    if (clk_run) clk = ~clk;
+  end
+
+  int unsigned n_pos = 0;
+  realtime     t_pos;
+  always @(posedge clk) begin
+    n_pos++;
+    t_pos = $realtime;
+  end
+
+  // ---- Utilities
+  task automatic check(input bit ok, input string what);
+    if (ok) n_pass++;
+    else begin
+      n_fail++;
+      $display("FAIL: %s (t = %0.3f ns)", what, $realtime);
+    end
+  endtask
+
+  function automatic int rnd(input int n);  // 0 .. n-1, from the fixed seed
+    rnd = $unsigned($random(seed)) % n;
+  endfunction
+
+  function automatic realtime rnd_phase();  // a point inside a cycle, clear of both clock edges
+    rnd_phase = 0.5 + (rnd(14000) / 1000.0) + ((rnd(2) == 1) ? TCLK / 2 : 0.0);
+  endfunction
+
+  function automatic logic [1:0] bank_of(input logic [1:0] code);  // {bank_a, bank_b}
+    case (code)
+      2'b00:   bank_of = 2'b11;  // 700 MHz
+      2'b01:   bank_of = 2'b10;  // 900 MHz
+      default: bank_of = 2'b00;  // 1200 MHz; 11 reserved, acts as 10
+    endcase
+  endfunction
+
+  // {bias_en, fc, cas_en, drv_en, active} expected after clock edge k of a wake (k = 0: before edge 1).
+  function automatic logic [4:0] expect_after(input int k);
+    if (k < K_BIAS) expect_after = 5'b00000;
+    else if (k < K_CASC) expect_after = 5'b11001;
+    else if (k < K_ON) expect_after = 5'b10101;
+    else expect_after = 5'b10111;
+  endfunction
+
+  function automatic logic [4:0] enables();
+    enables = {bias_en, fc, cas_en, drv_en, active};
+  endfunction
+
+  // ---- Time of the last change of each output, and of en.
+  logic [6:0] outs_prev = 7'bx;
+  realtime    t_chg[0:6];
+  realtime    t_en = -1.0;
+  always @(outs) begin
+    for (int i = 0; i < 7; i++) if (outs[i] !== outs_prev[i]) t_chg[i] = $realtime;
+    outs_prev = outs;
+  end
+  always @(en) t_en = $realtime;
+
+  // ---- band_while_active: every change of bank_a or bank_b while active is high, or in the same
+  // time step as active changes (whichever of the two events the simulator orders first).
+  realtime t_act_chg = -1.0, t_bank_chg = -2.0;
+  bit      bank_chg_counted = 1'b0;
+  always @(active) begin
+    t_act_chg = $realtime;
+    if (t_bank_chg == $realtime && !bank_chg_counted) begin
+      band_while_active++;
+      bank_chg_counted = 1'b1;
+      $display("  bank changed in the time step where active changed (t = %0.3f ns)", $realtime);
+    end
+  end
+  always @(bank_a, bank_b) begin
+    bank_chg_counted = 1'b0;
+    if (active === 1'b1 || t_act_chg == $realtime) begin
+      band_while_active++;
+      bank_chg_counted = 1'b1;
+      $display("  bank changed while active (t = %0.3f ns)", $realtime);
+    end
+    t_bank_chg = $realtime;
+  end
+
+  // ---- Continuous invariants, judged 1 ps after any change so that flops updated in one time step
+  // are seen together: drv_en => cas_en => bias_en; fc => bias_en and not cas_en. (active and
+  // bias_en are one flop in the RTL, so their equality is checked at the sampled points instead.)
+  bit inv_on = 1'b1;
+  int inv_events = 0;
+  always @(bias_en, fc, cas_en, drv_en) begin
+    #0.001;
+    if (inv_on) begin
+      inv_events++;
+      if (!((drv_en !== 1'b1 || cas_en === 1'b1) && (cas_en !== 1'b1 || bias_en === 1'b1) &&
+            (fc !== 1'b1 || (bias_en === 1'b1 && cas_en === 1'b0))))
+        check(1'b0, $sformatf("thermometer order broken: bias_en %b fc %b cas_en %b drv_en %b",
+                              bias_en, fc, cas_en, drv_en));
+    end
+  end
+
+  // ---- Sequences used by several cases
+  // Hold en low with the given band long enough for the bank flops to follow it (3 clocks + margin).
+  task automatic settle_idle(input logic [1:0] code);
+    band = code;
+    en   = 1'b0;
+    repeat (5) @(posedge clk);
+    #1;
+  endtask
+
+  // Drop en at a point clear of the clock edges and check that everything is low in that time step.
+  // exp_state >= 0: the state the register must hold just before en falls.
+  task automatic drop_en_and_check(input string where, input bit stop_clock, input int exp_state = -1);
+    logic [4:0] was;
+    int unsigned pos_before;
+    realtime t_drop;
+    @(posedge clk);
+    #(rnd_phase());
+    if (exp_state >= 0)
+      check(dut.state_q == exp_state, $sformatf("%s: state %0d, expected %0d", where, dut.state_q,
+                                                exp_state));
+    if (stop_clock) begin
+      clk_run = 1'b0;
+      #(TCLK * (1 + rnd(4)));
+    end
+    was = enables();
+    pos_before = n_pos;
+    en = 1'b0;
+    t_drop = $realtime;
+    #0.001;
+    check(enables() === 5'b00000,
+          $sformatf("%s: enables %b not all low 1 ps after en fell (were %b)", where, enables(), was));
+    // Those that were high fell in the time step of en, not later.
+    if (was[4]) check(t_chg[I_BIAS] == t_drop, {where, ": bias_en fell later than en"});
+    if (was[3]) check(t_chg[I_FC] == t_drop, {where, ": fc fell later than en"});
+    if (was[2]) check(t_chg[I_CAS] == t_drop, {where, ": cas_en fell later than en"});
+    if (was[1]) check(t_chg[I_DRV] == t_drop, {where, ": drv_en fell later than en"});
+    if (was[0]) check(t_chg[I_ACT] == t_drop, {where, ": active fell later than en"});
+    check(dut.state_q == S_IDLE && dut.cnt_q == '0 && dut.en_s1 == 1'b0 && dut.en_s2 == 1'b0,
+          $sformatf("%s: state %0d cnt %0d en_s %b%b not cleared by en", where, dut.state_q, dut.cnt_q,
+                    dut.en_s1, dut.en_s2));
+    check(n_pos == pos_before, {where, ": a clock edge was needed"});
+    if (stop_clock) begin
+      #(4 * TCLK);
+      check(n_pos == pos_before && enables() === 5'b00000 && dut.state_q == S_IDLE,
+            {where, ": not held in IDLE with the clock stopped"});
+      clk_run = 1'b1;
+    end
+  endtask
+
+  // Wait until active rises; returns 0 if it does not within max_edges clock edges.
+  task automatic wait_active(input int max_edges, output bit seen);
+    seen = 1'b0;
+    for (int i = 0; i < max_edges && !seen; i++) begin
+      @(posedge clk);
+      #0.01;
+      seen = (active === 1'b1);
+    end
+  endtask
+
+  // ---- Cases
+  task automatic case0_power_up();
+    check(dut.IDLE == S_IDLE && dut.LOAD == S_LOAD && dut.BIAS == S_BIAS && dut.CASC == S_CASC &&
+          dut.ON == S_ON, "bench: state codes differ from rtl/seq.sv");
+    // en went X -> 0 at time 0; no clock edge yet.
+    #0.001;
+    check(enables() === 5'b00000, $sformatf("power-up: enables %b not low before any clock", enables()));
+    check(dut.state_q == S_IDLE, "power-up: state not IDLE before any clock");
+    repeat (3) @(posedge clk);
+    #1;
+    check({bank_a, bank_b} === bank_of(band),
+          $sformatf("power-up: bank %b%b after 3 clocks with en low, expected %b", bank_a, bank_b,
+                    bank_of(band)));
+  endtask
+
+  task automatic case1_normal_wake();
+    for (int code = 0; code < 4; code++) begin
+      for (int rep = 0; rep < 3; rep++) begin
+        realtime t_edge[0:25];
+        logic [1:0] exp_bank;
+        string where;
+        where = $sformatf("wake band %b rep %0d", code[1:0], rep);
+        settle_idle(code[1:0]);
+        exp_bank = bank_of(code[1:0]);
+        @(posedge clk);
+        #(rnd_phase());
+        en = 1'b1;
+        #0.001;
+        check(enables() === expect_after(0), {where, ": enables moved before any clock edge"});
+        for (int k = 1; k <= 22; k++) begin
+          @(posedge clk);
+          t_edge[k] = $realtime;
+          #1;
+          check(enables() === expect_after(k),
+                $sformatf("%s: after edge %0d enables {bias,fc,cas,drv,active} = %b, expected %b", where,
+                          k, enables(), expect_after(k)));
+          check(active === bias_en, $sformatf("%s: active %b differs from bias_en %b", where, active,
+                                              bias_en));
+          check({bank_a, bank_b} === exp_bank, $sformatf("%s: bank %b%b moved", where, bank_a, bank_b));
+        end
+        // Each step's edges all fall on one clock edge.
+        check(t_chg[I_BIAS] == t_edge[K_BIAS] && t_chg[I_ACT] == t_edge[K_BIAS],
+              {where, ": bias_en and active did not rise on the LOAD -> BIAS edge"});
+        check(t_chg[I_FC] == t_edge[K_CASC] && t_chg[I_CAS] == t_edge[K_CASC],
+              {where, ": fc fall and cas_en rise not on the BIAS -> CASC edge"});
+        check(t_chg[I_DRV] == t_edge[K_ON], {where, ": drv_en did not rise on the CASC -> ON edge"});
+        check(dut.state_q == S_ON, {where, ": not in ON"});
+        drop_en_and_check({where, ", en falls in ON"}, 1'b0);
+      end
+    end
+  endtask
+
+  task automatic case2_en_falls_everywhere();
+    // Edge ranges (after en rises) in which each state holds; "IDLE" is IDLE with en synchronising.
+    // (Filled element by element: Icarus 12 cannot assign whole unpacked arrays.)
+    int k_lo[0:4], k_hi[0:4];
+    logic [2:0] s_of[0:4];
+    string name[0:4];
+    k_lo[0] = 1;      k_hi[0] = K_LOAD - 1; s_of[0] = S_IDLE; name[0] = "IDLE";
+    k_lo[1] = K_LOAD; k_hi[1] = K_BIAS - 1; s_of[1] = S_LOAD; name[1] = "LOAD";
+    k_lo[2] = K_BIAS; k_hi[2] = K_CASC - 1; s_of[2] = S_BIAS; name[2] = "BIAS";
+    k_lo[3] = K_CASC; k_hi[3] = K_ON - 1;   s_of[3] = S_CASC; name[3] = "CASC";
+    k_lo[4] = K_ON;   k_hi[4] = K_ON + 8;   s_of[4] = S_ON;   name[4] = "ON";
+    for (int s = 0; s < 5; s++) begin
+      for (int stop = 0; stop < 2; stop++) begin
+        // Every edge of the state's range once, then random ones.
+        for (int rep = 0; rep < (k_hi[s] - k_lo[s] + 1) + 4; rep++) begin
+          int k;
+          string where;
+          k = (rep <= k_hi[s] - k_lo[s]) ? k_lo[s] + rep : k_lo[s] + rnd(k_hi[s] - k_lo[s] + 1);
+          where = $sformatf("en falls in %s after edge %0d, clock %s", name[s], k,
+                            stop ? "stopped" : "running");
+          settle_idle(rnd(4));
+          @(posedge clk);
+          #(rnd_phase());
+          en = 1'b1;
+          // k - 1 edges here; drop_en_and_check waits for edge k and drops en within the next cycle.
+          repeat (k - 1) @(posedge clk);
+          drop_en_and_check(where, stop[0], s_of[s]);
+        end
+      end
+    end
+  endtask
+
+  task automatic case3_band_during_active();
+    for (int rep = 0; rep < 12; rep++) begin
+      logic [1:0] code, exp_bank;
+      bit seen;
+      string where;
+      code = rnd(4);
+      where = $sformatf("band changes while active, band %b rep %0d", code, rep);
+      settle_idle(code);
+      exp_bank = bank_of(code);
+      @(posedge clk);
+      #(rnd_phase());
+      en = 1'b1;
+      wait_active(K_BIAS + 2, seen);
+      check(seen, {where, ": active did not rise"});
+      // Toggle band at random times through BIAS, CASC and well into ON.
+      for (int j = 0; j < 40; j++) begin
+        #(0.1 + rnd(2000) / 100.0);
+        band = rnd(4);
+        check({bank_a, bank_b} === exp_bank,
+              $sformatf("%s: bank %b%b, expected %b", where, bank_a, bank_b, exp_bank));
+      end
+      check(drv_en === 1'b1, {where, ": not in ON after the band changes"});
+      drop_en_and_check(where, rnd(2));
+      // The bank is not reset by en: unchanged right after power-down ...
+      check({bank_a, bank_b} === exp_bank, {where, ": bank moved when en fell"});
+      // ... and follows band again in IDLE.
+      repeat (3) @(posedge clk);
+      #1;
+      check({bank_a, bank_b} === bank_of(band),
+            $sformatf("%s: bank %b%b in IDLE does not follow band %b", where, bank_a, bank_b, band));
+    end
+  endtask
+
+  // 00 -> to_code written together with en at phase phi after a clock edge (phi = 0: the same time
+  // step as the edge); en_first orders the two assignments inside that time step.
+  task automatic wake_with_band(input logic [1:0] from_code, input logic [1:0] to_code,
+                                input realtime phi, input bit en_first, input string where);
+    bit seen;
+    settle_idle(from_code);
+    check({bank_a, bank_b} === bank_of(from_code), {where, ": bank not settled in IDLE"});
+    @(posedge clk);
+    if (phi > 0) #(phi);
+    if (en_first) begin
+      en   = 1'b1;
+      band = to_code;
+    end else begin
+      band = to_code;
+      en   = 1'b1;
+    end
+    wait_active(K_BIAS + 3, seen);
+    check(seen, {where, ": active did not rise"});
+    check({bank_a, bank_b} === bank_of(to_code),
+          $sformatf("%s: bank %b%b when active rose, expected %b", where, bank_a, bank_b,
+                    bank_of(to_code)));
+    check(t_chg[I_BA] < t_chg[I_ACT] && t_chg[I_BB] < t_chg[I_ACT],
+          {where, ": bank did not settle before active rose"});
+    drop_en_and_check(where, 1'b0);
+  endtask
+
+  task automatic case4_band_with_en();
+    // (a) 00 -> 10 in one write with en: phases every 0.25 ns over a cycle, both orders, then random.
+    for (int i = 0; i < 125; i++) begin
+      wake_with_band(2'b00, 2'b10, i * 0.25, i[0], $sformatf("band 00->10 with en, phase %0.2f ns", i * 0.25));
+    end
+    for (int i = 0; i < 40; i++) begin
+      realtime phi;
+      phi = rnd(31250) / 1000.0;
+      wake_with_band(2'b00, 2'b10, phi, rnd(2), $sformatf("band 00->10 with en, phase %0.3f ns", phi));
+    end
+    // (b) 01 -> 10, the two bits skewed against each other by a fraction of a cycle; one bit moves
+    // with en, the other up to 0.9 cycle before or after it. Each order and phase.
+    begin
+      // Skews of +-0.1, 0.25, 0.5 and 0.9 cycle.
+      for (int si = 0; si < 8; si++) begin
+        for (int first = 0; first < 2; first++) begin
+          for (int rep = 0; rep < 4; rep++) begin
+            realtime d, phi;
+            bit seen;
+            string where;
+            case (si % 4)
+              0: d = 0.1 * TCLK;
+              1: d = 0.25 * TCLK;
+              2: d = 0.5 * TCLK;
+              default: d = 0.9 * TCLK;
+            endcase
+            if (si >= 4) d = -d;
+            phi = rnd(31250) / 1000.0;
+            where = $sformatf("band 01->10, bit %0d with en, other bit %+0.3f ns, phase %0.3f ns", first,
+                              d, phi);
+            settle_idle(2'b01);
+            @(posedge clk);
+            #(phi);
+            if (d < 0) begin
+              band[1-first] = ~band[1-first];
+              #(-d);
+              band[first] = ~band[first];
+              en = 1'b1;
+            end else begin
+              band[first] = ~band[first];
+              en = 1'b1;
+              #(d);
+              band[1-first] = ~band[1-first];
+            end
+            check(band == 2'b10, {where, ": bench did not write 10"});
+            wait_active(K_BIAS + 3, seen);
+            check(seen, {where, ": active did not rise"});
+            check({bank_a, bank_b} === 2'b00,
+                  $sformatf("%s: bank %b%b when active rose, expected 00", where, bank_a, bank_b));
+            drop_en_and_check(where, 1'b0);
+          end
+        end
+      end
+    end
+  endtask
+
+  task automatic case5_random_state();
+    inv_on = 1'b0;  // overwritten output flops may break the thermometer until en falls
+    for (int rep = 0; rep < 300; rep++) begin
+      logic [2:0] st, cnt;
+      logic [3:0] o;
+      logic [1:0] es;
+      bit hold_en;
+      string where;
+      st = rnd(8);
+      cnt = rnd(8);
+      o = rnd(16);
+      es = rnd(4);
+      hold_en = rnd(2);
+      where = $sformatf("random start state %0d cnt %0d outs %b en_s %b (rep %0d)", st, cnt, o, es, rep);
+      settle_idle(rnd(4));
+      @(posedge clk);
+      #(rnd_phase());
+      en = 1'b1;
+      repeat (rnd(20)) @(posedge clk);
+      #(rnd_phase());
+      // Overwrite the flops between clock edges; the design takes it from there.
+      dut.state_q = st;
+      dut.cnt_q   = cnt;
+      dut.bias_q  = o[3];
+      dut.fc_q    = o[2];
+      dut.cas_q   = o[1];
+      dut.drv_q   = o[0];
+      dut.en_s1   = es[1];
+      dut.en_s2   = es[0];
+      dut.band_s1 = rnd(4);
+      dut.band_s2 = rnd(4);
+      band        = rnd(4);  // the bank must still not move while active is high
+      #0.001;
+      check(dut.state_q == st && dut.cnt_q == cnt && {bias_en, fc, cas_en, drv_en} == o &&
+            {dut.en_s1, dut.en_s2} == es, {where, ": bench could not set the flops"});
+      if (hold_en) begin
+        // No lock-up: from any state the sequencer reaches ON with en held (at most a restart).
+        bit on_seen;
+        on_seen = 1'b0;
+        for (int i = 0; i < 2 + K_ON + 2 && !on_seen; i++) begin
+          @(posedge clk);
+          #1;
+          on_seen = (dut.state_q == S_ON && enables() === 5'b10111);
+        end
+        check(on_seen, {where, ": did not reach ON with en held"});
+      end else begin
+        repeat (rnd(3)) @(posedge clk);
+        #1;
+        band = rnd(4);
+      end
+      drop_en_and_check(where, rnd(2));
+    end
+    inv_on = 1'b1;
+  endtask
+
+  task automatic case6_reserved_code();
+    for (int code = 0; code < 4; code++) begin
+      settle_idle(code[1:0]);
+      check({bank_a, bank_b} === bank_of(code[1:0]),
+            $sformatf("IDLE: band %b gives bank %b%b, expected %b", code[1:0], bank_a, bank_b,
+                      bank_of(code[1:0])));
+    end
+    check(bank_of(2'b11) == bank_of(2'b10), "bench: 11 does not map as 10");
+    for (int rep = 0; rep < 8; rep++) begin
+      wake_with_band(2'b00, 2'b11, rnd(31250) / 1000.0, rnd(2), $sformatf("band 00->11 with en (rep %0d)", rep));
+      wake_with_band(2'b01, 2'b11, rnd(31250) / 1000.0, rnd(2), $sformatf("band 01->11 with en (rep %0d)", rep));
+    end
+  endtask
+
+  // ---- Run
+  initial begin
+    en = 1'b0;  // X -> 0: the power-up clear, with no clock edge yet
+    case0_power_up();
+    case1_normal_wake();
+    case2_en_falls_everywhere();
+    case3_band_during_active();
+    case4_band_with_en();
+    case5_random_state();
+    case6_reserved_code();
+    check(inv_events > 0, "invariant monitor saw no events");
+    check(band_while_active == 0, $sformatf("bank changed %0d times while active", band_while_active));
+    $display("%0d passed, %0d failed", n_pass, n_fail);
+    $display("band_while_active = %0d", band_while_active);
+    $finish;
+  end
+
+  // A hung case must fail, not stall.
+  initial begin
+    #(2_000_000);
+    n_fail++;
+    $display("FAIL: watchdog, bench did not finish in 2 ms of simulated time");
+    $display("%0d passed, %0d failed", n_pass, n_fail);
+    $display("band_while_active = %0d", band_while_active);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,119 @@
+# mirrortank: design notes
+
+Each design failure met while building the amplifier: what failed, its cause, its fix. Figures name the
+run that made them: `signoff sim signoff/mirrortank.toml BENCH --corner tt --at band=...` (written
+"sim BENCH tt/900" below), or a scratch deck where the note says so. Scratch decks are not kept.
+
+## 1. The kit's models stop at 1.01 mm of width
+- Failed: the 1.5 mm power devices gave ngspice's "could not find a valid modelname".
+- Cause: the kit bins nfet_g5v0d10v5 by total width, up to 1.01 mm.
+- Fix: each power device is two 750 um devices (`m=2`) of 50 fingers; the bank switches likewise.
+
+## 2. The 3 f0 open with the plan's bank Q floors
+- Failed: the output network's equations (`make network`, an early version with one bank Q for every
+  band) gave |Zd(3f0)|/|Zd(2f0)| of 2.6 to 3.0 with L1 1.9 nH, L2 1.5 nH, a primary branch Q of 15 and a
+  secondary of 35, against the limit of 3.0; the review had found 3.5.
+- Cause: the primary bank's loss (switch resistance in series with the sections) sets the depth of the
+  zero and the height of the 3 f0 pole. A single Q for every band is pessimistic: at 1200 MHz no switch
+  is on, and at 900 MHz only one section of three carries a switch.
+- Fix: the banks' quality factors were measured per band on the transistor-level banks (an AC
+  admittance run at tt: primary 27.6 / 30.5 / 123, secondary 85.8 / 47.5 / 29.4 at 700 / 900 /
+  1200 MHz) and the script uses them. With the design's network (note 3) it predicts 4.2 to 4.6 at
+  nominal and at least 3.7 at both MIM corners; the zd bench gives 4.47 to 4.81 at tt (table below).
+
+## 3. H2 at the port with the plan's network and a full-swing gate
+- Failed: a scratch deck (pa_cell, lumped transformer, ideal banks, a sine at the gate) with L1 1.9 nH,
+  L2 1.5 nH, f1 1.5 f0 and f2 1.226 f0 gave H2 of -17 to -23 dBc at 900 MHz over gate bias 0.6-0.8 V and
+  amplitude 0.8-1.5 V: review R1's fault, reproduced.
+- Cause: the transformer's 2 f0 short carries the drain's 2 f0 current to the load; the network passes
+  it to the port at -12 dB relative to the fundamental's transfer (`make network`, last column).
+- Fix: L2 1.2 nH, f1 1.6 f0, f2 1.15 f0 (zero at 1.88 f0): -13 dB at 900 MHz, -14.4 dB at 700 MHz, with
+  the 3 f0 open improved; and a class-AB bias (vgb near 0.92 V at tt). sim pa tt gives H2 of -34.5,
+  -31.3 and -30.5 dBc at 700, 900 and 1200 MHz.
+
+## 4. Bank off capacitance smaller than planned
+- Failed: the first bank values (sections sized for off capacitance 0.22 and 0.3 of the section) put the
+  1200 MHz zero and pole 12% high (scratch zd deck at tt).
+- Cause: measured on the transistor banks, an off section keeps 0.15 of its capacitance (primary and
+  secondary alike) and the cell's drain adds 0.65 pF, not the 1.4 pF assumed.
+- Fix: sections resized from the measured factors; the AC admittance check gives C1 of 3.67 / 6.45 /
+  10.64 pF and C2 of 11.9 / 20.2 / 32.6 pF against 3.62 / 6.43 / 10.63 and 11.08 / 19.71 / 32.57.
+
+## 5. The secondary bank's all-off Q at 1200 MHz
+- Failed: the all-off secondary bank showed a Q of 30 at 1200 MHz.
+- Cause, first guess: the off switches' Cgd (about 2 pF) returning to vss through a small gate buffer.
+  Widening that buffer's n device to 200 um did not change the Q (29.4), so the loss is the switches'
+  own off-state loss in the kit's model; it is left as it is and the script uses the measured figure.
+
+## 6. The mirror ratio is not the current ratio
+- Failed: with a 10 um replica at the reference current meant for vgb = 1.0 V, the gate sat at 1.2 V.
+- Cause: the replica runs at Vds = Vgs (about 1 V), the power cell's bottom device near 2.3 V; this
+  device's current at L 0.5 um depends strongly on Vds (about three times between 1 and 3 V at
+  Vgs 1.05 V), so the cell carries about three times the ratio.
+- Fix: the reference resistor sets vgb; the replica is sized for speed (note 8).
+
+## 7. The gate's average did not settle, and then a slow drift
+- Failed: with a 2.2 kohm gate resistor the gate averaged 1.74 V 60 ns into a pa run (scratch deck).
+- Cause: the gate's coupling cap (20 pF) and the gate (3 pF) recover through that resistor with 50 ns.
+- Fix: 1 kohm (23 ns; review R5 asks for at least 20 ns in power-down), a 5 pF decoupling cap on the
+  replica node, and a pa run of 320 cycles (the measurement refused the 200-cycle records at 1200 MHz as
+  still moving: supply current 52.4 then 51.8 mA over the last two windows).
+
+## 8. The replica was too slow
+- Failed: sim pa tt/900 was refused: supply current 62.9 then 61.9 mA over the last two windows.
+- Cause: the replica node (10 um at 38 uA) recovers the charge that the gate's nonlinear capacitance
+  pumps through the gate resistor with about 56 ns.
+- Fix: an 80 um replica at 300 uA (about 7 ns).
+
+## 9. Negative input resistance at low frequency
+- Failed: sim sp tt/900 gave K of -3.7e14 near 300 kHz: |S11| was 1.00014 there.
+- Cause: all four driver stages shared one rail behind an 8 ohm header. The last stage's current,
+  modulated after three stages of gain, moved the rail and came back into the self-biased first stage:
+  a scratch deck of in_match and driver alone showed Re(Zin) of -369 ohm at 100 kHz.
+- Fix: the first two stages have their own header and rail. Re(Zin) is now +51 to +53 ohm down to
+  100 kHz, and sim sp tt gives K above 7e6 in every band.
+- The measurement took K over the whole sweep (down to 90 kHz) at first; it now takes the row's window,
+  300 kHz to 6 GHz, with the neighbouring point outside each end.
+
+## 10. vsoff was 2.8 V, not 2.4 V
+- Failed: sim pa tt/900 gave stress 0.983: the secondary's off switch at Vgd 4.91 V.
+- Cause: three stacked nfet diodes with their bodies at vss: body effect lifted the stack to 2.8 V at tt
+  (up to 3.5 V at ff in a scratch deck).
+- Fix: two diode-connected pfets, each with its body at its source: 2.39 V at tt, 2.16-2.57 V over the
+  five corners (scratch deck, 95 kohm from the supply).
+
+## 11. 1200 MHz short of power
+- Failed: sim pa tt/1200 gave 15.5 dBm and PAE 19.4%.
+- Cause: the driver's last stage (48/120 um) could not swing the gate at 1200 MHz: 1.9 V peak to peak
+  against 2.6 V at 700 MHz. Retuning the 1200 MHz resonances moves its drain load only from 45 to
+  42.5 ohm (`make network` scan), so the network is not the lever.
+- Fix: a 72/180 um last stage and a 32/80 um third stage: 17.0 dBm and 22.5% at 1200 MHz (sim pa tt).
+
+## 12. Drive start kick (open)
+- Seen: when the driver starts, its output's average steps from its resting level to mid-rail, and the
+  gate's coupling cap carries that step onto vgb, which then recovers through the gate resistor
+  (effective 38 ns). In sim pa tt/1200 vgb averages 1.57 V about 60 ns after drv_en rises (0.92 V
+  settled) and the port peaks at 3.0 V against 2.3 V settled; the secondary's off switches see 4.87 V
+  there against 4.27 V settled, so the pa bench's stress (which covers the whole run, start included)
+  reads 0.93 at tt.
+- Tried: a slowed header turn-on (the rail now takes about 13 ns): 0.949 to 0.932; holding fc high for
+  the first 94 ns of ON (pa deck only, not the sequencer): 0.893.
+- Not yet fixed: a driver whose idle output rests at its running average is the fix at the cause; a
+  high clamp cannot do it, since the last stage's p device would feed the collapsed rail. The corners
+  step (3.6 V) will show whether the margin is enough.
+
+## Output network: script against the zd bench, tt
+
+`make network` (the equations, with the measured bank Q) against sim zd tt:
+
+| band | zd2 script | zd2 bench | zd3 script | zd3 bench |
+|---|---|---|---|---|
+| 700 | 0.107 | 0.107 | 4.62 | 4.71 |
+| 900 | 0.133 | 0.138 | 4.22 | 4.47 |
+| 1200 | 0.175 | 0.188 | 4.27 | 4.81 |
+
+The script's banks are ideal capacitors at the tuned totals, with one series loss each. The bench has
+the cell's drain capacitance and the switches' voltage-dependent off capacitance; at 1200 MHz, where
+every switch is off, the secondary bank comes out 7% above its target (11.9 pF against 11.08 pF), which
+moves the zero down and the ratios by 7-13%. The script leaves the cell's output conductance and the
+switches' real off-state loss out, so it is a guide for the bank values, and the zd bench is the figure.
