@@ -1,0 +1,38 @@
+mirrortank: second design review
+================================
+
+Cases from a second reading of the plan and the specification (no simulation was done by the
+reviewer). Each case below held for the plan; each has the run or test that shows it, and its state.
+The first review's findings R1 to R8 are in the project's review table (docs/review.md).
+
+1. A band written together with en was lost
+-------------------------------------------
+
+The plan loaded the band latch only in IDLE while the synchronised en was low. A band code written in
+the same register write as en crosses its two flops in the same clocks as en does, so the latch stopped
+loading on the very edge where the new code arrived: the amplifier woke with the old banks. Nothing in
+the locked rows would notice, since the banks never changed while active.
+
+Fix (rtl/seq.sv): after the synchronised en rises the sequencer spends two clocks in a LOAD step with
+active still low, and the bank flops load once more one clock before active rises. Condition of use,
+stated in the RTL and for the datasheet: band is stable from en rising until active rises.
+
+Covered by tests/seq_tb.sv (pytest, in CI): 00 to 10 written with en at 125 clock phases and 40 random
+ones, in both orders, and 01 to 10 with the two bits skewed by 0.1 to 0.9 of a cycle; the banks must
+show the new band before active rises. The locked sign-off bench of the sequencer (with its proof) is
+not built yet and is on the pending list.
+
+State: fixed.
+
+2. Power-added efficiency at ss_hot, 700 MHz
+--------------------------------------------
+
+The plan's own budget gave 19.8% against the 20% row, and a 265 degree clipped sine gives less. Run at
+step 1 as the case asks (``signoff run signoff/mirrortank.toml``, the first full run of this design):
+ss_hot, 700 MHz gave 13.7 dBm and a PAE of 12.8%, with H2 at -22.5 dBc; ss_cold at 3.0 V gave 17.0 dBm
+and 20.2% in the same run, so the loss is the heat at the slow corner, not the supply. At 105 C the
+inverter driver no longer swings the gate fully (at 1200 MHz its output reached only 0.87-2.54 V, a gate
+swing of 1.5 V against 2.6 V at tt) and the power device carries less current at the same bias.
+
+State: still open, and listed on the pending list (the psat, pae and h2 rows at ss_hot) with the
+figures of the latest run; the attempts made and their figures are in the design notes.

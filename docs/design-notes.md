@@ -89,18 +89,22 @@ run that made them: `signoff sim signoff/mirrortank.toml BENCH --corner tt --at 
   42.5 ohm (`make network` scan), so the network is not the lever.
 - Fix: a 72/180 um last stage and a 32/80 um third stage: 17.0 dBm and 22.5% at 1200 MHz (sim pa tt).
 
-## 12. Drive start kick (open)
-- Seen: when the driver starts, its output's average steps from its resting level to mid-rail, and the
-  gate's coupling cap carries that step onto vgb, which then recovers through the gate resistor
-  (effective 38 ns). In sim pa tt/1200 vgb averages 1.57 V about 60 ns after drv_en rises (0.92 V
-  settled) and the port peaks at 3.0 V against 2.3 V settled; the secondary's off switches see 4.87 V
-  there against 4.27 V settled, so the pa bench's stress (which covers the whole run, start included)
-  reads 0.93 at tt.
-- Tried: a slowed header turn-on (the rail now takes about 13 ns): 0.949 to 0.932; holding fc high for
-  the first 94 ns of ON (pa deck only, not the sequencer): 0.893.
-- Not yet fixed: a driver whose idle output rests at its running average is the fix at the cause; a
-  high clamp cannot do it, since the last stage's p device would feed the collapsed rail. The corners
-  step (3.6 V) will show whether the margin is enough.
+## 12. Drive start kick
+- Failed: when the driver started, its output's average stepped from its resting level (clamped to vss)
+  to mid-rail, and the gate's coupling cap carried that step onto vgb, which then recovered through the
+  gate resistor (effective 38 ns). In sim pa tt/1200 vgb averaged 1.57 V about 60 ns after drv_en rose
+  (0.92 V settled) and the port peaked at 3.0 V against 2.3 V settled; the secondary's off switches saw
+  4.87 V against 4.27 V, so the pa bench's stress (the whole run, start included) read 0.93 at tt; and
+  the first full run refused ss_hot/1200 as still moving (0.2 dB in 20 cycles) at the end of its record.
+- Tried first: a slowed header turn-on (0.949 to 0.932); holding fc high for the first 94 ns of ON in the
+  pa deck (0.893). Neither removes the step: a high clamp cannot either, since the last stage's p device
+  would feed the collapsed rail.
+- Fix, at the cause: the driver follows the sequencer's steps. In BIAS (fc pins vgb) a switched
+  6 k + 6 k divider holds the driver output at mid-rail, so the coupling cap charges to its running
+  value; in CASC stages 1-3 are powered and switch while the last stage is tri-stated (a header on its p
+  device, a footer under its n device); in ON the last stage closes and the divider opens. sim pa tt/1200
+  then gives stress 0.83 and sim wake tt/900 0.46 us (0.53 us before). The header and footer cost about
+  0.5 dB of output at 1200 MHz (16.45 dBm against 16.99 dBm, sim pa tt).
 
 ## Output network: script against the zd bench, tt
 
