@@ -4,13 +4,14 @@
 #   make seq     the sequencer that the wake and sleep decks co-simulate (build/seq.vvp)
 #   make probes  regenerate the stress save list from the cells (benches/inc/save_stress.spice)
 #   make network the output network's equations: bank values, zero and poles, for each band
+#   make plots   the main curves (docs/img/*.png) from the last full sign-off run (needs matplotlib)
 
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/mirrortank.toml
 CELLS := cells/mirrortank.spice $(filter-out cells/mirrortank.spice,$(sort $(wildcard cells/*.spice)))
 
-.PHONY: all tt seq probes network test pytest signoff pending clean
+.PHONY: all tt seq probes network plots test pytest signoff pending clean
 
 all: tt
 
@@ -28,6 +29,9 @@ probes:
 
 network:
 	$(PYTHON) -m mirrortank.network
+
+plots:
+	$(PYTHON) tools/plots.py
 
 pytest:
 	$(PYTHON) -m pytest -q

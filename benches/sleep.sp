@@ -1,18 +1,19 @@
 * sleep: power-down with the drive applied, the band latched as given, the bench clock running
 * en is held low, so the sequencer (co-simulated) holds every enable low and the band latch follows the
-* band code in idle. The run lasts 2 us; the measurement takes the supply currents over the last quarter
-* and checks them against the quarter before (a record still settling is refused).
+* band code in idle. The run lasts 64 cycles of the 32 MHz bench clock (2 us); the measurement takes the
+* supply currents over the last quarter and checks them against the quarter before (a record still
+* settling is refused).
 .include $ROOT/cells/mirrortank.spice
 .include $ROOT/benches/inc/seq_cosim.spice
 .include $ROOT/benches/inc/save_stress.spice
 
 .param vdd=3.3 vddd=1.8 band=900
-.param f0={band*1e6} tper={1/(band*1e6)}
+.param f0={band*1e6} tper={1/(band*1e6)} tclk=31.25n
 .param vb1={band>1000?vddd:0} vb0={(band>800)&&(band<1000)?vddd:0}
 
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
-Vclk clk 0 pulse(0 {vddd} 10n 0.2n 0.2n 15.425n 31.25n)
+Vclk clk 0 pulse(0 {vddd} {tclk/3} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 Ven en 0 0
 Vb1 band1 0 {vb1}
 Vb0 band0 0 {vb0}
@@ -23,7 +24,7 @@ Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b mirrortank
 Rload rfout 0 50
 
 .save v(vdd) v(vddd) i(vdd) i(vddd)
-.tran {tper/20} 2000n 0 {tper/20}
+.tran {tper/20} {64*tclk} 0 {tper/20}
 
 .control
 set num_threads=1

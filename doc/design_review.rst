@@ -34,5 +34,12 @@ and 20.2% in the same run, so the loss is the heat at the slow corner, not the s
 inverter driver no longer swings the gate fully (at 1200 MHz its output reached only 0.87-2.54 V, a gate
 swing of 1.5 V against 2.6 V at tt) and the power device carries less current at the same bias.
 
+Three attempts at the cause (a stronger driver, a higher bias, a wider cell with both) raised ss_hot to
+at most 14.9 dBm and 13.7% at 900 MHz, while the widest of them overdrove ff_cold (H3 -16.6 dBc,
+stress 1.15) and took 336 mW at tt. With an ideal gate drive the 1.5 mm cell reaches 15.9 dBm at
+ss_hot and a 2.25 mm cell 17.3 dBm: the case holds, and more strongly than the plan's budget said, since
+the slow hot corner loses current in the power device itself as well as in the driver.
+
 State: still open, and listed on the pending list (the psat, pae and h2 rows at ss_hot) with the
-figures of the latest run; the attempts made and their figures are in the design notes.
+figures of the latest run; the attempts and their figures are in the design notes ("Output power and
+PAE at ss_hot").

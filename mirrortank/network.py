@@ -63,22 +63,9 @@ def lossless_roots(f1, f2, k):
     return f2 / math.sqrt(1.0 - k * k), poles
 
 
-def drain_impedance(freq, f0, l1, c1, l2, c2, k=K_NOMINAL, q=WINDING_Q, q_c1=15.0, q_c2=35.0, rl=RL):
-    """Zd at the frequencies freq (Hz), with the winding and bank losses taken at f0."""
-    w = 2 * np.pi * np.asarray(freq, dtype=float)
-    w0 = 2 * math.pi * f0
-    r1, r2 = w0 * l1 / q, w0 * l2 / q
-    rc1, rc2 = 1.0 / (w0 * c1 * q_c1), 1.0 / (w0 * c2 * q_c2)
-    m = k * math.sqrt(l1 * l2)
-    zc2 = rc2 + 1.0 / (1j * w * c2)
-    zs = 1.0 / (1.0 / zc2 + 1.0 / rl)
-    zin = r1 + 1j * w * l1 + (w * m) ** 2 / (r2 + 1j * w * l2 + zs)
-    zc1 = rc1 + 1.0 / (1j * w * c1)
-    return zin * zc1 / (zin + zc1)
-
-
-def port_transfer(freq, f0, l1, c1, l2, c2, k=K_NOMINAL, q=WINDING_Q, q_c1=15.0, q_c2=35.0, rl=RL):
-    """V_port / I_drain at the frequencies freq: the share of a drain current that reaches the port."""
+def _network(freq, f0, l1, c1, l2, c2, k, q, q_c1, q_c2, rl):
+    """The network's branch impedances at the frequencies freq, with the losses taken at f0:
+    (w, M, Zs, Z22, Zin, Zc1) as in the module's equations (Z22 = R2 + j w L2 + Zs)."""
     w = 2 * np.pi * np.asarray(freq, dtype=float)
     w0 = 2 * math.pi * f0
     r1, r2 = w0 * l1 / q, w0 * l2 / q
@@ -89,28 +76,32 @@ def port_transfer(freq, f0, l1, c1, l2, c2, k=K_NOMINAL, q=WINDING_Q, q_c1=15.0,
     z22 = r2 + 1j * w * l2 + zs
     zin = r1 + 1j * w * l1 + (w * m) ** 2 / z22
     zc1 = rc1 + 1.0 / (1j * w * c1)
+    return w, m, zs, z22, zin, zc1
+
+
+def drain_impedance(freq, f0, l1, c1, l2, c2, k=K_NOMINAL, q=WINDING_Q, q_c1=15.0, q_c2=35.0, rl=RL):
+    """Zd at the frequencies freq (Hz), with the winding and bank losses taken at f0."""
+    _, _, _, _, zin, zc1 = _network(freq, f0, l1, c1, l2, c2, k, q, q_c1, q_c2, rl)
+    return zin * zc1 / (zin + zc1)
+
+
+def port_transfer(freq, f0, l1, c1, l2, c2, k=K_NOMINAL, q=WINDING_Q, q_c1=15.0, q_c2=35.0, rl=RL):
+    """V_port / I_drain at the frequencies freq: the share of a drain current that reaches the port."""
+    w, m, zs, z22, zin, zc1 = _network(freq, f0, l1, c1, l2, c2, k, q, q_c1, q_c2, rl)
     i1 = zc1 / (zin + zc1)                  # the primary's share of the drain current
     i2 = -1j * w * m * i1 / z22             # the secondary loop current
     return -i2 * zs
 
 
 def network_efficiency(f0, l1, c1, l2, c2, k=K_NOMINAL, q=WINDING_Q, q_c1=15.0, q_c2=35.0, rl=RL):
-    """Power into the 50 ohm port over power into the drain node, at f0, for 1 V at the drain."""
-    w = 2 * math.pi * f0
-    r1, r2 = w * l1 / q, w * l2 / q
-    rc1, rc2 = 1.0 / (w * c1 * q_c1), 1.0 / (w * c2 * q_c2)
-    m = k * math.sqrt(l1 * l2)
-    zc2 = rc2 + 1.0 / (1j * w * c2)
-    zs = 1.0 / (1.0 / zc2 + 1.0 / rl)
-    zin = r1 + 1j * w * l1 + (w * m) ** 2 / (r2 + 1j * w * l2 + zs)
-    zc1 = rc1 + 1.0 / (1j * w * c1)
-    vd = 1.0
+    """Power into the 50 ohm port over power into the drain node at f0, and Zd(f0)."""
+    w, m, zs, z22, zin, zc1 = _network(f0, f0, l1, c1, l2, c2, k, q, q_c1, q_c2, rl)
+    vd = 1.0                                 # 1 V at the drain
     p_in = 0.5 * (abs(vd) ** 2 * (1.0 / zin + 1.0 / zc1)).real
     i1 = vd / zin
-    i2 = -1j * w * m * i1 / (r2 + 1j * w * l2 + zs)     # the secondary loop current
-    v2 = -i2 * zs
-    p_load = 0.5 * abs(v2) ** 2 / rl
-    return p_load / p_in, 1.0 / (1.0 / zin + 1.0 / zc1)
+    i2 = -1j * w * m * i1 / z22              # the secondary loop current
+    p_load = 0.5 * abs(i2 * zs) ** 2 / rl
+    return float(p_load / p_in), complex(1.0 / (1.0 / zin + 1.0 / zc1))
 
 
 def report(l1=L1, l2=L2, k=K_NOMINAL, f1_ratio=F1_RATIO, f2_ratio=F2_RATIO, scale=1.0, bank_q=None):

@@ -1,0 +1,95 @@
+"""The datasheet's main curves, drawn from the records of the last full sign-off run.
+
+    python3 tools/plots.py [RUN]      RUN: build/signoff/mirrortank (the default), where
+                                      `signoff run signoff/mirrortank.toml` leaves spec/BENCH/POINT/
+
+Writes docs/img/zd_tt.png (drain impedance in each band), docs/img/pa_tt_900.png (drain, gate and port
+waveforms over the last two cycles) and docs/img/wake_tt_900.png (the per-cycle output envelope through
+wake-up and power-down). Each plot's title names the run and the corner it comes from. The PNGs are
+committed with this generator; rerun it after a run that moves the figures (needs matplotlib).
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from mirrortank.raw import read_raw  # noqa: E402
+from mirrortank.wake import envelope  # noqa: E402
+
+OUT = ROOT / "docs" / "img"
+RUN_NAME = "signoff run signoff/mirrortank.toml"
+
+
+def zd_plot(run):
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for band in (700, 900, 1200):
+        plot = read_raw(run / "spec" / "zd" / f"tt_band_{band}" / "zd.raw")
+        f = plot.frequency()
+        z = np.abs(plot.vector("zd"))
+        ax.semilogy(f / 1e9, z, label=f"{band} MHz")
+        ax.plot([band * n / 1e3 for n in (1, 2, 3)], np.interp([band * n * 1e6 for n in (1, 2, 3)], f, z),
+                "k.", ms=5)
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("|Zd| (ohm)")
+    ax.set_title(f"Drain impedance, amplifier active, tt (zd bench, {RUN_NAME})", fontsize=8)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(OUT / "zd_tt.png")
+    plt.close(fig)
+
+
+def pa_plot(run, band=900):
+    plot = read_raw(run / "spec" / "pa" / f"tt_band_{band}" / "pa.raw")
+    t = plot.time()
+    keep = t >= t[-1] - 2 / (band * 1e6)
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for name, label in (("v(xdut.drain)", "drain"), ("v(xdut.vgb)", "gate (vgb)"), ("vout", "port (50 ohm)"),
+                        ("v(xdut.drv_out)", "driver output")):
+        ax.plot((t[keep] - t[keep][0]) * 1e9, plot.vector(name)[keep], label=label, lw=1)
+    ax.set_xlabel("time (ns), last two cycles of the run")
+    ax.set_ylabel("V")
+    ax.set_title(f"Full drive, {band} MHz, tt (pa bench, {RUN_NAME})", fontsize=8)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(OUT / f"pa_tt_{band}.png")
+    plt.close(fig)
+
+
+def wake_plot(run, band=900):
+    plot = read_raw(run / "spec" / "wake" / f"tt_band_{band}" / "wake.raw")
+    t = plot.time()
+    starts, amp = envelope(t, plot.vector("vout", "voltage"), band * 1e6)
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    ax.plot(starts * 1e6, amp, lw=1, label="output envelope (per cycle)")
+    ax.plot(t * 1e6, plot.vector("ven", "voltage"), lw=1, label="en")
+    ax.plot(t * 1e6, plot.vector("v(drv_en)"), lw=1, label="drv_en (sequencer)")
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("V")
+    ax.set_title(f"Wake-up and power-down, {band} MHz, tt (wake bench, {RUN_NAME})", fontsize=8)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / f"wake_tt_{band}.png")
+    plt.close(fig)
+
+
+def main():
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "mirrortank"
+    OUT.mkdir(parents=True, exist_ok=True)
+    zd_plot(run)
+    pa_plot(run)
+    wake_plot(run)
+    print(f"# wrote {', '.join(p.name for p in sorted(OUT.glob('*.png')))} from {run}")
+
+
+if __name__ == "__main__":
+    main()

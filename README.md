@@ -58,7 +58,7 @@ a run). "tt" is 3.3 V, 27 C; "worst corner" is the worst of the five corners for
 | stress at full drive | <= 1 | 0.70 | 0.82 | 0.83 | 1.003 (ff_cold, 900) | yes |
 | stress, wake-up and power-down | <= 1 | 0.81 | 0.75 | 0.76 | 0.90 (ff_cold, 700) | yes |
 | stress, powered down with drive | <= 1 | - | - | - | 0.90 (ff_cold, 700) | yes |
-| wake-up at 900 MHz | <= 1 us | 0.46 | 0.46 | 0.47 | 0.49 (ss_hot, 900) | yes |
+| wake-up (row: 900 MHz) | <= 1 us | 0.45 | 0.45 | 0.47 | 0.49 (ss_hot, 900) | yes |
 | power-down current (ff_hot, 3.6 V, 105 C) | <= 5 uA | - | - | - | 0.11 / 0.31 / 0.44 uA with 700 / 900 / 1200 latched (ff_hot, the row's only corner) | met |
 | supply power (row: 900 MHz, tt) | <= 360 mW | 238 | 222 | 199 | (tt is the row's only corner) | yes |
 | driver power (reported) | | 24.1 mW | 28.4 mW | 32.0 mW | | |
@@ -66,6 +66,12 @@ a run). "tt" is 3.3 V, 27 C; "worst corner" is the worst of the five corners for
 | PAE at 900 MHz, tt (stretch) | >= 30 % | | 23.3 | | | no |
 | k -10% / +10%: 2 f0 zero shift | report | | -12.0 / +22.2 % | | | |
 | k -10% / +10%: 3 f0 pole shift | report | | -15.0 / +27.6 % | | | |
+
+![Drain impedance in each band, tt](docs/img/zd_tt.png)
+![Full drive at 900 MHz, tt](docs/img/pa_tt_900.png)
+![Wake-up and power-down at 900 MHz, tt](docs/img/wake_tt_900.png)
+
+The plots are drawn by `make plots` (tools/plots.py) from the same run's records.
 
 The corners miss output power, PAE and H2 at ss_hot, H3 at ff_cold, and the full-drive stress at
 ff_cold by 0.3%; `signoff/pending` lists each with its figure and reason. The real-number model, the

@@ -106,6 +106,33 @@ run that made them: `signoff sim signoff/mirrortank.toml BENCH --corner tt --at 
   then gives stress 0.83 and sim wake tt/900 0.46 us (0.53 us before). The header and footer cost about
   0.5 dB of output at 1200 MHz (16.45 dBm against 16.99 dBm, sim pa tt).
 
+## 13. Output power and PAE at ss_hot (open; three attempts)
+- Failed: the full sign-off runs give 12.5-13.1 dBm and 11-12% PAE at ss_hot for 700 and 900 MHz, and
+  10.7 dBm at 1200 MHz, with H2 of -20 to -22.6 dBc; ss_cold at the same 3.0 V gives 16.6-17.0 dBm. At
+  the other end ff_cold gives 19.1-19.5 dBm, H3 of -18.4 to -19.4 dBc and stress 1.003.
+- Cause: heat. Against ss_cold the gate swings alike (2.2 against 2.5 V peak to peak at 900 MHz) but the
+  drain swings far less (1.24-4.66 V against 0.51-5.42 V): at 105 C the cascode stack's on-resistance is
+  about twice its -40 C value, so the drain bottoms at 1.24 V; the inverter driver also loses swing at
+  1200 MHz (its output 0.87-2.54 V). The bias holds a gate voltage (0.88 V at ss_hot, 1.01 V at ss_cold),
+  not a drive strength.
+- Attempts, each a scratch rerun of the sign-off run's ss_hot/900 pa deck with the cells edited
+  (figures: Pout, PAE, H2):
+  1. Driver 1.5 times (stage 3 48/120 um, last stage 108/270 um, footer 450 um): 13.5 dBm, 12.5%,
+     -24.9 dBc (from 12.3 dBm, 11.2%, -21.4 dBc).
+  2. Higher bias (reference 1.3 kohm, vgb up about 0.15 V), with and without attempt 1: 13.4 and
+     14.3 dBm, 12.7 and 13.7%.
+  3. A 2.25 mm cell with a driver twice the size and the higher bias: 14.9 dBm and 13.3% at ss_hot;
+     at tt the same design gives 18.7 dBm, H3 -20.6 dBc and 336 mW, and at ff_cold 20.2 dBm, H2
+     -17.8 dBc, H3 -16.6 dBc and stress 1.15.
+  With an ideal sine on the gate (vgb 1.0 V, 1.6 V amplitude) the 1.5 mm cell gives 15.9 dBm at
+  ss_hot, 2.25 mm 17.3 dBm and 3 mm 18.0 dBm: the power stage needs about 1.5 times its width there,
+  and a drive that can swing it.
+- Where this leaves the design: fixed sizes that reach 16 dBm at ss_hot overdrive ff_cold (H3, stress)
+  and cost supply power at tt; the spread between ss_hot and ff_cold (about 6 dB) is mostly mobility
+  over temperature. The corners step needs a drive that tracks the corner: a bias whose gate voltage
+  rises with temperature and falls at the fast corner, or a driver supply that does. The rows stay
+  pending with their figures; the design is unchanged by these attempts.
+
 ## Output network: script against the zd bench, tt
 
 `make network` (the equations, with the measured bank Q) against sim zd tt:
