@@ -3,7 +3,7 @@ mirrortank: second design review
 
 Cases from a second reading of the plan and the specification (no simulation was done by the
 reviewer). Each case below held for the plan; each has the run or test that shows it, and its state.
-The first review's findings R1 to R8 are in the project's review table (docs/review.md).
+The first review's findings R1 to R8 are in the project's review table, "mirrortank: review table".
 
 1. A band written together with en was lost
 -------------------------------------------

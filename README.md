@@ -102,7 +102,7 @@ stress save list after a cell changes. CI (`.ci/run`) installs what it uses and 
 
 ## Documents
 
-- `docs/design-notes.md`: each design failure met, its cause and its fix.
-- `docs/review.md`: the review findings R1 to R8, the test or run that covers each, and whether it is
-  built. `doc/design_review.rst`: the second review's cases.
+- "mirrortank: design notes" (docs/): each design failure met, its cause and its fix.
+- "mirrortank: review table" (docs/): the review findings R1 to R8, the test or run that covers each,
+  and whether it is built. "mirrortank: second design review" (doc/): the second review's cases.
 - `signoff/pending`: every figure not met and every part not built yet, with its reason.

@@ -18,7 +18,7 @@ run that made them: `signoff sim signoff/mirrortank.toml BENCH --corner tt --at 
   is on, and at 900 MHz only one section of three carries a switch.
 - Fix: the banks' quality factors were measured per band on the transistor-level banks (an AC
   admittance run at tt: primary 27.6 / 30.5 / 123, secondary 85.8 / 47.5 / 29.4 at 700 / 900 /
-  1200 MHz) and the script uses them. With the design's network (note 3) it predicts 4.2 to 4.6 at
+  1200 MHz) and the script uses them. With the design's network (below, "H2 at the port") it predicts 4.2 to 4.6 at
   nominal and at least 3.7 at both MIM corners; the zd bench gives 4.47 to 4.81 at tt (table below).
 
 ## 3. H2 at the port with the plan's network and a full-swing gate
@@ -50,7 +50,7 @@ run that made them: `signoff sim signoff/mirrortank.toml BENCH --corner tt --at 
 - Cause: the replica runs at Vds = Vgs (about 1 V), the power cell's bottom device near 2.3 V; this
   device's current at L 0.5 um depends strongly on Vds (about three times between 1 and 3 V at
   Vgs 1.05 V), so the cell carries about three times the ratio.
-- Fix: the reference resistor sets vgb; the replica is sized for speed (note 8).
+- Fix: the reference resistor sets vgb; the replica is sized for speed (below, "The replica was too slow").
 
 ## 7. The gate's average did not settle, and then a slow drift
 - Failed: with a 2.2 kohm gate resistor the gate averaged 1.74 V 60 ns into a pa run (scratch deck).
@@ -126,7 +126,8 @@ run that made them: `signoff sim signoff/mirrortank.toml BENCH --corner tt --at 
      -17.8 dBc, H3 -16.6 dBc and stress 1.15.
   With an ideal sine on the gate (vgb 1.0 V, 1.6 V amplitude) the 1.5 mm cell gives 15.9 dBm at
   ss_hot, 2.25 mm 17.3 dBm and 3 mm 18.0 dBm: the power stage needs about 1.5 times its width there,
-  and a drive that can swing it.
+  and a drive that can swing it. H2 follows the conduction angle in the same runs: vgb 0.9 V with
+  1.3 V of swing gave -21.5 dBc, 1.1 V -25.3 dBc, 1.0 V with 1.6 V -24.3 dBc.
 - Where this leaves the design: fixed sizes that reach 16 dBm at ss_hot overdrive ff_cold (H3, stress)
   and cost supply power at tt; the spread between ss_hot and ff_cold (about 6 dB) is mostly mobility
   over temperature. The corners step needs a drive that tracks the corner: a bias whose gate voltage
