@@ -19,10 +19,9 @@ include mk/seq.mk
 
 seq: build/seq.vvp
 
-# Pout, PAE, H2, H3 (and the rest of what pa prints) at tt in each band.
+# Pout, PAE, H2, H3 (and the rest of what pa prints) at tt in each band. A failed sim fails make.
 tt: seq
-	signoff sim $(CONFIG) pa --corner tt --at band=700,900,1200 | grep -E "^pa |verdict|Not a sign-off|error" || true
-	@grep -hE "^(pout_dbm|pae_pct|h2_dbc|h3_dbc|pdc_mw|pdrv_mw|stress) =" build/signoff/mirrortank.sim.pa/spec/pa/tt_band_*/post.log /dev/null | sed 's/^/  /' || true
+	set -o pipefail; signoff sim $(CONFIG) pa --corner tt --at band=700,900,1200 2>&1 | grep -E "^pa |Not a sign-off|error|ERROR"
 
 probes:
 	$(PYTHON) -m mirrortank.stress --save-list benches/pa.sp xdut $(CELLS) > benches/inc/save_stress.spice
