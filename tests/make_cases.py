@@ -1,11 +1,14 @@
 """Synthetic test inputs for the mirrortank measures, with figures known by construction.
 
-    python3 tests/make_cases.py            rewrite tests/cases/ (the committed, small cases)
+    python3 tests/make_cases.py            rewrite tests/cases/ (the small cases)
+
+Only the deck texts of the cases (run.sp, cells.spice) are committed; the .raw records are waveforms and
+are written into tests/cases/ by tests/conftest.py at the start of each pytest session.
 
 Every file written says in its first line or Title that it is synthetic and made by this script.
 The pa records (over 40 cycles at T/200 and finer: some 600 kB each) and the refusal variants of the
 other benches are written by the same functions into a test's temporary folder instead, so that no
-committed case exceeds 200 kB.
+case in tests/cases/ exceeds 500 kB.
 """
 
 import math
@@ -88,7 +91,7 @@ xm1 o sd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
 def pa_case(folder, band=900.0, pout_dbm=16.0, h2_dbc=-30.0, h3_dbc=-20.0, cycles=42.3, drift_db=0.0,
             isup_drift=0.0, swap=(), drop=(), nan=(), seed=1, per_cycle=(200, 300)):
     """pa.raw with vout = sum An cos(n w t + phin); steps drawn between T/per_cycle[1] and
-    T/per_cycle[0] (a deck's are T/200 or finer; the committed cases take T/160 to T/200 to stay near
+    T/per_cycle[0] (a deck's are T/200 or finer; the cases in tests/cases take T/160 to T/200 to stay near
     400 kB: at T/101 the linear resampling alone moved H3 by 0.018 dB)."""
     _deck(folder, "xdut vout vsupd cellp", PA_CELLS, "the pa case")
     f0 = band * 1e6
@@ -258,7 +261,7 @@ def assert_refused(done, figures, *words):
         assert word in done.stderr, done.stderr
 
 
-# ---- the committed set
+# ---- the set in tests/cases (deck texts committed, records written by conftest.py)
 
 def main(out=CASES):
     out = Path(out)

@@ -1,4 +1,4 @@
-"""The committed cases are what tests/make_cases.py writes, small, and say so."""
+"""The cases in tests/cases are what tests/make_cases.py writes, small, and say so."""
 
 import filecmp
 

@@ -16,7 +16,7 @@ def cli(bench, run_dir, *extra, band="900"):
 
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
-    """The pa records, made at test time: each is some 600 kB, too big to commit."""
+    """The pa variants (some 600 kB each), written into a temporary folder for this module."""
     root = tmp_path_factory.mktemp("pa")
     made = {
         "known": {},
@@ -33,8 +33,8 @@ def cases(tmp_path_factory):
     return root
 
 
-def test_committed_known_third_harmonic():
-    """The committed case: 16 dBm with a -20 dBc third harmonic, read back within 0.01 dB."""
+def test_named_case_known_third_harmonic():
+    """The named case in tests/cases: 16 dBm with a -20 dBc third harmonic, read back within 0.01 dB."""
     done, figures = cli("pa", make_cases.CASES / "pa_known")
     assert done.returncode == 0, done.stderr
     assert figures["pout_dbm"] == pytest.approx(16.0, abs=0.01)
@@ -42,8 +42,8 @@ def test_committed_known_third_harmonic():
     assert figures["h2_dbc"] == pytest.approx(-30.0, abs=0.01)
 
 
-def test_committed_swapped_supply_and_output():
-    """The committed case with vsup and vout swapped is refused, naming the cause, with no figure."""
+def test_named_case_swapped_supply_and_output():
+    """The named case with vsup and vout swapped is refused, naming the cause, with no figure."""
     done, figures = cli("pa", make_cases.CASES / "pa_swapped")
     assert done.returncode != 0 and not figures
     assert "vsup" in done.stderr or "vout" in done.stderr, done.stderr
