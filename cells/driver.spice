@@ -28,15 +28,17 @@ XM1p o1 g1 vr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd
 * Stage 2: the same size, so stage 1 sees a light load and keeps its small-signal gain at 1.2 GHz.
 XM2n o2 o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XM2p o2 o1 vr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=23 ps=23
-* Stage 3: taper of 4.
-XM3n o3 o2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=2 ad=4.64 as=4.64 pd=36 ps=36
-XM3p o3 o2 vr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=11.6 as=11.6 pd=86 ps=86
-* Last stage: 72/180 um drive the gate (about 3 pF through the coupling cap) with edges near a quarter
-* period at 1200 MHz, so the gate still swings about 2.6 V there; at 48/120 um the 1200 MHz gate swing
-* fell to 1.9 V and Pout to 15.5 dBm. At 700 MHz the squarer gate raises the drain's second harmonic
-* (review R1), which that band's network passes least (-14 dB to the port).
-XM4n out o3 vs4 vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=0.5 nf=6 ad=10.4 as=10.4 pd=80 ps=80
-XM4p out o3 vr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 nf=12 ad=26 as=26 pd=190 ps=190
+* Stage 3: taper of 6 (1.5 times step 1's, with the last stage; corner study: scaling stage 3 by 2 or
+* more collapsed the chain, the first stages could not drive it).
+XM3n o3 o2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 nf=4 ad=6.96 as=6.96 pd=54 ps=54
+XM3p o3 o2 vr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=8 ad=17.4 as=17.4 pd=130 ps=130
+* Last stage: drives the 2.25 mm cell's gate (about 4.5 pF through the coupling cap) with edges near a
+* quarter period at 1200 MHz. The n side is the lever (corner study, finding 3): at ss_hot a weak n
+* device and footer could not pull the gate down, so the n device is 216 um, three times step 1's and
+* near the p device's 270 um (1.5 times); the gate then swings about 1.9 V p-p at 900 MHz and 1.3 V at
+* 1200 MHz at ss_hot, 31 mW of driver there and about 68 mW at ff_cold.
+XM4n out o3 vs4 vss sky130_fd_pr__nfet_g5v0d10v5 w=216 l=0.5 nf=14 ad=31.3 as=31.3 pd=232 ps=232
+XM4p out o3 vr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=270 l=0.5 nf=18 ad=39.2 as=39.2 pd=290 ps=290
 * Rails. Stages 1-2 have a rail of their own (vr1): on a rail shared with the last stage, its current,
 * modulated after three stages of gain, came back into the self-biased first stage, and the input showed
 * a negative resistance at low frequency (-370 ohm at 100 kHz, |S11| above 1). 40 um (about 120 ohm)
@@ -46,11 +48,13 @@ XCr1 vr1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 * Stage 3's rail: 120 um (about 40 ohm) for its 3-5 mA; 4 pF.
 XMh3 vr3 cb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=8 ad=17.4 as=17.4 pd=130 ps=130
 XCr3 vr3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
-* Last stage's header: 600 um of pfet (about 8 ohm); 20 pF on its rail carries the edge currents.
-XMh4 vr4 db vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=40 ad=87 as=87 pd=612 ps=612
+* Last stage's header: 900 um of pfet (about 5 ohm), scaled with the p device; 20 pF on its rail
+* carries the edge currents.
+XMh4 vr4 db vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
 XCr4 vr4 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
-* Last stage's footer: 300 um of nfet (about 7 ohm), in series with its 72 um n device (30 ohm).
-XMf4 vs4 drv_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=20 ad=43.5 as=43.5 pd=310 ps=310
+* Last stage's footer: 900 um of nfet (about 2.5 ohm), in series with its 216 um n device (10 ohm): it
+* carries the pull-down that the gate needs at ss_hot (corner study, finding 3).
+XMf4 vs4 drv_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
 * Mid-rail divider, on in BIAS and CASC only (standby = bias_en and not drv_en): 6 k + 6 k from vdd
 * (275 uA for at most 10 clocks) moves the output and the 20 pF coupling cap with 3 k x 20 pF = 60 ns,
 * well inside the 187 ns BIAS step.
