@@ -1,8 +1,14 @@
 * bank_sec: the secondary's switched cap_mim_m3_1 bank, across the secondary (rfout to vss).
 * Coding as the primary: 1200 MHz no bit, 900 MHz bit a, 700 MHz bits a and b.
-* One nfet_g5v0d10v5 a switch; its off node is held at vsoff, a fixed 2.4 V from bias_gen (review R4),
-* so with the port swinging about 2.5 V peak the off node stays within 0.1-4.7 V: no junction opens and
-* the switch's Vgd stays under 5.0 V.
+* One nfet_g5v0d10v5 a switch; its off node is held at vsoff, 0.7 vdd from bias_gen (2.1-2.5 V, review
+* R4), so with the port swinging about 2.5 V peak the off node stays within 0-4.9 V: no junction opens
+* and the switch's Vgd stays under 5.0 V.
+* Off-node bias (review R11): each bit has a small inverter supplied from vsoff, driven by the bit
+* itself, and 3 kohm from its output to the off node. An off bit's node charges to vsoff through
+* about 3.8 kohm (inverter and resistor) on 12-18 pF (section plus switch): 45-70 ns, so it is within
+* 0.1 V of vsoff when drv_en rises, 10 clocks after vsoff (sim wake tt/1200: 2.232 and 2.207 V
+* against vsoff 2.238 V); an on bit's inverter output is at vss like its node, so no DC flows. In
+* power-down vsoff is off and the nodes rest near vss.
 .subckt bank_sec out a b vsoff vdd vss
 * Fixed section: 7.23 pF with the off sections (0.15 of each, measured at tt) gives 11.08 pF at
 * 1200 MHz (L2 1.2 nH at 1.15 f0).
@@ -11,14 +17,21 @@ XCf out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.83 m=4
 XCa out xa sky130_fd_pr__cap_mim_m3_1 w=30 l=27.99 m=6
 * Bit a switch: 6400 um; 0.34 ohm against the section's 17 ohm gives a branch Q near 45 at 900 MHz.
 XSa xa ag vss vss sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=53 m=8 ad=116 as=116 pd=832 ps=832
-* Off-node bias: 500 kohm to vsoff, far above the section's 16 ohm; vsoff is switched off in power-down,
-* so an on switch draws nothing there.
-XRa xa vsoff vss sky130_fd_pr__res_high_po w=0.35 l=540
+* Off-node bias of bit a: 3 kohm against the node's 30 ohm of reactance at 700 MHz costs about
+* 0.5 mW at full swing; the inverter's p device (60 um, about 0.8 kohm at Vsg 2.1 V: this thick-oxide
+* pfet has only about 1 V of overdrive there; 20 um left the node 0.4 V short at the end of the BIAS
+* step) passes vsoff; its n device holds the far end at vss while the bit is on.
+XPva va a vsoff vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=8.7 as=8.7 pd=65.2 ps=65.2
+XNva va a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRa xa va vss sky130_fd_pr__res_high_po w=1.41 l=12.1
 * Bit b section: 15.16 pF brings the secondary to 32.57 pF at 700 MHz.
 XCb out xb sky130_fd_pr__cap_mim_m3_1 w=30 l=27.78 m=9
 * Bit b switch: 9550 um, scaled with its section.
 XSb xb bg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=796 l=0.5 nf=53 m=12 ad=115 as=115 pd=828 ps=828
-XRb xb vsoff vss sky130_fd_pr__res_high_po w=0.35 l=540
+* Off-node bias of bit b: as bit a's.
+XPvb vb b vsoff vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=8.7 as=8.7 pd=65.2 ps=65.2
+XNvb vb b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRb xb vb vss sky130_fd_pr__res_high_po w=1.41 l=12.1
 * Local buffers: two inverters per bit; the second drives 6.4-9.6 mm of gate (about 13-19 pF), slowly,
 * which is fine since the band changes only in idle. Its n device is wide (200 um, about 11 ohm) because
 * an off switch's Cgd (about 2 pF) returns to vss through it: at 40 um the all-off bank's Q fell to 30.

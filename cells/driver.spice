@@ -58,9 +58,9 @@ XMf4 vs4 drv_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as
 * Mid-rail divider, on in BIAS and CASC only (standby = bias_en and not drv_en): 6 k + 6 k from vdd
 * (275 uA for at most 10 clocks) moves the output and the 20 pF coupling cap with 3 k x 20 pF = 60 ns,
 * well inside the 187 ns BIAS step.
-XRdp nd1 out vss sky130_fd_pr__res_high_po w=1.41 l=25.3
+XRdp nd1 out vss sky130_fd_pr__res_high_po w=1.41 l=23.3
 XMdp nd1 sbb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=23 ps=23
-XRdn out nd2 vss sky130_fd_pr__res_high_po w=1.41 l=25.3
+XRdn out nd2 vss sky130_fd_pr__res_high_po w=1.41 l=27.3
 XMdn nd2 sby vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * Power-down clamp: holds the coupling cap's driver side at vss when bias_en is low.
 XMcl out bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
