@@ -4,7 +4,7 @@
 #   make seq     the sequencer that the wake and sleep decks co-simulate (build/seq.vvp)
 #   make probes  regenerate the stress save list from the cells (benches/inc/save_stress.spice)
 #   make network the output network's equations: bank values, zero and poles, for each band
-#   make plots   the main curves (docs/img/*.png) from the last full sign-off run (needs matplotlib)
+#   make plots   the main curves (doc/img/*.png) from the last full sign-off run (needs matplotlib)
 
 SHELL := /bin/bash
 PYTHON ?= python3

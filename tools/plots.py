@@ -3,8 +3,8 @@
     python3 tools/plots.py [RUN]      RUN: build/signoff/mirrortank (the default), where
                                       `signoff run signoff/mirrortank.toml` leaves spec/BENCH/POINT/
 
-Writes docs/img/zd_tt.png (drain impedance in each band), docs/img/pa_tt_900.png (drain, gate and port
-waveforms over the last two cycles) and docs/img/wake_tt_900.png (the per-cycle output envelope through
+Writes doc/img/zd_tt.png (drain impedance in each band), doc/img/pa_tt_900.png (drain, gate and port
+waveforms over the last two cycles) and doc/img/wake_tt_900.png (the per-cycle output envelope through
 wake-up and power-down). Each plot's title names the run and the corner it comes from. The PNGs are
 committed with this generator; rerun it after a run that moves the figures (needs matplotlib).
 """

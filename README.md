@@ -67,9 +67,9 @@ a run). "tt" is 3.3 V, 27 C; "worst corner" is the worst of the five corners for
 | k -10% / +10%: 2 f0 zero shift | report | | -12.0 / +22.2 % | | | |
 | k -10% / +10%: 3 f0 pole shift | report | | -15.0 / +27.6 % | | | |
 
-![Drain impedance in each band, tt](docs/img/zd_tt.png)
-![Full drive at 900 MHz, tt](docs/img/pa_tt_900.png)
-![Wake-up and power-down at 900 MHz, tt](docs/img/wake_tt_900.png)
+![Drain impedance in each band, tt](doc/img/zd_tt.png)
+![Full drive at 900 MHz, tt](doc/img/pa_tt_900.png)
+![Wake-up and power-down at 900 MHz, tt](doc/img/wake_tt_900.png)
 
 The plots are drawn by `make plots` (tools/plots.py) from the same run's records.
 
@@ -102,7 +102,7 @@ stress save list after a cell changes. CI (`.ci/run`) installs what it uses and 
 
 ## Documents
 
-- "mirrortank: design notes" (docs/): each design failure met, its cause and its fix.
-- "mirrortank: review table" (docs/): the review findings R1 to R8, the test or run that covers each,
+- "mirrortank: design notes" (doc/): each design failure met, its cause and its fix.
+- "mirrortank: review table" (doc/): the review findings R1 to R8, the test or run that covers each,
   and whether it is built. "mirrortank: second design review" (doc/): the second review's cases.
 - `signoff/pending`: every figure not met and every part not built yet, with its reason.
