@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 from mirrortank.raw import read_raw  # noqa: E402
 from mirrortank.wake import envelope  # noqa: E402
 
-OUT = ROOT / "docs" / "img"
+OUT = ROOT / "doc" / "img"
 RUN_NAME = "signoff run signoff/mirrortank.toml"
 
 
