@@ -149,3 +149,47 @@ the cell's drain capacitance and the switches' voltage-dependent off capacitance
 every switch is off, the secondary bank comes out 7% above its target (11.9 pF against 11.08 pF), which
 moves the zero down and the ratios by 7-13%. The script leaves the cell's output conductance and the
 switches' real off-state loss out, so it is a guide for the bank values, and the zd bench is the figure.
+
+## 14. The secondary bank's off nodes were unbiased at every wake-up (review R11)
+- Failed: the review found each off node charging to vsoff through 500 kohm on 10-15 pF (5-8 us), with
+  vsoff off in idle, so every burst began with the off nodes near 0 V and the port's swing clamped them
+  below ground (xbs.xb -0.53 V at tt 900).
+- Cause: vsoff came from a 95 kohm feed into two pfet diodes: it could source about 30 uA, and the
+  off-node resistors had to be large because an on bit's node sits at vss.
+- Fix: each bit has a small inverter supplied from vsoff and driven by the bit, with 3 kohm from its
+  output to the off node: an off bit's node is charged, an on bit's resistor sees vss at both ends.
+  vsoff is 0.7 vdd from two dividers of one poly type with one ratio: 10 kohm while bias_en is high and
+  4 kohm while fc is high, so it can charge up to 36 pF within the BIAS step and does not step when fc
+  falls. Over 3.0-3.6 V it gives 2.1-2.5 V, the range of the diode source over the corners (2.16-2.57 V).
+- On the way: 4 kohm with a 20 um inverter p device and a 300 kohm weak divider left the nodes 0.3-0.4 V
+  short at drv_en (sim wake tt/1200: vsoff 1.94 V, falling as the nodes drained the strong divider's
+  charge). The thick-oxide pfet has only about 1 V of overdrive at Vsg 2.1 V, so it is 60 um, and the
+  weak divider is 10 kohm. sim wake tt/1200: at drv_en vsoff 2.238 V, xa 2.232 V, xb 2.207 V.
+  Under full drive the nodes settle about 0.1 V under vsoff (the switch's conduction at the swing's
+  troughs through 3.8 kohm). Cost at ss_hot 1200 MHz with both bits off: 0.02 dB of output against the
+  step-1 bank (scratch pa runs with an ideal gate bias, 15.25 against 15.28 dBm).
+
+## 15. PAE at ss_hot with candidate D (open; three attempts)
+- Failed: with the corner study's candidate D (2.25 mm cell, driver n 216 / p 270 um, header and footer
+  900 um) and the gate held at the study's ss_hot point by an ideal source (vgb 1.10 V, vcas at vdd), the
+  pa bench gives at ss_hot 16.75 / 16.59 / 15.25 dBm and PAE 17.5 / 17.9 / 15.2 % at 700 / 900 /
+  1200 MHz (supply 255 / 241 / 204 mW, driver 28 / 31 / 31 mW). These are scratch runs: the project's
+  pa deck with bias_gen's reference replaced by a source (`signoff sim ... pa --corner ss_hot`, knobs
+  passed with --at); nothing of the scratch copies is kept.
+- Cause: at 105 C and 3.0 V the cell's drain efficiency is about 44 % (drain RF power about 91 mW from
+  about 205 mW at 900 MHz, with the network's 0.5), and the network's efficiency (0.47-0.57, set by the
+  windings' Q of 8 and the H2 transfer; corner study, finding 6) is the thinnest factor.
+- Attempts at the three levers the study left (figures: Pout dBm, PAE % at 900 / 1200 MHz):
+  1. The driver's power: the last stage's p device at 0.67 of its width (180 um): 15.80 / 14.92 dBm,
+     17.2 / 15.4 %: the driver saves 3-5 mW, the gate swing and output fall with it.
+  2. The drain load: L1 at 0.9 and 1.12 of 1.9 nH with the primary bank rescaled to keep f1:
+     16.65 / 15.32 dBm, 17.6 / 15.3 % and 16.47 / 15.14 dBm, 17.9 / 14.9 %: the load is at its optimum.
+  3. The resonance placement: the primary bank alone at 0.9 and 0.8 of its value (the zero is set by
+     the secondary alone): 16.75 / 15.39 dBm, 19.0 / 15.8 % and 16.88 / 15.52 dBm, 20.0 / 16.4 %. It
+     does lift PAE at ss_hot (cap high), but at ff_cold (cap low, vgb 0.85 V, vcas 1.9 V) H2 at 900 MHz
+     goes from -26.2 to -24.8 dBc at 0.9: the row it was holding fails. zd2 stays within 0.25 at
+     0.9 (0.243 at ss_hot 1200). The banks stay at nominal, as the study found.
+  Also run: the gate bias at ss_hot 1200 MHz, 1.2 and 1.3 V: 15.88 and 16.29 dBm, PAE 15.5 and 15.2 %,
+  H2 -25.7 and -21.3 dBc: output power there needs gate swing, which at 1200 MHz the driver sets.
+- Where this leaves the design: PAE at ss_hot stays 2-5 points short in every band, and output at
+  ss_hot 1200 MHz about 0.1-0.7 dB short, for an out_of_reach entry by the specification's owner.
