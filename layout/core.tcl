@@ -1,0 +1,412 @@
+# mirrortank core: the three leaf cells pa_cell, bank_pri and bank_sec, drawn from the kit's device
+# generators (sky130::*_draw) with straight wiring written here. Run by `make layout`:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+# It writes build/gds/CELL.gds for each cell. Coordinates are in um; every cell is flat.
+#
+# Conventions used by all three cells:
+#   - MOS devices are rows of 15 um fingers (nfet_g5v0d10v5, L 0.5 um, pitch 0.79 um). Each row has
+#     vertical metal1 strips on its source/drain contacts; metal2 rails run across the rows and take
+#     a via1 only on the strips of their own net. Gate contacts sit in a metal1 bar above and below
+#     every row. Each generator call draws its own p+ guard ring (the body, tied to vss).
+#   - MIM capacitors are 30 um wide units (cap_mim_m3_1); a section's bottom plates share one metal3
+#     plane, its top plates (metal4) are joined by a metal4 bar outside the array.
+#   - Every port is labelled on metal; inner nets carry the schematic's names as labels.
+
+set OUT [expr {[info exists ::env(CORE_OUT)] ? $::env(CORE_OUT) : "build/gds"}]
+file mkdir $OUT
+
+# ---- Drawing helpers (um)
+
+proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# A label on a layer over a rectangle (the net's name in the extracted netlist).
+proc tag {name layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    label $name c $layer
+}
+
+# Port: a label that is also a port of the cell, in the schematic's order.
+set ::portnum 0
+proc pin {name layer x1 y1 x2 y2} {
+    tag $name $layer $x1 $y1 $x2 $y2
+    port make [incr ::portnum]
+}
+
+# A via of one type over a rectangle, with both its metals grown 0.1 um around it (enclosure rules).
+proc via {type x1 y1 x2 y2} {
+    set metals [dict get {mcon {li m1} via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}} $type]
+    foreach m $metals { rect $m [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}] }
+    rect $type $x1 $y1 $x2 $y2
+}
+
+proc at {x y} { box values [g $x]um [g $y]um [g $x]um [g $y]um }
+
+# The generators draw at the origin of the cell being edited, so each distinct device is drawn once
+# in its own subcell (named after the leaf cell and its sizes) and placed with its origin at (x, y).
+set ::made {}
+proc place {dev tag params x y} {
+    set parent $::top
+    set name [string map {. p} "${parent}_${tag}"]
+    if {[lsearch -exact $::made $name] < 0} {
+        load $name
+        sky130::sky130_fd_pr__${dev}_draw [dict merge [sky130::sky130_fd_pr__${dev}_defaults] $params]
+        lappend ::made $name
+        load $parent
+    }
+    at $x $y
+    getcell $name child 0 0
+}
+
+# nfet_g5v0d10v5 rows centred at (x, y): nf fingers of w um, m rows, with a guard ring whose top and
+# bottom sides carry metal1 (for the body's tie to vss).
+proc nfet5 {x y w nf m} {
+    place nfet_g5v0d10v5 n${w}x${nf}x${m} [list w $w l 0.5 nf $nf m $m viagt 100 viagb 100] $x $y
+}
+
+# Geometry of an nfet5 row (measured from the generator, L 0.5 um):
+#   strip i (0..nf) centre x: x0 + (i - nf/2) * 0.79, metal1 0.23 wide, y within row centre +- w/2
+#   finger j (0..nf-1) gate pad: x0 + (j + 0.5 - nf/2) * 0.79 +- 0.23, y at row centre +- (w/2 + 0.16 .. w/2 + 0.39)
+#   rows of one call are w + 1.09 apart; the guard ring's metal1 is centred w/2 + 0.965 beyond the
+#   outer row's centre, and spans x0 +- (nf/2 * 0.79 + 0.645)
+set PITCH 0.79
+proc strip_x {x0 nf i} { return [expr {$x0 + ($i - $nf / 2.0) * $::PITCH}] }
+proc pad_x {x0 nf j} { return [expr {$x0 + ($j + 0.5 - $nf / 2.0) * $::PITCH}] }
+
+# via1 on the strips of one parity (0 even, 1 odd) of a row, over y1..y2.
+proc strip_vias {x0 nf parity y1 y2} {
+    for {set i $parity} {$i <= $nf} {incr i 2} {
+        set xs [strip_x $x0 $nf $i]
+        rect m1 [expr {$xs - 0.13}] [expr {$y1 - 0.03}] [expr {$xs + 0.13}] [expr {$y2 + 0.03}]
+        rect via1 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.13}] $y2
+    }
+}
+
+# The metal1 gate bar of a row at height yc (pad centre), from xa to xb (it covers every pad).
+proc gate_bar {yc xa xb} {
+    rect m1 $xa [expr {$yc - 0.115}] $xb [expr {$yc + 0.115}]
+}
+
+# One MIM unit (w x l um) of cap_mim_m3_1 centred on its cell at (x, y).
+proc mim {x y w l} {
+    place cap_mim_m3_1 c${w}x${l} [list w $w l $l nx 1 ny 1] $x $y
+}
+
+# A column of MIM units (w x l) at x, one per y in ys: top plates joined by metal4 bridges up to ytop
+# (the bar above the array), bottom plates left to the caller's metal3 plane. Returns nothing.
+proc mim_column {x ys w l ytop} {
+    foreach y $ys { mim $x $y $w $l }
+    set ylo [lindex [lsort -real $ys] 0]
+    # a 6 um metal4 spine through the unit cells, over the top plates, up to the bar
+    rect m4 [expr {$x - 3.73}] $ylo [expr {$x + 2.27}] $ytop
+}
+
+# ---------------------------------------------------------------------------------------------------
+# A series pair of nfet_g5v0d10v5 (lower device: source at the outer rails, gate from the left trunk;
+# upper device: drain at the centre rail, gate from the right trunk), centred at (x0, y0), each device
+# in two rows of nf fingers of w um:
+#   y0 + 3/2 s   lower device, row a   (outer rail above, mid rail below)
+#   y0 + 1/2 s   upper device, row a   (mid rail above, centre rail below)
+#   y0 - 1/2 s   upper device, row b   (centre rail above, mid rail below)
+#   y0 - 3/2 s   lower device, row b   (mid rail above, outer rail below)
+# with s = w + 1.93 um, so neighbouring rows share the guard ring between them and the stack is
+# mirrored about its centre rail, and each device's two rows about its own rails. The outer rails
+# join in a metal2 trunk on the right, the mid rails in a metal2 trunk on the left; the centre rail
+# rises to a metal3 band over it. Each gate trunk (metal1) has a via1/via2 stack at y0 (metal3 there).
+# Sets ::st(...) to the x of the trunks for the caller's wiring.
+proc stack {x0 y0 w nf} {
+    set s [expr {$w + 1.93}]
+    set h [expr {$w / 2.0}]
+    set ya [expr {$y0 + 1.5 * $s}] ; set y2a [expr {$y0 + 0.5 * $s}]
+    set y2b [expr {$y0 - 0.5 * $s}] ; set yb [expr {$y0 - 1.5 * $s}]
+    set yr [expr {2.0 * $s}]
+    foreach y [list $ya $y2a $y2b $yb] { nfet5 $x0 $y $w $nf 1 }
+    set hx [expr {$nf / 2.0 * $::PITCH + 0.815}]
+    set xl [expr {$x0 - $hx + 0.14}] ; set xr [expr {$x0 + $hx - 0.14}]
+    set tl1 [expr {$x0 - $hx - 2.06}] ; set tl2 [expr {$x0 - $hx - 1.06}]
+    set ml1 [expr {$x0 - $hx - 5.56}] ; set ml2 [expr {$x0 - $hx - 3.06}]
+    set tr1 [expr {$x0 + $hx + 1.06}] ; set tr2 [expr {$x0 + $hx + 2.06}]
+    set or1 [expr {$x0 + $hx + 3.06}] ; set or2 [expr {$x0 + $hx + 5.56}]
+    array set ::st [list tl $tl1 tr $tr1 ml $ml1 or $or1 or2 $or2 xl $xl xr $xr \
+        top [expr {$y0 + $yr + 0.3}] bot [expr {$y0 - $yr - 0.3}]]
+
+    # metal2 rails (y ranges inside the rows' strips, so a via1 lands only where it is placed)
+    rect m2 $xl [expr {$ya + 0.6}] $or2 [expr {$y0 + $yr + 0.3}]
+    rect m2 $xl [expr {$y0 - $yr - 0.3}] $or2 [expr {$yb - 0.6}]
+    rect m2 $ml1 [expr {$y2a + 0.6}] $xr [expr {$ya - 0.6}]
+    rect m2 $ml1 [expr {$yb + 0.6}] $xr [expr {$y2b - 0.6}]
+    rect m2 $xl [expr {$y2b + 0.6}] $xr [expr {$y2a - 0.6}]
+    rect m2 $ml1 [expr {$yb + 0.6}] $ml2 [expr {$ya - 0.6}]
+    rect m2 $or1 [expr {$y0 - $yr - 0.3}] $or2 [expr {$y0 + $yr + 0.3}]
+
+    # lower device: odd strips outer, even strips mid. Upper device: even strips centre, odd strips mid.
+    strip_vias $x0 $nf 1 [expr {$ya + 0.8}] [expr {$ya + $h - 0.2}]
+    strip_vias $x0 $nf 1 [expr {$yb - $h + 0.2}] [expr {$yb - 0.8}]
+    strip_vias $x0 $nf 0 [expr {$ya - $h + 0.2}] [expr {$ya - 0.8}]
+    strip_vias $x0 $nf 0 [expr {$yb + 0.8}] [expr {$yb + $h - 0.2}]
+    strip_vias $x0 $nf 1 [expr {$y2a + 0.8}] [expr {$y2a + $h - 0.2}]
+    strip_vias $x0 $nf 0 [expr {$y2a - $h + 0.2}] [expr {$y2a - 0.8}]
+    strip_vias $x0 $nf 0 [expr {$y2b + 0.8}] [expr {$y2b + $h - 0.2}]
+    strip_vias $x0 $nf 1 [expr {$y2b - $h + 0.2}] [expr {$y2b - 0.8}]
+    ring_vias $x0 $nf [expr {$y0 + $yr}]
+    ring_vias $x0 $nf [expr {$y0 - $yr}]
+
+    # gates: pad rows at row centre +- (w/2 + 0.275)
+    set padl [expr {[pad_x $x0 $nf 0] - 0.23}]
+    set padr [expr {[pad_x $x0 $nf [expr {$nf - 1}]] + 0.23}]
+    set po [expr {$h + 0.275}]
+    foreach y [list $ya $yb] {
+        gate_bar [expr {$y + $po}] $tl1 $padr
+        gate_bar [expr {$y - $po}] $tl1 $padr
+    }
+    foreach y [list $y2a $y2b] {
+        gate_bar [expr {$y + $po}] $padl $tr2
+        gate_bar [expr {$y - $po}] $padl $tr2
+    }
+    rect m1 $tl1 [expr {$yb - $h - 0.39}] $tl2 [expr {$ya + $h + 0.39}]
+    rect m1 $tr1 [expr {$y2b - $h - 0.39}] $tr2 [expr {$y2a + $h + 0.39}]
+
+    # centre rail up to metal3
+    rect m3 [expr {$xl + 0.3}] [expr {$y2b + 0.865}] [expr {$xr - 0.3}] [expr {$y2a - 0.865}]
+    rect via2 [expr {$xl + 0.8}] [expr {$y2b + 1.265}] [expr {$xr - 0.8}] [expr {$y2a - 1.265}]
+
+    # gate trunks to metal3 at y0
+    via via1 [expr {$tl1 + 0.1}] [expr {$y0 - 3}] [expr {$tl2 - 0.1}] [expr {$y0 - 1}]
+    via via2 [expr {$tl1 + 0.1}] [expr {$y0 + 1}] [expr {$tl2 - 0.1}] [expr {$y0 + 3}]
+    rect m2 $tl1 [expr {$y0 - 3.1}] $tl2 [expr {$y0 + 3.1}]
+    via via1 [expr {$tr1 + 0.1}] [expr {$y0 - 4.5}] [expr {$tr2 - 0.1}] [expr {$y0 - 2.5}]
+    via via2 [expr {$tr1 + 0.1}] [expr {$y0 - 1}] [expr {$tr2 - 0.1}] [expr {$y0 + 1}]
+    rect m2 $tr1 [expr {$y0 - 4.6}] $tr2 [expr {$y0 + 1.1}]
+}
+
+# via1 from a guard ring's metal1 side (centred at y) to the metal2 above it.
+proc ring_vias {x0 nf y} {
+    set rh [expr {$nf / 2.0 * $::PITCH + 0.645}]
+    set in [expr {$rh > 5 ? 1.27 : 0.3}]
+    rect m1 [expr {$x0 - $rh + $in - 0.1}] [expr {$y - 0.13}] [expr {$x0 + $rh - $in + 0.1}] [expr {$y + 0.13}]
+    rect via1 [expr {$x0 - $rh + $in}] [expr {$y - 0.13}] [expr {$x0 + $rh - $in}] [expr {$y + 0.13}]
+}
+
+# An inverter of nfet_g5v0d10v5 over pfet_g5v0d10v5 at x: nf fingers of w um each. The nfet's bottom
+# guard ring is at yn, the pfet's top ring at yp (below it); between them the output strap (metal2,
+# at x) joins the two drains. The nfet's sources and body rise in metal2 to y = vss (a bus above), the
+# pfet's fall to y = vdd (a bus below). The gates join in a metal1 trunk on the left; ::inv_trunk is
+# its left edge.
+proc inv {x yn yp wn nfn wp nfp vss vdd} {
+    set cn [expr {$yn + $wn / 2.0 + 0.965}]
+    set cp [expr {$yp - $wp / 2.0 - 1.01}]
+    nfet5 $x $cn $wn $nfn 1
+    place pfet_g5v0d10v5 p${wp}x${nfp} [list w $wp l 0.5 nf $nfp m 1 viagt 100 viagb 100] $x $cp
+    set hn [expr {$nfn / 2.0 * $::PITCH + 0.6}]
+    set hp [expr {$nfp / 2.0 * $::PITCH + 0.6}]
+    # nfet: odd strips vss (upper half), even strips out (lower half)
+    strip_vias $x $nfn 1 [expr {$cn + 0.25}] [expr {$cn + $wn / 2.0 - 0.2}]
+    strip_vias $x $nfn 0 [expr {$cn - $wn / 2.0 + 0.2}] [expr {$cn - 0.25}]
+    rect m2 [expr {$x - $hn}] [expr {$cn + 0.15}] [expr {$x + $hn}] $vss
+    rect m2 [expr {$x - $hn}] $yn [expr {$x + $hn}] [expr {$cn - 0.25}]
+    ring_vias $x $nfn [expr {$cn + $wn / 2.0 + 0.965}]
+    # pfet: even strips out (upper half), odd strips vdd (lower half)
+    strip_vias $x $nfp 0 [expr {$cp + 0.25}] [expr {$cp + $wp / 2.0 - 0.2}]
+    strip_vias $x $nfp 1 [expr {$cp - $wp / 2.0 + 0.2}] [expr {$cp - 0.25}]
+    rect m2 [expr {$x - $hp}] [expr {$cp + 0.15}] [expr {$x + $hp}] $yp
+    rect m2 [expr {$x - $hp}] $vdd [expr {$x + $hp}] [expr {$cp - 0.25}]
+    ring_vias $x $nfp [expr {$cp - $wp / 2.0 - 1.01}]
+    # output strap
+    rect m2 [expr {$x - 0.5}] $yp [expr {$x + 0.5}] $yn
+    # gates
+    set hx [expr {max($nfn, $nfp) / 2.0 * $::PITCH + 0.815}]
+    set t1 [expr {$x - $hx - 2.06}] ; set t2 [expr {$x - $hx - 1.06}]
+    set ::inv_trunk $t1
+    gate_bar [expr {$cn + $wn / 2.0 + 0.275}] $t1 [expr {[pad_x $x $nfn [expr {$nfn - 1}]] + 0.23}]
+    gate_bar [expr {$cn - $wn / 2.0 - 0.275}] $t1 [expr {[pad_x $x $nfn [expr {$nfn - 1}]] + 0.23}]
+    gate_bar [expr {$cp + $wp / 2.0 + 0.32}] $t1 [expr {[pad_x $x $nfp [expr {$nfp - 1}]] + 0.23}]
+    gate_bar [expr {$cp - $wp / 2.0 - 0.32}] $t1 [expr {[pad_x $x $nfp [expr {$nfp - 1}]] + 0.23}]
+    rect m1 $t1 [expr {$cp - $wp / 2.0 - 0.435}] $t2 [expr {$cn + $wn / 2.0 + 0.39}]
+}
+
+# res_high_po_0p35 of length l, vertical, centred at (x, y); its ends are taken up to metal2 and
+# via2 beyond the resistor's guard ring: metal3 pads at y +- (l/2 + 3.5).
+proc rpoly {x y l} {
+    place res_high_po_0p35 r0p35x${l} [list w 0.35 l $l nx 1] $x $y
+    set e [expr {$l / 2.0}]
+    foreach sg {1 -1} {
+        set y1 [expr {$y + $sg * ($e + 0.05)}] ; set y2 [expr {$y + $sg * ($e + 1.9)}]
+        rect m1 [expr {$x - 0.2}] [expr {min($y1, $y2)}] [expr {$x + 0.2}] [expr {max($y1, $y2)}]
+        via via1 [expr {$x - 0.15}] [expr {min($y1, $y2) + 0.2}] [expr {$x + 0.15}] [expr {max($y1, $y2) - 0.2}]
+        set y3 [expr {$y + $sg * ($e + 3.0)}] ; set y4 [expr {$y + $sg * ($e + 4.0)}]
+        rect m2 [expr {$x - 0.4}] [expr {min($y1, $y4) + 0.1}] [expr {$x + 0.4}] [expr {max($y1, $y4) - 0.1}]
+        via via2 [expr {$x - 0.3}] [expr {min($y3, $y4)}] [expr {$x + 0.3}] [expr {max($y3, $y4)}]
+    }
+}
+
+# ---------------------------------------------------------------------------------------------------
+# pa_cell: the cascode. Both devices are 150 fingers of 15 um (2.25 mm), in the stack above (rows of
+# 75): XM1 is the lower device (gate vgb, sources on the vss rails), XM2 the upper (gate vcas, drain on
+# the centre rail). The gate coupling cap Cc (11 units, drv over vgb) stands to the left, the cascode
+# decoupling Cd (11 units, vcas over vss) to the right.
+proc pa_cell {} {
+    global OUT
+    set ::portnum 0
+    set ::top pa_cell
+    load pa_cell
+    stack 0 0 15 75
+
+    # caps: unit cells 33.06 x 31.6 um; rows at +-15.8 and +-47.4; the outer column lacks its bottom unit
+    set rows {-47.4 -15.8 15.8 47.4}
+    set ytop 66.2
+    # Cc (left): top plates drv, bottom plates vgb
+    set cx {-55.93 -88.99 -122.05}
+    mim_column [lindex $cx 0] $rows 30 30 $ytop
+    mim_column [lindex $cx 1] $rows 30 30 $ytop
+    mim_column [lindex $cx 2] [lrange $rows 1 end] 30 30 $ytop
+    rect m3 -137.98 -62.6 -40 62.6
+    rect m4 -137.7 63.2 -40 $ytop
+    # Cd (right): top plates vcas, bottom plates vss
+    set dx {55.93 88.99 122.05}
+    mim_column [lindex $dx 0] $rows 30 30 $ytop
+    mim_column [lindex $dx 1] $rows 30 30 $ytop
+    mim_column [lindex $dx 2] [lrange $rows 1 end] 30 30 $ytop
+    rect m3 40 -62.6 137.98 62.6
+    rect m4 40.2 63.2 136.4 $ytop
+
+    # vgb: the left trunk's metal3 to Cc's bottom plane
+    rect m3 -40 0.9 $::st(tl) 3.1
+    # vcas: the right trunk's metal3 up through via3 to metal4, to Cd's first column
+    rect m3 $::st(tr) -1.1 [expr {$::st(tr) + 1}] 4.6
+    via via3 [expr {$::st(tr) + 0.1}] 2.5 [expr {$::st(tr) + 0.9}] 4.5
+    rect m4 $::st(tr) 2.4 [expr {[lindex $dx 0] - 3}] 4.6
+    # vss: the right trunk (metal2) -> via2 -> metal3 to Cd's bottom plane
+    rect m3 $::st(or) -10 40 -5
+    via via2 [expr {$::st(or) + 0.2}] -9.8 [expr {$::st(or2) - 0.2}] -5.2
+
+    # ports (schematic order: drain drv vgb vcas vss) and the inner node
+    pin drain m3 -10 -2 10 2
+    pin drv m4 -100 64 -80 65.5
+    pin vgb m1 [expr {$::st(tl) + 0.1}] -20 [expr {$::st(tl) + 0.9}] -10
+    pin vcas m1 [expr {$::st(tr) + 0.1}] -10 [expr {$::st(tr) + 0.9}] -6
+    pin vss m2 [expr {$::st(or) + 0.1}] -20 [expr {$::st(or2) - 0.1}] -12
+    tag mid m2 [expr {$::st(ml) + 0.1}] -4 [expr {$::st(ml) + 2.4}] 4
+
+    save_cell pa_cell
+}
+
+# ---------------------------------------------------------------------------------------------------
+# bank_pri: one row of MIM units (x = 0, 33.06, ...): Cf (1 unit 30 x 28.87), Ca (2 units 30 x 27.21),
+# Cb (3 units 30 x 27.1), each section's units alike and of the schematic's size. Top plates (drain)
+# join in a metal4 bar above; each section's bottom plates share a metal3 plane. Under each switched
+# section stands its switch, the series pair as a stack (lower device gate ag/bg, upper gate vdd,
+# centre rail xa/xb rising in metal3 into the section's plane). Beside each stack, its off-node
+# pull-up (res_high_po 0.35 x 50) from the section's plane down to ab/bb. Under the stacks: the vss bus,
+# the nfet row of the local buffers, the pfet row, the vdd bus.
+proc bank_pri {} {
+    set ::portnum 0
+    set ::top bank_pri
+    load bank_pri
+    set pitch 33.06
+    # sections: {x l} of each unit
+    set cf {0}
+    set ca [list $pitch [expr {2 * $pitch}]]
+    set cb [list [expr {3 * $pitch}] [expr {4 * $pitch}] [expr {5 * $pitch}]]
+    set ytop 19.5
+    foreach x $cf { mim_column $x {0} 30 28.87 $ytop }
+    foreach x $ca { mim_column $x {0} 30 27.21 $ytop }
+    foreach x $cb { mim_column $x {0} 30 27.1 $ytop }
+    rect m4 -15.7 16.5 [expr {5 * $pitch + 14.2}] $ytop
+    rect m3 [expr {[lindex $ca 0] - 15.93}] -13.805 [expr {[lindex $ca end] + 15.93}] 13.805
+    rect m3 [expr {[lindex $cb 0] - 15.93}] -13.75 [expr {[lindex $cb end] + 15.93}] 13.75
+
+    # buses and rows
+    set y0 -50
+    set vss1 -86.16 ; set vss2 -84.16
+    set yn -99 ; set yp -105
+    set vdd1 -122 ; set vdd2 -120
+    set xmin -16 ; set xmax 182
+    rect m2 $xmin $vss1 $xmax $vss2
+    rect m2 $xmin $vdd1 $xmax $vdd2
+
+    # Cf's bottom plane to vss
+    rect m3 -5 -14.5 5 [expr {$vss2 - 0.1}]
+    via via2 -4 [expr {$vss1 + 0.2}] 4 [expr {$vss2 - 0.2}]
+
+    # bit a: stack, pull-up, buffers
+    bit_pri a [expr {1.5 * $pitch}] 15 48 20.5 5 40 $y0 $yn $yp $vss1 $vss2 $vdd1 $vdd2
+    # bit b: 144 fingers of 14.9 um (2145.6 um against the schematic's 2145)
+    bit_pri b [expr {4 * $pitch}] 14.9 72 86 80 112 $y0 $yn $yp $vss1 $vss2 $vdd1 $vdd2
+
+    # ports (schematic order: drain a b vdd vss)
+    pin drain m4 40 17 60 19
+    pin a m1 [expr {$::inv1(a) + 0.1}] [expr {$yp - 1}] [expr {$::inv1(a) + 0.9}] [expr {$yp - 0.2}]
+    pin b m1 [expr {$::inv1(b) + 0.1}] [expr {$yp - 1}] [expr {$::inv1(b) + 0.9}] [expr {$yp - 0.2}]
+    pin vdd m2 [expr {$xmin + 1}] [expr {$vdd1 + 0.2}] [expr {$xmin + 10}] [expr {$vdd2 - 0.2}]
+    pin vss m2 [expr {$xmin + 1}] [expr {$vss1 + 0.2}] [expr {$xmin + 10}] [expr {$vss2 - 0.2}]
+
+    save_cell bank_pri
+}
+
+# One bit of bank_pri: section node x$n (the plane above xs), stack at xs (w, nf), pull-up at xr,
+# buffers at x1 (a -> $n b) and x2 ($n b -> $n g).
+proc bit_pri {n xs w nf xr x1 x2 y0 yn yp vss1 vss2 vdd1 vdd2} {
+    stack $xs $y0 $w $nf
+    # centre rail (x$n) up into the section's plane
+    rect m3 [expr {$xs - 5}] $y0 [expr {$xs + 5}] -13
+    tag x$n m3 [expr {$xs - 4}] [expr {$y0 + 12}] [expr {$xs + 4}] [expr {$y0 + 14}]
+    tag y$n m2 [expr {$::st(ml) + 0.1}] [expr {$y0 - 4}] [expr {$::st(ml) + 2.4}] [expr {$y0 + 4}]
+    # outer rails down to the vss bus
+    rect m2 $::st(xl) $vss2 $::st(or2) [expr {$::st(bot) + 0.1}]
+    # upper gates from the vdd bus
+    set tr $::st(tr)
+    rect m3 $tr [expr {$vdd1 + 0.1}] [expr {$tr + 1}] [expr {$y0 + 1.1}]
+    via via2 [expr {$tr + 0.1}] [expr {$vdd1 + 0.2}] [expr {$tr + 0.9}] [expr {$vdd2 - 0.2}]
+    set tl $::st(tl)
+    # buffers
+    inv $x1 $yn $yp 2 1 5 1 $vss1 $vdd2
+    set ::inv1($n) $::inv_trunk
+    inv $x2 $yn $yp 10 2 12.5 4 $vss1 $vdd2
+    set t2 $::inv_trunk
+    # ${n}b: first output -> second input, and the pull-up's lower end
+    rect m2 [expr {$x1 - 0.5}] [expr {$yn - 2.5}] [expr {$t2 + 1}] [expr {$yn - 1.5}]
+    via via1 [expr {$t2 + 0.1}] [expr {$yn - 2.4}] [expr {$t2 + 0.9}] [expr {$yn - 1.6}]
+    tag ${n}b m2 [expr {$x1 + 3}] [expr {$yn - 2.4}] [expr {$x1 + 5}] [expr {$yn - 1.6}]
+    set yr [expr {$y0 + 6.55}]
+    rpoly $xr $yr 50
+    rect m3 [expr {$xr - 0.5}] [expr {$yr - 29.1}] [expr {$xr + 0.5}] [expr {$yn - 1.5}]
+    via via2 [expr {$xr - 0.3}] [expr {$yn - 2.4}] [expr {$xr + 0.3}] [expr {$yn - 1.6}]
+    # and its upper end into the section's plane
+    rect m3 [expr {$xr - 0.5}] [expr {$yr + 28}] [expr {$xr + 0.5}] -13
+    # ${n}g: second output -> the stack's lower gates
+    via via2 [expr {$x2 - 0.4}] [expr {$yn - 4.5}] [expr {$x2 + 0.4}] [expr {$yn - 3.5}]
+    rect m3 $tl [expr {$yn - 4.6}] [expr {$x2 + 0.5}] [expr {$yn - 3.4}]
+    rect m3 $tl [expr {$yn - 4.6}] [expr {$tl + 1}] [expr {$y0 + 3.1}]
+    tag ${n}g m3 [expr {$tl + 0.1}] [expr {$y0 - 20}] [expr {$tl + 0.9}] [expr {$y0 - 10}]
+}
+
+proc save_cell {name} {
+    global OUT
+    select top cell
+    puts "CELL $name bbox_um [box values]"
+    gds write $OUT/$name.gds
+}
+
+proc check_drc {name} {
+    load $name
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n [drc list count total]
+    puts "DRC $name $n"
+    if {$n > 0} {
+        foreach {why boxes} [drc listall why] {
+            puts "  $why: [llength $boxes] e.g. [lindex $boxes 0]"
+        }
+    }
+}
+
+set cells [expr {[info exists ::env(CORE_CELLS)] ? $::env(CORE_CELLS) : "pa_cell bank_pri"}]
+foreach c $cells { $c }
+if {[info exists ::env(CORE_DRC)]} { foreach c $cells { check_drc $c } }
+quit -noprompt
