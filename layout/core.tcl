@@ -196,7 +196,7 @@ proc ring_vias {x0 nf y} {
 # at x) joins the two drains. The nfet's sources and body rise in metal2 to y = vss (a bus above), the
 # pfet's fall to y = vdd (a bus below). The gates join in a metal1 trunk on the left; ::inv_trunk is
 # its left edge.
-proc inv {x yn yp wn nfn wp nfp vss vdd} {
+proc inv {x yn yp wn nfn wp nfp vss vdd {psrc ""}} {
     set cn [expr {$yn + $wn / 2.0 + 0.965}]
     set cp [expr {$yp - $wp / 2.0 - 1.01}]
     nfet5 $x $cn $wn $nfn 1
@@ -213,7 +213,14 @@ proc inv {x yn yp wn nfn wp nfp vss vdd} {
     strip_vias $x $nfp 0 [expr {$cp + 0.25}] [expr {$cp + $wp / 2.0 - 0.2}]
     strip_vias $x $nfp 1 [expr {$cp - $wp / 2.0 + 0.2}] [expr {$cp - 0.25}]
     rect m2 [expr {$x - $hp}] [expr {$cp + 0.15}] [expr {$x + $hp}] $yp
-    rect m2 [expr {$x - $hp}] $vdd [expr {$x + $hp}] [expr {$cp - 0.25}]
+    if {$psrc eq ""} {
+        rect m2 [expr {$x - $hp}] $vdd [expr {$x + $hp}] [expr {$cp - 0.25}]
+    } else {
+        # sources on their own rail, taken up to metal3 at y = psrc; the body alone to the vdd bus
+        rect m2 [expr {$x - $hp}] [expr {$cp - $wp / 2.0}] [expr {$x + $hp}] [expr {$cp - 0.25}]
+        via via2 [expr {$x - 1}] [expr {$psrc - 0.4}] [expr {$x + 1}] [expr {$psrc + 0.4}]
+        rect m2 [expr {$x - $hp}] $vdd [expr {$x + $hp}] [expr {$cp - $wp / 2.0 - 0.7}]
+    }
     ring_vias $x $nfp [expr {$cp - $wp / 2.0 - 1.01}]
     # output strap
     rect m2 [expr {$x - 0.5}] $yp [expr {$x + 0.5}] $yn
@@ -228,10 +235,11 @@ proc inv {x yn yp wn nfn wp nfp vss vdd} {
     rect m1 $t1 [expr {$cp - $wp / 2.0 - 0.435}] $t2 [expr {$cn + $wn / 2.0 + 0.39}]
 }
 
-# res_high_po_0p35 of length l, vertical, centred at (x, y); its ends are taken up to metal2 and
-# via2 beyond the resistor's guard ring: metal3 pads at y +- (l/2 + 3.5).
-proc rpoly {x y l} {
-    place res_high_po_0p35 r0p35x${l} [list w 0.35 l $l nx 1] $x $y
+# res_high_po of width w (0.35 or 1.41) and length l, vertical, centred at (x, y); its ends are taken
+# up to metal2 and via2 beyond the resistor's guard ring: metal3 pads at y +- (l/2 + 3.5).
+proc rpoly {x y w l} {
+    set kind [dict get {0.35 0p35 1.41 1p41} $w]
+    place res_high_po_$kind r${kind}x${l} [list w $w l $l nx 1] $x $y
     set e [expr {$l / 2.0}]
     foreach sg {1 -1} {
         set y1 [expr {$y + $sg * ($e + 0.05)}] ; set y2 [expr {$y + $sg * ($e + 1.9)}]
@@ -372,7 +380,7 @@ proc bit_pri {n xs w nf xr x1 x2 y0 yn yp vss1 vss2 vdd1 vdd2} {
     via via1 [expr {$t2 + 0.1}] [expr {$yn - 2.4}] [expr {$t2 + 0.9}] [expr {$yn - 1.6}]
     tag ${n}b m2 [expr {$x1 + 3}] [expr {$yn - 2.4}] [expr {$x1 + 5}] [expr {$yn - 1.6}]
     set yr [expr {$y0 + 6.55}]
-    rpoly $xr $yr 50
+    rpoly $xr $yr 0.35 50
     rect m3 [expr {$xr - 0.5}] [expr {$yr - 29.1}] [expr {$xr + 0.5}] [expr {$yn - 1.5}]
     via via2 [expr {$xr - 0.3}] [expr {$yn - 2.4}] [expr {$xr + 0.3}] [expr {$yn - 1.6}]
     # and its upper end into the section's plane
@@ -382,6 +390,165 @@ proc bit_pri {n xs w nf xr x1 x2 y0 yn yp vss1 vss2 vdd1 vdd2} {
     rect m3 $tl [expr {$yn - 4.6}] [expr {$x2 + 0.5}] [expr {$yn - 3.4}]
     rect m3 $tl [expr {$yn - 4.6}] [expr {$tl + 1}] [expr {$y0 + 3.1}]
     tag ${n}g m3 [expr {$tl + 0.1}] [expr {$y0 - 20}] [expr {$tl + 0.9}] [expr {$y0 - 10}]
+}
+
+# ---------------------------------------------------------------------------------------------------
+# A single nfet_g5v0d10v5 switch in R rows (R even) of nf fingers of w um, centred on x0, its top guard
+# ring at ytop. Rails lie on the guard rings between rows: the even ones (the outer two among them)
+# take the sources (vss) and run right to a metal2 trunk, the odd ones take the drain and rise by via2
+# to a metal3 strap (x0 + sx1 .. x0 + sx2, drawn by the caller down to ::sw(dlow)). The gate bars run
+# to a metal1 trunk on the left, which rises by via1, via2, via3 to metal4 above the top ring
+# (::sw(g4x), ::sw(g4y): the metal4 pad's corner). Sets ::sw(...) for the caller.
+proc swrows {x0 ytop w nf R sx1 sx2} {
+    set s [expr {$w + 1.93}]
+    set h [expr {$w / 2.0}]
+    set hx [expr {$nf / 2.0 * $::PITCH + 0.815}]
+    set xl [expr {$x0 - $hx + 0.14}] ; set xr [expr {$x0 + $hx - 0.14}]
+    set tl [expr {$x0 - $hx - 2.06}]
+    set or1 [expr {$x0 + $hx + 3.06}] ; set or2 [expr {$x0 + $hx + 5.56}]
+    set padr [expr {[pad_x $x0 $nf [expr {$nf - 1}]] + 0.23}]
+    set po [expr {$h + 0.275}]
+    for {set k 0} {$k < $R} {incr k} {
+        set c($k) [expr {$ytop - $h - 0.965 - $k * $s}]
+        nfet5 $x0 $c($k) $w $nf 1
+        gate_bar [expr {$c($k) + $po}] $tl $padr
+        gate_bar [expr {$c($k) - $po}] $tl $padr
+        # upper half on the rail above (ring k), lower half on the rail below (ring k+1); sources odd strips
+        set up [expr {$k % 2 == 0 ? 1 : 0}]
+        strip_vias $x0 $nf $up [expr {$c($k) + 0.8}] [expr {$c($k) + $h - 0.2}]
+        strip_vias $x0 $nf [expr {1 - $up}] [expr {$c($k) - $h + 0.2}] [expr {$c($k) - 0.8}]
+    }
+    for {set j 0} {$j <= $R} {incr j} {
+        set yj [expr {$ytop - $j * $s}]
+        set y1 [expr {$j == $R ? $yj - 0.3 : $c($j) + 0.6}]
+        set y2 [expr {$j == 0 ? $yj + 0.3 : $c([expr {$j - 1}]) - 0.6}]
+        if {$j % 2 == 0} {
+            rect m2 $xl $y1 $or2 $y2
+            ring_vias $x0 $nf $yj
+        } else {
+            rect m2 $xl $y1 $xr $y2
+            rect via2 [expr {$x0 + $sx1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x0 + $sx2 - 0.4}] [expr {$y2 - 0.4}]
+            set dlow $y1
+        }
+    }
+    set ybot [expr {$ytop - $R * $s}]
+    rect m2 $or1 [expr {$ybot - 0.3}] $or2 [expr {$ytop + 0.3}]
+    # gate trunk and its way up to metal4 above the top ring
+    rect m1 $tl [expr {$c([expr {$R - 1}]) - $po - 0.115}] [expr {$tl + 1}] [expr {$ytop + 2.4}]
+    set yv [expr {$ytop + 1.9}]
+    via via1 [expr {$tl + 0.1}] [expr {$yv - 0.4}] [expr {$tl + 0.9}] [expr {$yv + 0.4}]
+    rect m2 $tl [expr {$yv - 0.5}] [expr {$tl + 4.3}] [expr {$yv + 0.5}]
+    via via2 [expr {$tl + 1.7}] [expr {$yv - 0.4}] [expr {$tl + 2.5}] [expr {$yv + 0.4}]
+    rect m3 [expr {$tl + 1.6}] [expr {$yv - 0.5}] [expr {$tl + 4.3}] [expr {$yv + 0.5}]
+    via via3 [expr {$tl + 3.4}] [expr {$yv - 0.4}] [expr {$tl + 4.2}] [expr {$yv + 0.4}]
+    array set ::sw [list tl $tl or $or1 or2 $or2 xl $xl xr $xr bot [expr {$ybot - 0.3}] dlow $dlow \
+        g4x [expr {$tl + 3.3}] g4y [expr {$yv - 0.5}]]
+}
+
+# ---------------------------------------------------------------------------------------------------
+# bank_sec: MIM units in three rows (y = 0, 31.6, 63.2) and seven columns (33.06 um): Cf (4 units
+# 30 x 29.83, two columns of two), Ca (6 units 30 x 27.99, two columns of three), Cb (9 units
+# 30 x 27.78, three columns of three); each section's units alike and of the schematic's size. Top
+# plates (out) join in a metal4 bar above; each section's bottom plates share a metal3 plane. Under
+# Ca and Cb stand their switches (XSa: 4 rows of 106 fingers of 15.09 um = 6398 um against 6400;
+# XSb: 6 rows of 106 of 15.02 um = 9553 um against 9552), each drain strap rising into its section's
+# plane. Below them the vss bus, the nfet row, the pfet row and the vdd bus of the buffers and of the
+# off-node inverters (whose pfets' sources share a metal3 vsoff line); each off-node resistor
+# (res_high_po 1.41 x 12.1) stands between its section and its inverter.
+proc bank_sec {} {
+    set ::portnum 0
+    set ::top bank_sec
+    load bank_sec
+    set p 33.06
+    set ytop 83
+    foreach x [list 0 $p] { mim_column $x {0 31.6} 30 29.83 $ytop }
+    foreach x [list [expr {2 * $p}] [expr {3 * $p}]] { mim_column $x {0 31.6 63.2} 30 27.99 $ytop }
+    foreach x [list [expr {4 * $p}] [expr {5 * $p}] [expr {6 * $p}]] { mim_column $x {0 31.6 63.2} 30 27.78 $ytop }
+    rect m4 -15.7 [expr {$ytop - 3}] [expr {6 * $p + 14.2}] $ytop
+    rect m3 -15.93 -15.115 [expr {$p + 15.93}] 46.715
+    rect m3 [expr {2 * $p - 15.93}] -14.195 [expr {3 * $p + 15.93}] 77.395
+    rect m3 [expr {4 * $p - 15.93}] -14.09 [expr {6 * $p + 15.93}] 77.29
+
+    set vss1 -123.3 ; set vss2 -121.3
+    set yn -140 ; set yp -146
+    set vdd1 -165.5 ; set vdd2 -163.5
+    set xmin -16 ; set xmax 215
+    rect m2 $xmin $vss1 $xmax $vss2
+    rect m2 $xmin $vdd1 $xmax $vdd2
+    # Cf's bottom plane to vss
+    rect m3 -12 -15 -4 [expr {$vss2 - 0.1}]
+    via via2 -11 [expr {$vss1 + 0.2}] -5 [expr {$vss2 - 0.2}]
+
+    # switches
+    swrows 55 -19 15.09 106 4 -3 17
+    rect m3 52 $::sw(dlow) 72 -13.5
+    tag xa m3 53 [expr {$::sw(dlow) + 1}] 71 [expr {$::sw(dlow) + 3}]
+    rect m2 $::sw(or) $vss2 $::sw(or2) [expr {$::sw(bot) + 0.1}]
+    array set swa [array get ::sw]
+    swrows 165.3 -19 15.02 106 6 -10 10
+    rect m3 155.3 $::sw(dlow) 175.3 -13.5
+    tag xb m3 156.3 [expr {$::sw(dlow) + 1}] 174.3 [expr {$::sw(dlow) + 3}]
+    rect m2 $::sw(xl) $vss2 $::sw(or2) [expr {$::sw(bot) + 0.1}]
+    array set swb [array get ::sw]
+
+    # off-node resistors: a under its switch, into xa's strap; b between the switches, into Cb's plane
+    rpoly 60 -104 1.41 12.1
+    rect m3 59.5 -96 60.5 [expr {$swa(dlow) + 1}]
+    rect m3 59.5 [expr {$yn - 1.3}] 60.5 -111.9
+    via via2 59.7 [expr {$yn - 1.2}] 60.3 [expr {$yn - 0.4}]
+    rpoly 110 -50 1.41 12.1
+    rect m3 109.5 -42 110.5 -15.8
+    rect m3 109.5 -16.8 117.5 -15.8
+    rect m3 116.5 -16.8 117.5 -13.5
+    rect m3 109.5 [expr {$yn - 1.3}] 110.5 -57.9
+    via via2 109.7 [expr {$yn - 1.2}] 110.3 [expr {$yn - 0.4}]
+
+    # buffers and off-node inverters: a at 20, 40, 60; b at 75, 92, 110
+    set ypsrc [expr {$yp - 15 / 2.0 - 1.01 - 4}]
+    bits_sec a 20 40 60 $swa(g4x) $swa(g4y) $yn $yp $vss1 $vdd2 $ypsrc
+    bits_sec b 75 92 110 $swb(g4x) $swb(g4y) $yn $yp $vss1 $vdd2 $ypsrc
+    rect m3 59 [expr {$ypsrc - 0.5}] 111 [expr {$ypsrc + 0.5}]
+
+    # ports (schematic order: out a b vsoff vdd vss)
+    pin out m4 40 [expr {$ytop - 2.5}] 60 [expr {$ytop - 0.5}]
+    pin a m1 [expr {$::inv1(a) + 0.1}] [expr {$yp - 1}] [expr {$::inv1(a) + 0.9}] [expr {$yp - 0.2}]
+    pin b m1 [expr {$::inv1(b) + 0.1}] [expr {$yp - 1}] [expr {$::inv1(b) + 0.9}] [expr {$yp - 0.2}]
+    pin vsoff m3 80 [expr {$ypsrc - 0.4}] 90 [expr {$ypsrc + 0.4}]
+    pin vdd m2 [expr {$xmin + 1}] [expr {$vdd1 + 0.2}] [expr {$xmin + 10}] [expr {$vdd2 - 0.2}]
+    pin vss m2 [expr {$xmin + 1}] [expr {$vss1 + 0.2}] [expr {$xmin + 10}] [expr {$vss2 - 0.2}]
+
+    save_cell bank_sec
+}
+
+# One bit's devices below the bus in bank_sec: buffer 1 at x1 (n -> n b), buffer 2 at x2 (n b -> n g,
+# to the switch's gate through metal4 to (g4x, g4y)), the off-node inverter at x3 (n -> v n, its pfet's
+# source on the vsoff line at ypsrc; the resistor's metal3 lands on its output strap).
+proc bits_sec {n x1 x2 x3 g4x g4y yn yp vss1 vdd2 ypsrc} {
+    inv $x1 $yn $yp 4 1 10 1 $vss1 $vdd2
+    set t1 $::inv_trunk
+    set ::inv1($n) $t1
+    inv $x2 $yn $yp 14.29 14 12.5 8 $vss1 $vdd2
+    set t2 $::inv_trunk
+    inv $x3 $yn $yp 4 1 15 4 $vss1 $vdd2 $ypsrc
+    set t3 $::inv_trunk
+    tag v$n m2 [expr {$x3 - 0.4}] [expr {$yn - 4}] [expr {$x3 + 0.4}] [expr {$yn - 3}]
+    # input n: buffer 1's gate trunk to the off-node inverter's, in metal3
+    foreach t [list $t1 $t3] {
+        via via2 [expr {$t + 0.1}] [expr {$yn - 2.9}] [expr {$t + 0.9}] [expr {$yn - 2.1}]
+        via via1 [expr {$t + 0.1}] [expr {$yn - 1.2}] [expr {$t + 0.9}] [expr {$yn - 0.4}]
+        rect m2 $t [expr {$yn - 3}] [expr {$t + 1}] [expr {$yn - 0.3}]
+    }
+    rect m3 $t1 [expr {$yn - 3}] [expr {$t3 + 1}] [expr {$yn - 2}]
+    # ${n}b: buffer 1's output to buffer 2's gate trunk
+    rect m2 [expr {$x1 - 0.5}] [expr {$yn - 5.5}] [expr {$t2 + 1}] [expr {$yn - 4.5}]
+    via via1 [expr {$t2 + 0.1}] [expr {$yn - 5.4}] [expr {$t2 + 0.9}] [expr {$yn - 4.6}]
+    tag ${n}b m2 [expr {$x1 + 2}] [expr {$yn - 5.4}] [expr {$x1 + 4}] [expr {$yn - 4.6}]
+    # ${n}g: buffer 2's output strap up through metal3 to metal4, then to the switch's gate pad
+    via via2 [expr {$x2 - 0.4}] [expr {$yn - 1.2}] [expr {$x2 + 0.4}] [expr {$yn - 0.4}]
+    via via3 [expr {$x2 - 0.4}] [expr {$yn - 1.2}] [expr {$x2 + 0.4}] [expr {$yn - 0.4}]
+    rect m4 [expr {$x2 - 0.5}] [expr {$yn - 1.3}] [expr {$x2 + 0.5}] [expr {$g4y + 1}]
+    rect m4 [expr {min($x2 - 0.5, $g4x)}] $g4y [expr {max($x2 + 0.5, $g4x + 1)}] [expr {$g4y + 1}]
+    tag ${n}g m4 [expr {$x2 - 0.4}] [expr {$yn + 10}] [expr {$x2 + 0.4}] [expr {$yn + 12}]
 }
 
 proc save_cell {name} {
@@ -406,7 +573,7 @@ proc check_drc {name} {
     }
 }
 
-set cells [expr {[info exists ::env(CORE_CELLS)] ? $::env(CORE_CELLS) : "pa_cell bank_pri"}]
+set cells [expr {[info exists ::env(CORE_CELLS)] ? $::env(CORE_CELLS) : "pa_cell bank_pri bank_sec"}]
 foreach c $cells { $c }
 if {[info exists ::env(CORE_DRC)]} { foreach c $cells { check_drc $c } }
 quit -noprompt
