@@ -1,9 +1,12 @@
 # mirrortank: build, run and sign off.
 #   make         the amplifier at tt in all three bands: Pout, PAE, H2 and H3 (signoff sim of the pa bench)
-#   make test    pytest, then signoff run on signoff/mirrortank.toml, then the pending list
+#   make test    pytest, then signoff run on signoff/mirrortank.toml and on signoff/core.toml (the drawn
+#                core: drc, lvs, pex and its own row), then the pending list
 #   make seq     the sequencer that the wake and sleep decks co-simulate (build/seq.vvp)
 #   make probes  regenerate the stress save list from the cells (benches/inc/save_stress.spice)
 #   make network the output network's equations: bank values, zero and poles, for each band
+#   make layout  the drawn core (pa_cell, bank_pri, bank_sec) from layout/core.tcl into build/gds/ (Magic)
+#   make core-png  the picture of the drawn core (doc/img/core.png, tools/core_png.py with KLayout's module)
 #   make plots   the main curves (doc/img/*.png) from the last full sign-off run (needs matplotlib)
 
 SHELL := /bin/bash
@@ -11,17 +14,32 @@ PYTHON ?= python3
 CONFIG := signoff/mirrortank.toml
 CELLS := cells/mirrortank.spice $(filter-out cells/mirrortank.spice,$(sort $(wildcard cells/*.spice)))
 
-.PHONY: all tt seq probes network plots test pytest signoff pending clean
+.PHONY: all tt seq layout probes network plots test pytest signoff signoff-core core-png pending clean
 
 all: tt
 
 include mk/seq.mk
+
+# The drawn core: Magic in batch with the kit's rc file (no HOME needed). Each GDS is removed first and
+# must be written again, since Magic can stop on a script error without an exit status.
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := pa_cell bank_pri bank_sec
+
+layout:
+	@mkdir -p build/gds
+	rm -f $(LAYOUT_CELLS:%=build/gds/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1 || { tail -n 20 build/layout.log; exit 1; }
+	@for c in $(LAYOUT_CELLS); do test -s build/gds/$$c.gds || { tail -n 20 build/layout.log; echo "layout: build/gds/$$c.gds was not written" >&2; exit 1; }; done
+	@grep -E "^CELL " build/layout.log
 
 seq: build/seq.vvp
 
 # Pout, PAE, H2, H3 (and the rest of what pa prints) at tt in each band. A failed sim fails make.
 tt: seq
 	set -o pipefail; signoff sim $(CONFIG) pa --corner tt --at band=700,900,1200 2>&1 | grep -E "^pa |Not a sign-off|error|ERROR"
+
+core-png: layout
+	$${PYTHON_EXE:-python3} tools/core_png.py build/gds doc/img/core.png
 
 probes:
 	$(PYTHON) -m mirrortank.stress --save-list benches/pa.sp xdut $(CELLS) > benches/inc/save_stress.spice
@@ -37,14 +55,18 @@ pytest:
 
 # The sign-off run: its last line is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 # that everything that failed is on signoff/pending, which is printed after it.
-signoff: seq
+signoff: seq layout
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0
+
+# The drawn core on its own: DRC, LVS, extraction and its row (signoff/core.toml), judged the same way.
+signoff-core: layout
+	signoff run signoff/core.toml 2>&1 | tee build/signoff-core.log; test $${PIPESTATUS[0]} -eq 0
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest signoff signoff-core pending
 
 clean:
 	rm -rf build spec

@@ -554,7 +554,8 @@ proc bits_sec {n x1 x2 x3 g4x g4y yn yp vss1 vdd2 ypsrc} {
 proc save_cell {name} {
     global OUT
     select top cell
-    puts "CELL $name bbox_um [box values]"
+    set b [box values]
+    puts [format "CELL %s %.2f x %.2f um" $name [expr {([lindex $b 2] - [lindex $b 0]) / 200.0}] [expr {([lindex $b 3] - [lindex $b 1]) / 200.0}]]
     gds write $OUT/$name.gds
 }
 
