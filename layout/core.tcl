@@ -414,9 +414,15 @@ proc swrows {x0 ytop w nf R sx1 sx2} {
         gate_bar [expr {$c($k) + $po}] $tl $padr
         gate_bar [expr {$c($k) - $po}] $tl $padr
         # upper half on the rail above (ring k), lower half on the rail below (ring k+1); sources odd strips
+        # (drain strips take their vias only near the ring, under the narrow drain rail)
         set up [expr {$k % 2 == 0 ? 1 : 0}]
-        strip_vias $x0 $nf $up [expr {$c($k) + 0.8}] [expr {$c($k) + $h - 0.2}]
-        strip_vias $x0 $nf [expr {1 - $up}] [expr {$c($k) - $h + 0.2}] [expr {$c($k) - 0.8}]
+        if {$up} {
+            strip_vias $x0 $nf 1 [expr {$c($k) + 0.8}] [expr {$c($k) + $h - 0.2}]
+            strip_vias $x0 $nf 0 [expr {$c($k) - $h + 0.2}] [expr {$c($k) - $h + 1.8}]
+        } else {
+            strip_vias $x0 $nf 0 [expr {$c($k) + $h - 1.8}] [expr {$c($k) + $h - 0.2}]
+            strip_vias $x0 $nf 1 [expr {$c($k) - $h + 0.2}] [expr {$c($k) - 0.8}]
+        }
     }
     for {set j 0} {$j <= $R} {incr j} {
         set yj [expr {$ytop - $j * $s}]
@@ -426,6 +432,7 @@ proc swrows {x0 ytop w nf R sx1 sx2} {
             rect m2 $xl $y1 $or2 $y2
             ring_vias $x0 $nf $yj
         } else {
+            set y1 [expr {$yj - 3}] ; set y2 [expr {$yj + 3}]
             rect m2 $xl $y1 $xr $y2
             rect via2 [expr {$x0 + $sx1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x0 + $sx2 - 0.4}] [expr {$y2 - 0.4}]
             set dlow $y1

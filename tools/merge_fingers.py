@@ -1,0 +1,92 @@
+"""Merge the parallel fingers of an extracted netlist into one instance each, with m.
+
+    python3 tools/merge_fingers.py IN.spice OUT.spice
+
+Magic extracts every finger of a multi-finger MOS as its own instance (2.25 mm of cascode is 300 of
+them); ngspice then spends its time on thousands of identical BSIM4 instances. Fingers with the same
+model, the same terminal nets (drain and source taken in name order, with their junction areas
+swapped to match: the kit's g5v0d10v5 devices are symmetric and drawn so) and the same parameters become one instance with m = their count. Every
+other line (capacitances, resistors, MIM units) is copied unchanged, so the netlist keeps all of
+Magic's capacitance and still matches the schematic (LVS merges parallel devices the same way).
+A line this script cannot read is an error, never dropped.
+"""
+
+import re
+import sys
+from collections import OrderedDict
+
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    return lines
+
+
+def merge(text):
+    out, groups, names = [], OrderedDict(), {}
+    inside = False
+    for line in logical_lines(text):
+        words = line.split()
+        low = line.lower()
+        if low.startswith(".subckt"):
+            inside = True
+            groups.clear()
+            out.append(line)
+            continue
+        if low.startswith(".ends"):
+            for key, (first, count) in groups.items():
+                d, g, s, b, model, params = first
+                extra = [p for p in params if not p.lower().startswith("m=")]
+                out.append(f"{names[key]} {d} {g} {s} {b} {model} {' '.join(extra)} m={count}")
+            groups.clear()
+            inside = False
+            out.append(line)
+            continue
+        if inside and words and words[0][0] in "Xx" and len(words) >= 6 and MOS.fullmatch(words[5]):
+            d, g, s, b, model = words[1:6]
+            params = words[6:]
+            if any(p.lower().startswith("m=") and p.split("=", 1)[1] != "1" for p in params):
+                raise SystemExit(f"merge_fingers: {words[0]} already has m: {line}")
+            if s < d:
+                # the same finger seen from its other end: swap drain and source, with their areas
+                d, s = s, d
+                swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+                params = [swap.get(p.split("=", 1)[0].lower(), p.split("=", 1)[0]) + "=" + p.split("=", 1)[1]
+                          if "=" in p else p for p in params]
+            params = sorted(params)
+            key = (model, g, b, d, s, tuple(params))
+            if key in groups:
+                groups[key] = (groups[key][0], groups[key][1] + 1)
+            else:
+                groups[key] = ((d, g, s, b, model, params), 1)
+                names[key] = words[0]
+            continue
+        if inside and words and words[0][0] in "Xx" and any(MOS.fullmatch(w) for w in words[1:]):
+            raise SystemExit(f"merge_fingers: cannot read the MOS line: {line}")
+        out.append(line)
+    if inside:
+        raise SystemExit("merge_fingers: a .subckt has no .ends")
+    return "\n".join(out) + "\n"
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: python3 tools/merge_fingers.py IN.spice OUT.spice")
+    with open(argv[1], encoding="latin-1") as handle:
+        text = handle.read()
+    merged = merge(text)
+    before = sum(1 for l in logical_lines(text) if MOS.search(l))
+    after = sum(1 for l in merged.splitlines() if MOS.search(l) and not l.lower().startswith(".subckt"))
+    with open(argv[2], "w") as handle:
+        handle.write(merged)
+    print(f"merge_fingers: {argv[1]}: {before} MOS lines -> {after}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
