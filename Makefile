@@ -6,6 +6,7 @@
 #   make probes  regenerate the stress save list from the cells (benches/inc/save_stress.spice)
 #   make network the output network's equations: bank values, zero and poles, for each band
 #   make layout  the drawn core (pa_cell, bank_pri, bank_sec) from layout/core.tcl into build/gds/ (Magic)
+#   make extracted  the core's netlists that the benches simulate (build/extracted/merged/)
 #   make core-png  the picture of the drawn core (doc/img/core.png, tools/core_png.py with KLayout's module)
 #   make plots   the main curves (doc/img/*.png) from the last full sign-off run (needs matplotlib)
 
@@ -14,7 +15,7 @@ PYTHON ?= python3
 CONFIG := signoff/mirrortank.toml
 CELLS := cells/mirrortank.spice $(filter-out cells/mirrortank.spice,$(sort $(wildcard cells/*.spice)))
 
-.PHONY: all tt seq layout probes network plots test pytest signoff signoff-core core-png pending clean
+.PHONY: all tt seq layout extracted probes network plots test pytest signoff signoff-core core-png pending clean
 
 all: tt
 
@@ -32,10 +33,20 @@ layout:
 	@for c in $(LAYOUT_CELLS); do test -s build/gds/$$c.gds || { tail -n 20 build/layout.log; echo "layout: build/gds/$$c.gds was not written" >&2; exit 1; }; done
 	@grep -E "^CELL " build/layout.log
 
+# Magic's extraction of the drawn core (signoff extract, with capacitance, on signoff/core.toml, which
+# names no netlist of its own), then each cell's parallel fingers merged into one instance with m
+# (tools/merge_fingers.py): the same devices and every capacitance, simulated some 14 times faster
+# (sim pa tt/900: 75 s against 17.5 min, figures within 0.01 dB). signoff/mirrortank.toml simulates these.
+extracted: layout
+	rm -rf build/extracted/magic build/extracted/merged
+	signoff extract signoff/core.toml $(LAYOUT_CELLS) --to build/extracted/magic
+	@mkdir -p build/extracted/merged
+	for c in $(LAYOUT_CELLS); do $(PYTHON) tools/merge_fingers.py build/extracted/magic/$$c.spice build/extracted/merged/$$c.spice || exit 1; done
+
 seq: build/seq.vvp
 
 # Pout, PAE, H2, H3 (and the rest of what pa prints) at tt in each band. A failed sim fails make.
-tt: seq
+tt: seq extracted
 	set -o pipefail; signoff sim $(CONFIG) pa --corner tt --at band=700,900,1200 2>&1 | grep -E "^pa |Not a sign-off|error|ERROR"
 
 core-png: layout
@@ -55,7 +66,7 @@ pytest:
 
 # The sign-off run: its last line is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 # that everything that failed is on signoff/pending, which is printed after it.
-signoff: seq layout
+signoff: seq extracted
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0
 
 # The drawn core on its own: DRC, LVS, extraction and its row (signoff/core.toml), judged the same way.
