@@ -1,15 +1,19 @@
 # mirrortank core: the three leaf cells pa_cell, bank_pri and bank_sec, drawn from the kit's device
 # generators (sky130::*_draw) with straight wiring written here. Run by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# It writes build/gds/CELL.gds for each cell. Coordinates are in um; every cell is flat.
+# It writes build/gds/CELL.gds for each cell (CORE_CELLS and CORE_OUT override the cells and folder;
+# CORE_DRC=1 also runs Magic's full DRC and prints the count). Coordinates are in um. Each distinct
+# device is a subcell drawn by its generator; all wiring, vias and labels are in the cell's top.
 #
 # Conventions used by all three cells:
-#   - MOS devices are rows of 15 um fingers (nfet_g5v0d10v5, L 0.5 um, pitch 0.79 um). Each row has
-#     vertical metal1 strips on its source/drain contacts; metal2 rails run across the rows and take
-#     a via1 only on the strips of their own net. Gate contacts sit in a metal1 bar above and below
-#     every row. Each generator call draws its own p+ guard ring (the body, tied to vss).
-#   - MIM capacitors are 30 um wide units (cap_mim_m3_1); a section's bottom plates share one metal3
-#     plane, its top plates (metal4) are joined by a metal4 bar outside the array.
+#   - MOS devices are rows of fingers (g5v0d10v5, L 0.5 um, pitch 0.79 um; about 15 um wide in the
+#     cascode and the switches). Each row has vertical metal1 strips on its source/drain contacts;
+#     metal2 rails run across the rows and take a via1 only on the strips of their own net. Gate
+#     contacts sit in a metal1 bar above and below every row. Each generator call draws its own guard
+#     ring: p+ for an nfet (the body, tied to vss), n+ for a pfet (tied to vdd).
+#   - MIM capacitors are 30 um wide units (cap_mim_m3_1), one unit size per section, of the schematic's
+#     w and l; a section's bottom plates share one metal3 plane, its top plates (metal4) rise in
+#     metal4 spines to a bar above the array.
 #   - Every port is labelled on metal; inner nets carry the schematic's names as labels.
 
 set OUT [expr {[info exists ::env(CORE_OUT)] ? $::env(CORE_OUT) : "build/gds"}]
