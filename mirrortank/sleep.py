@@ -5,7 +5,11 @@
     stress  = mirrortank.stress over the whole record
 
 Refused as not settled when a current's average over the third quarter differs from that over the
-last by more than 10% + 0.05 uA.
+last by more than 10% + 0.05 uA, and as of the wrong sign when a supply current averages below
+-0.01 uA over the last quarter (review R10): a supply current into the macro is positive, so a
+negative one is a flipped let or a swapped column, never a small power-down figure. The floor lets
+through only the simulator's own noise about a true zero (the ideal sequencer draws about 2e-5 uA
+from vddd).
 """
 
 from pathlib import Path
@@ -19,6 +23,7 @@ from mirrortank.raw import read_raw, window_mean
 
 SETTLED_SHARE = 0.10
 SETTLED_FLOOR = 0.05e-6
+NEGATIVE_FLOOR = -0.01e-6
 
 
 def measure(plot):
@@ -37,10 +42,12 @@ def measure(plot):
         if abs(early - late) > SETTLED_SHARE * abs(late) + SETTLED_FLOOR:
             raise MeasureError(f"not settled: {name} averages {early * 1e6:.4g} uA over the third quarter "
                                f"and {late * 1e6:.4g} uA over the last (at most 10% + 0.05 uA apart)")
+        if late < NEGATIVE_FLOOR:
+            raise MeasureError(f"{name} averages {late * 1e6:.4g} uA over the last quarter: a supply current "
+                               f"into the macro is positive, and this is below the {NEGATIVE_FLOOR * 1e6:g} uA "
+                               "floor (the wrong sign in the deck's let, or swapped vectors?)")
         figures[figure] = late * 1e6
     comments = [f"sleep: last quarter {last * 1e6:.4g}-{t[-1] * 1e6:.4g} us"]
-    if figures["idd_ua"] < 0:
-        comments.append("note: isup is negative, the macro returns current to vdd (rectified drive?)")
     return figures, comments
 
 
