@@ -28,7 +28,9 @@ Rsrc src rfin 50
 Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b mirrortank
 Rload rfout 0 50
 
-.save v(rfout) v(vdd) v(vddd) i(vdd) i(vddd) i(v.xdut.vprobe_drv)
+* The gate and the bias mirror's replica node, for the gate's offset (review R9); the stress list saves
+* them too, but the offset must not depend on that generated file.
+.save v(rfout) v(vdd) v(vddd) i(vdd) i(vddd) i(v.xdut.vprobe_drv) v(xdut.vgb) v(xdut.xbias.vr)
 .tran {tper/200} {320*tper} 0 {tper/200}
 
 .control

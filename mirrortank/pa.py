@@ -11,11 +11,19 @@ Over the last 20 whole cycles of f0 = band, resampled at M = 256 points a cycle 
     settle_db = | 20 log10(|V1| / |V1 of the 20 cycles before|) |   refused over 0.1 dB
     stress    = mirrortank.stress over the whole record
 
+The power cell's gate against the bias mirror's replica (review R9), over the same last window:
+
+    vgb_mean_v    = < v(xdut.vgb) >,   vr_mean_v = < v(xdut.xbias.vr) >     (resampled, whole cycles)
+    vgb_offset_mv = 1000 (vgb_mean_v - vr_mean_v)     what a rectifying path moves the gate's mean by
+    vgb_pp_v      = max - min of v(xdut.vgb) over the window's samples      the gate's swing
+
 Refused: fewer than 40 whole cycles, steps coarser than T/100, supply current of the two windows
 apart by over 1%, and vectors whose contents are not what their names say (a swapped column):
 vsup and vsupd must be supplies (mean 1-5 V, under 5% rms AC), vout must carry RF (|V1| over
 0.05 V or over 10 |mean|) with a mean under 0.2 |V1|, isup must average positive, idrv no more
-than isup.
+than isup. For the gate: vgb must carry the drive (over 0.1 V p-p) and vr must be the quiet replica
+(its p-p under a quarter of vgb's: swapped nodes?) at a positive bias (mean over 0.2 V), and the offset
+must have moved by at most 2 mV between the two windows (not settled).
 """
 
 import math
@@ -34,6 +42,11 @@ SETTLE_DB = 0.1
 CURRENT_MATCH = 0.01
 VECTORS = ("vout", "vsup", "isup", "vsupd", "isupd", "idrv")
 KINDS = {name: "voltage" if name[0] == "v" else "current" for name in VECTORS}
+GATE, REPLICA = "xdut.vgb", "xdut.xbias.vr"
+GATE_SWING_MIN = 0.1
+REPLICA_SHARE = 0.25
+REPLICA_MIN = 0.2
+OFFSET_MATCH = 2e-3
 
 
 def harmonics(x, cycles, orders=(1, 2, 3)):
@@ -113,9 +126,47 @@ def measure(plot, f0):
         "pae_pct": 100 * (pout - AVAILABLE_W) / pdc,
         "settle_db": settle,
     }
+    gate, comment = gate_figures(plot, t, f0, last, before, end)
+    figures.update(gate)
     comments = [f"pa: f0 {f0 / 1e6:g} MHz, {cycles} whole cycles, windows {before * 1e9:.4g}-"
-                f"{last * 1e9:.4g}-{end * 1e9:.4g} ns, vout fundamental {v1:.4g} V, isup {isup * 1e3:.4g} mA"]
+                f"{last * 1e9:.4g}-{end * 1e9:.4g} ns, vout fundamental {v1:.4g} V, isup {isup * 1e3:.4g} mA",
+                comment]
     return figures, comments
+
+
+def gate_figures(plot, t, f0, last, before, end):
+    """The gate's mean against the replica's, and its swing, over the last window (review R9)."""
+    nodes = {GATE: plot.voltage(GATE), REPLICA: plot.voltage(REPLICA)}
+    missing = [n for n, x in nodes.items() if x is None]
+    if missing:
+        raise MeasureError(f"{plot.path.name}: missing node voltages {', '.join('v(' + n + ')' for n in missing)} "
+                           "(the deck must save them)")
+    vgb, vr = nodes[GATE], nodes[REPLICA]
+    inside = (t >= last) & (t <= end)
+    swing = {n: float(x[inside].max() - x[inside].min()) for n, x in nodes.items()}
+    if swing[GATE] < GATE_SWING_MIN:
+        raise MeasureError(f"v({GATE}) swings {swing[GATE]:.4g} V p-p over the last window: it does not carry "
+                           f"the drive (at least {GATE_SWING_MIN} V; swapped nodes?)")
+    if swing[REPLICA] > REPLICA_SHARE * swing[GATE]:
+        raise MeasureError(f"v({REPLICA}) swings {swing[REPLICA]:.4g} V p-p against the gate's {swing[GATE]:.4g} V: "
+                           "not the decoupled replica (swapped nodes?)")
+    means = {}
+    for name, start in (("last", last), ("before", before)):
+        means[name] = (float(np.mean(uniform(t, vgb, start, WINDOW, f0))),
+                       float(np.mean(uniform(t, vr, start, WINDOW, f0))))
+    gate_mean, replica_mean = means["last"]
+    if replica_mean < REPLICA_MIN:
+        raise MeasureError(f"v({REPLICA}) averages {replica_mean:.4g} V: the replica is off, or this is not it")
+    offset = gate_mean - replica_mean
+    offset_before = means["before"][0] - means["before"][1]
+    if abs(offset - offset_before) > OFFSET_MATCH:
+        raise MeasureError(f"not settled: vgb's offset from the replica is {offset_before * 1e3:.4g} mV and then "
+                           f"{offset * 1e3:.4g} mV over the last two windows (at most {OFFSET_MATCH * 1e3:g} mV apart)")
+    figures = {"vgb_mean_v": gate_mean, "vr_mean_v": replica_mean, "vgb_offset_mv": offset * 1e3,
+               "vgb_pp_v": swing[GATE]}
+    comment = (f"gate: vgb {vgb[inside].min():.4g} to {vgb[inside].max():.4g} V, replica p-p "
+               f"{swing[REPLICA] * 1e3:.4g} mV, offset {offset_before * 1e3:.4g} mV in the window before")
+    return figures, comment
 
 
 def main(argv=None):

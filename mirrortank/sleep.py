@@ -26,7 +26,38 @@ SETTLED_FLOOR = 0.05e-6
 NEGATIVE_FLOOR = -0.01e-6
 
 
-def measure(plot):
+LATE_UP = 0.9
+LATE_DOWN = 0.1
+LATE_SETTLED = 0.99
+
+
+def first_reach(t, x, level):
+    """The first time x reaches level, or None."""
+    hits = np.nonzero(x >= level)[0]
+    return None if len(hits) == 0 else float(t[hits[0]])
+
+
+def check_late(plot, third, last):
+    """(comment) if vddd rises after vdd and is up before the third quarter; else a refusal."""
+    t = plot.time()
+    vsup, vsupd = plot.vector("vsup", "voltage"), plot.vector("vsupd", "voltage")
+    inside = t >= last
+    up, upd = float(np.mean(vsup[inside])), float(np.mean(vsupd[inside]))
+    t_vdd = first_reach(t, vsup, LATE_UP * up)
+    at_vdd = float(np.interp(t_vdd, t, vsupd))
+    if at_vdd >= LATE_DOWN * upd:
+        raise MeasureError(f"the record does not show vddd rising after vdd: when vsup reaches 90% of "
+                           f"{up:.4g} V at {t_vdd * 1e9:.4g} ns, vsupd is already {at_vdd:.4g} V "
+                           f"(10% of {upd:.4g} V at most)")
+    t_vddd = first_reach(t, vsupd, LATE_SETTLED * upd)
+    if t_vddd > third:
+        raise MeasureError(f"vsupd reaches 99% of {upd:.4g} V only at {t_vddd * 1e9:.4g} ns, after the third "
+                           f"quarter starts ({third * 1e9:.4g} ns): the current windows must follow vddd's rise")
+    return (f"sleep_late: vsup at 90% at {t_vdd * 1e9:.4g} ns (vsupd {at_vdd:.3g} V then), "
+            f"vsupd at 99% at {t_vddd * 1e9:.4g} ns")
+
+
+def measure(plot, vddd_late=False):
     t = plot.time()
     kinds = {"vsup": "voltage", "isup": "current", "vsupd": "voltage", "isupd": "current"}
     plot.require(kinds, kinds)
@@ -48,16 +79,20 @@ def measure(plot):
                                "floor (the wrong sign in the deck's let, or swapped vectors?)")
         figures[figure] = late * 1e6
     comments = [f"sleep: last quarter {last * 1e6:.4g}-{t[-1] * 1e6:.4g} us"]
+    if vddd_late:
+        comments.append(check_late(plot, third, last))
     return figures, comments
 
 
 def main(argv=None):
     # --band is taken and not needed: power-down is judged the same in every band.
-    args = common.parser("sleep figures from RUN_DIR/sleep.raw").parse_args(argv)
+    p = common.parser("sleep figures from RUN_DIR/sleep.raw")
+    p.add_argument("--late", action="store_true", help="the record must show vddd rising after vdd (sleep_late)")
+    args = p.parse_args(argv)
 
     def run():
         plot = read_raw(Path(args.run_dir) / "sleep.raw")
-        figures, comments = measure(plot)
+        figures, comments = measure(plot, args.late)
         figures["stress"], worst = stress.measure(args.run_dir, plot)
         return figures, comments + [worst]
 

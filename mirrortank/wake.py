@@ -14,6 +14,28 @@ cycle ending after t_rise is outside, the output reached the band within the cyc
 t_rise: this is taken only if the last whole cycle before t_rise lies below -1 dB (the output was
 off before en), and wake_us is then that straddling cycle's end - t_rise, at most one cycle, never 0.
 Otherwise the output was on before en: refused, as a record that does not show a wake-up.
+
+The gate when the driver starts (review R13), and the secondary bank's off nodes (review R11):
+
+    t_drv        = first upward crossing of max(v(drv_en)) / 2 after t_rise (the deck's node, vddd level)
+    m_k          = mean of v(xdut.vgb) over whole cycle k (the envelope's cycles)
+    m_set        = mean of m_k over the settled window's 40 cycles (refused if its two halves differ
+                   by over 2 mV)
+    gate_step_mv = 1000 max | m_k - m_set |  over the cycles that end after t_drv and start before
+                   t_drv + 150 ns (refused if those 150 ns reach into the settled window)
+    soff_err_mv  = 1000 max | <v(off node)> - <v(xdut.vsoff)> |  when drv_en rises, each the mean over
+                   the whole cycle of f0 that ends at t_drv (the drive is applied throughout, and its
+                   feedthrough swings the off nodes by about 0.35 V p-p before the driver starts, sim
+                   wake tt/900: the node's bias is its cycle mean), over the secondary's off bits:
+                   bit b (xdut.xbs.xb) at 900 MHz, bits a and b (xa, xb) at 1200 MHz; at 700 MHz no bit
+                   is off and the figure is not printed. The band code is the decks' (above 1000 MHz:
+                   10, 800-1000: 01, else 00); refused if v(bank_a) or v(bank_b) at t_drv, against
+                   v(vddd) / 2, disagrees with it (the latched band is not the band asked).
+
+With --long (the wake_long bench, review R11): the same wake_us, the step may be up to T/25 (the
+envelope is a ratio, the deck's step is uniform), and the ON state (t_drv to t_fall) must last 10 us
+or more, so that the settled level is the one with the off nodes charged; it prints wake_us and on_us
+and, as comments, the off nodes' means against vsoff's over the cycle before t_drv and before t_fall. No gate or stress figure.
 """
 
 import math
@@ -23,7 +45,7 @@ import numpy as np
 
 from mirrortank import common, stress
 from mirrortank.common import MeasureError
-from mirrortank.raw import coarse_steps, read_raw, uniform, whole_cycles
+from mirrortank.raw import coarse_steps, read_raw, uniform, whole_cycles, window_mean
 
 SETTLED_CYCLES = 40
 SETTLED_SPAN_DB = 0.2
@@ -32,6 +54,12 @@ PER_CYCLE = 64
 # The envelope is a ratio to the settled level, so the resampling's loss cancels; T/50 keeps its
 # cycle-to-cycle wobble under 0.01 dB where the step changes (the deck uses T/100 or finer).
 WORST_STEP = 50
+LONG_WORST_STEP = 25
+LONG_ON = 10e-6
+GATE, VSOFF = "xdut.vgb", "xdut.vsoff"
+OFF_NODES = {"a": "xdut.xbs.xa", "b": "xdut.xbs.xb"}
+STEP_WINDOW = 150e-9
+GATE_SETTLE = 2e-3
 
 
 def envelope(t, x, f0):
@@ -52,12 +80,10 @@ def crossing(t, x, level, start, rising):
     return t[i] + (level - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i]), i + 1
 
 
-def measure(plot, f0):
+def enable_edges(plot):
+    """(t_rise, index after it, t_fall) of ven, checked."""
     t = plot.time()
-    kinds = {"vout": "voltage", "ven": "voltage"}
-    plot.require(kinds, kinds)
-    vout, ven = plot.vector("vout", "voltage"), plot.vector("ven", "voltage")
-    coarse_steps(t, t[0], t[-1], f0, WORST_STEP)
+    ven = plot.vector("ven", "voltage")
     high = float(ven.max())
     if high < 0.5:
         raise MeasureError(f"ven never rises: its highest level is {high:.3g} V")
@@ -69,15 +95,32 @@ def measure(plot, f0):
     if t_fall is None:
         raise MeasureError(f"ven rises at {t_rise * 1e9:.4g} ns and never falls: the record lacks the "
                            "power-down that closes the settled window")
+    return t_rise, i_rise, t_fall
 
-    starts, amp = envelope(t, vout, f0)
+
+def settled_cycles(starts, f0, t_rise, t_fall):
+    """Indices of the settled window: the last SETTLED_CYCLES whole cycles between t_rise and t_fall."""
     ends = starts + 1 / f0
     slack = 1e-9 / f0    # float slack on cycle edges
     between = np.nonzero((starts >= t_rise - slack) & (ends <= t_fall + slack))[0]
     if len(between) < SETTLED_CYCLES:
         raise MeasureError(f"{len(between)} whole cycles between en's rise and fall; the settled level "
                            f"needs {SETTLED_CYCLES}")
-    window = amp[between[-SETTLED_CYCLES:]]
+    return between[-SETTLED_CYCLES:]
+
+
+def measure(plot, f0, long=False):
+    t = plot.time()
+    kinds = {"vout": "voltage", "ven": "voltage"}
+    plot.require(kinds, kinds)
+    vout = plot.vector("vout", "voltage")
+    coarse_steps(t, t[0], t[-1], f0, LONG_WORST_STEP if long else WORST_STEP)
+    t_rise, _, t_fall = enable_edges(plot)
+
+    starts, amp = envelope(t, vout, f0)
+    ends = starts + 1 / f0
+    slack = 1e-9 / f0    # float slack on cycle edges
+    window = amp[settled_cycles(starts, f0, t_rise, t_fall)]
     settled = float(np.median(window))
     if settled < 1e-3:
         raise MeasureError(f"vout carries no RF while en is high (settled envelope {settled:.3g} V)")
@@ -108,15 +151,130 @@ def measure(plot, f0):
     return figures, comments
 
 
+def drv_rise(plot, i_rise, t_fall):
+    """t_drv: drv_en's first rise after en's, before en falls."""
+    t = plot.time()
+    plot.require(("drv_en",), {"drv_en": "voltage"})
+    drv = plot.vector("drv_en", "voltage")
+    half = float(drv.max()) / 2
+    if half < 0.25:
+        raise MeasureError(f"drv_en never rises: its highest level is {2 * half:.3g} V")
+    if drv[i_rise] >= half:
+        raise MeasureError("drv_en is already high when en rises: the record shows no driver start")
+    t_drv, _ = crossing(t, drv, half, i_rise, rising=True)
+    if t_drv is None or t_drv >= t_fall:
+        raise MeasureError("drv_en does not rise while en is high")
+    return t_drv
+
+
+def node(plot, name):
+    x = plot.voltage(name)
+    if x is None:
+        raise MeasureError(f"{plot.path.name}: node voltage v({name}) is missing (the deck must save it)")
+    return x
+
+
+def gate_step(plot, f0, t_rise, t_fall, t_drv):
+    """gate_step_mv: vgb's per-cycle mean after the driver starts against its settled mean (R13)."""
+    t = plot.time()
+    vgb = node(plot, GATE)
+    count = whole_cycles(t, f0)
+    means = uniform(t, vgb, t[0], count, f0, PER_CYCLE).reshape(count, PER_CYCLE).mean(axis=1)
+    starts = t[0] + np.arange(count) / f0
+    ends = starts + 1 / f0
+    settled = settled_cycles(starts, f0, t_rise, t_fall)
+    half = SETTLED_CYCLES // 2
+    early, late = float(np.mean(means[settled[:half]])), float(np.mean(means[settled[half:]]))
+    if abs(early - late) > GATE_SETTLE:
+        raise MeasureError(f"not settled: vgb's mean is {early:.5g} V and then {late:.5g} V over the two halves "
+                           f"of the settled window (at most {GATE_SETTLE * 1e3:g} mV apart)")
+    level = float(np.mean(means[settled]))
+    slack = 1e-9 / f0
+    stop = t_drv + STEP_WINDOW
+    if stop > starts[settled[0]] + slack:
+        raise MeasureError(f"the {STEP_WINDOW * 1e9:g} ns after drv_en rises ({t_drv * 1e9:.5g} ns) reach into the "
+                           f"settled window, which starts at {starts[settled[0]] * 1e9:.5g} ns (en falls too soon)")
+    after = np.nonzero((ends > t_drv + slack) & (starts < stop - slack))[0]
+    k = after[np.argmax(np.abs(means[after] - level))]
+    figures = {"gate_step_mv": 1e3 * abs(means[k] - level)}
+    comments = [f"gate: drv_en rises at {t_drv * 1e9:.5g} ns; vgb settled mean {level:.4g} V; the largest "
+                f"excursion {1e3 * (means[k] - level):+.4g} mV in the cycle {starts[k] * 1e9:.5g}-{ends[k] * 1e9:.5g} ns"]
+    return figures, comments
+
+
+def off_bits(band):
+    """The secondary bank's bits that are off in a band, by the decks' band code."""
+    if band > 1000:
+        return ("a", "b")
+    if 800 < band < 1000:
+        return ("b",)
+    return ()
+
+
+def soff_error(plot, band, t_drv):
+    """soff_err_mv: the secondary's off nodes against vsoff when drv_en rises (R11); {} if no bit is off."""
+    t = plot.time()
+    bits = off_bits(band)
+    if not bits:
+        return {}, [f"soff: no bit of the secondary is off at {band:g} MHz, so soff_err_mv is not printed"]
+    level = float(np.interp(t_drv, t, node(plot, "vddd")))
+    for bit in ("a", "b"):
+        control = float(np.interp(t_drv, t, node(plot, "bank_" + bit)))
+        if (control > level / 2) == (bit in bits):
+            raise MeasureError(f"bank_{bit} is {control:.3g} V when drv_en rises (vddd {level:.3g} V): bit {bit} "
+                               f"should be {'off' if bit in bits else 'on'} at {band:g} MHz; the latched band "
+                               "is not the band asked")
+    start = t_drv - 1 / (band * 1e6)
+    if start < t[0]:
+        raise MeasureError("drv_en rises within the record's first cycle: no cycle before it to average")
+    vsoff = window_mean(t, node(plot, VSOFF), start, t_drv)
+    errors = {bit: window_mean(t, node(plot, OFF_NODES[bit]), start, t_drv) - vsoff for bit in bits}
+    worst = max(errors, key=lambda bit: abs(errors[bit]))
+    figures = {"soff_err_mv": 1e3 * abs(errors[worst])}
+    comments = [f"soff: over the cycle before {t_drv * 1e9:.5g} ns vsoff {vsoff:.4g} V; " +
+                ", ".join(f"{OFF_NODES[b]} {errors[b] * 1e3:+.4g} mV" for b in bits)]
+    return figures, comments
+
+
+def long_burst(plot, band, t_drv, t_fall):
+    """on_us, refused under 10 us, and a comment on the off nodes at t_drv and t_fall."""
+    on = t_fall - t_drv
+    if on < LONG_ON:
+        raise MeasureError(f"the ON state lasts {on * 1e6:.4g} us (drv_en to en's fall); the long burst needs "
+                           f"{LONG_ON * 1e6:g} us for the off nodes to charge")
+    t, words = plot.time(), []
+    bits = off_bits(band)
+    period = 1 / (band * 1e6)
+    if bits and all(plot.voltage(n) is not None for n in [VSOFF] + [OFF_NODES[b] for b in bits]):
+        for when, at in (("the cycle before drv_en", t_drv), ("the cycle before en falls", t_fall)):
+            vsoff = window_mean(t, plot.voltage(VSOFF), at - period, at)
+            words.append(f"{when}: " + ", ".join(
+                f"{OFF_NODES[b]} {1e3 * (window_mean(t, plot.voltage(OFF_NODES[b]), at - period, at) - vsoff):+.4g} mV"
+                for b in bits) + f" from vsoff {vsoff:.4g} V")
+    return {"on_us": on * 1e6}, (["long burst, off-node means: " + "; ".join(words)] if words else [])
+
+
 def main(argv=None):
-    args = common.parser("wake figures from RUN_DIR/wake.raw").parse_args(argv)
+    p = common.parser("wake figures from RUN_DIR/wake.raw")
+    p.add_argument("--long", action="store_true", help="the long burst (wake_long): wake_us and on_us only")
+    args = p.parse_args(argv)
 
     def run():
-        f0 = common.band_mhz(args.band) * 1e6
+        band = common.band_mhz(args.band)
+        f0 = band * 1e6
         plot = read_raw(Path(args.run_dir) / "wake.raw")
-        figures, comments = measure(plot, f0)
-        figures["stress"], worst = stress.measure(args.run_dir, plot)
-        return figures, comments + [worst]
+        figures, comments = measure(plot, f0, long=args.long)
+        t_rise, i_rise, t_fall = enable_edges(plot)
+        t_drv = drv_rise(plot, i_rise, t_fall)
+        parts = [long_burst(plot, band, t_drv, t_fall)] if args.long else [
+            gate_step(plot, f0, t_rise, t_fall, t_drv), soff_error(plot, band, t_drv)]
+        for more, words in parts:
+            figures.update(more)
+            comments += words
+        if not args.long:
+            figures["stress"], worst = stress.measure(args.run_dir, plot)
+            comments.append(worst)
+        return figures, comments
 
     common.run(run)
 

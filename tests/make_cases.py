@@ -88,8 +88,21 @@ xm1 o sd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
 .ends"""
 
 
+# The gate and the replica of pa_case: vgb = PA_VGB + 1.2 cos(w t + 0.2) + 0.15 cos(2 w t), p-p known
+# below; vr = PA_VR + 0.02 cos(w t): an offset of 5 mV.
+PA_VGB, PA_VR = 0.925, 0.920
+PA_VGB_OFFSET_MV = 1e3 * (PA_VGB - PA_VR)
+
+
+def pa_gate_pp():
+    """Peak to peak of 1.2 cos(x + 0.2) + 0.15 cos(2x), on a fine grid."""
+    x = np.linspace(0, 2 * np.pi, 2_000_001)
+    y = 1.2 * np.cos(x + 0.2) + 0.15 * np.cos(2 * x)
+    return float(y.max() - y.min())
+
+
 def pa_case(folder, band=900.0, pout_dbm=16.0, h2_dbc=-30.0, h3_dbc=-20.0, cycles=42.3, drift_db=0.0,
-            isup_drift=0.0, swap=(), drop=(), nan=(), seed=1, per_cycle=(200, 300)):
+            isup_drift=0.0, swap=(), drop=(), nan=(), seed=1, per_cycle=(200, 300), gate_drift_mv=0.0):
     """pa.raw with vout = sum An cos(n w t + phin); steps drawn between T/per_cycle[1] and
     T/per_cycle[0] (a deck's are T/200 or finer; the cases in tests/cases take T/160 to T/200 to stay near
     400 kB: at T/101 the linear resampling alone moved H3 by 0.018 dB)."""
@@ -110,6 +123,9 @@ def pa_case(folder, band=900.0, pout_dbm=16.0, h2_dbc=-30.0, h3_dbc=-20.0, cycle
         "vsupd": ("v(vsupd)", np.full_like(t, 1.8)),
         "isupd": ("i(isupd)", np.full_like(t, 1e-3)),
         "idrv": ("i(idrv)", 0.01 + 0.005 * np.cos(w * t)),
+        "vgb": ("v(xdut.vgb)", PA_VGB + gate_drift_mv * 1e-3 * t / t[-1] + 1.2 * np.cos(w * t + 0.2)
+                + 0.15 * np.cos(2 * w * t)),
+        "vr": ("v(xdut.xbias.vr)", PA_VR + 0.02 * np.cos(w * t)),
     }
     if swap:
         a, b = swap
@@ -142,9 +158,28 @@ WAKE_LAST_OUTSIDE = 17
 WAKE_US_900 = (WAKE_LAST_OUTSIDE + 1 - WAKE_RISE_CYCLES) / 900e6 * 1e6
 
 
+# The gate and the secondary's off nodes, written only with gate=True (a longer record, so these cases
+# are written into a test's temporary folder). drv_en rises within cycle 12; vgb's mean is WAKE_VGB in
+# every cycle but those of WAKE_GATE_MV (mV from it); cycle 195 lies past the 150 ns window (180 cycles
+# at 1200 MHz) and before the settled window of a record whose en falls in cycle 240, and cycle 10 lies
+# before drv_en, so neither counts. vsoff is 2.3 V; xb's mean sits 85 mV below it and xa's 1.8 V below
+# (bank bit a on at 900 MHz, off at 1200 MHz), each with 0.6 V p-p of the drive's feedthrough on top.
+WAKE_DRV_SAMPLE = 12 * WAKE_PER + 16
+WAKE_VGB = 0.92
+WAKE_GATE_MV = {10: -300.0, 13: -40.0, 14: 180.0, 15: 90.0, 16: 30.0, 195: 500.0}
+WAKE_GATE_STEP_MV = 180.0
+WAKE_VSOFF = 2.3
+WAKE_XB_MV = -85.0
+WAKE_XA_MV = -1800.0
+
+
 def wake_case(folder, band=900.0, fall_cycle=65, total=76, before_db=None, straddle_db=-30.0, steps_db=None,
-              wobble_db=0.0, no_fall=False):
-    """wake.raw: amplitude constant over each whole cycle, so each cycle's envelope is known exactly."""
+              wobble_db=0.0, no_fall=False, gate=False, gate_mv=None, gate_tail_mv=0.0, drv_sample=None,
+              banks=None):
+    """wake.raw: amplitude constant over each whole cycle, so each cycle's envelope is known exactly.
+    With gate=True also drv_en, vddd, bank_a, bank_b, vgb, vsoff, xa and xb (see WAKE_GATE_MV);
+    gate_tail_mv moves vgb's mean over the last 20 cycles before en falls; banks = (a, b) in volts
+    overrides the bank bits the band gives."""
     _deck(folder, "xdut vout ven cellw", WAKE_CELLS, "the wake case")
     f0 = band * 1e6
     steps_db = WAKE_STEPS_DB if steps_db is None else steps_db
@@ -161,8 +196,26 @@ def wake_case(folder, band=900.0, fall_cycle=65, total=76, before_db=None, strad
     vout = np.repeat(amp, WAKE_PER) * np.sin(2 * np.pi * k[:-1] / WAKE_PER)
     vout = np.append(vout, 0.0)
     ven = np.where((k > WAKE_RISE_SAMPLE) & (no_fall | (k <= fall_cycle * WAKE_PER + 32)), 1.8, 0.0)
-    _raw(folder / "wake.raw", f"wake at {band:g} MHz, envelope set cycle by cycle", "Transient Analysis",
-         [("time", t), ("v(vout)", vout), ("v(ven)", ven)])
+    vectors = [("time", t), ("v(vout)", vout), ("v(ven)", ven)]
+    if gate:
+        drv = WAKE_DRV_SAMPLE if drv_sample is None else drv_sample
+        mean = np.full(total, WAKE_VGB)
+        for cycle, mv in (WAKE_GATE_MV if gate_mv is None else gate_mv).items():
+            if cycle < total:
+                mean[cycle] += mv * 1e-3
+        mean[fall_cycle - 20:fall_cycle] += gate_tail_mv * 1e-3
+        vgb = np.append(np.repeat(mean, WAKE_PER) + 1.0 * np.sin(2 * np.pi * k[:-1] / WAKE_PER), WAKE_VGB)
+        t_drv = (drv + 0.5) / (WAKE_PER * f0)
+        if banks is None:
+            banks = (0.0 if band > 1000 else 1.8, 1.8 if band < 800 else 0.0)
+        feed = np.append(0.3 * np.sin(2 * np.pi * k[:-1] / WAKE_PER + 0.4), 0.0)   # the drive's feedthrough
+        vectors += [("v(drv_en)", np.where((k > drv) & (no_fall | (k <= fall_cycle * WAKE_PER + 32)), 1.8, 0.0)),
+                    ("v(vddd)", np.full_like(t, 1.8)),
+                    ("v(bank_a)", np.full_like(t, banks[0])), ("v(bank_b)", np.full_like(t, banks[1])),
+                    ("v(xdut.vgb)", vgb), ("v(xdut.vsoff)", np.full_like(t, WAKE_VSOFF)),
+                    ("v(xdut.xbs.xa)", WAKE_VSOFF + WAKE_XA_MV * 1e-3 + feed),
+                    ("v(xdut.xbs.xb)", WAKE_VSOFF + WAKE_XB_MV * 1e-3 + feed)]
+    _raw(folder / "wake.raw", f"wake at {band:g} MHz, envelope set cycle by cycle", "Transient Analysis", vectors)
 
 
 # ---- sleep: currents that settle
@@ -175,14 +228,55 @@ SLEEP_IDD_UA = 1.234
 SLEEP_IDDD_UA = 0.567
 
 
-def sleep_case(folder, tau=1e-6):
-    _deck(folder, "xdut vsup vsupd cells", SLEEP_CELLS, "the sleep case")
+def sleep_case(folder, tau=1e-6, sign=1.0, late=None):
+    """sleep.raw; sign -1 flips isup (a let of the wrong sign, review R10); late = (t_up, t_ramp): vsupd
+    is 0 until t_up and ramps to 1.98 V over t_ramp, after vsup (the sleep_late bench, review R5)."""
+    _deck(folder, "xdut vsup vsupd cells", SLEEP_CELLS,
+          "the sleep case" + (" with the supply current's sign flipped" if sign < 0 else ""))
     t = np.linspace(0, 20e-6, 801)
-    isup = SLEEP_IDD_UA * 1e-6 + 5e-6 * np.exp(-t / tau)
+    isup = sign * (SLEEP_IDD_UA * 1e-6 + 5e-6 * np.exp(-t / tau))
+    vsupd = np.full_like(t, 1.98)
+    if late is not None:
+        vsupd = np.interp(t, [0, late[0], late[0] + late[1], t[-1]], [0, 0, 1.98, 1.98])
     isupd = SLEEP_IDDD_UA * 1e-6 + 0.1e-6 * np.sin(2 * np.pi * 1e6 * t)   # whole periods in each quarter
-    _raw(folder / "sleep.raw", f"sleep, isup settling with tau {tau * 1e6:g} us", "Transient Analysis",
+    _raw(folder / "sleep.raw", f"sleep, isup settling with tau {tau * 1e6:g} us, sign {sign:+g}"
+         + ("" if late is None else f", vsupd rising at {late[0] * 1e6:g} us"), "Transient Analysis",
          [("time", t), ("v(vsup)", np.full_like(t, 3.6)), ("i(isup)", isup),
-          ("v(vsupd)", np.full_like(t, 1.98)), ("i(isupd)", isupd)])
+          ("v(vsupd)", vsupd), ("i(isupd)", isupd)])
+
+
+# ---- bias: the ON state at no drive, currents and gates that settle
+
+BIAS_IDQ_MA = 22.5
+BIAS_IDRV_MA = 11.4
+BIAS_VGB = 0.92
+BIAS_VCAS = 3.3
+
+
+def bias_case(folder, tau=40e-9, span=600e-9, swap=(), ripple=0.0, gate_drift=0.0):
+    """bias.raw: isup and vgb recover from the driver's start with time constant tau; ripple adds a
+    1 GHz swing (V) to vgb; gate_drift moves vgb linearly over the run (V)."""
+    _deck(folder, "xdut vsup vgb cellb", BIAS_CELLS, "the bias case")
+    t = np.linspace(0, span, int(span / 0.2e-9) + 1)
+    decay = np.exp(-t / tau)
+    vec = {
+        "vsup": ("v(vsup)", np.full_like(t, 3.3)),
+        "isup": ("i(isup)", 1e-3 * (BIAS_IDQ_MA - 10.0 * decay)),
+        "idrv": ("i(idrv)", np.full_like(t, BIAS_IDRV_MA * 1e-3)),
+        "vgb": ("v(xdut.vgb)", BIAS_VGB - 0.7 * decay + ripple * np.sin(2 * np.pi * 1e9 * t) + gate_drift * t / span),
+        "vcas": ("v(xdut.vcas)", np.full_like(t, BIAS_VCAS)),
+    }
+    if swap:
+        a, b = swap
+        vec[a], vec[b] = (vec[a][0], vec[b][1]), (vec[b][0], vec[a][1])
+    _raw(folder / "bias.raw", f"bias at no drive, settling with tau {tau * 1e9:g} ns", "Transient Analysis",
+         [("time", t)] + list(vec.values()))
+
+
+BIAS_CELLS = """\
+.subckt cellb s g
+xm1 s g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
+.ends"""
 
 
 # ---- sp: S11 = S22 = 0.1, S21 = S12 = a(f), a bump to 0.8 at 1 GHz
@@ -267,12 +361,14 @@ def main(out=CASES):
     out = Path(out)
     # The named cases of the specification: a wave with a known -20 dBc third harmonic (and 16 dBm),
     # and the same record with the supply and the output swapped, which must be refused.
-    pa_case(out / "pa_known", per_cycle=(160, 200))
-    pa_case(out / "pa_swapped", swap=("vsup", "vout"), per_cycle=(160, 200))
+    # Steps T/170 to T/150 keep these two under 500 kB with the gate's two vectors.
+    pa_case(out / "pa_known", per_cycle=(150, 170))
+    pa_case(out / "pa_swapped", swap=("vsup", "vout"), per_cycle=(150, 170))
     stress_case(out / "stress_tiny")
     stress_case(out / "stress_missing", missing=("xdut.xpa.vb", "xdut.n1"))
     wake_case(out / "wake_known")
     sleep_case(out / "sleep_known")
+    sleep_case(out / "sleep_flipped", sign=-1.0)
     sp_case(out / "sp_known" / "sp.raw")
     sp_case(out / "sp_narrow" / "sp.raw", fmin=1e6)
     zd_case(out / "zd_ongrid" / "zd.raw", on_grid=True)

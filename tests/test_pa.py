@@ -27,6 +27,9 @@ def cases(tmp_path_factory):
         "nan": {"nan": ("isup",)},
         "missing": {"drop": ("idrv",)},
         "driver": {"swap": ("isup", "idrv")},
+        "gate_swapped": {"swap": ("vgb", "vr")},
+        "gate_missing": {"drop": ("vr",)},
+        "gate_drift": {"gate_drift_mv": 6.0},
     }
     for name, options in made.items():
         make_cases.pa_case(root / name, **options)
@@ -66,6 +69,28 @@ def test_known_harmonics_and_power(cases):
     expected = max(np.abs(vout).max() / 10.5, np.abs(vsupd).max() / 5, np.abs(vsupd - vout).max() / 5)
     assert figures["stress"] == pytest.approx(expected, rel=1e-6)
     assert "# worst device: xdut.xm1 (vgd" in done.stdout
+
+
+def test_gate_against_replica(cases):
+    """Review R9: vgb's mean, the replica's, their offset and the gate's swing, known by construction."""
+    done, figures = cli("pa", cases / "known")
+    assert done.returncode == 0, done.stderr
+    assert figures["vgb_mean_v"] == pytest.approx(make_cases.PA_VGB, abs=1e-5)
+    assert figures["vr_mean_v"] == pytest.approx(make_cases.PA_VR, abs=1e-5)
+    assert figures["vgb_offset_mv"] == pytest.approx(make_cases.PA_VGB_OFFSET_MV, abs=0.01)
+    # The swing is read from the samples: at T/200 or finer a peak is missed by at most 1 - cos(pi/200).
+    assert figures["vgb_pp_v"] == pytest.approx(make_cases.pa_gate_pp(), rel=3e-4)
+
+
+def test_named_case_gate():
+    done, figures = cli("pa", make_cases.CASES / "pa_known")
+    assert figures["vgb_offset_mv"] == pytest.approx(make_cases.PA_VGB_OFFSET_MV, abs=0.01)
+
+
+def test_gate_refusals(cases):
+    refused(cases, "gate_swapped", "v(xdut.vgb)", "does not carry the drive")
+    refused(cases, "gate_missing", "v(xdut.xbias.vr)", "missing")
+    refused(cases, "gate_drift", "not settled", "offset")
 
 
 def test_band_from_option_or_environment(cases):
