@@ -1,16 +1,22 @@
 * wake_long: one long burst from idle, with the sequencer (rtl/seq.sv) co-simulated, for review R11
-* The secondary bank's off nodes charge to vsoff through 500 kohm on 10-15 pF (5-8 us), so a burst's
-* level keeps moving long after the wake bench's 1.25 us of en. Here en is high for 345 cycles of the
-* 32 MHz bench clock (10.8 us; the ON state, from drv_en, lasts over 10 us), so the envelope at the end
-* of the burst is the level with the off nodes charged: the measurement (mirrortank.wake --long) takes it
-* as the settled level and judges the wake-up against it, and refuses a record whose ON state is shorter
-* than 10 us. Times as in the wake deck: en rises at 5 tclk, falls at 350 tclk, the run ends 10 cycles
-* later. The drive (4 dBm available) is applied throughout.
-* Step: T/30 of the RF period throughout (T/60 in the wake deck). The envelope is the fundamental over
-* each whole cycle, resampled at 64 points; linear resampling at T/30 keeps 99.6% of the fundamental,
-* the same in every cycle, and the envelope is a ratio to the settled level, so the loss cancels. The run
-* saves only the port, the enables and the off nodes (no stress: the wake deck covers stress at every
-* corner); about 8 minutes at tt on one thread.
+* The secondary bank's off nodes charge towards vsoff through 500 kohm on 10-15 pF (5-8 us), so a
+* burst's level may keep moving long after the wake bench's 1.25 us of en. Here en is high for 345
+* cycles of the 32 MHz bench clock (10.8 us; the ON state, from drv_en, lasts over 10 us): the
+* measurement (mirrortank.wake --long) takes the envelope at the end of the burst as the settled level,
+* judges the wake-up against it, and refuses a record whose ON state is shorter than 10 us. In sim
+* wake_long tt/900 the off node xb's mean was still 410 mV below vsoff at the end, and the envelope
+* stayed within 0.02 dB of that end level from 0.7 us on. Times as in the wake deck: en rises at
+* 5 tclk, falls at 350 tclk, the run ends 10 cycles later. The drive (4 dBm available) is applied
+* throughout.
+* Step: ngspice holds trtol at 1 when XSPICE devices are present (the sequencer), so the truncation error,
+* not the T/30 cap, sets the step: about T/65 (sim wake_long tt/900, 16.6 minutes). After 1.5 us (the
+* wake-up, judged against the 1 us row, is over by then) the control block stops the run, loosens reltol
+* from 1e-3 to 4e-3 and resumes: the step then grows to the T/30 cap (35 points a cycle against 68 in a
+* 3.4 us trial at tt/900) and the envelope moved by 0.02 dB at the change, against the measure's +-1 dB
+* band. Linear resampling at T/30 keeps 99.6% of the fundamental in every cycle, and the envelope is a
+* ratio to the settled level, so that loss cancels; the measure refuses a step coarser than T/25.
+* The run saves only the port, the enables and the off nodes (no stress: the wake deck covers stress at
+* every corner).
 .include $ROOT/cells/mirrortank.spice
 .include $ROOT/benches/inc/seq_cosim.spice
 
@@ -36,7 +42,11 @@ Rload rfout 0 50
 
 .control
 set num_threads=1
+stop when time > 1.5u
 run
+delete all
+option reltol=4e-3
+resume
 let vout = v(rfout)
 let ven = v(en)
 set filetype=binary
