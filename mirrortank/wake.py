@@ -35,7 +35,8 @@ The gate when the driver starts (review R13), and the secondary bank's off nodes
 With --long (the wake_long bench, review R11): the same wake_us, the step may be up to T/25 (the
 envelope is a ratio, the deck's step is uniform), and the ON state (t_drv to t_fall) must last 10 us
 or more, so that the settled level is that of a long burst (review R11); it prints wake_us and on_us
-and, as comments, the off nodes' means against vsoff's over the cycle before t_drv and before t_fall. No gate or stress figure.
+and, as comments, the off nodes' means against vsoff's over the cycle before t_drv and before t_fall.
+No gate or stress figure.
 """
 
 import math
