@@ -102,7 +102,7 @@ def pa_gate_pp():
 
 
 def pa_case(folder, band=900.0, pout_dbm=16.0, h2_dbc=-30.0, h3_dbc=-20.0, cycles=42.3, drift_db=0.0,
-            isup_drift=0.0, swap=(), drop=(), nan=(), seed=1, per_cycle=(200, 300), gate_drift_mv=0.0):
+            isup_drift=0.0, swap=(), drop=(), nan=(), seed=1, per_cycle=(200, 300), gate_drift_mv=0.0, vr=PA_VR):
     """pa.raw with vout = sum An cos(n w t + phin); steps drawn between T/per_cycle[1] and
     T/per_cycle[0] (a deck's are T/200 or finer; the cases in tests/cases take T/160 to T/200 to stay near
     400 kB: at T/101 the linear resampling alone moved H3 by 0.018 dB)."""
@@ -125,7 +125,7 @@ def pa_case(folder, band=900.0, pout_dbm=16.0, h2_dbc=-30.0, h3_dbc=-20.0, cycle
         "idrv": ("i(idrv)", 0.01 + 0.005 * np.cos(w * t)),
         "vgb": ("v(xdut.vgb)", PA_VGB + gate_drift_mv * 1e-3 * t / t[-1] + 1.2 * np.cos(w * t + 0.2)
                 + 0.15 * np.cos(2 * w * t)),
-        "vr": ("v(xdut.xbias.vr)", PA_VR + 0.02 * np.cos(w * t)),
+        "vr": ("v(xdut.xbias.vr)", vr + 0.02 * np.cos(w * t)),
     }
     if swap:
         a, b = swap

@@ -30,6 +30,8 @@ def cases(tmp_path_factory):
         "gate_swapped": {"swap": ("vgb", "vr")},
         "gate_missing": {"drop": ("vr",)},
         "gate_drift": {"gate_drift_mv": 6.0},
+        "replica_rf": {"swap": ("vr", "vout"), "drop": ()},
+        "replica_off": {"vr": 0.05},
     }
     for name, options in made.items():
         make_cases.pa_case(root / name, **options)
@@ -91,6 +93,16 @@ def test_gate_refusals(cases):
     refused(cases, "gate_swapped", "v(xdut.vgb)", "does not carry the drive")
     refused(cases, "gate_missing", "v(xdut.xbias.vr)", "missing")
     refused(cases, "gate_drift", "not settled", "offset")
+    refused(cases, "replica_off", "xdut.xbias.vr", "replica is off")
+
+
+def test_replica_carrying_rf_refused(cases):
+    # vr given the port's wave (and vout the replica's): the port check refuses first; the gate check
+    # alone refuses the replica that swings like a gate.
+    with pytest.raises(MeasureError, match="not the decoupled replica"):
+        plot = read_raw(cases / "replica_rf" / "pa.raw")
+        t = plot.time()
+        pa.gate_figures(plot, t, 900e6, t[-1] - 20 / 900e6, t[-1] - 40 / 900e6, t[-1])
 
 
 def test_band_from_option_or_environment(cases):
