@@ -54,10 +54,12 @@ XMh4 vr4 db vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131
 XCr4 vr4 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 * Last stage's footer: 900 um of nfet (about 2.5 ohm), in series with its 216 um n device (10 ohm): it
 * carries the pull-down that the gate needs at ss_hot (corner study, finding 3).
-XMf4 vs4 drv_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
-* Mid-rail divider, on in BIAS and CASC only (standby = bias_en and not drv_en): 6 k + 6 k from vdd
+XMf4 vs4 dg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
+* Hold divider, on in BIAS and CASC only (standby = bias_en and not drv_en): 5.5 k + 6.5 k from vdd
 * (275 uA for at most 10 clocks) moves the output and the 20 pF coupling cap with 3 k x 20 pF = 60 ns,
-* well inside the 187 ns BIAS step.
+* well inside the 187 ns BIAS step. It holds the output at its running average in ON (review R13):
+* 1.53 V held against 1.47-1.50 V running (sim wake tt/900); with 6 k + 6 k it held 1.47-1.50 V against
+* 1.60 V with step 1's bias.
 XRdp nd1 out vss sky130_fd_pr__res_high_po w=1.41 l=23.3
 XMdp nd1 sbb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=23 ps=23
 XRdn out nd2 vss sky130_fd_pr__res_high_po w=1.41 l=27.3
@@ -71,6 +73,12 @@ XIcn cb cas_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd
 XIcp cb cas_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XIdn db drv_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.5 as=3.5 pd=27.5 ps=27.5
 XIdp db drv_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=8.7 as=8.7 pd=65.2 ps=65.2
+* dg = not db (the footer's gate), the mirror of db's inverter (its p device charges the footer's 2 pF
+* as db's n device discharges the header's): header and footer close together. With the footer on
+* drv_en itself it closed about 1 ns before the header, the output fell to vss for a cycle and the gate
+* dipped to -0.39 V (sim wake tt/900: one cycle's mean of vgb 1.1 V low, review R13's figure).
+XIgn dg db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.5 as=3.5 pd=27.5 ps=27.5
+XIgp dg db vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=8.7 as=8.7 pd=65.2 ps=65.2
 XIbn bb bias_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIbp bb bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * sbb = nand(bias_en, db)
