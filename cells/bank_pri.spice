@@ -6,21 +6,30 @@
 * the complement is at vss and the on switch holds the node at vss too, so no DC flows in power-down
 * with the bank latched (the plan's bank bias budget of 1 uA).
 .subckt bank_pri drain a b vdd vss
-* Fixed section: with the cell's drain (0.65 pF at tt) and the off sections (0.15 of each, measured at
-* tt) it makes the 1200 MHz primary capacitance, 3.62 pF for L1 1.9 nH at 1.6 f0.
-XCf drain vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28.87 m=1
-* Bit a section: 3.30 pF brings the primary to 6.43 pF at 900 MHz (1.6 f0).
-XCa drain xa sky130_fd_pr__cap_mim_m3_1 w=30 l=27.21 m=2
-* Bit a switch: 1440 um each, so the off section keeps 0.15 of its capacitance (measured at tt; the
-* tuning range needs the off state small) while the stack's 3 ohm keeps the branch Q near 17 at 900 MHz.
+* Fixed section: 0.72 pF, what is left of the 1200 MHz primary capacitance (3.62 pF for L1 1.9 nH at
+* 1.6 f0) once the drawn core is counted: the cell's drain and its wiring (about 0.93 pF extracted, the
+* finger strips 0.46 pF) and the off sections, whose drawn off nodes (xa-ya 0.23 pF, xb-yb 0.33 pF)
+* keep more than the schematic's 0.15 of each. sim zd tt/1200 (extracted) puts the primary at 1.58 f0
+* (resonances from the bench's zero and poles; the 28.87 um unit tuned on the schematic gave 1.41 f0
+* there, zd2 0.355).
+XCf drain vss sky130_fd_pr__cap_mim_m3_1 w=30 l=11.8 m=1
+* Bit a section: 3.49 pF (Magic adds about 4.5 % of metal4 over metal3 to each section) brings the
+* primary to 1.61 f0 at 900 MHz (sim zd tt/900, extracted): 1 % above 1.6 f0, so that the MIM's
+* +-11.5 % is shared between ss_hot (open3 3.66) and ff_cold (4.26).
+XCa drain xa sky130_fd_pr__cap_mim_m3_1 w=30 l=28.8 m=2
+* Bit a switch: 1440 um each, so the off section keeps 0.15 of its capacitance (measured at tt on the
+* schematic; the tuning range needs the off state small) while the stack's 3 ohm keeps the branch Q
+* near 17 at 900 MHz.
 XSua xa vdd ya vss sky130_fd_pr__nfet_g5v0d10v5 w=720 l=0.5 nf=48 m=2 ad=104 as=104 pd=749 ps=749
 XSla ya ag vss vss sky130_fd_pr__nfet_g5v0d10v5 w=720 l=0.5 nf=48 m=2 ad=104 as=104 pd=749 ps=749
 * Off-node pull-up: 50 kohm is far above the section's reactance (50 ohm), so it costs no Q, and it
 * recovers the node's DC (which the upper device's conduction at the swing's troughs pumps) in
 * 50 k x 4 pF = 0.2 us; at 200 kohm the 1200 MHz records were still drifting after 170 ns.
 XRa xa ab vss sky130_fd_pr__res_high_po w=0.35 l=50
-* Bit b section: 4.93 pF brings the primary to 10.63 pF at 700 MHz.
-XCb drain xb sky130_fd_pr__cap_mim_m3_1 w=30 l=27.1 m=3
+* Bit b section: 5.09 pF brings the primary to 1.63 f0 at 700 MHz (sim zd tt/700, extracted): 2 % above
+* 1.6 f0 for the same reason (open3 3.56 at ss_hot, 4.42 at ff_cold; at 1.6 f0 a scratch zd run on
+* the extracted netlist gave 3.35 at ss_hot).
+XCb drain xb sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=3
 * Bit b switch: 2144 um each, scaled with its section.
 XSub xb vdd yb vss sky130_fd_pr__nfet_g5v0d10v5 w=715 l=0.5 nf=48 m=3 ad=104 as=104 pd=745 ps=745
 XSlb yb bg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=715 l=0.5 nf=48 m=3 ad=104 as=104 pd=745 ps=745
