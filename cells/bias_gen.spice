@@ -1,4 +1,21 @@
-* bias_gen: (draft)
+* bias_gen: the mirror bias of the power cell, the cascode gate and the secondary bank's off-node level.
+* Inputs bias_en, fc and cas_en are at vdd level (from the level shifters).
+* vgb: a mirror. A reference current (a pfet diode into a poly resistor) is buffered onto a bias line and
+* fed into a diode-connected replica of the cell's bottom device (nfet_g5v0d10v5, L 0.5 um, like the
+* cell), so vgb carries the corner's drive strength; the replica node vr reaches the gate through a large
+* resistor (1 kohm) that keeps RF off the replica. There is no switch across that resistor: vgb's mean
+* equals vr's whatever the gate swings (review R9). The corner study found that no current law of one
+* reference lands on its curve at both cold corners (ff_cold must sit near 0.85 V, ss_cold at 1.0 V or
+* more: the fast device needs the lower bias, against its lower threshold); so a cold-fast detector, a pnp's
+* Veb on a cell-type nfet, widens the replica forty-fold when the corner's devices are cold and fast: the
+* same current then sits at a fortieth of the density and vgb falls by about 0.28 V (corner study,
+* findings 4 and 10).
+* vcas: at vdd through a switch, or, at a fast corner (the cold-fast or a hot-fast detector), from a
+* replica stack of two cell-type nfet diodes fed by mirrors: about 2.1 V at ff_hot and 1.95 V at ff_cold.
+* Fast charge (fc high, BIAS step): a fourfold current and a fourfold replica come in together, so vr
+* holds its value while the gate's 25 pF charges through the large resistor (25 ns).
+* Power-down pulls vgb and vcas down through RC paths of at least 20 ns (review R5); every branch is off.
+* vsoff: a fixed 2.4 V (three diode drops), switched off with bias_en.
 .subckt bias_gen vgb vcas vsoff bias_en fc cas_en vdd vss
 * Enable inverters.
 XIbn bb bias_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -8,19 +25,25 @@ XIcp cb cas_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd
 XIfn fcn fc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIfp fcn fc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 *
-* ---- reference: a pfet diode from vdd into a poly resistor
+* Reference: 40 uA at tt from a pfet diode (L 2 um) into 52 kohm of high poly; it rises with vdd and at
+* hot (Vsg falls), so vgb stays near flat from ss_hot to ff_hot. The nfet switch opens it in power-down.
 XMP1 pg pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRref pg nref vss sky130_fd_pr__res_high_po w=0.35 l=52
 XNen nref bias_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPoff pg bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- buffered bias line pg2: five times the core current
+* Bias line pg2 at five times the reference: the large mirrors hang on it, so the fast-charge branches
+* switching off at the end of BIAS kick a stiff diode (200 uA) and not the reference (a 40 uA diode took
+* 150 ns to recover, and the hot-fast flag dropped meanwhile: sim of bias_gen alone, ff_hot).
 XMPb nb pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNB nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNB2 pg2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPB2 pg2 pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XPoff2 pg2 bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNoff2 nb bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- cold-fast detector
+* Cold-fast detector: a pnp's Veb (process-flat, -1.9 mV/K) on a cell-type nfet of 10 um: its current,
+* against a threshold mirrored from the reference, is about 0.18 of the reference at ff_cold and under 0.04
+* at every other corner (cold raises Veb faster than the nfet's threshold; ff lowers the threshold).
+* c low = cold-fast.
 XMPq e3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XQ3 vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XMS c e3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -29,10 +52,12 @@ XNc c bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XIkn cfn c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIkp cfn c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
-* ---- replica
-XMPm vr pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=300 l=2 nf=10 ad=43.5 as=43.5 pd=305.8 ps=305.8
-XMPfm nfm pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=300 l=2 nf=10 m=4 ad=43.5 as=43.5 pd=305.8 ps=305.8
-XSfm vr gfm nfm vdd sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 nf=10 m=2 ad=43.5 as=43.5 pd=305.8 ps=305.8
+* Replica feed: 300 um at L 2 (7.5 times the reference line's density) into the 40 um replica,
+* about 140 uA per 10 um of replica at tt. Its own line, so it mismatches apart.
+XMPm vr pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=220 l=2 nf=10 ad=31.9 as=31.9 pd=225.8 ps=225.8
+* Fast charge: four times the feed into vr, switched in while fc is high at a normal corner (c high).
+XMPfm nfm pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=220 l=2 nf=10 m=4 ad=31.9 as=31.9 pd=225.8 ps=225.8
+XSfm vr gfm nfm vdd sky130_fd_pr__pfet_g5v0d10v5 w=220 l=0.5 nf=10 m=2 ad=31.9 as=31.9 pd=225.8 ps=225.8
 * fcc = fc and c
 XIqn fcc gfm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIqp fcc gfm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,25 +66,40 @@ XGn1 gfm fc ng1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XGn2 ng1 c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGp1 gfm fc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGp2 gfm c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrc vr gcf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 m=4 ad=29 as=29 pd=205.8 ps=205.8
+* Cold-fast replica extension: 1700 um more of the cell's device, gated to vr when c is low, pulled to vss
+* otherwise. At ff_cold the full feed then sits near 0.5 uA/um: vgb 0.82 V (sim pa ff_cold/1200: at 0.84 V
+* H3 was -19.9 dBc, at 0.82 V -20.0), and vr stays a stiff node, which a cut-down current would not (a 40 uA floor took
+* several hundred ns to recover the gate's kick when the driver started).
+XMrc vr gcf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=425 l=0.5 nf=10 m=4 ad=61.625 as=61.625 pd=430.8 ps=430.8
 XMcp vr cfn gcf vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcd gcf c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Replica: 40 um of the cell's bottom device (L 0.5), diode-connected: a ratio of 56 to the 2.25 mm cell.
+* A separate line from the cell and from each extension, so each mismatches on its own.
 XMr vr vr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Fast-charge replica extension, gated with the fast-charge current (fc and c): 152 um (3.8 times, a little
+* under four: the gate's load draws the rest of the extra current), so vr during BIAS is within about
+* 10 mV of its value in ON.
 XMrf vr gfc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=152 l=0.5 nf=10 ad=22.04 as=22.04 pd=157.8 ps=157.8
 XMgp vr fcc gfc vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMgd gfc gfm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Large resistor: 1 kohm against the gate's 60 ohm reactance keeps RF off the replica; with the 23 pF at
+* the gate it sets a 23 ns time constant: the power-down fall of vgb (review R5) and the settling in BIAS.
 XRg vr vgb vss sky130_fd_pr__res_high_po w=1.41 l=3.4
+* Replica node decoupling: 5 pF shunts what RF passes the large resistor.
 XCr vr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+* Power-down of the replica node: vgb follows through the large resistor.
 XMpg vr bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 *
-* ---- supply comparator
+* Hot-fast detector: vdd divided to vfx (0.75 V at tt; 0.82 V at 3.6 V, 0.68 V at 3.0 V) on a 10 um
+* cell-type nfet against a threshold of 0.21 of the reference: only at ff_hot does the nfet win (its current
+* is 0.37 of the reference there, 0.12 at ss_hot, 0.06 at tt). c2 low = hot-fast.
 XPdv ndv bb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRfa ndv vfx vss sky130_fd_pr__res_high_po w=0.35 l=300
 XRfb vfx vss vss sky130_fd_pr__res_high_po w=0.35 l=88
 XMD2 c2 vfx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPth2 c2 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.34 l=2 ad=0.969 as=0.969 pd=7.26 ps=7.26
 XNc2 c2 bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ffm = nand(c, c2): high at a fast corner; f = not ffm
+* ffm = nand(c, c2): high at a fast corner; f = not ffm.
 XFn1 ffm c nf1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFn2 nf1 c2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFp1 ffm c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -78,29 +118,37 @@ XPs2 stn ffm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 XIsn st stn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIsp st stn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 *
-* ---- cascode gate
+* Cascode gate at a normal corner: 80 um of pfet and 500 ohm from vdd charge the cell's 20 pF within the
+* CASC step (vcas within 20 mV of vdd at its end, sim bias ss_hot/900).
 XPc nc1 upn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=11.6 pd=90 ps=90
 XRc nc1 vcas vss sky130_fd_pr__res_high_po w=1.41 l=2
-XMPv1 nv1 pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=152 l=2 nf=10 ad=22.04 as=22.04 pd=157.8 ps=157.8
-XSv1 vcas stn nv1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=76 l=0.5 nf=10 ad=11.02 as=11.02 pd=81.8 ps=81.8
-XMPv2 nv2 pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=500 l=2 nf=10 ad=72.5 as=72.5 pd=505.8 ps=505.8
-XSv2 vcas gv2 nv2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=250 l=0.5 nf=10 ad=36.25 as=36.25 pd=255.8 ps=255.8
+* Fast-corner feed of the vcas stack: 120 um always (the cold-fast level, 1.94 V at ff_cold), 720 um more
+* unless cold-fast (2.13 V at ff_hot, sim bias ff_hot/900); both switched by st (cas_en and a fast corner).
+XMPv1 nv1 pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 nf=10 ad=17.4 as=17.4 pd=125.8 ps=125.8
+XSv1 vcas stn nv1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
+XMPv2 nv2 pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=720 l=2 nf=10 ad=104.4 as=104.4 pd=725.8 ps=725.8
+XSv2 vcas gv2 nv2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=360 l=0.5 nf=10 ad=52.2 as=52.2 pd=365.8 ps=365.8
 * gv2 = nand(st, c)
 XHn1 gv2 st nh1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHn2 nh1 c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHp1 gv2 st vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHp2 gv2 c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS1 vcas vcas m1 vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
-XMS2 m1 m1 m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
-XMSw m2 st vss vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
+* Replica stack: two diode-connected cell-type devices of 200 um (the upper one with its body at vss), so
+* vcas follows the corner's drive; its foot switch opens at a normal corner.
+XMS1 vcas vcas m1 vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=29 as=29 pd=204.64 ps=204.64
+XMS2 m1 m1 m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=29 as=29 pd=204.64 ps=204.64
+XMSw m2 st vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=29 as=29 pd=204.64 ps=204.64
+* Cascode power-down: 2 kohm to vss with the 20 pF falls with a 40 ns time constant (review R5).
 XMpc nc2 cb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XRpc vcas nc2 vss sky130_fd_pr__res_high_po w=1.41 l=8.3
 *
-* vsoff (unchanged)
+* vsoff: 95 kohm into two diode-connected pfets, each in its own well with its body at its source (no
+* body effect): 2.39 V at tt, 2.16-2.57 V over the five corners, fixed against vdd as review R4 asks.
+* A stack of three nfet diodes (bodies at vss) gave 2.8 V at tt and up to 3.5 V at ff, which put the
+* secondary's off switch at Vgd 4.9 V (see the design notes).
 XPs ns1 bb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRs ns1 vsoff vss sky130_fd_pr__res_high_po w=0.35 l=96
 XD1 d1 d1 vsoff vsoff sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XD2 vss vss d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XCs vsoff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 .ends bias_gen
-
