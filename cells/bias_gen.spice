@@ -40,10 +40,10 @@ XNB2 pg2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.
 XMPB2 pg2 pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XPoff2 pg2 bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNoff2 nb bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Cold-fast detector: a pnp's Veb (process-flat, -1.9 mV/K) on a cell-type nfet of 10 um: its current,
-* against a threshold mirrored from the reference, is about 0.18 of the reference at ff_cold and under 0.04
-* at every other corner (cold raises Veb faster than the nfet's threshold; ff lowers the threshold).
-* c low = cold-fast.
+* Cold-fast detector: a pnp's Veb (process-flat, -1.9 mV/K) on a cell-type nfet of 10 um against a
+* threshold current mirrored from the reference: cold raises Veb faster than the nfet's threshold, and ff
+* lowers the threshold, so only at ff_cold does the nfet win (c 0.7 V there, within 0.4 V of vdd at the
+* other four corners, sim of bias_gen alone). c low = cold-fast.
 XMPq e3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XQ3 vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XMS c e3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -52,8 +52,9 @@ XNc c bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XIkn cfn c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIkp cfn c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
-* Replica feed: 300 um at L 2 (7.5 times the reference line's density) into the 40 um replica,
-* about 140 uA per 10 um of replica at tt. Its own line, so it mismatches apart.
+* Replica feed: 220 um at L 2 on the bias line (2.75 times its diode), about 0.5 mA at tt into
+* the 40 um replica: vgb 1.055 V at tt, 1.03 at ss_hot, 1.11 at ss_cold, 1.01 at ff_hot (sim bias, each
+* corner/900). Its own line, so it mismatches apart.
 XMPm vr pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=220 l=2 nf=10 ad=31.9 as=31.9 pd=225.8 ps=225.8
 * Fast charge: four times the feed into vr, switched in while fc is high at a normal corner (c high).
 XMPfm nfm pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=220 l=2 nf=10 m=4 ad=31.9 as=31.9 pd=225.8 ps=225.8
@@ -91,8 +92,9 @@ XCr vr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 XMpg vr bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 *
 * Hot-fast detector: vdd divided to vfx (0.75 V at tt; 0.82 V at 3.6 V, 0.68 V at 3.0 V) on a 10 um
-* cell-type nfet against a threshold of 0.21 of the reference: only at ff_hot does the nfet win (its current
-* is 0.37 of the reference there, 0.12 at ss_hot, 0.06 at tt). c2 low = hot-fast.
+* cell-type nfet against a threshold current from the reference: only at ff_hot (low threshold, high vdd)
+* does the nfet win. c2 low = hot-fast. The flag follows the process and the supply, not the supply alone:
+* a supply comparator on a reference of this cell's own was tried and left about 30 mV of margin.
 XPdv ndv bb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRfa ndv vfx vss sky130_fd_pr__res_high_po w=0.35 l=300
 XRfb vfx vss vss sky130_fd_pr__res_high_po w=0.35 l=88
