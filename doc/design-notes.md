@@ -193,3 +193,55 @@ switches' real off-state loss out, so it is a guide for the bank values, and the
   H2 -25.7 and -21.3 dBc: output power there needs gate swing, which at 1200 MHz the driver sets.
 - Where this leaves the design: PAE at ss_hot stays 2-5 points short in every band, and output at
   ss_hot 1200 MHz about 0.1-0.7 dB short, for an out_of_reach entry by the specification's owner.
+
+## 16. The gate bias must follow a curve no single reference gives (review R14)
+- Failed: the corner study's curve (vgb 1.10 V at ss_hot and ss_cold, 1.07 V at tt, 1.05 V at ff_hot,
+  0.85 V at ff_cold; vcas at vdd but about 2 V at the fast corners) could not be reached from one
+  reference: ff_cold needs vgb at or below about 0.85 V (H3), ss_cold at least about 0.93 V (an ideal
+  source at ss_cold 700 MHz gave H2 -25.2 dBc at 0.95 V and -24.9 dBc at 0.90 V). Every current law tried
+  on a replica of the cell's device (PTAT, constant, supply-dependent, and blends) gives ff_cold more
+  current than ss_cold, since the fast device has the lower threshold at a given current.
+- Also failed on the way: a self-biased delta-Vbe PTAT core moved 7 % from 3.0 to 3.6 V and had a second,
+  low-current state; a plain current cut at ff_cold left the replica node too weak to recover the gate's
+  kick when the driver starts (the bias bench refused the record as unsettled); switching the fast-charge
+  branches off kicked a 40 uA reference line for 150 ns.
+- Fix (bias_gen): a diode-into-poly reference buffered onto a stiff bias line feeds a 40 um replica of
+  the cell's own device (vgb = its node vr through 1 kohm, with no switch across the resistor: review R9).
+  Two corner flags, each a cell-type nfet against a copy of the reference: a pnp's Veb trips only cold and
+  fast and widens the replica forty-fold (the same current at a fortieth of the density: vgb 0.82 V at
+  ff_cold); a divided vdd trips only hot and fast. At a fast corner vcas comes from a stack of two
+  cell-type diodes fed by mirrors (2.13 V at ff_hot, 1.94 V at ff_cold), otherwise it is switched to vdd.
+  Fast charge: a fourfold current and a fourfold replica come in together while fc is high, so vr holds
+  its value while the gate charges through the 1 kohm (25 ns). Bias bench at no drive (sim bias C/900,
+  schematic): vgb 1.055 / 1.033 / 1.112 / 1.011 / 0.816 V and vcas 3.30 / 3.00 / 3.00 / 2.13 / 1.94 V at
+  tt / ss_hot / ss_cold / ff_hot / ff_cold.
+- tt sits 20 mV under the curve on purpose: tt 1200 MHz H2 was -24.9 dBc with an ideal 1.076 V source in
+  this macro (the study had -28.0), -26.9 dBc at 1.02 V; 1.055 V gives -25.6 dBc and costs ss_hot about
+  0.45 dB at 1200 MHz.
+- Open: the flags are corner detectors; between the corners (for example tt silicon at -40 C and 3.6 V)
+  and under mismatch their behaviour is not verified beyond the 20-sample mismatch run at tt.
+
+## 17. The driver's footer closed before its header (review R13)
+- Failed: the wake bench's gate-step figure (the largest excursion of vgb's per-cycle mean in the 150 ns
+  after drv_en rises) read 1145 mV at tt 900 MHz.
+- Cause: the last stage's footer was gated by drv_en itself and its header by an inverter of it: the
+  footer closed about 1 ns first, the output fell to vss for a cycle and the gate dipped to -0.39 V.
+- Fix: the footer's gate is an inverter of the header's gate, a mirror of that inverter, so both close
+  together (sim wake tt/900: 129 mV with step 1's bias, from 1165 mV). The hold divider holds the output
+  at its running average: 1.53 V held against 1.47-1.50 V running (the 6 k + 6 k divider held
+  1.47-1.57 V against 1.59-1.61 V running with step 1's bias).
+
+## 18. The extracted core detuned the output network
+- Failed: with the drawn core extracted (capacitance only), sim zd tt gave zd2 0.355 and zd3 2.54 at
+  1200 MHz (limits 0.25 and 3), and sim pa tt/1200 H2 -21.4 dBc and PAE 16.3 %.
+- Cause: about 0.93 pF of wiring on the drain (0.46 pF of it the cell's interleaved finger strips),
+  about 4.5 % counted on each MIM section (metal4 over metal3), and the off nodes' capacitance to vss
+  (bank_sec xa 0.95 pF, xb 1.42 pF; bank_pri 0.23 and 0.33 pF), which raises the off sections' share.
+  With every switch off at 1200 MHz this left C1 1.07 pF and C2 3.1 pF above target there.
+- Fix: the fixed sections take the difference (bank_pri Cf l 28.87 -> 11.8 um, bank_sec Cf 29.83 ->
+  17.6 um); the switched sections put 900 and 700 MHz 1-2 % above 1.6 / 1.15 f0 so the MIM corners are
+  shared. sim zd, extracted, all five corners: zd2 0.103-0.193, zd3 3.56-4.87; sim pa tt: H2 -36.2 /
+  -34.7 / -31.2 dBc and PAE 25.3 / 25.3 / 24.5 % (step 1's bias). Magic extracts every finger as a device
+  (1914 in the core, 17.5 min a pa run), so `make extracted` merges parallel fingers into one instance
+  with m and keeps every capacitance (75 s, figures within 0.01 dB); merged fingers share one mismatch
+  draw.
