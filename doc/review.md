@@ -1,8 +1,8 @@
 # mirrortank: review table
 
-The findings of the plan's design review (R1 to R8, from the document "mirrortank: design review of the
-plan"), each with the test or run that would show the fault if it came back, and whether that test or
-run is built. "CI" means `make test` (pytest, then `signoff run signoff/mirrortank.toml`). The second
+The findings of the plan's design review (R1 to R8) and of the review of the first build (R9 to R14),
+from the document "mirrortank: design review of the plan", each with the test or run that would show
+the fault if it came back, and whether that test or run is built. "CI" means `make test` (pytest, then `signoff run signoff/mirrortank.toml`). The second
 review's cases are in the document "mirrortank: second design review".
 
 | id | finding | how this design answers it | test or run that covers it | built |
@@ -15,3 +15,9 @@ review's cases are in the document "mirrortank: second design review".
 | R6 | The band latch races active | Band through two flops; the latch loads in IDLE with the synchronised en low, and once more one clock before active rises (the LOAD step), never while active | tests/seq_tb.sv: band changed with en at 125 phases and 40 random ones, and 01 to 10 with the bits skewed by 0.1-0.9 cycle; band_while_active counted over 40 band toggles per active run (pytest, CI); the locked seq_band_hold row needs the sequencer's bench and proof as a sign-off bench | directed cases yes; the sign-off seq bench and proof are not built (pending); the level shifters' delay is not modelled in the RTL cases |
 | R7 | 1.8 V devices at the vddd/vdd boundary | lvl_shift uses g5v0d10v5 devices only (its helper's corner runs: 4.4 ns worst delay into 5 pF, at most 5 nA a state) | the project's row: wake at ss_cold with vdd 3.6 V | the row is not built (pending) |
 | R8 | The clock range broke the wake budget | clk is the 32 MHz reference; LOAD 2, BIAS 6, CASC 4 cycles: drv_en 437-469 ns after en | the wake rows at 32 MHz (CI); tests/seq_tb.sv checks every step's cycle count (pytest, CI) | yes |
+| R9 | The fast-charge switch rectifies the gate drive | No switch across the gate resistor any more: fast charge is a fourfold current into a fourfold replica while fc is high, so the replica node holds its value and vgb charges through the 1 kohm (design notes, "The gate bias must follow a curve no single reference gives") | the pa bench prints vgb_mean_v, vr_mean_v and vgb_offset_mv; the project's row vgb_offset_ff_hot (within 10 mV, ff_hot, every band, CI) | yes |
+| R10 | The power-down measure passes a negative supply current | mirrortank.sleep refuses an idd or iddd averaging below -0.01 uA, as pa refuses a negative isup | pytest: a sleep record with the supply current's sign flipped (tests/cases/sleep_flipped) | yes |
+| R11 | The secondary bank's off switches are unbiased at every wake-up | Each bit has an inverter supplied from vsoff and 3 kohm to its off node; vsoff is 0.7 vdd from two dividers of one ratio, 4 kohm while fc is high (design notes, "The secondary bank's off nodes were unbiased at every wake-up") | the wake bench prints soff_err_mv (off nodes against vsoff when drv_en rises): the project's row soff_err at every corner, 900 and 1200 MHz; the long-burst wake row wake_long_900 (tt); stress covers the junctions (CI) | yes |
+| R12 | The logic's power-down current is not modelled | not built in this step: the clock gate and the flow's power report belong to the sequencer's step | the sequencer's bench and flow | no (pending: seq_flow, rn_model) |
+| R13 | The gate steps when the driver starts | The hold divider holds the driver output at its running average; the last stage's header and footer close together (design notes, "The driver's footer closed before its header") | the wake bench prints gate_step_mv: the project's row gate_step (50 mV at most, every corner and band, CI) | yes |
+| R14 | The output spans 8.8 dB over the corners | The revised blocks: 2.25 mm cell, the candidate-D driver, a replica bias with corner flags that follows the corner study's curve, vcas from a replica stack at the fast corners, banks at nominal (retuned for the extracted core) | every locked row at all five corners on the extracted core (CI); three recorded attempts on ss_hot PAE (design notes, "PAE at ss_hot with candidate D") | yes; ss_hot PAE and output power stay pending |
