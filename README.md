@@ -7,8 +7,12 @@ cap_mim_m3_1 banks on both windings put drain impedance poles at f0 and 3 f0 and
 every band. The transformer (L1 1.9 nH, L2 1.2 nH, k 0.79, winding Q 8) is a lumped model outside the
 drawn core.
 
-This is step 1 of the plan: the whole amplifier in first-cut transistors, working at the typical corner
-in all three bands, with a bench for every transistor row of the specification. Nothing is drawn yet.
+This is step 2 of the plan: the revised blocks (a 2.25 mm cell, a stronger driver, a replica bias that
+follows the corners) run at all five corners, with the bias-mirror mismatch run and the project's own
+rows for the first build's review; the core (pa_cell, bank_pri, bank_sec with their switches) is drawn
+in Magic Tcl from the kit's generators, DRC and LVS clean, and every row simulates its extracted
+netlists. The real-number model, the sequencer's sign-off bench, proof and flow, and the datasheet are
+step 3.
 
 ## Block diagram
 
@@ -17,10 +21,10 @@ in all three bands, with a bench for every transistor row of the specification. 
               |                                                |
 rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9 nH
       52 ohm shunt,  4 inverters |  cascode        |   )||(        (xfmr, k 0.79, outside the core)
-      30 ohm series  tri-state   |  2 x 1.5 mm     [bank_pri]  )||(-- rfout (50 ohm; secondary L2 1.2 nH
+      30 ohm series  tri-state   |  2 x 2.25 mm    [bank_pri]  )||(-- rfout (50 ohm; secondary L2 1.2 nH
                      last stage  vgb   vcas          |    )||(       to vss, [bank_sec] across it)
                                  |      |           vss
-                              [bias_gen]  vgb (replica mirror), vcas, vsoff 2.4 V
+                              [bias_gen]  vgb (replica mirror), vcas, vsoff 0.7 vdd
                                  |
    en, band[1:0], clk --[seq]--[lvl_shift x 6]--> bias_en fc cas_en drv_en bank_a bank_b
         (vddd 1.8 V)    active <--
@@ -29,12 +33,12 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 | block | file | what |
 |---|---|---|
 | in_match | cells/in_match.spice | 52 ohm poly shunt to an AC ground, 30 ohm stabilising series resistor |
-| driver | cells/driver.spice | AC-coupled self-biased inverter and a tapered chain (L 0.5 um); the last stage is tri-stated and its output held at mid-rail until ON, so the gate's coupling cap never steps |
-| pa_cell | cells/pa_cell.spice | cascode of two 1.5 mm nfet_g5v0d10v5, 20 pF gate coupling, 20 pF cascode decoupling |
-| bank_pri | cells/bank_pri.spice | fixed + bit a + bit b MIM sections; two series switches each, upper gate at vdd |
-| bank_sec | cells/bank_sec.spice | the same across the secondary; one switch each, off node at vsoff |
+| driver | cells/driver.spice | AC-coupled self-biased inverter and a tapered chain (L 0.5 um), last stage n 216 / p 270 um; the last stage is tri-stated and its output held at its running average until ON, its header and footer close together, so the gate does not step |
+| pa_cell | cells/pa_cell.spice | cascode of two 2.25 mm nfet_g5v0d10v5, 20 pF gate coupling, 20 pF cascode decoupling (drawn) |
+| bank_pri | cells/bank_pri.spice | fixed + bit a + bit b MIM sections; two series switches each, upper gate at vdd (drawn) |
+| bank_sec | cells/bank_sec.spice | the same across the secondary; one switch each, off node charged to vsoff through a per-bit inverter (drawn) |
 | xfmr | cells/xfmr.spice | L1, L2, k, each winding R = 2 pi f0 L / 8 for the band in use |
-| bias_gen | cells/bias_gen.spice | replica mirror for vgb with fast charge, vcas, vsoff; RC power-down paths of 23 and 40 ns |
+| bias_gen | cells/bias_gen.spice | replica mirror of the cell's device for vgb with two corner flags (cold-fast, hot-fast), vcas from a replica stack at the fast corners, fast charge by a fourfold current and replica; vsoff 0.7 vdd from two dividers; RC power-down paths of 23 and 40 ns |
 | lvl_shift | cells/lvl_shift.spice | vddd to vdd, g5v0d10v5 only, output low with its input low or vddd absent |
 | seq | rtl/seq.sv | IDLE, LOAD, BIAS, CASC, ON at 32 MHz; band latched only while idle |
 | mirrortank | cells/mirrortank.spice | the top level that every deck includes (never listed as a cell) |

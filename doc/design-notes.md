@@ -245,3 +245,30 @@ switches' real off-state loss out, so it is a guide for the bank values, and the
   (1914 in the core, 17.5 min a pa run), so `make extracted` merges parallel fingers into one instance
   with m and keeps every capacitance (75 s, figures within 0.01 dB); merged fingers share one mismatch
   draw.
+
+## 19. Misses of the whole macro at the corners (open)
+The full sign-off run of the merged design (`make signoff`, extracted core, before the README's run)
+missed, beyond ss_hot (note 15): H3 at 1200 MHz at tt (-19.8 dBc), ff_hot (-19.0) and ff_cold (-19.0);
+H2 at ff_cold 900 and 1200 MHz (-24.2, -24.6 dBc); PAE at ff_hot 700 MHz (19.0 %); the project's rows
+gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV against 100).
+- H3 at 1200 MHz and H2 at ff_cold: on the schematic core with the same bias they passed (tt 1200 H3
+  -21.6, ff_cold 1200 -20.1 dBc; ff_cold H2 -25.9 / -28.1 dBc), so the extracted network's retune moved
+  them: the drain's extra capacitance is now most of the 1200 MHz primary (the fixed section shrank to
+  0.72 pF), and the switched bands sit 1-2 % above 1.6 / 1.15 f0. Attempts on the bias, each a scratch
+  pa run on the extracted core with vgb and vcas from ideal sources (figures: H2, H3 dBc):
+  1. tt 1200 MHz, vgb 1.02 V against 1.055 V: -25.9, -19.9 against -24.7, -19.7: 0.2 dB of H3.
+  2. ff_hot 1200 MHz, vcas 1.9 V against 2.13 V: -25.2, -19.1 (stress 0.91): no H3 gained.
+  3. ff_cold, vgb 0.90 V: 900 MHz (vcas 1.94 V) -24.5, -18.5 (stress 1.005); 1200 MHz (vcas 1.8 V)
+     -25.6, -18.1 (stress 1.02): H2 at 1200 passes, H3 and stress fail: H2 and H3 pull the bias apart.
+  The lever left is the network: the 3 f0 pole and the 2 f0 zero placed for the extracted core
+  band by band, which is a retune of the banks and their layout.
+- PAE at ff_hot 700 MHz: vcas 2.4 V (from 2.13 V) gave 21.6 % but H2 -24.1 dBc.
+- gate_step: the driver's running average depends on the band (1.41-1.45 V at 1200 MHz against
+  1.47-1.50 V at 900 MHz, tt), so one hold level steps the gate by about 0.1 V at 1200 MHz, and the
+  replica node, disturbed by the gate's kick (vr 1.051 -> 1.012 V at tt 1200), recovers over about
+  100 ns, longer than the 1 kohm and the gate (25 ns). The first cycle's mean falls 0.27 V at tt
+  1200 (the driver's first edge). Levers: a hold level per band, and keeping the fast charge on for
+  the first cycles of ON (a sequencer change).
+- soff_err at 3.0 V: vsoff is 2.08 V there, and the bank's inverter pfet (60 um) has little overdrive
+  at ss (|Vtp| about 1.1 V): the off nodes reach 105-127 mV short of vsoff when drv_en rises. Lever: a
+  wider inverter pfet or a lower off-node resistor (a layout change of bank_sec).
