@@ -40,6 +40,8 @@ stress 1.15) and took 336 mW at tt. With an ideal gate drive the 1.5 mm cell rea
 ss_hot and a 2.25 mm cell 17.3 dBm: the case holds, and more strongly than the plan's budget said, since
 the slow hot corner loses current in the power device itself as well as in the driver.
 
-State: still open, and listed on the pending list (the psat, pae and h2 rows at ss_hot) with the
-figures of the latest run; the attempts and their figures are in the design notes ("Output power and
-PAE at ss_hot").
+State: still open, and listed on the pending list. Step 2 built the corner study's candidate (a 2.25 mm
+cell, a driver whose n side pulls the gate down at ss_hot, a bias that follows the corners): in its
+full sign-off run ss_hot 700 MHz gave 16.5 dBm, PAE 18.0 % and H2 -26.5 dBc, so output power and H2
+now hold there and PAE stays 2 points short; three more attempts (the driver's power, the drain load,
+the resonance placement) are in the design notes ("PAE at ss_hot with candidate D").
