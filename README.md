@@ -45,42 +45,97 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 
 ## Results
 
-Figures from the full sign-off run of this commit (`signoff run signoff/mirrortank.toml`, schematic
-netlists, nothing extracted yet; its items and figures are in build/signoff/mirrortank/report.json after
-a run). "tt" is 3.3 V, 27 C; "worst corner" is the worst of the five corners for that row.
+Figures from a clean-clone run of CI on the circuits of this commit (`.ci/run`, which runs `make
+test`: `signoff run signoff/mirrortank.toml`, 29 minutes on 8 cores), printed by `python3
+tools/results.py` from that run's spec/ folder (generated; rerun it after a run that moves them). Each
+cell is one corner; rows with several bands give 700 / 900 / 1200 MHz; mismatch rows give the least
+and greatest of their samples. tt is 3.3 V, 27 C; ss_hot 3.0 V, 105 C; ss_cold 3.0 V, -40 C; ff_cold
+3.6 V, -40 C; ff_hot 3.6 V, 105 C. The drawn core (pa_cell, bank_pri, bank_sec) is simulated from its
+extracted netlist; the status reads "on the schematic" because the other leaves (driver, bias, level
+shifters, input match, the lumped transformer) are not drawn and are simulated from their schematics.
 
-| row | limit | 700 MHz tt | 900 MHz tt | 1200 MHz tt | worst corner | met at tt |
-|---|---|---|---|---|---|---|
-| saturated output power | >= 16 dBm | 17.7 | 17.3 | 16.5 | 10.7 (ss_hot, 1200) | yes |
-| power-added efficiency | >= 20 % | 23.7 | 23.3 | 20.9 | 9.6 (ss_hot, 1200) | yes |
-| H2 at the port | <= -25 dBc | -34.7 | -31.0 | -29.9 | -20.0 (ss_hot, 1200) | yes |
-| H3 at the port | <= -20 dBc | -23.6 | -24.1 | -23.2 | -18.4 (ff_cold, 700) | yes |
-| Rollet K, 300 kHz-6 GHz | > 1 | 1.1e6 | 1.1e6 | 1.2e6 | 5.1e5 (ff_cold, 1200) | yes |
-| B1, 300 kHz-6 GHz | > 0 | 0.0072 | 0.011 | 0.018 | 0.0057 (ff_cold, 700) | yes |
-| \|Zd(2f0)\|/\|Zd(f0)\| | <= 0.25 | 0.107 | 0.138 | 0.188 | 0.229 (ss_cold, 1200) | yes |
-| \|Zd(3f0)\|/\|Zd(2f0)\| | >= 3 | 4.71 | 4.47 | 4.81 | 3.64 (ss_hot, 700) | yes |
-| stress at full drive | <= 1 | 0.70 | 0.82 | 0.83 | 1.003 (ff_cold, 900) | yes |
-| stress, wake-up and power-down | <= 1 | 0.81 | 0.75 | 0.76 | 0.90 (ff_cold, 700) | yes |
-| stress, powered down with drive | <= 1 | - | - | - | 0.90 (ff_cold, 700) | yes |
-| wake-up (row: 900 MHz) | <= 1 us | 0.45 | 0.45 | 0.47 | 0.49 (ss_hot, 900) | yes |
-| power-down current (ff_hot, 3.6 V, 105 C) | <= 5 uA | - | - | - | 0.11 / 0.31 / 0.44 uA with 700 / 900 / 1200 latched (ff_hot, the row's only corner) | met |
-| supply power (row: 900 MHz, tt) | <= 360 mW | 238 | 222 | 199 | (tt is the row's only corner) | yes |
-| driver power (reported) | | 24.1 mW | 28.4 mW | 32.0 mW | | |
-| S11 at f0 (stretch) | <= -10 dB | -25.0 | -26.6 | -28.2 | -17.7 (ss_hot, 700) | yes |
-| PAE at 900 MHz, tt (stretch) | >= 30 % | | 23.3 | | | no |
-| k -10% / +10%: 2 f0 zero shift | report | | -12.0 / +22.2 % | | | |
-| k -10% / +10%: 3 f0 pole shift | report | | -15.0 / +27.6 % | | | |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| psat_700: Saturated output power, 700 MHz | >= 16 dBm | 18.8 | 16.5 | 18.2 | 18.5 | 17.9 | met on the schematic |
+| psat_900: Saturated output power, 900 MHz | >= 16 dBm | 18.7 | 16.3 | 18.1 | 18.9 | 18.2 | met on the schematic |
+| psat_1200: Saturated output power, 1200 MHz | >= 16 dBm | 18.5 | 14.9 | 18.0 | 18.9 | 18.3 | missed on the schematic |
+| pae_700: Power-added efficiency at saturation, 700 MHz | >= 20 % | 24.8 | 18.0 | 22.7 | 22.4 | 19.0 | missed on the schematic |
+| pae_900: Power-added efficiency at saturation, 900 MHz | >= 20 % | 24.9 | 18.7 | 23.8 | 25.6 | 21.3 | missed on the schematic |
+| pae_1200: Power-added efficiency at saturation, 1200 MHz | >= 20 % | 24.3 | 17.0 | 24.8 | 26.3 | 21.9 | missed on the schematic |
+| h2_700: Second harmonic at the port, 700 MHz | <= -25 dBc | -35.6 | -26.5 | -28.1 | -25.5 | -26.5 | met on the schematic |
+| h2_900: Second harmonic at the port, 900 MHz | <= -25 dBc | -33.5 | -29.0 | -30.8 | -24.2 | -25.2 | missed on the schematic |
+| h2_1200: Second harmonic at the port, 1200 MHz | <= -25 dBc | -25.8 | -39.9 | -29.2 | -24.6 | -25.4 | missed on the schematic |
+| h3_700: Third harmonic at the port, 700 MHz | <= -20 dBc | -20.6 | -28.2 | -23.2 | -22.0 | -23.0 | met on the schematic |
+| h3_900: Third harmonic at the port, 900 MHz | <= -20 dBc | -20.5 | -26.5 | -22.6 | -20.6 | -21.5 | met on the schematic |
+| h3_1200: Third harmonic at the port, 1200 MHz | <= -20 dBc | -19.8 | -23.2 | -21.1 | -19.0 | -19.0 | missed on the schematic |
+| k_700: Least Rollet K, 300 kHz to 6 GHz, 700 MHz band | >= 1 | 1.46e+05 | 2.8e+05 | 6.15e+04 | 1.09e+06 | 2.23e+05 | met on the schematic |
+| k_900: Least Rollet K, 300 kHz to 6 GHz, 900 MHz band | >= 1 | 1.61e+05 | 3.36e+05 | 7.97e+04 | 1.04e+06 | 2.48e+05 | met on the schematic |
+| k_1200: Least Rollet K, 300 kHz to 6 GHz, 1200 MHz band | >= 1 | 1.84e+05 | 4.08e+05 | 1.08e+05 | 9.45e+05 | 2.81e+05 | met on the schematic |
+| b1_700: Least stability measure B1, 300 kHz to 6 GHz, 700 MHz band | >= 0 | 0.00881 | 0.0122 | 0.00771 | 0.00686 | 0.0103 | met on the schematic |
+| b1_900: Least stability measure B1, 300 kHz to 6 GHz, 900 MHz band | >= 0 | 0.0121 | 0.0159 | 0.0107 | 0.0103 | 0.0141 | met on the schematic |
+| b1_1200: Least stability measure B1, 300 kHz to 6 GHz, 1200 MHz band | >= 0 | 0.0132 | 0.00995 | 0.0112 | 0.0174 | 0.0158 | met on the schematic |
+| short2_700: Drain impedance at 2 f0 over that at f0, 700 MHz | <= 0.25 | 0.105 | 0.15 | 0.142 | 0.101 | 0.109 | met on the schematic |
+| short2_900: Drain impedance at 2 f0 over that at f0, 900 MHz | <= 0.25 | 0.135 | 0.172 | 0.167 | 0.12 | 0.132 | met on the schematic |
+| short2_1200: Drain impedance at 2 f0 over that at f0, 1200 MHz | <= 0.25 | 0.178 | 0.193 | 0.198 | 0.156 | 0.17 | met on the schematic |
+| open3_700: Drain impedance at 3 f0 over that at 2 f0, 700 MHz | >= 3 | 4.39 | 3.52 | 3.93 | 4.56 | 3.99 | met on the schematic |
+| open3_900: Drain impedance at 3 f0 over that at 2 f0, 900 MHz | >= 3 | 4.16 | 3.59 | 3.86 | 4.46 | 3.90 | met on the schematic |
+| open3_1200: Drain impedance at 3 f0 over that at 2 f0, 1200 MHz | >= 3 | 4.65 | 4.69 | 4.61 | 4.80 | 4.52 | met on the schematic |
+| stress_700: Worst device voltage over its rating, 700 MHz at full drive | <= 1 | 0.714 | 0.651 | 0.65 | 0.948 | 0.844 | met on the schematic |
+| stress_900: Worst device voltage over its rating, 900 MHz at full drive | <= 1 | 0.847 | 0.676 | 0.779 | 0.925 | 0.842 | met on the schematic |
+| stress_1200: Worst device voltage over its rating, 1200 MHz at full drive | <= 1 | 0.861 | 0.716 | 0.799 | 0.931 | 0.853 | met on the schematic |
+| stress_wake: Worst device voltage over its rating, through wake-up and power-down, every band | <= 1 | 0.804 / 0.847 / 0.86 | 0.697 / 0.689 / 0.689 | 0.735 / 0.779 / 0.799 | 0.949 / 0.928 / 0.927 | 0.867 / 0.842 / 0.856 | met on the schematic |
+| stress_sleep: Worst device voltage over its rating, powered down with full drive applied, every band | <= 1 | 0.804 / 0.753 / 0.682 | 0.696 / 0.669 / 0.621 | 0.735 / 0.696 / 0.619 | 0.901 / 0.834 / 0.74 | 0.867 / 0.808 / 0.741 | met on the schematic |
+| wake_900: Wake-up time, enable edge to envelope within 1 dB of settled, 900 MHz | <= 1 us | 0.451 | 0.466 | 0.451 | 0.451 | 0.451 | met on the schematic |
+| sleep_current: Power-down supply current | <= 5 uA |  |  |  |  | 0.133 / 0.338 / 0.465 | met on the schematic |
+| supply_power: Supply power, 900 MHz, full drive | <= 360 mW | 287 |  |  |  |  | met on the schematic |
+| model_pout: Model output power against the transistors, 900 MHz | <= 1 dB |  |  |  |  |  | not measured |
+| seq_failures: Failed checks in the sequencer's bench and proof | <= 0 |  |  |  |  |  | not measured |
+| seq_band_hold: Band changes applied while the sequencer reports active | <= 0 |  |  |  |  |  | not measured |
+| flow_setup: Sequencer setup slack after routing, worst of slow and fast corners | >= 0 ns |  |  |  |  |  | not measured |
+| flow_hold: Sequencer hold slack after routing, worst of slow and fast corners | >= 0 ns |  |  |  |  |  | not measured |
+| flow_drc: Sequencer layout DRC violations | <= 0 |  |  |  |  |  | not measured |
+| s11_700: Input return loss at f0, 700 MHz band | <= -10 dB | -25.0 | -17.7 | -22.7 | -19.5 | -23.5 | met on the schematic (stretch) |
+| s11_900: Input return loss at f0, 900 MHz band | <= -10 dB | -26.6 | -17.8 | -23.2 | -20.1 | -25.2 | met on the schematic (stretch) |
+| s11_1200: Input return loss at f0, 1200 MHz band | <= -10 dB | -28.2 | -17.9 | -23.6 | -20.6 | -26.9 | met on the schematic (stretch) |
+| pae30_900: Power-added efficiency at saturation, 900 MHz, typical | >= 30 % | 24.9 |  |  |  |  | missed on the schematic (stretch) |
+| kzero_low: Shift of the 2 f0 zero with k 10% low, 900 MHz | report % | -12.1 |  |  |  |  | measured on the schematic (stretch) |
+| kzero_high: Shift of the 2 f0 zero with k 10% high, 900 MHz | report % | 22.3 |  |  |  |  | measured on the schematic (stretch) |
+| kpole_low: Shift of the 3 f0 pole with k 10% low, 900 MHz | report % | -15.1 |  |  |  |  | measured on the schematic (stretch) |
+| kpole_high: Shift of the 3 f0 pole with k 10% high, 900 MHz | report % | 27.9 |  |  |  |  | measured on the schematic (stretch) |
+| vgb_offset_ff_hot: Gate mean against the bias replica at full drive, ff_hot | >= -10 and <= 10 mV |  |  |  |  | 0.0354 / 0.0196 / -0.0823 | met on the schematic |
+| gate_step: Gate mean's largest per-cycle excursion in the 150 ns after drv_en rises | <= 50 mV | 86.3 / 170 / 445 | 201 / 311 / 380 | 159 / 230 / 575 | 85.9 / 184 / 418 | 146 / 192 / 295 | missed on the schematic |
+| soff_err: Secondary bank's off nodes against vsoff when drv_en rises (bands with a bit off) | <= 100 mV | 53.0 / 65.7 | 108 / 127 | 84.2 / 105 | 19.1 / 25.6 | 30.8 / 39.2 | missed on the schematic |
+| wake_long_900: Wake-up against the level of a burst of over 10 us, 900 MHz | <= 1 us | 0.451 |  |  |  |  | met on the schematic |
+| wake_ss_cold_vdd36: Wake-up at ss_cold with vdd 3.6 V (the level shifters' hardest flip), 900 MHz | <= 1 us |  |  | 0.45 |  |  | met on the schematic |
+| stress_wake_ss_cold_vdd36: Stress over wake-up and power-down at ss_cold with vdd 3.6 V, 900 MHz | <= 1 |  |  | 0.971 |  |  | met on the schematic |
+| stress_sleep_late: Stress over power-up with vddd rising after vdd, en low, drive applied | <= 1 | 0.805 / 0.752 / 0.662 | 0.696 / 0.667 / 0.602 | 0.735 / 0.693 / 0.601 | 0.902 / 0.833 / 0.721 | 0.865 / 0.807 / 0.722 | met on the schematic |
+| idd_sleep_late: Power-down current after vddd rose after vdd (ff_hot) | <= 5 uA |  |  |  |  | 0.0996 / 0.304 / 0.431 | met on the schematic |
+| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 31.6..34.1 (20) |  |  |  |  | met on the schematic |
+| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 34.8..42.5 (20) |  |  |  |  | met on the schematic |
+| bias_vgb_mismatch: Gate bias at no drive, 20 mismatch samples, tt | >= 0.95 and <= 1.16 V | 1.05..1.06 (20) |  |  |  |  | met on the schematic |
+| psat_900_mismatch: Saturated output power, 900 MHz, 3 mismatch samples, tt | >= 16 dBm | 18.7..18.7 (3) |  |  |  |  | met on the schematic |
+| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -33.6..-32.5 (3) |  |  |  |  | met on the schematic |
+
+The verdict of this step is SIGNOFF OPEN for the macro (every miss is on `signoff/pending`) and SIGNOFF
+PASS for the drawn core. Missed: PAE at ss_hot in every band and output power at ss_hot 1200 MHz (three
+recorded attempts each, design notes 15), PAE at ff_hot 700 MHz, H2 at ff_cold 900 and 1200 MHz, H3 at
+1200 MHz at tt, ff_hot and ff_cold (moved by the extracted core's retune: design notes 19), and two of
+the project's own rows: the gate step when the driver starts (review R13) and the secondary's off nodes
+at 3.0 V (review R11). The model, the sequencer's bench, proof and flow, and the datasheet (step 3) are
+not built.
 
 ![Drain impedance in each band, tt](doc/img/zd_tt.png)
 ![Full drive at 900 MHz, tt](doc/img/pa_tt_900.png)
 ![Wake-up and power-down at 900 MHz, tt](doc/img/wake_tt_900.png)
+![The drawn core: pa_cell, bank_pri, bank_sec](doc/img/core.png)
 
-The plots are drawn by `make plots` (tools/plots.py) from the same run's records.
+The curves are drawn by `make plots` (tools/plots.py) from the records of a full sign-off run
+(`make signoff` in this checkout, the circuits of this commit); the core's picture by `make core-png`
+(tools/core_png.py) from the GDS that `make layout` writes.
 
-The corners miss output power, PAE and H2 at ss_hot, H3 at ff_cold, and the full-drive stress at
-ff_cold by 0.3%; `signoff/pending` lists each with its figure and reason. The real-number model, the
-sequencer's sign-off bench and proof, its flow and the drawn core are not built yet (also listed).
-The sign-off verdict of this step is therefore not SIGNOFF PASS.
+The drawn core (`signoff run signoff/core.toml`: Magic and KLayout DRC clean, netgen LVS matched,
+capacitance extracted, its own zd row met at all five corners): pa_cell 35,544 um2 (276 x 129 um),
+bank_pri 28,017 um2 (198 x 142 um), bank_sec 57,404 um2 (231 x 249 um).
 
 ## Commands
 
@@ -88,12 +143,18 @@ Set up and run the main job (the amplifier at tt in all three bands: Pout, PAE, 
 
     python3 -m pip install numpy scikit-rf pytest && make
 
-Run the tests: pytest, then the sign-off run on `signoff/mirrortank.toml`, then the pending list:
+Run the tests: pytest, then the sign-off run on `signoff/mirrortank.toml` (every row at five corners,
+the drawn core extracted), then the sign-off run on `signoff/core.toml` (the drawn core: DRC, LVS,
+extraction, its own row, its layout fault), then the pending list:
 
     make test
 
+`make layout` draws the core into build/gds/ (layout/core.tcl, Magic with the kit's generators);
+`make extracted` gives the netlists the benches simulate (Magic's extraction with capacitance, each
+cell's parallel fingers merged by tools/merge_fingers.py); `make core-png` draws doc/img/core.png.
 `make network` prints the output network's equations for each band; `make probes` regenerates the
-stress save list after a cell changes. CI (`.ci/run`) installs what it uses and calls `make test`.
+stress save list after a cell changes; `python3 tools/results.py` prints the results table above from
+a run's spec/ folder. CI (`.ci/run`) installs what it uses and calls `make test`.
 
 ## Tools it needs
 
@@ -101,12 +162,14 @@ stress save list after a cell changes. CI (`.ci/run`) installs what it uses and 
   only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
   `signoff/pending`, which `make test` prints after the run.
 - ngspice 45 with XSPICE d_cosim, Icarus Verilog (the sequencer inside the wake and sleep decks), Yosys
-  (a test checks that every sequencer output is a flop), the sky130A kit under `$PDK_ROOT`, GNU make,
-  and Python 3 with numpy, scikit-rf and pytest.
+  (a test checks that every sequencer output is a flop), Magic (the drawn core; signoff runs Magic,
+  netgen and KLayout for its DRC, LVS and extraction), the sky130A kit under `$PDK_ROOT`, GNU make,
+  and Python 3 with numpy, scikit-rf and pytest (matplotlib for `make plots`, KLayout's Python module
+  for `make core-png`).
 
 ## Documents
 
 - "mirrortank: design notes" (doc/): each design failure met, its cause and its fix.
-- "mirrortank: review table" (doc/): the review findings R1 to R8, the test or run that covers each,
+- "mirrortank: review table" (doc/): the review findings R1 to R14, the test or run that covers each,
   and whether it is built. "mirrortank: second design review" (doc/): the second review's cases.
 - `signoff/pending`: every figure not met and every part not built yet, with its reason.
