@@ -46,7 +46,7 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 ## Results
 
 Figures from a clean-clone run of CI on the circuits of this commit (`.ci/run`, which runs `make
-test`: `signoff run signoff/mirrortank.toml`, 29 minutes on 8 cores), printed by `python3
+test` and in it `signoff run signoff/mirrortank.toml`; the whole run took 29 minutes on 8 cores), printed by `python3
 tools/results.py` from that run's spec/ folder (generated; rerun it after a run that moves them). Each
 cell is one corner; rows with several bands give 700 / 900 / 1200 MHz; mismatch rows give the least
 and greatest of their samples. tt is 3.3 V, 27 C; ss_hot 3.0 V, 105 C; ss_cold 3.0 V, -40 C; ff_cold
@@ -118,8 +118,9 @@ shifters, input match, the lumped transformer) are not drawn and are simulated f
 
 The verdict of this step is SIGNOFF OPEN for the macro (every miss is on `signoff/pending`) and SIGNOFF
 PASS for the drawn core. Missed: PAE at ss_hot in every band and output power at ss_hot 1200 MHz (three
-recorded attempts each, design notes 15), PAE at ff_hot 700 MHz, H2 at ff_cold 900 and 1200 MHz, H3 at
-1200 MHz at tt, ff_hot and ff_cold (moved by the extracted core's retune: design notes 19), and two of
+recorded attempts each: design notes, "PAE at ss_hot with candidate D"), PAE at ff_hot 700 MHz, H2 at
+ff_cold 900 and 1200 MHz, H3 at 1200 MHz at tt, ff_hot and ff_cold (moved by the extracted core's
+retune: design notes, "Misses of the whole macro at the corners"), and two of
 the project's own rows: the gate step when the driver starts (review R13) and the secondary's off nodes
 at 3.0 V (review R11). The model, the sequencer's bench, proof and flow, and the datasheet (step 3) are
 not built.
