@@ -270,5 +270,9 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   1200 (the driver's first edge). Levers: a hold level per band, and keeping the fast charge on for
   the first cycles of ON (a sequencer change).
 - soff_err at 3.0 V: vsoff is 2.08 V there, and the bank's inverter pfet (60 um) has little overdrive
-  at ss (|Vtp| about 1.1 V): the off nodes reach 105-127 mV short of vsoff when drv_en rises. Lever: a
-  wider inverter pfet or a lower off-node resistor (a layout change of bank_sec).
+  at ss (|Vtp| about 1.1 V): the off nodes reach 105-127 mV short of vsoff when drv_en rises on the
+  extracted core, whose off nodes carry 0.95 and 1.42 pF more than the schematic's. Attempt 1, a scratch
+  wake run at ss_hot on the schematic core (`signoff sim ... wake --schematic`): the inverter pfet at
+  160 um against 60 um gave 67 / 81 mV against 79 / 95 mV at 900 / 1200 MHz: 12-15 mV, less than the
+  extracted core adds. Levers left: a lower off-node resistor with it, and less wiring on the off nodes
+  (a layout change of bank_sec, then a retune of the banks).
