@@ -1,11 +1,14 @@
 * wake_long: one long burst from idle, with the sequencer (rtl/seq.sv) co-simulated, for review R11
-* The secondary bank's off nodes charge towards vsoff through 500 kohm on 10-15 pF (5-8 us), so a
-* burst's level may keep moving long after the wake bench's 1.25 us of en. Here en is high for 345
+* The secondary bank's off nodes sit under vsoff once the drive starts (the off switch conducts at the
+* swing's troughs) and creep back over microseconds, so a burst's level may keep moving long after the
+* wake bench's 1.25 us of en. Here en is high for 345
 * cycles of the 32 MHz bench clock (10.8 us; the ON state, from drv_en, lasts over 10 us): the
 * measurement (mirrortank.wake --long) takes the envelope at the end of the burst as the settled level,
-* judges the wake-up against it, and refuses a record whose ON state is shorter than 10 us. In sim
-* wake_long tt/900 the off node xb's mean was still 410 mV below vsoff at the end, and the envelope
-* stayed within 0.02 dB of that end level from 0.7 us on. Times as in the wake deck: en rises at
+* judges the wake-up against it, and refuses a record whose ON state is shorter than 10 us. In the
+* clean-clone CI run of step 2 (wake_long tt/900) the off node xb's mean sat 0.29 V under vsoff 20 ns
+* after drv_en, 0.20 V under it after 5 us and 0.08 V under it at the end of the burst, and the wake-up
+* came out at 0.451 us, as in the wake bench (with step 1's 500 kohm off-node bias the node was still
+* 410 mV under vsoff at the end). Times as in the wake deck: en rises at
 * 5 tclk, falls at 350 tclk, the run ends 10 cycles later. The drive (4 dBm available) is applied
 * throughout.
 * Step: ngspice holds trtol at 1 when XSPICE devices are present (the sequencer), so the truncation error,

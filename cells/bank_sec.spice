@@ -5,10 +5,12 @@
 * and the switch's Vgd stays under 5.0 V.
 * Off-node bias (review R11): each bit has a small inverter supplied from vsoff, driven by the bit
 * itself, and 3 kohm from its output to the off node. An off bit's node charges to vsoff through
-* about 3.8 kohm (inverter and resistor) on 12-18 pF (section plus switch): 45-70 ns, so it is within
-* 0.1 V of vsoff when drv_en rises, 10 clocks after vsoff (sim wake tt/1200: 2.232 and 2.207 V
-* against vsoff 2.238 V); an on bit's inverter output is at vss like its node, so no DC flows. In
-* power-down vsoff is off and the nodes rest near vss.
+* about 3.8 kohm (inverter and resistor) on 12-18 pF (section plus switch): 45-70 ns, 10 clocks before
+* drv_en rises (schematic, sim wake tt/1200: 2.232 and 2.207 V against vsoff 2.238 V then). On the
+* extracted core the nodes are within 19-84 mV of vsoff at drv_en at tt, ff and ss_cold 900 MHz, but
+* 105-127 mV short at ss_hot and ss_cold 1200 MHz, where vsoff is 2.08 V and the inverter's p device has
+* little overdrive (clean-clone CI run of step 2; pending). An on bit's inverter output is at vss like
+* its node, so no DC flows. In power-down vsoff is off and the nodes rest near vss.
 .subckt bank_sec out a b vsoff vdd vss
 * Fixed section: 4.28 pF, what is left of 11.08 pF at 1200 MHz (L2 1.2 nH at 1.15 f0) once the drawn
 * off nodes (0.95 pF on xa, 1.42 pF on xb, extracted, to vss) raise the off sections' share above the

@@ -35,8 +35,9 @@ XM3p o3 o2 vr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=8 ad=17.4 as=17.4
 * Last stage: drives the 2.25 mm cell's gate (about 4.5 pF through the coupling cap) with edges near a
 * quarter period at 1200 MHz. The n side is the lever (corner study, finding 3): at ss_hot a weak n
 * device and footer could not pull the gate down, so the n device is 216 um, three times step 1's and
-* near the p device's 270 um (1.5 times); the gate then swings about 1.9 V p-p at 900 MHz and 1.3 V at
-* 1200 MHz at ss_hot, 31 mW of driver there and about 68 mW at ff_cold.
+* near the p device's 270 um (1.5 times); in the clean-clone CI run of step 2 the gate swings 1.84 V
+* p-p at 900 MHz and 1.22 V at 1200 MHz at ss_hot (the corner study asked 1.9 and 1.3 V), with 29-33 mW
+* of driver there, 41-55 mW at tt and 49-75 mW at ff_cold.
 XM4n out o3 vs4 vss sky130_fd_pr__nfet_g5v0d10v5 w=216 l=0.5 nf=14 ad=31.3 as=31.3 pd=232 ps=232
 XM4p out o3 vr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=270 l=0.5 nf=18 ad=39.2 as=39.2 pd=290 ps=290
 * Rails. Stages 1-2 have a rail of their own (vr1): on a rail shared with the last stage, its current,

@@ -136,6 +136,8 @@ run that made them: `signoff sim signoff/mirrortank.toml BENCH --corner tt --at 
 
 ## Output network: script against the zd bench, tt
 
+Step 1's banks and schematic core (the banks were retuned for the extracted core in step 2; note 18).
+
 `make network` (the equations, with the measured bank Q) against sim zd tt:
 
 | band | zd2 script | zd2 bench | zd3 script | zd3 bench |
@@ -165,8 +167,9 @@ switches' real off-state loss out, so it is a guide for the bank values, and the
   short at drv_en (sim wake tt/1200: vsoff 1.94 V, falling as the nodes drained the strong divider's
   charge). The thick-oxide pfet has only about 1 V of overdrive at Vsg 2.1 V, so it is 60 um, and the
   weak divider is 10 kohm. sim wake tt/1200: at drv_en vsoff 2.238 V, xa 2.232 V, xb 2.207 V.
-  Under full drive the nodes settle about 0.1 V under vsoff (the switch's conduction at the swing's
-  troughs through 3.8 kohm). Cost at ss_hot 1200 MHz with both bits off: 0.02 dB of output against the
+  Under full drive the nodes drop under vsoff (the switch's conduction at the swing's troughs through
+  3.8 kohm) and creep back: in the clean-clone CI run's wake_long tt/900, xb sat 0.29 V under vsoff
+  20 ns after drv_en and 0.08 V under it 10 us later; the wake-up was 0.451 us against that end level. Cost at ss_hot 1200 MHz with both bits off: 0.02 dB of output against the
   step-1 bank (scratch pa runs with an ideal gate bias, 15.25 against 15.28 dBm).
 
 ## 15. PAE at ss_hot with candidate D (open; three attempts)
