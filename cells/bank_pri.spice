@@ -6,13 +6,15 @@
 * the complement is at vss and the on switch holds the node at vss too, so no DC flows in power-down
 * with the bank latched (the plan's bank bias budget of 1 uA).
 .subckt bank_pri drain a b vdd vss
-* Fixed section: 0.72 pF, what is left of the 1200 MHz primary capacitance (3.62 pF for L1 1.9 nH at
-* 1.6 f0) once the drawn core is counted: the cell's drain and its wiring (about 0.93 pF extracted, the
-* finger strips 0.46 pF) and the off sections, whose drawn off nodes (xa-ya 0.23 pF, xb-yb 0.33 pF)
-* keep more than the schematic's 0.15 of each. sim zd tt/1200 (extracted) puts the primary at 1.58 f0
-* (resonances from the bench's zero and poles; the 28.87 um unit tuned on the schematic gave 1.41 f0
-* there, zd2 0.355).
-XCf drain vss sky130_fd_pr__cap_mim_m3_1 w=30 l=11.8 m=1
+* Fixed section: 1.09 pF. The 1200 MHz primary is this, the cell's drain and its wiring (about 0.93 pF
+* extracted, the finger strips 0.46 pF) and the off sections, whose drawn off nodes (xa-ya 0.23 pF,
+* xb-yb 0.33 pF) keep more than the schematic's 0.15 of each. 0.72 pF (l 11.8) put the primary at
+* 1.58 f0 (sim zd tt/1200) but left H3 at 1200 MHz at -19.0 to -19.8 dBc at tt, ff_hot and ff_cold;
+* with 0.36 pF more here and 0.72 pF more on the secondary's fixed section the network sits a little low
+* (the 3 f0 current shunted by C1, the 2 f0 zero nearer 2 f0): H3 -22.1 / -20.2 / -20.4 dBc and ff_cold
+* H2 -30.4 dBc at 1200 MHz, -27.0 dBc at 900 MHz, for 0.55 dB and 2.6 points of PAE at ss_hot 1200 MHz
+* (cap high; design notes, "H3 and H2 at the fast corners and the network placed for the drawn core").
+XCf drain vss sky130_fd_pr__cap_mim_m3_1 w=30 l=17.8 m=1
 * Bit a section: 3.49 pF (Magic adds about 4.5 % of metal4 over metal3 to each section) brings the
 * primary to 1.61 f0 at 900 MHz (sim zd tt/900, extracted): 1 % above 1.6 f0, so that the MIM's
 * +-11.5 % is shared between ss_hot (open3 3.66) and ff_cold (4.26).
@@ -26,10 +28,10 @@ XSla ya ag vss vss sky130_fd_pr__nfet_g5v0d10v5 w=720 l=0.5 nf=48 m=2 ad=104 as=
 * recovers the node's DC (which the upper device's conduction at the swing's troughs pumps) in
 * 50 k x 4 pF = 0.2 us; at 200 kohm the 1200 MHz records were still drifting after 170 ns.
 XRa xa ab vss sky130_fd_pr__res_high_po w=0.35 l=50
-* Bit b section: 5.09 pF brings the primary to 1.63 f0 at 700 MHz (sim zd tt/700, extracted): 2 % above
-* 1.6 f0 for the same reason (open3 3.56 at ss_hot, 4.42 at ff_cold; at 1.6 f0 a scratch zd run on
-* the extracted netlist gave 3.35 at ss_hot).
-XCb drain xb sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=3
+* Bit b section: 4.93 pF (l 27: 0.18 pF off the 5.09 pF that put the primary 2 % above 1.6 f0 at
+* 700 MHz, sim zd tt/700, extracted), which hands back part of the fixed section's added capacitance at
+* 700 MHz, where ss_hot's H2 was -25.0 dBc with it (open3 3.49 at ss_hot, 4.72 at ff_cold).
+XCb drain xb sky130_fd_pr__cap_mim_m3_1 w=30 l=27 m=3
 * Bit b switch: 2144 um each, scaled with its section.
 XSub xb vdd yb vss sky130_fd_pr__nfet_g5v0d10v5 w=715 l=0.5 nf=48 m=3 ad=104 as=104 pd=745 ps=745
 XSlb yb bg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=715 l=0.5 nf=48 m=3 ad=104 as=104 pd=745 ps=745

@@ -12,11 +12,12 @@
 * little overdrive (clean-clone CI run of step 2; pending). An on bit's inverter output is at vss like
 * its node, so no DC flows. In power-down vsoff is off and the nodes rest near vss.
 .subckt bank_sec out a b vsoff vdd vss
-* Fixed section: 4.28 pF, what is left of 11.08 pF at 1200 MHz (L2 1.2 nH at 1.15 f0) once the drawn
-* off nodes (0.95 pF on xa, 1.42 pF on xb, extracted, to vss) raise the off sections' share above the
-* schematic's 0.15 and the port's wiring is counted: sim zd tt/1200 (extracted) puts the secondary at
-* 1.15 f0 (from the bench's zero; the 29.83 um unit tuned on the schematic gave 1.02 f0 there).
-XCf out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=17.6 m=4
+* Fixed section: 5.02 pF. 4.28 pF (l 17.6) put the 1200 MHz secondary at 1.15 f0 once the drawn off
+* nodes (0.95 pF on xa, 1.42 pF on xb, extracted, to vss) and the port's wiring were counted (sim zd
+* tt/1200); 0.72 pF more here, with 0.36 pF more on the primary's fixed section, set the network a little
+* low for H3 and ff_cold's H2 (bank_pri; design notes, "H3 and H2 at the fast corners and the network
+* placed for the drawn core"): zd2 0.241 at ss_cold 1200 MHz against 0.25.
+XCf out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=20.6 m=4
 * Bit a section: 10.24 pF brings the secondary to 1.16 f0 at 900 MHz (sim zd tt/900, extracted), 1 %
 * above 1.15 f0 like the primary, for the MIM corners.
 XCa out xa sky130_fd_pr__cap_mim_m3_1 w=30 l=28.15 m=6
@@ -29,9 +30,10 @@ XSa xa ag vss vss sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=53 m=8 ad=116 as=1
 XPva va a vsoff vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=8.7 as=8.7 pd=65.2 ps=65.2
 XNva va a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRa xa va vss sky130_fd_pr__res_high_po w=1.41 l=12.1
-* Bit b section: 15.25 pF brings the secondary to 1.17 f0 at 700 MHz (sim zd tt/700, extracted), 1.5 %
-* above 1.15 f0 like the primary, for the MIM corners.
-XCb out xb sky130_fd_pr__cap_mim_m3_1 w=30 l=27.95 m=9
+* Bit b section: 14.9 pF (l 27.3: 0.35 pF off the 15.25 pF that put the secondary 1.5 % above 1.15 f0
+* at 700 MHz, sim zd tt/700, extracted), handing back part of the fixed section's added capacitance at
+* 700 MHz, as the primary's bit b does.
+XCb out xb sky130_fd_pr__cap_mim_m3_1 w=30 l=27.3 m=9
 * Bit b switch: 9550 um, scaled with its section.
 XSb xb bg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=796 l=0.5 nf=53 m=12 ad=115 as=115 pd=828 ps=828
 * Off-node bias of bit b: as bit a's.

@@ -11,7 +11,7 @@
 * same current then sits at a fortieth of the density and vgb falls by about 0.28 V (corner study,
 * findings 4 and 10).
 * vcas: at vdd through a switch, or, at a fast corner (the cold-fast or a hot-fast detector), from a
-* replica stack of two cell-type nfet diodes fed by mirrors: about 2.1 V at ff_hot and 1.95 V at ff_cold.
+* replica stack of two cell-type nfet diodes fed by mirrors: about 2.3 V at ff_hot and 1.96 V at ff_cold.
 * Fast charge (fc high, BIAS step): a fourfold current and a fourfold replica come in together, so vr
 * holds its value while the gate's 25 pF charges through the large resistor (25 ns).
 * Power-down pulls vgb and vcas down through RC paths of at least 20 ns (review R5); every branch is off.
@@ -124,8 +124,9 @@ XIsp st stn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10
 * CASC step (vcas within 20 mV of vdd at its end, sim bias ss_hot/900).
 XPc nc1 upn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=11.6 pd=90 ps=90
 XRc nc1 vcas vss sky130_fd_pr__res_high_po w=1.41 l=2
-* Fast-corner feed of the vcas stack: 120 um always (the cold-fast level, 1.94 V at ff_cold), 720 um more
-* unless cold-fast (2.13 V at ff_hot, sim bias ff_hot/900); both switched by st (cas_en and a fast corner).
+* Fast-corner feed of the vcas stack: 120 um always (the cold-fast level, 1.96 V at ff_cold), 720 um more
+* unless cold-fast (2.29 V at ff_hot with the stack's foot resistor, sim bias ff_hot/900); both switched
+* by st (cas_en and a fast corner).
 XMPv1 nv1 pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 nf=10 ad=17.4 as=17.4 pd=125.8 ps=125.8
 XSv1 vcas stn nv1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
 XMPv2 nv2 pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=720 l=2 nf=10 ad=104.4 as=104.4 pd=725.8 ps=725.8
@@ -138,7 +139,13 @@ XHp2 gv2 c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 * Replica stack: two diode-connected cell-type devices of 200 um (the upper one with its body at vss), so
 * vcas follows the corner's drive; its foot switch opens at a normal corner.
 XMS1 vcas vcas m1 vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=29 as=29 pd=204.64 ps=204.64
-XMS2 m1 m1 m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=29 as=29 pd=204.64 ps=204.64
+XMS2 m1 m1 m3 vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=29 as=29 pd=204.64 ps=204.64
+* Stack foot resistor: two 5.73 x 0.72 um poly in parallel. The hot-fast feed's current lifts vcas at
+* ff_hot by 0.16 V (2.13 -> 2.29 V, sim bias ff_hot/900), where the drain then swings further for the
+* same stress and PAE at 700 MHz rises past 20 %; the cold-fast feed, a seventh of it, lifts ff_cold by
+* 0.02 V only (1.94 -> 1.96 V). One lever on ff_hot alone, with no switch (design notes, "H3 and H2 at
+* the fast corners and the network placed for the drawn core").
+XRst m3 m2 vss sky130_fd_pr__res_high_po w=5.73 l=0.72 m=2
 XMSw m2 st vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=29 as=29 pd=204.64 ps=204.64
 * Cascode power-down: 2 kohm to vss with the 20 pF falls with a 40 ns time constant (review R5).
 XMpc nc2 cb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6

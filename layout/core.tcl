@@ -307,8 +307,8 @@ proc pa_cell {} {
 }
 
 # ---------------------------------------------------------------------------------------------------
-# bank_pri: one row of MIM units (x = 0, 33.06, ...): Cf (1 unit 30 x 11.8), Ca (2 units 30 x 28.8),
-# Cb (3 units 30 x 28), each section's units alike and of the schematic's size. Top plates (drain)
+# bank_pri: one row of MIM units (x = 0, 33.06, ...): Cf (1 unit 30 x 17.8), Ca (2 units 30 x 28.8),
+# Cb (3 units 30 x 27), each section's units alike and of the schematic's size. Top plates (drain)
 # join in a metal4 bar above; each section's bottom plates share a metal3 plane. Under each switched
 # section stands its switch, the series pair as a stack (lower device gate ag/bg, upper gate vdd,
 # centre rail xa/xb rising in metal3 into the section's plane). Beside each stack, its off-node
@@ -324,9 +324,9 @@ proc bank_pri {} {
     set ca [list $pitch [expr {2 * $pitch}]]
     set cb [list [expr {3 * $pitch}] [expr {4 * $pitch}] [expr {5 * $pitch}]]
     set ytop 19.5
-    foreach x $cf { mim_column $x {0} 30 11.8 $ytop }
+    foreach x $cf { mim_column $x {0} 30 17.8 $ytop }
     foreach x $ca { mim_column $x {0} 30 28.8 $ytop }
-    foreach x $cb { mim_column $x {0} 30 28 $ytop }
+    foreach x $cb { mim_column $x {0} 30 27 $ytop }
     rect m4 -15.7 16.5 [expr {5 * $pitch + 14.2}] $ytop
     rect m3 [expr {[lindex $ca 0] - 15.93}] -13.805 [expr {[lindex $ca end] + 15.93}] 13.805
     rect m3 [expr {[lindex $cb 0] - 15.93}] -13.75 [expr {[lindex $cb end] + 15.93}] 13.75
@@ -458,8 +458,8 @@ proc swrows {x0 ytop w nf R sx1 sx2} {
 
 # ---------------------------------------------------------------------------------------------------
 # bank_sec: MIM units in three rows (y = 0, 31.6, 63.2) and seven columns (33.06 um): Cf (4 units
-# 30 x 17.6, two columns of two), Ca (6 units 30 x 28.15, two columns of three), Cb (9 units
-# 30 x 27.95, three columns of three); each section's units alike and of the schematic's size. Top
+# 30 x 20.6, two columns of two), Ca (6 units 30 x 28.15, two columns of three), Cb (9 units
+# 30 x 27.3, three columns of three); each section's units alike and of the schematic's size. Top
 # plates (out) join in a metal4 bar above; each section's bottom plates share a metal3 plane. Under
 # Ca and Cb stand their switches (XSa: 4 rows of 106 fingers of 15.09 um = 6398 um against 6400;
 # XSb: 6 rows of 106 of 15.02 um = 9553 um against 9552), each drain strap rising into its section's
@@ -472,9 +472,9 @@ proc bank_sec {} {
     load bank_sec
     set p 33.06
     set ytop 83
-    foreach x [list 0 $p] { mim_column $x {0 31.6} 30 17.6 $ytop }
+    foreach x [list 0 $p] { mim_column $x {0 31.6} 30 20.6 $ytop }
     foreach x [list [expr {2 * $p}] [expr {3 * $p}]] { mim_column $x {0 31.6 63.2} 30 28.15 $ytop }
-    foreach x [list [expr {4 * $p}] [expr {5 * $p}] [expr {6 * $p}]] { mim_column $x {0 31.6 63.2} 30 27.95 $ytop }
+    foreach x [list [expr {4 * $p}] [expr {5 * $p}] [expr {6 * $p}]] { mim_column $x {0 31.6 63.2} 30 27.3 $ytop }
     rect m4 -15.7 [expr {$ytop - 3}] [expr {6 * $p + 14.2}] $ytop
     rect m3 -15.93 -15.115 [expr {$p + 15.93}] 46.715
     rect m3 [expr {2 * $p - 15.93}] -14.195 [expr {3 * $p + 15.93}] 77.395

@@ -279,3 +279,41 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   160 um against 60 um gave 67 / 81 mV against 79 / 95 mV at 900 / 1200 MHz: 12-15 mV, less than the
   extracted core adds. Levers left: a lower off-node resistor with it, and less wiring on the off nodes
   (a layout change of bank_sec, then a retune of the banks).
+
+## 20. H3 and H2 at the fast corners and the network placed for the drawn core
+- Failed: with the banks retuned for the extracted core (note 18) and the bias of note 16, the full
+  sign-off run left H3 at 1200 MHz at -19.8 / -19.0 / -19.0 dBc (tt, ff_hot, ff_cold), H2 at ff_cold
+  900 and 1200 MHz at -24.2 / -24.6 dBc and PAE at ff_hot 700 MHz at 19.0 %. The three bias attempts
+  of note 19 did not reach them.
+- Cause: the retune had put the fixed sections where the resonances read 1.58 f0 and 1.15 f0 on the zd
+  bench, the capacitance-low side: the drain's 3 f0 current, which C1 shunts away from the transformer,
+  and the 2 f0 transfer both rise there, and the fast corners are also the MIM's low corner. At ff_hot
+  vcas (2.13 V) held the drain swing, and so PAE, below what stress allows.
+- Attempts, each a scratch pa run on the extracted core with one section's length changed in the cell
+  and in its extracted netlist alike (figures: H3 at 1200 MHz at tt / ff_cold / ff_hot in dBc; ff_cold
+  H2 at 1200 MHz):
+  1. The primary's fixed section 0.18 pF smaller (l 8.8): -19.26 / -18.76 / -18.77, H2 -23.67: worse,
+     so the network wanted more capacitance, not less.
+  2. The primary's fixed section 0.18 pF larger (l 14.8): -20.31 / -19.34 / -19.31, H2 -25.64; the
+     secondary's 0.36 pF larger alone (l 19.1): -20.39 / -19.39 / -19.28, H2 -25.97; both: -20.94 /
+     -19.73 / -19.62, H2 -27.16, ss_hot 1200 MHz 14.67 dBm and 15.7 %; the primary's 0.36 pF alone:
+     ff_hot -19.64, ss_hot 14.73 dBm.
+  3. Both at twice that (primary +0.36 pF, l 17.8; secondary +0.72 pF, l 20.6): -22.18 / -20.50 /
+     -20.35, H2 -30.17; at 900 MHz ff_cold H2 -26.97 and H3 -20.73; but at 700 MHz ss_hot H2 -24.998
+     dBc, and ss_hot 1200 MHz fell to 14.36 dBm and 14.3 % (cap high there). The 700 MHz sections then
+     hand part of it back: the primary's bit b 0.18 pF smaller gave ss_hot H2 -25.29 dBc but ff_hot
+     700 MHz PAE 19.91 %; the secondary's bit b 0.35 pF smaller gave -25.41 dBc and 19.86 %.
+  4. ff_hot's PAE from the cascode: vcas from an ideal source at 2.25 and 2.35 V with attempt 3's
+     network gave PAE 21.94 / 22.29 % at 700 MHz (H2 -26.56 / -26.16 dBc) and H3 -20.13 / -20.09 dBc at
+     1200 MHz. In the circuit, a resistor at the foot of the vcas replica stack (two 5.73 x 0.72 um
+     high-resistance poly in parallel) lifts vcas by the hot-fast feed's current: 2.29 V at ff_hot and
+     1.96 V at ff_cold (sim bias ff_hot,ff_cold/900; one 5.73 x 0.72 um alone gave 2.45 V).
+- Fix (kept): attempt 3 with both bit b sections reduced and the stack's foot resistor; drawn
+  (layout/core.tcl: the units' lengths), DRC, LVS and pex clean (signoff run on the core). Scratch pa
+  runs on that design at every corner and band (the figures of the full run are in the README): H3
+  worst -20.18 dBc (ff_hot 1200), H2 worst -25.72 dBc (ss_hot 700), ff_hot PAE 20.9 / 22.7 / 21.8 %;
+  ss_hot 16.41 / 16.04 / 14.38 dBm and PAE 17.6 / 17.2 / 14.4 %. zd2 at most 0.241 (ss_cold 1200) and
+  zd3 at least 3.37 (ss_hot 900). The 1200 MHz output and PAE at ss_hot were already short (note 15);
+  the placement that passes H2 and H3 at the fast corners costs them 0.55 dB and 2.6 points there, a
+  trade of one point already short against six failing points. The margins it leaves are thin:
+  0.2 dB on H3 at ff_hot 1200 MHz and 0.04 dB of output at ss_hot 900 MHz.
