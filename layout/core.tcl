@@ -465,7 +465,7 @@ proc swrows {x0 ytop w nf R sx1 sx2} {
 # XSb: 6 rows of 106 of 15.02 um = 9553 um against 9552), each drain strap rising into its section's
 # plane. Below them the vss bus, the nfet row, the pfet row and the vdd bus of the buffers and of the
 # off-node inverters (whose pfets' sources share a metal3 vsoff line); each off-node resistor
-# (res_high_po 1.41 x 12.1) stands between its section and its inverter.
+# (res_high_po 1.41 x 5.5) stands between its section and its inverter.
 proc bank_sec {} {
     set ::portnum 0
     set ::top bank_sec
@@ -503,15 +503,18 @@ proc bank_sec {} {
     array set swb [array get ::sw]
 
     # off-node resistors: a under its switch, into xa's strap; b between the switches, into Cb's plane
-    rpoly 60 -104 1.41 12.1
-    rect m3 59.5 -96 60.5 [expr {$swa(dlow) + 1}]
-    rect m3 59.5 [expr {$yn - 1.3}] 60.5 -111.9
+    # (rl: the resistor's length; its metal3 pads sit at y +- (rl/2 + 3 .. rl/2 + 4); each line ends mid-pad)
+    set rl 5.5
+    set re [expr {$rl / 2.0 + 3.5}]
+    rpoly 60 -104 1.41 $rl
+    rect m3 59.5 [expr {-104 + $re}] 60.5 [expr {$swa(dlow) + 1}]
+    rect m3 59.5 [expr {$yn - 1.3}] 60.5 [expr {-104 - $re}]
     via via2 59.7 [expr {$yn - 1.2}] 60.3 [expr {$yn - 0.4}]
-    rpoly 110 -50 1.41 12.1
-    rect m3 109.5 -42 110.5 -15.8
+    rpoly 110 -50 1.41 $rl
+    rect m3 109.5 [expr {-50 + $re}] 110.5 -15.8
     rect m3 109.5 -16.8 117.5 -15.8
     rect m3 116.5 -16.8 117.5 -13.5
-    rect m3 109.5 [expr {$yn - 1.3}] 110.5 -57.9
+    rect m3 109.5 [expr {$yn - 1.3}] 110.5 [expr {-50 - $re}]
     via via2 109.7 [expr {$yn - 1.2}] 110.3 [expr {$yn - 0.4}]
 
     # buffers and off-node inverters: a at 20, 40, 60; b at 75, 92, 110
@@ -540,7 +543,7 @@ proc bits_sec {n x1 x2 x3 g4x g4y yn yp vss1 vdd2 ypsrc} {
     set ::inv1($n) $t1
     inv $x2 $yn $yp 14.29 14 12.5 8 $vss1 $vdd2
     set t2 $::inv_trunk
-    inv $x3 $yn $yp 4 1 15 4 $vss1 $vdd2 $ypsrc
+    inv $x3 $yn $yp 4 1 15 11 $vss1 $vdd2 $ypsrc
     set t3 $::inv_trunk
     tag v$n m2 [expr {$x3 - 0.4}] [expr {$yn - 4}] [expr {$x3 + 0.4}] [expr {$yn - 3}]
     # input n: buffer 1's gate trunk to the off-node inverter's, in metal3
