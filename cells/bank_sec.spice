@@ -4,13 +4,13 @@
 * R4), so with the port swinging about 2.5 V peak the off node stays within 0-4.9 V: no junction opens
 * and the switch's Vgd stays under 5.0 V.
 * Off-node bias (review R11): each bit has a small inverter supplied from vsoff, driven by the bit
-* itself, and 1.5 kohm from its output to the off node. An off bit's node charges to vsoff through
-* about 1.8 kohm (inverter and resistor) on 12-18 pF (section plus switch) within the BIAS and CASC
+* itself, and 2.2 kohm from its output to the off node. An off bit's node charges to vsoff through
+* about 2.5 kohm (inverter and resistor) on 12-18 pF (section plus switch) within the BIAS and CASC
 * steps. With 3 kohm and a 60 um p device the extracted core's nodes were 105-127 mV short of vsoff
 * at drv_en at ss_hot and ss_cold 1200 MHz (vsoff 2.08 V, little overdrive on the p device; clean-clone
-* CI run of step 2); with these, sim wake ss_hot/1200 (extracted) gives 25 mV. An on bit's inverter
-* output is at vss like its node, so no DC flows. In power-down vsoff is off and the nodes rest near
-* vss.
+* CI run of step 2); with these, 41-53 mV (sim wake ss_hot/900, ss_hot/1200, ss_cold/1200, extracted).
+* An on bit's inverter output is at vss like its node, so no DC flows. In power-down vsoff is off and
+* the nodes rest near vss.
 .subckt bank_sec out a b vsoff vdd vss
 * Fixed section: 4.28 pF, what is left of 11.08 pF at 1200 MHz (L2 1.2 nH at 1.15 f0) once the drawn
 * off nodes (0.95 pF on xa, 1.42 pF on xb, extracted, to vss) raise the off sections' share above the
@@ -22,14 +22,16 @@ XCf out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=17.6 m=4
 XCa out xa sky130_fd_pr__cap_mim_m3_1 w=30 l=28.15 m=6
 * Bit a switch: 6400 um; 0.34 ohm against the section's 17 ohm gives a branch Q near 45 at 900 MHz.
 XSa xa ag vss vss sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=53 m=8 ad=116 as=116 pd=832 ps=832
-* Off-node bias of bit a: 1.5 kohm (5.5 um of high poly; 1.8 kohm at ss_hot) against the node's
-* 30 ohm of reactance at 700 MHz costs about 1 mW at full swing; the inverter's p device (165 um, 11
-* fingers of 15 um, about 0.3 kohm at Vsg 2.1 V: this thick-oxide pfet has only about 1 V of overdrive
-* there; 20 um left the node 0.4 V short at the end of the BIAS step, 60 um with 3 kohm 127 mV at
-* ss_hot 1200 MHz) passes vsoff; its n device holds the far end at vss while the bit is on.
+* Off-node bias of bit a: 2.2 kohm (8.3 um of high poly; 2.6 kohm at ss_hot) against the node's
+* 30 ohm of reactance at 700 MHz costs about 0.7 mW at full swing (0.5 mW at 3 kohm): sim pa
+* ss_hot/1200 (both bits off) 14.918 dBm and PAE 16.92 % against 14.936 dBm and 17.00 % with 3 kohm,
+* sim pa tt/900 18.690 against 18.695 dBm; 1.5 kohm cost twice that (14.895 dBm, 16.82 %) for 25 mV
+* at ss_hot/1200. The inverter's p device (165 um, 11 fingers of 15 um, about 0.3 kohm at Vsg 2.1 V:
+* this thick-oxide pfet has only about 1 V of overdrive there; 20 um left the node 0.4 V short at the
+* end of the BIAS step) passes vsoff; its n device holds the far end at vss while the bit is on.
 XPva va a vsoff vdd sky130_fd_pr__pfet_g5v0d10v5 w=165 l=0.5 nf=11 ad=23.9 as=23.9 pd=170 ps=170
 XNva va a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRa xa va vss sky130_fd_pr__res_high_po w=1.41 l=5.5
+XRa xa va vss sky130_fd_pr__res_high_po w=1.41 l=8.3
 * Bit b section: 15.25 pF brings the secondary to 1.17 f0 at 700 MHz (sim zd tt/700, extracted), 1.5 %
 * above 1.15 f0 like the primary, for the MIM corners.
 XCb out xb sky130_fd_pr__cap_mim_m3_1 w=30 l=27.95 m=9
@@ -38,7 +40,7 @@ XSb xb bg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=796 l=0.5 nf=53 m=12 ad=115 as=
 * Off-node bias of bit b: as bit a's.
 XPvb vb b vsoff vdd sky130_fd_pr__pfet_g5v0d10v5 w=165 l=0.5 nf=11 ad=23.9 as=23.9 pd=170 ps=170
 XNvb vb b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRb xb vb vss sky130_fd_pr__res_high_po w=1.41 l=5.5
+XRb xb vb vss sky130_fd_pr__res_high_po w=1.41 l=8.3
 * Local buffers: two inverters per bit; the second drives 6.4-9.6 mm of gate (about 13-19 pF), slowly,
 * which is fine since the band changes only in idle. Its n device is wide (200 um, about 11 ohm) because
 * an off switch's Cgd (about 2 pF) returns to vss through it: at 40 um the all-off bank's Q fell to 30.
