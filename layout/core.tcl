@@ -464,8 +464,8 @@ proc swrows {x0 ytop w nf R sx1 sx2} {
 # Ca and Cb stand their switches (XSa: 4 rows of 106 fingers of 15.09 um = 6398 um against 6400;
 # XSb: 6 rows of 106 of 15.02 um = 9553 um against 9552), each drain strap rising into its section's
 # plane. Below them the vss bus, the nfet row, the pfet row and the vdd bus of the buffers and of the
-# off-node inverters (whose pfets' sources share a metal3 vsoff line); each off-node resistor
-# (res_high_po 1.41 x 8.3) stands between its section and its inverter.
+# off-node inverters (whose pfets, 11 fingers of 15 um, share a metal3 vsoff line at their sources);
+# each off-node resistor (res_high_po 1.41 x 8.3) stands between its section and its inverter.
 proc bank_sec {} {
     set ::portnum 0
     set ::top bank_sec
@@ -503,7 +503,7 @@ proc bank_sec {} {
     array set swb [array get ::sw]
 
     # off-node resistors: a under its switch, into xa's strap; b between the switches, into Cb's plane
-    # (rl: the resistor's length; its metal3 pads sit at y +- (rl/2 + 3 .. rl/2 + 4); each line ends mid-pad)
+    # (rl: their length; rpoly's metal3 pads sit at y +- (rl/2 + 3 .. rl/2 + 4), each line ends mid-pad)
     set rl 8.3
     set re [expr {$rl / 2.0 + 3.5}]
     rpoly 60 -104 1.41 $rl
