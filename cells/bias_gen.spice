@@ -170,7 +170,8 @@ XPss nv_s3 fcn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=8 ad=14.5 as=
 XRss1 nv_s3 vsoff vss sky130_fd_pr__res_high_po w=1.41 l=4.0
 XRss2 vsoff nv_s4 vss sky130_fd_pr__res_high_po w=1.41 l=11.2
 XNss nv_s4 fc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46 ps=46
-* Decoupling: 10 pF holds vsoff against the off nodes' RF current through their 4 kohm (about 0.5 mA
-* peak): 10 mV of ripple at 700 MHz.
+* Decoupling: 10 pF holds vsoff against the off nodes' RF current through their inverter and resistor
+* (about 2.5 kohm, about 0.8 mA peak): about 16 mV of ripple, scaled from 10 mV at 4 kohm (not a
+* separate run).
 XCs vsoff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
 .ends bias_gen
