@@ -169,7 +169,9 @@ switches' real off-state loss out, so it is a guide for the bank values, and the
   weak divider is 10 kohm. sim wake tt/1200: at drv_en vsoff 2.238 V, xa 2.232 V, xb 2.207 V.
   Under full drive the nodes drop under vsoff (the switch's conduction at the swing's troughs through
   3.8 kohm) and creep back: in the clean-clone CI run's wake_long tt/900, xb sat 0.29 V under vsoff
-  20 ns after drv_en and 0.08 V under it 10 us later; the wake-up was 0.451 us against that end level. Cost at ss_hot 1200 MHz with both bits off: 0.02 dB of output against the
+  20 ns after drv_en and 0.08 V under it 10 us later; the wake-up was 0.451 us against that end level.
+  With 2.2 kohm and a 165 um p device (note 19) the nodes charge through about 2.5 kohm, and xb sits
+  15.5 mV under vsoff at drv_en and 3.7 mV under it 10 us later (sim wake_long tt/900). Cost at ss_hot 1200 MHz with both bits off: 0.02 dB of output against the
   step-1 bank (scratch pa runs with an ideal gate bias, 15.25 against 15.28 dBm).
 
 ## 15. PAE at ss_hot with candidate D (open; three attempts)
@@ -249,7 +251,7 @@ switches' real off-state loss out, so it is a guide for the bank values, and the
   with m and keeps every capacitance (75 s, figures within 0.01 dB); merged fingers share one mismatch
   draw.
 
-## 19. Misses of the whole macro at the corners (open)
+## 19. Misses of the whole macro at the corners
 The full sign-off run of the merged design (`make signoff`, extracted core, before the README's run)
 missed, beyond ss_hot (note 15): H3 at 1200 MHz at tt (-19.8 dBc), ff_hot (-19.0) and ff_cold (-19.0);
 H2 at ff_cold 900 and 1200 MHz (-24.2, -24.6 dBc); PAE at ff_hot 700 MHz (19.0 %); the project's rows
@@ -264,8 +266,9 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   3. ff_cold, vgb 0.90 V: 900 MHz (vcas 1.94 V) -24.5, -18.5 (stress 1.005); 1200 MHz (vcas 1.8 V)
      -25.6, -18.1 (stress 1.02): H2 at 1200 passes, H3 and stress fail: H2 and H3 pull the bias apart.
   The lever left is the network: the 3 f0 pole and the 2 f0 zero placed for the extracted core
-  band by band, which is a retune of the banks and their layout.
-- PAE at ff_hot 700 MHz: vcas 2.4 V (from 2.13 V) gave 21.6 % but H2 -24.1 dBc.
+  band by band, which is a retune of the banks and their layout. Done in note 20, which meets them.
+- PAE at ff_hot 700 MHz: vcas 2.4 V (from 2.13 V) gave 21.6 % but H2 -24.1 dBc. With note 20's
+  network H2 there has room, and the stack's foot resistor (vcas 2.29 V) meets it.
 - gate_step: the driver's running average depends on the band (1.41-1.45 V at 1200 MHz against
   1.47-1.50 V at 900 MHz, tt), so one hold level steps the gate by about 0.1 V at 1200 MHz, and the
   replica node, disturbed by the gate's kick (vr 1.051 -> 1.012 V at tt 1200), recovers over about
@@ -277,8 +280,20 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   extracted core, whose off nodes carry 0.95 and 1.42 pF more than the schematic's. Attempt 1, a scratch
   wake run at ss_hot on the schematic core (`signoff sim ... wake --schematic`): the inverter pfet at
   160 um against 60 um gave 67 / 81 mV against 79 / 95 mV at 900 / 1200 MHz: 12-15 mV, less than the
-  extracted core adds. Levers left: a lower off-node resistor with it, and less wiring on the off nodes
-  (a layout change of bank_sec, then a retune of the banks).
+  extracted core adds. The waveforms then showed the larger cause: vsoff sags during BIAS as it charges
+  both nodes (1.62 -> 1.95 V at ss_hot 1200 MHz) and the nodes lag it through about 3.8 kohm (about
+  80 ns at xb); a 3.6 V run gave 139 mV, so it is not only the p device's overdrive at 3.0 V. Further
+  attempts, wake runs on the extracted core at ss_hot 1200 MHz (soff_err, wake-up):
+  2. 1.5 kohm with a 165 um p device, drawn: 25.1 mV, 0.491 us; but sim pa ss_hot/1200 (both bits off)
+     14.895 dBm and 16.82 % against 14.936 dBm and 17.00 %: twice the output cost of attempt 5.
+  3. The BIAS step 8 cycles instead of 6 (rtl/seq.sv only): 73.7 mV, 0.552 us; with 3 kohm and the
+     165 um p device drawn: 61.6 mV. Not kept (it spends 62 ns of the wake-up budget).
+  4. 3 kohm, 165 um, and the strong vsoff divider halved (Thevenin 0.42 kohm): 79.9 mV. Not kept.
+  5. 2.2 kohm (high poly 1.41 x 8.3 um) with the 165 um p device, drawn (kept): 53.4 mV, 0.490 us;
+     ss_hot 900 MHz 40.8 mV, ss_cold 1200 MHz 41.0 mV, tt 15.5 / 22.9 mV, ff_cold and ff_hot 1200 MHz
+     6.4 / 11.8 mV; sim pa ss_hot/1200 14.918 dBm, 16.92 %, tt/900 18.690 dBm (18.695 with 3 kohm);
+     wake_long tt/900: xb 15.5 mV under vsoff at drv_en and 3.7 mV under it 10 us later. These runs
+     were on the network before note 20; the extracted off nodes' capacitance is unchanged by it.
 
 ## 20. H3 and H2 at the fast corners and the network placed for the drawn core
 - Failed: with the banks retuned for the extracted core (note 18) and the bias of note 16, the full
