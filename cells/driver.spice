@@ -7,10 +7,10 @@
 * average stepped when the driver starts (from a clamp at vss to mid-rail), the step would reach vgb and
 * overdrive the cell for tens of ns. So the driver follows the sequencer's steps:
 *   power-down (bias_en low): every stage off, the output clamped to vss;
-*   BIAS (bias_en high, drv_en low): a switched divider holds the output at mid-rail, where its running
+*   BIAS (bias_en high, drv_en low): a switched divider holds the output near 0.45 vdd, where its running
 *     average will be, while fc pins vgb: the coupling cap charges to its running value;
 *   CASC (cas_en high): stages 1-3 are powered and switch; the last stage is held tri-stated (its p
-*     device behind a header, its n device above a footer), so the divider keeps the output at mid-rail;
+*     device behind a header, its n device above a footer), so the divider keeps the output there;
 *   ON (drv_en high): the last stage's header and footer close, the divider opens: the output switches
 *     about the level the coupling cap already holds.
 * Power-down order (review R5): drv_en low opens the last stage's header and footer within a
@@ -56,15 +56,19 @@ XCr4 vr4 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 * Last stage's footer: 900 um of nfet (about 2.5 ohm), in series with its 216 um n device (10 ohm): it
 * carries the pull-down that the gate needs at ss_hot (corner study, finding 3).
 XMf4 vs4 dg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
-* Hold divider, on in BIAS and CASC only (standby = bias_en and not drv_en): 5.5 k + 6.5 k from vdd
-* (275 uA for at most 10 clocks) moves the output and the 20 pF coupling cap with 3 k x 20 pF = 60 ns,
-* well inside the 187 ns BIAS step. It holds the output at its running average in ON (review R13):
-* 1.53 V held against 1.47-1.50 V running (sim wake tt/900); with 6 k + 6 k it held 1.47-1.50 V against
-* 1.60 V with step 1's bias.
-XRdp nd1 out vss sky130_fd_pr__res_high_po w=1.41 l=23.3
-XMdp nd1 sbb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=23 ps=23
-XRdn out nd2 vss sky130_fd_pr__res_high_po w=1.41 l=27.3
-XMdn nd2 sby vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* Hold divider, on in BIAS and CASC only (standby = bias_en and not drv_en): 3.33 k over 2.73 k from vdd
+* (0.45 vdd, Thevenin 1.5 k; 0.54 mA for at most 10 clocks) moves the output and the 20 pF coupling cap
+* with 1.5 k x 20 pF = 30 ns, well inside the 187 ns BIAS step. It holds the output at its running
+* average in ON (review R13). The running average falls with vdd and at ss_cold: 1.195 / 1.549 V at
+* ss_cold/1200 3.0 / 3.6 V, 1.395 / 1.577 V at tt/900 3.3 / 3.6 V (sim wake, extracted core), about
+* 0.42 vdd; the tri-stated last stage, its rails floating, pumps 30-100 uA out of the held node, which
+* the Thevenin 1.5 k turns into 45-150 mV: so 0.45 vdd. The 5.5 k + 6.5 k divider (0.54 vdd, 3 k) held
+* 1.535 / 1.70 V and 1.53 / 1.65 V there, 135-350 mV above the running average.
+XRdp nd1 out vss sky130_fd_pr__res_high_po w=1.41 l=14.1
+* Switches of 40 and 20 um (about 100-150 ohm) keep the ratio within about 2 % over the corners.
+XMdp nd1 sbb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46 ps=46
+XRdn out nd2 vss sky130_fd_pr__res_high_po w=1.41 l=11.45
+XMdn nd2 sby vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=23 ps=23
 * Power-down clamp: holds the coupling cap's driver side at vss when bias_en is low.
 XMcl out bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * Enable logic (static CMOS at vdd, no standing current):
