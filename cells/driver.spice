@@ -16,7 +16,7 @@
 * Power-down order (review R5): drv_en low opens the last stage's header and footer within a
 * nanosecond, and the clamp takes the output to vss as bias_en falls: a step down, which only speeds the
 * fall of vgb that bias_gen already starts.
-.subckt driver in out bias_en cas_en drv_en vdd vss
+.subckt driver in out bias_en cas_en drv_en bank_a vdd vss
 * Input coupling: 2 pF against the first inverter's 0.2 pF passes 90% of the input swing.
 XCin in g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=16.4 m=2
 * Self-bias: 20 kohm from output to input holds the first inverter at its switching point; with the
@@ -69,6 +69,16 @@ XRdp nd1 out vss sky130_fd_pr__res_high_po w=1.41 l=14.1
 XMdp nd1 sbb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46 ps=46
 XRdn out nd2 vss sky130_fd_pr__res_high_po w=1.41 l=11.45
 XMdn nd2 sby vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=23 ps=23
+* Band tap (the bank code's bit a, low at 1200 MHz only): 23 k more under the divider, in standby at
+* 1200 MHz, lowers the held level to 0.423 vdd. The running average is lower at 1200 MHz, where the
+* last stage swings less: 1.352 V at tt/1200 against 1.394 V at tt/900, and the 0.45 vdd divider held
+* 1.449 V and 1.444 V there (sim wake tt, extracted core): 97 mV above at 1200 MHz, 50 mV at 900 MHz.
+XRx out nx1 vss sky130_fd_pr__res_high_po w=0.35 l=23.3
+XMx1 nx1 sby nx2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMx2 nx2 ban vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ban = not bank_a
+XIan ban bank_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIap ban bank_a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Power-down clamp: holds the coupling cap's driver side at vss when bias_en is low.
 XMcl out bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * Enable logic (static CMOS at vdd, no standing current):

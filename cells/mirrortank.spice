@@ -13,7 +13,7 @@ XLbb bank_b bank_b_h vddd vdd vss lvl_shift
 Xin rfin drv_in vss in_match
 * A 0 V probe on the driver's supply, so that benches can print the driver's own power (review R2).
 Vprobe_drv vdd vdd_drv 0
-Xdrv drv_in drv_out bias_en_h cas_en_h drv_en_h vdd_drv vss driver
+Xdrv drv_in drv_out bias_en_h cas_en_h drv_en_h bank_a_h vdd_drv vss driver
 Xpa drain drv_out vgb vcas vss pa_cell
 Xbias vgb vcas vsoff bias_en_h fc_h cas_en_h vdd vss bias_gen
 Xbp drain bank_a_h bank_b_h vdd vss bank_pri
