@@ -274,7 +274,30 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   replica node, disturbed by the gate's kick (vr 1.051 -> 1.012 V at tt 1200), recovers over about
   100 ns, longer than the 1 kohm and the gate (25 ns). The first cycle's mean falls 0.27 V at tt
   1200 (the driver's first edge). Levers: a hold level per band, and keeping the fast charge on for
-  the first cycles of ON (a sequencer change).
+  the first cycles of ON (a sequencer change). Three attempts, wake runs on the extracted core
+  (gate_step at the corner's own supply):
+  1. fc kept high for the first 3 cycles of ON (rtl/seq.sv): tt 900 MHz 170.2 mV against 169.9, ss_cold
+     1200 MHz 575.5 against 575.2: the row does not move; only the tail after 10 ns falls (ss_cold 1200
+     216 -> 196 mV, tt 900 103 -> 73 mV), and switching fc on again kicks vr by +0.2 to +0.4 V for
+     2-3 ns, while the strong vsoff divider and the fourfold feed stay on 94 ns longer. Not kept: the
+     sequencer keeps fc in BIAS only, as the plan has it.
+  2. The hold divider aimed at the running average (0.45 vdd, Thevenin 1.5 k, from 0.54 vdd and 3 k):
+     the held error fell from +135 / +350 mV to +50 / +163 mV at tt 900 / ss_cold 1200, and the row to
+     134 / 486 mV (ff_cold 900 86 mV, tt 1200 448 mV). Kept.
+  3. A band tap: 0.423 vdd at 1200 MHz (the driver takes bank_a): ss_cold 1200 443 mV, tt 1200 419 mV,
+     ff_cold 1200 357 mV, tt 700 29 mV; at ss_hot 1200 335 mV (from 380) but its tail after 10 ns
+     worse (127 -> 281 mV), since the running average there is 0.59 vdd. Kept.
+  Scratch tries of a soft start (copied decks at ss_cold 1200, not kept): an ideal 1.19 V hold still
+  gave -416 mV in the first cycle; ramping the header and footer gates through 4 k swung the output's
+  mean by -1.0 V (the header's rail, its 20 pF sagged to about 1.05 V, starves the p side); four
+  staggered slices of the last stage sat 0.37-0.55 V low for 15 ns; a replica of the last stage held
+  0.33 V low. What is left is the first cycle in which the last stage starts: -443 mV at ss_cold 1200,
+  +357 mV at ff_cold 1200, -134 mV at tt 900. Rebuilt from the settled waveforms for a hard start at
+  every phase it comes out at 100-600 mV with either sign, and the bench's phase is set by clk against
+  f0, random on silicon: no hold level meets 50 mV for it. The held level itself would have to follow
+  the corner as well as the band (0.40 vdd at ss_cold 1200 to 0.59 vdd at ss_hot 1200). Levers left:
+  a last stage whose mean does not depend on its strength (separate p and n gate drives with the rails
+  precharged), or a hold that tracks the previous burst's average.
 - soff_err at 3.0 V: vsoff is 2.08 V there, and the bank's inverter pfet (60 um) has little overdrive
   at ss (|Vtp| about 1.1 V): the off nodes reach 105-127 mV short of vsoff when drv_en rises on the
   extracted core, whose off nodes carry 0.95 and 1.42 pF more than the schematic's. Attempt 1, a scratch
