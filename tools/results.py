@@ -1,6 +1,11 @@
 """The README's results table, from a sign-off run's spec/values.csv and spec/table.md.
 
     python3 tools/results.py [RUN_SPEC_DIR]        (default build/signoff/mirrortank/spec)
+    python3 tools/results.py --figures ROW,ROW,... SIM_SPEC_DIR
+
+The second form is for a `signoff sim` run of one bench over several bands (for example the pa bench
+on the schematic core): one line a figure (the figure of each named row), every band that the run
+simulated, and no status, since a sim run judges nothing.
 
 One line a row of the specification and of the project's own rows: its limit, its figure at each
 corner (the bands of that row in order 700 / 900 / 1200 where it has several; samples as least-greatest),
@@ -60,7 +65,22 @@ def fmt(x):
     return f"{x:.3g}"
 
 
+def figures_of(config):
+    """row name -> its figure (BENCH.NAME)."""
+    data = tomllib.loads(Path(config).read_text())
+    specs = list(data.get("spec", []))
+    if "include" in data:
+        specs = tomllib.loads(Path(data["include"]).read_text()).get("spec", []) + specs
+    return {s["name"]: s["figure"] for s in specs}
+
+
 def main(argv):
+    only = None
+    if len(argv) > 2 and argv[1] == "--figures":
+        only = argv[2].split(",")
+        argv = [argv[0]] + argv[3:]
+        if len(argv) < 2:
+            sys.exit("results: --figures needs the run's spec folder")
     spec = Path(argv[1] if len(argv) > 1 else "build/signoff/mirrortank/spec")
     rows = rows_of("signoff/mirrortank.toml")
     values = OrderedDict()
@@ -73,6 +93,22 @@ def main(argv):
             key = (r["row"], corner)
             values.setdefault(key, []).append((float(band.group(1)) if band else 0.0, float(r["value"])))
             netlists.setdefault(r["row"], set()).add(r["netlist"])
+    if only is not None:
+        figures = figures_of("signoff/mirrortank.toml")
+        print("| figure | limit | " + " | ".join(CORNERS) + " |")
+        print("|---|---|" + "---|" * len(CORNERS))
+        for name in only:
+            if name not in rows:
+                sys.exit(f"results: no row {name}")
+            about, limit, _ = rows[name]
+            cells = []
+            for c in CORNERS:
+                got = sorted(values.get((name, c), []), key=lambda p: p[0])
+                if not got:
+                    sys.exit(f"results: the run has no {name} at {c}")
+                cells.append(" / ".join(fmt(v) for _, v in got))
+            print(f"| {figures[name]} | {limit} | " + " | ".join(cells) + " |")
+        return
     status = status_of(spec / "table.md")
     print("| row | limit | " + " | ".join(CORNERS) + " | status |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|")
