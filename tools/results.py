@@ -107,7 +107,9 @@ def main(argv):
                 if not got:
                     sys.exit(f"results: the run has no {name} at {c}")
                 cells.append(" / ".join(fmt(v) for _, v in got))
-            print(f"| {figures[name]} | {limit} | " + " | ".join(cells) + " |")
+            bands = {b for c in CORNERS for b, _ in values.get((name, c), [])}
+            label = figures[name] if len(bands) > 1 else f"{figures[name]} ({name})"
+            print(f"| {label} | {limit} | " + " | ".join(cells) + " |")
         return
     status = status_of(spec / "table.md")
     print("| row | limit | " + " | ".join(CORNERS) + " | status |")
