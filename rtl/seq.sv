@@ -15,6 +15,12 @@
 // Power-down: en low clears the state, the step counter, every output flop and the en synchroniser
 // asynchronously, so the amplifier reaches IDLE at once, with or without a running clock.
 //
+// Clock gate (design review R12): every flop is clocked from gclk, the output of the kit's integrated
+// clock gate (sky130_fd_sc_hd__dlclkp_1: a latch open while clk is low, and gclk = clk AND latch).
+// Its enable is en, or a band code that has not yet reached the bank flops. In power-down, once the
+// banks show the band, gclk stops low and only the gate's own latch sees clk: the logic draws leakage
+// and one cell's clock power. See the clock gate's section below for the wake-up through it.
+//
 // Every output is taken straight from a flop: nothing is decoded after the register, so a change of
 // state can never glitch an enable line into the analog core.
 //
@@ -68,11 +74,40 @@ module seq (
   localparam logic [2:0] CASC = 3'd3;
   localparam logic [2:0] ON   = 3'd4;
 
+  // ---- Clock gate. gate_en is en itself, so the gate wakes asynchronously: en rising opens the latch
+  // in the next low phase of clk (at once if clk is low), so the first clk edge after en rises reaches
+  // gclk, as it would reach a free-running register. The en synchroniser below is therefore clocked by
+  // gclk and still takes its two or three edges (two, or three when its first flop resolves late);
+  // the state register, the wake-up order and every step count see the same edges as without a gate.
+  // An en edge at the latch's closing edge can make the latch late and gclk's pulse short (a runt).
+  // Only synchroniser flops can then change: at en rising, every other flop's D equals its Q (IDLE is
+  // held while en_s2 is low; the bank flops hold unless band_pending); at en falling, the state,
+  // counter, output and en flops are held in reset, and the bank flops again hold.
+  //
+  // band_pending keeps gclk running in power-down until a new band code has crossed band_s1, band_s2
+  // and the bank flops; it is low only when they all agree with band, so a stopped clock always leaves
+  // the banks showing the band (and unknown flops after vddd rises, in simulation X, keep it running
+  // until they are loaded: three clocks). A band change at the latch's closing edge is the same case
+  // as en's: only band_s1, a synchroniser flop, can take the runt.
+  logic gclk, band_pending, gate_en;
+  logic [1:0] band_s1, band_s2;
+  logic bank_a_q, bank_b_q;
+
+  assign band_pending = (band != band_s1) || (band_s1 != band_s2) ||
+                        (bank_a_q != ~band_s2[1]) || (bank_b_q != (~band_s2[1] & ~band_s2[0]));
+  assign gate_en = en || band_pending;
+
+  sky130_fd_sc_hd__dlclkp_1 u_icg (
+      .GCLK(gclk),
+      .GATE(gate_en),
+      .CLK (clk)
+  );
+
   // ---- en synchroniser. A reset synchroniser: en low clears both flops at once (power-down needs no
   // clock); en rising is taken in through two flops, so the release meets the state register's timing
   // whatever its phase against clk.
   logic en_s1, en_s2;
-  always_ff @(posedge clk or negedge en) begin
+  always_ff @(posedge gclk or negedge en) begin
     if (!en) begin
       en_s1 <= 1'b0;
       en_s2 <= 1'b0;
@@ -83,9 +118,9 @@ module seq (
   end
 
   // ---- band synchroniser. Not reset by en: the bank code must survive power-down, and the IDLE
-  // loading below depends on these flops following band while en is low.
-  logic [1:0] band_s1, band_s2;
-  always_ff @(posedge clk) begin
+  // loading below depends on these flops following band while en is low (band_pending runs gclk for
+  // them).
+  always_ff @(posedge gclk) begin
     band_s1 <= band;
     band_s2 <= band_s1;
   end
@@ -154,7 +189,7 @@ module seq (
   // flop output and all change on one clock edge; en low clears them all in the same instant.
   logic bias_q, fc_q, cas_q, drv_q;
 
-  always_ff @(posedge clk or negedge en) begin
+  always_ff @(posedge gclk or negedge en) begin
     if (!en) begin
       state_q <= IDLE;
       cnt_q   <= '0;
@@ -174,8 +209,9 @@ module seq (
 
   // ---- Bank flops (the band latch). Loaded from the second band flop only while the amplifier is not
   // active:
-  //   (a) in IDLE while the synchronised en is low, every clock, so the banks follow band in
+  //   (a) in IDLE while the synchronised en is low, every gclk edge, so the banks follow band in
   //       power-down and a power-up X is replaced within three clocks (two band flops and this one);
+  //       in power-down, gclk runs only for those clocks (band_pending);
   //   (b) once more at the clock that starts the last LOAD cycle. By then band_s2 holds a band written
   //       together with en (both crossed two flops; one extra clock of metastability resolution on a
   //       band bit is covered), and the banks settle a full cycle before bias_en and active rise.
@@ -185,12 +221,11 @@ module seq (
   // on the edge where active rises (both keep the next state in IDLE or LOAD).
   // No reset: the banks stay tuned through power-down.
   logic bank_load;
-  logic bank_a_q, bank_b_q;
 
   assign bank_load = !bias_q && (((state_q == IDLE) && !en_s2) ||
                                  ((state_q == LOAD) && (cnt_q == CNT_W'(1))));
 
-  always_ff @(posedge clk) begin
+  always_ff @(posedge gclk) begin
     if (bank_load) begin
       // 00 -> both banks in (700 MHz); 01 -> bank_a only (900 MHz); 10 and 11 -> none (1200 MHz).
       bank_a_q <= ~band_s2[1];

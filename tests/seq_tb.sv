@@ -7,6 +7,9 @@
 //   5. random state, counter and output flops forced while active: en low still brings IDLE at once,
 //      and with en held high the sequencer recovers to ON (no lock-up)
 //   6. band code 11 acts as 10
+//   7. clock gate (design review R12): with en low and band steady, gclk stops; a band change runs it
+//      for three edges (two if the banks keep their code), after which the banks show the new code;
+//      en rising restarts it at once
 // Prints "FAIL: ..." for each failed check, then "N passed, N failed" and "band_while_active = N".
 // The expected step lengths are written here from the specification, not read from the design,
 // so a changed count in the RTL shows as failures.
@@ -477,6 +480,53 @@ module seq_tb;
     end
   endtask
 
+  // gclk edges, counted to judge the clock gate.
+  int unsigned n_gpos = 0;
+  always @(posedge dut.gclk) n_gpos++;
+
+  task automatic case7_clock_gate();
+    for (int rep = 0; rep < 16; rep++) begin
+      logic [1:0] code, band_was;
+      int unsigned g0;
+      bit seen;
+      string where;
+      code = rnd(4);
+      where = $sformatf("clock gate, band %b rep %0d", code, rep);
+      settle_idle(code);
+      // Stopped: no gclk edge over eight clk cycles in power-down with band steady.
+      g0 = n_gpos;
+      repeat (8) @(posedge clk);
+      #1;
+      check(n_gpos == g0, $sformatf("%s: gclk ran %0d edges in power-down with band steady", where,
+                                    n_gpos - g0));
+      // A band change runs gclk only until the banks show it.
+      #(rnd_phase());
+      band_was = code;
+      code = (code + 1 + rnd(3)) % 4;
+      band = code;
+      g0 = n_gpos;
+      repeat (8) @(posedge clk);
+      #1;
+      // Two edges cross the band flops, a third loads the banks (none when 10 and 11 swap: same banks).
+      check(n_gpos - g0 == ((bank_of(code) == bank_of(band_was)) ? 2 : 3),
+            $sformatf("%s: gclk ran %0d edges for a band change", where, n_gpos - g0));
+      check({bank_a, bank_b} === bank_of(code),
+            $sformatf("%s: bank %b%b after the band change, expected %b", where, bank_a, bank_b,
+                      bank_of(code)));
+      // The first clk edge after en rises reaches gclk.
+      @(posedge clk);
+      #(rnd_phase());
+      g0 = n_gpos;
+      en = 1'b1;
+      @(posedge clk);
+      #0.01;
+      check(n_gpos == g0 + 1, {where, ": the first clk edge after en rose did not reach gclk"});
+      wait_active(K_BIAS + 1, seen);
+      check(seen, {where, ": active did not rise"});
+      drop_en_and_check(where, rnd(2));
+    end
+  endtask
+
   // ---- Run
   initial begin
     en = 1'b0;  // X -> 0: the power-up clear, with no clock edge yet
@@ -487,6 +537,7 @@ module seq_tb;
     case4_band_with_en();
     case5_random_state();
     case6_reserved_code();
+    case7_clock_gate();
     check(inv_events > 0, "invariant monitor saw no events");
     check(band_while_active == 0, $sformatf("bank changed %0d times while active", band_while_active));
     $display("%0d passed, %0d failed", n_pass, n_fail);

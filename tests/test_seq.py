@@ -44,11 +44,25 @@ def _run(cmd, cwd, timeout, env=None):
         pytest.fail(f"timed out after {timeout} s: {' '.join(map(str, cmd))}")
 
 
+def _seq_files() -> dict:
+    """SEQ_RTL, SEQ_KIT_SIM, SEQ_KIT_LIB and SEQ_SIM_DEFINES from mk/seq.mk (make seq-files): the
+    sequencer instantiates the kit's clock gate, whose Verilog model lies in the kit."""
+    res = _run([_tool("make"), "-s", "-C", str(ROOT), "seq-files"], cwd=ROOT, timeout=60)
+    assert res.returncode == 0, f"make seq-files failed:\n{res.stdout}\n{res.stderr}"
+    files = dict(re.findall(r"^(SEQ_\w+) = (.*)$", res.stdout, re.M))
+    for key in ("SEQ_RTL", "SEQ_KIT_SIM", "SEQ_KIT_LIB", "SEQ_SIM_DEFINES"):
+        if key not in files:
+            pytest.fail(f"make seq-files printed no {key}:\n{res.stdout}")
+    return {k: v.split() for k, v in files.items()}
+
+
 def _build_vvp(out: Path, sources, top=None):
+    files = _seq_files()
+    sources = list(sources) + [Path(f) for f in files["SEQ_KIT_SIM"]]
     for src in sources:
         if not src.is_file():
             pytest.fail(f"missing source {src}")
-    cmd = [_tool("iverilog"), "-g2012", "-o", str(out)]
+    cmd = [_tool("iverilog"), "-g2012", *files["SEQ_SIM_DEFINES"], "-o", str(out)]
     if top:
         cmd += ["-s", top]
     res = _run(cmd + [str(s) for s in sources], cwd=out.parent, timeout=300)
@@ -84,7 +98,13 @@ def test_seq_outputs_are_flops(tmp_path):
         pytest.fail(f"missing source {RTL}")
     netlist = tmp_path / "seq.json"
     env = dict(os.environ, TMPDIR="/tmp")
-    script = f"read_verilog -sv {RTL}; synth -top seq; opt_clean -purge; write_json {netlist}"
+    kit_lib = _seq_files()["SEQ_KIT_LIB"]
+    for lib in kit_lib:
+        if not Path(lib).is_file():
+            pytest.fail(f"missing kit blackbox view {lib}")
+    # The kit's clock gate is a blackbox here (its cell has no DFF in its name, so it is not counted).
+    script = (" ".join(f"read_verilog -lib {lib};" for lib in kit_lib) +
+              f" read_verilog -sv {RTL}; synth -top seq; opt_clean -purge; write_json {netlist}")
     res = _run([yosys, "-q", "-p", script], cwd=tmp_path, timeout=300, env=env)
     assert res.returncode == 0 and netlist.is_file(), f"yosys failed:\n{res.stdout}\n{res.stderr}"
 
