@@ -32,3 +32,5 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_ROOT)/flow/post_cts.tcl
 
 export EQUIVALENCE_CHECK = 0
+# Two threads: the flow runs beside the analog benches in CI.
+export NUM_CORES = 2

@@ -6,6 +6,9 @@
 - test_seq_cosim_harness: benches/inc/seq_cosim.spice in a small ngspice deck, through d_cosim, with the
   step timing of the wake-up and the immediate power-down checked on the analog nodes.
 
+The sequencer instantiates the kit's clock gate (sky130_fd_sc_hd__dlclkp_1): Icarus builds take the
+kit's Verilog model of it and yosys its blackbox view, both named in mk/seq.mk (make seq-files).
+
 Everything is built in pytest's temporary folder, never in the work tree. A missing tool, a failed
 build or output that cannot be parsed fails the test: a check that cannot run must not pass.
 """
