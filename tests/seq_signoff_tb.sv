@@ -1,0 +1,581 @@
+// Sign-off bench of the mirrortank wake-up sequencer (rtl/seq.sv): self-checking, Icarus, random en
+// and band timing drawn from fixed, named seeds, a bounded count of runs per seed. Run by the seq
+// command bench (python3 -m mirrortank.seqcheck) together with the sequencer's proof.
+//
+// What it checks, for each seed:
+//   - the order: drv_en implies cas_en implies bias_en at every output change, fc only with bias_en and
+//     without cas_en, active equal to bias_en;
+//   - the step lengths in clock cycles (LOAD 2, BIAS 6, CASC 4, after two cycles of en synchroniser):
+//     the enables after every clock edge of every wake;
+//   - the wake-up time, en rising to drv_en rising, against the sequence's share of the 1 us wake-up
+//     budget (architecture, "Sequence (seq)"; the plan's 0.5 us at 32 MHz, first design review);
+//   - band_while_active: every change of bank_a or bank_b while active is high, at the sequencer's
+//     pins and at the banks' end of the level shifters (below);
+//   - reset: en low brings every enable and active low in the same time step, with or without a
+//     running clock, and no output is unknown (x or z) after en falls;
+//   - review R5: random contents of every register (state, counter, synchronisers, output and bank
+//     flops), then en falling with the clock running or stopped; with en held, recovery to ON;
+//   - review R6: the band changed in the clock cycle in which en rises (with en, before it, after it,
+//     its two bits apart), with the level shifters' delay modelled as a delay of each line on the
+//     bench's view of the outputs; the banks must hold the new band before the shifted bias_en rises
+//     and never move while it is high.
+// Prints "FAIL: ..." for each failed check, then "failures = N" and "band_while_active = N", then
+// "seq_signoff_tb done". The step lengths are written here from the plan, not read from the design.
+
+`timescale 1ns / 1ps
+
+module seq_signoff_tb;
+
+  // ---- Fixed, named seeds, and the bounded work for each.
+  localparam int N_SEEDS = 4;
+  localparam int SEED_0 = 20261223;  // the bench's first run
+  localparam int SEED_1 = 32000000;  // the reference clock in Hz
+  localparam int SEED_2 = 900;       // the judged band in MHz
+  localparam int SEED_3 = 6;         // the R6 finding
+  localparam int N_RANDOM_WAKES = 60;   // random wakes a seed, each at most K_ON + 12 clock cycles
+  localparam int N_RANDOM_STATES = 60;  // R5: random register contents a seed
+  localparam int N_R6_RANDOM = 24;      // R6: random band/en phases a seed, beside the directed ones
+
+  localparam realtime TCLK = 31.25;  // 32 MHz reference
+  localparam int LOAD_CYCLES = 2;
+  localparam int BIAS_CYCLES = 6;
+  localparam int CASC_CYCLES = 4;
+  // First clock edge after en rises is edge 1: en_s1 at 1, en_s2 at 2, IDLE -> LOAD at 3.
+  localparam int K_LOAD = 3;
+  localparam int K_BIAS = K_LOAD + LOAD_CYCLES;  // 5
+  localparam int K_CASC = K_BIAS + BIAS_CYCLES;  // 11
+  localparam int K_ON   = K_CASC + CASC_CYCLES;  // 15
+  // en -> drv_en: 14 cycles plus the part cycle to edge 1, so 437.5 to 468.75 ns; the sequence's
+  // budget is 0.5 us of the 1 us wake-up, the rest being the output envelope's settling.
+  localparam realtime WAKE_BUDGET_NS = 500.0;
+  // Level shifters: the lvl_shift cell's budget is 15 ns from its input to its output's half swing;
+  // each line's delay is drawn from 0.2 ns to that, and the directed R6 cases put the bank lines at
+  // the budget with bias_en at the floor, and the reverse.
+  localparam realtime LS_MIN_NS = 0.2;
+  localparam realtime LS_MAX_NS = 15.0;
+
+  // State codes of rtl/seq.sv, needed only to force and observe the state register.
+  localparam logic [2:0] S_IDLE = 3'd0, S_ON = 3'd4;
+
+  logic       clk = 1'b0;
+  logic       en;  // X until the first statement sets it low: a real power-up edge
+  logic [1:0] band = 2'b01;
+  bit         clk_run = 1'b1;
+
+  wire bias_en, fc, cas_en, drv_en, bank_a, bank_b, active;
+
+  seq dut (
+      .clk(clk), .en(en), .band(band),
+      .bias_en(bias_en), .fc(fc), .cas_en(cas_en), .drv_en(drv_en),
+      .bank_a(bank_a), .bank_b(bank_b), .active(active)
+  );
+
+  int     n_checks = 0, n_fail = 0;
+  int     bwa_pins = 0, bwa_banks = 0;  // band_while_active at the pins and at the banks
+  integer seed;       // the generator's state
+  int     seed_name;  // the named seed it started from
+
+  // ---- Clock: toggles on a fixed 15.625 ns grid; clk_run = 0 holds it at its present level.
+  always begin
+    #(TCLK / 2);
+    if (clk_run) clk = ~clk;
+  end
+
+  int unsigned n_pos = 0;
+  always @(posedge clk) n_pos++;
+
+  // ---- Utilities
+  task automatic check(input bit ok, input string what);
+    n_checks++;
+    if (!ok) begin
+      n_fail++;
+      if (n_fail <= 200) $display("FAIL: %s (t = %0.3f ns, seed %0d)", what, $realtime, seed_name);
+    end
+  endtask
+
+  function automatic int rnd(input int n);  // 0 .. n-1, from the seed in use
+    rnd = $unsigned($random(seed)) % n;
+  endfunction
+
+  function automatic realtime rnd_real(input realtime lo, input realtime hi);
+    rnd_real = lo + (hi - lo) * (rnd(100001) / 100000.0);
+  endfunction
+
+  function automatic realtime rnd_phase();  // a point inside a cycle, clear of both clock edges
+    rnd_phase = 0.5 + (rnd(14000) / 1000.0) + ((rnd(2) == 1) ? TCLK / 2 : 0.0);
+  endfunction
+
+  function automatic logic [1:0] bank_of(input logic [1:0] code);  // {bank_a, bank_b}
+    case (code)
+      2'b00:   bank_of = 2'b11;  // 700 MHz
+      2'b01:   bank_of = 2'b10;  // 900 MHz
+      default: bank_of = 2'b00;  // 1200 MHz; 11 reserved, acts as 10
+    endcase
+  endfunction
+
+  // {bias_en, fc, cas_en, drv_en, active} expected after clock edge k of a wake (k = 0: before edge 1).
+  function automatic logic [4:0] expect_after(input int k);
+    if (k < K_BIAS) expect_after = 5'b00000;
+    else if (k < K_CASC) expect_after = 5'b11001;
+    else if (k < K_ON) expect_after = 5'b10101;
+    else expect_after = 5'b10111;
+  endfunction
+
+  function automatic logic [4:0] enables();
+    enables = {bias_en, fc, cas_en, drv_en, active};
+  endfunction
+
+  function automatic bit known(input logic [6:0] v);
+    known = (^v !== 1'bx);
+  endfunction
+
+  wire [6:0] outs = {bias_en, fc, cas_en, drv_en, bank_a, bank_b, active};
+
+  // ---- The level shifters: each line delayed on its own (transport: every edge arrives). The bench
+  // draws the delays per run; the banks' view is what the analog core sees.
+  // active is bias_en's flop, so the shifted bias_en is active as the core sees it.
+  realtime d_bias = 1.0, d_ba = 1.0, d_bb = 1.0;
+  logic    bias_h = 1'b0, ba_h, bb_h;
+  always @(bias_en) bias_h <= #(d_bias) bias_en;
+  always @(bank_a) ba_h <= #(d_ba) bank_a;
+  always @(bank_b) bb_h <= #(d_bb) bank_b;
+
+  // The bench's own writes of the registers (R5 cases) are not changes made by the design.
+  bit forcing = 1'b0;
+
+  // ---- Times of the last change of each watched line.
+  realtime t_bias_r = -1.0, t_drv_r = -1.0, t_act_chg = -1.0, t_bank_chg = -2.0;
+  realtime t_bias_h_chg = -1.0, t_bias_h_r = -1.0, t_bank_h_chg = -2.0;
+  always @(posedge bias_en) t_bias_r = $realtime;
+  always @(posedge drv_en) t_drv_r = $realtime;
+  realtime t_en_f = -1.0;
+  always @(negedge en) t_en_f = $realtime;
+
+  // ---- band_while_active at the pins: a change of bank_a or bank_b while active is high, or in the
+  // time step where active changes (whichever of the two events the simulator orders first).
+  bit pin_counted = 1'b0;
+  always @(active) begin
+    t_act_chg = $realtime;
+    if (!forcing && t_bank_chg == $realtime && !pin_counted) begin
+      bwa_pins++;
+      pin_counted = 1'b1;
+      $display("  bank changed in the time step where active changed (t = %0.3f ns)", $realtime);
+    end
+  end
+  always @(bank_a, bank_b) begin
+    pin_counted = 1'b0;
+    if (!forcing && (active !== 1'b0 || t_act_chg == $realtime)) begin
+      bwa_pins++;
+      pin_counted = 1'b1;
+      $display("  bank changed while active (t = %0.3f ns)", $realtime);
+    end
+    t_bank_chg = $realtime;
+  end
+
+  // ---- band_while_active at the banks: a shifted bank line changing while active or the shifted
+  // bias_en is high, or in the time step where either changes.
+  bit bank_counted = 1'b0;
+  always @(posedge bias_h) t_bias_h_r = $realtime;
+  always @(bias_h) begin
+    t_bias_h_chg = $realtime;
+    if (!forcing && t_bank_h_chg == $realtime && !bank_counted) begin
+      bwa_banks++;
+      bank_counted = 1'b1;
+      $display("  shifted bank changed in the time step where the shifted bias_en changed (t = %0.3f ns)",
+               $realtime);
+    end
+  end
+  always @(ba_h, bb_h) begin
+    bank_counted = 1'b0;
+    if (!forcing && (bias_h !== 1'b0 || active !== 1'b0 || t_bias_h_chg == $realtime ||
+                     t_act_chg == $realtime)) begin
+      bwa_banks++;
+      bank_counted = 1'b1;
+      $display("  shifted bank changed while active (t = %0.3f ns, %0.3f ns after en fell; shifted bias_en %b, active %b)",
+               $realtime, $realtime - t_en_f, bias_h, active);
+    end
+    t_bank_h_chg = $realtime;
+  end
+
+  // ---- Continuous checks, judged 1 ps after any change so that flops updated in one time step are
+  // seen together. inv_on is cleared while the bench has written arbitrary contents into the output
+  // flops (R5), until the design's first update after that.
+  bit inv_on = 1'b0;
+  bit banks_loaded = 1'b0;  // the bank flops have been loaded once: from then no output may be x or z
+  int inv_events = 0;
+  always @(outs) begin
+    #0.001;
+    if (inv_on) begin
+      inv_events++;
+      check((drv_en !== 1'b1 || cas_en === 1'b1) && (cas_en !== 1'b1 || bias_en === 1'b1) &&
+            (fc !== 1'b1 || (bias_en === 1'b1 && cas_en === 1'b0)) && active === bias_en,
+            $sformatf("order broken: bias_en %b fc %b cas_en %b drv_en %b active %b", bias_en, fc,
+                      cas_en, drv_en, active));
+      check(^enables() !== 1'bx, $sformatf("an enable is unknown: %b", enables()));
+      if (banks_loaded) check(known(outs), $sformatf("an output is unknown: %b", outs));
+    end
+  end
+
+  // ---- Building blocks
+  task automatic draw_shifters();
+    d_bias = rnd_real(LS_MIN_NS, LS_MAX_NS);
+    d_ba   = rnd_real(LS_MIN_NS, LS_MAX_NS);
+    d_bb   = rnd_real(LS_MIN_NS, LS_MAX_NS);
+  endtask
+
+  // Hold en low with the band given for a few cycles (the banks may or may not follow it there).
+  task automatic idle(input logic [1:0] code, input int cycles);
+    band = code;
+    en   = 1'b0;
+    repeat (cycles) @(posedge clk);
+    #(LS_MAX_NS + 1.0);
+  endtask
+
+  // Drop en at a point clear of the clock edges, the clock running or stopped, and check that the
+  // enables and active are low 1 ps later with no clock edge, that no output is unknown, and (clock
+  // stopped) that they stay low with no clock.
+  task automatic drop_en(input string where, input bit stop_clock);
+    int unsigned pos_before;
+    logic [1:0] bank_was;
+    @(posedge clk);
+    #(rnd_phase());
+    if (stop_clock) begin
+      clk_run = 1'b0;
+      #(TCLK * (1 + rnd(4)) + rnd_real(0.0, TCLK));
+    end
+    pos_before = n_pos;
+    bank_was = {bank_a, bank_b};
+    en = 1'b0;
+    #0.001;
+    check(enables() === 5'b00000, $sformatf("%s: enables %b 1 ps after en fell", where, enables()));
+    check(known(outs), $sformatf("%s: output unknown after en fell: %b", where, outs));
+    check({bank_a, bank_b} === bank_was, $sformatf("%s: bank moved when en fell", where));
+    check(n_pos == pos_before, {where, ": a clock edge was needed"});
+    if (stop_clock) begin
+      #(4 * TCLK);
+      check(n_pos == pos_before && enables() === 5'b00000 && known(outs),
+            {where, ": not held low with the clock stopped"});
+      clk_run = 1'b1;
+    end
+  endtask
+
+  // One wake: band code_at_en in place at en rising (written before, with, or just after en inside
+  // the cycle of en rising, as band_mode says), en held for hold_edges clock edges (the step checks
+  // stop there), then en falls with the clock running or stopped. After active rises the band
+  // is changed at random inside cycles: it must not reach the banks.
+  //   band_mode 0: written in idle, a few cycles before en
+  //             1: written in the time step of en (order by bench draw)
+  //             2: written at a random point of the cycle in which en rises, before or after en
+  //             3: its two bits written at two random points of that cycle
+  task automatic wake(input string where, input logic [1:0] code_before, input logic [1:0] code_at_en,
+                      input int band_mode, input int hold_edges, input bit stop_clock,
+                      input bit toggle_band);
+    realtime t_en, t_edge1, t_b1, t_b0;
+    logic [1:0] exp_bank;
+    int k;
+    idle(band_mode == 0 ? code_at_en : code_before, 3 + rnd(5));
+    exp_bank = bank_of(code_at_en);
+    @(posedge clk);
+    case (band_mode)
+      0: begin
+        #(rnd_phase());
+        en = 1'b1;
+      end
+      1: begin
+        #(rnd_phase());
+        if (rnd(2)) begin
+          en = 1'b1;
+          band = code_at_en;
+        end else begin
+          band = code_at_en;
+          en = 1'b1;
+        end
+      end
+      2: begin
+        realtime t_a, t_b;
+        t_a = rnd_real(0.05, TCLK - 0.05);  // en
+        t_b = rnd_real(0.05, TCLK - 0.05);  // band
+        if (t_a <= t_b) begin
+          #(t_a) en = 1'b1;
+          #(t_b - t_a) band = code_at_en;
+        end else begin
+          #(t_b) band = code_at_en;
+          #(t_a - t_b) en = 1'b1;
+        end
+      end
+      default: begin
+        realtime t_a;
+        logic [2:0] done;
+        t_a = rnd_real(0.05, TCLK - 0.05);
+        t_b1 = rnd_real(0.05, TCLK - 0.05);
+        t_b0 = rnd_real(0.05, TCLK - 0.05);
+        // Apply the three writes in time order inside the cycle.
+        done = 3'b000;
+        begin
+          realtime now0, t_next;
+          int which;
+          now0 = 0.0;
+          for (int n = 0; n < 3; n++) begin
+            t_next = 1.0e9;
+            which = 0;
+            if (!done[0] && t_a < t_next) begin t_next = t_a; which = 0; end
+            if (!done[1] && t_b1 < t_next) begin t_next = t_b1; which = 1; end
+            if (!done[2] && t_b0 < t_next) begin t_next = t_b0; which = 2; end
+            #(t_next - now0);
+            now0 = t_next;
+            done[which] = 1'b1;
+            case (which)
+              0: en = 1'b1;
+              1: band[1] = code_at_en[1];
+              default: band[0] = code_at_en[0];
+            endcase
+          end
+        end
+      end
+    endcase
+    t_en = $realtime;
+    #0.001;
+    check(enables() === 5'b00000, {where, ": enables moved before any clock edge"});
+    // Edge by edge: the enables after each edge give every step's length in cycles.
+    for (k = 1; k <= hold_edges; k++) begin
+      @(posedge clk);
+      if (k == 1) t_edge1 = $realtime;
+      #1;
+      check(enables() === expect_after(k),
+            $sformatf("%s: after edge %0d {bias,fc,cas,drv,active} = %b, expected %b", where, k,
+                      enables(), expect_after(k)));
+      if (k == K_BIAS) begin
+        check({bank_a, bank_b} === exp_bank,
+              $sformatf("%s: bank %b%b when active rose, expected %b (band %b)", where, bank_a, bank_b,
+                        exp_bank, code_at_en));
+        banks_loaded = 1'b1;
+      end
+      if (k == K_BIAS + 1) begin
+        // Every shifted line has arrived (each delay is under half a cycle): the banks must show
+        // the new band, and must have settled before the shifted bias_en rose.
+        check({ba_h, bb_h} === exp_bank && bias_h === 1'b1,
+              $sformatf("%s: at the banks %b%b bias %b, expected %b and 1", where, ba_h, bb_h, bias_h,
+                        exp_bank));
+        check(t_bank_h_chg < t_bias_h_r,
+              $sformatf("%s: shifted bank changed at %0.3f ns, not before the shifted bias_en rose at %0.3f ns",
+                        where, t_bank_h_chg, t_bias_h_r));
+      end
+      if (k == K_ON) begin
+        realtime t_wake;
+        t_wake = t_drv_r - t_en;
+        check(t_drv_r > t_en && t_wake <= WAKE_BUDGET_NS,
+              $sformatf("%s: en -> drv_en %0.3f ns, budget %0.1f ns", where, t_wake, WAKE_BUDGET_NS));
+        check(t_drv_r - t_edge1 == (K_ON - 1) * TCLK,
+              $sformatf("%s: drv_en %0.3f ns after the first edge, expected %0.3f ns", where,
+                        t_drv_r - t_edge1, (K_ON - 1) * TCLK));
+      end
+      // Band condition of use: stable from en rising until active rises; afterwards free.
+      if (toggle_band && k >= K_BIAS && rnd(2)) begin
+        #(rnd_real(0.1, TCLK - 2.5));
+        if (rnd(2)) band = rnd(4);
+        else band[rnd(2)] = rnd(2);
+      end
+    end
+    drop_en(where, stop_clock);
+  endtask
+
+  // ---- Cases
+  task automatic case_power_up();
+    // en went X -> 0 at time 0, no clock edge yet: every enable known and low at once.
+    #0.001;
+    check(enables() === 5'b00000, $sformatf("power-up: enables %b before any clock", enables()));
+    inv_on = 1'b1;
+    repeat (4) @(posedge clk);
+    #1;
+    check(enables() === 5'b00000, $sformatf("power-up: enables %b with en low", enables()));
+    // The banks too: the bank flops have no reset, and follow the band in IDLE within three clocks.
+    check(known(outs), $sformatf("power-up: an output unknown after 4 clocks with en low: %b", outs));
+    if (known(outs)) banks_loaded = 1'b1;
+  endtask
+
+  // Random wakes: band, phases, en's hold (ending in any state), clock stopped or not at en falling.
+  task automatic case_random_wakes();
+    for (int r = 0; r < N_RANDOM_WAKES; r++) begin
+      logic [1:0] c0, c1;
+      int mode, hold;
+      bit stop, tog;
+      c0 = rnd(4);
+      c1 = rnd(4);
+      mode = rnd(4);
+      hold = (rnd(3) == 0) ? 1 + rnd(K_ON + 1) : K_ON + rnd(12);
+      stop = rnd(2);
+      tog = rnd(2);
+      draw_shifters();
+      wake($sformatf("random wake %0d (band %b->%b mode %0d, %0d edges, clock %s)", r, c0, c1, mode,
+                     hold, stop ? "stopped" : "running"), c0, c1, mode, hold, stop, tog);
+    end
+  endtask
+
+  // R6: the band changed in the cycle in which en rises, every pair of codes, each way of writing it,
+  // with the shifted lines at the extremes of their delay and at random.
+  task automatic case_r6();
+    for (int skew = 0; skew < 3; skew++) begin
+      for (int c0 = 0; c0 < 4; c0++) begin
+        for (int c1 = 0; c1 < 4; c1++) begin
+          if (c0 == c1) continue;
+          for (int mode = 1; mode < 4; mode++) begin
+            case (skew)
+              0: begin d_bias = LS_MIN_NS; d_ba = LS_MAX_NS; d_bb = LS_MAX_NS; end
+              1: begin d_bias = LS_MAX_NS; d_ba = LS_MIN_NS; d_bb = LS_MIN_NS; end
+              default: draw_shifters();
+            endcase
+            wake($sformatf("R6 band %b->%b in the cycle of en (mode %0d, shifters bias %0.2f a %0.2f b %0.2f ns)",
+                           c0[1:0], c1[1:0], mode, d_bias, d_ba, d_bb),
+                 c0[1:0], c1[1:0], mode, K_BIAS + 2, 1'b0, 1'b1);
+          end
+        end
+      end
+    end
+    for (int r = 0; r < N_R6_RANDOM; r++) begin
+      logic [1:0] c0, c1;
+      int mode;
+      c0 = rnd(4);
+      c1 = rnd(4);
+      mode = 1 + rnd(3);
+      draw_shifters();
+      wake($sformatf("R6 random %0d band %b->%b mode %0d", r, c0, c1, mode), c0, c1, mode,
+           K_BIAS + 2 + rnd(12), rnd(2), 1'b1);
+    end
+  endtask
+
+  // R5: arbitrary contents of every register, written between clock edges with en high, then either
+  // en falls (clock running or stopped: everything low at once, nothing unknown) or en is held (the
+  // sequencer reaches ON, at most through a restart; the order holds from its first update).
+  task automatic case_r5();
+    for (int r = 0; r < N_RANDOM_STATES; r++) begin
+      logic [2:0] st, cnt;
+      logic [3:0] o;
+      logic [1:0] es, b1, b2, bk;
+      bit hold_en, stop;
+      string where;
+      st = rnd(8);
+      cnt = rnd(8);
+      o = rnd(16);
+      es = rnd(4);
+      b1 = rnd(4);
+      b2 = rnd(4);
+      bk = rnd(4);
+      hold_en = rnd(2);
+      stop = rnd(2);
+      where = $sformatf("R5 random registers state %0d cnt %0d outs %b en_s %b bank %b (%0d, %s)", st,
+                        cnt, o, es, bk, r, hold_en ? "en held" : (stop ? "en falls, clock stopped" :
+                                                                  "en falls"));
+      draw_shifters();
+      idle(rnd(4), 3);
+      @(posedge clk);
+      #(rnd_phase());
+      en = 1'b1;
+      repeat (1 + rnd(20)) @(posedge clk);
+      // Late in the cycle, when every shifted copy of the last edge's changes has arrived.
+      #(rnd_real(LS_MAX_NS + 0.2, TCLK - 0.5));
+      if (stop && !hold_en) clk_run = 1'b0;
+      // The writes are the bench's, not the design's: neither the order nor the band count sees them.
+      forcing = 1'b1;
+      inv_on = 1'b0;
+      dut.state_q  = st;
+      dut.cnt_q    = cnt;
+      dut.bias_q   = o[3];
+      dut.fc_q     = o[2];
+      dut.cas_q    = o[1];
+      dut.drv_q    = o[0];
+      dut.en_s1    = es[1];
+      dut.en_s2    = es[0];
+      dut.band_s1  = b1;
+      dut.band_s2  = b2;
+      dut.bank_a_q = bk[1];
+      dut.bank_b_q = bk[0];
+      // The shifted lines take the written values at once; their delayed copies then arrive unchanged.
+      bias_h = o[3];
+      ba_h = bk[1];
+      bb_h = bk[0];
+      #0.001;
+      forcing = 1'b0;
+      check(dut.state_q == st && dut.cnt_q == cnt && {bias_en, fc, cas_en, drv_en} == o &&
+            {dut.en_s1, dut.en_s2} == es && {bank_a, bank_b} == bk,
+            {where, ": bench could not set the registers"});
+      band = rnd(4);  // must not reach the banks while active is high
+      if (hold_en) begin
+        bit on_seen;
+        on_seen = 1'b0;
+        @(posedge clk);
+        #0.01;
+        inv_on = 1'b1;  // the first update has been made
+        for (int i = 0; i < 2 + K_ON + 2 && !on_seen; i++) begin
+          @(posedge clk);
+          #1;
+          on_seen = (dut.state_q == S_ON && enables() === 5'b10111 && known(outs));
+        end
+        check(on_seen, {where, ": did not reach ON with en held"});
+        banks_loaded = 1'b1;
+        drop_en(where, rnd(2));
+      end else begin
+        int unsigned pos_before;
+        pos_before = n_pos;
+        en = 1'b0;
+        #0.001;
+        check(enables() === 5'b00000,
+              $sformatf("%s: enables %b 1 ps after en fell", where, enables()));
+        check(known(outs), $sformatf("%s: output unknown after en fell: %b", where, outs));
+        check({bank_a, bank_b} === bk, {where, ": bank moved when en fell"});
+        check(dut.state_q == S_IDLE, {where, ": state not IDLE after en fell"});
+        check(n_pos == pos_before, {where, ": a clock edge was needed"});
+        inv_on = 1'b1;  // en low has cleared the state and output flops
+        if (stop) begin
+          #(4 * TCLK);
+          check(n_pos == pos_before && enables() === 5'b00000,
+                {where, ": not held low with the clock stopped"});
+          clk_run = 1'b1;
+        end
+      end
+    end
+  endtask
+
+  // ---- Run
+  task automatic report_and_finish();
+    int band_while_active;
+    band_while_active = bwa_pins + bwa_banks;
+    $display("checks = %0d", n_checks);
+    $display("band changes while active: %0d at the pins, %0d at the banks", bwa_pins, bwa_banks);
+    $display("failures = %0d", n_fail);
+    $display("band_while_active = %0d", band_while_active);
+    $display("seq_signoff_tb done");
+    $finish;
+  endtask
+
+  initial begin
+    int seeds[N_SEEDS];
+    seeds[0] = SEED_0;
+    seeds[1] = SEED_1;
+    seeds[2] = SEED_2;
+    seeds[3] = SEED_3;
+    en = 1'b0;  // X -> 0: the power-up clear, with no clock edge yet
+    seed = seeds[0];
+    seed_name = seeds[0];
+    case_power_up();
+    for (int s = 0; s < N_SEEDS; s++) begin
+      seed = seeds[s];
+      seed_name = seeds[s];
+      case_r6();
+      case_random_wakes();
+      case_r5();
+    end
+    check(inv_events > 0, "order monitor saw no events");
+    check(bwa_pins + bwa_banks == 0,
+          $sformatf("bank changed %0d times while active", bwa_pins + bwa_banks));
+    report_and_finish();
+  end
+
+  // A hung case must fail, not stall: a bound on simulated time far above the bench's own length.
+  initial begin
+    #(50_000_000);
+    n_fail++;
+    $display("FAIL: watchdog, bench did not finish in 50 ms of simulated time");
+    report_and_finish();
+  end
+
+endmodule
