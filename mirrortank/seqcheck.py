@@ -3,7 +3,8 @@
     python3 -m mirrortank.seqcheck [RUN_DIR]     (RUN_DIR defaults to $SIGNOFF_DIR)
 
 Run from the repository root. It compiles and runs tests/seq_signoff_tb.sv on the RTL files of
-mk/seq.mk (SEQ_RTL, the cosim wrapper aside), then runs the proof tests/formal/seq.sby (SymbiYosys,
+mk/seq.mk (SEQ_RTL, the cosim wrapper aside) and the kit's simulation views it names (SEQ_KIT_SIM, the
+clock gate's cell, with SEQ_SIM_DEFINES; `make seq-files`), then runs the proof tests/formal/seq.sby (SymbiYosys,
 prove mode), and prints
 
     failures          = the bench's failed checks + 1 for each proof not passed (failed or undecided)
@@ -49,6 +50,31 @@ def seq_rtl(makefile_text):
     if not files:
         raise MeasureError("SEQ_RTL in mk/seq.mk names no RTL file besides the cosim wrapper")
     return files
+
+
+def kit_sim(root):
+    """(files, defines) of the kit's simulation views that the RTL instantiates (the clock gate), as
+    mk/seq.mk gives them (`make -s seq-files`, with PDK_ROOT expanded)."""
+    try:
+        res = subprocess.run(["make", "-s", "--no-print-directory", "seq-files"], cwd=root, capture_output=True,
+                             text=True, timeout=60, check=False)
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        raise MeasureError(f"make seq-files did not run: {exc}") from None
+    if res.returncode != 0:
+        raise MeasureError(f"make seq-files exited {res.returncode}: {res.stderr.strip()[:200]}")
+    got = {}
+    for line in res.stdout.splitlines():
+        m = re.match(r"^(SEQ_KIT_SIM|SEQ_SIM_DEFINES) = (.*)$", line)
+        if m:
+            if m.group(1) in got:
+                raise MeasureError(f"make seq-files printed {m.group(1)} twice")
+            got[m.group(1)] = m.group(2).split()
+    if set(got) != {"SEQ_KIT_SIM", "SEQ_SIM_DEFINES"} or not got["SEQ_KIT_SIM"]:
+        raise MeasureError("make seq-files did not print SEQ_KIT_SIM and SEQ_SIM_DEFINES")
+    for f in got["SEQ_KIT_SIM"]:
+        if not Path(f).is_file():
+            raise MeasureError(f"the kit's simulation view {f} does not exist")
+    return got["SEQ_KIT_SIM"], got["SEQ_SIM_DEFINES"]
 
 
 def sby_rtl(sby_text, sby_dir, root):
@@ -136,8 +162,10 @@ def measure(run_dir):
     # The bench.
     vvp_file = run_dir / f"{BENCH_TOP}.vvp"
     vvp_file.unlink(missing_ok=True)
-    res = _run([iverilog, "-g2012", "-s", BENCH_TOP, "-o", str(vvp_file)] + [str(ROOT / f) for f in rtl]
-               + [str(BENCH)], ROOT, BENCH_GUARD_S, run_dir / "bench_compile.log")
+    kit_files, kit_defines = kit_sim(ROOT)
+    res = _run([iverilog, "-g2012"] + kit_defines + ["-s", BENCH_TOP, "-o", str(vvp_file)]
+               + [str(ROOT / f) for f in rtl] + kit_files + [str(BENCH)], ROOT, BENCH_GUARD_S,
+               run_dir / "bench_compile.log")
     if res.returncode != 0 or not vvp_file.is_file():
         raise MeasureError(f"the bench did not compile (iverilog exit {res.returncode}): "
                            + " ".join((res.stdout + res.stderr).split())[:400])

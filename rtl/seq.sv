@@ -220,9 +220,21 @@ module seq (
   // (an upset or an unreachable state), not only along the legal sequence; neither load ever falls
   // on the edge where active rises (both keep the next state in IDLE or LOAD).
   // No reset: the banks stay tuned through power-down.
-  logic bank_load;
+  //
+  // idle_q: the idle load (a) waits one whole clock after en falls. en low drops active at once, but
+  // the core sees bias_en fall through its level shifter, up to 15 ns later (cells/lvl_shift.spice),
+  // while a bank line's shifter may be faster: a load on the first clock after en fell (which may come
+  // within those 15 ns) reached the banks while the shifted bias_en was still high (the seq bench:
+  // 52 changes, 8-15 ns after en fell). idle_q is set by the first clock edge that finds the
+  // synchronised en low in IDLE, so the first idle load falls on the second, at least 31.25 ns after
+  // en fell. In steady power-down idle_q stays high, so a band change still takes three clocks.
+  logic bank_load, idle_q;
 
-  assign bank_load = !bias_q && (((state_q == IDLE) && !en_s2) ||
+  always_ff @(posedge gclk) begin
+    idle_q <= !en_s2 && (state_q == IDLE);
+  end
+
+  assign bank_load = !bias_q && (((state_q == IDLE) && !en_s2 && idle_q) ||
                                  ((state_q == LOAD) && (cnt_q == CNT_W'(1))));
 
   always_ff @(posedge gclk) begin
