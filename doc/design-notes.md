@@ -355,3 +355,29 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   the placement that passes H2 and H3 at the fast corners costs them 0.55 dB and 2.6 points there, a
   trade of one point already short against six failing points. The margins it leaves are thin:
   0.2 dB on H3 at ff_hot 1200 MHz and 0.04 dB of output at ss_hot 900 MHz.
+
+## 21. The banks changed while the core still saw the amplifier active (sequencer)
+- Failed: the sequencer's sign-off bench (tests/seq_signoff_tb.sv, four named seeds, each line of the
+  level shifters delayed 0.2-15 ns) counted 52 bank changes while the shifted bias_en was still high,
+  all 8-15 ns after en fell (signoff sim seq tt: failures 1, band_while_active 52); none at the pins.
+- Cause: en's asynchronous clear drops the synchronised en at once, so the idle bank load ran on the
+  first clock after en fell, which may come within the 15 ns that bias_en takes through its shifter,
+  while a bank line's shifter is faster.
+- Fix: the idle load waits for idle_q, set by the first clock that finds the synchronised en low in
+  IDLE, so it falls on the second clock, at least 31.25 ns after en fell (signoff sim seq tt:
+  failures 0, band_while_active 0; the proof passes). Loading the band in LOAD only (tried on a copy)
+  also gave 0 but left the banks unknown in power-down from power-up (vddd/2 into the bank shifters in
+  the co-simulation), so the idle load stays.
+
+## 22. The clock gate and the logic's power-down current (review R12)
+- Built: the kit's dlclkp_1 clocks every flop; its enable is en or a band code not yet in the banks, so
+  the clock stops in power-down once the banks show the band, and en rising opens it asynchronously
+  (the synchroniser still takes its two or three edges). The flow (flow/run.sh, the stock OpenROAD flow
+  on sky130hd, slow and fast Liberty, 5 % derate) gives the logic's power-down current from its power
+  report: 0.458 uA at tt 25 C 1.80 V with the clock running and the gate closed, almost all the gate
+  cell's own clock power (ungated, every flop clocked: 22.4 uA) (signoff sim flow tt).
+- Failed on the way: the power report with case analysis on the gate's output left the clock tree
+  toggling (the SDC clock's activity still applied); without the SDC there was no input slew and the
+  clock pin's power came out 1e5 too high; `-density` is in transitions per ns (the Liberty unit).
+  Fix: a power session with no clock, pin activities set, the input slews set by hand (a clock
+  buffer's power then matched the SDC-clocked run: 5.88 against 5.99 uW).

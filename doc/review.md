@@ -12,12 +12,12 @@ review's cases are in the document "mirrortank: second design review".
 | R3 | The drain load was too high for 3.0 V | L1 1.9 nH, L2 1.2 nH: 35 / 39 / 45 ohm at 700 / 900 / 1200 MHz (`make network`) | the psat rows at ss_hot (CI) | yes |
 | R4 | Bank off switches overstress their gates | Primary: two nfet_g5v0d10v5 in series, upper gate at vdd, off node pulled to vdd from the bit's complement; secondary: one switch, off node at vsoff, 0.7 vdd (2.1-2.5 V) from two switched dividers of one ratio since step 2, in the range the step-1 diode source gave over the corners (design notes: "vsoff was 2.8 V, not 2.4 V" and "The secondary bank's off nodes were unbiased at every wake-up") | the stress rows in each band at every corner, ff_cold and ff_hot included; every bank bit is off in some band (1200: all off, 900: bit b off) | yes; stress 0.97 at most over every corner and mode (clean-clone CI run of step 2) |
 | R5 | Power-up and a stopped clock leave the driver on | en low resets the sequencer asynchronously; the driver stops within a nanosecond (a 60 um p device pulls the last stage's header gate up as drv_en falls, and its footer opens) while vgb and vcas fall with 23 ns and 40 ns; the level shifters hold a low output with vddd absent (structural reset) | wake bench through power-down and idle (stress_wake, CI); tests/seq_tb.sv: en falling in every state with the clock running and stopped, 300 random register states (pytest, CI); the sleep variant with vddd rising after vdd (sleep_late bench: the project's rows stress_sleep_late at every corner and band, idd_sleep_late at ff_hot, CI) | yes |
-| R6 | The band latch races active | Band through two flops; the latch loads in IDLE with the synchronised en low, and once more one clock before active rises (the LOAD step), never while active | tests/seq_tb.sv: band changed with en at 125 phases and 40 random ones, and 01 to 10 with the bits skewed by 0.1-0.9 cycle; band_while_active counted over 40 band toggles per active run (pytest, CI); the locked seq_band_hold row needs the sequencer's bench and proof as a sign-off bench | directed cases yes; the sign-off seq bench and proof are not built (pending); the level shifters' delay is not modelled in the RTL cases |
+| R6 | The band latch races active | Band through two flops; the latch loads in IDLE with the synchronised en low (from the second clock after en fell: design notes, "The banks changed while the core still saw the amplifier active"), and once more one clock before active rises (the LOAD step), never while active | tests/seq_tb.sv's directed cases (pytest); the sign-off seq bench tests/seq_signoff_tb.sv: four named seeds, band written with en at random phases and bit skews, every level shifter line delayed 0.2-15 ns; the proof tests/formal/seq.sby (banks hold while active, from any register contents); rows seq_failures and seq_band_hold (CI); a logic fault (the bank load enable dropped) caught | yes |
 | R7 | 1.8 V devices at the vddd/vdd boundary | lvl_shift uses g5v0d10v5 devices only (its helper's corner runs: 4.4 ns worst delay into 5 pF, at most 5 nA a state) | the project's rows wake_ss_cold_vdd36 and stress_wake_ss_cold_vdd36: wake at ss_cold with vdd 3.6 V (CI) | yes |
 | R8 | The clock range broke the wake budget | clk is the 32 MHz reference; LOAD 2, BIAS 6, CASC 4 cycles: drv_en 437-469 ns after en | the wake rows at 32 MHz (CI); tests/seq_tb.sv checks every step's cycle count (pytest, CI) | yes |
 | R9 | The fast-charge switch rectifies the gate drive | No switch across the gate resistor any more: fast charge is a fourfold current into a fourfold replica while fc is high, so the replica node holds its value and vgb charges through the 1 kohm (design notes, "The gate bias must follow a curve no single reference gives") | the pa bench prints vgb_mean_v, vr_mean_v and vgb_offset_mv; the project's row vgb_offset_ff_hot (within 10 mV, ff_hot, every band, CI) | yes |
 | R10 | The power-down measure passes a negative supply current | mirrortank.sleep refuses an idd or iddd averaging below -0.01 uA, as pa refuses a negative isup | pytest: a sleep record with the supply current's sign flipped (tests/cases/sleep_flipped) | yes |
 | R11 | The secondary bank's off switches are unbiased at every wake-up | Each bit has an inverter supplied from vsoff (165 um p device) and 2.2 kohm to its off node; vsoff is 0.7 vdd from two dividers of one ratio, 4 kohm while fc is high (design notes, "The secondary bank's off nodes were unbiased at every wake-up" and "Misses of the whole macro at the corners") | the wake bench prints soff_err_mv (off nodes against vsoff when drv_en rises): the project's row soff_err at every corner, 900 and 1200 MHz; the long-burst wake row wake_long_900 (tt); stress covers the junctions (CI) | yes |
-| R12 | The logic's power-down current is not modelled | not built in this step: the clock gate and the flow's power report belong to the sequencer's step | the sequencer's bench and flow | no (pending: seq_flow, rn_model) |
+| R12 | The logic's power-down current is not modelled | The kit's clock gate (dlclkp_1) stops every flop in power-down once the banks show the band; the flow's power report gives the logic's power-down current, 0.458 uA at tt (design notes, "The clock gate and the logic's power-down current") | the flow bench (flow/run.sh: rows flow_setup, flow_hold, flow_drc, and pd_current_ua printed, CI); tests/seq_tb.sv case 7 (the gate's edges, pytest) | yes; the datasheet that carries the figure is not built (pending: datasheet) |
 | R13 | The gate steps when the driver starts | The last stage's header and footer close together; the hold divider holds the driver output near its running average, 0.45 vdd with a 0.423 vdd tap at 1200 MHz (design notes, "The driver's footer closed before its header"); the first cycle in which the last stage starts still steps the gate's mean by up to 0.44 V (design notes, "Misses of the whole macro at the corners", three attempts) | the wake bench prints gate_step_mv: the project's row gate_step (50 mV at most, every corner and band, CI) | in part: gate_step stays pending |
 | R14 | The output spans 8.8 dB over the corners | The revised blocks: 2.25 mm cell, the candidate-D driver, a replica bias with corner flags that follows the corner study's curve, vcas from a replica stack at the fast corners, banks at nominal (placed for the extracted core: design notes, "H3 and H2 at the fast corners and the network placed for the drawn core"), vcas lifted at ff_hot by the stack's foot resistor | every locked row at all five corners on the extracted core (CI); three recorded attempts on ss_hot PAE (design notes, "PAE at ss_hot with candidate D") | yes; ss_hot PAE and output power stay pending |
