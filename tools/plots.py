@@ -4,8 +4,9 @@
                                       `signoff run signoff/mirrortank.toml` leaves spec/BENCH/POINT/
 
 Writes doc/img/zd_tt.png (drain impedance in each band), doc/img/pa_tt_900.png (drain, gate and port
-waveforms over the last two cycles) and doc/img/wake_tt_900.png (the per-cycle output envelope through
-wake-up and power-down). Each plot's title names the run and the corner it comes from. The PNGs are
+waveforms over the last two cycles), doc/img/wake_tt_900.png (the per-cycle output envelope through
+wake-up and power-down) and doc/img/pout_pae_corners.png (output power and PAE in each band at each
+corner, from the run's spec/values.csv). Each plot's title names the run and the corner it comes from. The PNGs are
 committed with this generator; rerun it after a run that moves the figures (needs matplotlib).
 """
 
@@ -82,12 +83,40 @@ def wake_plot(run, band=900):
     plt.close(fig)
 
 
+def corners_plot(run):
+    import csv
+    corners = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+    got = {}
+    with open(run / "spec" / "values.csv") as f:
+        for r in csv.DictReader(f):
+            if r["row"] in {f"{k}_{b}" for k in ("psat", "pae") for b in (700, 900, 1200)}:
+                got[(r["row"], r["where"].split()[0])] = float(r["value"])
+    fig, axs = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=100)
+    x = np.arange(len(corners))
+    for ax, kind, limit, unit in ((axs[0], "psat", 16.0, "Pout (dBm)"), (axs[1], "pae", 20.0, "PAE (%)")):
+        for i, band in enumerate((700, 900, 1200)):
+            vals = [got.get((f"{kind}_{band}", c), np.nan) for c in corners]
+            if any(np.isnan(vals)):
+                raise SystemExit(f"plots: the run has no {kind}_{band} at every corner")
+            ax.bar(x + (i - 1) * 0.27, vals, width=0.27, label=f"{band} MHz")
+        ax.axhline(limit, color="k", lw=0.8, ls="--")
+        ax.set_xticks(x, corners, fontsize=8)
+        ax.set_ylabel(unit)
+        ax.set_ylim(limit * 0.6, None)
+    axs[0].legend(fontsize=7)
+    fig.suptitle(f"Output power and PAE at full drive over the corners ({RUN_NAME})", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(OUT / "pout_pae_corners.png")
+    plt.close(fig)
+
+
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "mirrortank"
     OUT.mkdir(parents=True, exist_ok=True)
     zd_plot(run)
     pa_plot(run)
     wake_plot(run)
+    corners_plot(run)
     print(f"# wrote {', '.join(p.name for p in sorted(OUT.glob('*.png')))} from {run}")
 
 
