@@ -1,0 +1,82 @@
+# mirrortank: datasheet
+
+<!-- The template of the datasheet; tools/datasheet.py fills the marked parts from one sign-off run. -->
+
+mirrortank is a class-F transmit amplifier hard macro for a SKY130 industrial wireless sensor chip: at
+least 16 dBm into 50 ohm at 700, 900 or 1200 MHz from one tunable transformer network, a sequenced
+wake-up under 1 us and a microamp power-down. A transformer-based fourth-order resonator (L1 1.9 nH,
+L2 1.2 nH, k 0.79, winding Q 8; a lumped model outside the drawn core) with a switched cap_mim_m3_1
+bank on each winding puts the drain impedance's poles at f0 and 3 f0 and its zero near 2 f0 in every
+band.
+
+{{RUN}}
+
+## Block diagram and pins
+
+```
+            vdd (3.0-3.6 V)                                  vdd
+              |                                                |
+rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9 nH
+      52 ohm shunt,  4 inverters |  cascode        |   )||(        (xfmr, k 0.79, outside the core)
+      30 ohm series  tri-state   |  2 x 2.25 mm    [bank_pri]  )||(-- rfout (50 ohm; secondary L2 1.2 nH
+                     last stage  vgb   vcas          |    )||(       to vss, [bank_sec] across it)
+                                 |      |           vss
+                              [bias_gen]  vgb (replica mirror), vcas, vsoff 0.7 vdd
+                                 |
+   en, band[1:0], clk --[seq]--[lvl_shift x 6]--> bias_en fc cas_en drv_en bank_a bank_b
+        (vddd 1.8 V)    active <--
+```
+
+| pin | dir | supply | function |
+|---|---|---|---|
+| rfin | in | - | RF drive from a 50 ohm source, 4 dBm available |
+| rfout | out | - | 50 ohm output port (a board filter follows) |
+| vdd | supply | 3.0-3.6 V | the amplifier, driver, bias and level shifters |
+| vddd | supply | 1.8 V +-10 % | the sequencer (the kit's 1.8 V standard cells) |
+| vss | ground | - | |
+| en | in | vddd | enable; low = power-down (the sequencer resets asynchronously) |
+| band[1:0] | in | vddd | 00 = 700 MHz, 01 = 900 MHz, 10 = 1200 MHz, 11 reserved (acts as 10) |
+| clk | in | vddd | the chip's 32 MHz crystal reference, the sequencer's clock |
+| active | out | vddd | high from BIAS through ON; the band is never applied while it is high |
+
+## Operating conditions and conditions of use
+
+- vdd 3.0 to 3.6 V, vddd 1.8 V +-10 %, -40 to 105 C; clk 32 MHz.
+- band[1:0] stable from en rising until active rises; a band written together with en is taken.
+- en low while vddd rises (the bank flops have no reset).
+- Wake-up: IDLE, LOAD (2 cycles), BIAS (6), CASC (4), ON, after a 2-3 cycle synchroniser: drv_en
+  about 440-470 ns after en; the output envelope then settles within the 1 us budget.
+- In power-down the sequencer's clock gate stops every flop once the banks show the band; the logic's
+  power-down current comes from the flow's power report (below), not from the co-simulation, whose
+  logic draws a modelled zero.
+
+## Every row at every corner (drawn core extracted)
+
+{{RESULTS}}
+
+## The schematic core
+
+{{SCHEMATIC}}
+
+## Model, sequencer and flow
+
+{{LOGIC}}
+
+## The drawn core
+
+{{AREAS}}
+
+![The drawn core: pa_cell, bank_pri, bank_sec](img/core.png)
+
+## Main curves
+
+![Output power and PAE over the corners](img/pout_pae_corners.png)
+![Drain impedance in each band, tt](img/zd_tt.png)
+![Full drive at 900 MHz, tt](img/pa_tt_900.png)
+![Wake-up and power-down at 900 MHz, tt](img/wake_tt_900.png)
+
+The curves are drawn by `make plots` (tools/plots.py) from the records of the run named above.
+
+## What stays unmet
+
+{{PENDING}}
