@@ -7,12 +7,13 @@ cap_mim_m3_1 banks on both windings put drain impedance poles at f0 and 3 f0 and
 every band. The transformer (L1 1.9 nH, L2 1.2 nH, k 0.79, winding Q 8) is a lumped model outside the
 drawn core.
 
-This is step 2 of the plan: the revised blocks (a 2.25 mm cell, a stronger driver, a replica bias that
-follows the corners) run at all five corners, with the bias-mirror mismatch run and the project's own
-rows for the first build's review; the core (pa_cell, bank_pri, bank_sec with their switches) is drawn
-in Magic Tcl from the kit's generators, DRC and LVS clean, and every row simulates its extracted
-netlists. The real-number model, the sequencer's sign-off bench, proof and flow, and the datasheet are
-step 3.
+This is step 2 of the plan, with the first parts of step 3: the revised blocks (a 2.25 mm cell, a
+stronger driver, a replica bias that follows the corners) run at all five corners, with the bias-mirror
+mismatch run and the project's own rows for the first build's review; the core (pa_cell, bank_pri,
+bank_sec with their switches) is drawn in Magic Tcl from the kit's generators, DRC and LVS clean, and
+every row simulates its extracted netlists. The sequencer has its clock gate, its sign-off bench and
+proof, and its OpenROAD flow. The real-number model's sign-off bench and the datasheet's run are the
+rest of step 3.
 
 ## Block diagram
 
@@ -40,7 +41,7 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 | xfmr | cells/xfmr.spice | L1, L2, k, each winding R = 2 pi f0 L / 8 for the band in use |
 | bias_gen | cells/bias_gen.spice | replica mirror of the cell's device for vgb with two corner flags (cold-fast, hot-fast), vcas from a replica stack at the fast corners, fast charge by a fourfold current and replica; vsoff 0.7 vdd from two dividers; RC power-down paths of 23 and 40 ns |
 | lvl_shift | cells/lvl_shift.spice | vddd to vdd, g5v0d10v5 only, output low with its input low or vddd absent |
-| seq | rtl/seq.sv | IDLE, LOAD, BIAS, CASC, ON at 32 MHz; band latched only while idle |
+| seq | rtl/seq.sv | IDLE, LOAD, BIAS, CASC, ON at 32 MHz; band latched only while idle; the kit's clock gate (dlclkp_1) stops every flop in power-down |
 | mirrortank | cells/mirrortank.spice | the top level that every deck includes (never listed as a cell) |
 
 ## Results
@@ -153,6 +154,9 @@ extraction, its own row, its layout fault), then the pending list:
 `make layout` draws the core into build/gds/ (layout/core.tcl, Magic with the kit's generators);
 `make extracted` gives the netlists the benches simulate (Magic's extraction with capacitance, each
 cell's parallel fingers merged by tools/merge_fingers.py); `make core-png` draws doc/img/core.png.
+The sequencer's sign-off bench and proof run as `python3 -m mirrortank.seqcheck DIR`
+(tests/seq_signoff_tb.sv on Icarus, tests/formal/seq.sby on SymbiYosys), its flow as `flow/run.sh DIR`
+(the kit's stock OpenROAD flow on sky130hd); both are command benches of the sign-off run.
 `make network` prints the output network's equations for each band; `make probes` regenerates the
 stress save list after a cell changes; `python3 tools/results.py` prints the results table above from
 a run's spec/ folder. CI (`.ci/run`) installs what it uses and calls `make test`.
@@ -162,8 +166,9 @@ a run's spec/ folder. CI (`.ci/run`) installs what it uses and calls `make test`
 - `signoff`, the machine's sign-off command: the project's sign-off. Its last line is the verdict, and
   only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
   `signoff/pending`, which `make test` prints after the run.
-- ngspice 45 with XSPICE d_cosim, Icarus Verilog (the sequencer inside the wake and sleep decks), Yosys
-  (a test checks that every sequencer output is a flop), Magic (the drawn core; signoff runs Magic,
+- ngspice 45 with XSPICE d_cosim, Icarus Verilog (the sequencer inside the wake and sleep decks, and
+  its bench), Yosys (a test checks that every sequencer output is a flop), SymbiYosys with yices (the
+  sequencer's proof), OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME` (the sequencer's flow), Magic (the drawn core; signoff runs Magic,
   netgen and KLayout for its DRC, LVS and extraction), the sky130A kit under `$PDK_ROOT`, GNU make,
   and Python 3 with numpy, scikit-rf and pytest (matplotlib for `make plots`, KLayout's Python module
   for `make core-png`).
