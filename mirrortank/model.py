@@ -1,0 +1,321 @@
+"""The model bench: the real-number model (rtl/mirrortank_rnm.sv) against the transistors, at one corner.
+
+A command bench (signoff/mirrortank.toml, bench model). For the corner and band it is run at, in RUN_DIR:
+
+  1. model/gate (benches/model/gate.sp): in_match and the driver into the power cell's gate, the drain held
+     at vdd, bias_gen live, full drive. Over the last 20 whole cycles: the gate's mean and harmonics,
+     vcas, vsoff, the cell's drain current with no knee (I1_SAT), the driver's and bias_gen's power.
+  2. model/cell (benches/model/cell.sp): the cell driven at its gate with that waveform (mean and three
+     harmonics) into the output network: an operating point (the cell's quiescent current ICQ), AC at f0,
+     2 f0 and 3 f0 (Zd, the port's transfer H = v(rfout) / v(drain)), and the transient, whose last 20
+     whole cycles give the drain's floor VKNEE, its fundamental (KAPPA = |Vd1| / (vdd - VKNEE)), its
+     harmonic content and the cell's DC current.
+  3. The parameters go into RUN_DIR/mirrortank_rnm_params.svh; Icarus runs rtl/mirrortank_rnm_point.sv
+     (the sequencer wakes the model, which prints its settled figures).
+  4. The transistors: the pa bench's deck (benches/pa.sp, without the stress save list, which only the
+     stress figure needs), run here at the same corner and measured by mirrortank.pa. It runs beside
+     steps 1-2 (two ngspice processes at most).
+
+Figures: pout_err_db = |model pout - transistors' pout|, the model's and the transistors' pout_dbm, h2_dbc,
+h3_dbc and pdc_mw, and the derived parameters. Every deck includes $SIGNOFF_HEADER (models, corner,
+temperature, vdd, vddd, band) and $SIGNOFF_NETLIST (the blocks listed in the bench's cell key). A
+simulation that fails, a record that is not settled or not what it should be, or a model run that prints
+no figure is a refusal: no figure, non-zero exit.
+"""
+
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from mirrortank import common, pa
+from mirrortank.common import MeasureError
+from mirrortank.raw import coarse_steps, read_raw, uniform, whole_cycles
+
+ROOT = Path(__file__).resolve().parents[1]
+WINDOW = 20
+PORT_OHM = 50.0
+SETTLE = 0.01            # fundamentals and DC currents of the two last windows within 1 %
+MEAN_MATCH = 2e-3        # gate mean within 2 mV between the two windows
+RTL = ("rtl/mirrortank_rnm_point.sv", "rtl/mirrortank_rnm.sv", "rtl/seq.sv")
+PARAMS_FILE = "mirrortank_rnm_params.svh"
+_LOG_FAULT = re.compile(r"error|timestep too small|aborted|singular matrix|no convergence", re.I)
+
+
+def env(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise MeasureError(f"${name} is not set (the sign-off tool sets it for a command bench)")
+    return value
+
+
+def env_float(name):
+    text = env(name)
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"${name} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"${name} = {text!r} is not finite")
+    return value
+
+
+def write_deck(template, path, header, netlist, params):
+    """The template (a plain deck ending in .end) with the header, the netlist and .param lines last."""
+    lines = Path(template).read_text().splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise MeasureError(f"{template}: does not end in .end")
+    body = [line.replace("$ROOT", str(ROOT)) for line in lines[:-1]]
+    tail = [f".include {header}", f".include {netlist}"]
+    tail += [f".param {name}={value:.9g}" for name, value in params.items()]
+    Path(path).write_text("\n".join(body + tail + [".end"]) + "\n")
+
+
+def pa_deck(path, header, netlist, params):
+    """benches/pa.sp as the pa bench runs it, less the stress save list (not needed for these figures)."""
+    template = ROOT / "benches" / "pa.sp"
+    lines = [line for line in template.read_text().splitlines() if "save_stress" not in line]
+    stripped = Path(path).with_suffix(".template")
+    stripped.write_text("\n".join(lines) + "\n")
+    write_deck(stripped, path, header, netlist, params)
+
+
+def start(deck, run_dir):
+    log = open(Path(run_dir) / (Path(deck).stem + ".log"), "w")
+    return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def finish(proc, log, deck):
+    code = proc.wait()
+    log.close()
+    text = Path(log.name).read_text(errors="replace")
+    faults = [line.strip() for line in text.splitlines() if _LOG_FAULT.search(line)]
+    if code != 0 or faults:
+        shown = "; ".join(faults[:3]) or f"exit status {code}"
+        raise MeasureError(f"ngspice {Path(deck).name} failed: {shown} (see {Path(log.name).name})")
+
+
+def spectrum(t, x, start, f0, orders=(1, 2, 3)):
+    mean, phasors = pa.harmonics(uniform(t, x, start, WINDOW, f0), WINDOW, orders)
+    return mean, phasors
+
+
+def windows(plot, f0, need_cycles):
+    t = plot.time()
+    cycles = whole_cycles(t, f0)
+    if cycles < need_cycles:
+        raise MeasureError(f"{plot.path.name}: {cycles} whole cycles, {need_cycles} expected (cut short?)")
+    end = t[-1]
+    last, before = end - WINDOW / f0, end - 2 * WINDOW / f0
+    coarse_steps(t, before, end, f0)
+    return t, last, before, end
+
+
+def settled(what, now, then, share=SETTLE):
+    if abs(now - then) > share * max(abs(now), abs(then)):
+        raise MeasureError(f"not settled: {what} is {then:.5g} and then {now:.5g} over the last two windows "
+                           f"(at most {share:.0%} apart)")
+
+
+def measure_gate(run_dir, f0, vdd):
+    plot = read_raw(Path(run_dir) / "gate.raw")
+    names = ("vgb", "vcas", "vsoff", "idrv", "ibias", "icell")
+    plot.require(names)
+    t, last, before, _ = windows(plot, f0, 2 * WINDOW + 100)
+    x = {n: plot.vector(n).real for n in names}
+    mean_g, vg = spectrum(t, x["vgb"], last, f0)
+    mean_g0, vg0 = spectrum(t, x["vgb"], before, f0)
+    if abs(vg[1]) < 0.1:
+        raise MeasureError(f"the gate carries {abs(vg[1]):.4g} V of fundamental: the driver does not drive it")
+    settled("the gate's fundamental", abs(vg[1]), abs(vg0[1]))
+    if abs(mean_g - mean_g0) > MEAN_MATCH:
+        raise MeasureError(f"not settled: the gate's mean moved from {mean_g0:.5g} to {mean_g:.5g} V")
+    means = {n: float(np.mean(uniform(t, x[n], last, WINDOW, f0))) for n in names}
+    means0 = {n: float(np.mean(uniform(t, x[n], before, WINDOW, f0))) for n in names}
+    for n in ("idrv", "ibias", "icell"):
+        if means[n] <= 0:
+            raise MeasureError(f"{n} averages {means[n] * 1e3:.4g} mA: a supply current is positive")
+        settled(f"{n}'s mean", means[n], means0[n])
+    if not 0.5 <= means["vcas"] <= vdd + 0.05:
+        raise MeasureError(f"vcas averages {means['vcas']:.4g} V, outside 0.5 V to vdd")
+    if not 0.4 * vdd <= means["vsoff"] <= 0.9 * vdd:
+        raise MeasureError(f"vsoff averages {means['vsoff']:.4g} V, not near 0.7 vdd")
+    _, icell = spectrum(t, x["icell"], last, f0)
+    _, icell0 = spectrum(t, x["icell"], before, f0)
+    settled("the cell current's fundamental", abs(icell[1]), abs(icell0[1]))
+    # The gate waveform for model/cell: harmonics 2 and 3 as sine phases against a fundamental sin(w t).
+    theta1 = math.degrees(cmath.phase(vg[1]))
+    phase = {n: (math.degrees(cmath.phase(vg[n])) - n * (theta1 + 90.0) + 90.0) % 360.0 for n in (2, 3)}
+    return {
+        "vgm": mean_g, "vg1": abs(vg[1]), "vg2": abs(vg[2]), "vg3": abs(vg[3]), "pg2": phase[2], "pg3": phase[3],
+        "vcm": means["vcas"], "vsm": means["vsoff"], "i1_sat": abs(icell[1]),
+        "pdrv_mw": 1e3 * vdd * means["idrv"], "pbias_mw": 1e3 * vdd * means["ibias"],
+    }
+
+
+def measure_cell(run_dir, f0, vdd):
+    op = read_raw(Path(run_dir) / "cell_op.raw")
+    op.require(["icq"])
+    icq = float(op.vector("icq").real[0])
+    if not 0 < icq < 1.0:
+        raise MeasureError(f"the cell's quiescent current is {icq * 1e3:.4g} mA (0 to 1 A expected)")
+    ac = read_raw(Path(run_dir) / "cell_ac.raw")
+    f = ac.frequency()
+    if len(f) != 3 or np.any(np.abs(f / (f0 * np.arange(1, 4)) - 1) > 1e-6):
+        raise MeasureError(f"cell_ac.raw: frequencies {f} are not f0, 2 f0, 3 f0")
+    zd, vt = ac.vector("zd"), ac.vector("vt")
+    if (1 / zd[0]).real <= 0:
+        raise MeasureError(f"Zd(f0) = {zd[0]:.4g} ohm has no positive real part")
+    h = vt / zd
+    plot = read_raw(Path(run_dir) / "cell.raw")
+    names = ("vdrain", "vout", "icell")
+    plot.require(names)
+    t, last, before, end = windows(plot, f0, 2 * WINDOW + 100)
+    x = {n: plot.vector(n).real for n in names}
+    mean_d, vd = spectrum(t, x["vdrain"], last, f0)
+    _, vd0 = spectrum(t, x["vdrain"], before, f0)
+    settled("the drain's fundamental", abs(vd[1]), abs(vd0[1]))
+    _, vo = spectrum(t, x["vout"], last, f0)
+    idc = float(np.mean(uniform(t, x["icell"], last, WINDOW, f0)))
+    idc0 = float(np.mean(uniform(t, x["icell"], before, WINDOW, f0)))
+    if idc <= 0:
+        raise MeasureError(f"the cell's drain current averages {idc * 1e3:.4g} mA")
+    settled("the cell's DC current", idc, idc0)
+    if not 0.8 * vdd <= mean_d <= 1.02 * vdd:
+        raise MeasureError(f"the drain averages {mean_d:.4g} V against vdd {vdd:.4g} V (not the drain?)")
+    inside = (t >= last) & (t <= end)
+    vmin = float(x["vdrain"][inside].min())
+    if not -0.5 < vmin < vdd:
+        raise MeasureError(f"the drain's floor is {vmin:.4g} V")
+    v1 = abs(vd[1])
+    return {
+        "icq": icq, "zd": zd, "h": h, "v1": v1, "vknee": vmin, "kappa": v1 / (vdd - vmin),
+        "vd2_rel": abs(vd[2]) / v1, "vd3_rel": abs(vd[3]) / v1, "idc": idc,
+        "pout_cell_dbm": 10 * math.log10(abs(vo[1]) ** 2 / (2 * PORT_OHM) / 1e-3),
+    }
+
+
+def model_params(gate, cell, vdd, band):
+    zd1 = cell["zd"][0]
+    rd = 1 / (1 / zd1).real
+    h = cell["h"]
+    return {
+        "BANK_A_P": int(band < 1000), "BANK_B_P": int(band < 800), "F0_MHZ": band, "VDD_CHAR": vdd,
+        "VKNEE": cell["vknee"], "KAPPA": cell["kappa"], "I1_SAT": gate["i1_sat"],
+        "VD2_REL": cell["vd2_rel"], "VD3_REL": cell["vd3_rel"],
+        "ZD_MAG": abs(zd1), "RD": rd, "ETA_NET": abs(h[0]) ** 2 * rd / PORT_OHM,
+        "HV2_REL": abs(h[1]) / abs(h[0]), "HV3_REL": abs(h[2]) / abs(h[0]),
+        "IDC_PER_I1": cell["idc"] / (cell["v1"] / abs(zd1)), "ICQ": cell["icq"],
+        "PDRV_MW": gate["pdrv_mw"], "PBIAS_MW": gate["pbias_mw"],
+    }
+
+
+def band_code(band):
+    return "2'b00" if band < 800 else ("2'b01" if band < 1000 else "2'b10")
+
+
+def write_params(path, params, vdd, band, corner):
+    def value(v):
+        return f"1'b{v}" if isinstance(v, int) else f"{v:.9g}"
+    overrides = ", \\\n    ".join(f".{k}({value(v)})" for k, v in params.items())
+    Path(path).write_text(
+        f"// Written by the model bench (mirrortank.model) at corner {corner}, band {band:g} MHz; not committed.\n"
+        f"`define MIRRORTANK_RNM_PARAMS \\\n    {overrides}\n"
+        f"`define MIRRORTANK_RNM_BAND {band_code(band)}\n"
+        f"`define MIRRORTANK_RNM_VDD {vdd:.9g}\n")
+
+
+def run_model(run_dir):
+    vvp = Path(run_dir) / "mirrortank_rnm_point.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "mirrortank_rnm_point", "-I", str(run_dir),
+                            "-o", str(vvp)] + [str(ROOT / r) for r in RTL],
+                           capture_output=True, text=True)
+    if build.returncode != 0 or not vvp.exists():
+        raise MeasureError(f"iverilog failed: {' '.join((build.stdout + build.stderr).split())[:400]}")
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=run_dir)
+    Path(run_dir, "mirrortank_rnm_point.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise MeasureError(f"vvp exited {run.returncode}")
+    figures = {}
+    for line in run.stdout.splitlines():
+        if not line.startswith("rnm:"):
+            continue
+        if line.startswith("rnm: error"):
+            raise MeasureError(f"the model run says: {line[5:].strip()}")
+        match = re.fullmatch(r"rnm: (\w+) = (\S+)", line.strip())
+        if not match:
+            raise MeasureError(f"model run: unparsed line {line!r}")
+        try:
+            figures[match[1]] = float(match[2])
+        except ValueError:
+            raise MeasureError(f"model run: {line!r} holds no number") from None
+    missing = [n for n in ("pout_dbm", "h2_dbc", "h3_dbc", "pdc_mw", "wake_ns") if n not in figures]
+    if missing:
+        raise MeasureError(f"the model run printed no {', '.join(missing)} (see mirrortank_rnm_point.log)")
+    return figures
+
+
+def main(argv=None):
+    args = common.parser("the real-number model against the transistors, in RUN_DIR").parse_args(argv)
+
+    def run():
+        run_dir = Path(args.run_dir).resolve()
+        band = common.band_mhz(args.band)
+        f0 = band * 1e6
+        header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+        vdd, vddd = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VDDD")
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        for path in (header, netlist):
+            if not Path(path).is_file():
+                raise MeasureError(f"{path} does not exist")
+        supplies = {"vdd": vdd, "vddd": vddd, "band": band}
+        pa_deck(run_dir / "pa.sp", header, netlist, supplies)
+        write_deck(ROOT / "benches/model/gate.sp", run_dir / "gate.sp", header, netlist, supplies)
+        transistors = start(run_dir / "pa.sp", run_dir)
+        try:
+            finish(*start(run_dir / "gate.sp", run_dir), run_dir / "gate.sp")
+            gate = measure_gate(run_dir, f0, vdd)
+            drive = {k: gate[k] for k in ("vgm", "vg1", "vg2", "vg3", "pg2", "pg3", "vcm", "vsm")}
+            write_deck(ROOT / "benches/model/cell.sp", run_dir / "cell.sp", header, netlist, {**supplies, **drive})
+            finish(*start(run_dir / "cell.sp", run_dir), run_dir / "cell.sp")
+            cell = measure_cell(run_dir, f0, vdd)
+        except BaseException:
+            transistors[0].kill()      # our own child, by its handle
+            transistors[0].wait()
+            transistors[1].close()
+            raise
+        params = model_params(gate, cell, vdd, band)
+        write_params(run_dir / PARAMS_FILE, params, vdd, band, corner)
+        model = run_model(run_dir)
+        finish(*transistors, run_dir / "pa.sp")
+        tr, _ = pa.measure(read_raw(run_dir / "pa.raw"), f0)
+        figures = {
+            "pout_err_db": abs(model["pout_dbm"] - tr["pout_dbm"]),
+            "model_pout_dbm": model["pout_dbm"], "tr_pout_dbm": tr["pout_dbm"],
+            "model_h2_dbc": model["h2_dbc"], "tr_h2_dbc": tr["h2_dbc"],
+            "model_h3_dbc": model["h3_dbc"], "tr_h3_dbc": tr["h3_dbc"],
+            "model_pdc_mw": model["pdc_mw"], "tr_pdc_mw": tr["pdc_mw"],
+            "model_wake_ns": model["wake_ns"],
+            "cell_pout_dbm": cell["pout_cell_dbm"],
+            "vknee_v": params["VKNEE"], "kappa": params["KAPPA"], "i1_sat_ma": 1e3 * params["I1_SAT"],
+            "v1i_v": params["I1_SAT"] * params["ZD_MAG"], "v1v_v": params["KAPPA"] * (vdd - params["VKNEE"]),
+            "zd_ohm": params["ZD_MAG"], "rd_ohm": params["RD"], "eta_net": params["ETA_NET"],
+            "gate_v1_v": gate["vg1"], "gate_mean_v": gate["vgm"], "vcas_v": gate["vcm"],
+        }
+        limit = "current" if figures["v1i_v"] < figures["v1v_v"] else "knee"
+        comments = [f"model: corner {corner}, {band:g} MHz, vdd {vdd:g} V: the drain fundamental is {limit}-limited "
+                    f"(knee {figures['v1v_v']:.4g} V, current {figures['v1i_v']:.4g} V); parameters in {PARAMS_FILE}"]
+        return figures, comments
+
+    common.run(run)
+
+
+if __name__ == "__main__":
+    main()
