@@ -8,6 +8,8 @@
 #   make layout  the drawn core (pa_cell, bank_pri, bank_sec) from layout/core.tcl into build/gds/ (Magic)
 #   make extracted  the core's netlists that the benches simulate (build/extracted/merged/)
 #   make core-png  the picture of the drawn core (doc/img/core.png, tools/core_png.py with KLayout's module)
+#   make model-records  the real-number model's burst train and output power against supply (Icarus),
+#                with the parameters of one model bench run (tt, 900 MHz), into build/model-records/
 #   make plots   the main curves (doc/img/*.png) from the last full sign-off run (needs matplotlib)
 
 SHELL := /bin/bash
@@ -15,7 +17,7 @@ PYTHON ?= python3
 CONFIG := signoff/mirrortank.toml
 CELLS := cells/mirrortank.spice $(filter-out cells/mirrortank.spice,$(sort $(wildcard cells/*.spice)))
 
-.PHONY: all tt seq layout extracted probes network plots test pytest signoff signoff-core core-png pending clean
+.PHONY: all tt seq layout extracted probes network plots test pytest signoff signoff-core core-png pending clean model-records
 
 all: tt
 
@@ -48,6 +50,24 @@ seq: build/seq.vvp
 # Pout, PAE, H2, H3 (and the rest of what pa prints) at tt in each band. A failed sim fails make.
 tt: seq extracted
 	set -o pipefail; signoff sim $(CONFIG) pa --corner tt --at band=700,900,1200 2>&1 | grep -E "^pa |Not a sign-off|error|ERROR"
+
+# The real-number model's records (rtl/mirrortank_rnm_records.sv): a duty-cycled burst train through the
+# sequencer and the output power against supply, 3.0-3.6 V, with the parameters of one model bench run
+# (MODEL_CORNER, 900 MHz; run here when its folder holds none). Everything the bench prints, its
+# failures too, goes to build/model-records/records.txt; a failure or a run that does not finish fails make.
+MODEL_CORNER ?= tt
+MODEL_RUN = build/signoff/mirrortank.sim.model/spec/model/$(MODEL_CORNER)_band_900.0
+RNM_RTL := rtl/mirrortank_rnm_records.sv rtl/mirrortank_rnm.sv rtl/seq.sv
+
+model-records:
+	@mkdir -p build/model-records
+	@if [ ! -s $(MODEL_RUN)/mirrortank_rnm_params.svh ]; then \
+	  $(MAKE) seq extracted && signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --at band=900 || exit 1; fi
+	cp $(MODEL_RUN)/mirrortank_rnm_params.svh build/model-records/
+	iverilog -g2012 -s mirrortank_rnm_records -I build/model-records -o build/model-records/records.vvp $(RNM_RTL)
+	vvp -n build/model-records/records.vvp > build/model-records/records.txt 2>&1; \
+	  status=$$?; grep -v "^env " build/model-records/records.txt; \
+	  test $$status -eq 0 && grep -qx "failures = 0" build/model-records/records.txt
 
 core-png: layout
 	$${PYTHON_EXE:-python3} tools/core_png.py build/gds doc/img/core.png
