@@ -207,7 +207,7 @@ def model_params(gate, cell, vdd, band):
     rd = 1 / (1 / zd1).real
     h = cell["h"]
     return {
-        "BANK_A_P": int(band < 1000), "BANK_B_P": int(band < 800), "F0_MHZ": band, "VDD_CHAR": vdd,
+        "BANK_A_P": band < 1000, "BANK_B_P": band < 800, "F0_MHZ": float(band), "VDD_CHAR": float(vdd),
         "VKNEE": cell["vknee"], "KAPPA": cell["kappa"], "I1_SAT": gate["i1_sat"],
         "VD2_REL": cell["vd2_rel"], "VD3_REL": cell["vd3_rel"],
         "ZD_MAG": abs(zd1), "RD": rd, "ETA_NET": abs(h[0]) ** 2 * rd / PORT_OHM,
@@ -223,7 +223,7 @@ def band_code(band):
 
 def write_params(path, params, vdd, band, corner):
     def value(v):
-        return f"1'b{v}" if isinstance(v, int) else f"{v:.9g}"
+        return f"1'b{int(v)}" if isinstance(v, bool) else f"{float(v):.9g}"
     overrides = ", \\\n    ".join(f".{k}({value(v)})" for k, v in params.items())
     Path(path).write_text(
         f"// Written by the model bench (mirrortank.model) at corner {corner}, band {band:g} MHz; not committed.\n"

@@ -1,0 +1,88 @@
+"""Checks of the model bench's own code (mirrortank.model) and of the real-number model in Icarus.
+
+- test_model_equations: made-up block figures through model_params, the include file and Icarus; the
+  model's figures equal the equations of rtl/mirrortank_rnm.sv worked here in Python.
+- test_current_limit: with a small gate-limited current the drain fundamental is I1_SAT |Zd|.
+- test_wrong_band_refused: a parameter set whose bank code is not the band given is a refusal.
+- test_deck_needs_end, test_unsettled_refused: a template without .end, and two windows that differ.
+
+Built in pytest's temporary folder; a missing iverilog fails the test.
+"""
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from mirrortank import model
+from mirrortank.common import MeasureError
+
+VDD = 3.3
+
+
+def _blocks(i1_sat=0.19):
+    gate = {"i1_sat": i1_sat, "pdrv_mw": 46.0, "pbias_mw": 3.6}
+    zd = np.array([36.4 - 6.9j, 5.2 + 0.3j, 20.6 - 6.8j])
+    vt = np.array([28.3 - 10.2j, -0.8 - 6.9j, -8.0 - 1.4j])
+    cell = {"icq": 0.0315, "zd": zd, "h": vt / zd, "v1": 3.38, "vknee": 0.32, "kappa": 3.38 / (VDD - 0.32),
+            "vd2_rel": 0.0127, "vd3_rel": 0.185, "idc": 0.073}
+    return gate, cell
+
+
+def _expected(params, vdd):
+    v1 = min(params["KAPPA"] * (vdd - params["VKNEE"]), params["I1_SAT"] * vdd / params["VDD_CHAR"] * params["ZD_MAG"])
+    pout = params["ETA_NET"] * v1 ** 2 / (2 * params["RD"])
+    pdc = vdd * params["IDC_PER_I1"] * v1 / params["ZD_MAG"] + 1e-3 * (params["PDRV_MW"] + params["PBIAS_MW"])
+    return {"pout_dbm": 10 * math.log10(pout / 1e-3), "pdc_mw": 1e3 * pdc, "v1": v1,
+            "h2_dbc": 20 * math.log10(params["VD2_REL"] * params["HV2_REL"]),
+            "h3_dbc": 20 * math.log10(params["VD3_REL"] * params["HV3_REL"])}
+
+
+@pytest.fixture
+def iverilog():
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog or vvp is not on PATH: the model check cannot run")
+
+
+def _run(tmp_path, gate, cell, band=900, code_band=None):
+    params = model.model_params(gate, cell, VDD, band if code_band is None else code_band)
+    model.write_params(tmp_path / model.PARAMS_FILE, params, VDD, band, "test")
+    return params, model.run_model(tmp_path)
+
+
+def test_model_equations(tmp_path, iverilog):
+    gate, cell = _blocks()
+    params, figures = _run(tmp_path, gate, cell)
+    expected = _expected(params, VDD)
+    assert expected["v1"] == pytest.approx(cell["v1"], rel=1e-9)      # knee-limited: the cell's own V1
+    for name in ("pout_dbm", "pdc_mw", "h2_dbc", "h3_dbc"):
+        assert figures[name] == pytest.approx(expected[name], abs=1e-4), name
+    assert 0 < figures["wake_ns"] < 1000
+
+
+def test_current_limit(tmp_path, iverilog):
+    gate, cell = _blocks(i1_sat=0.05)
+    params, figures = _run(tmp_path, gate, cell)
+    expected = _expected(params, VDD)
+    assert expected["v1"] == pytest.approx(0.05 * abs(cell["zd"][0]), rel=1e-9)
+    assert figures["pout_dbm"] == pytest.approx(expected["pout_dbm"], abs=1e-4)
+
+
+def test_wrong_band_refused(tmp_path, iverilog):
+    gate, cell = _blocks()
+    with pytest.raises(MeasureError, match="bank code"):
+        _run(tmp_path, gate, cell, band=900, code_band=1200)
+
+
+def test_deck_needs_end(tmp_path):
+    template = tmp_path / "t.sp"
+    template.write_text("* title\nR1 a 0 1k\n")
+    with pytest.raises(MeasureError, match="does not end in .end"):
+        model.write_deck(template, tmp_path / "d.sp", "h.spice", "n.spice", {"vdd": 3.3})
+
+
+def test_unsettled_refused():
+    with pytest.raises(MeasureError, match="not settled"):
+        model.settled("x", 1.0, 1.05)
+    model.settled("x", 1.0, 1.005)
