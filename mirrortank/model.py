@@ -8,8 +8,8 @@ A command bench (signoff/mirrortank.toml, bench model). For the corner and band 
   2. model/cell (benches/model/cell.sp): the cell driven at its gate with that waveform (mean and three
      harmonics) into the output network: an operating point (the cell's quiescent current ICQ), AC at f0,
      2 f0 and 3 f0 (Zd, the port's transfer H = v(rfout) / v(drain)), and the transient, whose last 20
-     whole cycles give the drain's floor VKNEE, its fundamental (KAPPA = |Vd1| / (vdd - VKNEE)), its
-     harmonic content and the cell's DC current.
+     whole cycles give the drain's floor VKNEE, its fundamental (KAPPA = |Vd1| / (vdd - VKNEE)), the
+     knee resistance RKNEE = VKNEE |Zd| / |Vd1|, its harmonic content and the cell's DC current.
   3. The parameters go into RUN_DIR/mirrortank_rnm_params.svh; Icarus runs rtl/mirrortank_rnm_point.sv
      (the sequencer wakes the model, which prints its settled figures).
   4. The transistors: the pa bench's deck (benches/pa.sp, without the stress save list, which only the
@@ -208,7 +208,8 @@ def model_params(gate, cell, vdd, band):
     h = cell["h"]
     return {
         "BANK_A_P": band < 1000, "BANK_B_P": band < 800, "F0_MHZ": float(band), "VDD_CHAR": float(vdd),
-        "VKNEE": cell["vknee"], "KAPPA": cell["kappa"], "I1_SAT": gate["i1_sat"],
+        "VKNEE": cell["vknee"], "RKNEE": cell["vknee"] * abs(zd1) / cell["v1"], "KAPPA": cell["kappa"],
+        "I1_SAT": gate["i1_sat"],
         "VD2_REL": cell["vd2_rel"], "VD3_REL": cell["vd3_rel"],
         "ZD_MAG": abs(zd1), "RD": rd, "ETA_NET": abs(h[0]) ** 2 * rd / PORT_OHM,
         "HV2_REL": abs(h[1]) / abs(h[0]), "HV3_REL": abs(h[2]) / abs(h[0]),
@@ -305,7 +306,9 @@ def main(argv=None):
             "model_wake_ns": model["wake_ns"],
             "cell_pout_dbm": cell["pout_cell_dbm"],
             "vknee_v": params["VKNEE"], "kappa": params["KAPPA"], "i1_sat_ma": 1e3 * params["I1_SAT"],
-            "v1i_v": params["I1_SAT"] * params["ZD_MAG"], "v1v_v": params["KAPPA"] * (vdd - params["VKNEE"]),
+            "rknee_ohm": params["RKNEE"],
+            "v1i_v": params["I1_SAT"] * params["ZD_MAG"],
+            "v1v_v": params["KAPPA"] * vdd / (1 + params["KAPPA"] * params["RKNEE"] / params["ZD_MAG"]),
             "zd_ohm": params["ZD_MAG"], "rd_ohm": params["RD"], "eta_net": params["ETA_NET"],
             "gate_v1_v": gate["vg1"], "gate_mean_v": gate["vgm"], "vcas_v": gate["vcm"],
         }

@@ -10,7 +10,8 @@
 //
 // The equations, at supply vdd, with the amplifier on and settled:
 //
-//   drain fundamental, limited by the knee:     V1v = KAPPA (vdd - VKNEE)
+//   drain fundamental, limited by the knee:     V1v = KAPPA (vdd - Vk),  Vk = RKNEE V1v / |Zd(f0)|
+//                                                    = KAPPA vdd / (1 + KAPPA RKNEE / |Zd(f0)|)
 //   ... and by the current the gate swing gives: V1i = I1_SAT (vdd / VDD_CHAR) |Zd(f0)|
 //                                                V1  = min(V1v, V1i)
 //   drain power                                  Pd  = V1^2 / (2 RD)           RD = 1 / Re(1 / Zd(f0))
@@ -22,10 +23,13 @@
 //   supply power                                 Pdc = vdd IDC_PER_I1 V1 / |Zd(f0)|      (the cell)
 //                                                      + (PDRV_MW + PBIAS_MW) (vdd / VDD_CHAR)^2
 //
-// KAPPA (the drain waveform's fundamental against its swing below vdd) and VKNEE (the drain's floor) come
-// from the cell driven at its gate with the driver's waveform into the network; I1_SAT from the cell with
-// its drain held at vdd (no knee); the gate swing, and so I1_SAT, is taken to scale with the driver's
-// rail vdd. Zd, RD, ETA_NET and the transfers come from the network's AC response at the drain.
+// KAPPA (the drain waveform's fundamental against its swing below vdd) and the knee come from the cell
+// driven at its gate with the driver's waveform into the network: the drain's floor VKNEE there, carried
+// as a knee resistance RKNEE = VKNEE |Zd(f0)| / V1 (the stack's on-resistance against the fundamental
+// current), since the floor rises with the current the drain swings (a fixed floor overstated the gain
+// with supply: sim pa tt/900 and ss_hot/900 at vdd 3.6 V). I1_SAT comes from the cell with its drain held
+// at vdd (no knee); the gate swing, and so I1_SAT, is taken to scale with the driver's rail vdd. Zd, RD,
+// ETA_NET and the transfers come from the network's AC response at the drain.
 //
 // The envelope follows the enables it is given, each node a first-order lag sampled every STEP_NS:
 //   b: the gate bias, towards bias_en, with TAU_FC_NS while fc is high, TAU_BIAS_NS else, TAU_BIAS_OFF_NS down;
@@ -46,7 +50,8 @@ module mirrortank_rnm #(
     parameter real F0_MHZ          = 900.0,
     parameter real VDD_CHAR        = 3.3,      // supply of the characterisation (V)
     // Drain
-    parameter real VKNEE           = 0.3,      // the drain's floor (V)
+    parameter real VKNEE           = 0.3,      // the drain's floor at VDD_CHAR (V), for the record
+    parameter real RKNEE           = 3.3,      // knee resistance: floor / fundamental current (ohm)
     parameter real KAPPA           = 1.1,      // drain fundamental / (vdd - VKNEE)
     parameter real I1_SAT          = 0.2,      // drain current fundamental, drain at vdd (A peak)
     parameter real VD2_REL         = 0.01,     // |Vd(2 f0)| / |Vd(f0)|
@@ -93,7 +98,7 @@ module mirrortank_rnm #(
   real v1v, v1i, v1, pd_w, pout_w, idc_a, pon_mw, prest_mw, scale2;
 
   always @(*) begin
-    v1v      = KAPPA * (vdd - VKNEE);
+    v1v      = KAPPA * vdd / (1.0 + KAPPA * RKNEE / ZD_MAG);
     v1i      = I1_SAT * (vdd / VDD_CHAR) * ZD_MAG;
     v1       = (v1v < v1i) ? v1v : v1i;
     if (v1 < 0.0) v1 = 0.0;

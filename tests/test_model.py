@@ -31,7 +31,8 @@ def _blocks(i1_sat=0.19):
 
 
 def _expected(params, vdd):
-    v1 = min(params["KAPPA"] * (vdd - params["VKNEE"]), params["I1_SAT"] * vdd / params["VDD_CHAR"] * params["ZD_MAG"])
+    v1v = params["KAPPA"] * vdd / (1 + params["KAPPA"] * params["RKNEE"] / params["ZD_MAG"])
+    v1 = min(v1v, params["I1_SAT"] * vdd / params["VDD_CHAR"] * params["ZD_MAG"])
     pout = params["ETA_NET"] * v1 ** 2 / (2 * params["RD"])
     pdc = vdd * params["IDC_PER_I1"] * v1 / params["ZD_MAG"] + 1e-3 * (params["PDRV_MW"] + params["PBIAS_MW"])
     return {"pout_dbm": 10 * math.log10(pout / 1e-3), "pdc_mw": 1e3 * pdc, "v1": v1,
