@@ -11,9 +11,9 @@ This is step 2 of the plan, with the first parts of step 3: the revised blocks (
 stronger driver, a replica bias that follows the corners) run at all five corners, with the bias-mirror
 mismatch run and the project's own rows for the first build's review; the core (pa_cell, bank_pri,
 bank_sec with their switches) is drawn in Magic Tcl from the kit's generators, DRC and LVS clean, and
-every row simulates its extracted netlists. The sequencer has its clock gate, its sign-off bench and
-proof, and its OpenROAD flow. The real-number model's sign-off bench and the datasheet's run are the
-rest of step 3.
+every row simulates its extracted netlists. Of step 3: the sequencer has its clock gate, its sign-off
+bench and proof, and its OpenROAD flow; the real-number model has its bench at every corner; the
+datasheet (doc/datasheet.md) is generated from the CI run below.
 
 ## Block diagram
 
@@ -146,8 +146,9 @@ Set up and run the main job (the amplifier at tt in all three bands: Pout, PAE, 
     python3 -m pip install numpy scikit-rf pytest && make
 
 Run the tests: pytest, then the sign-off run on `signoff/mirrortank.toml` (every row at five corners,
-the drawn core extracted), then the sign-off run on `signoff/core.toml` (the drawn core: DRC, LVS,
-extraction, its own row, its layout fault), then the pending list:
+the drawn core extracted, the model, the sequencer's bench, proof and flow) and the sign-off run on
+`signoff/core.toml` (the drawn core: DRC, LVS, extraction, its own row, its layout fault) side by
+side, then the pending list:
 
     make test
 
@@ -156,7 +157,10 @@ extraction, its own row, its layout fault), then the pending list:
 cell's parallel fingers merged by tools/merge_fingers.py); `make core-png` draws doc/img/core.png.
 The sequencer's sign-off bench and proof run as `python3 -m mirrortank.seqcheck DIR`
 (tests/seq_signoff_tb.sv on Icarus, tests/formal/seq.sby on SymbiYosys), its flow as `flow/run.sh DIR`
-(the kit's stock OpenROAD flow on sky130hd); both are command benches of the sign-off run.
+(the kit's stock OpenROAD flow on sky130hd); the real-number model (rtl/mirrortank_rnm.sv) is
+characterised and checked against the transistors by `python3 -m mirrortank.model DIR`; all three are
+command benches of the sign-off run. `make model-records` runs a duty-cycled burst train and the
+output power against supply from the model (build/model-records/records.txt).
 `make network` prints the output network's equations for each band; `make probes` regenerates the
 stress save list after a cell changes; `python3 tools/results.py` prints the results table above from
 a run's spec/ folder. CI (`.ci/run`) installs what it uses and calls `make test`.

@@ -381,3 +381,24 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   clock pin's power came out 1e5 too high; `-density` is in transitions per ns (the Liberty unit).
   Fix: a power session with no clock, pin activities set, the input slews set by hand (a clock
   buffer's power then matched the SDC-clocked run: 5.88 against 5.99 uW).
+
+## 23. The real-number model
+- Built: rtl/mirrortank_rnm.sv, driven by the sequencer's enables and a real vdd: the drain fundamental
+  V1 = min(kappa vdd / (1 + kappa Rknee / |Zd|), I1sat (vdd / vdd0) |Zd|), Pout = eta_net V1^2 / (2 Rd),
+  H2 and H3 from the drain's harmonic content times the network's transfer, the supply power from the
+  drain's DC current and the driver's and bias's power, the envelope from first-order lags on the
+  enables. The model bench (mirrortank.model) derives the parameters at its corner from block decks
+  (benches/model/gate.sp: the driver into the cell's gate with bias_gen live; benches/model/cell.sp: the
+  cell with that gate waveform into the network, its operating point and AC), runs the model in Icarus
+  and the pa deck beside it: sim model tt/900 pout_err_db 0.10 (18.80 against 18.70 dBm); the helper's
+  runs at the other corners gave 0.21 (ss_hot), 0.09 (ss_cold), 0.11 (ff_cold), 0.05 dB (ff_hot).
+- Failed on the way: a fixed knee, V1 = kappa (vdd - Vknee), overstated the output's rise with supply
+  (from tt 3.3 V it predicted 19.63 dBm at 3.6 V against 19.32, sim pa tt/900 vdd 3.6; from ss_hot
+  3.0 V 18.21 against 17.75): the drain's floor rises with the current it swings (the stack's
+  on-resistance). Fix: the knee is a resistance, Rknee = Vknee |Zd| / V1 (+0.23 and +0.07 dB then).
+  `.op` in a batch deck printed every device's model table with NaN entries, which the log scan read
+  as errors: the operating point is taken with the control block's `op`.
+- Open: the model's H2 is 0.4-3.5 dB off the transistors (a linear 2 f0 transfer near the zero misses
+  the banks' large-signal 2 f0); only 900 MHz is characterised; the envelope's time constants are the
+  cells' design values, not fitted to the wake bench (the model's wake-up reads 530 ns against the
+  bench's 451 ns).
