@@ -81,6 +81,14 @@ def main(argv):
             logic.append(f"- {row}: {what}: {figs}")
         else:
             logic.append(f"- {row}: {what}: not measured in this run")
+    import re
+    flow_log = macro / "spec" / "flow" / "tt" / "command.log"
+    pd = re.findall(r"^pd_current_ua = ([0-9.eE+-]+)$", flow_log.read_text(), re.M) if flow_log.is_file() else []
+    if len(pd) != 1:
+        sys.exit(f"datasheet: no single pd_current_ua line in {flow_log}")
+    logic.append(f"- the logic's power-down current (vddd, en low, the clock gate closed, tt 25 C 1.80 V), from "
+                 f"the flow's power report in the same run: {float(pd[0]):.3g} uA; the analog benches' "
+                 f"iddd is the co-simulated logic's modelled zero")
     text = text.replace("{{LOGIC}}", "\n".join(logic))
     rep = json.loads((core / "report.json").read_text())
     areas = [f"- {k.split('.')[0]}: {val:,.0f} um2" for k, val in rep["figures"].items() if k.endswith(".area_um2")]

@@ -46,97 +46,130 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 
 ## Results
 
-Figures from a clean-clone run of CI on the circuits of this commit (`.ci/run`, which runs `make
-test` and in it `signoff run signoff/mirrortank.toml`; the whole run took 29 minutes on 8 cores), printed by `python3
-tools/results.py` from that run's spec/ folder (generated; rerun it after a run that moves them). Each
-cell is one corner; rows with several bands give 700 / 900 / 1200 MHz; mismatch rows give the least
-and greatest of their samples. tt is 3.3 V, 27 C; ss_hot 3.0 V, 105 C; ss_cold 3.0 V, -40 C; ff_cold
-3.6 V, -40 C; ff_hot 3.6 V, 105 C. The drawn core (pa_cell, bank_pri, bank_sec) is simulated from its
-extracted netlist; the status reads "on the schematic" because the other leaves (driver, bias, level
-shifters, input match, the lumped transformer) are not drawn and are simulated from their schematics.
+Figures from the clean-clone run of CI on the circuits of this commit (`.ci/run` on 2026-12-23, which
+runs `make test`: pytest (121 passed), then `signoff run signoff/mirrortank.toml` beside `signoff run
+signoff/core.toml`; the whole run took 29 min 14 s on 8 cores), printed by `python3 tools/results.py`
+from that run's spec/ folder (generated; rerun it after a run that moves them). Each cell is one
+corner; rows with several bands give 700 / 900 / 1200 MHz; mismatch rows give the least and greatest
+of their samples. tt is 3.3 V, 27 C; ss_hot 3.0 V, 105 C; ss_cold 3.0 V, -40 C; ff_cold 3.6 V, -40 C;
+ff_hot 3.6 V, 105 C. The drawn core (pa_cell, bank_pri, bank_sec) is simulated from its extracted
+netlist; the status reads "on the schematic" because the other leaves (driver, bias, level shifters,
+input match, the lumped transformer) are not drawn and are simulated from their schematics. The
+datasheet (doc/datasheet.md) is generated from the same run.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| psat_700: Saturated output power, 700 MHz | >= 16 dBm | 18.8 | 16.5 | 18.2 | 18.5 | 17.9 | met on the schematic |
-| psat_900: Saturated output power, 900 MHz | >= 16 dBm | 18.7 | 16.3 | 18.1 | 18.9 | 18.2 | met on the schematic |
-| psat_1200: Saturated output power, 1200 MHz | >= 16 dBm | 18.5 | 14.9 | 18.0 | 18.9 | 18.3 | missed on the schematic |
-| pae_700: Power-added efficiency at saturation, 700 MHz | >= 20 % | 24.8 | 18.0 | 22.7 | 22.4 | 19.0 | missed on the schematic |
-| pae_900: Power-added efficiency at saturation, 900 MHz | >= 20 % | 24.9 | 18.7 | 23.8 | 25.6 | 21.3 | missed on the schematic |
-| pae_1200: Power-added efficiency at saturation, 1200 MHz | >= 20 % | 24.3 | 17.0 | 24.8 | 26.3 | 21.9 | missed on the schematic |
-| h2_700: Second harmonic at the port, 700 MHz | <= -25 dBc | -35.6 | -26.5 | -28.1 | -25.5 | -26.5 | met on the schematic |
-| h2_900: Second harmonic at the port, 900 MHz | <= -25 dBc | -33.5 | -29.0 | -30.8 | -24.2 | -25.2 | missed on the schematic |
-| h2_1200: Second harmonic at the port, 1200 MHz | <= -25 dBc | -25.8 | -39.9 | -29.2 | -24.6 | -25.4 | missed on the schematic |
-| h3_700: Third harmonic at the port, 700 MHz | <= -20 dBc | -20.6 | -28.2 | -23.2 | -22.0 | -23.0 | met on the schematic |
-| h3_900: Third harmonic at the port, 900 MHz | <= -20 dBc | -20.5 | -26.5 | -22.6 | -20.6 | -21.5 | met on the schematic |
-| h3_1200: Third harmonic at the port, 1200 MHz | <= -20 dBc | -19.8 | -23.2 | -21.1 | -19.0 | -19.0 | missed on the schematic |
-| k_700: Least Rollet K, 300 kHz to 6 GHz, 700 MHz band | >= 1 | 1.46e+05 | 2.8e+05 | 6.15e+04 | 1.09e+06 | 2.23e+05 | met on the schematic |
-| k_900: Least Rollet K, 300 kHz to 6 GHz, 900 MHz band | >= 1 | 1.61e+05 | 3.36e+05 | 7.97e+04 | 1.04e+06 | 2.48e+05 | met on the schematic |
-| k_1200: Least Rollet K, 300 kHz to 6 GHz, 1200 MHz band | >= 1 | 1.84e+05 | 4.08e+05 | 1.08e+05 | 9.45e+05 | 2.81e+05 | met on the schematic |
-| b1_700: Least stability measure B1, 300 kHz to 6 GHz, 700 MHz band | >= 0 | 0.00881 | 0.0122 | 0.00771 | 0.00686 | 0.0103 | met on the schematic |
-| b1_900: Least stability measure B1, 300 kHz to 6 GHz, 900 MHz band | >= 0 | 0.0121 | 0.0159 | 0.0107 | 0.0103 | 0.0141 | met on the schematic |
-| b1_1200: Least stability measure B1, 300 kHz to 6 GHz, 1200 MHz band | >= 0 | 0.0132 | 0.00995 | 0.0112 | 0.0174 | 0.0158 | met on the schematic |
-| short2_700: Drain impedance at 2 f0 over that at f0, 700 MHz | <= 0.25 | 0.105 | 0.15 | 0.142 | 0.101 | 0.109 | met on the schematic |
-| short2_900: Drain impedance at 2 f0 over that at f0, 900 MHz | <= 0.25 | 0.135 | 0.172 | 0.167 | 0.12 | 0.132 | met on the schematic |
-| short2_1200: Drain impedance at 2 f0 over that at f0, 1200 MHz | <= 0.25 | 0.178 | 0.193 | 0.198 | 0.156 | 0.17 | met on the schematic |
-| open3_700: Drain impedance at 3 f0 over that at 2 f0, 700 MHz | >= 3 | 4.39 | 3.52 | 3.93 | 4.56 | 3.99 | met on the schematic |
-| open3_900: Drain impedance at 3 f0 over that at 2 f0, 900 MHz | >= 3 | 4.16 | 3.59 | 3.86 | 4.46 | 3.90 | met on the schematic |
-| open3_1200: Drain impedance at 3 f0 over that at 2 f0, 1200 MHz | >= 3 | 4.65 | 4.69 | 4.61 | 4.80 | 4.52 | met on the schematic |
-| stress_700: Worst device voltage over its rating, 700 MHz at full drive | <= 1 | 0.714 | 0.651 | 0.65 | 0.948 | 0.844 | met on the schematic |
-| stress_900: Worst device voltage over its rating, 900 MHz at full drive | <= 1 | 0.847 | 0.676 | 0.779 | 0.925 | 0.842 | met on the schematic |
-| stress_1200: Worst device voltage over its rating, 1200 MHz at full drive | <= 1 | 0.861 | 0.716 | 0.799 | 0.931 | 0.853 | met on the schematic |
-| stress_wake: Worst device voltage over its rating, through wake-up and power-down, every band | <= 1 | 0.804 / 0.847 / 0.86 | 0.697 / 0.689 / 0.689 | 0.735 / 0.779 / 0.799 | 0.949 / 0.928 / 0.927 | 0.867 / 0.842 / 0.856 | met on the schematic |
-| stress_sleep: Worst device voltage over its rating, powered down with full drive applied, every band | <= 1 | 0.804 / 0.753 / 0.682 | 0.696 / 0.669 / 0.621 | 0.735 / 0.696 / 0.619 | 0.901 / 0.834 / 0.74 | 0.867 / 0.808 / 0.741 | met on the schematic |
-| wake_900: Wake-up time, enable edge to envelope within 1 dB of settled, 900 MHz | <= 1 us | 0.451 | 0.466 | 0.451 | 0.451 | 0.451 | met on the schematic |
-| sleep_current: Power-down supply current | <= 5 uA |  |  |  |  | 0.133 / 0.338 / 0.465 | met on the schematic |
-| supply_power: Supply power, 900 MHz, full drive | <= 360 mW | 287 |  |  |  |  | met on the schematic |
-| model_pout: Model output power against the transistors, 900 MHz | <= 1 dB |  |  |  |  |  | not measured |
-| seq_failures: Failed checks in the sequencer's bench and proof | <= 0 |  |  |  |  |  | not measured |
-| seq_band_hold: Band changes applied while the sequencer reports active | <= 0 |  |  |  |  |  | not measured |
-| flow_setup: Sequencer setup slack after routing, worst of slow and fast corners | >= 0 ns |  |  |  |  |  | not measured |
-| flow_hold: Sequencer hold slack after routing, worst of slow and fast corners | >= 0 ns |  |  |  |  |  | not measured |
-| flow_drc: Sequencer layout DRC violations | <= 0 |  |  |  |  |  | not measured |
+| psat_700: Saturated output power, 700 MHz | >= 16 dBm | 18.8 | 16.4 | 18.2 | 18.8 | 18.4 | met on the schematic |
+| psat_900: Saturated output power, 900 MHz | >= 16 dBm | 18.7 | 16.0 | 18.1 | 19.1 | 18.6 | met on the schematic |
+| psat_1200: Saturated output power, 1200 MHz | >= 16 dBm | 18.5 | 14.4 | 17.9 | 19.0 | 18.5 | missed on the schematic |
+| pae_700: Power-added efficiency at saturation, 700 MHz | >= 20 % | 24.7 | 17.6 | 22.2 | 23.7 | 20.9 | missed on the schematic |
+| pae_900: Power-added efficiency at saturation, 900 MHz | >= 20 % | 24.0 | 17.1 | 22.2 | 26.6 | 22.6 | missed on the schematic |
+| pae_1200: Power-added efficiency at saturation, 1200 MHz | >= 20 % | 22.4 | 14.3 | 22.3 | 25.4 | 21.6 | missed on the schematic |
+| h2_700: Second harmonic at the port, 700 MHz | <= -25 dBc | -38.9 | -25.7 | -26.9 | -25.9 | -26.2 | met on the schematic |
+| h2_900: Second harmonic at the port, 900 MHz | <= -25 dBc | -36.6 | -26.0 | -26.7 | -27.0 | -28.3 | met on the schematic |
+| h2_1200: Second harmonic at the port, 1200 MHz | <= -25 dBc | -26.6 | -31.8 | -26.3 | -30.4 | -30.6 | met on the schematic |
+| h3_700: Third harmonic at the port, 700 MHz | <= -20 dBc | -20.9 | -28.8 | -23.7 | -21.7 | -22.0 | met on the schematic |
+| h3_900: Third harmonic at the port, 900 MHz | <= -20 dBc | -21.5 | -28.3 | -24.1 | -20.5 | -20.8 | met on the schematic |
+| h3_1200: Third harmonic at the port, 1200 MHz | <= -20 dBc | -22.2 | -27.0 | -23.9 | -20.5 | -20.2 | met on the schematic |
+| k_700: Least Rollet K, 300 kHz to 6 GHz, 700 MHz band | >= 1 | 1.44e+05 | 2.75e+05 | 6.15e+04 | 1.07e+06 | 2.11e+05 | met on the schematic |
+| k_900: Least Rollet K, 300 kHz to 6 GHz, 900 MHz band | >= 1 | 1.6e+05 | 3.3e+05 | 7.97e+04 | 1.03e+06 | 2.37e+05 | met on the schematic |
+| k_1200: Least Rollet K, 300 kHz to 6 GHz, 1200 MHz band | >= 1 | 1.8e+05 | 3.95e+05 | 1.08e+05 | 9.48e+05 | 2.66e+05 | met on the schematic |
+| b1_700: Least stability measure B1, 300 kHz to 6 GHz, 700 MHz band | >= 0 | 0.00835 | 0.0116 | 0.00731 | 0.00651 | 0.00977 | met on the schematic |
+| b1_900: Least stability measure B1, 300 kHz to 6 GHz, 900 MHz band | >= 0 | 0.0111 | 0.0145 | 0.00978 | 0.00947 | 0.0129 | met on the schematic |
+| b1_1200: Least stability measure B1, 300 kHz to 6 GHz, 1200 MHz band | >= 0 | 0.011 | 0.00824 | 0.00932 | 0.0146 | 0.0132 | met on the schematic |
+| short2_700: Drain impedance at 2 f0 over that at f0, 700 MHz | <= 0.25 | 0.107 | 0.156 | 0.149 | 0.0981 | 0.106 | met on the schematic |
+| short2_900: Drain impedance at 2 f0 over that at f0, 900 MHz | <= 0.25 | 0.145 | 0.196 | 0.192 | 0.116 | 0.129 | met on the schematic |
+| short2_1200: Drain impedance at 2 f0 over that at f0, 1200 MHz | <= 0.25 | 0.203 | 0.237 | 0.244 | 0.165 | 0.176 | met on the schematic |
+| open3_700: Drain impedance at 3 f0 over that at 2 f0, 700 MHz | >= 3 | 4.43 | 3.49 | 3.85 | 4.73 | 4.13 | met on the schematic |
+| open3_900: Drain impedance at 3 f0 over that at 2 f0, 900 MHz | >= 3 | 4.06 | 3.36 | 3.53 | 4.67 | 4.11 | met on the schematic |
+| open3_1200: Drain impedance at 3 f0 over that at 2 f0, 1200 MHz | >= 3 | 4.11 | 3.72 | 3.68 | 4.59 | 4.51 | met on the schematic |
+| stress_700: Worst device voltage over its rating, 700 MHz at full drive | <= 1 | 0.714 | 0.65 | 0.649 | 0.94 | 0.82 | met on the schematic |
+| stress_900: Worst device voltage over its rating, 900 MHz at full drive | <= 1 | 0.837 | 0.668 | 0.769 | 0.929 | 0.855 | met on the schematic |
+| stress_1200: Worst device voltage over its rating, 1200 MHz at full drive | <= 1 | 0.849 | 0.713 | 0.806 | 0.912 | 0.878 | met on the schematic |
+| stress_wake: Worst device voltage over its rating, through wake-up and power-down, every band | <= 1 | 0.802 / 0.837 / 0.843 | 0.698 / 0.689 / 0.695 | 0.734 / 0.769 / 0.781 | 0.948 / 0.931 / 0.917 | 0.865 / 0.867 / 0.879 | met on the schematic |
+| stress_sleep: Worst device voltage over its rating, powered down with full drive applied, every band | <= 1 | 0.802 / 0.75 / 0.682 | 0.698 / 0.668 / 0.621 | 0.734 / 0.693 / 0.619 | 0.896 / 0.829 / 0.74 | 0.864 / 0.805 / 0.741 | met on the schematic |
+| wake_900: Wake-up time, enable edge to envelope within 1 dB of settled, 900 MHz | <= 1 us | 0.451 | 0.454 | 0.451 | 0.451 | 0.451 | met on the schematic |
+| sleep_current: Power-down supply current | <= 5 uA |  |  |  |  | 0.134 / 0.338 / 0.466 | met on the schematic |
+| supply_power: Supply power, 900 MHz, full drive | <= 360 mW | 298 |  |  |  |  | met on the schematic |
+| model_pout: Model output power against the transistors, 900 MHz | <= 1 dB | 0.103 | 0.206 | 0.0906 | 0.114 | 0.0475 | met on the schematic |
+| seq_failures: Failed checks in the sequencer's bench and proof | <= 0 | 0 |  |  |  |  | met |
+| seq_band_hold: Band changes applied while the sequencer reports active | <= 0 | 0 |  |  |  |  | met |
+| flow_setup: Sequencer setup slack after routing, worst of slow and fast corners | >= 0 ns | 26.9 |  |  |  |  | met |
+| flow_hold: Sequencer hold slack after routing, worst of slow and fast corners | >= 0 ns | 0.0585 |  |  |  |  | met |
+| flow_drc: Sequencer layout DRC violations | <= 0 | 0 |  |  |  |  | met |
 | s11_700: Input return loss at f0, 700 MHz band | <= -10 dB | -25.0 | -17.7 | -22.7 | -19.5 | -23.5 | met on the schematic (stretch) |
 | s11_900: Input return loss at f0, 900 MHz band | <= -10 dB | -26.6 | -17.8 | -23.2 | -20.1 | -25.2 | met on the schematic (stretch) |
 | s11_1200: Input return loss at f0, 1200 MHz band | <= -10 dB | -28.2 | -17.9 | -23.6 | -20.6 | -26.9 | met on the schematic (stretch) |
-| pae30_900: Power-added efficiency at saturation, 900 MHz, typical | >= 30 % | 24.9 |  |  |  |  | missed on the schematic (stretch) |
-| kzero_low: Shift of the 2 f0 zero with k 10% low, 900 MHz | report % | -12.1 |  |  |  |  | measured on the schematic (stretch) |
+| pae30_900: Power-added efficiency at saturation, 900 MHz, typical | >= 30 % | 24.0 |  |  |  |  | missed on the schematic (stretch) |
+| kzero_low: Shift of the 2 f0 zero with k 10% low, 900 MHz | report % | -12.0 |  |  |  |  | measured on the schematic (stretch) |
 | kzero_high: Shift of the 2 f0 zero with k 10% high, 900 MHz | report % | 22.3 |  |  |  |  | measured on the schematic (stretch) |
 | kpole_low: Shift of the 3 f0 pole with k 10% low, 900 MHz | report % | -15.1 |  |  |  |  | measured on the schematic (stretch) |
 | kpole_high: Shift of the 3 f0 pole with k 10% high, 900 MHz | report % | 27.9 |  |  |  |  | measured on the schematic (stretch) |
-| vgb_offset_ff_hot: Gate mean against the bias replica at full drive, ff_hot | >= -10 and <= 10 mV |  |  |  |  | 0.0354 / 0.0196 / -0.0823 | met on the schematic |
-| gate_step: Gate mean's largest per-cycle excursion in the 150 ns after drv_en rises | <= 50 mV | 86.3 / 170 / 445 | 201 / 311 / 380 | 159 / 230 / 575 | 85.9 / 184 / 418 | 146 / 192 / 295 | missed on the schematic |
-| soff_err: Secondary bank's off nodes against vsoff when drv_en rises (bands with a bit off) | <= 100 mV | 53.0 / 65.7 | 108 / 127 | 84.2 / 105 | 19.1 / 25.6 | 30.8 / 39.2 | missed on the schematic |
+| vgb_offset_ff_hot: Gate mean against the bias replica at full drive, ff_hot | >= -10 and <= 10 mV |  |  |  |  | 0.0327 / 0.026 / 0.0343 | met on the schematic |
+| gate_step: Gate mean's largest per-cycle excursion in the 150 ns after drv_en rises | <= 50 mV | 21.4 / 133 / 416 | 137 / 269 / 334 | 22.7 / 100 / 443 | 137 / 86.4 / 357 | 46.1 / 108 / 320 | missed on the schematic |
+| soff_err: Secondary bank's off nodes against vsoff when drv_en rises (bands with a bit off) | <= 100 mV | 14.4 / 21.5 | 38.6 / 51.0 | 27.2 / 39.0 | 2.99 / 5.88 | 7.05 / 11.2 | met on the schematic |
 | wake_long_900: Wake-up against the level of a burst of over 10 us, 900 MHz | <= 1 us | 0.451 |  |  |  |  | met on the schematic |
 | wake_ss_cold_vdd36: Wake-up at ss_cold with vdd 3.6 V (the level shifters' hardest flip), 900 MHz | <= 1 us |  |  | 0.45 |  |  | met on the schematic |
-| stress_wake_ss_cold_vdd36: Stress over wake-up and power-down at ss_cold with vdd 3.6 V, 900 MHz | <= 1 |  |  | 0.971 |  |  | met on the schematic |
-| stress_sleep_late: Stress over power-up with vddd rising after vdd, en low, drive applied | <= 1 | 0.805 / 0.752 / 0.662 | 0.696 / 0.667 / 0.602 | 0.735 / 0.693 / 0.601 | 0.902 / 0.833 / 0.721 | 0.865 / 0.807 / 0.722 | met on the schematic |
-| idd_sleep_late: Power-down current after vddd rose after vdd (ff_hot) | <= 5 uA |  |  |  |  | 0.0996 / 0.304 / 0.431 | met on the schematic |
-| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 31.6..34.1 (20) |  |  |  |  | met on the schematic |
-| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 34.8..42.5 (20) |  |  |  |  | met on the schematic |
+| stress_wake_ss_cold_vdd36: Stress over wake-up and power-down at ss_cold with vdd 3.6 V, 900 MHz | <= 1 |  |  | 0.96 |  |  | met on the schematic |
+| stress_sleep_late: Stress over power-up with vddd rising after vdd, en low, drive applied | <= 1 | 0.802 / 0.749 / 0.662 | 0.697 / 0.665 / 0.602 | 0.734 / 0.69 / 0.601 | 0.895 / 0.828 / 0.721 | 0.862 / 0.804 / 0.722 | met on the schematic |
+| idd_sleep_late: Power-down current after vddd rose after vdd (ff_hot) | <= 5 uA |  |  |  |  | 0.0997 / 0.304 / 0.432 | met on the schematic |
+| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 31.8..33.7 (20) |  |  |  |  | met on the schematic |
+| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 35.3..41.9 (20) |  |  |  |  | met on the schematic |
 | bias_vgb_mismatch: Gate bias at no drive, 20 mismatch samples, tt | >= 0.95 and <= 1.16 V | 1.05..1.06 (20) |  |  |  |  | met on the schematic |
 | psat_900_mismatch: Saturated output power, 900 MHz, 3 mismatch samples, tt | >= 16 dBm | 18.7..18.7 (3) |  |  |  |  | met on the schematic |
-| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -33.6..-32.5 (3) |  |  |  |  | met on the schematic |
+| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -36.3..-35.5 (3) |  |  |  |  | met on the schematic |
 
-The verdict of this step is SIGNOFF OPEN for the macro (every miss is on `signoff/pending`) and SIGNOFF
-PASS for the drawn core. Missed: PAE at ss_hot in every band and output power at ss_hot 1200 MHz (three
-recorded attempts each: design notes, "PAE at ss_hot with candidate D"), PAE at ff_hot 700 MHz, H2 at
-ff_cold 900 and 1200 MHz, H3 at 1200 MHz at tt, ff_hot and ff_cold (moved by the extracted core's
-retune: design notes, "Misses of the whole macro at the corners"), and two of
-the project's own rows: the gate step when the driver starts (review R13) and the secondary's off nodes
-at 3.0 V (review R11). The model, the sequencer's bench, proof and flow, and the datasheet (step 3) are
-not built.
+The verdict of this run is SIGNOFF OPEN for the macro (spec 46 of 51 items; every miss is on
+`signoff/pending`; faults 3 of 3 caught; lock 2 of 2) and SIGNOFF PASS for the drawn core. Missed: PAE
+at ss_hot in every band (17.6 / 17.1 / 14.3 %) and output power at ss_hot 1200 MHz (14.36 dBm), with
+three recorded attempts each (design notes, "PAE at ss_hot with candidate D" and "H3 and H2 at the fast
+corners and the network placed for the drawn core"), and the project's own gate-step row (review R13;
+three recorded attempts in "Misses of the whole macro at the corners"). The network's placement for
+the drawn core meets H2 and H3 at every corner and band now, and vcas at ff_hot meets its PAE; the thin
+margins it leaves: H3 -20.2 dBc at ff_hot 1200 MHz and output 16.03 dBm at ss_hot 900 MHz.
 
+### The same rows on the schematic core
+
+For comparison, the pa and zd benches with every leaf from its schematic (`signoff sim
+signoff/mirrortank.toml pa --schematic --samples 0 --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at
+band=700,900,1200`, and `zd --schematic` at the five corners, on the circuits of commit 1efc6ed; the
+driver's later change of its hold divider acts only before drv_en). A sim run judges nothing: these are
+figures, not sign-off. The banks are placed for the drawn core (design notes, "The extracted core
+detuned the output network" and "H3 and H2 at the fast corners and the network placed for the drawn
+core"), so the schematic core, without the drain's 0.93 pF of wiring and the off nodes' capacitance,
+sits off tune: H2 misses at the fast corners and at 1200 MHz, H3 at tt, and zd3 at ff_hot
+1200 MHz (2.91). Each cell gives
+700 / 900 / 1200 MHz. Printed by `python3 tools/results.py --figures ROWS SPEC` from those runs.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| pa.pout_dbm | >= 16 dBm | 18.9 / 18.7 / 18.5 | 16.8 / 16.6 / 15.6 | 18.3 / 18.2 / 18.0 | 18.4 / 18.7 / 18.6 | 18.1 / 18.3 / 18.2 |
+| pa.pae_pct | >= 20 % | 25.3 / 25.2 / 24.6 | 20.1 / 20.6 / 19.2 | 24.1 / 25.1 / 26.1 | 20.6 / 23.4 / 23.4 | 18.7 / 20.5 / 20.3 |
+| pa.h2_dbc | <= -25 dBc | -28.0 / -25.1 / -19.4 | -30.4 / -34.6 / -22.7 | -31.1 / -33.4 / -22.8 | -23.1 / -20.0 / -16.5 | -22.9 / -20.3 / -17.3 |
+| pa.h3_dbc | <= -20 dBc | -19.3 / -19.0 / -17.0 | -25.6 / -24.1 / -19.5 | -21.5 / -20.7 / -17.8 | -22.1 / -20.9 / -18.8 | -22.6 / -21.1 / -18.8 |
+| pa.stress | <= 1 | 0.712 / 0.911 / 0.939 | 0.654 / 0.728 / 0.778 | 0.652 / 0.835 / 0.873 | 0.982 / 0.981 / 1.01 | 0.859 / 0.906 / 0.922 |
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| zd.zd2_ratio (short2_700) | <= 0.25 | 0.101 | 0.133 | 0.125 | 0.114 | 0.119 |
+| zd.zd2_ratio (short2_900) | <= 0.25 | 0.129 | 0.151 | 0.143 | 0.141 | 0.149 |
+| zd.zd2_ratio (short2_1200) | <= 0.25 | 0.18 | 0.174 | 0.172 | 0.201 | 0.21 |
+| zd.zd3_ratio (open3_700) | >= 3 | 4.45 | 3.74 | 4.22 | 4.06 | 3.70 |
+| zd.zd3_ratio (open3_900) | >= 3 | 3.98 | 3.65 | 4.03 | 3.64 | 3.30 |
+| zd.zd3_ratio (open3_1200) | >= 3 | 3.68 | 4.20 | 4.25 | 3.11 | 2.91 |
+
+![Output power and PAE over the corners](doc/img/pout_pae_corners.png)
 ![Drain impedance in each band, tt](doc/img/zd_tt.png)
 ![Full drive at 900 MHz, tt](doc/img/pa_tt_900.png)
 ![Wake-up and power-down at 900 MHz, tt](doc/img/wake_tt_900.png)
 ![The drawn core: pa_cell, bank_pri, bank_sec](doc/img/core.png)
 
-The curves are drawn by `make plots` (tools/plots.py) from the records of a full sign-off run
-(`make signoff` in this checkout, the circuits of this commit); the core's picture by `make core-png`
-(tools/core_png.py) from the GDS that `make layout` writes.
+The curves are drawn by `make plots` (tools/plots.py, run on that CI run's build/signoff/mirrortank
+folder); the core's picture by `make core-png` (tools/core_png.py) from the GDS that `make layout`
+writes.
 
 The drawn core (`signoff run signoff/core.toml`: Magic and KLayout DRC clean, netgen LVS matched,
-capacitance extracted, its own zd row met at all five corners): pa_cell 35,544 um2 (276 x 129 um),
+capacitance extracted, its own zd row met at all five corners, in the CI run above): pa_cell 35,544 um2 (276 x 129 um),
 bank_pri 28,017 um2 (198 x 142 um), bank_sec 57,404 um2 (231 x 249 um).
 
 ## Commands
@@ -179,6 +212,9 @@ a run's spec/ folder. CI (`.ci/run`) installs what it uses and calls `make test`
 
 ## Documents
 
+- "mirrortank: datasheet" (doc/): pins, conditions of use, every row at every corner and band from the
+  CI run, the schematic core, the model, sequencer and flow figures, the drawn core, what stays unmet
+  (generated by tools/datasheet.py from its template and the run).
 - "mirrortank: design notes" (doc/): each design failure met, its cause and its fix.
 - "mirrortank: review table" (doc/): the review findings R1 to R14, the test or run that covers each,
   and whether it is built. "mirrortank: second design review" (doc/): the second review's cases.
