@@ -18,6 +18,6 @@ review's cases are in the document "mirrortank: second design review".
 | R9 | The fast-charge switch rectifies the gate drive | No switch across the gate resistor any more: fast charge is a fourfold current into a fourfold replica while fc is high, so the replica node holds its value and vgb charges through the 1 kohm (design notes, "The gate bias must follow a curve no single reference gives") | the pa bench prints vgb_mean_v, vr_mean_v and vgb_offset_mv; the project's row vgb_offset_ff_hot (within 10 mV, ff_hot, every band, CI) | yes |
 | R10 | The power-down measure passes a negative supply current | mirrortank.sleep refuses an idd or iddd averaging below -0.01 uA, as pa refuses a negative isup | pytest: a sleep record with the supply current's sign flipped (tests/cases/sleep_flipped) | yes |
 | R11 | The secondary bank's off switches are unbiased at every wake-up | Each bit has an inverter supplied from vsoff (165 um p device) and 2.2 kohm to its off node; vsoff is 0.7 vdd from two dividers of one ratio, 4 kohm while fc is high (design notes, "The secondary bank's off nodes were unbiased at every wake-up" and "Misses of the whole macro at the corners") | the wake bench prints soff_err_mv (off nodes against vsoff when drv_en rises): the project's row soff_err at every corner, 900 and 1200 MHz; the long-burst wake row wake_long_900 (tt); stress covers the junctions (CI) | yes |
-| R12 | The logic's power-down current is not modelled | The kit's clock gate (dlclkp_1) stops every flop in power-down once the banks show the band; the flow's power report gives the logic's power-down current, 0.458 uA at tt (design notes, "The clock gate and the logic's power-down current") | the flow bench (flow/run.sh: rows flow_setup, flow_hold, flow_drc, and pd_current_ua printed, CI); tests/seq_tb.sv case 7 (the gate's edges, pytest) | yes; the datasheet that carries the figure is not built (pending: datasheet) |
+| R12 | The logic's power-down current is not modelled | The kit's clock gate (dlclkp_1) stops every flop in power-down once the banks show the band; the flow's power report gives the logic's power-down current, 0.458 uA at tt (design notes, "The clock gate and the logic's power-down current") | the flow bench (flow/run.sh: rows flow_setup, flow_hold, flow_drc, and pd_current_ua printed, CI); tests/seq_tb.sv case 7 (the gate's edges, pytest) | yes; the datasheet carries the figure (its "Model, sequencer and flow" part) |
 | R13 | The gate steps when the driver starts | The last stage's header and footer close together; the hold divider holds the driver output near its running average, 0.45 vdd with a 0.423 vdd tap at 1200 MHz (design notes, "The driver's footer closed before its header"); the first cycle in which the last stage starts still steps the gate's mean by up to 0.44 V (design notes, "Misses of the whole macro at the corners", three attempts) | the wake bench prints gate_step_mv: the project's row gate_step (50 mV at most, every corner and band, CI) | in part: gate_step stays pending |
 | R14 | The output spans 8.8 dB over the corners | The revised blocks: 2.25 mm cell, the candidate-D driver, a replica bias with corner flags that follows the corner study's curve, vcas from a replica stack at the fast corners, banks at nominal (placed for the extracted core: design notes, "H3 and H2 at the fast corners and the network placed for the drawn core"), vcas lifted at ff_hot by the stack's foot resistor | every locked row at all five corners on the extracted core (CI); three recorded attempts on ss_hot PAE (design notes, "PAE at ss_hot with candidate D") | yes; ss_hot PAE and output power stay pending |
