@@ -163,7 +163,8 @@ def measure(run_dir):
     vvp_file = run_dir / f"{BENCH_TOP}.vvp"
     vvp_file.unlink(missing_ok=True)
     kit_files, kit_defines = kit_sim(ROOT)
-    res = _run([iverilog, "-g2012"] + kit_defines + ["-s", BENCH_TOP, "-o", str(vvp_file)]
+    # -I tests: the bench includes tests/seq_tb_common.svh, shared with tests/seq_tb.sv.
+    res = _run([iverilog, "-g2012", "-I", str(ROOT / "tests")] + kit_defines + ["-s", BENCH_TOP, "-o", str(vvp_file)]
                + [str(ROOT / f) for f in rtl] + kit_files + [str(BENCH)], ROOT, BENCH_GUARD_S,
                run_dir / "bench_compile.log")
     if res.returncode != 0 or not vvp_file.is_file():

@@ -36,15 +36,8 @@ module seq_signoff_tb;
   localparam int N_RANDOM_STATES = 60;  // R5: random register contents a seed
   localparam int N_R6_RANDOM = 24;      // R6: random band/en phases a seed, beside the directed ones
 
-  localparam realtime TCLK = 31.25;  // 32 MHz reference
-  localparam int LOAD_CYCLES = 2;
-  localparam int BIAS_CYCLES = 6;
-  localparam int CASC_CYCLES = 4;
-  // First clock edge after en rises is edge 1: en_s1 at 1, en_s2 at 2, IDLE -> LOAD at 3.
-  localparam int K_LOAD = 3;
-  localparam int K_BIAS = K_LOAD + LOAD_CYCLES;  // 5
-  localparam int K_CASC = K_BIAS + BIAS_CYCLES;  // 11
-  localparam int K_ON   = K_CASC + CASC_CYCLES;  // 15
+  // The step lengths (TCLK, LOAD_CYCLES .. K_ON), shared with the other sequencer bench.
+  `include "seq_tb_steps.svh"
   // en -> drv_en: 14 cycles plus the part cycle to edge 1, so 437.5 to 468.75 ns; the sequence's
   // budget is 0.5 us of the 1 us wake-up, the rest being the output envelope's settling.
   localparam realtime WAKE_BUDGET_NS = 500.0;
@@ -93,36 +86,11 @@ module seq_signoff_tb;
     end
   endtask
 
-  function automatic int rnd(input int n);  // 0 .. n-1, from the seed in use
-    rnd = $unsigned($random(seed)) % n;
-  endfunction
+  // rnd, rnd_phase, bank_of, expect_after, enables: shared with the other sequencer bench.
+  `include "seq_tb_common.svh"
 
   function automatic realtime rnd_real(input realtime lo, input realtime hi);
     rnd_real = lo + (hi - lo) * (rnd(100001) / 100000.0);
-  endfunction
-
-  function automatic realtime rnd_phase();  // a point inside a cycle, clear of both clock edges
-    rnd_phase = 0.5 + (rnd(14000) / 1000.0) + ((rnd(2) == 1) ? TCLK / 2 : 0.0);
-  endfunction
-
-  function automatic logic [1:0] bank_of(input logic [1:0] code);  // {bank_a, bank_b}
-    case (code)
-      2'b00:   bank_of = 2'b11;  // 700 MHz
-      2'b01:   bank_of = 2'b10;  // 900 MHz
-      default: bank_of = 2'b00;  // 1200 MHz; 11 reserved, acts as 10
-    endcase
-  endfunction
-
-  // {bias_en, fc, cas_en, drv_en, active} expected after clock edge k of a wake (k = 0: before edge 1).
-  function automatic logic [4:0] expect_after(input int k);
-    if (k < K_BIAS) expect_after = 5'b00000;
-    else if (k < K_CASC) expect_after = 5'b11001;
-    else if (k < K_ON) expect_after = 5'b10101;
-    else expect_after = 5'b10111;
-  endfunction
-
-  function automatic logic [4:0] enables();
-    enables = {bias_en, fc, cas_en, drv_en, active};
   endfunction
 
   function automatic bit known(input logic [6:0] v);

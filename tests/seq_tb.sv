@@ -20,15 +20,8 @@ module seq_tb;
 
   localparam int SEED = 20261222;  // fixed seed: every run draws the same phases and states
 
-  localparam realtime TCLK = 31.25;  // 32 MHz reference
-  localparam int LOAD_CYCLES = 2;
-  localparam int BIAS_CYCLES = 6;
-  localparam int CASC_CYCLES = 4;
-  // First clock edge after en rises is edge 1: en_s1 at 1, en_s2 at 2, IDLE -> LOAD at 3.
-  localparam int K_LOAD = 3;
-  localparam int K_BIAS = K_LOAD + LOAD_CYCLES;  // 5
-  localparam int K_CASC = K_BIAS + BIAS_CYCLES;  // 11
-  localparam int K_ON   = K_CASC + CASC_CYCLES;  // 15
+  // The step lengths (TCLK, LOAD_CYCLES .. K_ON), shared with the other sequencer bench.
+  `include "seq_tb_steps.svh"
 
   // State codes of rtl/seq.sv, needed only to force and observe the state register.
   localparam logic [2:0] S_IDLE = 3'd0, S_LOAD = 3'd1, S_BIAS = 3'd2, S_CASC = 3'd3, S_ON = 3'd4;
@@ -77,33 +70,9 @@ module seq_tb;
     end
   endtask
 
-  function automatic int rnd(input int n);  // 0 .. n-1, from the fixed seed
-    rnd = $unsigned($random(seed)) % n;
-  endfunction
+  // rnd, rnd_phase, bank_of, expect_after, enables: shared with the other sequencer bench.
+  `include "seq_tb_common.svh"
 
-  function automatic realtime rnd_phase();  // a point inside a cycle, clear of both clock edges
-    rnd_phase = 0.5 + (rnd(14000) / 1000.0) + ((rnd(2) == 1) ? TCLK / 2 : 0.0);
-  endfunction
-
-  function automatic logic [1:0] bank_of(input logic [1:0] code);  // {bank_a, bank_b}
-    case (code)
-      2'b00:   bank_of = 2'b11;  // 700 MHz
-      2'b01:   bank_of = 2'b10;  // 900 MHz
-      default: bank_of = 2'b00;  // 1200 MHz; 11 reserved, acts as 10
-    endcase
-  endfunction
-
-  // {bias_en, fc, cas_en, drv_en, active} expected after clock edge k of a wake (k = 0: before edge 1).
-  function automatic logic [4:0] expect_after(input int k);
-    if (k < K_BIAS) expect_after = 5'b00000;
-    else if (k < K_CASC) expect_after = 5'b11001;
-    else if (k < K_ON) expect_after = 5'b10101;
-    else expect_after = 5'b10111;
-  endfunction
-
-  function automatic logic [4:0] enables();
-    enables = {bias_en, fc, cas_en, drv_en, active};
-  endfunction
 
   // ---- Time of the last change of each output, and of en.
   logic [6:0] outs_prev = 7'bx;

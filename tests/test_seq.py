@@ -65,7 +65,8 @@ def _build_vvp(out: Path, sources, top=None):
     for src in sources:
         if not src.is_file():
             pytest.fail(f"missing source {src}")
-    cmd = [_tool("iverilog"), "-g2012", *files["SEQ_SIM_DEFINES"], "-o", str(out)]
+    # -I tests: the benches include tests/seq_tb_common.svh.
+    cmd = [_tool("iverilog"), "-g2012", "-I", str(ROOT / "tests"), *files["SEQ_SIM_DEFINES"], "-o", str(out)]
     if top:
         cmd += ["-s", top]
     res = _run(cmd + [str(s) for s in sources], cwd=out.parent, timeout=300)
