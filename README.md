@@ -48,7 +48,7 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 
 Figures from the clean-clone run of CI on the circuits of this commit (`.ci/run` on 2026-12-23, which
 runs `make test`: pytest (121 passed), then `signoff run signoff/mirrortank.toml` beside `signoff run
-signoff/core.toml`; the whole run took 29 min 14 s on 8 cores), printed by `python3 tools/results.py`
+signoff/core.toml`; the whole run took 27 min 33 s on 8 cores, on commit 8493d12), printed by `python3 tools/results.py`
 from that run's spec/ folder (generated; rerun it after a run that moves them). Each cell is one
 corner; rows with several bands give 700 / 900 / 1200 MHz; mismatch rows give the least and greatest
 of their samples. tt is 3.3 V, 27 C; ss_hot 3.0 V, 105 C; ss_cold 3.0 V, -40 C; ff_cold 3.6 V, -40 C;
@@ -132,8 +132,8 @@ margins it leaves: H3 -20.2 dBc at ff_hot 1200 MHz and output 16.03 dBm at ss_ho
 
 For comparison, the pa and zd benches with every leaf from its schematic (`signoff sim
 signoff/mirrortank.toml pa --schematic --samples 0 --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at
-band=700,900,1200`, and `zd --schematic` at the five corners, on the circuits of commit 1efc6ed; the
-driver's later change of its hold divider acts only before drv_en). A sim run judges nothing: these are
+band=700,900,1200`, and `zd --schematic` at the five corners, on commit 29466b7, whose circuits are
+those of the CI run). A sim run judges nothing: these are
 figures, not sign-off. The banks are placed for the drawn core (design notes, "The extracted core
 detuned the output network" and "H3 and H2 at the fast corners and the network placed for the drawn
 core"), so the schematic core, without the drain's 0.93 pF of wiring and the off nodes' capacitance,
@@ -144,10 +144,10 @@ sits off tune: H2 misses at the fast corners and at 1200 MHz, H3 at tt, and zd3 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | pa.pout_dbm | >= 16 dBm | 18.9 / 18.7 / 18.5 | 16.8 / 16.6 / 15.6 | 18.3 / 18.2 / 18.0 | 18.4 / 18.7 / 18.6 | 18.1 / 18.3 / 18.2 |
-| pa.pae_pct | >= 20 % | 25.3 / 25.2 / 24.6 | 20.1 / 20.6 / 19.2 | 24.1 / 25.1 / 26.1 | 20.6 / 23.4 / 23.4 | 18.7 / 20.5 / 20.3 |
-| pa.h2_dbc | <= -25 dBc | -28.0 / -25.1 / -19.4 | -30.4 / -34.6 / -22.7 | -31.1 / -33.4 / -22.8 | -23.1 / -20.0 / -16.5 | -22.9 / -20.3 / -17.3 |
-| pa.h3_dbc | <= -20 dBc | -19.3 / -19.0 / -17.0 | -25.6 / -24.1 / -19.5 | -21.5 / -20.7 / -17.8 | -22.1 / -20.9 / -18.8 | -22.6 / -21.1 / -18.8 |
-| pa.stress | <= 1 | 0.712 / 0.911 / 0.939 | 0.654 / 0.728 / 0.778 | 0.652 / 0.835 / 0.873 | 0.982 / 0.981 / 1.01 | 0.859 / 0.906 / 0.922 |
+| pa.pae_pct | >= 20 % | 25.3 / 25.2 / 24.5 | 20.0 / 20.6 / 19.2 | 24.1 / 25.1 / 26.1 | 20.6 / 23.4 / 23.3 | 18.7 / 20.5 / 20.3 |
+| pa.h2_dbc | <= -25 dBc | -28.0 / -25.1 / -19.4 | -30.3 / -34.5 / -22.7 | -31.2 / -33.4 / -22.8 | -23.1 / -20.0 / -16.5 | -22.8 / -20.3 / -17.3 |
+| pa.h3_dbc | <= -20 dBc | -19.3 / -19.0 / -17.1 | -25.6 / -24.2 / -19.5 | -21.5 / -20.7 / -17.8 | -22.1 / -20.9 / -18.8 | -22.6 / -21.1 / -18.8 |
+| pa.stress | <= 1 | 0.712 / 0.912 / 0.956 | 0.654 / 0.735 / 0.793 | 0.652 / 0.838 / 0.91 | 0.982 / 0.981 / 1.01 | 0.858 / 0.916 / 0.955 |
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|

@@ -9,7 +9,7 @@ L2 1.2 nH, k 0.79, winding Q 8; a lumped model outside the drawn core) with a sw
 bank on each winding puts the drain impedance's poles at f0 and 3 f0 and its zero near 2 f0 in every
 band.
 
-Figures from one run: the clean-clone CI run of 2026-12-23 (`.ci/run`: `make test`, signoff run signoff/mirrortank.toml at five corners with the drawn core extracted, beside signoff run signoff/core.toml; 29 min 14 s on 8 cores), on the circuits of commit 293bed9; the schematic core's figures from `signoff sim` runs of the pa and zd benches with --schematic on commit 1efc6ed. Verdicts: `signoff run signoff/mirrortank.toml`: SIGNOFF OPEN; `signoff run signoff/core.toml`: SIGNOFF PASS. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed under "What stays unmet".
+Figures from one run: the clean-clone CI run of 2026-12-23 (`.ci/run`: `make test`, signoff run signoff/mirrortank.toml at five corners with the drawn core extracted, beside signoff run signoff/core.toml; 27 min 33 s on 8 cores), on the circuits of commit 8493d12; the schematic core's figures from `signoff sim` runs of the pa and zd benches with --schematic on commit 29466b7 (the same circuits). Verdicts: `signoff run signoff/mirrortank.toml`: SIGNOFF OPEN; `signoff run signoff/core.toml`: SIGNOFF PASS. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed under "What stays unmet".
 
 ## Block diagram and pins
 
@@ -123,10 +123,10 @@ The pa and zd benches with every leaf from its schematic (`signoff sim ... --sch
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | pa.pout_dbm | >= 16 dBm | 18.9 / 18.7 / 18.5 | 16.8 / 16.6 / 15.6 | 18.3 / 18.2 / 18.0 | 18.4 / 18.7 / 18.6 | 18.1 / 18.3 / 18.2 |
-| pa.pae_pct | >= 20 % | 25.3 / 25.2 / 24.6 | 20.1 / 20.6 / 19.2 | 24.1 / 25.1 / 26.1 | 20.6 / 23.4 / 23.4 | 18.7 / 20.5 / 20.3 |
-| pa.h2_dbc | <= -25 dBc | -28.0 / -25.1 / -19.4 | -30.4 / -34.6 / -22.7 | -31.1 / -33.4 / -22.8 | -23.1 / -20.0 / -16.5 | -22.9 / -20.3 / -17.3 |
-| pa.h3_dbc | <= -20 dBc | -19.3 / -19.0 / -17.0 | -25.6 / -24.1 / -19.5 | -21.5 / -20.7 / -17.8 | -22.1 / -20.9 / -18.8 | -22.6 / -21.1 / -18.8 |
-| pa.stress | <= 1 | 0.712 / 0.911 / 0.939 | 0.654 / 0.728 / 0.778 | 0.652 / 0.835 / 0.873 | 0.982 / 0.981 / 1.01 | 0.859 / 0.906 / 0.922 |
+| pa.pae_pct | >= 20 % | 25.3 / 25.2 / 24.5 | 20.0 / 20.6 / 19.2 | 24.1 / 25.1 / 26.1 | 20.6 / 23.4 / 23.3 | 18.7 / 20.5 / 20.3 |
+| pa.h2_dbc | <= -25 dBc | -28.0 / -25.1 / -19.4 | -30.3 / -34.5 / -22.7 | -31.2 / -33.4 / -22.8 | -23.1 / -20.0 / -16.5 | -22.8 / -20.3 / -17.3 |
+| pa.h3_dbc | <= -20 dBc | -19.3 / -19.0 / -17.1 | -25.6 / -24.2 / -19.5 | -21.5 / -20.7 / -17.8 | -22.1 / -20.9 / -18.8 | -22.6 / -21.1 / -18.8 |
+| pa.stress | <= 1 | 0.712 / 0.912 / 0.956 | 0.654 / 0.735 / 0.793 | 0.652 / 0.838 / 0.91 | 0.982 / 0.981 / 1.01 | 0.858 / 0.916 / 0.955 |
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -174,7 +174,7 @@ From signoff/pending (rows measured and not met, and parts not built):
 - mirrortank:spec:pae_700: 17.6 % at ss_hot (20 at least; 24.7 at tt), 1 outside: as pae_900 (best 18.0 % before the network's placement for H3 and ff_cold's H2); ff_hot now passes with vcas lifted by the stack's foot resistor
 - mirrortank:spec:pae_900: 17.1 % at ss_hot (20 at least; 24.0 at tt), 1 outside: the cell's drain efficiency at 105 C and 3.0 V (about 44 %) times the network's 0.5; three recorded attempts on the study's levers (driver power 17.2 %, drain load 17.6-17.9 %, primary bank placement up to 20.0 % but ff_cold H2 then fails) leave it short with the banks at nominal; best 18.7 % before the network's placement for H3 and ff_cold's H2 (design notes, "PAE at ss_hot with candidate D" and "H3 and H2 at the fast corners and the network placed for the drawn core")
 - mirrortank:spec:pae_1200: 14.3 % at ss_hot (20 at least; 22.4 at tt), 1 outside: as pae_900 and psat_1200 (attempts at 1200 MHz: 15.4 / 15.3 / 16.4 % with an ideal bias; best 17.0 % before the network's placement)
-- mirrortank:spec:gate_step: 21-443 mV (50 at most; worst ss_cold 1200 MHz), 12 outside (700 MHz meets it at tt, ss_cold and ff_hot): the first cycle in which the driver's last stage starts steps the gate's mean by 100-600 mV with either sign, set by the start's phase against f0 (random on silicon); three recorded attempts (fc kept into ON: no change; the hold at the running average, 0.45 vdd: 575 -> 486 mV; a 1200 MHz tap: 443 mV) and four scratch soft starts leave it (design notes, "Misses of the whole macro at the corners")
+- mirrortank:spec:gate_step: 21-443 mV (50 at most; worst ss_cold 1200 MHz), 12 outside; at 700 / 900 / 1200 MHz: tt 21 / 133 / 416, ss_hot 137 / 269 / 334, ss_cold 23 / 100 / 443, ff_cold 137 / 86 / 357, ff_hot 46 / 108 / 320 mV (700 MHz meets it at tt, ss_cold and ff_hot): the first cycle in which the driver's last stage starts steps the gate's mean by 100-600 mV with either sign, set by the start's phase against f0 (random on silicon); three recorded attempts (fc kept into ON: no change; the hold at the running average, 0.45 vdd: 575 -> 486 mV; a 1200 MHz tap: 443 mV) and four scratch soft starts leave it (design notes, "Misses of the whole macro at the corners")
 - seq_bench_model: not built: step 3 asks for the sequencer's sign-off bench around the model (the sequencer driving the model, the wake-up judged on its envelope); tests/seq_signoff_tb.sv drives the sequencer alone and judges en to drv_en; the sequencer drives the model only in `make model-records` (a burst train, wake-up per burst, outside CI)
 - model_bands: left out: the model bench characterises 900 MHz only (the row model_pout is at 900 MHz); nothing runs the model's parameters at 700 or 1200 MHz, and its H2 is 0.4-3.5 dB off the transistors (its linear 2 f0 transfer misses the banks' large-signal 2 f0)
 - core_mismatch: left out: the extracted core's parallel fingers are merged into one instance with m (tools/merge_fingers.py), so they share one mismatch draw; the mismatch run's samples vary the bias mirror, the driver and each cell instance, not the fingers within one
