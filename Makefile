@@ -9,7 +9,8 @@
 #   make extracted  the core's netlists that the benches simulate (build/extracted/merged/)
 #   make core-png  the picture of the drawn core (doc/img/core.png, tools/core_png.py with KLayout's module)
 #   make model-records  the real-number model's burst train and output power against supply (Icarus),
-#                with the parameters of one model bench run (tt, 900 MHz), into build/model-records/
+#                with the committed parameter sets (model/tt), into build/model-records/
+#   make model-set  the model's parameter sets in the three bands at tt (three model bench runs)
 #   make plots   the main curves (doc/img/*.png) from the last full sign-off run (needs matplotlib)
 
 SHELL := /bin/bash
@@ -17,7 +18,7 @@ PYTHON ?= python3
 CONFIG := signoff/mirrortank.toml
 CELLS := cells/mirrortank.spice $(filter-out cells/mirrortank.spice,$(sort $(wildcard cells/*.spice)))
 
-.PHONY: all tt seq layout extracted probes network plots test pytest signoff signoff-core signoff-both core-png pending clean model-records
+.PHONY: all tt seq layout extracted probes network plots test pytest signoff signoff-core signoff-both core-png pending clean model-records model-set
 
 all: tt
 
@@ -52,22 +53,31 @@ tt: seq extracted
 	set -o pipefail; signoff sim $(CONFIG) pa --corner tt --at band=700,900,1200 2>&1 | grep -E "^pa |Not a sign-off|error|ERROR"
 
 # The real-number model's records (rtl/mirrortank_rnm_records.sv): a duty-cycled burst train through the
-# sequencer and the output power against supply, 3.0-3.6 V, with the parameters of one model bench run
-# (MODEL_CORNER, 900 MHz; run here when its folder holds none). Everything the bench prints, its
-# failures too, goes to build/model-records/records.txt; a failure or a run that does not finish fails make.
+# sequencer, band after band, and the output power against supply, 3.0-3.6 V, in each band, with the
+# committed parameter sets of MODEL_CORNER (model/<corner>/mirrortank_rnm_set.svh, `make model-set`).
+# Everything the bench prints, its failures too, goes to build/model-records/records.txt; a failure or a
+# run that does not finish fails make.
 MODEL_CORNER ?= tt
-MODEL_RUN = build/signoff/mirrortank.sim.model/spec/model/$(MODEL_CORNER)_band_900.0
-RNM_RTL := rtl/mirrortank_rnm_records.sv rtl/mirrortank_rnm.sv rtl/seq.sv
+RNM_RTL := rtl/mirrortank_rnm_records.sv rtl/mirrortank_rnm_bands.sv rtl/mirrortank_rnm.sv rtl/seq.sv
 
 model-records:
 	@mkdir -p build/model-records
-	@if [ ! -s $(MODEL_RUN)/mirrortank_rnm_params.svh ]; then \
-	  $(MAKE) seq extracted && signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --at band=900 || exit 1; fi
-	cp $(MODEL_RUN)/mirrortank_rnm_params.svh build/model-records/
-	iverilog -g2012 $(SEQ_SIM_DEFINES) -s mirrortank_rnm_records -I build/model-records -o build/model-records/records.vvp $(RNM_RTL) $(SEQ_KIT_SIM)
+	@test -s model/$(MODEL_CORNER)/mirrortank_rnm_set.svh || { echo "no model/$(MODEL_CORNER)/mirrortank_rnm_set.svh: make model-set MODEL_CORNER=$(MODEL_CORNER)" >&2; exit 1; }
+	iverilog -g2012 $(SEQ_SIM_DEFINES) -s mirrortank_rnm_records -I model/$(MODEL_CORNER) -o build/model-records/records.vvp $(RNM_RTL) $(SEQ_KIT_SIM)
 	vvp -n build/model-records/records.vvp > build/model-records/records.txt 2>&1; \
 	  status=$$?; grep -v "^env " build/model-records/records.txt; \
 	  test $$status -eq 0 && grep -qx "failures = 0" build/model-records/records.txt
+
+# The model's parameter sets in the three bands at MODEL_CORNER (model/<corner>/mirrortank_rnm_set.svh, read by
+# the sequencer's sign-off bench through rtl/mirrortank_rnm_bands.sv): three model bench runs, gathered by
+# tools/rnm_set.py. The file is committed, with the command and the commit it was made at in its header.
+MODEL_SET_RUN = build/model-set/spec/model
+model-set: seq extracted
+	rm -rf build/model-set
+	signoff sim $(CONFIG) model -j 3 --corner $(MODEL_CORNER) --at band=700,900,1200 --samples 0 --out build/model-set
+	$(PYTHON) tools/rnm_set.py model/$(MODEL_CORNER)/mirrortank_rnm_set.svh \
+	  $(MODEL_SET_RUN)/$(MODEL_CORNER)_band_700.0 $(MODEL_SET_RUN)/$(MODEL_CORNER)_band_900.0 $(MODEL_SET_RUN)/$(MODEL_CORNER)_band_1200.0 \
+	  --run "signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --at band=700,900,1200 (make model-set), at commit $$(git describe --always --dirty)"
 
 core-png: layout
 	$${PYTHON_EXE:-python3} tools/core_png.py build/gds doc/img/core.png

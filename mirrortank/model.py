@@ -7,9 +7,12 @@ A command bench (signoff/mirrortank.toml, bench model). For the corner and band 
      vcas, vsoff, the cell's drain current with no knee (I1_SAT), the driver's and bias_gen's power.
   2. model/cell (benches/model/cell.sp): the cell driven at its gate with that waveform (mean and three
      harmonics) into the output network: an operating point (the cell's quiescent current ICQ), AC at f0,
-     2 f0 and 3 f0 (Zd, the port's transfer H = v(rfout) / v(drain)), and the transient, whose last 20
+     2 f0 and 3 f0 (Zd, the port's transfer H = v(rfout) / v(drain) at f0), and the transient, whose last 20
      whole cycles give the drain's floor VKNEE, its fundamental (KAPPA = |Vd1| / (vdd - VKNEE)), the
-     knee resistance RKNEE = VKNEE |Zd| / |Vd1|, its harmonic content and the cell's DC current.
+     knee resistance RKNEE = VKNEE |Zd| / |Vd1|, its harmonic content, the network's harmonic transfers
+     at full swing (HV2_REL, HV3_REL: |Vo / Vd| at n f0 against f0) and the cell's DC current.
+     Step 1's run also brings the blocks up from power-down at the sequencer's times: the envelope's
+     time constants (measure_env).
   3. The parameters go into RUN_DIR/mirrortank_rnm_params.svh; Icarus runs rtl/mirrortank_rnm_point.sv
      (the sequencer wakes the model, which prints its settled figures).
   4. The transistors: the pa bench's deck (benches/pa.sp, without the stress save list, which only the
@@ -36,7 +39,7 @@ import numpy as np
 from mirrortank import common, pa
 from mirrortank.common import MeasureError
 from mirrortank.seqcheck import kit_sim
-from mirrortank.raw import coarse_steps, read_raw, uniform, whole_cycles
+from mirrortank.raw import coarse_steps, read_raw, uniform, whole_cycles, window_mean
 
 ROOT = Path(__file__).resolve().parents[1]
 WINDOW = 20
@@ -45,6 +48,15 @@ SETTLE = 0.01            # fundamentals and DC currents of the two last windows 
 MEAN_MATCH = 2e-3        # gate mean within 2 mV between the two windows
 RTL = ("rtl/mirrortank_rnm_point.sv", "rtl/mirrortank_rnm.sv", "rtl/seq.sv")
 PARAMS_FILE = "mirrortank_rnm_params.svh"
+# The sequencer's times in benches/model/gate.sp (rtl/seq.sv: BIAS 6 and CASC 4 cycles of the 32 MHz clock).
+TB_S = 5e-9
+TCLK_S = 31.25e-9
+BIAS_CYCLES = 6
+CASC_CYCLES = 4
+FC_CURRENT_RATIO = 4.0   # bias_gen's fast charge: a fourfold current into a fourfold replica (review R9)
+SAG_FLOOR = 0.003        # a drive sag under 0.3 % of the settled fundamental is taken as none
+RECOVERY_START_CYCLES = 4
+ENV_RISE = 1 - math.exp(-1)
 _LOG_FAULT = re.compile(r"error|timestep too small|aborted|singular matrix|no convergence", re.I)
 
 
@@ -161,6 +173,75 @@ def measure_gate(run_dir, f0, vdd):
     }
 
 
+def crossing(t, x, start, stop, level, what):
+    """The first time in [start, stop] at which x reaches level (rising), by linear interpolation."""
+    inside = np.nonzero((t >= start) & (t <= stop) & (x >= level))[0]
+    if len(inside) == 0 or inside[0] == 0:
+        raise MeasureError(f"{what} does not reach {level:.4g} between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    i = inside[0]
+    return float(t[i - 1] + (level - x[i - 1]) * (t[i] - t[i - 1]) / (x[i] - x[i - 1]))
+
+
+def measure_env(run_dir, f0):
+    """The envelope's time constants from model/gate, the blocks brought up from power-down.
+
+    b: vgb in BIAS (fc high) from its level before bias_en to its level at the end of BIAS: TAU_FC is
+    the time to 1 - 1/e of that step. c: vcas in CASC likewise, TAU_CAS. d: the cell current's
+    fundamental in ON over a sliding one-cycle window, against its settled value (the last 20 cycles):
+    TAU_DRV is the time to 1 - 1/e (the window adds up to one RF cycle). The rest of the way is the
+    coupling cap's recovery: the shortfall 1 - a/a_settled over whole cycles from the fifth on (before
+    them the drive is starting; at 1200 MHz it dips for two cycles and then overshoots), fitted from
+    its largest as SAG exp(-t / TAU_REC) with t from drv_en (a shortfall that changes sign or falls
+    under a tenth of its largest ends the fit; one under SAG_FLOOR at its largest is no sag). A
+    negative SAG is an overshoot."""
+    plot = read_raw(Path(run_dir) / "gate.raw")
+    plot.require(("vgb", "vcas", "icell"))
+    t = plot.time()
+    vgb, vcas, icell = (plot.vector(n).real for n in ("vgb", "vcas", "icell"))
+    tc = TB_S + BIAS_CYCLES * TCLK_S
+    td = tc + CASC_CYCLES * TCLK_S
+    period = 1 / f0
+    lead = 3e-9
+    b0, b1 = window_mean(t, vgb, 0.2e-9, TB_S - 0.2e-9), window_mean(t, vgb, tc - lead, tc - 0.2e-9)
+    c0, c1 = window_mean(t, vcas, tc - lead, tc - 0.2e-9), window_mean(t, vcas, td - lead, td - 0.2e-9)
+    if b1 - b0 < 0.3:
+        raise MeasureError(f"vgb moves {b1 - b0:.4g} V in BIAS ({b0:.4g} to {b1:.4g} V): bias_en does not start the bias")
+    if c1 - c0 < 0.3:
+        raise MeasureError(f"vcas moves {c1 - c0:.4g} V in CASC ({c0:.4g} to {c1:.4g} V): cas_en does not start it")
+    tau_fc = crossing(t, vgb, TB_S, tc, b0 + ENV_RISE * (b1 - b0), "vgb") - TB_S
+    tau_cas = crossing(t, vcas, tc, td, c0 + ENV_RISE * (c1 - c0), "vcas") - tc
+    # The drain current's fundamental, settled: the last 20 whole cycles.
+    _, i_last = spectrum(t, icell, t[-1] - WINDOW / f0, f0)
+    a_inf = abs(i_last[1])
+    grid = td + np.arange(0, int(40 * period / (period / 32))) * period / 32   # 40 cycles in 1/32 cycle steps
+    amp = np.array([abs(pa.harmonics(uniform(t, icell, g - period, 1, f0), 1, (1,))[1][1]) for g in grid])
+    tau_drv = crossing(grid, amp / a_inf, td, grid[-1], ENV_RISE, "the cell current's fundamental") - td
+    # The recovery: whole cycles k = START_CYCLES, ... after drv_en (before them the drive is starting).
+    shortfall = []
+    for k in range(RECOVERY_START_CYCLES, int((t[-1] - td) * f0) - WINDOW):
+        _, ik = pa.harmonics(uniform(t, icell, td + k * period, 1, f0), 1, (1,))
+        shortfall.append((td + (k + 0.5) * period, 1 - abs(ik[1]) / a_inf))
+    peak = max(range(len(shortfall)), key=lambda i: abs(shortfall[i][1]))
+    sag_peak = shortfall[peak][1]
+    taus = {"TAU_FC_NS": 1e9 * tau_fc, "TAU_CAS_NS": 1e9 * tau_cas, "TAU_DRV_NS": 1e9 * tau_drv,
+            "vgb_bias_v": b1, "vcas_casc_v": c1}
+    if abs(sag_peak) < SAG_FLOOR:
+        return {**taus, "SAG": 0.0, "TAU_REC_NS": 1e9 * tau_drv}
+    used = []
+    for tk, e in shortfall[peak:]:
+        if e * sag_peak <= 0 or abs(e) < max(SAG_FLOOR / 3, 0.1 * abs(sag_peak)):
+            break
+        used.append((tk - td, math.log(abs(e))))
+    if len(used) < 4:
+        raise MeasureError(f"the drive's recovery gives {len(used)} cycles to fit (shortfall {sag_peak:.4g} at its "
+                           f"largest)")
+    x, y = np.array(used).T
+    slope, intercept = np.polyfit(x, y, 1)
+    if slope >= 0:
+        raise MeasureError(f"the drive's shortfall does not recover (shortfall {sag_peak:.4g} at its largest, growing)")
+    return {**taus, "SAG": math.copysign(math.exp(intercept), sag_peak), "TAU_REC_NS": -1e9 / slope}
+
+
 def measure_cell(run_dir, f0, vdd):
     op = read_raw(Path(run_dir) / "cell_op.raw")
     op.require(["icq"])
@@ -199,11 +280,14 @@ def measure_cell(run_dir, f0, vdd):
     return {
         "icq": icq, "zd": zd, "h": h, "v1": v1, "vknee": vmin, "kappa": v1 / (vdd - vmin),
         "vd2_rel": abs(vd[2]) / v1, "vd3_rel": abs(vd[3]) / v1, "idc": idc,
+        # The network's harmonic transfer in the transient (the banks' switches and varactor-free caps at
+        # full swing), against its transfer at f0: |Vo(n f0) / Vd(n f0)| / |Vo(f0) / Vd(f0)|.
+        "hv2_ls": (abs(vo[2]) / abs(vd[2])) / (abs(vo[1]) / v1), "hv3_ls": (abs(vo[3]) / abs(vd[3])) / (abs(vo[1]) / v1),
         "pout_cell_dbm": 10 * math.log10(abs(vo[1]) ** 2 / (2 * PORT_OHM) / 1e-3),
     }
 
 
-def model_params(gate, cell, vdd, band):
+def model_params(gate, cell, envelope, vdd, band):
     zd1 = cell["zd"][0]
     rd = 1 / (1 / zd1).real
     h = cell["h"]
@@ -213,9 +297,12 @@ def model_params(gate, cell, vdd, band):
         "I1_SAT": gate["i1_sat"],
         "VD2_REL": cell["vd2_rel"], "VD3_REL": cell["vd3_rel"],
         "ZD_MAG": abs(zd1), "RD": rd, "ETA_NET": abs(h[0]) ** 2 * rd / PORT_OHM,
-        "HV2_REL": abs(h[1]) / abs(h[0]), "HV3_REL": abs(h[2]) / abs(h[0]),
+        "HV2_REL": cell["hv2_ls"], "HV3_REL": cell["hv3_ls"],
         "IDC_PER_I1": cell["idc"] / (cell["v1"] / abs(zd1)), "ICQ": cell["icq"],
         "PDRV_MW": gate["pdrv_mw"], "PBIAS_MW": gate["pbias_mw"],
+        "TAU_FC_NS": envelope["TAU_FC_NS"], "TAU_BIAS_NS": FC_CURRENT_RATIO * envelope["TAU_FC_NS"],
+        "TAU_CAS_NS": envelope["TAU_CAS_NS"], "TAU_DRV_NS": envelope["TAU_DRV_NS"],
+        "SAG": envelope["SAG"], "TAU_REC_NS": envelope["TAU_REC_NS"],
     }
 
 
@@ -224,12 +311,16 @@ def band_code(band):
 
 
 def write_params(path, params, vdd, band, corner):
+    """The parameter overrides as `MIRRORTANK_RNM_PARAMS (for rtl/mirrortank_rnm_point.sv) and, the same, as
+    `MIRRORTANK_RNM_PARAMS_<band> (tools/rnm_set.py gathers three bands' into one set for
+    rtl/mirrortank_rnm_bands.sv)."""
     def value(v):
         return f"1'b{int(v)}" if isinstance(v, bool) else f"{float(v):.9g}"
     overrides = ", \\\n    ".join(f".{k}({value(v)})" for k, v in params.items())
     Path(path).write_text(
         f"// Written by the model bench (mirrortank.model) at corner {corner}, band {band:g} MHz; not committed.\n"
         f"`define MIRRORTANK_RNM_PARAMS \\\n    {overrides}\n"
+        f"`define MIRRORTANK_RNM_PARAMS_{band:.0f} \\\n    {overrides}\n"
         f"`define MIRRORTANK_RNM_BAND {band_code(band)}\n"
         f"`define MIRRORTANK_RNM_VDD {vdd:.9g}\n")
 
@@ -286,6 +377,7 @@ def main(argv=None):
         try:
             finish(*start(run_dir / "gate.sp", run_dir), run_dir / "gate.sp")
             gate = measure_gate(run_dir, f0, vdd)
+            envelope = measure_env(run_dir, f0)
             drive = {k: gate[k] for k in ("vgm", "vg1", "vg2", "vg3", "pg2", "pg3", "vcm", "vsm")}
             write_deck(ROOT / "benches/model/cell.sp", run_dir / "cell.sp", header, netlist, {**supplies, **drive})
             finish(*start(run_dir / "cell.sp", run_dir), run_dir / "cell.sp")
@@ -295,7 +387,7 @@ def main(argv=None):
             transistors[0].wait()
             transistors[1].close()
             raise
-        params = model_params(gate, cell, vdd, band)
+        params = model_params(gate, cell, envelope, vdd, band)
         write_params(run_dir / PARAMS_FILE, params, vdd, band, corner)
         model = run_model(run_dir)
         finish(*transistors, run_dir / "pa.sp")
@@ -314,6 +406,8 @@ def main(argv=None):
             "v1v_v": params["KAPPA"] * vdd / (1 + params["KAPPA"] * params["RKNEE"] / params["ZD_MAG"]),
             "zd_ohm": params["ZD_MAG"], "rd_ohm": params["RD"], "eta_net": params["ETA_NET"],
             "gate_v1_v": gate["vg1"], "gate_mean_v": gate["vgm"], "vcas_v": gate["vcm"],
+            "tau_fc_ns": params["TAU_FC_NS"], "tau_cas_ns": params["TAU_CAS_NS"], "tau_drv_ns": params["TAU_DRV_NS"],
+            "sag": params["SAG"], "tau_rec_ns": params["TAU_REC_NS"],
         }
         limit = "current" if figures["v1i_v"] < figures["v1v_v"] else "knee"
         comments = [f"model: corner {corner}, {band:g} MHz, vdd {vdd:g} V: the drain fundamental is {limit}-limited "

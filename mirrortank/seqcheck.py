@@ -4,11 +4,14 @@
 
 Run from the repository root. It compiles and runs tests/seq_signoff_tb.sv on the RTL files of
 mk/seq.mk (SEQ_RTL, the cosim wrapper aside) and the kit's simulation views it names (SEQ_KIT_SIM, the
-clock gate's cell, with SEQ_SIM_DEFINES; `make seq-files`), then runs the proof tests/formal/seq.sby (SymbiYosys,
+clock gate's cell, with SEQ_SIM_DEFINES; `make seq-files`), with the macro's real-number model
+(rtl/mirrortank_rnm.sv, rtl/mirrortank_rnm_bands.sv) and its committed parameter sets at tt
+(model/tt/mirrortank_rnm_set.svh, `make model-set`), then runs the proof tests/formal/seq.sby (SymbiYosys,
 prove mode), and prints
 
     failures          = the bench's failed checks + 1 for each proof not passed (failed or undecided)
     band_while_active = the bench's count of bank changes while active is high
+    model_wake_ns     = the longest wake-up on the model's envelope in the bench's wakes
 
 A check that cannot run is refused, never a zero: a missing tool or file, a failed compile, a bench
 that crashes or prints no summary (or two), a proof that errors out or prints no verdict, a proof
@@ -32,6 +35,8 @@ MAKEFILE = ROOT / "mk" / "seq.mk"
 BENCH = ROOT / "tests" / "seq_signoff_tb.sv"
 BENCH_TOP = "seq_signoff_tb"
 SBY = ROOT / "tests" / "formal" / "seq.sby"
+MODEL_RTL = ("rtl/mirrortank_rnm.sv", "rtl/mirrortank_rnm_bands.sv")
+MODEL_SET = ROOT / "model" / "tt" / "mirrortank_rnm_set.svh"
 
 # Hang guards only: each run takes seconds; a guard that trips is a refusal, never a pass.
 BENCH_GUARD_S = 900
@@ -94,20 +99,22 @@ def sby_rtl(sby_text, sby_dir, root):
 
 
 def parse_bench(text):
-    """(failures, band_while_active) from the bench's output; refuses a summary it can't trust."""
+    """(failures, band_while_active, model_wake_ns) from the bench's output; refuses a summary it can't
+    trust."""
     fails = re.findall(r"^failures = (\d+)$", text, re.M)
     bands = re.findall(r"^band_while_active = (\d+)$", text, re.M)
+    wakes = re.findall(r"^model_wake_ns = (\d+(?:\.\d+)?)$", text, re.M)
     done = re.findall(rf"^{BENCH_TOP} done$", text, re.M)
-    if len(fails) != 1 or len(bands) != 1 or len(done) != 1:
+    if len(fails) != 1 or len(bands) != 1 or len(wakes) != 1 or len(done) != 1:
         raise MeasureError(
-            f"the bench printed {len(fails)} 'failures' lines, {len(bands)} 'band_while_active' lines and "
-            f"{len(done)} end lines, expected one each"
+            f"the bench printed {len(fails)} 'failures' lines, {len(bands)} 'band_while_active' lines, "
+            f"{len(wakes)} 'model_wake_ns' lines and {len(done)} end lines, expected one each"
         )
-    failures, band = int(fails[0]), int(bands[0])
+    failures, band, wake = int(fails[0]), int(bands[0]), float(wakes[0])
     fail_lines = len(re.findall(r"^FAIL: ", text, re.M))
     if (failures == 0) != (fail_lines == 0) or fail_lines > failures:
         raise MeasureError(f"the bench counted {failures} failures but printed {fail_lines} FAIL lines")
-    return failures, band
+    return failures, band, wake
 
 
 def parse_sby(text, returncode):
@@ -145,7 +152,7 @@ def measure(run_dir):
     run_dir = Path(run_dir).resolve()
     if not run_dir.is_dir():
         raise MeasureError(f"run folder {run_dir} does not exist")
-    for path in (MAKEFILE, BENCH, SBY):
+    for path in (MAKEFILE, BENCH, SBY, MODEL_SET, *(ROOT / f for f in MODEL_RTL)):
         if not path.is_file():
             raise MeasureError(f"missing {path.relative_to(ROOT)}")
     rtl = seq_rtl(MAKEFILE.read_text())
@@ -163,9 +170,11 @@ def measure(run_dir):
     vvp_file = run_dir / f"{BENCH_TOP}.vvp"
     vvp_file.unlink(missing_ok=True)
     kit_files, kit_defines = kit_sim(ROOT)
-    # -I tests: the bench includes tests/seq_tb_common.svh, shared with tests/seq_tb.sv.
-    res = _run([iverilog, "-g2012", "-I", str(ROOT / "tests")] + kit_defines + ["-s", BENCH_TOP, "-o", str(vvp_file)]
-               + [str(ROOT / f) for f in rtl] + kit_files + [str(BENCH)], ROOT, BENCH_GUARD_S,
+    # -I tests: the bench includes tests/seq_tb_common.svh, shared with tests/seq_tb.sv; -I model/tt: the
+    # model's parameter sets.
+    res = _run([iverilog, "-g2012", "-I", str(ROOT / "tests"), "-I", str(MODEL_SET.parent)] + kit_defines
+               + ["-s", BENCH_TOP, "-o", str(vvp_file)] + [str(ROOT / f) for f in rtl + list(MODEL_RTL)] + kit_files
+               + [str(BENCH)], ROOT, BENCH_GUARD_S,
                run_dir / "bench_compile.log")
     if res.returncode != 0 or not vvp_file.is_file():
         raise MeasureError(f"the bench did not compile (iverilog exit {res.returncode}): "
@@ -173,10 +182,11 @@ def measure(run_dir):
     res = _run([vvp, "-n", str(vvp_file)], run_dir, BENCH_GUARD_S, run_dir / "bench.log")
     if res.returncode != 0:
         raise MeasureError(f"the bench exited {res.returncode}")
-    bench_failures, band = parse_bench(res.stdout)
+    bench_failures, band, model_wake = parse_bench(res.stdout)
     checks = re.findall(r"^checks = (\d+)$", res.stdout, re.M)
     comments.append(f"bench: {checks[0] if checks else '?'} checks, {bench_failures} failed, "
                     f"band_while_active {band} (bench.log)")
+    comments += [line for line in res.stdout.splitlines() if line.startswith("model: ")]
     comments += [line for line in res.stdout.splitlines() if line.startswith("FAIL: ")][:20]
     comments += [line.strip() for line in res.stdout.splitlines() if "changed" in line and "while active" in line
                  and line.startswith("  ")][:5]
@@ -190,7 +200,7 @@ def measure(run_dir):
                  if "summary:" in line and ("failed assertion" in line or "returned" in line)]
 
     failures = bench_failures + (0 if status == "PASS" else 1)
-    return {"failures": failures, "band_while_active": band}, comments
+    return {"failures": failures, "band_while_active": band, "model_wake_ns": model_wake}, comments
 
 
 def main(argv=None):

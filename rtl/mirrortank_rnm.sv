@@ -29,14 +29,20 @@
 // current), since the floor rises with the current the drain swings (a fixed floor overstated the gain
 // with supply: sim pa tt/900 and ss_hot/900 at vdd 3.6 V). I1_SAT comes from the cell with its drain held
 // at vdd (no knee); the gate swing, and so I1_SAT, is taken to scale with the driver's rail vdd. Zd, RD,
-// ETA_NET and the transfers come from the network's AC response at the drain.
+// ETA_NET come from the network's AC response at the drain at f0; the harmonic transfers HV2_REL and HV3_REL
+// from the cell's transient into the network (the banks at full swing; their AC response put H2 3.5 dB
+// high at 900 MHz, make model-set at tt).
 //
 // The envelope follows the enables it is given, each node a first-order lag sampled every STEP_NS:
 //   b: the gate bias, towards bias_en, with TAU_FC_NS while fc is high, TAU_BIAS_NS else, TAU_BIAS_OFF_NS down;
 //   c: the cascode gate, towards cas_en, TAU_CAS_NS up, TAU_CAS_OFF_NS down;
-//   d: the drive at the gate, towards drv_en, TAU_DRV_NS up (the coupling cap's recovery), TAU_DRV_OFF_NS down.
-//   env = b c d;  pout_dbm = Pout + 20 log10(env), floored at FLOOR_DBM;
+//   d: the drive at the gate, towards drv_en, TAU_DRV_NS up (the driver's last stage starting), TAU_DRV_OFF_NS down;
+//   r: the gate's coupling cap, towards drv_en, TAU_REC_NS up, TAU_DRV_OFF_NS down: as the driver starts, the
+//      gate's mean steps and recovers, and the drain current's fundamental with it, short of settled by SAG.
+//   env = b c d (1 - SAG (1 - r));  pout_dbm = Pout + 20 log10(env), floored at FLOOR_DBM;
 //   pdc_mw = b PBIAS + b c vdd ICQ (the cell's quiescent current) + d (the rest of the ON figure).
+// The model bench fits TAU_FC_NS, TAU_CAS_NS, TAU_DRV_NS, SAG and TAU_REC_NS to the blocks brought up from
+// power-down at the sequencer's times (benches/model/gate.sp); the others are the blocks' design values.
 // The sequencer's step lengths enter through the times at which it moves the enables.
 //
 // Icarus-runnable (iverilog -g2012); the only delay is the envelope's sampling step.
@@ -60,8 +66,8 @@ module mirrortank_rnm #(
     parameter real ZD_MAG          = 37.0,     // |Zd(f0)| (ohm)
     parameter real RD              = 38.0,     // 1 / Re(1 / Zd(f0)) (ohm)
     parameter real ETA_NET         = 0.6,      // output power / drain power at f0
-    parameter real HV2_REL         = 1.0,      // |H(2 f0)| / |H(f0)|
-    parameter real HV3_REL         = 0.5,      // |H(3 f0)| / |H(f0)|
+    parameter real HV2_REL         = 1.0,      // |H(2 f0)| / |H(f0)|, at full swing
+    parameter real HV3_REL         = 0.5,      // |H(3 f0)| / |H(f0)|, at full swing
     // Supply
     parameter real IDC_PER_I1      = 0.7,      // the cell's DC current / its fundamental V1 / |Zd|
     parameter real ICQ             = 0.03,     // the cell's quiescent current, no drive (A)
@@ -75,6 +81,8 @@ module mirrortank_rnm #(
     parameter real TAU_CAS_OFF_NS  = 40.0,
     parameter real TAU_DRV_NS      = 38.0,
     parameter real TAU_DRV_OFF_NS  = 1.0,
+    parameter real SAG             = 0.03,     // 1 - drain fundamental / settled, as the drive starts
+    parameter real TAU_REC_NS      = 23.0,     // the coupling cap's recovery
     parameter real STEP_NS         = 0.5,
     parameter real FLOOR_DBM       = -150.0
 ) (
@@ -112,7 +120,7 @@ module mirrortank_rnm #(
   end
 
   // ---- Envelope: first-order lags on the enables
-  real b, c, d;
+  real b, c, d, r;
 
   function automatic real lag(input real x, input real target, input real tau_ns);
     lag = target + (x - target) * $exp(-STEP_NS / tau_ns);
@@ -122,16 +130,18 @@ module mirrortank_rnm #(
     b = 0.0;
     c = 0.0;
     d = 0.0;
+    r = 0.0;
   end
 
   always #(STEP_NS) begin
     b = lag(b, bias_en ? 1.0 : 0.0, bias_en ? (fc ? TAU_FC_NS : TAU_BIAS_NS) : TAU_BIAS_OFF_NS);
     c = lag(c, cas_en ? 1.0 : 0.0, cas_en ? TAU_CAS_NS : TAU_CAS_OFF_NS);
     d = lag(d, drv_en ? 1.0 : 0.0, drv_en ? TAU_DRV_NS : TAU_DRV_OFF_NS);
+    r = lag(r, drv_en ? 1.0 : 0.0, drv_en ? TAU_REC_NS : TAU_DRV_OFF_NS);
   end
 
   always @(*) begin
-    env = valid ? b * c * d : 0.0;
+    env = valid ? b * c * d * (1.0 - SAG * (1.0 - r)) : 0.0;
     psat_dbm = (valid && pout_w > 0.0) ? 10.0 * $log10(pout_w / 1e-3) : FLOOR_DBM;
     if (env * env * pout_w > 1e-3 * $pow(10.0, FLOOR_DBM / 10.0))
       pout_dbm = 10.0 * $log10(env * env * pout_w / 1e-3);

@@ -1,23 +1,25 @@
 // mirrortank_rnm_records: records of the real-number model (make model-records). Not synthesised.
 //
-// Two records, with the parameters of one model bench run (mirrortank_rnm_params.svh, iverilog -I):
+// Two records, with the model of the three bands (rtl/mirrortank_rnm_bands.sv) and the parameter sets of
+// one corner (mirrortank_rnm_set.svh, iverilog -I model/<corner>):
 //
 //   1. A duty-cycled burst train: the sequencer (rtl/seq.sv) on the 32 MHz bench clock, en high for
-//      BURST_NS of every PERIOD_NS, BURSTS times, the supply at the characterised vdd. Every SAMPLE_NS a
+//      BURST_NS of every PERIOD_NS, BURSTS times, the band stepping 700, 900, 1200 MHz from burst to
+//      burst (written while en is low), the supply at the characterised vdd. Every SAMPLE_NS a
 //      line "env T_NS ENV POUT_DBM PDC_MW"; for each burst a line "burst N wake_ns W end_env E
 //      off_ns F energy_nj J" (end_env: the envelope as en falls; wake: en rising to the last moment the envelope lay outside +-1 dB of
 //      settled; off: en falling to the envelope under 0.01; energy from the supplies over the period).
-//   2. The output power against supply, 3.0 to 3.6 V in 50 mV steps, settled in ON: a line "vdd V
-//      psat_dbm P pdc_mw D pae_pct E h2_dbc H2 h3_dbc H3".
+//   2. The output power against supply, 3.0 to 3.6 V in 50 mV steps, settled in ON, in each band: a line
+//      "band F vdd V psat_dbm P pdc_mw D pae_pct E h2_dbc H2 h3_dbc H3".
 //
 // Checks, each failure a line "FAIL: ..." and counted: every burst wakes within 1 us and reaches 0.99 of
 // settled before en falls; the envelope falls under 0.01 within 200 ns of en falling and the supply
-// power under 1 mW by the next burst; the bank code matches the parameter set throughout; the settled
+// power under 1 mW by the next burst; the model runs the band of the burst throughout; the settled
 // output power is finite and does not fall as vdd rises, and it meets the specification's 16 dBm.
 // The last line is "failures = N".
 
 `timescale 1ns / 1ps
-`include "mirrortank_rnm_params.svh"
+`include "mirrortank_rnm_set.svh"
 
 module mirrortank_rnm_records;
   localparam real TCLK_NS = 31.25;
@@ -33,10 +35,10 @@ module mirrortank_rnm_records;
 
   logic clk = 1'b0;
   logic en = 1'b0;
-  logic [1:0] band = `MIRRORTANK_RNM_BAND;
+  logic [1:0] band = 2'b00;
   logic bias_en, fc, cas_en, drv_en, bank_a, bank_b, active;
   real vdd = VDD_CHAR;
-  real pout_dbm, psat_dbm, h2_dbc, h3_dbc, pdc_mw, env;
+  real pout_dbm, psat_dbm, h2_dbc, h3_dbc, pdc_mw, env, f0_mhz;
   logic valid;
   int failures = 0;
   logic sampling = 1'b0;
@@ -48,11 +50,15 @@ module mirrortank_rnm_records;
       .bank_a(bank_a), .bank_b(bank_b), .active(active)
   );
 
-  mirrortank_rnm #(`MIRRORTANK_RNM_PARAMS) u_rnm (
+  mirrortank_rnm_bands u_rnm (
       .bias_en(bias_en), .fc(fc), .cas_en(cas_en), .drv_en(drv_en), .bank_a(bank_a), .bank_b(bank_b),
       .vdd(vdd), .pout_dbm(pout_dbm), .psat_dbm(psat_dbm), .h2_dbc(h2_dbc), .h3_dbc(h3_dbc),
-      .pdc_mw(pdc_mw), .env(env), .valid(valid)
+      .pdc_mw(pdc_mw), .env(env), .f0_mhz(f0_mhz), .valid(valid)
   );
+
+  function automatic real f0_of(input logic [1:0] code);
+    f0_of = (code == 2'b00) ? 700.0 : ((code == 2'b01) ? 900.0 : 1200.0);
+  endfunction
 
   task automatic fail(input string what);
     failures++;
@@ -78,7 +84,7 @@ module mirrortank_rnm_records;
 
   initial begin
     real last_psat;
-    $display("# mirrortank_rnm records: band code %b, characterised at vdd %.3f V", band, VDD_CHAR);
+    $display("# mirrortank_rnm records: the three bands, characterised at vdd %.3f V", VDD_CHAR);
     $display("# burst train: %0d bursts of %.0f ns every %.0f ns, en first rising at %.0f ns", BURSTS,
              BURST_NS, PERIOD_NS, START_NS);
     sampling = 1'b1;
@@ -90,11 +96,13 @@ module mirrortank_rnm_records;
       on_phase = 1'b1;
       en = 1'b1;
       #(BURST_NS);
-      if (!valid) fail($sformatf("burst %0d: the bank code %b%b is not the parameter set's band", n, bank_a, bank_b));
+      if (!valid || f0_mhz != f0_of(band))
+        fail($sformatf("burst %0d: the model runs %.0f MHz (valid %b), the burst's band is %.0f MHz", n, f0_mhz,
+                       valid, f0_of(band)));
       if (env < 0.99) fail($sformatf("burst %0d: the envelope is %f of settled when en falls", n, env));
       if (last_out_ns - en_rise_ns > 1000.0)
         fail($sformatf("burst %0d: wake-up %.1f ns, over 1 us", n, last_out_ns - en_rise_ns));
-      $display("# burst %0d: en falls at %.1f ns, envelope %f", n, $realtime, env);
+      $display("# burst %0d (%.0f MHz): en falls at %.1f ns, envelope %f", n, f0_of(band), $realtime, env);
       env_at_fall = env;
       on_phase = 1'b0;
       fell_ns = -1.0;
@@ -104,27 +112,37 @@ module mirrortank_rnm_records;
       if (fell_ns < 0.0 || fell_ns - en_fall_ns > 200.0)
         fail($sformatf("burst %0d: the envelope did not fall under 0.01 within 200 ns of en falling", n));
       if (pdc_mw > 1.0) fail($sformatf("burst %0d: %.4f mW from the supplies before the next burst", n, pdc_mw));
-      $display("burst %0d wake_ns %.1f end_env %.6f off_ns %.1f energy_nj %.4f", n, last_out_ns - en_rise_ns,
-               env_at_fall, (fell_ns < 0.0) ? -1.0 : fell_ns - en_fall_ns, energy_pj / 1e3);
+      $display("burst %0d band %.0f wake_ns %.1f end_env %.6f off_ns %.1f energy_nj %.4f", n, f0_of(band),
+               last_out_ns - en_rise_ns, env_at_fall, (fell_ns < 0.0) ? -1.0 : fell_ns - en_fall_ns,
+               energy_pj / 1e3);
+      band = (band == 2'b00) ? 2'b01 : ((band == 2'b01) ? 2'b10 : 2'b00);  // en is low: the next band
       #1.0;
     end
     sampling = 1'b0;
 
-    // Output power against supply, settled in ON.
-    en = 1'b1;
-    #(3000.0);
-    if (env < 0.999) fail($sformatf("supply sweep: the envelope is %f of settled, not settled", env));
-    last_psat = -1e9;
-    for (int k = 0; k <= 12; k++) begin
-      vdd = 3.0 + 0.05 * k;
-      #1.0;
-      $display("vdd %.3f psat_dbm %.4f pdc_mw %.3f pae_pct %.3f h2_dbc %.3f h3_dbc %.3f", vdd, psat_dbm, pdc_mw,
-               100.0 * ($pow(10.0, psat_dbm / 10.0) - PAVAIL_MW) / pdc_mw, h2_dbc, h3_dbc);
-      if (!(psat_dbm > -1e9 && psat_dbm < 1e9)) fail($sformatf("vdd %.3f: output power not finite", vdd));
-      if (psat_dbm < last_psat - 1e-9)
-        fail($sformatf("vdd %.3f: output power %.4f dBm fell from %.4f dBm as vdd rose", vdd, psat_dbm, last_psat));
-      if (psat_dbm < 16.0) fail($sformatf("vdd %.3f: output power %.4f dBm under 16 dBm", vdd, psat_dbm));
-      last_psat = psat_dbm;
+    // Output power against supply, settled in ON, in each band (the band written while en is low).
+    for (int b = 0; b < 3; b++) begin
+      en = 1'b0;
+      band = b;
+      #(500.0);
+      en = 1'b1;
+      vdd = VDD_CHAR;
+      #(3000.0);
+      if (env < 0.999) fail($sformatf("supply sweep %.0f MHz: the envelope is %f of settled", f0_of(band), env));
+      last_psat = -1e9;
+      for (int k = 0; k <= 12; k++) begin
+        vdd = 3.0 + 0.05 * k;
+        #1.0;
+        $display("band %.0f vdd %.3f psat_dbm %.4f pdc_mw %.3f pae_pct %.3f h2_dbc %.3f h3_dbc %.3f", f0_mhz, vdd,
+                 psat_dbm, pdc_mw, 100.0 * ($pow(10.0, psat_dbm / 10.0) - PAVAIL_MW) / pdc_mw, h2_dbc, h3_dbc);
+        if (!(psat_dbm > -1e9 && psat_dbm < 1e9)) fail($sformatf("vdd %.3f: output power not finite", vdd));
+        if (psat_dbm < last_psat - 1e-9)
+          fail($sformatf("%.0f MHz, vdd %.3f: output power %.4f dBm fell from %.4f dBm as vdd rose", f0_mhz, vdd,
+                         psat_dbm, last_psat));
+        if (psat_dbm < 16.0)
+          fail($sformatf("%.0f MHz, vdd %.3f: output power %.4f dBm under 16 dBm", f0_mhz, vdd, psat_dbm));
+        last_psat = psat_dbm;
+      end
     end
     $display("failures = %0d", failures);
     $finish;

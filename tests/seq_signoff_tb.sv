@@ -1,6 +1,10 @@
-// Sign-off bench of the mirrortank wake-up sequencer (rtl/seq.sv): self-checking, Icarus, random en
-// and band timing drawn from fixed, named seeds, a bounded count of runs per seed. Run by the seq
-// command bench (python3 -m mirrortank.seqcheck) together with the sequencer's proof.
+// Sign-off bench of the mirrortank wake-up sequencer (rtl/seq.sv) driving the macro's real-number model
+// (rtl/mirrortank_rnm_bands.sv): self-checking, Icarus, random en and band timing drawn from fixed, named
+// seeds, a bounded count of runs per seed. Run by the seq command bench (python3 -m mirrortank.seqcheck)
+// together with the sequencer's proof. The model takes the parameter sets of the three bands from
+// mirrortank_rnm_set.svh on the include path (model/tt/, made by `make model-set` from model bench runs
+// at tt); it sees the enables and bank bits as the core does, bias_en and the bank bits through the
+// modelled level shifters.
 //
 // What it checks, for each seed:
 //   - the order: drv_en implies cas_en implies bias_en at every output change, fc only with bias_en and
@@ -9,6 +13,12 @@
 //     the enables after every clock edge of every wake;
 //   - the wake-up time, en rising to drv_en rising, against the sequence's share of the 1 us wake-up
 //     budget (architecture, "Sequence (seq)"; the plan's 0.5 us at 32 MHz, first design review);
+//   - the wake-up time on the model's envelope: in every wake that reaches ON, en rising to the last
+//     moment the envelope lay outside +-1 dB of settled, at most the specification's 1 us, judged just
+//     before en falls (an envelope still outside then fails only if 1 us has passed); the model runs the
+//     band given at en rising (its f0);
+//   - power-down on the model: 200 ns after en falls (en still low), the envelope under 0.01 and the
+//     supply power under 1 mW;
 //   - band_while_active: every change of bank_a or bank_b while active is high, at the sequencer's
 //     pins and at the banks' end of the level shifters (below);
 //   - reset: en low brings every enable and active low in the same time step, with or without a
@@ -19,8 +29,8 @@
 //     its two bits apart), with the level shifters' delay modelled as a delay of each line on the
 //     bench's view of the outputs; the banks must hold the new band before the shifted bias_en rises
 //     and never move while it is high.
-// Prints "FAIL: ..." for each failed check, then "failures = N" and "band_while_active = N", then
-// "seq_signoff_tb done". The step lengths are written here from the plan, not read from the design.
+// Prints "FAIL: ..." for each failed check, then "model_wake_ns = W" (the longest wake-up on the
+// model's envelope), "failures = N" and "band_while_active = N", then "seq_signoff_tb done". The step lengths are written here from the plan, not read from the design.
 
 `timescale 1ns / 1ps
 
@@ -107,6 +117,72 @@ module seq_signoff_tb;
   always @(bias_en) bias_h <= #(d_bias) bias_en;
   always @(bank_a) ba_h <= #(d_ba) bank_a;
   always @(bank_b) bb_h <= #(d_bb) bank_b;
+
+  // ---- The model of the macro, as the core sees the sequencer: bias_en and the bank bits through the
+  // shifters, fc, cas_en and drv_en straight, at the supply of its parameter set.
+  real  m_vdd = `MIRRORTANK_RNM_VDD;
+  real  m_pout, m_psat, m_h2, m_h3, m_pdc, m_env, m_f0;
+  logic m_valid;
+
+  mirrortank_rnm_bands model (
+      .bias_en(bias_h), .fc(fc), .cas_en(cas_en), .drv_en(drv_en), .bank_a(ba_h), .bank_b(bb_h),
+      .vdd(m_vdd), .pout_dbm(m_pout), .psat_dbm(m_psat), .h2_dbc(m_h2), .h3_dbc(m_h3), .pdc_mw(m_pdc),
+      .env(m_env), .f0_mhz(m_f0), .valid(m_valid)
+  );
+
+  localparam real ENV_LO = 0.891250938;  // -1 dB
+  localparam real ENV_HI = 1.122018454;  // +1 dB
+  localparam realtime WAKE_LIMIT_NS = 1000.0;  // the specification's wake-up limit
+  localparam realtime OFF_NS = 200.0;          // en falling to the model powered down
+  realtime t_env_out = 0.0;  // the last time the model's envelope lay outside +-1 dB
+  always @(m_env) if (m_env < ENV_LO || m_env > ENV_HI) t_env_out = $realtime;
+
+  // A wake to judge on the envelope just before en falls (set by wake(), read by drop_en()).
+  bit         env_judge = 1'b0;
+  realtime    env_t_en;
+  logic [1:0] env_code;
+  int         n_env_wakes = 0;
+  realtime    env_wake_max = 0.0;
+
+  function automatic real f0_of(input logic [1:0] code);
+    f0_of = (code == 2'b00) ? 700.0 : ((code == 2'b01) ? 900.0 : 1200.0);
+  endfunction
+
+  task automatic judge_env(input string where);
+    realtime t_in;
+    if (!env_judge) return;
+    env_judge = 1'b0;
+    check(m_valid === 1'b1 && m_f0 == f0_of(env_code),
+          $sformatf("%s: the model runs %0.0f MHz (valid %b), the band at en rising is %0.0f MHz", where, m_f0,
+                    m_valid, f0_of(env_code)));
+    if (m_env >= ENV_LO && m_env <= ENV_HI) begin
+      t_in = t_env_out - env_t_en;
+      n_env_wakes++;
+      if (t_in > env_wake_max) env_wake_max = t_in;
+      check(t_in > 0.0 && t_in <= WAKE_LIMIT_NS,
+            $sformatf("%s: wake-up on the model's envelope %0.1f ns, at most %0.0f ns", where, t_in, WAKE_LIMIT_NS));
+    end else begin
+      check($realtime - env_t_en < WAKE_LIMIT_NS,
+            $sformatf("%s: the model's envelope is %0.4f of settled %0.1f ns after en rose", where, m_env,
+                      $realtime - env_t_en));
+    end
+  endtask
+
+  // Power-down on the model, judged OFF_NS after each fall of en that en does not undo meanwhile.
+  realtime t_en_r = -1.0;
+  always @(posedge en) t_en_r = $realtime;
+  int n_off_judged = 0;
+  always @(negedge en) begin
+    realtime t_fall;
+    t_fall = $realtime;
+    #(OFF_NS);
+    if (t_en_r < t_fall && en === 1'b0) begin
+      n_off_judged++;
+      check(m_env < 0.01 && m_pdc < 1.0,
+            $sformatf("model %0.0f ns after en fell: envelope %0.4f, %0.4f mW from the supplies", OFF_NS, m_env,
+                      m_pdc));
+    end
+  end
 
   // The bench's own writes of the registers (R5 cases) are not changes made by the design.
   bit forcing = 1'b0;
@@ -213,6 +289,7 @@ module seq_signoff_tb;
     end
     pos_before = n_pos;
     bank_was = {bank_a, bank_b};
+    judge_env(where);
     en = 1'b0;
     #0.001;
     check(enables() === 5'b00000, $sformatf("%s: enables %b 1 ps after en fell", where, enables()));
@@ -343,6 +420,11 @@ module seq_signoff_tb;
         if (rnd(2)) band = rnd(4);
         else band[rnd(2)] = rnd(2);
       end
+    end
+    if (hold_edges >= K_ON) begin
+      env_judge = 1'b1;
+      env_t_en  = t_en;
+      env_code  = code_at_en;
     end
     drop_en(where, stop_clock);
   endtask
@@ -508,6 +590,9 @@ module seq_signoff_tb;
     int band_while_active;
     band_while_active = bwa_pins + bwa_banks;
     $display("checks = %0d", n_checks);
+    $display("model: %0d wakes judged on the envelope, the longest %0.1f ns; %0d power-downs judged",
+             n_env_wakes, env_wake_max, n_off_judged);
+    $display("model_wake_ns = %0.3f", env_wake_max);
     $display("band changes while active: %0d at the pins, %0d at the banks", bwa_pins, bwa_banks);
     $display("failures = %0d", n_fail);
     $display("band_while_active = %0d", band_while_active);
@@ -533,6 +618,7 @@ module seq_signoff_tb;
       case_r5();
     end
     check(inv_events > 0, "order monitor saw no events");
+    check(n_env_wakes > 0 && n_off_judged > 0, "no wake or power-down was judged on the model");
     check(bwa_pins + bwa_banks == 0,
           $sformatf("bank changed %0d times while active", bwa_pins + bwa_banks));
     report_and_finish();

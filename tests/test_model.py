@@ -4,6 +4,8 @@
   model's figures equal the equations of rtl/mirrortank_rnm.sv worked here in Python.
 - test_current_limit: with a small gate-limited current the drain fundamental is I1_SAT |Zd|.
 - test_wrong_band_refused: a parameter set whose bank code is not the band given is a refusal.
+- test_envelope_fit: a made-up record of the blocks coming up (lags of known time constants) gives
+  those time constants, the drive's sag and its recovery back; a bias that never starts is refused.
 - test_deck_needs_end, test_unsettled_refused: a template without .end, and two windows that differ.
 
 Built in pytest's temporary folder; a missing iverilog fails the test.
@@ -17,6 +19,7 @@ import pytest
 
 from mirrortank import model
 from mirrortank.common import MeasureError
+from mirrortank.raw import write_raw
 
 VDD = 3.3
 
@@ -26,7 +29,7 @@ def _blocks(i1_sat=0.19):
     zd = np.array([36.4 - 6.9j, 5.2 + 0.3j, 20.6 - 6.8j])
     vt = np.array([28.3 - 10.2j, -0.8 - 6.9j, -8.0 - 1.4j])
     cell = {"icq": 0.0315, "zd": zd, "h": vt / zd, "v1": 3.38, "vknee": 0.32, "kappa": 3.38 / (VDD - 0.32),
-            "vd2_rel": 0.0127, "vd3_rel": 0.185, "idc": 0.073}
+            "vd2_rel": 0.0127, "vd3_rel": 0.185, "idc": 0.073, "hv2_ls": 1.13, "hv3_ls": 0.455}
     return gate, cell
 
 
@@ -46,8 +49,11 @@ def iverilog():
         pytest.fail("iverilog or vvp is not on PATH: the model check cannot run")
 
 
+ENVELOPE = {"TAU_FC_NS": 9.5, "TAU_CAS_NS": 20.0, "TAU_DRV_NS": 1.3, "SAG": 0.03, "TAU_REC_NS": 27.0}
+
+
 def _run(tmp_path, gate, cell, band=900, code_band=None):
-    params = model.model_params(gate, cell, VDD, band if code_band is None else code_band)
+    params = model.model_params(gate, cell, ENVELOPE, VDD, band if code_band is None else code_band)
     model.write_params(tmp_path / model.PARAMS_FILE, params, VDD, band, "test")
     return params, model.run_model(tmp_path)
 
@@ -87,3 +93,37 @@ def test_unsettled_refused():
     with pytest.raises(MeasureError, match="not settled"):
         model.settled("x", 1.0, 1.05)
     model.settled("x", 1.0, 1.005)
+
+
+def _gate_record(path, f0, tau_fc, tau_cas, tau_drv, sag, tau_rec, bias_step=1.05):
+    """A gate.raw of the blocks coming up at the sequencer's times: vgb and vcas first-order lags, the
+    cell current a sine whose amplitude rises with tau_drv and recovers a shortfall sag with tau_rec."""
+    tb = model.TB_S
+    tc = tb + model.BIAS_CYCLES * model.TCLK_S
+    td = tc + model.CASC_CYCLES * model.TCLK_S
+    t = np.arange(0, td + 200 / f0, 1 / (200 * f0))
+    def lag(t0, tau):
+        return 1 - np.exp(-np.clip(t - t0, 0, None) / tau)
+    vgb = bias_step * lag(tb, tau_fc)
+    vcas = 3.3 * lag(tc, tau_cas)
+    amp = 0.19 * lag(td, tau_drv) * (1 - sag * np.exp(-np.clip(t - td, 0, None) / tau_rec))
+    icell = 0.03 + amp * np.sin(2 * np.pi * f0 * t)
+    write_raw(path / "gate.raw", "made up", "Transient Analysis",
+              [("time", t), ("v(vgb)", vgb), ("v(vcas)", vcas), ("icell", "current", icell)])
+
+
+@pytest.mark.parametrize("sag", [0.03, -0.02])
+def test_envelope_fit(tmp_path, sag):
+    _gate_record(tmp_path, 900e6, 9.5e-9, 20e-9, 0.4e-9, sag, 27e-9)
+    got = model.measure_env(tmp_path, 900e6)
+    assert got["TAU_FC_NS"] == pytest.approx(9.5, rel=0.02)
+    assert got["TAU_CAS_NS"] == pytest.approx(20.0, rel=0.02)
+    assert 0.3 < got["TAU_DRV_NS"] < 0.4 + 1e9 / 900e6      # the one-cycle window adds up to a cycle
+    assert got["SAG"] == pytest.approx(sag, rel=0.05)
+    assert got["TAU_REC_NS"] == pytest.approx(27.0, rel=0.05)
+
+
+def test_envelope_without_bias_refused(tmp_path):
+    _gate_record(tmp_path, 900e6, 9.5e-9, 20e-9, 0.4e-9, 0.03, 27e-9, bias_step=0.0)
+    with pytest.raises(MeasureError, match="bias_en does not start the bias"):
+        model.measure_env(tmp_path, 900e6)

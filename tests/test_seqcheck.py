@@ -7,6 +7,8 @@ from mirrortank import seqcheck
 from mirrortank.common import MeasureError
 
 GOOD = """checks = 120
+model: 90 wakes judged on the envelope, the longest 463.5 ns; 200 power-downs judged
+model_wake_ns = 463.500
 band changes while active: 0 at the pins, 0 at the banks
 failures = 0
 band_while_active = 0
@@ -15,16 +17,18 @@ seq_signoff_tb done
 
 
 def test_bench_summary_read():
-    assert seqcheck.parse_bench(GOOD) == (0, 0)
+    assert seqcheck.parse_bench(GOOD) == (0, 0, 463.5)
     failing = "FAIL: x (t = 1 ns, seed 6)\n" + GOOD.replace("failures = 0", "failures = 3").replace(
         "band_while_active = 0", "band_while_active = 7")
-    assert seqcheck.parse_bench(failing) == (3, 7)
+    assert seqcheck.parse_bench(failing) == (3, 7, 463.5)
 
 
 @pytest.mark.parametrize("text", [
     "",                                                              # nothing printed (crash)
     GOOD.replace("seq_signoff_tb done\n", ""),                      # cut short
     GOOD.replace("band_while_active = 0\n", ""),                    # a figure missing
+    GOOD.replace("model_wake_ns = 463.500\n", ""),                  # the model's figure missing
+    GOOD.replace("463.500", "nan"),                                  # not a time
     GOOD + "failures = 0\n",                                        # two summaries
     GOOD.replace("failures = 0", "failures = -1"),                  # not a count
     "FAIL: x (t = 1 ns, seed 6)\n" + GOOD,                          # a FAIL line but 0 failures

@@ -2,23 +2,26 @@
 * Part of the model bench (mirrortank.model): the gate swing that the driver gives at full drive (4 dBm
 * available from 50 ohm), the gate's mean, vcas and vsoff, the cell's current with its drain held at
 * vdd (the current that the gate swing gives, before any knee), and the driver's and bias_gen's
-* supply power. The enables are given at vdd level (no level shifters): bias and cascode on at the
-* operating point, fast charge off, drv_en rising at 5 ns, as in the pa bench; the window before
-* drv_en is CASC (cell quiescent, driver's stages 1-3 switching, last stage held). Each block has its
-* own supply source. The run is 200 cycles: the gate's coupling cap recovers with about 38 ns (pa
-* bench); the measure checks the last 20 whole cycles against the 20 before them.
+* supply power; and, from power-down, how the bias, the cascode and the drive come up. The enables are
+* given at vdd level (no level shifters) at the sequencer's times, counted in cycles of its 32 MHz
+* clock from tb = 5 ns: bias_en and fc rise at tb (BIAS), fc falls and cas_en rises 6 cycles later
+* (CASC), drv_en rises 4 cycles after that (ON). The model bench fits the envelope's time constants to
+* vgb in BIAS, vcas in CASC and the cell current's fundamental in ON. Each block has its own supply
+* source. The run goes on 200 RF cycles after drv_en: the gate's coupling cap recovers with about
+* 38 ns (pa bench); the measure checks the last 20 whole cycles against the 20 before them.
 * mirrortank.model appends the sign-off header (models, corner, temperature), the netlist of the
 * blocks, and .param lines for vdd, vddd and band; the defaults here are for running by hand.
 .param vdd=3.3 vddd=1.8 band=900
 .param f0={band*1e6} tper={1/(band*1e6)} va={band<1000?vdd:0}
+.param tclk=31.25n tb=5n tc={tb+6*tclk} td={tb+10*tclk}
 
 Vdrvs vdd_drv 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 Vcell vdd_cell 0 {vdd}
-Vben bias_en 0 {vdd}
-Vfc fc 0 0
-Vcas cas_en 0 {vdd}
-Vdrv drv_en 0 pwl(0 0 5n 0 5.2n {vdd})
+Vben bias_en 0 pwl(0 0 {tb} 0 {tb+0.2n} {vdd})
+Vfc fc 0 pwl(0 0 {tb} 0 {tb+0.2n} {vdd} {tc} {vdd} {tc+0.2n} 0)
+Vcas cas_en 0 pwl(0 0 {tc} 0 {tc+0.2n} {vdd})
+Vdrv drv_en 0 pwl(0 0 {td} 0 {td+0.2n} {vdd})
 Vba bank_a 0 {va}
 * 4 dBm available: 1 V peak EMF behind 50 ohm.
 Vsrc src 0 sin(0 1 {f0})
@@ -29,7 +32,7 @@ Xpa vdd_cell drv_out vgb vcas 0 pa_cell
 Xbias vgb vcas vsoff bias_en fc cas_en vdd_bias 0 bias_gen
 
 .save v(vgb) v(vcas) v(vsoff) v(drv_out) i(vdrvs) i(vbias) i(vcell)
-.tran {tper/100} {200*tper} 0 {tper/100}
+.tran {tper/100} {td+200*tper} 0 {tper/100}
 
 .control
 set num_threads=1
