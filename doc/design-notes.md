@@ -402,3 +402,31 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   the banks' large-signal 2 f0); only 900 MHz is characterised; the envelope's time constants are the
   cells' design values, not fitted to the wake bench (the model's wake-up reads 530 ns against the
   bench's 451 ns).
+
+## 24. The model's envelope, its H2, and the three bands (step 3, item 4)
+- Failed: the model's wake-up read 530 ns against the transistors' 451 ns (wake bench, every corner):
+  its lags were the cells' design values, and the drive's lag was the gate coupling cap's 38 ns
+  recovery. In the blocks the drain current's fundamental reaches 63 % within 1.3-2.2 ns of drv_en;
+  the recovery moves it by 2-3 % only. Fix: benches/model/gate.sp brings the blocks up from power-down
+  at the sequencer's times, and the model bench fits the lags to it. These are vgb in BIAS (fc high),
+  vcas in CASC, and the fundamental's rise in ON. It also fits the recovery: a shortfall SAG decaying
+  with TAU_REC, which the model carries as env = b c d (1 - SAG (1 - r)). At tt (make model-set)
+  TAU_FC is 9.5-10.6 ns, TAU_CAS 20.0 ns, TAU_DRV 1.3-2.2 ns, SAG -0.031 to +0.032 and TAU_REC 27-43
+  ns. The model's wake-up is 449.5-451 ns.
+- Failed on the way: at 1200 MHz the fundamental dips 8 % for two cycles and then overshoots by 1.4 %
+  for some 25 cycles, so a fit from the third cycle found two points. Fix: the fit starts at the
+  largest shortfall from the fifth cycle on (a negative SAG is an overshoot).
+- Failed: the model's H2 was 3.5 dB off at 900 MHz and 2.8 dB off at 1200 MHz. The network's 2 f0
+  transfer came from its AC response, but the banks' switches at full swing pass less 2 f0. At tt:
+  AC 1.66 against 1.13 at full swing at 900 MHz, 1.48 against 1.13 at 1200 MHz, and the same
+  (1.86) at 700 MHz. Fix: the harmonic transfers come from the cell's transient into the network.
+  Model against transistors at tt (make model-set): 900 MHz -36.4 against -36.6 dBc, 1200 MHz -26.2
+  against -26.6 dBc. The 700 MHz H2 stays 4.2 dB low (-43.0 against -38.9 dBc). There the drain's own
+  2 f0 differs: the cell block's gate is driven by ideal sources, and the driver's finite impedance is
+  missing. No row reads the model's H2.
+- Built: rtl/mirrortank_rnm_bands.sv holds one model per band, and the bank code picks the output. The
+  parameter sets for tt sit in model/tt/mirrortank_rnm_set.svh (make model-set, tools/rnm_set.py). The
+  sequencer's sign-off bench drives this model: in every wake that reaches ON it judges the wake-up on
+  the envelope and the band the model runs. 200 ns after en falls it judges the model's power-down.
+  The row seq_model_wake: 470.8 ns, the longest of 204 wakes (sim seq). The records (make
+  model-records) step the band from burst to burst and sweep the supply in each band.
