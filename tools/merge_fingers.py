@@ -7,7 +7,10 @@ them); ngspice then spends its time on thousands of identical BSIM4 instances. F
 model, the same terminal nets (drain and source taken in name order, with their junction areas
 swapped to match: the kit's g5v0d10v5 devices are symmetric and drawn so) and the same parameters become one instance with m = their count. Every
 other line (capacitances, resistors, MIM units) is copied unchanged, so the netlist keeps all of
-Magic's capacitance and still matches the schematic (LVS merges parallel devices the same way).
+Magic's capacitance and still matches the schematic (LVS merges parallel devices the same way). The
+merged instance also carries mult = the count, which the kit's models read only in their mismatch
+terms (sigma / sqrt(l w mult)): its one mismatch draw then has the spread of the mean of its fingers'
+independent draws, which is what sets the parallel fingers' current to first order.
 A line this script cannot read is an error, never dropped.
 """
 
@@ -42,8 +45,11 @@ def merge(text):
         if low.startswith(".ends"):
             for key, (first, count) in groups.items():
                 d, g, s, b, model, params = first
-                extra = [p for p in params if not p.lower().startswith("m=")]
-                out.append(f"{names[key]} {d} {g} {s} {b} {model} {' '.join(extra)} m={count}")
+                extra = [p for p in params if not p.lower().startswith(("m=", "mult="))]
+                # m: ngspice's multiplier; mult: the kit's mismatch term, sigma / sqrt(l w mult), so that
+                # the one draw of the merged fingers has the spread of their mean, as count fingers drawn
+                # apart would give (it enters nothing else in the kit's MOS models).
+                out.append(f"{names[key]} {d} {g} {s} {b} {model} {' '.join(extra)} m={count} mult={count}")
             groups.clear()
             inside = False
             out.append(line)
@@ -51,8 +57,8 @@ def merge(text):
         if inside and words and words[0][0] in "Xx" and len(words) >= 6 and MOS.fullmatch(words[5]):
             d, g, s, b, model = words[1:6]
             params = words[6:]
-            if any(p.lower().startswith("m=") and p.split("=", 1)[1] != "1" for p in params):
-                raise SystemExit(f"merge_fingers: {words[0]} already has m: {line}")
+            if any(p.lower().startswith(("m=", "mult=")) and p.split("=", 1)[1] != "1" for p in params):
+                raise SystemExit(f"merge_fingers: {words[0]} already has m or mult: {line}")
             if s < d:
                 # the same finger seen from its other end: swap drain and source, with their areas
                 d, s = s, d

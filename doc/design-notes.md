@@ -430,3 +430,15 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   the envelope and the band the model runs. 200 ns after en falls it judges the model's power-down.
   The row seq_model_wake: 470.8 ns, the longest of 204 wakes (sim seq). The records (make
   model-records) step the band from burst to burst and sweep the supply in each band.
+
+## 25. The drawn core's merged fingers and mismatch
+- Failed: the mismatch run drew one offset for each merged instance of the extracted core
+  (tools/merge_fingers.py: 146 fingers of the cell's stack as one instance with m = 146). ngspice's m
+  copies one device, so that one draw had the spread of a single 15 um finger. This is some 12 times
+  the spread of the mean of 146 independent fingers, which is what sets their summed current to
+  first order.
+- Fix: the merged instance also carries mult = its count. The kit's MOS models read mult only in their
+  mismatch terms, sigma / sqrt(l w mult), so the one draw now has the spread of the fingers' mean.
+  The cell's quiescent current over 20 samples at tt: 32.0-33.7 mA, against 31.6-34.1 before (sim
+  bias tt/900 --samples 20). The schematic leaves keep their m (one draw for m copies). That is
+  pessimistic, and it is kept.
