@@ -35,6 +35,35 @@ def values(spec):
     return out
 
 
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+
+
+def model_agreement(spec):
+    """The model bench's figures, model against transistors, from each run's command.log in spec/model."""
+    import re
+    rows = []
+    for corner in CORNERS:
+        for band in (700, 900, 1200):
+            log = Path(spec) / "model" / f"{corner}_band_{band:.1f}" / "command.log"
+            if not log.is_file():
+                rows.append(f"| {corner} | {band} | not run | | | | |")
+                continue
+            f = {m[0]: float(m[1]) for m in re.findall(r"^(\w+) = ([0-9.eE+-]+)$", log.read_text(), re.M)}
+            need = ("model_pout_dbm", "tr_pout_dbm", "model_h2_dbc", "tr_h2_dbc", "model_h3_dbc", "tr_h3_dbc",
+                    "model_pdc_mw", "tr_pdc_mw", "model_wake_ns")
+            if any(n not in f for n in need):
+                sys.exit(f"datasheet: {log} lacks a model figure")
+            rows.append(f"| {corner} | {band} | {f['model_pout_dbm']:.2f} / {f['tr_pout_dbm']:.2f} | "
+                        f"{f['model_h2_dbc']:.1f} / {f['tr_h2_dbc']:.1f} | {f['model_h3_dbc']:.1f} / "
+                        f"{f['tr_h3_dbc']:.1f} | {f['model_pdc_mw']:.0f} / {f['tr_pdc_mw']:.0f} | "
+                        f"{f['model_wake_ns']:.0f} |")
+    return ("The model against the transistors, each corner and band of the same run (the model bench: "
+            "model / transistors; the model's wake-up from en rising, with the sequencer; the transistors' "
+            "wake-up is the wake row's):\n\n"
+            "| corner | MHz | Pout (dBm) | H2 (dBc) | H3 (dBc) | supply (mW) | model wake-up (ns) |\n"
+            "|---|---|---|---|---|---|---|\n" + "\n".join(rows))
+
+
 def main(argv):
     if len(argv) not in (4, 6):
         sys.exit(__doc__)
@@ -70,8 +99,11 @@ def main(argv):
     v = values(macro / "spec")
     logic = []
     for row, what in (("model_pout", "the model's output power against the transistors, 900 MHz (dB)"),
+                      ("model_pout_bands", "likewise, 700 and 1200 MHz (dB)"),
                       ("seq_failures", "failed checks of the sequencer's bench and proof"),
                       ("seq_band_hold", "band changes reaching the banks while active"),
+                      ("seq_model_wake", "the longest wake-up on the model's envelope in the sequencer's bench, "
+                                         "every band, the tt parameter sets (ns)"),
                       ("flow_setup", "the sequencer's setup slack after routing, worst of slow and fast (ns)"),
                       ("flow_hold", "hold slack, likewise (ns)"),
                       ("flow_drc", "DRC violations of the sequencer's layout")):
@@ -89,7 +121,7 @@ def main(argv):
     logic.append(f"- the logic's power-down current (vddd, en low, the clock gate closed, tt 25 C 1.80 V), from "
                  f"the flow's power report in the same run: {float(pd[0]):.3g} uA; the analog benches' "
                  f"iddd is the co-simulated logic's modelled zero")
-    text = text.replace("{{LOGIC}}", "\n".join(logic))
+    text = text.replace("{{LOGIC}}", "\n".join(logic) + "\n\n" + model_agreement(macro / "spec"))
     rep = json.loads((core / "report.json").read_text())
     areas = [f"- {k.split('.')[0]}: {val:,.0f} um2" for k, val in rep["figures"].items() if k.endswith(".area_um2")]
     if not areas:

@@ -7,8 +7,9 @@
 * clock from tb = 5 ns: bias_en and fc rise at tb (BIAS), fc falls and cas_en rises 6 cycles later
 * (CASC), drv_en rises 4 cycles after that (ON). The model bench fits the envelope's time constants to
 * vgb in BIAS, vcas in CASC and the cell current's fundamental in ON. Each block has its own supply
-* source. The run goes on 200 RF cycles after drv_en: the gate's coupling cap recovers with about
-* 38 ns (pa bench); the measure checks the last 20 whole cycles against the 20 before them.
+* source. The run goes on 320 ns after drv_en (224 to 384 RF cycles): the gate's mean recovers from
+* its step with up to some 65 ns (ss_hot, 1200 MHz: 200 cycles left it 2 mV apart over the last two
+* windows); the measure checks the last 20 whole cycles against the 20 before them.
 * mirrortank.model appends the sign-off header (models, corner, temperature), the netlist of the
 * blocks, and .param lines for vdd, vddd and band; the defaults here are for running by hand.
 .param vdd=3.3 vddd=1.8 band=900
@@ -32,7 +33,7 @@ Xpa vdd_cell drv_out vgb vcas 0 pa_cell
 Xbias vgb vcas vsoff bias_en fc cas_en vdd_bias 0 bias_gen
 
 .save v(vgb) v(vcas) v(vsoff) v(drv_out) i(vdrvs) i(vbias) i(vcell)
-.tran {tper/100} {td+200*tper} 0 {tper/100}
+.tran {tper/100} {td+320n} 0 {tper/100}
 
 .control
 set num_threads=1

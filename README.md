@@ -7,13 +7,14 @@ cap_mim_m3_1 banks on both windings put drain impedance poles at f0 and 3 f0 and
 every band. The transformer (L1 1.9 nH, L2 1.2 nH, k 0.79, winding Q 8) is a lumped model outside the
 drawn core.
 
-This is step 2 of the plan, with the first parts of step 3: the revised blocks (a 2.25 mm cell, a
-stronger driver, a replica bias that follows the corners) run at all five corners, with the bias-mirror
-mismatch run and the project's own rows for the first build's review; the core (pa_cell, bank_pri,
-bank_sec with their switches) is drawn in Magic Tcl from the kit's generators, DRC and LVS clean, and
-every row simulates its extracted netlists. Of step 3: the sequencer has its clock gate, its sign-off
-bench and proof, and its OpenROAD flow; the real-number model has its bench at every corner; the
-datasheet (doc/datasheet.md) is generated from the CI run below.
+Every part of the specification is built (steps 1 to 3 of the plan): the revised blocks (a 2.25 mm
+cell, a stronger driver, a replica bias that follows the corners) run at all five corners, with the
+bias-mirror mismatch run and the project's own rows for the reviews' findings; the core (pa_cell,
+bank_pri, bank_sec with their switches) is drawn in Magic Tcl from the kit's generators, DRC and LVS
+clean, and every row simulates its extracted netlists. The sequencer has its clock gate, its OpenROAD
+flow, its proof and a sign-off bench in which it drives the real-number model of the macro in all three
+bands; the model has its bench against the transistors at every corner and band. The datasheet
+(doc/datasheet.md) is generated from the CI run below. What is not met is in `signoff/pending`.
 
 ## Block diagram
 
@@ -189,11 +190,14 @@ side, then the pending list:
 `make extracted` gives the netlists the benches simulate (Magic's extraction with capacitance, each
 cell's parallel fingers merged by tools/merge_fingers.py); `make core-png` draws doc/img/core.png.
 The sequencer's sign-off bench and proof run as `python3 -m mirrortank.seqcheck DIR`
-(tests/seq_signoff_tb.sv on Icarus, tests/formal/seq.sby on SymbiYosys), its flow as `flow/run.sh DIR`
-(the kit's stock OpenROAD flow on sky130hd); the real-number model (rtl/mirrortank_rnm.sv) is
-characterised and checked against the transistors by `python3 -m mirrortank.model DIR`; all three are
-command benches of the sign-off run. `make model-records` runs a duty-cycled burst train and the
-output power against supply from the model (build/model-records/records.txt).
+(tests/seq_signoff_tb.sv on Icarus, the sequencer driving the model of rtl/mirrortank_rnm_bands.sv;
+tests/formal/seq.sby on SymbiYosys), its flow as `flow/run.sh DIR` (the kit's stock OpenROAD flow on
+sky130hd); the real-number model (rtl/mirrortank_rnm.sv) is characterised and checked against the
+transistors by `python3 -m mirrortank.model DIR`; all three are command benches of the sign-off run.
+`make model-set` runs the model bench at tt in the three bands and writes the parameter sets that the
+sequencer's bench reads (model/tt/mirrortank_rnm_set.svh, committed, its command and commit in its
+header); `make model-records` runs a duty-cycled burst train, band after band, and the output power
+against supply in each band from the model (build/model-records/records.txt).
 `make network` prints the output network's equations for each band; `make probes` regenerates the
 stress save list after a cell changes; `python3 tools/results.py` prints the results table above from
 a run's spec/ folder. CI (`.ci/run`) installs what it uses and calls `make test`.

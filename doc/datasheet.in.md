@@ -60,6 +60,15 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 
 ## Model, sequencer and flow
 
+The real-number model (rtl/mirrortank_rnm.sv; rtl/mirrortank_rnm_bands.sv holds the three bands) takes
+the sequencer's enables, the bank bits and a real supply, and gives the output power, H2, H3, the supply
+power and the output envelope. Its parameters come from block simulations at each corner and band (the
+model bench). The envelope's time constants are fitted to the blocks brought up from power-down at the
+sequencer's times. The sequencer's sign-off bench drives it with the tt parameter sets
+(model/tt/mirrortank_rnm_set.svh, `make model-set`). The model's H2 reads the drain's 2 f0 of a cell
+driven by ideal gate sources. At 700 MHz it comes out about 4 dB below the transistors (design notes,
+"The model's envelope, its H2, and the three bands"). No row reads the model's H2.
+
 {{LOGIC}}
 
 ## The drawn core
