@@ -411,8 +411,12 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   at the sequencer's times, and the model bench fits the lags to it. These are vgb in BIAS (fc high),
   vcas in CASC, and the fundamental's rise in ON. It also fits the recovery: a shortfall SAG decaying
   with TAU_REC, which the model carries as env = b c d (1 - SAG (1 - r)). At tt (make model-set)
-  TAU_FC is 9.5-10.6 ns, TAU_CAS 20.0 ns, TAU_DRV 1.3-2.2 ns, SAG -0.031 to +0.032 and TAU_REC 27-43
+  TAU_FC is 9.5-10.6 ns, TAU_CAS 20.0 ns, TAU_DRV 1.3-2.2 ns, SAG -0.030 to +0.032 and TAU_REC 27-44
   ns. The model's wake-up is 449.5-451 ns.
+- Failed on the way: at ss_hot 1200 MHz the gate's mean steps up 240 mV as the driver starts. It then
+  recovers with some 65 ns, so 200 cycles after drv_en left the last two windows 8 mV apart. The gate
+  deck's settling check refused it. Fix: the deck runs 320 ns after drv_en (model ss_hot/1200:
+  pout_err_db 0.40).
 - Failed on the way: at 1200 MHz the fundamental dips 8 % for two cycles and then overshoots by 1.4 %
   for some 25 cycles, so a fit from the third cycle found two points. Fix: the fit starts at the
   largest shortfall from the fifth cycle on (a negative SAG is an overshoot).
