@@ -44,8 +44,10 @@ def model_agreement(spec):
     rows = []
     for corner in CORNERS:
         for band in (700, 900, 1200):
-            log = Path(spec) / "model" / f"{corner}_band_{band:.1f}" / "command.log"
-            if not log.is_file():
+            # signoff run names a point corner_band_900, signoff sim corner_band_900.0
+            logs = [Path(spec) / "model" / f"{corner}_band_{b}" / "command.log" for b in (band, f"{band:.1f}")]
+            log = next((x for x in logs if x.is_file()), None)
+            if log is None:
                 rows.append(f"| {corner} | {band} | not run | | | | |")
                 continue
             f = {m[0]: float(m[1]) for m in re.findall(r"^(\w+) = ([0-9.eE+-]+)$", log.read_text(), re.M)}

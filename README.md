@@ -48,8 +48,8 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 ## Results
 
 Figures from the clean-clone run of CI on the circuits of this commit (`.ci/run` on 2026-12-23, which
-runs `make test`: pytest (121 passed), then `signoff run signoff/mirrortank.toml` beside `signoff run
-signoff/core.toml`; the whole run took 27 min 33 s on 8 cores, on commit 8493d12), printed by `python3 tools/results.py`
+runs `make test`: pytest (128 passed), then `signoff run signoff/mirrortank.toml` beside `signoff run
+signoff/core.toml`; the whole run took 32 min 49 s on 8 cores, on commit 9cd2e3f), printed by `python3 tools/results.py`
 from that run's spec/ folder (generated; rerun it after a run that moves them). Each cell is one
 corner; rows with several bands give 700 / 900 / 1200 MHz; mismatch rows give the least and greatest
 of their samples. tt is 3.3 V, 27 C; ss_hot 3.0 V, 105 C; ss_cold 3.0 V, -40 C; ff_cold 3.6 V, -40 C;
@@ -92,7 +92,7 @@ datasheet (doc/datasheet.md) is generated from the same run.
 | wake_900: Wake-up time, enable edge to envelope within 1 dB of settled, 900 MHz | <= 1 us | 0.451 | 0.454 | 0.451 | 0.451 | 0.451 | met on the schematic |
 | sleep_current: Power-down supply current | <= 5 uA |  |  |  |  | 0.134 / 0.338 / 0.466 | met on the schematic |
 | supply_power: Supply power, 900 MHz, full drive | <= 360 mW | 298 |  |  |  |  | met on the schematic |
-| model_pout: Model output power against the transistors, 900 MHz | <= 1 dB | 0.103 | 0.206 | 0.0906 | 0.114 | 0.0475 | met on the schematic |
+| model_pout: Model output power against the transistors, 900 MHz | <= 1 dB | 0.103 | 0.22 | 0.0918 | 0.114 | 0.0477 | met on the schematic |
 | seq_failures: Failed checks in the sequencer's bench and proof | <= 0 | 0 |  |  |  |  | met |
 | seq_band_hold: Band changes applied while the sequencer reports active | <= 0 | 0 |  |  |  |  | met |
 | flow_setup: Sequencer setup slack after routing, worst of slow and fast corners | >= 0 ns | 26.9 |  |  |  |  | met |
@@ -108,19 +108,21 @@ datasheet (doc/datasheet.md) is generated from the same run.
 | kpole_high: Shift of the 3 f0 pole with k 10% high, 900 MHz | report % | 27.9 |  |  |  |  | measured on the schematic (stretch) |
 | vgb_offset_ff_hot: Gate mean against the bias replica at full drive, ff_hot | >= -10 and <= 10 mV |  |  |  |  | 0.0327 / 0.026 / 0.0343 | met on the schematic |
 | gate_step: Gate mean's largest per-cycle excursion in the 150 ns after drv_en rises | <= 50 mV | 21.4 / 133 / 416 | 137 / 269 / 334 | 22.7 / 100 / 443 | 137 / 86.4 / 357 | 46.1 / 108 / 320 | missed on the schematic |
+| seq_model_wake: Wake-up on the model's envelope with the sequencer, every band, random en and band timing | <= 1000 ns | 471 |  |  |  |  | met |
+| model_pout_bands: Model output power against the transistors, 700 and 1200 MHz | <= 1 dB | 0.0575 / 0.18 | 0.122 / 0.402 | 0.0739 / 0.156 | 0.0925 / 0.182 | 0.0111 / 0.105 | met on the schematic |
 | soff_err: Secondary bank's off nodes against vsoff when drv_en rises (bands with a bit off) | <= 100 mV | 14.4 / 21.5 | 38.6 / 51.0 | 27.2 / 39.0 | 2.99 / 5.88 | 7.05 / 11.2 | met on the schematic |
 | wake_long_900: Wake-up against the level of a burst of over 10 us, 900 MHz | <= 1 us | 0.451 |  |  |  |  | met on the schematic |
 | wake_ss_cold_vdd36: Wake-up at ss_cold with vdd 3.6 V (the level shifters' hardest flip), 900 MHz | <= 1 us |  |  | 0.45 |  |  | met on the schematic |
 | stress_wake_ss_cold_vdd36: Stress over wake-up and power-down at ss_cold with vdd 3.6 V, 900 MHz | <= 1 |  |  | 0.96 |  |  | met on the schematic |
 | stress_sleep_late: Stress over power-up with vddd rising after vdd, en low, drive applied | <= 1 | 0.802 / 0.749 / 0.662 | 0.697 / 0.665 / 0.602 | 0.734 / 0.69 / 0.601 | 0.895 / 0.828 / 0.721 | 0.862 / 0.804 / 0.722 | met on the schematic |
 | idd_sleep_late: Power-down current after vddd rose after vdd (ff_hot) | <= 5 uA |  |  |  |  | 0.0997 / 0.304 / 0.432 | met on the schematic |
-| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 31.8..33.7 (20) |  |  |  |  | met on the schematic |
-| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 35.3..41.9 (20) |  |  |  |  | met on the schematic |
+| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 32.0..33.7 (20) |  |  |  |  | met on the schematic |
+| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 35.5..41.5 (20) |  |  |  |  | met on the schematic |
 | bias_vgb_mismatch: Gate bias at no drive, 20 mismatch samples, tt | >= 0.95 and <= 1.16 V | 1.05..1.06 (20) |  |  |  |  | met on the schematic |
 | psat_900_mismatch: Saturated output power, 900 MHz, 3 mismatch samples, tt | >= 16 dBm | 18.7..18.7 (3) |  |  |  |  | met on the schematic |
-| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -36.3..-35.5 (3) |  |  |  |  | met on the schematic |
+| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -36.4..-35.6 (3) |  |  |  |  | met on the schematic |
 
-The verdict of this run is SIGNOFF OPEN for the macro (spec 46 of 51 items; every miss is on
+The verdict of this run is SIGNOFF OPEN for the macro (spec 48 of 53 items; every miss is on
 `signoff/pending`; faults 3 of 3 caught; lock 2 of 2) and SIGNOFF PASS for the drawn core. Missed: PAE
 at ss_hot in every band (17.6 / 17.1 / 14.3 %) and output power at ss_hot 1200 MHz (14.36 dBm), with
 three recorded attempts each (design notes, "PAE at ss_hot with candidate D" and "H3 and H2 at the fast
@@ -133,8 +135,8 @@ margins it leaves: H3 -20.2 dBc at ff_hot 1200 MHz and output 16.03 dBm at ss_ho
 
 For comparison, the pa and zd benches with every leaf from its schematic (`signoff sim
 signoff/mirrortank.toml pa --schematic --samples 0 --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at
-band=700,900,1200`, and `zd --schematic` at the five corners, on commit 29466b7, whose circuits are
-those of the CI run). A sim run judges nothing: these are
+band=700,900,1200`, and `zd --schematic` at the five corners, on commit 9cd2e3f, that of the CI
+run; the same figures as on 29466b7). A sim run judges nothing: these are
 figures, not sign-off. The banks are placed for the drawn core (design notes, "The extracted core
 detuned the output network" and "H3 and H2 at the fast corners and the network placed for the drawn
 core"), so the schematic core, without the drain's 0.93 pF of wiring and the off nodes' capacitance,

@@ -66,8 +66,9 @@ power and the output envelope. Its parameters come from block simulations at eac
 model bench). The envelope's time constants are fitted to the blocks brought up from power-down at the
 sequencer's times. The sequencer's sign-off bench drives it with the tt parameter sets
 (model/tt/mirrortank_rnm_set.svh, `make model-set`). The model's H2 reads the drain's 2 f0 of a cell
-driven by ideal gate sources. At 700 MHz it comes out about 4 dB below the transistors (design notes,
-"The model's envelope, its H2, and the three bands"). No row reads the model's H2.
+driven by ideal gate sources. At tt 700 MHz it comes out 4.1 dB below the transistors; at the other
+points it lies within 1.6 dB (the table below; design notes, "The model's envelope, its H2, and the
+three bands"). No row reads the model's H2.
 
 {{LOGIC}}
 

@@ -9,7 +9,7 @@ L2 1.2 nH, k 0.79, winding Q 8; a lumped model outside the drawn core) with a sw
 bank on each winding puts the drain impedance's poles at f0 and 3 f0 and its zero near 2 f0 in every
 band.
 
-Figures from one run: the clean-clone CI run of 2026-12-23 (`.ci/run`: `make test`, signoff run signoff/mirrortank.toml at five corners with the drawn core extracted, beside signoff run signoff/core.toml; 27 min 33 s on 8 cores), on the circuits of commit 8493d12; the schematic core's figures from `signoff sim` runs of the pa and zd benches with --schematic on commit 29466b7 (the same circuits). Verdicts: `signoff run signoff/mirrortank.toml`: SIGNOFF OPEN; `signoff run signoff/core.toml`: SIGNOFF PASS. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed under "What stays unmet".
+Figures from one run: the clean-clone CI run of 2026-12-23 (`.ci/run`: `make test`, signoff run signoff/mirrortank.toml at five corners with the drawn core extracted, beside signoff run signoff/core.toml; 32 min 49 s on 8 cores), on commit 9cd2e3f; the schematic core's figures from `signoff sim` runs of the pa and zd benches with --schematic on the same commit. Verdicts: `signoff run signoff/mirrortank.toml`: SIGNOFF OPEN; `signoff run signoff/core.toml`: SIGNOFF PASS. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed under "What stays unmet".
 
 ## Block diagram and pins
 
@@ -88,7 +88,7 @@ Each cell is one corner; rows with several bands give 700 / 900 / 1200 MHz; mism
 | wake_900: Wake-up time, enable edge to envelope within 1 dB of settled, 900 MHz | <= 1 us | 0.451 | 0.454 | 0.451 | 0.451 | 0.451 | met on the schematic |
 | sleep_current: Power-down supply current | <= 5 uA |  |  |  |  | 0.134 / 0.338 / 0.466 | met on the schematic |
 | supply_power: Supply power, 900 MHz, full drive | <= 360 mW | 298 |  |  |  |  | met on the schematic |
-| model_pout: Model output power against the transistors, 900 MHz | <= 1 dB | 0.103 | 0.206 | 0.0906 | 0.114 | 0.0475 | met on the schematic |
+| model_pout: Model output power against the transistors, 900 MHz | <= 1 dB | 0.103 | 0.22 | 0.0918 | 0.114 | 0.0477 | met on the schematic |
 | seq_failures: Failed checks in the sequencer's bench and proof | <= 0 | 0 |  |  |  |  | met |
 | seq_band_hold: Band changes applied while the sequencer reports active | <= 0 | 0 |  |  |  |  | met |
 | flow_setup: Sequencer setup slack after routing, worst of slow and fast corners | >= 0 ns | 26.9 |  |  |  |  | met |
@@ -104,17 +104,19 @@ Each cell is one corner; rows with several bands give 700 / 900 / 1200 MHz; mism
 | kpole_high: Shift of the 3 f0 pole with k 10% high, 900 MHz | report % | 27.9 |  |  |  |  | measured on the schematic (stretch) |
 | vgb_offset_ff_hot: Gate mean against the bias replica at full drive, ff_hot | >= -10 and <= 10 mV |  |  |  |  | 0.0327 / 0.026 / 0.0343 | met on the schematic |
 | gate_step: Gate mean's largest per-cycle excursion in the 150 ns after drv_en rises | <= 50 mV | 21.4 / 133 / 416 | 137 / 269 / 334 | 22.7 / 100 / 443 | 137 / 86.4 / 357 | 46.1 / 108 / 320 | missed on the schematic |
+| seq_model_wake: Wake-up on the model's envelope with the sequencer, every band, random en and band timing | <= 1000 ns | 471 |  |  |  |  | met |
+| model_pout_bands: Model output power against the transistors, 700 and 1200 MHz | <= 1 dB | 0.0575 / 0.18 | 0.122 / 0.402 | 0.0739 / 0.156 | 0.0925 / 0.182 | 0.0111 / 0.105 | met on the schematic |
 | soff_err: Secondary bank's off nodes against vsoff when drv_en rises (bands with a bit off) | <= 100 mV | 14.4 / 21.5 | 38.6 / 51.0 | 27.2 / 39.0 | 2.99 / 5.88 | 7.05 / 11.2 | met on the schematic |
 | wake_long_900: Wake-up against the level of a burst of over 10 us, 900 MHz | <= 1 us | 0.451 |  |  |  |  | met on the schematic |
 | wake_ss_cold_vdd36: Wake-up at ss_cold with vdd 3.6 V (the level shifters' hardest flip), 900 MHz | <= 1 us |  |  | 0.45 |  |  | met on the schematic |
 | stress_wake_ss_cold_vdd36: Stress over wake-up and power-down at ss_cold with vdd 3.6 V, 900 MHz | <= 1 |  |  | 0.96 |  |  | met on the schematic |
 | stress_sleep_late: Stress over power-up with vddd rising after vdd, en low, drive applied | <= 1 | 0.802 / 0.749 / 0.662 | 0.697 / 0.665 / 0.602 | 0.734 / 0.69 / 0.601 | 0.895 / 0.828 / 0.721 | 0.862 / 0.804 / 0.722 | met on the schematic |
 | idd_sleep_late: Power-down current after vddd rose after vdd (ff_hot) | <= 5 uA |  |  |  |  | 0.0997 / 0.304 / 0.432 | met on the schematic |
-| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 31.8..33.7 (20) |  |  |  |  | met on the schematic |
-| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 35.3..41.9 (20) |  |  |  |  | met on the schematic |
+| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 32.0..33.7 (20) |  |  |  |  | met on the schematic |
+| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 35.5..41.5 (20) |  |  |  |  | met on the schematic |
 | bias_vgb_mismatch: Gate bias at no drive, 20 mismatch samples, tt | >= 0.95 and <= 1.16 V | 1.05..1.06 (20) |  |  |  |  | met on the schematic |
 | psat_900_mismatch: Saturated output power, 900 MHz, 3 mismatch samples, tt | >= 16 dBm | 18.7..18.7 (3) |  |  |  |  | met on the schematic |
-| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -36.3..-35.5 (3) |  |  |  |  | met on the schematic |
+| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -36.4..-35.6 (3) |  |  |  |  | met on the schematic |
 
 ## The schematic core
 
@@ -139,13 +141,45 @@ The pa and zd benches with every leaf from its schematic (`signoff sim ... --sch
 
 ## Model, sequencer and flow
 
-- model_pout: the model's output power against the transistors, 900 MHz (dB): tt band=900: 0.1028, ss_hot band=900: 0.2061, ss_cold band=900: 0.09059, ff_cold band=900: 0.1137, ff_hot band=900: 0.04753
+The real-number model (rtl/mirrortank_rnm.sv; rtl/mirrortank_rnm_bands.sv holds the three bands) takes
+the sequencer's enables, the bank bits and a real supply, and gives the output power, H2, H3, the supply
+power and the output envelope. Its parameters come from block simulations at each corner and band (the
+model bench). The envelope's time constants are fitted to the blocks brought up from power-down at the
+sequencer's times. The sequencer's sign-off bench drives it with the tt parameter sets
+(model/tt/mirrortank_rnm_set.svh, `make model-set`). The model's H2 reads the drain's 2 f0 of a cell
+driven by ideal gate sources. At tt 700 MHz it comes out 4.1 dB below the transistors; at the other
+points it lies within 1.6 dB (the table below; design notes, "The model's envelope, its H2, and the
+three bands"). No row reads the model's H2.
+
+- model_pout: the model's output power against the transistors, 900 MHz (dB): tt band=900: 0.1031, ss_hot band=900: 0.2198, ss_cold band=900: 0.09179, ff_cold band=900: 0.1137, ff_hot band=900: 0.04768
+- model_pout_bands: likewise, 700 and 1200 MHz (dB): tt band=700: 0.05753, tt band=1200: 0.1797, ss_hot band=700: 0.1217, ss_hot band=1200: 0.4018, ss_cold band=700: 0.0739, ss_cold band=1200: 0.1556, ff_cold band=700: 0.09247, ff_cold band=1200: 0.1816, ff_hot band=700: 0.01114, ff_hot band=1200: 0.1052
 - seq_failures: failed checks of the sequencer's bench and proof: tt: 0
 - seq_band_hold: band changes reaching the banks while active: tt: 0
+- seq_model_wake: the longest wake-up on the model's envelope in the sequencer's bench, every band, the tt parameter sets (ns): tt: 470.8
 - flow_setup: the sequencer's setup slack after routing, worst of slow and fast (ns): tt: 26.87
 - flow_hold: hold slack, likewise (ns): tt: 0.0585
 - flow_drc: DRC violations of the sequencer's layout: tt: 0
 - the logic's power-down current (vddd, en low, the clock gate closed, tt 25 C 1.80 V), from the flow's power report in the same run: 0.458 uA; the analog benches' iddd is the co-simulated logic's modelled zero
+
+The model against the transistors, each corner and band of the same run (the model bench: model / transistors; the model's wake-up from en rising, with the sequencer; the transistors' wake-up is the wake row's):
+
+| corner | MHz | Pout (dBm) | H2 (dBc) | H3 (dBc) | supply (mW) | model wake-up (ns) |
+|---|---|---|---|---|---|---|
+| tt | 700 | 18.88 / 18.82 | -43.0 / -38.9 | -20.7 / -20.9 | 294 / 298 | 451 |
+| tt | 900 | 18.80 / 18.70 | -36.4 / -36.6 | -21.2 / -21.5 | 297 / 298 | 450 |
+| tt | 1200 | 18.64 / 18.46 | -26.2 / -26.6 | -21.9 / -22.2 | 306 / 302 | 450 |
+| ss_hot | 700 | 16.52 / 16.40 | -25.9 / -25.7 | -28.4 / -28.8 | 237 / 234 | 454 |
+| ss_hot | 900 | 16.24 / 16.02 | -26.3 / -26.0 | -27.9 / -28.3 | 224 / 220 | 462 |
+| ss_hot | 1200 | 14.76 / 14.36 | -33.4 / -31.8 | -26.8 / -27.0 | 181 / 173 | 544 |
+| ss_cold | 700 | 18.26 / 18.19 | -26.4 / -26.9 | -23.2 / -23.7 | 285 / 285 | 451 |
+| ss_cold | 900 | 18.19 / 18.10 | -26.4 / -26.7 | -23.6 / -24.1 | 280 / 279 | 450 |
+| ss_cold | 1200 | 18.06 / 17.91 | -25.8 / -26.3 | -23.6 / -23.9 | 270 / 265 | 451 |
+| ff_cold | 700 | 18.84 / 18.75 | -25.1 / -25.9 | -21.6 / -21.7 | 305 / 306 | 486 |
+| ff_cold | 900 | 19.18 / 19.07 | -27.1 / -27.0 | -20.0 / -20.5 | 296 / 294 | 487 |
+| ff_cold | 1200 | 19.16 / 18.98 | -31.2 / -30.4 | -19.9 / -20.5 | 305 / 301 | 480 |
+| ff_hot | 700 | 18.41 / 18.40 | -26.1 / -26.2 | -22.0 / -22.0 | 317 / 319 | 450 |
+| ff_hot | 900 | 18.63 / 18.59 | -28.3 / -28.3 | -20.6 / -20.8 | 306 / 308 | 449 |
+| ff_hot | 1200 | 18.57 / 18.47 | -31.1 / -30.6 | -19.8 / -20.2 | 313 / 313 | 450 |
 
 ## The drawn core
 
@@ -175,6 +209,3 @@ From signoff/pending (rows measured and not met, and parts not built):
 - mirrortank:spec:pae_900: 17.1 % at ss_hot (20 at least; 24.0 at tt), 1 outside: the cell's drain efficiency at 105 C and 3.0 V (about 44 %) times the network's 0.5; three recorded attempts on the study's levers (driver power 17.2 %, drain load 17.6-17.9 %, primary bank placement up to 20.0 % but ff_cold H2 then fails) leave it short with the banks at nominal; best 18.7 % before the network's placement for H3 and ff_cold's H2 (design notes, "PAE at ss_hot with candidate D" and "H3 and H2 at the fast corners and the network placed for the drawn core")
 - mirrortank:spec:pae_1200: 14.3 % at ss_hot (20 at least; 22.4 at tt), 1 outside: as pae_900 and psat_1200 (attempts at 1200 MHz: 15.4 / 15.3 / 16.4 % with an ideal bias; best 17.0 % before the network's placement)
 - mirrortank:spec:gate_step: 21-443 mV (50 at most; worst ss_cold 1200 MHz), 12 outside; at 700 / 900 / 1200 MHz: tt 21 / 133 / 416, ss_hot 137 / 269 / 334, ss_cold 23 / 100 / 443, ff_cold 137 / 86 / 357, ff_hot 46 / 108 / 320 mV (700 MHz meets it at tt, ss_cold and ff_hot): the first cycle in which the driver's last stage starts steps the gate's mean by 100-600 mV with either sign, set by the start's phase against f0 (random on silicon); three recorded attempts (fc kept into ON: no change; the hold at the running average, 0.45 vdd: 575 -> 486 mV; a 1200 MHz tap: 443 mV) and four scratch soft starts leave it (design notes, "Misses of the whole macro at the corners")
-- seq_bench_model: not built: step 3 asks for the sequencer's sign-off bench around the model (the sequencer driving the model, the wake-up judged on its envelope); tests/seq_signoff_tb.sv drives the sequencer alone and judges en to drv_en; the sequencer drives the model only in `make model-records` (a burst train, wake-up per burst, outside CI)
-- model_bands: left out: the model bench characterises 900 MHz only (the row model_pout is at 900 MHz); nothing runs the model's parameters at 700 or 1200 MHz, and its H2 is 0.4-3.5 dB off the transistors (its linear 2 f0 transfer misses the banks' large-signal 2 f0)
-- core_mismatch: left out: the extracted core's parallel fingers are merged into one instance with m (tools/merge_fingers.py), so they share one mismatch draw; the mismatch run's samples vary the bias mirror, the driver and each cell instance, not the fingers within one
