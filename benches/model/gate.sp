@@ -8,8 +8,8 @@
 * (CASC), drv_en rises 4 cycles after that (ON). The model bench fits the envelope's time constants to
 * vgb in BIAS, vcas in CASC and the cell current's fundamental in ON. Each block has its own supply
 * source. The run goes on 320 ns after drv_en (224 to 384 RF cycles): the gate's mean recovers from
-* its step with up to some 65 ns (ss_hot, 1200 MHz: 200 cycles left it 2 mV apart over the last two
-* windows); the measure checks the last 20 whole cycles against the 20 before them.
+* its step with up to some 65 ns (ss_hot, 1200 MHz: 200 cycles left it 8.5 mV apart over the last two
+* windows, 2 mV allowed); the measure checks the last 20 whole cycles against the 20 before them.
 * mirrortank.model appends the sign-off header (models, corner, temperature), the netlist of the
 * blocks, and .param lines for vdd, vddd and band; the defaults here are for running by hand.
 .param vdd=3.3 vddd=1.8 band=900
