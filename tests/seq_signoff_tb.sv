@@ -74,7 +74,7 @@ module seq_signoff_tb;
   );
 
   int     n_checks = 0, n_fail = 0;
-  int     bwa_pins = 0, bwa_banks = 0;  // band_while_active at the pins and at the banks
+  int     bwa_banks = 0;  // band_while_active at the banks (at the pins: bwa_pins, seq_tb_bwa.svh)
   integer seed;       // the generator's state
   int     seed_name;  // the named seed it started from
 
@@ -188,33 +188,15 @@ module seq_signoff_tb;
   bit forcing = 1'b0;
 
   // ---- Times of the last change of each watched line.
-  realtime t_bias_r = -1.0, t_drv_r = -1.0, t_act_chg = -1.0, t_bank_chg = -2.0;
+  realtime t_bias_r = -1.0, t_drv_r = -1.0;
   realtime t_bias_h_chg = -1.0, t_bias_h_r = -1.0, t_bank_h_chg = -2.0;
   always @(posedge bias_en) t_bias_r = $realtime;
   always @(posedge drv_en) t_drv_r = $realtime;
   realtime t_en_f = -1.0;
   always @(negedge en) t_en_f = $realtime;
 
-  // ---- band_while_active at the pins: a change of bank_a or bank_b while active is high, or in the
-  // time step where active changes (whichever of the two events the simulator orders first).
-  bit pin_counted = 1'b0;
-  always @(active) begin
-    t_act_chg = $realtime;
-    if (!forcing && t_bank_chg == $realtime && !pin_counted) begin
-      bwa_pins++;
-      pin_counted = 1'b1;
-      $display("  bank changed in the time step where active changed (t = %0.3f ns)", $realtime);
-    end
-  end
-  always @(bank_a, bank_b) begin
-    pin_counted = 1'b0;
-    if (!forcing && (active !== 1'b0 || t_act_chg == $realtime)) begin
-      bwa_pins++;
-      pin_counted = 1'b1;
-      $display("  bank changed while active (t = %0.3f ns)", $realtime);
-    end
-    t_bank_chg = $realtime;
-  end
+  // ---- band_while_active at the pins (bwa_pins), shared with the other sequencer bench.
+  `include "seq_tb_bwa.svh"
 
   // ---- band_while_active at the banks: a shifted bank line changing while active or the shifted
   // bias_en is high, or in the time step where either changes.

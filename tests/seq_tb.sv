@@ -45,7 +45,6 @@ module seq_tb;
   wire [6:0] outs = {bias_en, fc, cas_en, drv_en, bank_a, bank_b, active};
 
   int     n_pass = 0, n_fail = 0;
-  int     band_while_active = 0;
   integer seed = SEED;
 
   // ---- Clock: toggles on a fixed 15.625 ns grid; clk_run = 0 holds it at its present level.
@@ -84,27 +83,10 @@ module seq_tb;
   end
   always @(en) t_en = $realtime;
 
-  // ---- band_while_active: every change of bank_a or bank_b while active is high, or in the same
-  // time step as active changes (whichever of the two events the simulator orders first).
-  realtime t_act_chg = -1.0, t_bank_chg = -2.0;
-  bit      bank_chg_counted = 1'b0;
-  always @(active) begin
-    t_act_chg = $realtime;
-    if (t_bank_chg == $realtime && !bank_chg_counted) begin
-      band_while_active++;
-      bank_chg_counted = 1'b1;
-      $display("  bank changed in the time step where active changed (t = %0.3f ns)", $realtime);
-    end
-  end
-  always @(bank_a, bank_b) begin
-    bank_chg_counted = 1'b0;
-    if (active === 1'b1 || t_act_chg == $realtime) begin
-      band_while_active++;
-      bank_chg_counted = 1'b1;
-      $display("  bank changed while active (t = %0.3f ns)", $realtime);
-    end
-    t_bank_chg = $realtime;
-  end
+  // ---- band_while_active at the pins (bwa_pins), shared with the sign-off bench; this bench never
+  // writes the registers itself.
+  bit forcing = 1'b0;
+  `include "seq_tb_bwa.svh"
 
   // ---- Continuous invariants, judged 1 ps after any change so that flops updated in one time step
   // are seen together: drv_en => cas_en => bias_en; fc => bias_en and not cas_en. (active and
@@ -508,9 +490,9 @@ module seq_tb;
     case6_reserved_code();
     case7_clock_gate();
     check(inv_events > 0, "invariant monitor saw no events");
-    check(band_while_active == 0, $sformatf("bank changed %0d times while active", band_while_active));
+    check(bwa_pins == 0, $sformatf("bank changed %0d times while active", bwa_pins));
     $display("%0d passed, %0d failed", n_pass, n_fail);
-    $display("band_while_active = %0d", band_while_active);
+    $display("band_while_active = %0d", bwa_pins);
     $finish;
   end
 
@@ -520,7 +502,7 @@ module seq_tb;
     n_fail++;
     $display("FAIL: watchdog, bench did not finish in 2 ms of simulated time");
     $display("%0d passed, %0d failed", n_pass, n_fail);
-    $display("band_while_active = %0d", band_while_active);
+    $display("band_while_active = %0d", bwa_pins);
     $finish;
   end
 
