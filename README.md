@@ -49,7 +49,8 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 
 Figures from the clean-clone run of CI on the circuits of this commit (`.ci/run` on 2026-12-23, which
 runs `make test`: pytest (128 passed), then `signoff run signoff/mirrortank.toml` beside `signoff run
-signoff/core.toml`; the whole run took 32 min 49 s on 8 cores, on commit 9cd2e3f), printed by `python3 tools/results.py`
+signoff/core.toml`; the whole run took 31 min 1 s on 8 cores, on commit 162833d; an earlier clean-clone
+run on 9cd2e3f gave the same table in 32 min 49 s), printed by `python3 tools/results.py`
 from that run's spec/ folder (generated; rerun it after a run that moves them). Each cell is one
 corner; rows with several bands give 700 / 900 / 1200 MHz; mismatch rows give the least and greatest
 of their samples. tt is 3.3 V, 27 C; ss_hot 3.0 V, 105 C; ss_cold 3.0 V, -40 C; ff_cold 3.6 V, -40 C;
@@ -135,8 +136,8 @@ margins it leaves: H3 -20.2 dBc at ff_hot 1200 MHz and output 16.03 dBm at ss_ho
 
 For comparison, the pa and zd benches with every leaf from its schematic (`signoff sim
 signoff/mirrortank.toml pa --schematic --samples 0 --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at
-band=700,900,1200`, and `zd --schematic` at the five corners, on commit 9cd2e3f, that of the CI
-run; the same figures as on 29466b7). A sim run judges nothing: these are
+band=700,900,1200`, and `zd --schematic` at the five corners, on commit 9cd2e3f, whose circuits
+are those of the CI run; the same figures as on 29466b7). A sim run judges nothing: these are
 figures, not sign-off. The banks are placed for the drawn core (design notes, "The extracted core
 detuned the output network" and "H3 and H2 at the fast corners and the network placed for the drawn
 core"), so the schematic core, without the drain's 0.93 pF of wiring and the off nodes' capacitance,

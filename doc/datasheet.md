@@ -9,7 +9,7 @@ L2 1.2 nH, k 0.79, winding Q 8; a lumped model outside the drawn core) with a sw
 bank on each winding puts the drain impedance's poles at f0 and 3 f0 and its zero near 2 f0 in every
 band.
 
-Figures from one run: the clean-clone CI run of 2026-12-23 (`.ci/run`: `make test`, signoff run signoff/mirrortank.toml at five corners with the drawn core extracted, beside signoff run signoff/core.toml; 32 min 49 s on 8 cores), on commit 9cd2e3f; the schematic core's figures from `signoff sim` runs of the pa and zd benches with --schematic on the same commit. Verdicts: `signoff run signoff/mirrortank.toml`: SIGNOFF OPEN; `signoff run signoff/core.toml`: SIGNOFF PASS. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed under "What stays unmet".
+Figures from one run: the clean-clone CI run of 2026-12-23 (`.ci/run`: `make test`, signoff run signoff/mirrortank.toml at five corners with the drawn core extracted, beside signoff run signoff/core.toml; 31 min 1 s on 8 cores), on commit 162833d; the schematic core's figures from `signoff sim` runs of the pa and zd benches with --schematic on commit 9cd2e3f, whose circuits are the same. Verdicts: `signoff run signoff/mirrortank.toml`: SIGNOFF OPEN; `signoff run signoff/core.toml`: SIGNOFF PASS. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed under "What stays unmet".
 
 ## Block diagram and pins
 
