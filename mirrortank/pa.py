@@ -10,6 +10,7 @@ Over the last 20 whole cycles of f0 = band, resampled at M = 256 points a cycle 
     pae_pct   = 100 (Pout - Pavail) / Pdc,  Pavail = 4 dBm = 2.512 mW
     settle_db = | 20 log10(|V1| / |V1 of the 20 cycles before|) |   refused over 0.1 dB
     stress    = mirrortank.stress over the whole record
+    jfwd_v    = the largest junction forward bias over the whole record (mirrortank.stress, review R20)
 
 The power cell's gate against the bias mirror's replica (review R9), over the same last window:
 
@@ -176,8 +177,9 @@ def main(argv=None):
         f0 = common.band_mhz(args.band) * 1e6
         plot = read_raw(Path(args.run_dir) / "pa.raw")
         figures, comments = measure(plot, f0)
-        figures["stress"], worst = stress.measure(args.run_dir, plot)
-        return figures, comments + [worst]
+        more, words = stress.figures(args.run_dir, plot)
+        figures.update(more)
+        return figures, comments + words
 
     common.run(run)
 

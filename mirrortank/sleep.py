@@ -3,6 +3,7 @@
     idd_ua  = < isup  >  over the last quarter of the record, in uA     (time average)
     iddd_ua = < isupd >  the same, from the 1.8 V logic supply vddd
     stress  = mirrortank.stress over the whole record
+    jfwd_v  = the largest junction forward bias over the whole record (mirrortank.stress, review R20)
 
 Refused as not settled when a current's average over the third quarter differs from that over the
 last by more than 10% + 0.05 uA, and as of the wrong sign when a supply current averages below
@@ -93,8 +94,9 @@ def main(argv=None):
     def run():
         plot = read_raw(Path(args.run_dir) / "sleep.raw")
         figures, comments = measure(plot, args.late)
-        figures["stress"], worst = stress.measure(args.run_dir, plot)
-        return figures, comments + [worst]
+        more, words = stress.figures(args.run_dir, plot)
+        figures.update(more)
+        return figures, comments + words
 
     common.run(run)
 

@@ -1,12 +1,24 @@
-"""Device stress: the worst terminal voltage of any MOS device over its rating, over a whole run.
+"""Device stress: the worst terminal voltage of any MOS device over its rating, over a whole run;
+and the largest forward bias of any junction (review R20).
 
     stress = max over devices and time of  |Vds| / Vd_rated,  |Vgs| / Vg_rated,  |Vgd| / Vg_rated
 
-with the body excluded and the ratings by the kit's device name:
+with the body excluded from stress and the ratings by the kit's device name:
 
     [np]fet_g5v0d10v5          gate 5.0 V, drain 10.5 V
     [np]fet_g5v0d16v0          gate 5.0 V, drain 16.0 V
     [np]fet_01v8[_lvt|_hvt]    1.98 V on every pair
+
+The junctions are each MOS device's source and drain diffusions against its body, and each pfet's
+n-well (its body) against the p substrate, which is the macro's ground (node 0):
+
+    jfwd_v = max over devices and time of   nfet: Vb - Vd, Vb - Vs      (p body, n diffusions)
+                                            pfet: Vd - Vb, Vs - Vb      (n-well, p diffusions)
+                                                  0 - Vb                (p substrate, n-well)
+
+in volts: positive is forward bias, and a run whose every junction stays reverse-biased prints the
+least reverse bias as a negative figure. The kit's bipolars (meant to conduct), resistors and MIM
+capacitors bear no junction figure here.
 
 The devices come from the SPICE that ran (RUN_DIR/run.sp and what it includes, less the kit's own
 files under $PDK_ROOT), flattened from the deck's top-level instances. A node n of a device in
@@ -76,6 +88,11 @@ class Device:
     d: str
     g: str
     s: str
+    b: str = "0"
+
+    @property
+    def is_pfet(self):
+        return "pfet" in self.model.lower()
 
 
 # ---- Reading SPICE
@@ -241,16 +258,16 @@ def _walk(netlist, elements, ports, prefix, found, stack):
                 raise MeasureError(f"{where}: MOS {name} needs d g s b and a model")
             model = words[5]
             rating(model)
-            d, g, s = (node(n) for n in words[1:4])
-            found.append(Device(prefix + name, model, d, g, s))
+            d, g, s, b = (node(n) for n in words[1:5])
+            found.append(Device(prefix + name, model, d, g, s, b))
             continue
         nodes, sub = _split_instance(words, where)
         if is_kit_mos(sub):
             if len(nodes) != 4:
                 raise MeasureError(f"{where}: MOS {name} ({sub}) has {len(nodes)} nodes, not d g s b")
             rating(sub)
-            d, g, s = (node(n) for n in nodes[:3])
-            found.append(Device(prefix + name, sub, d, g, s))
+            d, g, s, b = (node(n) for n in nodes)
+            found.append(Device(prefix + name, sub, d, g, s, b))
         elif sub in netlist.subckts:
             cell = netlist.subckts[sub]
             if sub in stack:
@@ -281,9 +298,8 @@ def run_devices(run_dir):
 
 # ---- The measure
 
-def stress(plot, found):
-    """(stress, comment) over the whole record: the worst ratio and the device that sets it."""
-    nodes = sorted({n for dev in found for n in (dev.d, dev.g, dev.s)} - {"0"})
+def _voltages(plot, nodes, what):
+    """Node -> voltage array (None for ground) for every node given; a node not saved is refused."""
     volts, missing = {"0": None}, []
     for n in nodes:
         v = plot.voltage(n)
@@ -292,12 +308,15 @@ def stress(plot, found):
         volts[n] = v
     if missing:
         more = f" and {len(missing) - 10} more" if len(missing) > 10 else ""
-        raise MeasureError(f"{plot.path.name}: stress needs node voltages that are not saved: "
+        raise MeasureError(f"{plot.path.name}: {what} needs node voltages that are not saved: "
                            f"{', '.join('v(' + m + ')' for m in missing[:10])}{more}")
     zero = np.zeros(len(plot.data))
+    return lambda n: zero if volts[n] is None else volts[n]
 
-    def v(n):
-        return zero if volts[n] is None else volts[n]
+
+def stress(plot, found):
+    """(stress, comment) over the whole record: the worst ratio and the device that sets it."""
+    v = _voltages(plot, sorted({n for dev in found for n in (dev.d, dev.g, dev.s)} - {"0"}), "stress")
 
     worst = (-1.0, None)
     for dev in found:
@@ -310,24 +329,51 @@ def stress(plot, found):
     return worst
 
 
+def junctions(plot, found):
+    """(jfwd_v, comment) over the whole record: the largest forward bias of any junction, and where."""
+    v = _voltages(plot, sorted({n for dev in found for n in (dev.d, dev.s, dev.b)} - {"0"}), "the junction figure")
+    worst = (-np.inf, None)
+    for dev in found:
+        d, s, b = v(dev.d), v(dev.s), v(dev.b)
+        if dev.is_pfet:
+            pairs = (("drain", d - b), ("source", s - b), ("n-well", -b))
+        else:
+            pairs = (("drain", b - d), ("source", b - s))
+        for which, forward in pairs:
+            peak = float(np.max(forward))
+            if peak > worst[0]:
+                worst = (peak, f"worst junction: {dev.name} {which} ({peak:.3g} V forward)")
+    if worst[1] is None:
+        raise MeasureError("the junction figure found no MOS device")
+    return worst
+
+
 def measure(run_dir, plot):
     return stress(plot, run_devices(run_dir))
+
+
+def figures(run_dir, plot):
+    """The stress and junction figures of a run ({"stress", "jfwd_v"}) and a comment for each."""
+    found = run_devices(run_dir)
+    value, worst = stress(plot, found)
+    forward, where = junctions(plot, found)
+    return {"stress": value, "jfwd_v": forward}, [worst, where]
 
 
 # ---- The save list for the decks
 
 def save_list(topfile, instance, cellfiles):
-    """The .save lines of every MOS terminal node under one top-level instance, sorted, unique."""
+    """The .save lines of every MOS terminal node (bodies too) under one top-level instance, sorted, unique."""
     netlist = read_netlist(topfile, title=True, follow=False)
     for cell in cellfiles:
         read_netlist(cell, search=(Path(cell).parent, Path.cwd()), title=False, netlist=netlist)
     found = devices(netlist, roots={instance.lower()})
-    nodes = sorted({n for dev in found for n in (dev.d, dev.g, dev.s)} - {"0"})
+    nodes = sorted({n for dev in found for n in (dev.d, dev.g, dev.s, dev.b)} - {"0"})
     if not nodes:
         raise MeasureError(f"no MOS device under {instance}")
     head = ["* Generated by python3 -m mirrortank.stress --save-list; regenerate it whenever the cells change.",
             f"* python3 -m mirrortank.stress --save-list {topfile} {instance} {' '.join(map(str, cellfiles))}",
-            f"* {len(found)} MOS devices under {instance.lower()}, {len(nodes)} nodes (bodies left out)."]
+            f"* {len(found)} MOS devices under {instance.lower()}, {len(nodes)} nodes (bodies included, for the junction figure)."]
     return "\n".join(head + [f".save v({n})" for n in nodes]) + "\n"
 
 

@@ -8,6 +8,7 @@
     outside  = | 20 log10(A_k / A_set) | > 1 dB
     wake_us  = end of the last outside cycle that ends in (t_rise, t_fall]  -  t_rise
     stress   = mirrortank.stress over the whole record (wake-up, power-down and idle)
+    jfwd_v   = the largest junction forward bias over the same record (mirrortank.stress, review R20)
 
 The envelope is known cycle by cycle, so wake_us has one cycle's resolution and errs long. If no
 cycle ending after t_rise is outside, the output reached the band within the cycle that straddles
@@ -273,8 +274,9 @@ def main(argv=None):
             figures.update(more)
             comments += words
         if not args.long:
-            figures["stress"], worst = stress.measure(args.run_dir, plot)
-            comments.append(worst)
+            more, words = stress.figures(args.run_dir, plot)
+            figures.update(more)
+            comments += words
         return figures, comments
 
     common.run(run)

@@ -68,12 +68,15 @@ set num_threads=1
 
 # The worst: xdut.m1 (nfet_01v8) sees vgs = vddd = 2.0 V against 1.98 V.
 STRESS_WORST = 2.0 / 1.98
+# The largest junction forward bias: xdut.xpa.xm1's drain (out) at its lowest, -0.45 V, against its body at 0.
+JFWD_WORST = 0.45
 
 
 def stress_case(folder, missing=()):
     _deck(folder, STRESS_TOP, STRESS_CELLS, "the stress case")
     t = np.linspace(0, 10e-9, 101)
-    out = 3.5 + 3.5 * np.sin(2 * np.pi * 1e8 * t)       # 0 .. 7.0 V: vds 6.7 / 10.5, vgd 4.0 / 5
+    # -0.45 .. 7.0 V: vds 6.7 / 10.5, vgd 3.45 / 5; xm1's drain junction 0.45 V forward (its body is vss).
+    out = 3.275 + 3.725 * np.sin(2 * np.pi * 1e8 * t)
     nodes = {"out": out, "in": np.full_like(t, 3.0), "vdd": np.full_like(t, 3.3), "vddd": np.full_like(t, 2.0),
              "xdut.xpa.mid": np.full_like(t, 0.3), "xdut.xpa.vb": np.full_like(t, 4.6), "xdut.n1": np.full_like(t, 0.1)}
     vectors = [("time", t)] + [(f"v({n})", x) for n, x in nodes.items() if n not in missing]

@@ -3,9 +3,11 @@
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
-from make_cases import CASES, FIGURE, ROOT, STRESS_WORST
+from make_cases import CASES, FIGURE, JFWD_WORST, ROOT, STRESS_WORST
+from mirrortank.raw import write_raw
 from mirrortank import stress
 from mirrortank.common import MeasureError
 from mirrortank.raw import read_raw
@@ -30,6 +32,58 @@ def test_known_worst():
     rest = [d for d in stress.run_devices(CASES / "stress_tiny") if d.name != "xdut.m1"]
     value, comment = stress.stress(plot, rest)
     assert value == pytest.approx(4.6 / 5) and "xdut.xpa.xm2 (vgs" in comment
+
+
+def test_known_junction():
+    plot = read_raw(CASES / "stress_tiny" / "tran.raw")
+    found = stress.run_devices(CASES / "stress_tiny")
+    assert {d.name: d.b for d in found} == {"xdut.xpa.xm1": "0", "xdut.xpa.xm2": "0", "xdut.xpa.xp1": "vdd",
+                                            "xdut.m1": "0"}
+    figures, comments = stress.figures(CASES / "stress_tiny", plot)
+    assert figures["stress"] == pytest.approx(STRESS_WORST, rel=1e-12)
+    assert figures["jfwd_v"] == pytest.approx(JFWD_WORST, abs=1e-9)
+    assert comments[1] == "worst junction: xdut.xpa.xm1 drain (0.45 V forward)"
+
+
+def _junction_case(tmp_path, nodes):
+    """A pfet (n-well at w) and an nfet (body at p) with known node voltages, over 11 points."""
+    (tmp_path / "cells.spice").write_text(
+        ".subckt amp a b w p\nxp1 a b a w sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5\n"
+        "xn1 b a 0 p sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n.ends\n")
+    (tmp_path / "run.sp").write_text("* title\n.include cells.spice\nxdut a b w p amp\n.end\n")
+    t = np.linspace(0, 1e-9, 11)
+    write_raw(tmp_path / "tran.raw", "synthetic junction case (not a simulation)", "Transient Analysis",
+              [("time", t)] + [(f"v({n})", np.full_like(t, x)) for n, x in nodes.items()])
+    return stress.junctions(read_raw(tmp_path / "tran.raw"), stress.run_devices(tmp_path))
+
+
+def test_junction_pfet_drain_above_well(tmp_path):
+    # xp1's drain and source (a) 0.32 V above its n-well (w): 0.32 V forward; the nfet's body p at -1 V.
+    value, comment = _junction_case(tmp_path, {"a": 2.0, "b": 1.0, "w": 1.68, "p": -1.0})
+    assert value == pytest.approx(0.32) and "xdut.xp1" in comment
+
+
+def test_junction_well_below_substrate(tmp_path):
+    # The n-well (w) at -0.2 V: 0.2 V forward against the p substrate at ground.
+    value, comment = _junction_case(tmp_path, {"a": -0.5, "b": 0.5, "w": -0.2, "p": -1.0})
+    assert value == pytest.approx(0.2) and comment.endswith("xdut.xp1 n-well (0.2 V forward)")
+
+
+def test_junction_all_reverse(tmp_path):
+    # Every junction reverse-biased: the figure is the least reverse bias, negative (nfet source at 0,
+    # body at -1 V).
+    value, _ = _junction_case(tmp_path, {"a": 1.0, "b": 1.5, "w": 3.0, "p": -1.0})
+    assert value == pytest.approx(-1.0)
+
+
+def test_junction_body_not_saved(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt amp a p\nxn1 a a 0 p sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n.ends\n")
+    (tmp_path / "run.sp").write_text("* title\n.include cells.spice\nxdut a p amp\n.end\n")
+    t = np.linspace(0, 1e-9, 11)
+    write_raw(tmp_path / "tran.raw", "synthetic junction case (not a simulation)", "Transient Analysis",
+              [("time", t), ("v(a)", np.ones_like(t))])
+    with pytest.raises(MeasureError, match=r"junction figure needs .*v\(p\)"):
+        stress.figures(tmp_path, read_raw(tmp_path / "tran.raw"))
 
 
 def test_missing_nodes_listed():
