@@ -44,14 +44,19 @@ XPvb vb b vsoff vdd sky130_fd_pr__pfet_g5v0d10v5 w=165 l=0.5 nf=11 ad=23.9 as=23
 XNvb vb b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRb xb vb vss sky130_fd_pr__res_high_po w=1.41 l=8.3
 * Local buffers: two inverters per bit; the second drives 6.4-9.6 mm of gate (about 13-19 pF), slowly,
-* which is fine since the band changes only in idle. Its n device is wide (200 um, about 11 ohm) because
-* an off switch's Cgd (about 2 pF) returns to vss through it: at 40 um the all-off bank's Q fell to 30.
+* which is fine since the band changes only in idle. Its n device is wide (400 um, about 5.5 ohm)
+* because an off switch's gate capacitance to its swinging node returns to vss through it: at 40 um
+* the all-off bank's Q fell to 30, and at 200 um (11 ohm) the port's swing still bounced the gate line
+* 0.41-0.44 V below vss at 1200 MHz (tt, ff_hot), forward-biasing this device's drain junction (review
+* R20; sim pa tt,ff_hot/1200, extracted: 0.413 and 0.435 V). At 400 um: 0.263 and 0.288 V, with
+* ff_hot 1200 MHz H3 -20.53 dBc against -20.21 and PAE 21.9 % against 21.6 %; the held gate gives
+* the off switch its full Vgs swing (stress 0.905 against 0.878 there, bit a's switch).
 XIa1n ab a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIa1p ab a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XIa2n ag ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=14 ad=29 as=29 pd=229 ps=229
+XIa2n ag ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=28 ad=58 as=58 pd=458 ps=458
 XIa2p ag ab vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=8 ad=14.5 as=14.5 pd=113 ps=113
 XIb1n bb b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIb1p bb b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XIb2n bg bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=14 ad=29 as=29 pd=229 ps=229
+XIb2n bg bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=28 ad=58 as=58 pd=458 ps=458
 XIb2p bg bb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=8 ad=14.5 as=14.5 pd=113 ps=113
 .ends bank_sec

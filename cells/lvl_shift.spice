@@ -24,6 +24,13 @@ XMN2 b inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 p
 * of fF (the other pfet's gate and the first buffer stage), which takes about 1 ns.
 XMP1 a b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP2 b a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Node a's capacitor: a pfet (2 x 2 um, gate on a, its diffusions and n-well at vdd), about 12 fF while a
+* is low. When in falls, XMN1's gate-drain capacitance kicks a, then held by nothing, below vss: 0.476 V
+* on a's own 10 fF or so, forward-biasing XMN1's drain junction (review R20; sim wake tt/1200, every
+* shifter). The capacitor shares that kick; it costs a slower rise of a through the 0.42 um XMP1, about
+* 1 ns of the 15 ns budget. Its gate is the node, so it adds no junction to a; while a is high
+* the device is off (depletion) and adds little.
+XCa vdd a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- vddd-absent reset ---
 * b's second pull-down, gated by a: with XMP2 it makes b a static inverter of a, so the latch is
 * decided by a alone. 2 um against the 0.42 um XMP2 puts that inverter's threshold low (about 1.1 V),

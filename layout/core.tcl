@@ -517,10 +517,11 @@ proc bank_sec {} {
     rect m3 109.5 [expr {$yn - 1.3}] 110.5 [expr {-50 - $re}]
     via via2 109.7 [expr {$yn - 1.2}] 110.3 [expr {$yn - 0.4}]
 
-    # buffers and off-node inverters: a at 20, 40, 60; b at 75, 92, 110
+    # buffers and off-node inverters: a at 5, 30, 60; b's off-node inverter at 110 (under its resistor),
+    # its buffers to the right of it at 125 and 150 (buffer 2's n device is 28 fingers wide)
     set ypsrc [expr {$yp - 15 / 2.0 - 1.01 - 4}]
-    bits_sec a 20 40 60 $swa(g4x) $swa(g4y) $yn $yp $vss1 $vdd2 $ypsrc
-    bits_sec b 75 92 110 $swb(g4x) $swb(g4y) $yn $yp $vss1 $vdd2 $ypsrc
+    bits_sec a 5 30 60 $swa(g4x) $swa(g4y) $yn $yp $vss1 $vdd2 $ypsrc
+    bits_sec b 125 150 110 $swb(g4x) $swb(g4y) $yn $yp $vss1 $vdd2 $ypsrc
     rect m3 59 [expr {$ypsrc - 0.5}] 111 [expr {$ypsrc + 0.5}]
 
     # ports (schematic order: out a b vsoff vdd vss)
@@ -541,7 +542,7 @@ proc bits_sec {n x1 x2 x3 g4x g4y yn yp vss1 vdd2 ypsrc} {
     inv $x1 $yn $yp 4 1 10 1 $vss1 $vdd2
     set t1 $::inv_trunk
     set ::inv1($n) $t1
-    inv $x2 $yn $yp 14.29 14 12.5 8 $vss1 $vdd2
+    inv $x2 $yn $yp 14.29 28 12.5 8 $vss1 $vdd2
     set t2 $::inv_trunk
     inv $x3 $yn $yp 4 1 15 11 $vss1 $vdd2 $ypsrc
     set t3 $::inv_trunk
@@ -552,7 +553,7 @@ proc bits_sec {n x1 x2 x3 g4x g4y yn yp vss1 vdd2 ypsrc} {
         via via1 [expr {$t + 0.1}] [expr {$yn - 1.2}] [expr {$t + 0.9}] [expr {$yn - 0.4}]
         rect m2 $t [expr {$yn - 3}] [expr {$t + 1}] [expr {$yn - 0.3}]
     }
-    rect m3 $t1 [expr {$yn - 3}] [expr {$t3 + 1}] [expr {$yn - 2}]
+    rect m3 [expr {min($t1, $t3)}] [expr {$yn - 3}] [expr {max($t1, $t3) + 1}] [expr {$yn - 2}]
     # ${n}b: buffer 1's output to buffer 2's gate trunk
     rect m2 [expr {$x1 - 0.5}] [expr {$yn - 5.5}] [expr {$t2 + 1}] [expr {$yn - 4.5}]
     via via1 [expr {$t2 + 0.1}] [expr {$yn - 5.4}] [expr {$t2 + 0.9}] [expr {$yn - 4.6}]
