@@ -446,3 +446,33 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   The cell's quiescent current over 20 samples at tt: 32.0-33.7 mA, against 31.6-34.1 before (sim
   bias tt/900 --samples 20). The schematic leaves keep their m (one draw for m copies). That is
   pessimistic, and it is kept.
+
+## 26. Junctions opened where stress did not look (review R20)
+- Failed: stress leaves the body out, so a forward-biased junction passed unseen. The new figure
+  (mirrortank.stress: jfwd_v, the largest forward bias of any MOS source or drain against its body,
+  and of any n-well against the substrate, over the run) read at 1200 MHz, on the extracted core
+  (sim pa C/1200, schematic leaves but the core): 0.413 V at tt, 0.435 V at ff_hot, 0.373 V at
+  ss_cold, 0.361 V at ff_cold, 0.324 V at ss_hot, every one at bank_sec's switch-gate buffer (the
+  drain of bit b's 200 um n device); and in the wake bench (sim wake tt/1200) 0.476 V at every level
+  shifter's latch node a. The project's rows allow 0.4 V (jfwd_pa, jfwd_wake, jfwd_sleep).
+- Cause 1: an off switch's gate capacitance to its swinging off node (about 2.4 V peak at the port)
+  returns to vss through the buffer's n device, 11 ohm at 200 um: the gate line bounces about 0.4 V
+  below vss each cycle.
+- Cause 2: when a shifter's input falls, XMN1's gate-drain capacitance kicks node a, then held by
+  nothing for a moment, below vss; a carries only some 10 fF.
+- Attempt 1 (not kept), on scratch copies of the drawn bank_sec's merged netlist and its schematic:
+  1 kohm of high poly in series with each switch's gate, so that the gate follows its channel
+  (bootstrapped) and the buffer's drain stays quiet. sim pa tt/1200: jfwd 0.214 V, 18.72 dBm, PAE
+  24.6 % (from 22.4: the gate line's loss goes away), stress 0.807, but H2 -24.3 dBc (from -26.6):
+  the floating gate lowers the off switch's capacitance and detunes the secondary. At ff_hot 1200 the
+  larger off-node swing took the off node itself 0.52 V below vss. A gate resistor needs the banks
+  retuned, which is the next step's trim and redrawn core.
+- Fix 1 (kept, drawn): buffer 2's n device 400 um (28 fingers, from 14); bit b's buffers moved to the
+  right of its off-node inverter to make room (layout/core.tcl). sim pa tt/1200 and ff_hot/1200 on the
+  extracted core: jfwd 0.263 and 0.288 V; ff_hot 1200 MHz H3 -20.53 dBc (from -20.21), PAE 21.9 %
+  (from 21.6 %), stress 0.905 (from 0.878: a firmly held gate gives bit a's off switch its full Vgs
+  swing), tt 1200 MHz H2 -25.9 dBc (from -26.6). signoff run signoff/core.toml: SIGNOFF PASS (DRC,
+  LVS, extraction, its row and its layout fault).
+- Fix 2 (kept): a 2 x 2 um pfet capacitor (gate on a, diffusions and n-well at vdd, about 12 fF while
+  a is low) on each shifter's latch node: sim wake tt/1200 no longer names a shifter (its worst
+  junction is then bias_gen's, which the bias's redesign replaced: note 27).
