@@ -71,13 +71,20 @@ model-records:
 # The model's parameter sets in the three bands at MODEL_CORNER (model/<corner>/mirrortank_rnm_set.svh, read by
 # the sequencer's sign-off bench through rtl/mirrortank_rnm_bands.sv): three model bench runs, gathered by
 # tools/rnm_set.py. The file is committed, with the command and the commit it was made at in its header.
+# The runs are pinned to the corner's own supply (tools/corner_vdd.py), where the bench characterises: the
+# rows model_pout_vdd36 and model_pout_vdd30 would otherwise add two supplies to each band. MODEL_SET_JOBS
+# runs at once (two ngspice processes each).
 MODEL_SET_RUN = build/model-set/spec/model
+MODEL_SET_JOBS ?= 3
 model-set: seq extracted
 	rm -rf build/model-set
-	signoff sim $(CONFIG) model -j 3 --corner $(MODEL_CORNER) --at band=700,900,1200 --samples 0 --out build/model-set
+	vdd=$$($(PYTHON) tools/corner_vdd.py $(MODEL_CORNER)) && \
+	signoff sim $(CONFIG) model -j $(MODEL_SET_JOBS) --corner $(MODEL_CORNER) --at band=700,900,1200 --at vdd=$$vdd \
+	  --samples 0 --out build/model-set && \
 	$(PYTHON) tools/rnm_set.py model/$(MODEL_CORNER)/mirrortank_rnm_set.svh \
-	  $(MODEL_SET_RUN)/$(MODEL_CORNER)_band_700.0 $(MODEL_SET_RUN)/$(MODEL_CORNER)_band_900.0 $(MODEL_SET_RUN)/$(MODEL_CORNER)_band_1200.0 \
-	  --run "signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --at band=700,900,1200 (make model-set), at commit $$(git describe --always --dirty)"
+	  $(MODEL_SET_RUN)/$(MODEL_CORNER)_band_700.0_vdd_$$vdd $(MODEL_SET_RUN)/$(MODEL_CORNER)_band_900.0_vdd_$$vdd \
+	  $(MODEL_SET_RUN)/$(MODEL_CORNER)_band_1200.0_vdd_$$vdd \
+	  --run "signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --at band=700,900,1200 --at vdd=$$vdd (make model-set), at commit $$(git describe --always --dirty)"
 
 core-png: layout
 	$${PYTHON_EXE:-python3} tools/core_png.py build/gds doc/img/core.png

@@ -1,6 +1,18 @@
 """The model bench: the real-number model (rtl/mirrortank_rnm.sv) against the transistors, at one corner.
 
-A command bench (signoff/mirrortank.toml, bench model). For the corner and band it is run at, in RUN_DIR:
+A command bench (signoff/mirrortank.toml, bench model). Two supplies are kept apart (review R19):
+
+  - the characterisation supply: the corner's own nominal vdd (tt 3.3, ss_hot and ss_cold 3.0, ff_cold
+    and ff_hot 3.6 V), read from the corner's [[corner]] table in the configuration (signoff/mirrortank.toml
+    and the files it includes), keyed by $SIGNOFF_CORNER, since the sign-off tool sets only the run's
+    supply ($SIGNOFF_VDD). The block decks (steps 1-2) run at it, so each corner's parameter set is the
+    same whatever supply a row judges it at.
+  - the judged supply: the run's ($SIGNOFF_VDD, which a row's `at = {vdd = ...}` moves). The model
+    (step 3) and the pa deck (step 4) run at it.
+
+At the corner's nominal supply the two coincide (rows model_pout, model_pout_bands); at the other end of
+the supply range (rows model_pout_vdd36, model_pout_vdd30) the model's supply law is judged against the
+transistors at a point where it was not characterised. For the corner and band it is run at, in RUN_DIR:
 
   1. model/gate (benches/model/gate.sp): in_match and the driver into the power cell's gate, the drain held
      at vdd, bias_gen live, full drive. Over the last 20 whole cycles: the gate's mean and harmonics,
@@ -8,22 +20,26 @@ A command bench (signoff/mirrortank.toml, bench model). For the corner and band 
   2. model/cell (benches/model/cell.sp): the cell driven at its gate with that waveform (mean and three
      harmonics) into the output network: an operating point (the cell's quiescent current ICQ), AC at f0,
      2 f0 and 3 f0 (Zd, the port's transfer H = v(rfout) / v(drain) at f0), and the transient, whose last 20
-     whole cycles give the drain's floor VKNEE, its fundamental (KAPPA = |Vd1| / (vdd - VKNEE)), the
+     whole cycles give the drain's floor VKNEE, its fundamental (KAPPA = |Vd1| / (vdd_char - VKNEE)), the
      knee resistance RKNEE = VKNEE |Zd| / |Vd1|, its harmonic content, the network's harmonic transfers
      at full swing (HV2_REL, HV3_REL: |Vo / Vd| at n f0 against f0) and the cell's DC current.
      Step 1's run also brings the blocks up from power-down at the sequencer's times: the envelope's
      time constants (measure_env).
-  3. The parameters go into RUN_DIR/mirrortank_rnm_params.svh; Icarus runs rtl/mirrortank_rnm_point.sv
-     (the sequencer wakes the model, which prints its settled figures).
+     Both decks run at the characterisation supply (each checks its supply source's level in the record).
+  3. The parameters (VDD_CHAR: the characterisation supply) go into RUN_DIR/mirrortank_rnm_params.svh;
+     Icarus runs rtl/mirrortank_rnm_point.sv at the judged supply (the sequencer wakes the model, which
+     prints its settled figures).
   4. The transistors: the pa bench's deck (benches/pa.sp, without the stress save list, which only the
-     stress figure needs), run here at the same corner and measured by mirrortank.pa. It runs beside
-     steps 1-2 (two ngspice processes at most).
+     stress figure needs), run here at the same corner and the judged supply, measured by mirrortank.pa.
+     It runs beside steps 1-2 (two ngspice processes at most).
 
 Figures: pout_err_db = |model pout - transistors' pout|, the model's and the transistors' pout_dbm, h2_dbc,
-h3_dbc and pdc_mw, and the derived parameters. Every deck includes $SIGNOFF_HEADER (models, corner,
-temperature, vdd, vddd, band) and $SIGNOFF_NETLIST (the blocks listed in the bench's cell key). A
-simulation that fails, a record that is not settled or not what it should be, or a model run that prints
-no figure is a refusal: no figure, non-zero exit.
+h3_dbc and pdc_mw, vdd_char_v and vdd_v (the two supplies), and the derived parameters. Every deck
+includes $SIGNOFF_HEADER (models, corner, temperature, vdd, vddd, band) and $SIGNOFF_NETLIST (the blocks
+listed in the bench's cell key); the .param lines appended after them set the deck's vdd (the block
+decks': the characterisation supply). A simulation that fails, a record that is not settled or not what
+it should be, a corner the configuration does not give or whose process is not $SIGNOFF_PROCESS, or a
+model run that prints no figure is a refusal: no figure, non-zero exit.
 """
 
 import cmath
@@ -32,6 +48,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -48,6 +65,8 @@ SETTLE = 0.01            # fundamentals and DC currents of the two last windows 
 MEAN_MATCH = 2e-3        # gate mean within 2 mV between the two windows
 RTL = ("rtl/mirrortank_rnm_point.sv", "rtl/mirrortank_rnm.sv", "rtl/seq.sv")
 PARAMS_FILE = "mirrortank_rnm_params.svh"
+CONFIG = ROOT / "signoff" / "mirrortank.toml"   # its includes hold the corners (signoff/mirrortank.limits.toml)
+SUPPLY_MATCH = 1e-6      # a block deck's supply source within 1 uV of the characterisation supply
 # The sequencer's times in benches/model/gate.sp (rtl/seq.sv: BIAS 6 and CASC 4 cycles of the 32 MHz clock).
 TB_S = 5e-9
 TCLK_S = 31.25e-9
@@ -76,6 +95,54 @@ def env_float(name):
     if not math.isfinite(value):
         raise MeasureError(f"${name} = {text!r} is not finite")
     return value
+
+
+def config_corners(config=CONFIG, seen=None):
+    """Every [[corner]] table of a configuration and the files it includes (paths from the project's root)."""
+    seen = set() if seen is None else seen
+    path = Path(config).resolve()
+    if path in seen:
+        raise MeasureError(f"{config}: included twice")
+    seen.add(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"cannot read {config}: {error}") from None
+    included = data.get("include", [])
+    corners = list(data.get("corner", []))
+    for name in [included] if isinstance(included, str) else included:
+        corners += config_corners(ROOT / name, seen)
+    return corners
+
+
+def corner_table(corner, config=CONFIG):
+    """The corner's [[corner]] table; a corner given other than once is a refusal."""
+    tables = [c for c in config_corners(config) if c.get("name") == corner]
+    if len(tables) != 1:
+        raise MeasureError(f"corner {corner!r} is given {len(tables)} times in {Path(config).name} and its includes")
+    return tables[0]
+
+
+def corner_supply(corner, process, config=CONFIG):
+    """The corner's nominal vdd, the characterisation supply: its [[corner]] table's vdd, which a row's
+    `at = {vdd = ...}` does not move (the sign-off tool sets only the run's supply, $SIGNOFF_VDD).
+    A corner not given once, or given with another process than $SIGNOFF_PROCESS, is a refusal."""
+    table = corner_table(corner, config)
+    if table.get("process") != process:
+        raise MeasureError(f"corner {corner!r} has process {table.get('process')!r} in the configuration, "
+                           f"$SIGNOFF_PROCESS is {process!r}")
+    vdd = table.get("vdd")
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not 0 < vdd < 10:
+        raise MeasureError(f"corner {corner!r} gives vdd {vdd!r}, not a supply in volts")
+    return float(vdd)
+
+
+def check_supply(plot, name, vdd_char, deck):
+    """The block deck's supply source sat at the characterisation supply (the appended .param took)."""
+    level = plot.vector(name).real
+    if np.max(np.abs(level - vdd_char)) > SUPPLY_MATCH:
+        raise MeasureError(f"{deck}: the supply ran at {level.min():.6g} to {level.max():.6g} V, not the "
+                           f"characterisation supply {vdd_char:.6g} V")
 
 
 def write_deck(template, path, header, netlist, params):
@@ -137,10 +204,11 @@ def settled(what, now, then, share=SETTLE):
                            f"(at most {share:.0%} apart)")
 
 
-def measure_gate(run_dir, f0, vdd):
+def measure_gate(run_dir, f0, vdd_char):
     plot = read_raw(Path(run_dir) / "gate.raw")
     names = ("vgb", "vcas", "vsoff", "idrv", "ibias", "icell")
-    plot.require(names)
+    plot.require(names + ("vsup",))
+    check_supply(plot, "vsup", vdd_char, "gate.sp")
     t, last, before, _ = windows(plot, f0, 2 * WINDOW + 100)
     x = {n: plot.vector(n).real for n in names}
     mean_g, vg = spectrum(t, x["vgb"], last, f0)
@@ -156,9 +224,9 @@ def measure_gate(run_dir, f0, vdd):
         if means[n] <= 0:
             raise MeasureError(f"{n} averages {means[n] * 1e3:.4g} mA: a supply current is positive")
         settled(f"{n}'s mean", means[n], means0[n])
-    if not 0.5 <= means["vcas"] <= vdd + 0.05:
+    if not 0.5 <= means["vcas"] <= vdd_char + 0.05:
         raise MeasureError(f"vcas averages {means['vcas']:.4g} V, outside 0.5 V to vdd")
-    if not 0.4 * vdd <= means["vsoff"] <= 0.9 * vdd:
+    if not 0.4 * vdd_char <= means["vsoff"] <= 0.9 * vdd_char:
         raise MeasureError(f"vsoff averages {means['vsoff']:.4g} V, not near 0.7 vdd")
     _, icell = spectrum(t, x["icell"], last, f0)
     _, icell0 = spectrum(t, x["icell"], before, f0)
@@ -169,7 +237,7 @@ def measure_gate(run_dir, f0, vdd):
     return {
         "vgm": mean_g, "vg1": abs(vg[1]), "vg2": abs(vg[2]), "vg3": abs(vg[3]), "pg2": phase[2], "pg3": phase[3],
         "vcm": means["vcas"], "vsm": means["vsoff"], "i1_sat": abs(icell[1]),
-        "pdrv_mw": 1e3 * vdd * means["idrv"], "pbias_mw": 1e3 * vdd * means["ibias"],
+        "pdrv_mw": 1e3 * vdd_char * means["idrv"], "pbias_mw": 1e3 * vdd_char * means["ibias"],
     }
 
 
@@ -242,7 +310,7 @@ def measure_env(run_dir, f0):
     return {**taus, "SAG": math.copysign(math.exp(intercept), sag_peak), "TAU_REC_NS": -1e9 / slope}
 
 
-def measure_cell(run_dir, f0, vdd):
+def measure_cell(run_dir, f0, vdd_char):
     op = read_raw(Path(run_dir) / "cell_op.raw")
     op.require(["icq"])
     icq = float(op.vector("icq").real[0])
@@ -258,7 +326,8 @@ def measure_cell(run_dir, f0, vdd):
     h = vt / zd
     plot = read_raw(Path(run_dir) / "cell.raw")
     names = ("vdrain", "vout", "icell")
-    plot.require(names)
+    plot.require(names + ("vsup",))
+    check_supply(plot, "vsup", vdd_char, "cell.sp")
     t, last, before, end = windows(plot, f0, 2 * WINDOW + 100)
     x = {n: plot.vector(n).real for n in names}
     mean_d, vd = spectrum(t, x["vdrain"], last, f0)
@@ -270,15 +339,15 @@ def measure_cell(run_dir, f0, vdd):
     if idc <= 0:
         raise MeasureError(f"the cell's drain current averages {idc * 1e3:.4g} mA")
     settled("the cell's DC current", idc, idc0)
-    if not 0.8 * vdd <= mean_d <= 1.02 * vdd:
-        raise MeasureError(f"the drain averages {mean_d:.4g} V against vdd {vdd:.4g} V (not the drain?)")
+    if not 0.8 * vdd_char <= mean_d <= 1.02 * vdd_char:
+        raise MeasureError(f"the drain averages {mean_d:.4g} V against vdd {vdd_char:.4g} V (not the drain?)")
     inside = (t >= last) & (t <= end)
     vmin = float(x["vdrain"][inside].min())
-    if not -0.5 < vmin < vdd:
+    if not -0.5 < vmin < vdd_char:
         raise MeasureError(f"the drain's floor is {vmin:.4g} V")
     v1 = abs(vd[1])
     return {
-        "icq": icq, "zd": zd, "h": h, "v1": v1, "vknee": vmin, "kappa": v1 / (vdd - vmin),
+        "icq": icq, "zd": zd, "h": h, "v1": v1, "vknee": vmin, "kappa": v1 / (vdd_char - vmin),
         "vd2_rel": abs(vd[2]) / v1, "vd3_rel": abs(vd[3]) / v1, "idc": idc,
         # The network's harmonic transfer in the transient (the banks' switches and varactor-free caps at
         # full swing), against its transfer at f0: |Vo(n f0) / Vd(n f0)| / |Vo(f0) / Vd(f0)|.
@@ -287,12 +356,13 @@ def measure_cell(run_dir, f0, vdd):
     }
 
 
-def model_params(gate, cell, envelope, vdd, band):
+def model_params(gate, cell, envelope, vdd_char, band):
+    """The model's parameters from the block decks run at the characterisation supply vdd_char."""
     zd1 = cell["zd"][0]
     rd = 1 / (1 / zd1).real
     h = cell["h"]
     return {
-        "BANK_A_P": band < 1000, "BANK_B_P": band < 800, "F0_MHZ": float(band), "VDD_CHAR": float(vdd),
+        "BANK_A_P": band < 1000, "BANK_B_P": band < 800, "F0_MHZ": float(band), "VDD_CHAR": float(vdd_char),
         "VKNEE": cell["vknee"], "RKNEE": cell["vknee"] * abs(zd1) / cell["v1"], "KAPPA": cell["kappa"],
         "I1_SAT": gate["i1_sat"],
         "VD2_REL": cell["vd2_rel"], "VD3_REL": cell["vd3_rel"],
@@ -310,19 +380,25 @@ def band_code(band):
     return "2'b00" if band < 800 else ("2'b01" if band < 1000 else "2'b10")
 
 
-def write_params(path, params, vdd, band, corner):
+def write_params(path, params, vdd_char, vdd, band, corner):
     """The parameter overrides as `MIRRORTANK_RNM_PARAMS (for rtl/mirrortank_rnm_point.sv) and, the same, as
     `MIRRORTANK_RNM_PARAMS_<band> (tools/rnm_set.py gathers three bands' into one set for
-    rtl/mirrortank_rnm_bands.sv)."""
+    rtl/mirrortank_rnm_bands.sv); `MIRRORTANK_RNM_VDD, the characterisation supply (the set's own, which
+    tools/rnm_set.py carries), and `MIRRORTANK_RNM_RUN_VDD, the judged supply the point bench runs the
+    model at."""
     def value(v):
         return f"1'b{int(v)}" if isinstance(v, bool) else f"{float(v):.9g}"
+    if float(params["VDD_CHAR"]) != float(vdd_char):
+        raise MeasureError(f"VDD_CHAR {params['VDD_CHAR']} is not the characterisation supply {vdd_char}")
     overrides = ", \\\n    ".join(f".{k}({value(v)})" for k, v in params.items())
     Path(path).write_text(
         f"// Written by the model bench (mirrortank.model) at corner {corner}, band {band:g} MHz; not committed.\n"
+        f"// Characterised at vdd {vdd_char:g} V (the corner's own); the model runs at vdd {vdd:g} V.\n"
         f"`define MIRRORTANK_RNM_PARAMS \\\n    {overrides}\n"
         f"`define MIRRORTANK_RNM_PARAMS_{band:.0f} \\\n    {overrides}\n"
         f"`define MIRRORTANK_RNM_BAND {band_code(band)}\n"
-        f"`define MIRRORTANK_RNM_VDD {vdd:.9g}\n")
+        f"`define MIRRORTANK_RNM_VDD {vdd_char:.9g}\n"
+        f"`define MIRRORTANK_RNM_RUN_VDD {vdd:.9g}\n")
 
 
 def run_model(run_dir):
@@ -366,29 +442,32 @@ def main(argv=None):
         f0 = band * 1e6
         header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
         vdd, vddd = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VDDD")
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        corner = env("SIGNOFF_CORNER")
+        vdd_char = corner_supply(corner, env("SIGNOFF_PROCESS"))
         for path in (header, netlist):
             if not Path(path).is_file():
                 raise MeasureError(f"{path} does not exist")
-        supplies = {"vdd": vdd, "vddd": vddd, "band": band}
-        pa_deck(run_dir / "pa.sp", header, netlist, supplies)
-        write_deck(ROOT / "benches/model/gate.sp", run_dir / "gate.sp", header, netlist, supplies)
+        # The pa deck at the judged supply (the run's); the block decks at the characterisation supply.
+        judged = {"vdd": vdd, "vddd": vddd, "band": band}
+        char = {"vdd": vdd_char, "vddd": vddd, "band": band}
+        pa_deck(run_dir / "pa.sp", header, netlist, judged)
+        write_deck(ROOT / "benches/model/gate.sp", run_dir / "gate.sp", header, netlist, char)
         transistors = start(run_dir / "pa.sp", run_dir)
         try:
             finish(*start(run_dir / "gate.sp", run_dir), run_dir / "gate.sp")
-            gate = measure_gate(run_dir, f0, vdd)
+            gate = measure_gate(run_dir, f0, vdd_char)
             envelope = measure_env(run_dir, f0)
             drive = {k: gate[k] for k in ("vgm", "vg1", "vg2", "vg3", "pg2", "pg3", "vcm", "vsm")}
-            write_deck(ROOT / "benches/model/cell.sp", run_dir / "cell.sp", header, netlist, {**supplies, **drive})
+            write_deck(ROOT / "benches/model/cell.sp", run_dir / "cell.sp", header, netlist, {**char, **drive})
             finish(*start(run_dir / "cell.sp", run_dir), run_dir / "cell.sp")
-            cell = measure_cell(run_dir, f0, vdd)
+            cell = measure_cell(run_dir, f0, vdd_char)
         except BaseException:
             transistors[0].kill()      # our own child, by its handle
             transistors[0].wait()
             transistors[1].close()
             raise
-        params = model_params(gate, cell, envelope, vdd, band)
-        write_params(run_dir / PARAMS_FILE, params, vdd, band, corner)
+        params = model_params(gate, cell, envelope, vdd_char, band)
+        write_params(run_dir / PARAMS_FILE, params, vdd_char, vdd, band, corner)
         model = run_model(run_dir)
         finish(*transistors, run_dir / "pa.sp")
         tr, _ = pa.measure(read_raw(run_dir / "pa.raw"), f0)
@@ -399,10 +478,11 @@ def main(argv=None):
             "model_h3_dbc": model["h3_dbc"], "tr_h3_dbc": tr["h3_dbc"],
             "model_pdc_mw": model["pdc_mw"], "tr_pdc_mw": tr["pdc_mw"],
             "model_wake_ns": model["wake_ns"],
+            "vdd_char_v": vdd_char, "vdd_v": vdd,
             "cell_pout_dbm": cell["pout_cell_dbm"],
             "vknee_v": params["VKNEE"], "kappa": params["KAPPA"], "i1_sat_ma": 1e3 * params["I1_SAT"],
             "rknee_ohm": params["RKNEE"],
-            "v1i_v": params["I1_SAT"] * params["ZD_MAG"],
+            "v1i_v": params["I1_SAT"] * (vdd / vdd_char) * params["ZD_MAG"],
             "v1v_v": params["KAPPA"] * vdd / (1 + params["KAPPA"] * params["RKNEE"] / params["ZD_MAG"]),
             "zd_ohm": params["ZD_MAG"], "rd_ohm": params["RD"], "eta_net": params["ETA_NET"],
             "gate_v1_v": gate["vg1"], "gate_mean_v": gate["vgm"], "vcas_v": gate["vcm"],
@@ -410,7 +490,8 @@ def main(argv=None):
             "sag": params["SAG"], "tau_rec_ns": params["TAU_REC_NS"],
         }
         limit = "current" if figures["v1i_v"] < figures["v1v_v"] else "knee"
-        comments = [f"model: corner {corner}, {band:g} MHz, vdd {vdd:g} V: the drain fundamental is {limit}-limited "
+        comments = [f"model: corner {corner}, {band:g} MHz, characterised at vdd {vdd_char:g} V, judged at vdd {vdd:g} V: "
+                    f"the drain fundamental is {limit}-limited "
                     f"(knee {figures['v1v_v']:.4g} V, current {figures['v1i_v']:.4g} V); parameters in {PARAMS_FILE}"]
         return figures, comments
 

@@ -4,9 +4,12 @@
 // third harmonics, the supply power and the output envelope (0 to 1 of its settled amplitude). It models
 // the band it was characterised at (bank code BANK_A_P, BANK_B_P); with another bank code it drops
 // valid and reports no output. The model bench (mirrortank.model) derives every parameter from
-// simulations of the blocks at one corner and band, and writes them as an include file of parameter
-// overrides; the defaults below are only placeholders of the right order, and no figure of them is a
-// result.
+// simulations of the blocks at one corner and band, at the corner's own nominal supply VDD_CHAR (tt 3.3,
+// ss 3.0, ff 3.6 V), and writes them as an include file of parameter overrides; the defaults below are
+// only placeholders of the right order, and no figure of them is a result. The laws in vdd below carry
+// the set to any supply; the bench judges them against the transistors at the other end of the supply
+// range (rows model_pout_vdd36 and model_pout_vdd30: 3.6 V at the 3.0 V corners, 3.0 V at the 3.6 V ones,
+// both at tt), where nothing was characterised (review R19).
 //
 // The equations, at supply vdd, with the amplifier on and settled:
 //
@@ -54,7 +57,7 @@ module mirrortank_rnm #(
     parameter bit  BANK_A_P        = 1'b1,
     parameter bit  BANK_B_P        = 1'b0,
     parameter real F0_MHZ          = 900.0,
-    parameter real VDD_CHAR        = 3.3,      // supply of the characterisation (V)
+    parameter real VDD_CHAR        = 3.3,      // supply of the characterisation, the corner's nominal (V)
     // Drain
     parameter real VKNEE           = 0.3,      // the drain's floor at VDD_CHAR (V), for the record
     parameter real RKNEE           = 3.3,      // knee resistance: floor / fundamental current (ohm)

@@ -8,7 +8,8 @@
 //
 // The parameters come from mirrortank_rnm_params.svh, written by the model bench into its run folder
 // (iverilog -I RUN_DIR): `MIRRORTANK_RNM_PARAMS (the parameter overrides), `MIRRORTANK_RNM_BAND (the
-// band code) and `MIRRORTANK_RNM_VDD (the corner's supply).
+// band code) and `MIRRORTANK_RNM_RUN_VDD (the supply the run judges the model at, the sign-off run's;
+// the parameters were characterised at the corner's own, `MIRRORTANK_RNM_VDD = VDD_CHAR).
 
 `timescale 1ns / 1ps
 `include "mirrortank_rnm_params.svh"
@@ -22,7 +23,7 @@ module mirrortank_rnm_point;
   logic en = 1'b0;
   logic [1:0] band = `MIRRORTANK_RNM_BAND;
   logic bias_en, fc, cas_en, drv_en, bank_a, bank_b, active;
-  real vdd = `MIRRORTANK_RNM_VDD;
+  real vdd = `MIRRORTANK_RNM_RUN_VDD;
   real pout_dbm, psat_dbm, h2_dbc, h3_dbc, pdc_mw, env;
   logic valid;
 

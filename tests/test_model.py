@@ -3,6 +3,15 @@
 - test_model_equations: made-up block figures through model_params, the include file and Icarus; the
   model's figures equal the equations of rtl/mirrortank_rnm.sv worked here in Python.
 - test_current_limit: with a small gate-limited current the drain fundamental is I1_SAT |Zd|.
+- test_model_off_supply: a set characterised at 3.3 V and run at 3.0 and 3.6 V gives the equations
+  at the run's supply, with VDD_CHAR the characterisation supply (review R19).
+- test_corner_supply, test_corner_supply_refusals: the characterisation supply is the corner's own vdd
+  from the configuration's [[corner]] tables; an unknown corner or another process is a refusal.
+- test_block_supply_checked: a block record whose supply source is not the characterisation supply
+  is a refusal.
+- test_corner_vdd_tool: tools/corner_vdd.py prints that supply for make model-set, and fails on no corner.
+- test_params_file_supplies: the include file carries the characterisation supply (MIRRORTANK_RNM_VDD,
+  which tools/rnm_set.py reads) apart from the run's (MIRRORTANK_RNM_RUN_VDD).
 - test_wrong_band_refused: a parameter set whose bank code is not the band given is a refusal.
 - test_envelope_fit: a made-up record of the blocks coming up (lags of known time constants) gives
   those time constants, the drive's sag and its recovery back; a bias that never starts is refused.
@@ -37,7 +46,8 @@ def _expected(params, vdd):
     v1v = params["KAPPA"] * vdd / (1 + params["KAPPA"] * params["RKNEE"] / params["ZD_MAG"])
     v1 = min(v1v, params["I1_SAT"] * vdd / params["VDD_CHAR"] * params["ZD_MAG"])
     pout = params["ETA_NET"] * v1 ** 2 / (2 * params["RD"])
-    pdc = vdd * params["IDC_PER_I1"] * v1 / params["ZD_MAG"] + 1e-3 * (params["PDRV_MW"] + params["PBIAS_MW"])
+    pdc = (vdd * params["IDC_PER_I1"] * v1 / params["ZD_MAG"]
+           + 1e-3 * (params["PDRV_MW"] + params["PBIAS_MW"]) * (vdd / params["VDD_CHAR"]) ** 2)
     return {"pout_dbm": 10 * math.log10(pout / 1e-3), "pdc_mw": 1e3 * pdc, "v1": v1,
             "h2_dbc": 20 * math.log10(params["VD2_REL"] * params["HV2_REL"]),
             "h3_dbc": 20 * math.log10(params["VD3_REL"] * params["HV3_REL"])}
@@ -52,9 +62,9 @@ def iverilog():
 ENVELOPE = {"TAU_FC_NS": 9.5, "TAU_CAS_NS": 20.0, "TAU_DRV_NS": 1.3, "SAG": 0.03, "TAU_REC_NS": 27.0}
 
 
-def _run(tmp_path, gate, cell, band=900, code_band=None):
+def _run(tmp_path, gate, cell, band=900, code_band=None, vdd=VDD):
     params = model.model_params(gate, cell, ENVELOPE, VDD, band if code_band is None else code_band)
-    model.write_params(tmp_path / model.PARAMS_FILE, params, VDD, band, "test")
+    model.write_params(tmp_path / model.PARAMS_FILE, params, VDD, vdd, band, "test")
     return params, model.run_model(tmp_path)
 
 
@@ -74,6 +84,54 @@ def test_current_limit(tmp_path, iverilog):
     expected = _expected(params, VDD)
     assert expected["v1"] == pytest.approx(0.05 * abs(cell["zd"][0]), rel=1e-9)
     assert figures["pout_dbm"] == pytest.approx(expected["pout_dbm"], abs=1e-4)
+
+
+@pytest.mark.parametrize("vdd", [3.0, 3.6])
+def test_model_off_supply(tmp_path, iverilog, vdd):
+    gate, cell = _blocks()
+    params, figures = _run(tmp_path, gate, cell, vdd=vdd)
+    assert params["VDD_CHAR"] == VDD
+    expected = _expected(params, vdd)
+    assert expected["v1"] != pytest.approx(cell["v1"], rel=1e-3)       # not the characterised point
+    for name in ("pout_dbm", "pdc_mw"):
+        assert figures[name] == pytest.approx(expected[name], abs=1e-4), name
+
+
+def test_corner_supply():
+    got = {c: model.corner_supply(c, p) for c, p in
+           (("tt", "tt"), ("ss_hot", "ss"), ("ss_cold", "ss"), ("ff_cold", "ff"), ("ff_hot", "ff"))}
+    assert got == {"tt": 3.3, "ss_hot": 3.0, "ss_cold": 3.0, "ff_cold": 3.6, "ff_hot": 3.6}
+
+
+def test_corner_supply_refusals(tmp_path):
+    with pytest.raises(MeasureError, match="given 0 times"):
+        model.corner_supply("tt_lowv", "tt")
+    with pytest.raises(MeasureError, match="process"):
+        model.corner_supply("ss_hot", "ff")
+    config = tmp_path / "c.toml"
+    config.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
+    with pytest.raises(MeasureError, match="not a supply"):
+        model.corner_supply("tt", "tt", config)
+
+
+def test_block_supply_checked(tmp_path):
+    t = np.linspace(0, 1e-9, 11)
+    write_raw(tmp_path / "x.raw", "made up", "Transient Analysis", [("time", t), ("vsup", np.full(11, 3.6))])
+    plot = model.read_raw(tmp_path / "x.raw")
+    model.check_supply(plot, "vsup", 3.6, "x.sp")
+    with pytest.raises(MeasureError, match="not the characterisation supply 3.3"):
+        model.check_supply(plot, "vsup", 3.3, "x.sp")
+
+
+def test_params_file_supplies(tmp_path):
+    gate, cell = _blocks()
+    params = model.model_params(gate, cell, ENVELOPE, VDD, 900)
+    model.write_params(tmp_path / model.PARAMS_FILE, params, VDD, 3.6, 900, "test")
+    text = (tmp_path / model.PARAMS_FILE).read_text()
+    assert "`define MIRRORTANK_RNM_VDD 3.3\n" in text and "`define MIRRORTANK_RNM_RUN_VDD 3.6\n" in text
+    assert ".VDD_CHAR(3.3)" in text
+    with pytest.raises(MeasureError, match="characterisation supply"):
+        model.write_params(tmp_path / model.PARAMS_FILE, params, 3.0, 3.6, 900, "test")
 
 
 def test_wrong_band_refused(tmp_path, iverilog):
@@ -127,3 +185,14 @@ def test_envelope_without_bias_refused(tmp_path):
     _gate_record(tmp_path, 900e6, 9.5e-9, 20e-9, 0.4e-9, 0.03, 27e-9, bias_step=0.0)
     with pytest.raises(MeasureError, match="bias_en does not start the bias"):
         model.measure_env(tmp_path, 900e6)
+
+
+def test_corner_vdd_tool():
+    """tools/corner_vdd.py (make model-set's supply) prints the corner's own vdd, and fails on no corner."""
+    import subprocess
+    import sys
+    tool = [sys.executable, str(model.ROOT / "tools" / "corner_vdd.py")]
+    got = subprocess.run(tool + ["ss_cold"], capture_output=True, text=True)
+    assert got.returncode == 0 and got.stdout.strip() == "3.0"
+    bad = subprocess.run(tool + ["nowhere"], capture_output=True, text=True)
+    assert bad.returncode != 0 and bad.stdout == ""

@@ -102,6 +102,9 @@ def main(argv):
     logic = []
     for row, what in (("model_pout", "the model's output power against the transistors, 900 MHz (dB)"),
                       ("model_pout_bands", "likewise, 700 and 1200 MHz (dB)"),
+                      ("model_pout_vdd36", "likewise at vdd 3.6 V, characterised at the corner's own supply, "
+                                           "900 MHz (dB)"),
+                      ("model_pout_vdd30", "likewise at vdd 3.0 V (dB)"),
                       ("seq_failures", "failed checks of the sequencer's bench and proof"),
                       ("seq_band_hold", "band changes reaching the banks while active"),
                       ("seq_model_wake", "the longest wake-up on the model's envelope in the sequencer's bench, "

@@ -5,7 +5,8 @@
 Each RUN_* is a model bench run folder (signoff sim ... model --corner C --at band=B), holding the
 mirrortank_rnm_params.svh that mirrortank.model wrote there. OUT (model/<corner>/mirrortank_rnm_set.svh,
 read by rtl/mirrortank_rnm_bands.sv) gets `MIRRORTANK_RNM_PARAMS_700, _900 and _1200 and the supply
-`MIRRORTANK_RNM_VDD. It refuses folders from different corners or supplies, a band missing or given
+`MIRRORTANK_RNM_VDD, the characterisation supply (the corner's own; each run's file carries it apart
+from the supply the run judged the model at, which a set does not need). It refuses folders from different corners or supplies, a band missing or given
 twice, and a file that is not the bench's. `make model-set` runs the three benches and this.
 """
 

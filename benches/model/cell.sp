@@ -11,7 +11,9 @@
 * as the zd bench): Zd and the port's transfer rfout / drain. Then the
 * transient: 200 cycles (the banks' off nodes settle in about 0.2 us from their operating point);
 * the measure checks the last 20 whole cycles against the 20 before them. Step T/200 for the FFT.
-* mirrortank.model appends the header, the netlist and the .param lines (those below are defaults).
+* mirrortank.model appends the header, the netlist and the .param lines (those below are defaults); its
+* vdd is the characterisation supply, the corner's own nominal vdd, as model/gate's (review R19); vsup,
+* the primary's supply source, shows the bench that it took.
 .param vdd=3.3 vddd=1.8 band=900
 .param vgm=1.05 vg1=1.3 vg2=0 vg3=0 pg2=0 pg3=0 vcm=3.3 vsm=2.3
 .param f0={band*1e6} tper={1/(band*1e6)} va={band<1000?vdd:0} vb={band<800?vdd:0}
@@ -37,7 +39,7 @@ Xt drain vdd_prim rfout 0 xfmr k=0.79
 Rload rfout 0 50
 Iinj 0 drain dc 0 ac 1
 
-.save v(drain) v(rfout) i(vpd) i(vprim) i(vbank)
+.save v(drain) v(rfout) v(vdd_prim) i(vpd) i(vprim) i(vbank)
 .ac lin 3 {f0} {3*f0}
 .tran {tper/200} {200*tper} 0 {tper/200}
 
@@ -59,6 +61,7 @@ let vout = v(rfout)
 let icell = i(vpd)
 let iprim = -i(vprim)
 let ibank = -i(vbank)
-write cell.raw vdrain vout icell iprim ibank
+let vsup = v(vdd_prim)
+write cell.raw vdrain vout icell iprim ibank vsup
 .endc
 .end

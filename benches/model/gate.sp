@@ -11,7 +11,9 @@
 * its step with up to some 65 ns (ss_hot, 1200 MHz: 200 cycles left it 8.5 mV apart over the last two
 * windows, 2 mV allowed); the measure checks the last 20 whole cycles against the 20 before them.
 * mirrortank.model appends the sign-off header (models, corner, temperature), the netlist of the
-* blocks, and .param lines for vdd, vddd and band; the defaults here are for running by hand.
+* blocks, and .param lines for vdd, vddd and band; the defaults here are for running by hand. Its vdd is
+* the characterisation supply, the corner's own nominal vdd, whatever supply the run judges the model at
+* (review R19); vsup, the cell's supply source, shows the bench that it took.
 .param vdd=3.3 vddd=1.8 band=900
 .param f0={band*1e6} tper={1/(band*1e6)} va={band<1000?vdd:0}
 .param tclk=31.25n tb=5n tc={tb+6*tclk} td={tb+10*tclk}
@@ -32,7 +34,7 @@ Xdrv drv_in drv_out bias_en cas_en drv_en bank_a vdd_drv 0 driver
 Xpa vdd_cell drv_out vgb vcas 0 pa_cell
 Xbias vgb vcas vsoff bias_en fc cas_en vdd_bias 0 bias_gen
 
-.save v(vgb) v(vcas) v(vsoff) v(drv_out) i(vdrvs) i(vbias) i(vcell)
+.save v(vgb) v(vcas) v(vsoff) v(drv_out) v(vdd_cell) i(vdrvs) i(vbias) i(vcell)
 .tran {tper/100} {td+320n} 0 {tper/100}
 
 .control
@@ -41,7 +43,8 @@ run
 let idrv = -i(vdrvs)
 let ibias = -i(vbias)
 let icell = -i(vcell)
+let vsup = v(vdd_cell)
 set filetype=binary
-write gate.raw v(vgb) v(vcas) v(vsoff) v(drv_out) idrv ibias icell
+write gate.raw v(vgb) v(vcas) v(vsoff) v(drv_out) idrv ibias icell vsup
 .endc
 .end
