@@ -475,4 +475,26 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   LVS, extraction, its row and its layout fault).
 - Fix 2 (kept): a 2 x 2 um pfet capacitor (gate on a, diffusions and n-well at vdd, about 12 fF while
   a is low) on each shifter's latch node: sim wake tt/1200 no longer names a shifter (its worst
-  junction is then bias_gen's, which the bias's redesign replaced: note 27).
+  junction is then bias_gen's, which the bias's redesign replaced: note 28).
+
+## 27. The model was judged only where it was characterised (review R19)
+- Failed: the model bench took KAPPA and RKNEE from the cell transient at the very corner, band and
+  supply of the judged pa run, so the model's V1 was that transient's fundamental (tt 900: model
+  18.8002 dBm, cell bench 18.7999). model_pout compared two transistor benches; the model's laws in
+  vdd (V1 through the knee resistance, I1_SAT and the driver's and bias's power scaled with vdd or
+  vdd squared) were never judged.
+- Cause: the bench used the run's supply ($SIGNOFF_VDD) for the block decks as well, and the sign-off
+  tool gives a command bench no nominal supply (a scratch command bench's environment: SIGNOFF_CORNER,
+  _PROCESS, _TEMP, _VDD, _VDDD, _BAND and the paths).
+- Fix: the block decks run at the corner's own vdd, read from its [[corner]] table in the
+  configuration by $SIGNOFF_CORNER and checked against $SIGNOFF_PROCESS; each record carries its supply
+  source, and the bench refuses one that is not that supply. The model and the pa deck run at the run's
+  supply. New rows model_pout_vdd36 (tt, ss_hot, ss_cold) and model_pout_vdd30 (tt, ff_cold, ff_hot) at
+  900 MHz. Model minus transistors at the far supply (sim model C/900 --at vdd=V, on the circuits
+  before notes 28 and 29): tt +0.24 dB at 3.6 V and +0.35 dB at 3.0 V; ss_hot +0.08 and ss_cold -0.30
+  dB at 3.6 V; ff_cold +0.28 and ff_hot +0.50 dB at 3.0 V. The supply law holds within 1 dB unchanged;
+  going down to 3.0 V the transistors lose 0.3-0.5 dB more than the law says (ff_hot: 2.08 against
+  1.58 dB), so the least margin is at ff_hot 3.0 V.
+- Open: R19's second temperature is not judged (the model has no temperature law: each corner's set
+  holds its own temperature), nor the model's H2 away from its characterised supply (tt 3.6 V: the
+  model's -36.4 dBc against the transistors' -47.9).
