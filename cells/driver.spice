@@ -2,6 +2,11 @@
 * drives the power cell's gate through the cell's coupling cap. The enables are at vdd level.
 * The last stage is sized for edges of about a quarter period into the gate at 1200 MHz (review R1), so
 * the gate sees a sine-like swing and the bottom device conducts over a class-AB angle set by vgb.
+* Sized for typical silicon at 105 C and 3.0 V at 1200 MHz (review R17, design note 26): there the chain
+* ahead of the last stage, not the last stage, set the gate's swing (stage 2's output 1.73 V p-p and
+* stage 3's top 2.24 V against a 2.9 V rail, gate 1.36 V p-p, 15.65 dBm, PAE 17.8 %). Figures below are
+* `signoff sim signoff/mirrortank.toml pa` runs on the extracted core at tt, 3.0 V, 105 C, 1200 MHz
+* unless named otherwise (note 26).
 *
 * Start without a kick on the gate. The gate's coupling cap sees the driver output's average; if that
 * average stepped when the driver starts (from a clamp at vss to mid-rail), the step would reach vgb and
@@ -17,45 +22,69 @@
 * nanosecond, and the clamp takes the output to vss as bias_en falls: a step down, which only speeds the
 * fall of vgb that bias_gen already starts.
 .subckt driver in out bias_en cas_en drv_en bank_a vdd vss
-* Input coupling: 2 pF against the first inverter's 0.2 pF passes 90% of the input swing.
+* Input coupling: 2 pF against the first inverter's 0.4 pF passes about 85% of the input swing (g1
+* 0.995 V p-p against 1.026 V with the 8/20 um first stage, note 26).
 XCin in g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=16.4 m=2
 * Self-bias: 20 kohm from output to input holds the first inverter at its switching point; with the
 * 2 pF coupling cap the corner is 4 MHz, far below the band; it settles within the CASC step.
 XRfb g1 o1 vss sky130_fd_pr__res_high_po w=0.35 l=21
-* Stage 1, self-biased amplifier: the p device 2.5 times the n to balance the kit's mobilities.
-XM1n o1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XM1p o1 g1 vr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=23 ps=23
-* Stage 2: the same size, so stage 1 sees a light load and keeps its small-signal gain at 1.2 GHz.
-XM2n o2 o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XM2p o2 o1 vr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=23 ps=23
-* Stage 3: taper of 6 (1.5 times step 1's, with the last stage; corner study: scaling stage 3 by 2 or
-* more collapsed the chain, the first stages could not drive it).
-XM3n o3 o2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 nf=4 ad=6.96 as=6.96 pd=54 ps=54
-XM3p o3 o2 vr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=8 ad=17.4 as=17.4 pd=130 ps=130
+* Stage 1, self-biased amplifier: the p device 2.5 times the n to balance the kit's mobilities. 16/40 um
+* (twice step 2's) so that it swings the doubled stage 2: with 8/20 um before a 16/40 um stage 2 its
+* output fell from 2.49 to 1.86 V p-p (note 26, attempt 1).
+XM1n o1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=33.2 ps=33.2
+XM1p o1 g1 vr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=5.8 pd=46 ps=46
+* Stage 2: the same size as stage 1, so stage 1 keeps its gain at 1.2 GHz; 16/40 um because at 8/20 um it
+* could not swing stage 3 at 105 C (o2 1.73 V p-p; doubled alone: 2.16 V p-p, 15.65 -> 16.09 dBm, PAE
+* 17.8 -> 19.2 %; tripled alone: 16.04 dBm, stage 1 then the limit; note 26, attempt 1).
+XM2n o2 o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=33.2 ps=33.2
+XM2p o2 o1 vr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=5.8 pd=46 ps=46
+* Stage 3: 72/180 um, a taper of 4.5 from stage 2 and about 4 to the last stage (corner study: scaling
+* stage 3 alone by 2 or more collapsed the chain, the first stages could not drive it). With stages 1-2
+* doubled, 1.5 times its old 48/120 um gave 16.34 dBm, PAE 19.4 % (stage 2 alone doubled: 16.09, 19.2 %);
+* twice, with the last stage 1.5 times, 16.84 dBm but PAE 19.0 % and H2 -27.9 dBc; its p device at
+* 240 um (with a 302 um last n device and the tripled header) 16.05 dBm, PAE 19.7 %, o2 loaded; note
+* 26, attempt 1.
+XM3n o3 o2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=0.5 nf=4 ad=10.44 as=10.44 pd=81 ps=81
+XM3p o3 o2 vr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 nf=8 ad=26.1 as=26.1 pd=195 ps=195
 * Last stage: drives the 2.25 mm cell's gate (about 4.5 pF through the coupling cap) with edges near a
 * quarter period at 1200 MHz. The n side is the lever (corner study, finding 3): at ss_hot a weak n
-* device and footer could not pull the gate down, so the n device is 216 um, three times step 1's and
-* near the p device's 270 um (1.5 times); in the clean-clone CI run of step 2 the gate swings 1.84 V
-* p-p at 900 MHz and 1.22 V at 1200 MHz at ss_hot (the corner study asked 1.9 and 1.3 V), with 29-33 mW
-* of driver there, 41-55 mW at tt and 49-75 mW at ff_cold.
+* device and footer could not pull the gate down, so the n device is 216 um, near the p device's 270 um
+* (candidate D). A larger n device makes the stage n-strong: the output stays low longer, the gate's
+* mean (held by vgb) sits under narrower, taller crests and PAE at 105 C rises, but at ff_cold, where
+* the chain swings rail to rail, the same asymmetry raises H2 (note 26, attempt 3; tripled header and
+* footer): n 302 um: tt 3.0 V 105 C 1200 MHz 16.58 dBm, PAE 20.03 %, but ff_cold 700 MHz H2 -24.82 dBc
+* (900 MHz -25.73); 259 um: 16.59 dBm, 19.97 %, ff_cold 700 MHz -25.27 dBc; 216 um: 16.58 dBm, 19.81 %,
+* ff_cold 700 MHz -25.85 dBc (-25.9 before this change). The p device at 216 um: 15.99 dBm,
+* 19.2 % (with the header doubled). Kept at 216 um: the H2 row holds its margin.
 XM4n out o3 vs4 vss sky130_fd_pr__nfet_g5v0d10v5 w=216 l=0.5 nf=14 ad=31.3 as=31.3 pd=232 ps=232
 XM4p out o3 vr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=270 l=0.5 nf=18 ad=39.2 as=39.2 pd=290 ps=290
 * Rails. Stages 1-2 have a rail of their own (vr1): on a rail shared with the last stage, its current,
 * modulated after three stages of gain, came back into the self-biased first stage, and the input showed
-* a negative resistance at low frequency (-370 ohm at 100 kHz, |S11| above 1). 40 um (about 120 ohm)
-* carries their 1-2 mA; 4 pF decouples it.
-XMh1 vr1 cb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46 ps=46
+* a negative resistance at low frequency (-370 ohm at 100 kHz, |S11| above 1). 80 um, scaled with
+* stages 1-2 (with 40 um under the doubled stage 2 the rail sat at 2.73 V mean against 2.81 V, tt 3.0 V
+* 105 C 1200 MHz); 4 pF decouples it.
+XMh1 vr1 cb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=11.6 as=11.6 pd=92 ps=92
 XCr1 vr1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
-* Stage 3's rail: 120 um (about 40 ohm) for its 3-5 mA; 4 pF.
-XMh3 vr3 cb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=8 ad=17.4 as=17.4 pd=130 ps=130
+* Stage 3's rail: 180 um, scaled with stage 3 (its rail 2.85 V mean at tt 3.0 V 105 C 1200 MHz, 2.83 V
+* before with 120 um under 48/120 um); 4 pF.
+XMh3 vr3 cb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 nf=8 ad=26.1 as=26.1 pd=195 ps=195
 XCr3 vr3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
-* Last stage's header: 900 um of pfet (about 5 ohm), scaled with the p device; 20 pF on its rail
-* carries the edge currents.
-XMh4 vr4 db vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
+* Last stage's header: 2700 um of pfet (about 1.7 ohm at 27 C), three instances of 900 um (the kit's
+* models stop at 1.01 mm a device); 20 pF on its rail carries the edge currents. Header and footer
+* cost 0.5 dB at 1200 MHz (note 12), more at 105 C, where their resistance rises: at 900 um each the
+* rail dipped 0.15 V and the footer's node rose 0.1 V at the crests; doubled: 16.34 -> 16.51 dBm, PAE
+* 19.4 -> 19.7 %; tripled: 16.58 dBm, 19.8 % (note 26, attempt 2). They are
+* switches held on through ON and carry no signal: they add no driver power.
+XMh4a vr4 db vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
+XMh4b vr4 db vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
+XMh4c vr4 db vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
 XCr4 vr4 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
-* Last stage's footer: 900 um of nfet (about 2.5 ohm), in series with its 216 um n device (10 ohm): it
-* carries the pull-down that the gate needs at ss_hot (corner study, finding 3).
-XMf4 vs4 dg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
+* Last stage's footer: 2700 um of nfet (about 0.8 ohm at 27 C), three instances of 900 um, in series with
+* its 216 um n device (10 ohm): it carries the pull-down that the gate needs at ss_hot (corner study,
+* finding 3); tripled with the header (above).
+XMf4a vs4 dg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
+XMf4b vs4 dg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
+XMf4c vs4 dg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
 * Hold divider, on in BIAS and CASC only (standby = bias_en and not drv_en): 3.33 k over 2.73 k from vdd
 * (0.45 vdd, Thevenin 1.5 k; 0.54 mA for at most 10 clocks) moves the output and the 20 pF coupling cap
 * with 1.5 k x 20 pF = 30 ns, well inside the 187 ns BIAS step. It holds the output at its running
@@ -82,18 +111,23 @@ XIap ban bank_a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 * Power-down clamp: holds the coupling cap's driver side at vss when bias_en is low.
 XMcl out bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * Enable logic (static CMOS at vdd, no standing current):
-* cb = not cas_en (headers of stages 1-3); db = not drv_en (last stage's header): its 60 um p device
-* opens that header within a nanosecond; bb = not bias_en (clamp); sbb = not standby, sby = standby.
+* cb = not cas_en (headers of stages 1-3); db = not drv_en (last stage's header): 72/180 um, three times
+* step 2's with the tripled header, so that its p device still opens that header within about a
+* nanosecond; bb = not bias_en (clamp); sbb = not standby, sby = standby.
 XIcn cb cas_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIcp cb cas_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XIdn db drv_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.5 as=3.5 pd=27.5 ps=27.5
-XIdp db drv_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=8.7 as=8.7 pd=65.2 ps=65.2
-* dg = not db (the footer's gate), the mirror of db's inverter (its p device charges the footer's 2 pF
-* as db's n device discharges the header's): header and footer close together. With the footer on
-* drv_en itself it closed about 1 ns before the header, the output fell to vss for a cycle and the gate
-* dipped to -0.39 V (sim wake tt/900: one cycle's mean of vgb 1.1 V low, review R13's figure).
-XIgn dg db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.5 as=3.5 pd=27.5 ps=27.5
-XIgp dg db vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=8.7 as=8.7 pd=65.2 ps=65.2
+XIdn db drv_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=0.5 nf=6 ad=10.44 as=10.44 pd=82.5 ps=82.5
+XIdp db drv_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 nf=12 ad=26.1 as=26.1 pd=195.6 ps=195.6
+* dg = not db (the footer's gate), the mirror of db's inverter and tripled with it (its p device charges
+* the footer's 6 pF as db's n device discharges the header's): header and footer close together. Its p
+* device is 360 um, twice the mirror's: dg starts to rise as the header opens (both are pfets on db), and
+* with 180 um the tripled header closed about 0.4 ns before the footer and recharged its rail (sagged to
+* 0.94 V in CASC) first: the output rose for a cycle and gate_step read 458 mV at tt 900 MHz, against
+* 161 mV with 360 um (133 mV before this change; sim wake tt/900, note 26). With
+* the footer on drv_en itself it closed about 1 ns before the header, the output fell to vss for a cycle
+* and the gate dipped to -0.39 V (sim wake tt/900: one cycle's mean of vgb 1.1 V low, review R13's figure).
+XIgn dg db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=0.5 nf=6 ad=10.44 as=10.44 pd=82.5 ps=82.5
+XIgp dg db vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=360 l=0.5 nf=24 ad=52.2 as=52.2 pd=391 ps=391
 XIbn bb bias_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIbp bb bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * sbb = nand(bias_en, db)
