@@ -16,6 +16,10 @@
 * holds its value while the gate's 25 pF charges through the large resistor (25 ns).
 * Power-down pulls vgb and vcas down through RC paths of at least 20 ns (review R5); every branch is off.
 * vsoff: 0.7 vdd from switched dividers, on with bias_en and strong while fc is high (review R11).
+* Open (review R15, R16): both corner flags are one-step comparators, not latched; between the corners
+* the bias steps (ff, 3.6 V, 5-15 C) and the hot-fast flag follows the supply. Three scratch tries at
+* continuous laws missed the corner study's curve (design note 28); the rows between the corners and
+* beside the trips are the project's, and their misses are on the pending list.
 .subckt bias_gen vgb vcas vsoff bias_en fc cas_en vdd vss
 * Enable inverters.
 XIbn bb bias_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,8 +46,11 @@ XPoff2 pg2 bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.5
 XNoff2 nb bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Cold-fast detector: a pnp's Veb (process-flat, -1.9 mV/K) on a cell-type nfet of 10 um against a
 * threshold current mirrored from the reference: cold raises Veb faster than the nfet's threshold, and ff
-* lowers the threshold, so only at ff_cold does the nfet win (c 0.7 V there, within 0.4 V of vdd at the
-* other four corners, sim of bias_gen alone). c low = cold-fast.
+* lowers the threshold, so only at ff_cold does the nfet win (c 0.7 V there, sim of bias_gen alone;
+* at ff_hot it sits at 2.975 V on 3.6 V, 0.6 V under vdd, by the design review, "Review of steps 2 and 3"). c low =
+* cold-fast. It is a comparator and it is not latched: at ff and 3.6 V it crosses mid-rail between 5 and
+* 15 C, where vgb steps 0.82 -> 1.06 V and vcas 1.88 -> 2.38 V (review R15); the continuous laws that
+* would replace it are not built (design note 28), and the rows beside its trip stay on the pending list.
 XMPq e3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XQ3 vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XMS c e3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -88,13 +95,22 @@ XMgd gfc gfm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XRg vr vgb vss sky130_fd_pr__res_high_po w=1.41 l=3.4
 * Replica node decoupling: 5 pF shunts what RF passes the large resistor.
 XCr vr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+* Keepers of the switched mirrors' drains (nfm, nv1, nv2), on in power-down: when bias_en falls, pg2
+* rises to vdd and its gate-drain capacitance kicked these floating drains 0.42 V above vdd, forward-
+* biasing the mirrors' drain junctions (review R20; sim wake tt/1200, the junction figure). 4 um each
+* holds them at vdd; with bias_en high they are off.
+XKfm nfm bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKv1 nv1 bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKv2 nv2 bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Power-down of the replica node: vgb follows through the large resistor.
 XMpg vr bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 *
-* Hot-fast detector: vdd divided to vfx (0.75 V at tt; 0.82 V at 3.6 V, 0.68 V at 3.0 V) on a 10 um
-* cell-type nfet against a threshold current from the reference: only at ff_hot (low threshold, high vdd)
-* does the nfet win. c2 low = hot-fast. The flag follows the process and the supply, not the supply alone:
-* a supply comparator on a reference of this cell's own was tried and left about 30 mV of margin.
+* Hot-fast detector (review R16: it reads the supply more than the process; it trips above about -10 C
+* at ff 3.6 V, 82 C at ff 3.0 V, 18 C at tt 3.6 V and 58 C at ss 3.6 V, by the design review, "Review of steps 2 and 3"):
+* vdd divided to vfx (0.75 V at tt; 0.82 V at 3.6 V, 0.68 V at 3.0 V) on a 10 um
+* cell-type nfet against a threshold current from the reference: it was meant to trip at ff_hot alone
+* (low threshold, high vdd), but it trips at 3.6 V on every process once warm enough (above), and at ff
+* 3.0 V only near 105 C. c2 low = hot-fast. Not replaced yet (design note 28).
 XPdv ndv bb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRfa ndv vfx vss sky130_fd_pr__res_high_po w=0.35 l=300
 XRfb vfx vss vss sky130_fd_pr__res_high_po w=0.35 l=88

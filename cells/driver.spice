@@ -2,11 +2,11 @@
 * drives the power cell's gate through the cell's coupling cap. The enables are at vdd level.
 * The last stage is sized for edges of about a quarter period into the gate at 1200 MHz (review R1), so
 * the gate sees a sine-like swing and the bottom device conducts over a class-AB angle set by vgb.
-* Sized for typical silicon at 105 C and 3.0 V at 1200 MHz (review R17, design note 26): there the chain
+* Sized for typical silicon at 105 C and 3.0 V at 1200 MHz (review R17, design note 29): there the chain
 * ahead of the last stage, not the last stage, set the gate's swing (stage 2's output 1.73 V p-p and
 * stage 3's top 2.24 V against a 2.9 V rail, gate 1.36 V p-p, 15.65 dBm, PAE 17.8 %). Figures below are
 * `signoff sim signoff/mirrortank.toml pa` runs on the extracted core at tt, 3.0 V, 105 C, 1200 MHz
-* unless named otherwise (note 26).
+* unless named otherwise (design note 29).
 *
 * Start without a kick on the gate. The gate's coupling cap sees the driver output's average; if that
 * average stepped when the driver starts (from a clamp at vss to mid-rail), the step would reach vgb and
@@ -23,27 +23,27 @@
 * fall of vgb that bias_gen already starts.
 .subckt driver in out bias_en cas_en drv_en bank_a vdd vss
 * Input coupling: 2 pF against the first inverter's 0.4 pF passes about 85% of the input swing (g1
-* 0.995 V p-p against 1.026 V with the 8/20 um first stage, note 26).
+* 0.995 V p-p against 1.026 V with the 8/20 um first stage, design note 29).
 XCin in g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=16.4 m=2
 * Self-bias: 20 kohm from output to input holds the first inverter at its switching point; with the
 * 2 pF coupling cap the corner is 4 MHz, far below the band; it settles within the CASC step.
 XRfb g1 o1 vss sky130_fd_pr__res_high_po w=0.35 l=21
 * Stage 1, self-biased amplifier: the p device 2.5 times the n to balance the kit's mobilities. 16/40 um
 * (twice step 2's) so that it swings the doubled stage 2: with 8/20 um before a 16/40 um stage 2 its
-* output fell from 2.49 to 1.86 V p-p (note 26, attempt 1).
+* output fell from 2.49 to 1.86 V p-p (design note 29, attempt 1).
 XM1n o1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=33.2 ps=33.2
 XM1p o1 g1 vr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=5.8 pd=46 ps=46
 * Stage 2: the same size as stage 1, so stage 1 keeps its gain at 1.2 GHz; 16/40 um because at 8/20 um it
 * could not swing stage 3 at 105 C (o2 1.73 V p-p; doubled alone: 2.16 V p-p, 15.65 -> 16.09 dBm, PAE
-* 17.8 -> 19.2 %; tripled alone: 16.04 dBm, stage 1 then the limit; note 26, attempt 1).
+* 17.8 -> 19.2 %; tripled alone: 16.04 dBm, stage 1 then the limit; design note 29, attempt 1).
 XM2n o2 o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=33.2 ps=33.2
 XM2p o2 o1 vr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=5.8 pd=46 ps=46
 * Stage 3: 72/180 um, a taper of 4.5 from stage 2 and about 4 to the last stage (corner study: scaling
 * stage 3 alone by 2 or more collapsed the chain, the first stages could not drive it). With stages 1-2
 * doubled, 1.5 times its old 48/120 um gave 16.34 dBm, PAE 19.4 % (stage 2 alone doubled: 16.09, 19.2 %);
 * twice, with the last stage 1.5 times, 16.84 dBm but PAE 19.0 % and H2 -27.9 dBc; its p device at
-* 240 um (with a 302 um last n device and the tripled header) 16.05 dBm, PAE 19.7 %, o2 loaded; note
-* 26, attempt 1.
+* 240 um (with a 302 um last n device and the tripled header) 16.05 dBm, PAE 19.7 %, o2 loaded; design note
+* 29, attempt 1.
 XM3n o3 o2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=0.5 nf=4 ad=10.44 as=10.44 pd=81 ps=81
 XM3p o3 o2 vr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 nf=8 ad=26.1 as=26.1 pd=195 ps=195
 * Last stage: drives the 2.25 mm cell's gate (about 4.5 pF through the coupling cap) with edges near a
@@ -51,7 +51,7 @@ XM3p o3 o2 vr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 nf=8 ad=26.1 as=26.1
 * device and footer could not pull the gate down, so the n device is 216 um, near the p device's 270 um
 * (candidate D). A larger n device makes the stage n-strong: the output stays low longer, the gate's
 * mean (held by vgb) sits under narrower, taller crests and PAE at 105 C rises, but at ff_cold, where
-* the chain swings rail to rail, the same asymmetry raises H2 (note 26, attempt 3; tripled header and
+* the chain swings rail to rail, the same asymmetry raises H2 (design note 29, attempt 3; tripled header and
 * footer): n 302 um: tt 3.0 V 105 C 1200 MHz 16.58 dBm, PAE 20.03 %, but ff_cold 700 MHz H2 -24.82 dBc
 * (900 MHz -25.73); 259 um: 16.59 dBm, 19.97 %, ff_cold 700 MHz -25.27 dBc; 216 um: 16.58 dBm, 19.81 %,
 * ff_cold 700 MHz -25.85 dBc (-25.9 before this change). The p device at 216 um: 15.99 dBm,
@@ -73,7 +73,7 @@ XCr3 vr3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 * models stop at 1.01 mm a device); 20 pF on its rail carries the edge currents. Header and footer
 * cost 0.5 dB at 1200 MHz (note 12), more at 105 C, where their resistance rises: at 900 um each the
 * rail dipped 0.15 V and the footer's node rose 0.1 V at the crests; doubled: 16.34 -> 16.51 dBm, PAE
-* 19.4 -> 19.7 %; tripled: 16.58 dBm, 19.8 % (note 26, attempt 2). They are
+* 19.4 -> 19.7 %; tripled: 16.58 dBm, 19.8 % (design note 29, attempt 2). They are
 * switches held on through ON and carry no signal: they add no driver power.
 XMh4a vr4 db vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
 XMh4b vr4 db vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
@@ -123,7 +123,7 @@ XIdp db drv_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 nf=12 ad=26.1 as
 * device is 360 um, twice the mirror's: dg starts to rise as the header opens (both are pfets on db), and
 * with 180 um the tripled header closed about 0.4 ns before the footer and recharged its rail (sagged to
 * 0.94 V in CASC) first: the output rose for a cycle and gate_step read 458 mV at tt 900 MHz, against
-* 161 mV with 360 um (133 mV before this change; sim wake tt/900, note 26). With
+* 161 mV with 360 um (133 mV before this change; sim wake tt/900, design note 29). With
 * the footer on drv_en itself it closed about 1 ns before the header, the output fell to vss for a cycle
 * and the gate dipped to -0.39 V (sim wake tt/900: one cycle's mean of vgb 1.1 V low, review R13's figure).
 XIgn dg db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=0.5 nf=6 ad=10.44 as=10.44 pd=82.5 ps=82.5
