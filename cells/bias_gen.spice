@@ -102,6 +102,14 @@ XCr vr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 XKfm nfm bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKv1 nv1 bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKv2 nv2 bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Inner nodes of the flag logic's nand gates (ng1, nf1, nu, ns, nh1): a level shifter's fast edge on the
+* upper device's gate kicked each, a few fF, 0.25-0.42 V below vss when bias_en and cas_en fell (review
+* R20; sim wake tt/1200: nu 0.424 V forward). 32 fF of MIM on each shares the kick.
+XCk1 ng1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCk2 nf1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCk3 nu vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCk4 ns vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCk5 nh1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * Power-down of the replica node: vgb follows through the large resistor.
 XMpg vr bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 *

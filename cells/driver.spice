@@ -85,6 +85,12 @@ XCr4 vr4 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 XMf4a vs4 dg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
 XMf4b vs4 dg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
 XMf4c vs4 dg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=131 as=131 pd=918 ps=918
+* Footer node keeper: 20 um from vs4 to vss in power-down (bb high). When the footer's gate fell at
+* power-down, its 2700 um of gate-drain capacitance kicked the floating vs4 0.55 V below vss (review
+* R20; sim wake ff_cold/1200). Not on db: held at vss before drv_en, vs4 gave the last stage a harder
+* start, and the start's kick took bank_sec's off node to 5.77 V (stress 1.13, sim pa tt/900 at 3.6 V
+* and -40 C, against 1.02 without the keeper).
+XMk4 vs4 bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=23 ps=23
 * Hold divider, on in BIAS and CASC only (standby = bias_en and not drv_en): 3.33 k over 2.73 k from vdd
 * (0.45 vdd, Thevenin 1.5 k; 0.54 mA for at most 10 clocks) moves the output and the 20 pF coupling cap
 * with 1.5 k x 20 pF = 30 ns, well inside the 187 ns BIAS step. It holds the output at its running
@@ -105,6 +111,12 @@ XMdn nd2 sby vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 
 XRx out nx1 vss sky130_fd_pr__res_high_po w=0.35 l=23.3
 XMx1 nx1 sby nx2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMx2 nx2 ban vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The off switches' inner nodes (nd2, nx1, nx2) float in ON; sby's edge at drv_en kicked them 0.3-0.58 V
+* below vss through the switches' gate capacitance (review R20; sim pa tt/900 at 3.6 V and -40 C: nx2
+* 0.582 V forward). 32 fF of MIM on each shares the kick.
+XCk1 nd2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCk2 nx1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCk3 nx2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * ban = not bank_a
 XIan ban bank_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIap ban bank_a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -474,8 +474,17 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   swing), tt 1200 MHz H2 -25.9 dBc (from -26.6). signoff run signoff/core.toml: SIGNOFF PASS (DRC,
   LVS, extraction, its row and its layout fault).
 - Fix 2 (kept): a 2 x 2 um pfet capacitor (gate on a, diffusions and n-well at vdd, about 12 fF while
-  a is low) on each shifter's latch node: sim wake tt/1200 no longer names a shifter (its worst
-  junction is then bias_gen's, which the bias's redesign replaced: note 28).
+  a is low) on each shifter's latch node: sim wake tt/1200 no longer names a shifter.
+- Then, one after the other, each the next worst (sim wake tt/1200 and ff_cold/1200, sim pa
+  tt/900 at 3.6 V and -40 C): bias_gen's switched mirrors' drains (nfm, nv1, nv2), floating in
+  power-down, kicked 0.42 V over vdd as pg2 rose (fix: 4 um pfet keepers on bias_en); the inner nodes
+  of bias_gen's nand gates, kicked 0.25-0.42 V under vss by the level shifters' fast edges (fix: 32 fF
+  of MIM on each); the driver's hold-divider switch nodes, kicked 0.3-0.58 V under vss by sby's edge
+  at drv_en (fix: 32 fF on each); the driver's footer node vs4, kicked 0.55 V under vss when the
+  footer's gate fell at power-down (fix: a 20 um keeper on bb). A first keeper on db held vs4 at vss
+  before drv_en and hardened the last stage's start: bank_sec's off node reached 5.77 V in the first
+  cycles and stress read 1.13 (sim pa tt/900 at 3.6 V and -40 C, against 1.02); the keeper on bb is
+  off until power-down.
 
 ## 27. The model was judged only where it was characterised (review R19)
 - Failed: the model bench took KAPPA and RKNEE from the cell transient at the very corner, band and
@@ -498,3 +507,73 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
 - Open: R19's second temperature is not judged (the model has no temperature law: each corner's set
   holds its own temperature), nor the model's H2 away from its characterised supply (tt 3.6 V: the
   model's -36.4 dBc against the transistors' -47.9).
+
+## 28. The bias steps between the corners (review R15, R16; open, three attempts)
+- Failed (the design review's runs, "Review of steps 2 and 3"): bias_gen's two corner flags are
+  one-step comparators and not latched. At ff and 3.6 V the cold-fast flag crosses between 5 and 15 C:
+  vgb 0.82 -> 1.06 V and vcas 1.88 -> 2.38 V (pa ff 3.6 V 20 C 900 MHz: H3 -18.6 dBc). The hot-fast
+  flag reads the supply: it trips at 3.6 V on every process once warm (above about -10 C at ff, 18 C at
+  tt, 58 C at ss) and at ff 3.0 V only near 82 C, so ff at 3.0 V and 50 C keeps vcas at vdd (H2 -23.4,
+  H3 -19.5 dBc at 700 MHz) and tt at 3.6 V and -40 C keeps vcas at 3.6 V. The bias bench here
+  (sim bias ff_cold/900 --at vdd=3.6,3.0 --at temp=-40..105, on the circuits of this step) shows the
+  same: at 3.6 V vgb 0.869 V at 10 C and 1.043 V at 25 C, the cell's current 8.5 then 39.9 mA.
+- Cause: the corner study's curve (vgb 1.10 at ss, 1.055 at tt, 1.01 at ff_hot, 0.82 at ff_cold;
+  vcas at vdd at ss and tt, 2.29 V at ff_hot, 1.96 V at ff_cold) asks the bias to tell fast from
+  typical silicon by some 1 V of vcas and 0.2 V of vgb, and to fall at ff both cold and hot; a
+  replica's own voltages differ by about a tenth of that between the processes.
+- Attempts, each on a scratch copy of bias_gen, judged first on the bias alone (a DC temperature
+  sweep of bias_gen at ff, tt and ss, 3.0 and 3.6 V, and sim bias at the corners), none taken on to
+  the pa bench because each already missed the curve there:
+  1. vcas from the replica stack at every corner (the 840 um feed always on, the supply as its
+     ceiling), and the replica extension opened by degrees (its source through a 200 um nfet whose
+     gate is a Veb sensor's current into a resistor): vcas 2.42 V at ff_cold (the stack rises cold, the
+     curve asks 1.96 V), and 2.32 / 2.31 V at ss_hot / tt at 3.0 V (sim bias) and 2.39 V at tt 3.3 V
+     20 C (the DC sweep), where the curve asks vdd (the corner study: vcas 1.8 V at ss_hot cost
+     2.8 dB); the stack hardly tells the processes apart (2.36 V at ff 3.6 V 20 C). The extension
+     stayed off (the sensor's 12 uA at ff_cold gave 0.32 V on its 26 kohm).
+  2. vcas = vdd - 1 kohm x min(200 (I_s - I0), Imax) from the Veb sensor (40 um), with a dead zone
+     I0 from the reference: vcas 2.26 V at ff 3.6 V -40 C but 3.47 V at ff 3.6 V 95 C (target about
+     2.3 V), since the Veb sensor's current halves from -40 to 95 C while the reference's dead zone
+     grows; with a resistive dead zone across the diode instead, 2.51 -> 3.24 V over the same range.
+     tt and ss kept vcas at vdd, as they should. The extension, from its own dead zone and 150 kohm:
+     vgb 0.846 V at ff 3.6 V -40 C, 0.974 V at -25 C, 1.077 V at -10 C: continuous but steep, and
+     0.85 V-class only at the very cold end.
+  3. The same with a second sensor summed in, an nfet on vdd divided to 0.227 vdd (rising hot and with
+     the supply): ff 3.6 V 2.92 V at -40 C and 2.08 V at 95 C (the cold end now too high), and ss at
+     3.0 V 95 C 2.88 V, tt at 3.0 V 95 C 2.71 V, tt 3.3 V 27 C 3.08 V: vcas falls where the curve
+     (and the rows at ss_hot and at tt 3.0 V 105 C, already thin) ask vdd.
+- Where this leaves the design: the flags stay, their comments now say what they do between the
+  corners, and the project's rows between the corners and beside both trip points run at every band;
+  their misses are on the pending list. The law left to try is a sensor whose current is flat in
+  temperature and steep in process (a gate bias with Vth's temperature coefficient), or the flags
+  latched in BIAS with hysteresis once both sides of each trip are shown to pass.
+
+## 29. Typical silicon at 105 C and 3.0 V short at 1200 MHz (review R17; PAE open, three attempts)
+- Failed: sim pa tt/1200 --at temp=105 --at vdd=3.0 gave 15.65 dBm and PAE 17.8 % (gate 1.36 V p-p);
+  900 MHz PAE 20.9 %.
+- Cause: the stages ahead of the last one. Stage 2 (8/20 um) swung 1.73 V p-p into stage 3, and
+  stage 3's output topped at 2.24 V against a 2.9 V rail, so the last stage's n side was under-driven
+  and its output stayed above 0.65 V; the header and footer (900 um each) dropped 0.15 / 0.1 V at the
+  crests. The last stage's n device 1.5 times alone: 15.77 dBm, 18.0 %.
+- Attempts (tt, 3.0 V, 105 C, 1200 MHz; Pout, PAE; scratch runs of the pa bench on edited copies of
+  the driver, extracted core):
+  1. The taper: stage 2 doubled 16.09 dBm, 19.2 %; tripled 16.04 (stage 1 then the limit); stage 2
+     doubled and stage 3 1.5 times 16.20, 19.0 %; stages 1-2 doubled and stage 3 1.5 times 16.34,
+     19.4 %; with stage 3 doubled and the last stage 1.5 times 16.84, 19.0 % and H2 -27.9 dBc.
+  2. The header and footer's on-resistance: doubled 16.51, 19.7 %; tripled 16.58, 19.8 %. Driver
+     power at ff_cold 1200 MHz 74.9 -> 84.5 mW, H3 -20.30 dBc, stress 0.916 there.
+  3. The last stage's n side, with the tripled header and footer: 302 um 16.58 dBm, 20.03 %, but
+     ff_cold 700 MHz H2 -24.82 dBc (a row met today); 259 um 19.97 %, ff_cold 700 MHz -25.27 dBc. An
+     n-strong stage narrows the gate's crests about its held mean, which helps PAE hot, but the same
+     asymmetry raises H2 at ff_cold, where the chain swings rail to rail. Kept at 216 um.
+- Also found: the tripled header recharged its sagged rail about 0.4 ns before the footer closed, and
+  gate_step at tt 900 read 458 mV; with the footer inverter's p device at 360 um it read 161-209 mV
+  (133 before; the row is on the pending list).
+- Kept: stages 1-2 16/40 um, stage 3 72/180 um, header and footer 3 x 900 um each, their enable
+  inverters tripled (the footer's p 360 um). Helper runs on the core before note 26's buffer change:
+  tt 3.0 V 105 C 16.58 dBm / 19.81 % at 1200 MHz and 16.95 / 21.16 % at 900 MHz; ss_hot 1200 MHz
+  16.01 dBm (from 14.36) and 17.6 % (from 14.4); ff_cold 1200 MHz 84.5 mW of driver; tt 1200 MHz
+  18.65 dBm, 22.45 %; wake tt/900 0.450 us. The CI run's figures are in the README.
+- Left: PAE at tt, 3.0 V, 105 C, 1200 MHz stays 0.2 points short. The lever left is strength that
+  grows with temperature alone (an n share set by a continuous law), so that H2 at ff_cold keeps its
+  margin.
