@@ -16,6 +16,15 @@ flow, its proof and a sign-off bench in which it drives the real-number model of
 bands; the model has its bench against the transistors at every corner and band. The datasheet
 (doc/datasheet.md) is generated from the CI run below. What is not met is in `signoff/pending`.
 
+Step 4 (the rows across the whole domain, review R15 to R22) is built in part: the specification's pa
+limits run as the project's rows at five points between and beside the corners (tt at 3.0 V and
+105 C, tt at 3.6 V and -40 C, ff at 3.0 V and 40 C, ff at 3.6 V and 10 C, tt at 3.6 V and 20 C) in
+every band; every junction's forward bias is a figure (jfwd_v) with rows on pa, wake and sleep; the
+model is judged at the far end of the supply from its characterisation; the driver swings the gate
+at 1200 MHz hot and at 3.0 V. The bias keeps its two one-step corner flags: three scratch tries at
+continuous laws missed the corner study's curve, and the rows between the corners that they fail are
+on `signoff/pending` (design notes, "The bias steps between the corners").
+
 ## Block diagram
 
 ```
@@ -35,13 +44,13 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 | block | file | what |
 |---|---|---|
 | in_match | cells/in_match.spice | 52 ohm poly shunt to an AC ground, 30 ohm stabilising series resistor |
-| driver | cells/driver.spice | AC-coupled self-biased inverter and a tapered chain (L 0.5 um), last stage n 216 / p 270 um; the last stage is tri-stated and its output held at its running average until ON, its header and footer close together, so the gate does not step |
+| driver | cells/driver.spice | AC-coupled self-biased inverter and a tapered chain (L 0.5 um): stages 1-2 16/40 um, stage 3 72/180 um, last stage n 216 / p 270 um behind a 2.7 mm header and footer; the last stage is tri-stated and its output held at its running average until ON, its header and footer close together, so the gate does not step |
 | pa_cell | cells/pa_cell.spice | cascode of two 2.25 mm nfet_g5v0d10v5, 20 pF gate coupling, 20 pF cascode decoupling (drawn) |
 | bank_pri | cells/bank_pri.spice | fixed + bit a + bit b MIM sections; two series switches each, upper gate at vdd (drawn) |
-| bank_sec | cells/bank_sec.spice | the same across the secondary; one switch each, off node charged to vsoff through a per-bit inverter (drawn) |
+| bank_sec | cells/bank_sec.spice | the same across the secondary; one switch each, off node charged to vsoff through a per-bit inverter; a 400 um gate-line buffer n device, so the port's swing does not bounce the gate line under vss (drawn) |
 | xfmr | cells/xfmr.spice | L1, L2, k, each winding R = 2 pi f0 L / 8 for the band in use |
-| bias_gen | cells/bias_gen.spice | replica mirror of the cell's device for vgb with two corner flags (cold-fast, hot-fast), vcas from a replica stack at the fast corners, fast charge by a fourfold current and replica; vsoff 0.7 vdd from two dividers; RC power-down paths of 23 and 40 ns |
-| lvl_shift | cells/lvl_shift.spice | vddd to vdd, g5v0d10v5 only, output low with its input low or vddd absent |
+| bias_gen | cells/bias_gen.spice | replica mirror of the cell's device for vgb with two corner flags (cold-fast, hot-fast; one-step comparators, not latched: review R15, R16 open), vcas from a replica stack at the fast corners, fast charge by a fourfold current and replica; vsoff 0.7 vdd from two dividers; RC power-down paths of 23 and 40 ns; keepers and inner-node capacitors against junction kicks |
+| lvl_shift | cells/lvl_shift.spice | vddd to vdd, g5v0d10v5 only, output low with its input low or vddd absent; a 12 fF capacitor on the latch node against the input edge's kick |
 | seq | rtl/seq.sv | IDLE, LOAD, BIAS, CASC, ON at 32 MHz; band latched only while idle; the kit's clock gate (dlclkp_1) stops every flop in power-down |
 | mirrortank | cells/mirrortank.spice | the top level that every deck includes (never listed as a cell) |
 
@@ -136,8 +145,9 @@ margins it leaves: H3 -20.2 dBc at ff_hot 1200 MHz and output 16.03 dBm at ss_ho
 
 For comparison, the pa and zd benches with every leaf from its schematic (`signoff sim
 signoff/mirrortank.toml pa --schematic --samples 0 --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at
-band=700,900,1200`, and `zd --schematic` at the five corners, on commit 9cd2e3f, whose circuits
-are those of the CI run; the same figures as on 29466b7). A sim run judges nothing: these are
+band=700,900,1200`, and `zd --schematic` at the five corners, on commit 9cd2e3f: the circuits
+before step 4, since when the driver, bank_sec's gate-line buffer, the level shifters and bias_gen
+have changed; not rerun on this step's circuits). A sim run judges nothing: these are
 figures, not sign-off. The banks are placed for the drawn core (design notes, "The extracted core
 detuned the output network" and "H3 and H2 at the fast corners and the network placed for the drawn
 core"), so the schematic core, without the drain's 0.93 pF of wiring and the off nodes' capacitance,
@@ -223,6 +233,6 @@ a run's spec/ folder. CI (`.ci/run`) installs what it uses and calls `make test`
   CI run, the schematic core, the model, sequencer and flow figures, the drawn core, what stays unmet
   (generated by tools/datasheet.py from its template and the run).
 - "mirrortank: design notes" (doc/): each design failure met, its cause and its fix.
-- "mirrortank: review table" (doc/): the review findings R1 to R14, the test or run that covers each,
+- "mirrortank: review table" (doc/): the review findings R1 to R22, the test or run that covers each,
   and whether it is built. "mirrortank: second design review" (doc/): the second review's cases.
 - `signoff/pending`: every figure not met and every part not built yet, with its reason.
