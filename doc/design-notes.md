@@ -577,3 +577,37 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
 - Left: PAE at tt, 3.0 V, 105 C, 1200 MHz stays 0.2 points short. The lever left is strength that
   grows with temperature alone (an n share set by a continuous law), so that H2 at ff_cold keeps its
   margin.
+
+## 30. short2 at 1200 MHz after the gate-line buffers (review R20)
+- Failed: sim zd ss_cold,ss_hot/1200 (extracted core) gave zd2 0.2526 and 0.2504 (row short2_1200, 0.25
+  at most; 0.241 after note 20), and sim pa ss_cold/1200 H2 -24.77 dBc (row h2_1200, -25 at most).
+- Cause: bank_sec's gate-line buffers at 400 um (note 26) hold the off switches' gates to vss more
+  firmly, which moved the off switches' capacitance: the 1200 MHz secondary, every switch off, sits
+  lower. With the step-3 driver it read 0.2508, so the bank is most of it. The ss corners are the MIM's
+  high corner, where the zero lies furthest below 2 f0.
+- Attempts, each a scratch run with a fixed section's length changed in the cell and in its merged
+  extracted netlist alike (zd2 at ss_cold / ss_hot 1200 MHz; the pa figures at their corner's own
+  temperature and supply, `--at temp=T --at vdd=V`):
+  1. The secondary's fixed section 0.48 pF smaller (l 18.6) 0.2256 / 0.2242, 0.48 pF larger (l 22.6)
+     0.2836 / 0.2809; the primary's 0.12 pF smaller (l 15.8) 0.2479 / 0.2459, larger (l 19.8) 0.2574 /
+     0.2551: the secondary moves zd2 more for the H3 it costs (note 20), and the primary's lengthening
+     costs zd3 (3.39 at ss_cold).
+  2. Secondary l 19.0 (0.38 pF less): zd2 0.2307 / 0.2291, ss_cold H2 -25.19 dBc, but ff_hot 1200 MHz H3
+     -19.90 dBc (from -20.39), ff_cold 900 MHz H2 -26.43 and H3 -20.23 dBc.
+  3. Secondary l 19.0 with the primary l 19.8 (0.12 pF more, for H3): zd2 0.2348, ff_hot H3 -20.18, but
+     ss_cold H2 -24.42 dBc: the primary's capacitance raises H2 at ss_cold.
+  4. Secondary l 19.6 (0.24 pF less): zd2 0.2386, ss_cold H2 -25.04, ff_hot H3 -20.09 dBc.
+- Fix (kept, drawn): attempt 4, the buffers left at 400 um. layout/core.tcl draws Cf's units 30 x 19.6;
+  signoff run signoff/core.toml SIGNOFF PASS. On the extracted core, sim zd at all five corners and
+  bands: zd2 at most 0.2381 (ss_cold 1200; ss_hot 0.2363), zd3 at least 3.35 (ss_hot 900). sim pa
+  (before -> after): ss_cold 1200 H2 -24.77 -> -25.05 dBc, PAE 22.4 -> 22.8 %; ss_hot 1200 15.95 ->
+  16.04 dBm (row psat_1200, 16 at least), PAE 17.2 -> 17.8 %; ss_hot 900 16.39 -> 16.43 dBm, PAE 17.5 ->
+  17.9 %; tt 1200 H2 -25.72 -> -25.71, H3 -22.60 -> -22.13 dBc, jfwd 0.270 -> 0.269 V; ff_hot 1200 H3
+  -20.39 -> -20.07 dBc, jfwd 0.291 -> 0.290 V; ff_cold H2 -25.82 / -27.50 / -33.22 -> -25.48 / -26.80 /
+  -31.89 dBc and H3 -21.56 / -20.39 / -20.79 -> -21.57 / -20.29 / -20.47 dBc at 700 / 900 / 1200 MHz.
+  Against the README's run of the same circuits before the change: ff_hot 700 MHz H2 -25.8 -> -25.44
+  dBc, PAE 20.9 -> 20.70 %; ff_hot 900 MHz H2 -28.8 -> -27.89, H3 -20.6 -> -20.50 dBc; tt 700 MHz H3
+  -20.6 -> -20.48 dBc; ss_hot 700 MHz 16.6 -> 16.63 dBm, H2 -26.0 -> -26.33 dBc, PAE 17.7 -> 17.97 %.
+- Left: the network's placement between the MIM corners is now tight at both ends: zd2 0.012 under its
+  limit at ss_cold 1200 MHz and H3 0.07 dB at ff_hot 1200 MHz; H2 at ss_cold 1200 MHz passes by 0.05 dB.
+  A fixed capacitor cannot follow the MIM corner; the bank trim of review R22 (step 5) can.
