@@ -37,7 +37,7 @@ XM1p o1 g1 vr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=5.8 pd
 * could not swing stage 3 at 105 C (o2 1.73 V p-p; doubled alone: 2.16 V p-p, 15.65 -> 16.09 dBm, PAE
 * 17.8 -> 19.2 %; tripled alone: 16.04 dBm, stage 1 then the limit; design note 29, attempt 1).
 XM2n o2 o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=33.2 ps=33.2
-XM2p o2 o1 vr1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=5.8 pd=46 ps=46
+XM2p o2 o1 vr2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=5.8 pd=46 ps=46
 * Stage 3: 72/180 um, a taper of 4.5 from stage 2 and about 4 to the last stage (corner study: scaling
 * stage 3 alone by 2 or more collapsed the chain, the first stages could not drive it). With stages 1-2
 * doubled, 1.5 times its old 48/120 um gave 16.34 dBm, PAE 19.4 % (stage 2 alone doubled: 16.09, 19.2 %);
@@ -58,13 +58,25 @@ XM3p o3 o2 vr3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 nf=8 ad=26.1 as=26.1
 * 19.2 % (with the header doubled). Kept at 216 um: the H2 row holds its margin.
 XM4n out o3 vs4 vss sky130_fd_pr__nfet_g5v0d10v5 w=216 l=0.5 nf=14 ad=31.3 as=31.3 pd=232 ps=232
 XM4p out o3 vr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=270 l=0.5 nf=18 ad=39.2 as=39.2 pd=290 ps=290
-* Rails. Stages 1-2 have a rail of their own (vr1): on a rail shared with the last stage, its current,
-* modulated after three stages of gain, came back into the self-biased first stage, and the input showed
-* a negative resistance at low frequency (-370 ohm at 100 kHz, |S11| above 1). 80 um, scaled with
-* stages 1-2 (with 40 um under the doubled stage 2 the rail sat at 2.73 V mean against 2.81 V, tt 3.0 V
-* 105 C 1200 MHz); 4 pF decouples it.
+* Rails. Stages 1-2 have rails of their own, apart from the last stage's: on a rail shared with the
+* last stage, its current, modulated after three stages of gain, came back into the self-biased first
+* stage, and the input showed a negative resistance at low frequency (-370 ohm at 100 kHz, |S11| above
+* 1; design note 9). Stage 1 (vr1) and stage 2 (vr2) have a header each (design note 30): on one shared
+* rail, stage 2's current (o1 up, its p device's current down, the rail up, stage 1's p device on
+* harder, o1 further up) closed a positive loop through stage 1 that the enlarged stages made larger
+* than one at ss_cold: Re(Zin) -222 ohm and |S21| 7.6e4 at 116 MHz, K -112 (sim sp ss_cold/900).
+* Stage 1's header: 80 um (with 40 um under the doubled stage 2 the shared rail sat at 2.73 V mean
+* against 2.81 V, tt 3.0 V 105 C 1200 MHz); now on stage 1 alone, its rail sits at 2.93 V; 4 pF.
 XMh1 vr1 cb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=11.6 as=11.6 pd=92 ps=92
 XCr1 vr1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+* Stage 2's header: 120 um, 1.5 times stage 1's, since stage 2 swings stage 3's gate and draws about
+* 1.75 times stage 1's current: the two rails then sit together (2.930 / 2.917 V mean at tt 3.0 V 105 C
+* 1200 MHz), so stage 2 switches at the level stage 1 biases itself to and the chain's duty stays as on
+* the shared rail (driver output mean 1.131 V, 1.133 V before). Equal 80 um headers left vr2 53 mV
+* under vr1: the output's mean fell to 0.95 V, 16.45 dBm, PAE 19.75 %; 40 um each (the shared 80 um
+* split) 0.63 V, 15.73 dBm, 19.13 % (design note 30, scratch copies of the pa deck); 4 pF.
+XMh2 vr2 cb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=6 ad=17.4 as=17.4 pd=138 ps=138
+XCr2 vr2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 * Stage 3's rail: 180 um, scaled with stage 3 (its rail 2.85 V mean at tt 3.0 V 105 C 1200 MHz, 2.83 V
 * before with 120 um under 48/120 um); 4 pF.
 XMh3 vr3 cb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 nf=8 ad=26.1 as=26.1 pd=195 ps=195
