@@ -65,6 +65,7 @@ XM4p out o3 vr4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=270 l=0.5 nf=18 ad=39.2 as=39
 * rail, stage 2's current (o1 up, its p device's current down, the rail up, stage 1's p device on
 * harder, o1 further up) closed a positive loop through stage 1 that the enlarged stages made larger
 * than one at ss_cold: Re(Zin) -222 ohm and |S21| 7.6e4 at 116 MHz, K -112 (sim sp ss_cold/900).
+* Apart: K 1.5e7 / 9.0e6 / 4.3e6 (sim sp ss_cold/700, 900, 1200), 6.3e6 at tt/900.
 * Stage 1's header: 80 um (with 40 um under the doubled stage 2 the shared rail sat at 2.73 V mean
 * against 2.81 V, tt 3.0 V 105 C 1200 MHz); now on stage 1 alone, its rail sits at 2.93 V; 4 pF.
 XMh1 vr1 cb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=11.6 as=11.6 pd=92 ps=92
@@ -74,7 +75,8 @@ XCr1 vr1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 * 1200 MHz), so stage 2 switches at the level stage 1 biases itself to and the chain's duty stays as on
 * the shared rail (driver output mean 1.131 V, 1.133 V before). Equal 80 um headers left vr2 53 mV
 * under vr1: the output's mean fell to 0.95 V, 16.45 dBm, PAE 19.75 %; 40 um each (the shared 80 um
-* split) 0.63 V, 15.73 dBm, 19.13 % (design note 30, scratch copies of the pa deck); 4 pF.
+* split) 0.63 V, 15.73 dBm, 19.13 % (design note 30, scratch copies of the pa deck). With 120 um:
+* 16.59 dBm, PAE 19.56 %; ss_hot/1200 15.97 dBm; ff_cold/700 H2 -26.5 dBc; 4 pF.
 XMh2 vr2 cb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=6 ad=17.4 as=17.4 pd=138 ps=138
 XCr2 vr2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 * Stage 3's rail: 180 um, scaled with stage 3 (its rail 2.85 V mean at tt 3.0 V 105 C 1200 MHz, 2.83 V

@@ -577,3 +577,38 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
 - Left: PAE at tt, 3.0 V, 105 C, 1200 MHz stays 0.2 points short. The lever left is strength that
   grows with temperature alone (an n share set by a continuous law), so that H2 at ff_cold keeps its
   margin.
+
+## 30. K below one at ss_cold after the driver's enlargement (stages 1 and 2 on one rail)
+- Failed: after note 29's enlargement, sim sp ss_cold gave K -77 / -112 / -205 at 700 / 900 / 1200 MHz
+  (the step-3 driver, with this step's junction capacitors: 6.2e4 / 8.0e4 / 1.1e5). At 900 MHz |S11|
+  1.36 and |S21| 7.6e4 at 116 MHz.
+- Cause: stages 1 and 2 shared rail vr1 behind the 80 um header, with 4 pF. o1 up turns stage 2's p
+  device down, the rail rises, stage 1's p device turns harder on and o1 rises further: a positive
+  loop through the self-biased first stage (note 9's loop, now between stages 1 and 2). With the
+  doubled stages its gain passed one at ss_cold, in the tens of MHz above the self-bias's 4 MHz. A scratch copy of the sp deck
+  at ss_cold/900 (ngspice .ac on the same netlist) showed o1/g1 rising from 17 at 1 MHz to 77 at 30
+  MHz and Re(Zin) -222 ohm at 116 MHz. A 40 um nfet in place of the 4 um one that drives the headers'
+  gate (cb) did not help (Re(Zin) -104 ohm); 20 pF on the shared rail moved the peak to 75 MHz and left
+  Re(Zin) dipping to 45 ohm.
+- Fix: stage 2 on a rail of its own (vr2, 120 um header, 4 pF); stage 1 keeps vr1 and its 80 um header.
+  With the rails apart, o1/g1 falls monotonically (19.5 at 100 kHz, 5.7 at 900 MHz) and Re(Zin) stays
+  at 53-55 ohm over the sweep. The header sizes set the duty of the chain: stage 1 biases itself to
+  its own switching level, and stage 2 switches at a level set by its own rail, so the two rails must
+  sit together. Stage 2 draws about 1.75 times stage 1's current (it swings stage 3's gate). Scratch
+  copies of the pa deck at tt, 3.0 V, 105 C, 1200 MHz (shared rail: 16.565 dBm, PAE 19.559 %, rails
+  2.817 V, driver output mean 1.133 V): 40 / 40 um 15.73 dBm, 19.13 % (vr2 2.764 V, vr1 2.869 V, output
+  mean 0.63 V); 80 / 80 um 16.45 dBm, 19.75 % (mean 0.95 V); 120 / 120 um 16.55 dBm, 19.66 %; 80 / 80 um
+  with 8 pF on vr2 16.50 dBm, 19.72 %; 80 / 120 um 16.59 dBm, 19.56 % (rails 2.930 / 2.917 V, mean
+  1.131 V). Kept 80 / 120 um: the duty is as before. A lower output mean trades Pout for PAE, as note
+  29's n-strong last stage did, and would move H2 at ff_cold and ss_cold.
+- The equal 40 / 40 um split, whose operating point leaves the whole chain at its switching level
+  (|S21(f0)| 46.5 dB), gave K 3.6e4 at ss_cold/900: with the loop gone K is far above one even at the
+  chain's full small-signal gain. With 80 / 120 um the rails differ at the operating point (equal DC
+  currents through unequal headers), stage 3 rests near vss and the last stage's output at vdd, so
+  |S21(f0)| is small (-3 to -5 dB at ss_cold) and K reads in the millions.
+- Figures with the fix (signoff sim ... --samples 0 on the extracted core):
+  sp ss_cold K 1.47e7 / 8.96e6 / 4.33e6 at 700 / 900 / 1200 MHz, s11 -22.5 / -23.2 / -23.7 dB;
+  sp tt, ss_hot, ff_hot, ff_cold at 900 MHz: K 6.3e6, 8.1e6, 5.7e6, 6.2e7, s11 -25.4, -18.0, -23.9,
+  -19.3 dB. pa tt/1200 at 3.0 V and 105 C 16.588 dBm (16.565), PAE 19.558 % (19.559); pa ss_hot/1200
+  15.968 dBm (15.946); pa ff_cold/700 H2 -26.53 dBc (-25.82); pa ss_cold/1200 H2 -25.006 dBc (-24.774:
+  the row h2_1200 is met, by 6 mdB).
