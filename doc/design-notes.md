@@ -612,3 +612,11 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   -19.3 dB. pa tt/1200 at 3.0 V and 105 C 16.588 dBm (16.565), PAE 19.558 % (19.559); pa ss_hot/1200
   15.968 dBm (15.946); pa ff_cold/700 H2 -26.53 dBc (-25.82); pa ss_cold/1200 H2 -25.006 dBc (-24.774:
   the row h2_1200 is met, by 6 mdB).
+- Open: sim wake ss_cold/900 at 3.6 V stress 1.0243 (1.0128 before the fix, 0.96 with the step-3
+  driver) and gate_step 374 mV (326); sim wake tt/900 gate_step 406 mV (324 on a scratch copy of that
+  deck with the shared rail). The stress peaks at bank_sec's x0 (vg to its off node xb, 5.12 V) about
+  2.5 ns after drv_en, in the first cycles; it settles to 4.94 V. The enable inverters of the last
+  stage's header and footer, on scratch copies of the wake deck at ss_cold/900 3.6 V: halved (XIdn
+  36 um, XIgp 180 um) gate_step 656 mV, stress 1.062; XIgp 540 um 313 mV, 1.017; XIdn 108 and XIgp
+  540 um 227 mV, 1.019; XIdn 144 and XIgp 900 um 171 mV, 1.022. A faster start lowers the gate's step
+  but not the first cycles' peak on the bank's switch; not kept (not checked at the other corners).
