@@ -4,22 +4,25 @@
 * fed into a diode-connected replica of the cell's bottom device (nfet_g5v0d10v5, L 0.5 um, like the
 * cell), so vgb carries the corner's drive strength; the replica node vr reaches the gate through a large
 * resistor (1 kohm) that keeps RF off the replica. There is no switch across that resistor: vgb's mean
-* equals vr's whatever the gate swings (review R9). The corner study found that no current law of one
-* reference lands on its curve at both cold corners (ff_cold must sit near 0.85 V, ss_cold at 1.0 V or
-* more: the fast device needs the lower bias, against its lower threshold); so a cold-fast detector, a pnp's
-* Veb on a cell-type nfet, widens the replica forty-fold when the corner's devices are cold and fast: the
-* same current then sits at a fortieth of the density and vgb falls by about 0.28 V (corner study,
-* findings 4 and 10).
-* vcas: at vdd through a switch, or, at a fast corner (the cold-fast or a hot-fast detector), from a
-* replica stack of two cell-type nfet diodes fed by mirrors: about 2.3 V at ff_hot and 1.96 V at ff_cold.
+* equals vr's whatever the gate swings (review R9). No current law of one reference lands on the corner
+* study's curve at both cold corners (ff_cold near 0.82-0.85 V, ss_cold at 1.0 V or more), so a replica
+* extension of 3400 um is opened by degrees, with no switch and no comparator (review R15): a strength
+* sensor (a pnp's Veb on a small cell-type nfet, strong when the silicon is fast and cold) steals a copy of
+* the reference current; what it leaves sets how far the extension's gate sits under vr. Fully open, the
+* same feed sits at a much lower density and vgb falls to about 0.8 V (ff_cold); closed, vgb is the
+* replica's own (1.055 V at tt).
+* vcas: a replica stack of two cell-type diodes (1.6 mm each) on a foot resistor, fed from vdd by a
+* mirror of 240 um that drops into triode near vdd, at every corner (review R16). Two sinks pull the foot
+* and so the stack's top: one from a divided Veb (0.94 Veb), whose current is nearly flat in temperature
+* and steep in process (it tells fast from typical silicon), and one from Veb raised by the sensor's feed
+* on a 35 um nfet, steep in temperature and rising with the supply (it limits the drain's swing cold and
+* at a high supply). Slow silicon: vcas 2.85 V at ss, 3.0 V; typical 2.5-2.8 V at 3.0 V, 2.3-3.1 V at
+* 3.6 V (cold to hot); fast 1.98 V at ff_cold, 2.25 V at ff_hot (DC sweep of bias_gen alone, design note
+* 30). Continuous in temperature, supply and process.
 * Fast charge (fc high, BIAS step): a fourfold current and a fourfold replica come in together, so vr
 * holds its value while the gate's 25 pF charges through the large resistor (25 ns).
 * Power-down pulls vgb and vcas down through RC paths of at least 20 ns (review R5); every branch is off.
 * vsoff: 0.7 vdd from switched dividers, on with bias_en and strong while fc is high (review R11).
-* Open (review R15, R16): both corner flags are one-step comparators, not latched; between the corners
-* the bias steps (ff, 3.6 V, 5-15 C) and the hot-fast flag follows the supply. Three scratch tries at
-* continuous laws missed the corner study's curve (design note 28); the rows between the corners and
-* beside the trips are the project's, and their misses are on the pending list.
 .subckt bias_gen vgb vcas vsoff bias_en fc cas_en vdd vss
 * Enable inverters.
 XIbn bb bias_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,140 +40,102 @@ XNen nref bias_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16
 XPoff pg bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Bias line pg2 at five times the reference: the large mirrors hang on it, so the fast-charge branches
 * switching off at the end of BIAS kick a stiff diode (200 uA) and not the reference (a 40 uA diode took
-* 150 ns to recover, and the hot-fast flag dropped meanwhile: sim of bias_gen alone, ff_hot).
+* 150 ns to recover: sim of bias_gen alone, ff_hot).
 XMPb nb pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNB nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNB2 pg2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPB2 pg2 pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XPoff2 pg2 bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNoff2 nb bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Cold-fast detector: a pnp's Veb (process-flat, -1.9 mV/K) on a cell-type nfet of 10 um against a
-* threshold current mirrored from the reference: cold raises Veb faster than the nfet's threshold, and ff
-* lowers the threshold, so only at ff_cold does the nfet win (c 0.7 V there, sim of bias_gen alone;
-* at ff_hot it sits at 2.975 V on 3.6 V, 0.6 V under vdd, by the design review, "Review of steps 2 and 3"). c low =
-* cold-fast. It is a comparator and it is not latched: at ff and 3.6 V it crosses mid-rail between 5 and
-* 15 C, where vgb steps 0.82 -> 1.06 V and vcas 1.88 -> 2.38 V (review R15); the continuous laws that
-* would replace it are not built (design note 28), and the rows beside its trip stay on the pending list.
-XMPq e3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XQ3 vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XMS c e3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPth c pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.28 l=2 ad=0.371 as=0.371 pd=3.14 ps=3.14
-XNc c bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIkn cfn c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIkp cfn c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Strength sensor: a pnp's Veb (process-flat, about -1.65 mV/K) fed with about 20 uA (8 um on pg2) through
+* two poly resistors in series: qe = Veb, e3 = Veb + 3 kohm x the feed, e4 = e3 + 10 kohm x the feed.
+* The 3 kohm lifts e3 by about 60 mV and by about 20 mV more from 3.0 to 3.6 V, so the steal below keeps
+* up with the reference, which rises about 35 % with the supply (without it the extension opened at ff
+* 3.0 V and stayed shut at ff 3.6 V -40 C: scratch DC sweeps of bias_gen alone, design note 30). e3 is
+* pulled to vss in power-down, and qe and e4 with it.
+XMPq e4 pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRe2 e4 e3 vss sky130_fd_pr__res_high_po w=0.35 l=10.45
+XRe e3 qe vss sky130_fd_pr__res_high_po w=0.35 l=3.13
+XQ3 vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XNe3 e3 bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vgb law: MPr gives nd a copy of the reference (about 6.7 uA at tt); Ms, a 6 um cell-type nfet on e3,
+* steals from it. What is left flows in the diode Nd and, copied by Nx, through 100 kohm from vr: the
+* extension's gate gx sits that far under vr. Fast and cold, Ms takes it all, gx = vr and the extension
+* is a full diode (vgb 0.79 V at ff 3.6 V -40 C); typical or hot, gx sits 0.3-0.5 V under vr and the
+* extension is shut. 6 um: 5.5 um left ff_cold at 0.814 V, where pa ff_cold/900 gave H3 -19.45 dBc (with
+* vcas 2.16 V), 6 um 0.79 V and -20.35 dBc (with vcas 1.98 V); at 6 um ff at 3.6 V runs 0.79 / 0.83 /
+* 0.93 / 1.01 V at -40 / -20 / 0 / 20 C, 26 mV per 5 C at most (DC sweep, design note 30). The 100 kohm
+* draws under 1 % of the replica's feed.
+XMPr nd pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.7 l=2 ad=0.783 as=0.783 pd=5.98 ps=5.98
+XMs nd e3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNd nd nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNx gx nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRx vr gx vss sky130_fd_pr__res_high_po w=0.35 l=104.48
 *
 * Replica feed: 220 um at L 2 on the bias line (2.75 times its diode), about 0.5 mA at tt into
-* the 40 um replica: vgb 1.055 V at tt, 1.03 at ss_hot, 1.11 at ss_cold, 1.01 at ff_hot (sim bias, each
-* corner/900). Its own line, so it mismatches apart.
+* the 40 um replica: vgb 1.055 V at tt, 1.02 at ss_hot (sim bias, each corner/900). Its own line, so it
+* mismatches apart.
 XMPm vr pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=220 l=2 nf=10 ad=31.9 as=31.9 pd=225.8 ps=225.8
-* Fast charge: four times the feed into vr, switched in while fc is high at a normal corner (c high).
+* Fast charge: four times the feed into vr, switched in while fc is high.
 XMPfm nfm pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=220 l=2 nf=10 m=4 ad=31.9 as=31.9 pd=225.8 ps=225.8
-XSfm vr gfm nfm vdd sky130_fd_pr__pfet_g5v0d10v5 w=220 l=0.5 nf=10 m=2 ad=31.9 as=31.9 pd=225.8 ps=225.8
-* fcc = fc and c
-XIqn fcc gfm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIqp fcc gfm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gfm = nand(fc, c)
-XGn1 gfm fc ng1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGn2 ng1 c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGp1 gfm fc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGp2 gfm c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Cold-fast replica extension: 1700 um more of the cell's device, gated to vr when c is low, pulled to vss
-* otherwise. At ff_cold the full feed then sits near 0.5 uA/um: vgb 0.82 V (sim pa ff_cold/1200: at 0.84 V
-* H3 was -19.9 dBc, at 0.82 V -20.0), and vr stays a stiff node, which a cut-down current would not (a 40 uA floor took
-* several hundred ns to recover the gate's kick when the driver started).
-XMrc vr gcf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=425 l=0.5 nf=10 m=4 ad=61.625 as=61.625 pd=430.8 ps=430.8
-XMcp vr cfn gcf vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcd gcf c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSfm vr fcn nfm vdd sky130_fd_pr__pfet_g5v0d10v5 w=220 l=0.5 nf=10 m=2 ad=31.9 as=31.9 pd=225.8 ps=225.8
+* Replica extension: 3400 um of the cell's device (four lines of 850 um, under the models' 1.01 mm), its
+* gate gx set by the law above. Fully open at ff_cold the feed sits near 0.15 uA/um: vgb 0.79 V, the
+* cell's quiescent current about a tenth of ss_hot's (sim bias), and vr stays a stiff node, which a
+* cut-down current would not (a 40 uA floor took several hundred ns to recover the gate's kick when the
+* driver started).
+XMx vr gx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=850 l=0.5 nf=10 m=4 ad=246.5 as=246.5 pd=1706 ps=1706
 * Replica: 40 um of the cell's bottom device (L 0.5), diode-connected: a ratio of 56 to the 2.25 mm cell.
 * A separate line from the cell and from each extension, so each mismatches on its own.
 XMr vr vr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* Fast-charge replica extension, gated with the fast-charge current (fc and c): 152 um (3.8 times, a little
+* Fast-charge replica extension, gated with the fast-charge current (fc): 152 um (3.8 times, a little
 * under four: the gate's load draws the rest of the extra current), so vr during BIAS is within about
 * 10 mV of its value in ON.
 XMrf vr gfc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=152 l=0.5 nf=10 ad=22.04 as=22.04 pd=157.8 ps=157.8
-XMgp vr fcc gfc vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgd gfc gfm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgp vr fc gfc vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgd gfc fcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Large resistor: 1 kohm against the gate's 60 ohm reactance keeps RF off the replica; with the 23 pF at
 * the gate it sets a 23 ns time constant: the power-down fall of vgb (review R5) and the settling in BIAS.
 XRg vr vgb vss sky130_fd_pr__res_high_po w=1.41 l=3.4
 * Replica node decoupling: 5 pF shunts what RF passes the large resistor.
 XCr vr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
-* Keepers of the switched mirrors' drains (nfm, nv1, nv2), on in power-down: when bias_en falls, pg2
-* rises to vdd and its gate-drain capacitance kicked these floating drains 0.42 V above vdd, forward-
-* biasing the mirrors' drain junctions (review R20; sim wake tt/1200, the junction figure). 4 um each
-* holds them at vdd; with bias_en high they are off.
+* Keepers of the switched mirrors' drains (nfm, nv1), on in power-down: when bias_en falls, pg2 rises to
+* vdd and its gate-drain capacitance kicked these floating drains 0.42 V above vdd, forward-biasing the
+* mirrors' drain junctions (review R20; sim wake tt/1200, the junction figure). 4 um each holds them at
+* vdd; with bias_en high they are off.
 XKfm nfm bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKv1 nv1 bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKv2 nv2 bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Inner nodes of the flag logic's nand gates (ng1, nf1, nu, ns, nh1): a level shifter's fast edge on the
-* upper device's gate kicked each, a few fF, 0.25-0.42 V below vss when bias_en and cas_en fell (review
-* R20; sim wake tt/1200: nu 0.424 V forward). 32 fF of MIM on each shares the kick.
-XCk1 ng1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCk2 nf1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCk3 nu vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCk4 ns vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCk5 nh1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * Power-down of the replica node: vgb follows through the large resistor.
 XMpg vr bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 *
-* Hot-fast detector (review R16: it reads the supply more than the process; it trips above about -10 C
-* at ff 3.6 V, 82 C at ff 3.0 V, 18 C at tt 3.6 V and 58 C at ss 3.6 V, by the design review, "Review of steps 2 and 3"):
-* vdd divided to vfx (0.75 V at tt; 0.82 V at 3.6 V, 0.68 V at 3.0 V) on a 10 um
-* cell-type nfet against a threshold current from the reference: it was meant to trip at ff_hot alone
-* (low threshold, high vdd), but it trips at 3.6 V on every process once warm enough (above), and at ff
-* 3.0 V only near 105 C. c2 low = hot-fast. Not replaced yet (design note 28).
-XPdv ndv bb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRfa ndv vfx vss sky130_fd_pr__res_high_po w=0.35 l=300
-XRfb vfx vss vss sky130_fd_pr__res_high_po w=0.35 l=88
-XMD2 c2 vfx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPth2 c2 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.34 l=2 ad=0.969 as=0.969 pd=7.26 ps=7.26
-XNc2 c2 bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ffm = nand(c, c2): high at a fast corner; f = not ffm.
-XFn1 ffm c nf1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFn2 nf1 c2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFp1 ffm c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFp2 ffm c2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIgn f ffm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIgp f ffm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* up_n = nand(cas_en, f); st_n = nand(cas_en, ffm); st = not st_n
-XNu1 upn cas_en nu vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNu2 nu f vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPu1 upn cas_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPu2 upn f vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNs1 stn cas_en ns vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNs2 ns ffm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPs1 stn cas_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPs2 stn ffm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIsn st stn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIsp st stn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-*
-* Cascode gate at a normal corner: 80 um of pfet and 500 ohm from vdd charge the cell's 20 pF within the
-* CASC step (vcas within 20 mV of vdd at its end, sim bias ss_hot/900).
-XPc nc1 upn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=11.6 pd=90 ps=90
-XRc nc1 vcas vss sky130_fd_pr__res_high_po w=1.41 l=2
-* Fast-corner feed of the vcas stack: 120 um always (the cold-fast level, 1.96 V at ff_cold), 720 um more
-* unless cold-fast (2.29 V at ff_hot with the stack's foot resistor, sim bias ff_hot/900); both switched
-* by st (cas_en and a fast corner).
-XMPv1 nv1 pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 nf=10 ad=17.4 as=17.4 pd=125.8 ps=125.8
-XSv1 vcas stn nv1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
-XMPv2 nv2 pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=720 l=2 nf=10 ad=104.4 as=104.4 pd=725.8 ps=725.8
-XSv2 vcas gv2 nv2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=360 l=0.5 nf=10 ad=52.2 as=52.2 pd=365.8 ps=365.8
-* gv2 = nand(st, c)
-XHn1 gv2 st nh1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHn2 nh1 c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHp1 gv2 st vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHp2 gv2 c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Replica stack: two diode-connected cell-type devices of 200 um (the upper one with its body at vss), so
-* vcas follows the corner's drive; its foot switch opens at a normal corner.
-XMS1 vcas vcas m1 vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=29 as=29 pd=204.64 ps=204.64
-XMS2 m1 m1 m3 vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=29 as=29 pd=204.64 ps=204.64
-* Stack foot resistor: two 5.73 x 0.72 um poly in parallel. The hot-fast feed's current lifts vcas at
-* ff_hot by 0.16 V (2.13 -> 2.29 V, sim bias ff_hot/900), where the drain then swings further for the
-* same stress and PAE at 700 MHz rises past 20 %; the cold-fast feed, a seventh of it, lifts ff_cold by
-* 0.02 V only (1.94 -> 1.96 V). One lever on ff_hot alone, with no switch (design notes, "H3 and H2 at
-* the fast corners and the network placed for the drawn core").
-XRst m3 m2 vss sky130_fd_pr__res_high_po w=5.73 l=0.72 m=2
-XMSw m2 st vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=29 as=29 pd=204.64 ps=204.64
+* Cascode gate. Feed: 240 um at L 2 on the bias line (about 0.6 mA at tt) through a 480 um switch on cb
+* (cas_en). Where the sinks draw little it sits in triode and vcas is within 0.15-0.3 V of vdd; 480 um of
+* switch in place of 120 um gains 10-20 mV there. With 360 um of feed the sinks had to be half as wide
+* again for the same fast-corner levels and drew more at tt (DC sweeps, design note 30).
+XMPv nv1 pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=240 l=2 nf=10 ad=69.6 as=69.6 pd=485.8 ps=485.8
+XSv vcas cb nv1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=480 l=0.5 nf=10 ad=139.2 as=139.2 pd=965.8 ps=965.8
+* Replica stack: two diode-connected cell-type devices of 1.6 mm (two lines of 800 um each; the upper one
+* with its body at vss), so the floor of vcas follows the corner's drive: about 1.9 V on fast silicon.
+XMS1 vcas vcas m1 vss sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=8 m=2 ad=232 as=232 pd=1605 ps=1605
+XMS2 m1 m1 ft vss sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=8 m=2 ad=232 as=232 pd=1605 ps=1605
+* Foot resistor: 23 kohm (1.41 x 94 um of high poly). Where the sinks take less than the feed, the rest
+* lifts the foot and vcas with it.
+XRf ft vss vss sky130_fd_pr__res_high_po w=1.41 l=94.00
+* Process sink: 1.75 mm of cell-type nfet on g3 = 0.94 Veb (12 k over 188 k). Near threshold its current
+* is nearly flat in temperature and about 2.5 times larger on fast than on typical silicon, so it pulls
+* ff to about 2 V at every temperature and typical and slow silicon only 0.15-0.3 V under vdd. Four
+* lines of 875 um (3.5 mm) took ff to 2.14-2.23 V but tt at 3.0 V to 2.68-2.81 V; two lines with the
+* cold sink below keep ss at 3.0 V at 2.85 V (ss_hot 900 MHz: 16.30 dBm, sim pa ss_hot/900).
+XRda qe g3 vss sky130_fd_pr__res_high_po w=0.35 l=12.54
+XRdb g3 vss vss sky130_fd_pr__res_high_po w=0.35 l=196.42
+XMsk ft g3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=875 l=0.5 nf=10 m=2 ad=253.7 as=253.7 pd=1756 ps=1756
+* Cold sink: 35 um on e4 (Veb plus about 0.26 V): strongly inverted, its current falls about threefold
+* from -40 to 105 C and rises with the supply, so it lowers vcas cold and at 3.6 V on every process:
+* ff 1.98 V at -40 C and 2.25 V at 105 C; tt at 3.6 V 2.26 V at -40 C (pa tt/700 and tt/1200 at 3.6 V,
+* -40 C: H3 -20.1 dBc, stress 0.983), 2.56 V at 20 C. 30 um left ff_cold at 2.02 V; 40 um took ff_hot
+* to 2.10 V (pa ff_hot/700 at 2.01 V: PAE 18.6 %; at 2.25 V: 20.8 %). Steps of vcas up to 38 mV per 5 C
+* at tt 3.6 V (design note 30).
+XMskc ft e4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=35 l=0.5 nf=10 ad=10.15 as=10.15 pd=75.8 ps=75.8
 * Cascode power-down: 2 kohm to vss with the 20 pF falls with a 40 ns time constant (review R5).
 XMpc nc2 cb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XRpc vcas nc2 vss sky130_fd_pr__res_high_po w=1.41 l=8.3

@@ -542,11 +542,8 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
      the supply): ff 3.6 V 2.92 V at -40 C and 2.08 V at 95 C (the cold end now too high), and ss at
      3.0 V 95 C 2.88 V, tt at 3.0 V 95 C 2.71 V, tt 3.3 V 27 C 3.08 V: vcas falls where the curve
      (and the rows at ss_hot and at tt 3.0 V 105 C, already thin) ask vdd.
-- Where this leaves the design: the flags stay, their comments now say what they do between the
-  corners, and the project's rows between the corners and beside both trip points run at every band;
-  their misses are on the pending list. The law left to try is a sensor whose current is flat in
-  temperature and steep in process (a gate bias with Vth's temperature coefficient), or the flags
-  latched in BIAS with hysteresis once both sides of each trip are shown to pass.
+- Where this leaves the design: the flags are gone; design note 30 has the continuous laws that
+  replaced them, their figures and what they still miss.
 
 ## 29. Typical silicon at 105 C and 3.0 V short at 1200 MHz (review R17; PAE open, three attempts)
 - Failed: sim pa tt/1200 --at temp=105 --at vdd=3.0 gave 15.65 dBm and PAE 17.8 % (gate 1.36 V p-p);
@@ -577,3 +574,77 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
 - Left: PAE at tt, 3.0 V, 105 C, 1200 MHz stays 0.2 points short. The lever left is strength that
   grows with temperature alone (an n share set by a continuous law), so that H2 at ff_cold keeps its
   margin.
+
+## 30. Continuous bias laws in place of the corner flags (review R15, R16; step 4)
+- The law (cells/bias_gen.spice; no comparator, no switch between the corners). One strength sensor: a
+  pnp's Veb fed with about 20 uA through 3 kohm and 10 kohm of poly in series, giving qe = Veb,
+  e3 = Veb + about 60 mV and e4 = Veb + about 0.26 V (both lifts grow with the supply, as the reference
+  does).
+  - vgb: a 6 um cell-type nfet on e3 steals a copy of the reference (about 6.7 uA at tt); what it
+    leaves, mirrored, pulls the gate of a 3400 um replica extension 0.3-0.5 V under vr through
+    100 kohm. Fast and cold, the steal takes it all: the extension is a full diode beside the 40 um
+    replica and vgb falls to 0.79 V; typical, slow or hot, it is shut and vgb is the replica's own.
+  - vcas: a stack of two 1.6 mm cell-type diodes on 23 kohm, fed from vdd by a 240 um mirror (about
+    0.6 mA at tt) through a 480 um switch, at every corner. Two sinks pull the foot: 1.75 mm on
+    0.94 Veb (near threshold: nearly flat in temperature, about 2.5 times stronger on fast than on
+    typical silicon) and 35 um on e4 (strongly inverted: about threefold stronger at -40 than at 105 C,
+    and stronger at 3.6 V). Where they draw little the feed sits in triode a few tenths under vdd; where
+    they draw more than the feed, vcas falls to the stack (about 1.95 V on fast silicon).
+  - Cost: bias_gen draws 1.0-2.1 mA (DC sweep below); the supply current at tt and no drive is
+    46.0 mA against 48.9 before (vcas lower).
+- Figures, bias_gen alone (scratch/sweep/sweep.py in the helper's clone, not committed: a DC sweep of
+  temperature, -40..105 C in 5 C steps, the kit's ff/tt/ss sections with res and cap as signoff pairs
+  them, ngspice's hsa compatibility as in signoff's runs; without it an earlier candidate read vgb
+  0.84 V at ff_cold where signoff's bench read 1.04 V):
+
+  | process, supply | vgb at -40 / 20 / 105 C | vcas at -40 / 20 / 105 C | largest step per 5 C (vgb / vcas) |
+  |---|---|---|---|
+  | ff, 3.0 V | 0.774 / 0.754 / 0.885 | 1.965 / 1.995 / 2.33 | 12 / 23 mV |
+  | ff, 3.6 V | 0.793 / 1.005 / 1.007 | 1.982 / 1.953 / 2.25 | 26 / 29 mV |
+  | tt, 3.0 V | 0.926 / 0.991 / 0.968 | 2.529 / 2.707 / 2.76 | 10 / 25 mV |
+  | tt, 3.6 V | 1.100 / 1.079 / 1.040 | 2.260 / 2.557 / 3.12 | 2 / 38 mV |
+  | ss, 3.0 V | 1.109 / 1.074 / 1.021 | 2.850 / 2.862 / 2.86 | 3 / 2 mV |
+  | ss, 3.6 V | 1.159 / 1.132 / 1.093 | 2.667 / 3.198 / 3.32 | 2 / 52 mV |
+
+  sim bias C/900 (`signoff sim -j 1 signoff/mirrortank.toml bias --corner C --at band=900 --samples 0`):
+  vgb 1.050 / 1.022 / 0.793 / 1.007 V and vcas 2.762 / 2.864 / 1.982 / 2.246 V, cell and bias current
+  29.8 / 23.2 / 2.67 / 37.2 mA at tt / ss_hot / ff_cold / ff_hot (the tt rows met: 29.8 mA, 46.0 mA,
+  1.050 V). ss_cold: the bench refuses its record as unsettled (vgb swings 2.4 V at no drive, supply
+  current 151-158 mA), and did so with the flags too (the same run on the previous bias_gen: 158-165 mA):
+  the no-drive oscillation at ss_cold that the k rows show, not the bias.
+- pa (`signoff sim -j 1 signoff/mirrortank.toml pa --corner C --at band=B --at temp=T --at vdd=V
+  --samples 0`, T and V the corner's own or the row's; Pout dBm, PAE %, H2 / H3 dBc, stress):
+
+  | point | band | Pout | PAE | H2 | H3 | stress |
+  |---|---|---|---|---|---|---|
+  | ss_hot | 900 | 16.30 | 17.5 | -25.2 | -28.1 | 0.698 |
+  | ss_hot | 1200 | 15.90 | 17.4 | -27.1 | -26.8 | 0.747 |
+  | tt | 900 | 18.72 | 24.3 | -40.8 | -21.3 | 0.863 |
+  | ff_cold | 700 / 900 / 1200 | 18.90 / 19.22 / 19.18 | 23.8 / 26.9 / 25.7 | -25.4 / -27.2 / -32.5 | -21.4 / -20.3 / -20.9 | 0.944 / 0.950 / 0.935 |
+  | ff_hot | 700 / 1200 | 18.33 / 18.60 | 20.8 / 22.2 | -26.2 / -34.8 | -22.2 / -20.5 | 0.838 / 0.898 |
+  | tt 3.6 V -40 C | 700 / 900 / 1200 | 19.73 / 19.76 / 19.76 | 25.8 / 25.7 / 24.6 | -41.6 / -38.1 / -30.5 | -20.1 / -20.4 / -20.9 | 0.900 / 0.971 / 0.983 |
+  | tt 3.6 V 20 C | 700 / 900 / 1200 | 19.52 / 19.53 / 19.51 | 24.9 / 24.6 / 23.7 | -47.4 / -40.6 / -31.1 | -20.6 / -20.9 / -21.3 | 0.831 / 0.950 / 0.959 |
+  | ff 3.6 V 10 C (ff_cold's models) | 700 / 900 / 1200 | 18.45 / 18.89 / 18.87 | 21.6 / 24.7 / 23.7 | -27.2 / -28.9 / -35.1 | -21.8 / -20.5 / -20.3 | 0.929 / 0.928 / 0.923 |
+  | ff 3.0 V 40 C (ff_hot's models) | 700 / 900 / 1200 | 16.75 / 16.90 / 16.72 | 21.9 / 24.2 / 23.2 | -23.8 / -24.9 / -26.7 | -23.0 / -22.7 / -23.0 | 0.652 / 0.742 / 0.725 |
+  | tt 3.0 V 105 C | 700 / 900 / 1200 | 17.01 / 16.85 / 16.49 | 21.8 / 21.2 / 19.9 | -33.0 / -32.5 / -36.3 | -23.7 / -24.1 / -23.9 | 0.649 / 0.723 / 0.752 |
+
+  Met now that missed with the flags: tt 3.6 V -40 C H2 (-21.5 -> -30.5 dBc at 1200), H3 (-19.0 ->
+  -20.1 at 700), stress (1.031 -> 0.983 at 1200); ff 3.0 V 40 C H3 (-18.8 -> -23.0 at 700) and PAE
+  (21.9 % at 700). pae_tt_105c_3v0 moved from 19.56 to 19.90 % (still short), psat_tt_105c_3v0 16.49 dBm.
+- Still missed: h2_ff_40c_3v0, -23.8 dBc at 700 and -24.9 at 900 MHz. At 3.0 V the extension opens at
+  a warmer temperature than at 3.6 V (the reference rises about 35 % from 3.0 to 3.6 V, the steal less),
+  so ff at 3.0 V 40 C runs vgb 0.80 V and vcas 1.86 V, the ff_cold bias, at which H2 at 700 MHz is
+  thin even at 3.6 V (-25.4 dBc). Attempt: a larger lift on e3 (6 kohm with 3 um of steal; 8 kohm with
+  2.5 um) moved ff at 3.0 V 40 C only to 0.82-0.84 V in the DC sweep while ff_cold stayed at 0.79-0.80;
+  not taken to pa. The lever left is a reference for the steal that does not rise with the supply.
+- Also left: ss_hot 1200 MHz 15.90 dBm (15.95 with the flags; vcas 2.86 V in place of 3.0); the vcas
+  law's steps exceed 30 mV per 5 C at tt 3.6 V (38 mV near 50 C) and at ss 3.6 V (52 mV near -20 C, no
+  row there); ff_cold H2 at 700 MHz -25.35 dBc and ff_cold 900 H3 -20.35 dBc are thin; the fault
+  replica_long_channel now reads pdc 319.6 mW at tt 900 MHz (vgb 1.224 V: the extension, at 0.3-0.5 V
+  under vr, clamps the long replica), under supply_power's 360 mW, so that fault needs another row.
+- Tried on the way (scratch DC sweeps unless named): the previous helper's chain (Veb on a 100 um nfet
+  into 10 kohm, a second nfet on that node) discriminates fast from typical silicon by about 2x while
+  its current halves from -40 to 105 C at ff, so a vcas law made from it alone moved some 100 mV per 5 C
+  near ff_hot; a sink on 0.94 Veb alone held ff at 2.1-2.2 V at every temperature (pa ff_cold/900 at
+  2.16 V: H3 -19.45 dBc); with a cold sink on Veb instead of e4, ff_hot 2.01 V (pa ff_hot/700: PAE
+  18.6 %) and tt at 3.6 V -40 C 2.48 V (pa tt/700: H3 -19.6 dBc; tt/1200: stress 1.006).
