@@ -631,13 +631,22 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   Met now that missed with the flags: tt 3.6 V -40 C H2 (-21.5 -> -30.5 dBc at 1200), H3 (-19.0 ->
   -20.1 at 700), stress (1.031 -> 0.983 at 1200); ff 3.0 V 40 C H3 (-18.8 -> -23.0 at 700) and PAE
   (21.9 % at 700). pae_tt_105c_3v0 moved from 19.56 to 19.90 % (still short), psat_tt_105c_3v0 16.49 dBm.
+- wake and sleep (`signoff sim -j 1 signoff/mirrortank.toml wake --corner C --at band=B --samples 0`,
+  sleep likewise at ff_hot, bands 700,900,1200): wake tt/900 0.454 us, gate_step 335 mV, jfwd 0.364 V
+  (and at 3.6 V: 0.453 us, 255 mV, 0.391 V); wake ff_cold/1200 0.450 us, gate_step 577 mV (311 mV in the
+  README's run with the flags), jfwd 0.343 V, stress 0.975; sleep ff_hot idd 0.197 / 0.375 / 0.477 uA.
+  The keeper fault (tests/faults/bias_keepers_dropped.patch on a copy) gives jfwd 0.501 V at
+  ff_cold/1200: caught. A 3.6 pF MIM from vr to the extension's gate (so that it follows vr in a fast
+  kick) left gate_step at tt/900 at 328 mV and made wake ff_cold/1200 unsettled (vgb 0.865 then
+  0.863 V): not kept.
 - Still missed: h2_ff_40c_3v0, -23.8 dBc at 700 and -24.9 at 900 MHz. At 3.0 V the extension opens at
   a warmer temperature than at 3.6 V (the reference rises about 35 % from 3.0 to 3.6 V, the steal less),
   so ff at 3.0 V 40 C runs vgb 0.80 V and vcas 1.86 V, the ff_cold bias, at which H2 at 700 MHz is
   thin even at 3.6 V (-25.4 dBc). Attempt: a larger lift on e3 (6 kohm with 3 um of steal; 8 kohm with
   2.5 um) moved ff at 3.0 V 40 C only to 0.82-0.84 V in the DC sweep while ff_cold stayed at 0.79-0.80;
   not taken to pa. The lever left is a reference for the steal that does not rise with the supply.
-- Also left: ss_hot 1200 MHz 15.90 dBm (15.95 with the flags; vcas 2.86 V in place of 3.0); the vcas
+- Also left: gate_step at ff_cold 1200 MHz 577 mV against 311 with the flags (the row is on the
+  pending list at every corner; the extension's gate follows vr only through 100 kohm); ss_hot 1200 MHz 15.90 dBm (15.95 with the flags; vcas 2.86 V in place of 3.0); the vcas
   law's steps exceed 30 mV per 5 C at tt 3.6 V (38 mV near 50 C) and at ss 3.6 V (52 mV near -20 C, no
   row there); ff_cold H2 at 700 MHz -25.35 dBc and ff_cold 900 H3 -20.35 dBc are thin; the fault
   replica_long_channel now reads pdc 319.6 mW at tt 900 MHz (vgb 1.224 V: the extension, at 0.3-0.5 V
