@@ -734,3 +734,36 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   near ff_hot; a sink on 0.94 Veb alone held ff at 2.1-2.2 V at every temperature (pa ff_cold/900 at
   2.16 V: H3 -19.45 dBc); with a cold sink on Veb instead of e4, ff_hot 2.01 V (pa ff_hot/700: PAE
   18.6 %) and tt at 3.6 V -40 C 2.48 V (pa tt/700: H3 -19.6 dBc; tt/1200: stress 1.006).
+
+## 33. The MIM corner crossed against the MOS corner, on step 4's circuits (review R22, while designing)
+- Run: scratch copies of the configuration whose corner tables swap the MIM corner (build/xc, not
+  committed; this kit moves res and cap together in a corner table, so the typical corner crossed
+  carries the resistor corner too), on the merged circuits of step 4 (driver split rails, continuous
+  bias laws, bank_sec's fixed section at 30 x 19.6 um): `signoff sim build/xc/x1.toml pa --corner C
+  --at band=B --at temp=T --at vdd=V --samples 0` at each corner's own temperature and supply.
+  - ff_hot with cap high, 900 MHz: 18.01 dBm, PAE 17.1 % (20 at least), H2 -32.7, H3 -24.4 dBc,
+    stress 0.864.
+  - ff_cold with cap high, 900 MHz: 18.75 dBm, PAE 20.3 %, H2 -28.9, H3 -24.1 dBc, stress 0.921.
+  - tt with cap and res low, 700 MHz: 18.72 dBm, PAE 24.1 %, H2 -22.7 dBc (-25 at most), H3 -18.2 dBc
+    (-20 at most), stress 0.708.
+  - ss_hot with cap low, 700 MHz: 16.81 dBm, PAE 21.5 %, H2 -23.0 dBc, H3 -22.0 dBc, stress 0.639.
+  - tt with cap and res high, 900 MHz: 18.40 dBm, PAE 20.9 %, H2 -28.4, H3 -24.1 dBc, stress 0.840.
+- What they say: as the design review found (ff_hot with cap high 16.5-17.4 %; tt with cap low H2
+  -22.9, H3 -18.5 dBc at 700 MHz), a network centred for the paired corners misses with the MIM on its
+  other side: high MIM pulls the resonances low (PAE), low MIM pulls them high (H2, H3). The banks were
+  not tuned to these figures; the three-bit trim set from the MIM monitor is step 5 (architecture,
+  "Steps", 5), and the pending list keeps mim_trim.
+
+## 34. The cascode law's tail in the model's gate bench
+- Failed: `make model-set` (three model bench runs at tt) refused tt 700 MHz: "not settled: icell's
+  mean is 0.11949 and then 0.12083 over the last two windows (at most 1% apart)".
+- Cause: step 4's cascode law (design note 32) brings vcas up from a replica stack on a 23 kohm foot,
+  so on the cell's 20 pF of cascode decoupling it settles with a tail of about 190 ns, where the flags'
+  switch took it to vdd at once. In the gate bench (drain held at vdd) vcas read 2.14 V 100 ns after
+  drv_en and 2.59 V at the end, still rising 26 mV a 20-cycle window; the cell's current followed.
+- Fix: the gate bench runs 640 ns after drv_en (320 before); its settling test (1 %) is unchanged.
+  make model-set then printed model_pout 0.02-0.09 dB at tt in the three bands.
+- Left: vcas is not settled at drv_en (the CASC step is 125 ns). The transistor wake rows judge what
+  that costs: wake tt/900 0.454 us against 1 us (design note 32). Pre-charging vcas in BIAS, or a foot
+  of lower resistance with a proportionally larger feed (about 1.8 mA more at tt), would shorten it;
+  neither was tried.
