@@ -48,28 +48,41 @@ XMPB2 pg2 pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=4 ad=11.6 as=11.6
 XPoff2 pg2 bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNoff2 nb bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Strength sensor: a pnp's Veb (process-flat, about -1.65 mV/K) fed with about 20 uA (8 um on pg2) through
-* two poly resistors in series: qe = Veb, e3 = Veb + 3 kohm x the feed, e4 = e3 + 10 kohm x the feed.
-* The 3 kohm lifts e3 by about 60 mV and by about 20 mV more from 3.0 to 3.6 V, so the steal below keeps
-* up with the reference, which rises about 35 % with the supply (without it the extension opened at ff
-* 3.0 V and stayed shut at ff 3.6 V -40 C: scratch DC sweeps of bias_gen alone, design note 32). e3 is
-* pulled to vss in power-down, and qe and e4 with it.
+* two poly resistors in series: qe = Veb, e3 = Veb + 20-30 mV, e4 = e3 + 13 kohm x the feed (Veb plus
+* 0.22-0.33 V, for the cold sink, as before). Re is the kit's shortest high-poly resistor (0.5 um, about
+* 0.5 kohm): with the vgb law's reference copy a true mirror (MPr below), the 3 kohm lift Re had (which
+* rose 20 mV from 3.0 to 3.6 V) made the steal rise faster than the copy, so the extension opened at
+* 3.6 V about 15 C warmer than at 3.0 V; at 0.5 kohm the two supplies open within about 5 C of each
+* other (DC sweep of bias_gen alone, design note 32, "Attempts for ff at 3.0 V and 40 C"). Re2 took the
+* 2.6 kohm Re gave up, so e4 and vcas are unchanged. e3 is pulled to vss in power-down, qe and e4 with it.
 XMPq e4 pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRe2 e4 e3 vss sky130_fd_pr__res_high_po w=0.35 l=10.45
-XRe e3 qe vss sky130_fd_pr__res_high_po w=0.35 l=3.13
+XRe2 e4 e3 vss sky130_fd_pr__res_high_po w=0.35 l=13.08
+XRe e3 qe vss sky130_fd_pr__res_high_po w=0.35 l=0.5
 XQ3 vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40
 XNe3 e3 bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vgb law: MPr gives nd a copy of the reference (about 6.7 uA at tt); Ms, a 6 um cell-type nfet on e3,
-* steals from it. What is left flows in the diode Nd and, copied by Nx, through 100 kohm from vr: the
+* vgb law: MPr gives nd a copy of the reference (about 6 uA at tt); Ms, a cell-type nfet on e3, steals
+* from it. What is left flows in the diode Nd and, copied twice over by Nx, through 100 kohm from vr: the
 * extension's gate gx sits that far under vr. Fast and cold, Ms takes it all, gx = vr and the extension
-* is a full diode (vgb 0.79 V at ff 3.6 V -40 C); typical or hot, gx sits 0.3-0.5 V under vr and the
-* extension is shut. 6 um: 5.5 um left ff_cold at 0.814 V, where pa ff_cold/900 gave H3 -19.45 dBc (with
-* vcas 2.16 V), 6 um 0.79 V and -20.35 dBc (with vcas 1.98 V); at 6 um ff at 3.6 V runs 0.79 / 0.83 /
-* 0.93 / 1.01 V at -40 / -20 / 0 / 20 C, 26 mV per 5 C at most (DC sweep, design note 32). The 100 kohm
-* draws under 1 % of the replica's feed.
-XMPr nd pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.7 l=2 ad=0.783 as=0.783 pd=5.98 ps=5.98
-XMs nd e3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* is a full diode (vgb 0.79 V at ff 3.6 V -40 C); typical, slow or hot, gx sits 0.5-1.0 V under vr and the
+* extension is shut. The law is flat in the supply because both sides scale with the reference:
+* MPr 4 um at L 3 sits in the same kind of model bin as the bias line's diode (W 3 um or more), so its
+* copy rises 35 % from 3.0 to 3.6 V like the reference; at 2.7 um and L 2 (the kit's narrow bin, W 1-3
+* um) it rose 2.2 times (10.3 to 23 uA at ff 40 C: scratch op), so at 3.0 V the extension opened up to
+* 40 C and more (vgb 0.80 V at ff 3.0 V 40 C, H2 -23.8 dBc at 700 MHz).
+* Ms 4.5 um: ff runs vgb 0.79 / 0.82 / 0.93 / 1.01 V at -40 / -20 / 0 / 20 C at 3.6 V (as the 6 um steal
+* did before) and 0.78 / 0.80 / 0.88 / 0.93 / 0.96 V at -40 / -20 / 0 / 20 / 40 C at 3.0 V, at most 31 mV
+* per 5 C; 4.1 um held ff_cold at 0.794 V in place of 0.786 but gave no better H3 there (pa ff_cold/900
+* -19.91 dBc, -19.95 at 4.5 um, -19.92 on the previous bias_gen) and a thinner H3 at ff 3.0 V 40 C
+* 1200 MHz (-20.27 against -20.41 dBc); design note 32.
+* Nx 8 um (twice Nd): with the copy a third of what the narrow MPr gave at 3.6 V, a 1:1 Nx never shut
+* the extension on ff (vgb 0.84 V at ff 3.0 V 40 C, 0.93 V at ff 3.6 V 105 C) and took tt 20-50 mV low;
+* twice puts gx 0.5 V or more under vr at every tt, ss and hot point (1:3 made the ff step 42-48 mV
+* per 5 C).
+* The 100 kohm draws under 1 % of the replica's feed.
+XMPr nd pg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs nd e3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XNd nd nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNx gx nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNx gx nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRx vr gx vss sky130_fd_pr__res_high_po w=0.35 l=104.48
 *
 * Replica feed: 220 um at L 2 on the bias line (2.75 times its diode), about 0.5 mA at tt into

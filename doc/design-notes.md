@@ -716,7 +716,8 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   ff_cold/1200: caught. A 3.6 pF MIM from vr to the extension's gate (so that it follows vr in a fast
   kick) left gate_step at tt/900 at 328 mV and made wake ff_cold/1200 unsettled (vgb 0.865 then
   0.863 V): not kept.
-- Still missed: h2_ff_40c_3v0, -23.8 dBc at 700 and -24.9 at 900 MHz. At 3.0 V the extension opens at
+- Still missed (met since: "Attempts for ff at 3.0 V and 40 C" below): h2_ff_40c_3v0, -23.8 dBc at
+  700 and -24.9 at 900 MHz. At 3.0 V the extension opens at
   a warmer temperature than at 3.6 V (the reference rises about 35 % from 3.0 to 3.6 V, the steal less),
   so ff at 3.0 V 40 C runs vgb 0.80 V and vcas 1.86 V, the ff_cold bias, at which H2 at 700 MHz is
   thin even at 3.6 V (-25.4 dBc). Attempt: a larger lift on e3 (6 kohm with 3 um of steal; 8 kohm with
@@ -734,3 +735,68 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   near ff_hot; a sink on 0.94 Veb alone held ff at 2.1-2.2 V at every temperature (pa ff_cold/900 at
   2.16 V: H3 -19.45 dBc); with a cold sink on Veb instead of e4, ff_hot 2.01 V (pa ff_hot/700: PAE
   18.6 %) and tt at 3.6 V -40 C 2.48 V (pa tt/700: H3 -19.6 dBc; tt/1200: stress 1.006).
+- Attempts for ff at 3.0 V and 40 C (h2_ff_40c_3v0; a later helper). pa figures from
+  `signoff sim signoff/mirrortank.toml pa --corner C --at band=B --at temp=T --at vdd=V --samples 0 -j 1
+  --out runs/NAME` (the helper's clone), "before" the same command on an unchanged clone of this commit's
+  parent, run the same evening; DC figures from the DC sweep of bias_gen alone described above (hsa
+  compatibility), and scratch op points of bias_gen alone.
+  - Cause, found on the way: the vgb law's reference copy MPr (2.7 um at L 2) sat in the kit's narrow
+    pfet bin (W 1-3 um), whose drain dependence is far stronger than the bias line diode's bin: at ff and
+    40 C, with its drain held at 0.9 V, it gave 10.3 uA at 3.0 V and 23.1 uA at 3.6 V (2.2 times), where
+    8 um or 16 um at L 2, 3 um at L 2 and 4 um at L 3 all rose 1.34-1.36 times, as the reference does
+    (scratch op). In bias_gen at ff 40 C the steal took 9.0 of 10.7 uA at 3.0 V and 15.2 of 21.2 uA at
+    3.6 V: the extension's gate sat 0.16 V under vr at 3.0 V and 0.54 V at 3.6 V. This, not the sensor's
+    lift, made the law rise with the supply; the 3 kohm lift had been sized against it.
+  - Attempt 1 (scratch only): MPr 4 um at L 3 and nothing else. The copy now a third of the old one at
+    3.6 V, the shut extension's gate sat at most about 0.3 V under vr: vgb at tt 0.94-1.02 V at 3.6 V and
+    0.93-0.99 V at 3.0 V with a 3 um steal, and ff never shut with 6 um (0.60-0.63 V at 105 C). Nx 12 um
+    (three times Nd) shut it again, but with the 3 kohm lift the law now opened about 15 C warmer at 3.6 V
+    than at 3.0 V (3 um steal: ff half open near 30 C at 3.6 V, near 15 C at 3.0 V) and stepped up to
+    46 mV per 5 C. Not taken to pa.
+  - Attempt 2 (kept): MPr 4 um at L 3, Re 0.5 um (the kit's shortest high poly, about 0.5 kohm, with
+    Re2 13.08 um so that e4 and vcas stay as they were), Nx 8 um (twice Nd), Ms 4.5 um. Grid behind it
+    (DC sweep): at Re 0.4-0.5 um the two supplies open within about 5 C of each other for every steal
+    from 4 to 6 um; Nx 12 um steps 42-48 mV per 5 C at ff 3.6 V, Nx 10 um 37-38, Nx 8 um 30-31; Ms 4.5 um
+    puts ff at 3.6 V where the 6 um steal had it. DC sweep of bias_gen alone:
+
+    | process, supply | vgb at -40 / 20 / 40 / 105 C (before) | vgb now | largest vgb step per 5 C (before / now) |
+    |---|---|---|---|
+    | ff, 3.0 V | 0.774 / 0.754 / 0.801 / 0.885 | 0.775 / 0.933 / 0.957 / 0.948 | 12 / 22 mV |
+    | ff, 3.6 V | 0.793 / 1.005 / 1.028 / 1.007 | 0.788 / 1.005 / 1.026 / 1.007 | 26 / 31 mV |
+    | tt, 3.0 V | 0.926 / 0.991 / - / 0.968 | 1.065 / 1.033 / 1.022 / 0.987 | 10 / 3 mV |
+    | tt, 3.6 V | 1.100 / 1.079 / - / 1.040 | 1.106 / 1.079 / 1.070 / 1.041 | 2 / 2 mV |
+    | ss, 3.0 V | 1.109 / 1.074 / - / 1.021 | 1.110 / 1.077 / 1.066 / 1.030 | 3 / 3 mV |
+    | ss, 3.6 V | 1.159 / 1.132 / - / 1.093 | 1.158 / 1.131 / 1.123 / 1.093 | 2 / 2 mV |
+
+    vcas is unchanged at every point (e4 unchanged). The shut extension's gate sits 0.5-1.0 V under vr at
+    tt, ss and 105 C (scratch op). pa, attempt 2 against before (Pout dBm, PAE %, H2 / H3 dBc, stress, vgb V):
+
+    | point | band | attempt 2 | before |
+    |---|---|---|---|
+    | ff_hot models, 40 C, 3.0 V | 700 | 17.01, 21.6, -25.30 / -21.45, 0.679, 0.955 | 16.75, 21.9, -23.8 / -23.0, 0.652 (note above) |
+    | ff_hot models, 40 C, 3.0 V | 900 | 17.24, 24.0, -27.73 / -20.52, 0.764, 0.956 | 16.90, 24.2, -24.9 / -22.7, 0.742 (note above) |
+    | ff_hot models, 40 C, 3.0 V | 1200 | 17.20, 23.9, -33.90 / -20.41, 0.759, 0.957 | 16.72, 23.2, -26.7 / -23.0, 0.725 (note above) |
+    | ff_cold, own point | 700 | 18.88, 23.3, -25.61 / -21.20, 0.957, 0.786 | - |
+    | ff_cold, own point | 900 | 19.23, 26.6, -27.19 / -19.95, 0.957, 0.787 | 19.24, 26.5, -27.24 / -19.92, 0.957, 0.792 |
+    | ff_hot, own point | 700 | 18.33, 20.3, -26.68 / -21.85, 0.849, 1.006 | the same to 0.01 |
+    | ff_hot, own point | 1200 | 18.65, 22.1, -30.64 / -19.92, 0.915, 1.007 | the same to 0.01 |
+    | tt, -40 C, 3.6 V | 1200 | 19.78, 24.8, -29.05 / -20.39, 0.994, 1.106 | 19.78, 24.8, -29.31 / -20.41, 0.993, 1.100 |
+    | ff_cold models, 10 C, 3.6 V | 900 | 18.91, 24.3, -28.81 / -20.15, 0.934, 0.975 | 18.91, 24.3, -28.78 / -20.17, 0.934, 0.972 |
+    | tt, own point | 900 | 18.73, 24.3, -39.92 / -20.93, 0.868, 1.052 | - |
+    | ss_hot, own point | 1200 | 16.06, 18.1, -28.61 / -26.09, 0.704, 1.030 | 16.02, 18.0, -28.26 / -26.21, 0.702, 1.021 |
+    | tt, 105 C, 3.0 V | 1200 | 16.63, 20.4, -41.30 / -23.19, 0.728, 0.987 | 16.56, 20.3, -41.08 / -23.41, 0.724, 0.968 |
+
+    h2_ff_40c_3v0 met in every band (-25.30 dBc at 700 MHz, thin); h3_ff_40c_3v0 met but thinner than
+    before (-20.41 dBc at 1200 MHz, -20.52 at 900). sim bias tt/900 (`signoff sim signoff/mirrortank.toml
+    bias --corner tt --at band=900 --samples 0 -j 1`): idq 34.57 mA, icell 30.29 mA, vgb 1.0529 V,
+    vcas 2.763 V (before: 33.99 mA, 29.72 mA, 1.0497 V, 2.763 V; rows bias_*_mismatch: 22.9-42.5 mA,
+    at most 57.4 mA, 0.95-1.16 V; their 20 samples not run). The two fault patches on bias_gen still apply (`patch -p1 --dry-run`).
+  - Attempt 3 (pa only, not kept): attempt 2 with Ms 4.1 um, to hold ff_cold's vgb where it was
+    (0.794 V): ff_cold/900 H3 -19.91 dBc (no better), ff 3.0 V 40 C 700 MHz H2 -25.40 / H3 -21.35,
+    1200 MHz H3 -20.27 (thinner), vgb 0.970-0.971 V there.
+  - Found on the way, not from this change: on this commit's parent, ff_cold/900 gives H3 -19.92 dBc
+    and ff_hot/1200 H3 -19.92 dBc (limits -20), where the table above had -20.3 and -20.5, and ff_hot/700
+    PAE 20.27 % where it had 20.8 %, with vgb as it was (0.792 / 1.007 V); the cause was not traced. Open: both H3 rows,
+    and H2 at ff 3.0 V 40 C 700 MHz at 0.3 dB. The vcas law is untouched: at ff 3.0 V 40 C vcas is about
+    2.05 V (DC), not the corner study's 2.25 V. The model's parameter sets (make model-set) were not
+    regenerated; at the corners' own points vgb moved by at most 9 mV (ss_hot, 1.021 to 1.030 V).
