@@ -12,7 +12,7 @@
 * An on bit's inverter output is at vss like its node, so no DC flows. In power-down vsoff is off and
 * the nodes rest near vss.
 .subckt bank_sec out a b vsoff vdd vss
-* Fixed section: 4.78 pF. 4.28 pF (l 17.6) put the 1200 MHz secondary at 1.15 f0 once the drawn off
+* Fixed section: 4.92 pF (l 20.2). 4.28 pF (l 17.6) put the 1200 MHz secondary at 1.15 f0 once the drawn off
 * nodes (0.95 pF on xa, 1.42 pF on xb, extracted, to vss) and the port's wiring were counted (sim zd
 * tt/1200); 0.72 pF more here (l 20.6), with 0.36 pF more on the primary's fixed section, set the network
 * a little low for H3 and ff_cold's H2 (bank_pri; design notes, "H3 and H2 at the fast corners and the
@@ -21,7 +21,13 @@
 * gives 0.238 / 0.236 (sim zd ss_cold,ss_hot/1200, extracted), and ss_cold 1200 MHz H2 -25.05 dBc
 * (from -24.77), for ff_hot 1200 MHz H3 -20.07 dBc (from -20.39; sim pa ss_cold,ff_hot/1200). l 19.0
 * gave zd2 0.231 but H3 -19.90 there (design notes, "short2 at 1200 MHz after the gate-line buffers").
-XCf out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=19.6 m=4
+* With the driver's split rails and the continuous bias laws merged, l 19.6 left H3 -19.92 dBc at both
+* ff_cold 900 MHz and ff_hot 1200 MHz; l 20.2 gives -20.02 and -20.11 dBc there, zd2 0.242 at ss_cold
+* 1200 MHz, H2 -26.12 dBc at ss_cold 1200 MHz, 16.01 dBm at ss_hot 1200 MHz and PAE 20.4 % at ff_hot
+* 700 MHz (sim pa and zd at those corners, extracted; design notes, "H3 at the fast corners after the
+* merge"). A cold sink of 40 um in bias_gen instead gave H3 -20.11 / -20.12 dBc but PAE 19.1 % at
+* ff_hot 700 MHz.
+XCf out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=20.2 m=4
 * Bit a section: 10.24 pF brings the secondary to 1.16 f0 at 900 MHz (sim zd tt/900, extracted), 1 %
 * above 1.15 f0 like the primary, for the MIM corners.
 XCa out xa sky130_fd_pr__cap_mim_m3_1 w=30 l=28.15 m=6

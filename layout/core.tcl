@@ -458,7 +458,7 @@ proc swrows {x0 ytop w nf R sx1 sx2} {
 
 # ---------------------------------------------------------------------------------------------------
 # bank_sec: MIM units in three rows (y = 0, 31.6, 63.2) and seven columns (33.06 um): Cf (4 units
-# 30 x 19.6, two columns of two), Ca (6 units 30 x 28.15, two columns of three), Cb (9 units
+# 30 x 20.2, two columns of two), Ca (6 units 30 x 28.15, two columns of three), Cb (9 units
 # 30 x 27.3, three columns of three); each section's units alike and of the schematic's size. Top
 # plates (out) join in a metal4 bar above; each section's bottom plates share a metal3 plane. Under
 # Ca and Cb stand their switches (XSa: 4 rows of 106 fingers of 15.09 um = 6398 um against 6400;
@@ -472,7 +472,7 @@ proc bank_sec {} {
     load bank_sec
     set p 33.06
     set ytop 83
-    foreach x [list 0 $p] { mim_column $x {0 31.6} 30 19.6 $ytop }
+    foreach x [list 0 $p] { mim_column $x {0 31.6} 30 20.2 $ytop }
     foreach x [list [expr {2 * $p}] [expr {3 * $p}]] { mim_column $x {0 31.6 63.2} 30 28.15 $ytop }
     foreach x [list [expr {4 * $p}] [expr {5 * $p}] [expr {6 * $p}]] { mim_column $x {0 31.6 63.2} 30 27.3 $ytop }
     rect m4 -15.7 [expr {$ytop - 3}] [expr {6 * $p + 14.2}] $ytop

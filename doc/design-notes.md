@@ -833,3 +833,26 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   that costs: wake tt/900 0.454 us against 1 us (design note 32). Pre-charging vcas in BIAS, or a foot
   of lower resistance with a proportionally larger feed (about 1.8 mA more at tt), would shorten it;
   neither was tried.
+
+## 35. H3 at the fast corners after the merge
+- Failed: with the driver's split rails (note 31), bank_sec's fixed section at l 19.6 (note 30) and the
+  continuous bias laws (note 32) merged, pa gave H3 -19.92 dBc at ff_cold 900 MHz and at ff_hot
+  1200 MHz (-20 at most); each change alone had left them met (-20.29 to -20.39 dBc).
+- Cause: each change cost a little of the fast corners' H3 margin (the smaller fixed section most at
+  ff_hot 1200 MHz, 0.32 dB), and together they crossed the limit.
+- Attempts (scratch copies, `signoff sim signoff/mirrortank.toml pa --corner C --at band=B --at temp=T
+  --at vdd=V --samples 0`, each corner's own temperature and supply, extracted core):
+  1. bias_gen's cold sink 40 um (from 35), vcas lower on fast silicon: H3 -20.11 dBc at ff_cold 900
+     and -20.12 at ff_hot 1200, but PAE 19.1 % at ff_hot 700 MHz (20 at least). Not kept.
+  2. bank_sec's fixed section at l 20.2 (4.92 pF, from 19.6), drawn: H3 -20.02 at ff_cold 900 and
+     -20.11 at ff_hot 1200; zd2 0.242 at ss_cold 1200 (0.25 at most), H2 -26.12 dBc at ss_cold 1200,
+     16.01 dBm at ss_hot 1200, PAE 20.39 % and H2 -26.91 dBc at ff_hot 700, H2 -25.83 dBc at ff_cold
+     700, tt 900 18.73 dBm and 24.2 %. `signoff run signoff/core.toml` on that copy: SIGNOFF PASS.
+     Kept.
+- Left: the network's placement is now thin at both ends at once: H3 0.02 dB at ff_cold 900 MHz,
+  psat 0.01 dB at ss_hot 1200 MHz, PAE 0.4 points at ff_hot 700 MHz. A fixed network cannot follow the
+  MIM corner; the trim of step 5 is the lever.
+- Also tried, for a fault aimed at the laws: the vgb law's reference copy back at 2.7 um and L 2 (the
+  narrow pfet bin of note 32's attempts) gave H2 -25.49 / -28.12 dBc at ff 3.0 V 40 C 700 / 900 MHz:
+  not caught, since the other sizes had changed with it. The fault kept is the extension's gate
+  resistor drawn a tenth of its length (tests/faults, extension_gate_resistor_decimal).
