@@ -54,7 +54,12 @@ def model_agreement(spec):
             need = ("model_pout_dbm", "tr_pout_dbm", "model_h2_dbc", "tr_h2_dbc", "model_h3_dbc", "tr_h3_dbc",
                     "model_pdc_mw", "tr_pdc_mw", "model_wake_ns")
             if any(n not in f for n in need):
-                sys.exit(f"datasheet: {log} lacks a model figure")
+                # A run the model bench refused (its error line, as printed) is shown as not measured.
+                errors = re.findall(r"^error: (.*)$", log.read_text(), re.M)
+                if not errors:
+                    sys.exit(f"datasheet: {log} lacks a model figure and gives no error")
+                rows.append(f"| {corner} | {band} | not measured: {errors[-1]} | | | | |")
+                continue
             rows.append(f"| {corner} | {band} | {f['model_pout_dbm']:.2f} / {f['tr_pout_dbm']:.2f} | "
                         f"{f['model_h2_dbc']:.1f} / {f['tr_h2_dbc']:.1f} | {f['model_h3_dbc']:.1f} / "
                         f"{f['tr_h3_dbc']:.1f} | {f['model_pdc_mw']:.0f} / {f['tr_pdc_mw']:.0f} | "

@@ -9,7 +9,7 @@ L2 1.2 nH, k 0.79, winding Q 8; a lumped model outside the drawn core) with a sw
 bank on each winding puts the drain impedance's poles at f0 and 3 f0 and its zero near 2 f0 in every
 band.
 
-Figures from one run: the clean-clone CI run of ba5b004 (2026-12-23, 77 min 8 s; SIGNOFF FAIL for the macro on a pending list short of five rows, which this commit adds). Verdicts: `signoff run signoff/mirrortank.toml`: SIGNOFF FAIL; `signoff run signoff/core.toml`: SIGNOFF PASS. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed under "What stays unmet".
+Figures from one run: the clean-clone CI run of commit d9ca7fe (.ci/run on 2026-12-23, empty HOME, make test, 87 min 0 s on 8 cores). Verdicts: `signoff run signoff/mirrortank.toml`: SIGNOFF FAIL; `signoff run signoff/core.toml`: SIGNOFF PASS. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed under "What stays unmet".
 
 ## Block diagram and pins
 
@@ -56,97 +56,97 @@ Each cell is one corner; rows with several bands give 700 / 900 / 1200 MHz; mism
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| psat_700: Saturated output power, 700 MHz | >= 16 dBm | 18.9 | 16.6 | 18.3 | 18.8 | 18.5 | met on the schematic |
-| psat_900: Saturated output power, 900 MHz | >= 16 dBm | 18.8 | 16.4 | 18.2 | 19.2 | 18.7 | met on the schematic |
-| psat_1200: Saturated output power, 1200 MHz | >= 16 dBm | 18.7 | 15.9 | 18.2 | 19.2 | 18.7 | missed on the schematic |
-| pae_700: Power-added efficiency at saturation, 700 MHz | >= 20 % | 24.6 | 17.7 | 22.2 | 23.5 | 20.9 | missed on the schematic |
-| pae_900: Power-added efficiency at saturation, 900 MHz | >= 20 % | 24.0 | 17.5 | 22.2 | 26.7 | 22.8 | missed on the schematic |
-| pae_1200: Power-added efficiency at saturation, 1200 MHz | >= 20 % | 22.6 | 17.2 | 22.4 | 25.6 | 22.1 | missed on the schematic |
-| h2_700: Second harmonic at the port, 700 MHz | <= -25 dBc | -38.6 | -26.0 | -26.6 | -25.8 | -25.8 | met on the schematic |
-| h2_900: Second harmonic at the port, 900 MHz | <= -25 dBc | -34.4 | -25.8 | -26.0 | -27.5 | -28.8 | met on the schematic |
-| h2_1200: Second harmonic at the port, 1200 MHz | <= -25 dBc | -25.7 | -27.7 | -24.8 | -33.2 | -34.5 | missed on the schematic |
-| h3_700: Third harmonic at the port, 700 MHz | <= -20 dBc | -20.6 | -28.0 | -23.3 | -21.6 | -21.8 | met on the schematic |
-| h3_900: Third harmonic at the port, 900 MHz | <= -20 dBc | -21.4 | -28.0 | -23.9 | -20.4 | -20.6 | met on the schematic |
-| h3_1200: Third harmonic at the port, 1200 MHz | <= -20 dBc | -22.6 | -26.9 | -24.4 | -20.8 | -20.4 | met on the schematic |
-| k_700: Least Rollet K, 300 kHz to 6 GHz, 700 MHz band | >= 1 | 6226 | 3.6e+04 | -77.2 | 1.29e+04 | 5.57e+04 | missed on the schematic |
-| k_900: Least Rollet K, 300 kHz to 6 GHz, 900 MHz band | >= 1 | 8074 | 4.67e+04 | -112 | 1.71e+04 | 6.37e+04 | missed on the schematic |
-| k_1200: Least Rollet K, 300 kHz to 6 GHz, 1200 MHz band | >= 1 | 1.08e+04 | 6.22e+04 | -205 | 2.28e+04 | 7.16e+04 | missed on the schematic |
-| b1_700: Least stability measure B1, 300 kHz to 6 GHz, 700 MHz band | >= 0 | 0.00838 | 0.0116 | 0.00733 | 0.00654 | 0.00981 | met on the schematic |
-| b1_900: Least stability measure B1, 300 kHz to 6 GHz, 900 MHz band | >= 0 | 0.0115 | 0.0148 | 0.0101 | 0.01 | 0.0135 | met on the schematic |
-| b1_1200: Least stability measure B1, 300 kHz to 6 GHz, 1200 MHz band | >= 0 | 0.0135 | 0.0103 | 0.0113 | 0.017 | 0.0163 | met on the schematic |
-| short2_700: Drain impedance at 2 f0 over that at f0, 700 MHz | <= 0.25 | 0.11 | 0.157 | 0.151 | 0.0985 | 0.108 | met on the schematic |
-| short2_900: Drain impedance at 2 f0 over that at f0, 900 MHz | <= 0.25 | 0.148 | 0.2 | 0.195 | 0.115 | 0.13 | met on the schematic |
-| short2_1200: Drain impedance at 2 f0 over that at f0, 1200 MHz | <= 0.25 | 0.211 | 0.25 | 0.253 | 0.163 | 0.181 | missed on the schematic |
-| open3_700: Drain impedance at 3 f0 over that at 2 f0, 700 MHz | >= 3 | 4.42 | 3.49 | 3.86 | 4.73 | 4.12 | met on the schematic |
-| open3_900: Drain impedance at 3 f0 over that at 2 f0, 900 MHz | >= 3 | 4.06 | 3.33 | 3.52 | 4.76 | 4.12 | met on the schematic |
-| open3_1200: Drain impedance at 3 f0 over that at 2 f0, 1200 MHz | >= 3 | 4.06 | 3.60 | 3.63 | 4.65 | 4.46 | met on the schematic |
-| stress_700: Worst device voltage over its rating, 700 MHz at full drive | <= 1 | 0.716 | 0.653 | 0.651 | 0.945 | 0.825 | met on the schematic |
-| stress_900: Worst device voltage over its rating, 900 MHz at full drive | <= 1 | 0.87 | 0.702 | 0.794 | 0.947 | 0.905 | met on the schematic |
-| stress_1200: Worst device voltage over its rating, 1200 MHz at full drive | <= 1 | 0.876 | 0.751 | 0.85 | 0.935 | 0.903 | met on the schematic |
-| stress_wake: Worst device voltage over its rating, through wake-up and power-down, every band | <= 1 | 0.813 / 0.87 / 0.876 | 0.705 / 0.701 / 0.698 | 0.743 / 0.849 / 0.808 | 0.956 / 0.949 / 0.941 | 0.873 / 0.907 / 0.906 | met on the schematic |
-| stress_sleep: Worst device voltage over its rating, powered down with full drive applied, every band | <= 1 | 0.813 / 0.75 / 0.675 | 0.705 / 0.667 / 0.615 | 0.743 / 0.693 / 0.612 | 0.914 / 0.831 / 0.731 | 0.873 / 0.803 / 0.73 | met on the schematic |
-| wake_900: Wake-up time, enable edge to envelope within 1 dB of settled, 900 MHz | <= 1 us | 0.45 | 0.453 | 0.45 | 0.451 | 0.451 | met on the schematic |
-| sleep_current: Power-down supply current | <= 5 uA |  |  |  |  | 0.199 / 0.377 / 0.478 | met on the schematic |
-| supply_power: Supply power, 900 MHz, full drive | <= 360 mW | 307 |  |  |  |  | met on the schematic |
-| model_pout: Model output power against the transistors, 900 MHz | <= 1 dB | 0.0886 | 0.16 | 0.081 | 0.0972 | 0.0404 | met on the schematic |
+| psat_700: Saturated output power, 700 MHz | >= 16 dBm | 18.8 | 16.5 | 18.2 | 18.9 | 18.3 | met on the schematic |
+| psat_900: Saturated output power, 900 MHz | >= 16 dBm | 18.7 | 16.4 | 18.2 | 19.2 | 18.7 | met on the schematic |
+| psat_1200: Saturated output power, 1200 MHz | >= 16 dBm | 18.7 | 16.0 | 18.1 | 19.2 | 18.6 | met on the schematic |
+| pae_700: Power-added efficiency at saturation, 700 MHz | >= 20 % | 24.3 | 17.6 | 22.2 | 23.4 | 20.4 | missed on the schematic |
+| pae_900: Power-added efficiency at saturation, 900 MHz | >= 20 % | 24.2 | 17.6 | 22.4 | 26.6 | 22.6 | missed on the schematic |
+| pae_1200: Power-added efficiency at saturation, 1200 MHz | >= 20 % | 23.4 | 17.7 | 22.9 | 25.6 | 21.9 | missed on the schematic |
+| h2_700: Second harmonic at the port, 700 MHz | <= -25 dBc | -40.2 | -26.1 | -26.9 | -25.8 | -26.9 | met on the schematic |
+| h2_900: Second harmonic at the port, 900 MHz | <= -25 dBc | -39.4 | -25.6 | -26.5 | -27.6 | -29.1 | met on the schematic |
+| h2_1200: Second harmonic at the port, 1200 MHz | <= -25 dBc | -30.1 | -27.7 | -26.1 | -33.3 | -31.6 | met on the schematic |
+| h3_700: Third harmonic at the port, 700 MHz | <= -20 dBc | -20.5 | -27.8 | -23.2 | -21.2 | -21.8 | met on the schematic |
+| h3_900: Third harmonic at the port, 900 MHz | <= -20 dBc | -21.1 | -27.8 | -23.7 | -20.0 | -20.5 | met on the schematic |
+| h3_1200: Third harmonic at the port, 1200 MHz | <= -20 dBc | -21.6 | -26.5 | -23.9 | -20.6 | -20.1 | met on the schematic |
+| k_700: Least Rollet K, 300 kHz to 6 GHz, 700 MHz band | >= 1 | 1.18e+07 | 1.31e+07 | 1.59e+07 | 2.13e+08 | 8.95e+06 | met on the schematic |
+| k_900: Least Rollet K, 300 kHz to 6 GHz, 900 MHz band | >= 1 | 7.38e+06 | 8.73e+06 | 9.64e+06 | 1.18e+08 | 5.91e+06 | met on the schematic |
+| k_1200: Least Rollet K, 300 kHz to 6 GHz, 1200 MHz band | >= 1 | 3.79e+06 | 4.23e+06 | 4.58e+06 | 5.39e+07 | 3.33e+06 | met on the schematic |
+| b1_700: Least stability measure B1, 300 kHz to 6 GHz, 700 MHz band | >= 0 | 0.00843 | 0.0117 | 0.00738 | 0.00658 | 0.00987 | met on the schematic |
+| b1_900: Least stability measure B1, 300 kHz to 6 GHz, 900 MHz band | >= 0 | 0.0117 | 0.015 | 0.0102 | 0.0101 | 0.0136 | met on the schematic |
+| b1_1200: Least stability measure B1, 300 kHz to 6 GHz, 1200 MHz band | >= 0 | 0.0137 | 0.0105 | 0.0115 | 0.0174 | 0.0166 | met on the schematic |
+| short2_700: Drain impedance at 2 f0 over that at f0, 700 MHz | <= 0.25 | 0.105 | 0.154 | 0.147 | 0.0976 | 0.106 | met on the schematic |
+| short2_900: Drain impedance at 2 f0 over that at f0, 900 MHz | <= 0.25 | 0.141 | 0.195 | 0.188 | 0.113 | 0.127 | met on the schematic |
+| short2_1200: Drain impedance at 2 f0 over that at f0, 1200 MHz | <= 0.25 | 0.2 | 0.242 | 0.242 | 0.161 | 0.176 | met on the schematic |
+| open3_700: Drain impedance at 3 f0 over that at 2 f0, 700 MHz | >= 3 | 4.47 | 3.51 | 3.88 | 4.69 | 4.12 | met on the schematic |
+| open3_900: Drain impedance at 3 f0 over that at 2 f0, 900 MHz | >= 3 | 4.12 | 3.35 | 3.55 | 4.68 | 4.12 | met on the schematic |
+| open3_1200: Drain impedance at 3 f0 over that at 2 f0, 1200 MHz | >= 3 | 4.20 | 3.64 | 3.67 | 4.54 | 4.46 | met on the schematic |
+| stress_700: Worst device voltage over its rating, 700 MHz at full drive | <= 1 | 0.714 | 0.652 | 0.651 | 0.955 | 0.848 | met on the schematic |
+| stress_900: Worst device voltage over its rating, 900 MHz at full drive | <= 1 | 0.867 | 0.7 | 0.792 | 0.956 | 0.906 | met on the schematic |
+| stress_1200: Worst device voltage over its rating, 1200 MHz at full drive | <= 1 | 0.873 | 0.701 | 0.804 | 0.946 | 0.912 | met on the schematic |
+| stress_wake: Worst device voltage over its rating, through wake-up and power-down, every band | <= 1 | 0.814 / 0.865 / 0.871 | 0.705 / 0.7 / 0.699 | 0.743 / 0.792 / 0.804 | 0.996 / 0.984 / 0.998 | 0.873 / 0.9 / 0.894 | met on the schematic |
+| stress_sleep: Worst device voltage over its rating, powered down with full drive applied, every band | <= 1 | 0.814 / 0.75 / 0.675 | 0.705 / 0.668 / 0.615 | 0.744 / 0.693 / 0.612 | 0.915 / 0.832 / 0.731 | 0.874 / 0.804 / 0.734 | met on the schematic |
+| wake_900: Wake-up time, enable edge to envelope within 1 dB of settled, 900 MHz | <= 1 us | 0.454 | 0.525 | 0.48 | 0.451 | 0.485 | met on the schematic |
+| sleep_current: Power-down supply current | <= 5 uA |  |  |  |  | 0.197 / 0.376 / 0.477 | met on the schematic |
+| supply_power: Supply power, 900 MHz, full drive | <= 360 mW | 299 |  |  |  |  | met on the schematic |
+| model_pout: Model output power against the transistors, 900 MHz | <= 1 dB |  |  |  |  |  | not measured |
 | seq_failures: Failed checks in the sequencer's bench and proof | <= 0 | 0 |  |  |  |  | met |
 | seq_band_hold: Band changes applied while the sequencer reports active | <= 0 | 0 |  |  |  |  | met |
 | flow_setup: Sequencer setup slack after routing, worst of slow and fast corners | >= 0 ns | 26.9 |  |  |  |  | met |
 | flow_hold: Sequencer hold slack after routing, worst of slow and fast corners | >= 0 ns | 0.0585 |  |  |  |  | met |
 | flow_drc: Sequencer layout DRC violations | <= 0 | 0 |  |  |  |  | met |
-| s11_700: Input return loss at f0, 700 MHz band | <= -10 dB | -24.8 | -17.9 | -22.9 | -19.2 | -23.1 | met on the schematic (stretch) |
-| s11_900: Input return loss at f0, 900 MHz band | <= -10 dB | -26.2 | -18.0 | -23.4 | -19.6 | -24.4 | met on the schematic (stretch) |
-| s11_1200: Input return loss at f0, 1200 MHz band | <= -10 dB | -27.3 | -18.1 | -23.8 | -20.0 | -25.6 | met on the schematic (stretch) |
-| pae30_900: Power-added efficiency at saturation, 900 MHz, typical | >= 30 % | 24.0 |  |  |  |  | missed on the schematic (stretch) |
+| s11_700: Input return loss at f0, 700 MHz band | <= -10 dB | -24.0 | -17.8 | -22.5 | -18.8 | -22.5 | met on the schematic (stretch) |
+| s11_900: Input return loss at f0, 900 MHz band | <= -10 dB | -25.4 | -18.0 | -23.2 | -19.3 | -23.9 | met on the schematic (stretch) |
+| s11_1200: Input return loss at f0, 1200 MHz band | <= -10 dB | -26.7 | -18.1 | -23.7 | -19.7 | -25.1 | met on the schematic (stretch) |
+| pae30_900: Power-added efficiency at saturation, 900 MHz, typical | >= 30 % | 24.2 |  |  |  |  | missed on the schematic (stretch) |
 | kzero_low: Shift of the 2 f0 zero with k 10% low, 900 MHz | report % | -12.0 |  |  |  |  | measured on the schematic (stretch) |
 | kzero_high: Shift of the 2 f0 zero with k 10% high, 900 MHz | report % | 22.2 |  |  |  |  | measured on the schematic (stretch) |
 | kpole_low: Shift of the 3 f0 pole with k 10% low, 900 MHz | report % | -15.1 |  |  |  |  | measured on the schematic (stretch) |
-| kpole_high: Shift of the 3 f0 pole with k 10% high, 900 MHz | report % | 27.8 |  |  |  |  | measured on the schematic (stretch) |
-| vgb_offset_ff_hot: Gate mean against the bias replica at full drive, ff_hot | >= -10 and <= 10 mV |  |  |  |  | 0.0467 / 0.0319 / 0.00861 | met on the schematic |
-| gate_step: Gate mean's largest per-cycle excursion in the 150 ns after drv_en rises | <= 50 mV | 220 / 324 / 324 | 460 / 222 / 182 | 283 / 546 / 253 | 91.9 / 88.7 / 311 | 201 / 267 / 297 | missed on the schematic |
-| seq_model_wake: Wake-up on the model's envelope with the sequencer, every band, random en and band timing | <= 1000 ns | 471 |  |  |  |  | met |
-| model_pout_bands: Model output power against the transistors, 700 and 1200 MHz | <= 1 dB | 0.0425 / 0.127 | 0.0987 / 0.29 | 0.0654 / 0.105 | 0.079 / 0.168 | 0.00131 / 0.0895 | met on the schematic |
-| model_pout_vdd36: Model output power against the transistors at vdd 3.6 V, characterised at the corner's own supply, 900 MHz | <= 1 dB | 0.248 | 0.211 | 0.283 |  |  | met on the schematic |
-| model_pout_vdd30: Model output power against the transistors at vdd 3.0 V, characterised at the corner's own supply, 900 MHz | <= 1 dB | 0.314 |  |  | 0.218 | 0.437 | met on the schematic |
-| soff_err: Secondary bank's off nodes against vsoff when drv_en rises (bands with a bit off) | <= 100 mV | 14.3 / 21.5 | 38.5 / 51.0 | 27.2 / 39.0 | 2.98 / 5.85 | 6.90 / 11.0 | met on the schematic |
-| wake_long_900: Wake-up against the level of a burst of over 10 us, 900 MHz | <= 1 us | 0.45 |  |  |  |  | met on the schematic |
-| wake_ss_cold_vdd36: Wake-up at ss_cold with vdd 3.6 V (the level shifters' hardest flip), 900 MHz | <= 1 us |  |  | 0.45 |  |  | met on the schematic |
-| stress_wake_ss_cold_vdd36: Stress over wake-up and power-down at ss_cold with vdd 3.6 V, 900 MHz | <= 1 |  |  | 1.01 |  |  | missed on the schematic |
-| stress_sleep_late: Stress over power-up with vddd rising after vdd, en low, drive applied | <= 1 | 0.81 / 0.747 / 0.661 | 0.702 / 0.665 / 0.602 | 0.741 / 0.69 / 0.601 | 0.91 / 0.829 / 0.721 | 0.87 / 0.802 / 0.721 | met on the schematic |
-| idd_sleep_late: Power-down current after vddd rose after vdd (ff_hot) | <= 5 uA |  |  |  |  | 0.164 / 0.343 / 0.444 | met on the schematic |
-| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 31.2..34.0 (20) |  |  |  |  | met on the schematic |
-| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 37.4..49.2 (20) |  |  |  |  | met on the schematic |
+| kpole_high: Shift of the 3 f0 pole with k 10% high, 900 MHz | report % | 27.9 |  |  |  |  | measured on the schematic (stretch) |
+| vgb_offset_ff_hot: Gate mean against the bias replica at full drive, ff_hot | >= -10 and <= 10 mV |  |  |  |  | 0.042 / 0.0294 / 0.0538 | met on the schematic |
+| gate_step: Gate mean's largest per-cycle excursion in the 150 ns after drv_en rises | <= 50 mV | 259 / 417 / 257 | 446 / 226 / 190 | 308 / 581 / 196 | 406 / 415 / 585 | 270 / 384 / 207 | missed on the schematic |
+| seq_model_wake: Wake-up on the model's envelope with the sequencer, every band, random en and band timing | <= 1000 ns | 675 |  |  |  |  | met |
+| model_pout_bands: Model output power against the transistors, 700 and 1200 MHz | <= 1 dB |  |  |  |  |  | not measured |
+| model_pout_vdd36: Model output power against the transistors at vdd 3.6 V, characterised at the corner's own supply, 900 MHz | <= 1 dB | 0.0259 | 0.674 | 0.0772 |  |  | met on the schematic |
+| model_pout_vdd30: Model output power against the transistors at vdd 3.0 V, characterised at the corner's own supply, 900 MHz | <= 1 dB |  |  |  |  |  | not measured |
+| soff_err: Secondary bank's off nodes against vsoff when drv_en rises (bands with a bit off) | <= 100 mV | 12.8 / 20.5 | 36.7 / 50.0 | 25.9 / 38.4 | 1.75 / 4.84 | 5.11 / 9.67 | met on the schematic |
+| wake_long_900: Wake-up against the level of a burst of over 10 us, 900 MHz | <= 1 us | 0.453 |  |  |  |  | met on the schematic |
+| wake_ss_cold_vdd36: Wake-up at ss_cold with vdd 3.6 V (the level shifters' hardest flip), 900 MHz | <= 1 us |  |  | 0.451 |  |  | met on the schematic |
+| stress_wake_ss_cold_vdd36: Stress over wake-up and power-down at ss_cold with vdd 3.6 V, 900 MHz | <= 1 |  |  | 0.968 |  |  | met on the schematic |
+| stress_sleep_late: Stress over power-up with vddd rising after vdd, en low, drive applied | <= 1 | 0.811 / 0.748 / 0.661 | 0.702 / 0.665 / 0.602 | 0.741 / 0.691 / 0.601 | 0.912 / 0.829 / 0.721 | 0.87 / 0.803 / 0.721 | met on the schematic |
+| idd_sleep_late: Power-down current after vddd rose after vdd (ff_hot) | <= 5 uA |  |  |  |  | 0.162 / 0.34 / 0.442 | met on the schematic |
+| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 29.3..31.2 (20) |  |  |  |  | met on the schematic |
+| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 33.5..35.9 (20) |  |  |  |  | met on the schematic |
 | bias_vgb_mismatch: Gate bias at no drive, 20 mismatch samples, tt | >= 0.95 and <= 1.16 V | 1.05..1.06 (20) |  |  |  |  | met on the schematic |
-| psat_900_mismatch: Saturated output power, 900 MHz, 3 mismatch samples, tt | >= 16 dBm | 18.8..18.8 (3) |  |  |  |  | met on the schematic |
-| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -35.0..-33.9 (3) |  |  |  |  | met on the schematic |
-| psat_tt_105c_3v0: Saturated output power, tt at 3.0 V and 105 C, every band | >= 16 dBm | 17.1 / 17.0 / 16.6 |  |  |  |  | met on the schematic |
-| pae_tt_105c_3v0: Power-added efficiency at saturation, tt at 3.0 V and 105 C, every band | >= 20 % | 21.9 / 21.2 / 19.6 |  |  |  |  | missed on the schematic |
-| h2_tt_105c_3v0: Second harmonic at the port, tt at 3.0 V and 105 C, every band | <= -25 dBc | -35.7 / -37.0 / -34.2 |  |  |  |  | met on the schematic |
-| h3_tt_105c_3v0: Third harmonic at the port, tt at 3.0 V and 105 C, every band | <= -20 dBc | -23.4 / -23.9 / -24.2 |  |  |  |  | met on the schematic |
-| stress_tt_105c_3v0: Worst device voltage over its rating, at full drive, tt at 3.0 V and 105 C, every band | <= 1 | 0.651 / 0.729 / 0.764 |  |  |  |  | met on the schematic |
-| psat_tt_m40c_3v6: Saturated output power, tt at 3.6 V and -40 C, every band | >= 16 dBm | 20.2 / 20.2 / 20.2 |  |  |  |  | met on the schematic |
-| pae_tt_m40c_3v6: Power-added efficiency at saturation, tt at 3.6 V and -40 C, every band | >= 20 % | 26.0 / 25.4 / 23.7 |  |  |  |  | met on the schematic |
-| h2_tt_m40c_3v6: Second harmonic at the port, tt at 3.6 V and -40 C, every band | <= -25 dBc | -29.6 / -26.9 / -21.5 |  |  |  |  | missed on the schematic |
-| h3_tt_m40c_3v6: Third harmonic at the port, tt at 3.6 V and -40 C, every band | <= -20 dBc | -19.0 / -19.9 / -21.4 |  |  |  |  | missed on the schematic |
-| stress_tt_m40c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and -40 C, every band | <= 1 | 0.78 / 1.02 / 1.03 |  |  |  |  | missed on the schematic |
-| psat_ff_40c_3v0: Saturated output power, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | >= 16 dBm |  |  |  |  | 17.8 / 17.8 / 17.6 | met on the schematic |
-| pae_ff_40c_3v0: Power-added efficiency at saturation, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | >= 20 % |  |  |  |  | 24.1 / 25.0 / 23.3 | met on the schematic |
-| h2_ff_40c_3v0: Second harmonic at the port, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= -25 dBc |  |  |  |  | -23.1 / -27.7 / -27.8 | missed on the schematic |
-| h3_ff_40c_3v0: Third harmonic at the port, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= -20 dBc |  |  |  |  | -18.8 / -19.5 / -20.9 | missed on the schematic |
-| stress_ff_40c_3v0: Worst device voltage over its rating, at full drive, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= 1 |  |  |  |  | 0.641 / 0.788 / 0.781 | met on the schematic |
-| jfwd_pa: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), at full drive, every band | <= 0.4 V | 0.279 / 0.376 / 0.27 | 0.264 / 0.337 / 0.264 | 0.256 / 0.333 / 0.234 | 0.143 / 0.232 / 0.214 | 0.205 / 0.32 / 0.291 | met on the schematic |
-| jfwd_wake: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), through wake-up and power-down, every band | <= 0.4 V | 0.311 / 0.378 / 0.27 | 0.265 / 0.338 / 0.276 | 0.281 / 0.346 / 0.345 | 0.352 / 0.319 / 0.344 | 0.302 / 0.332 / 0.292 | met on the schematic |
-| jfwd_sleep: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), powered down with full drive applied, every band | <= 0.4 V | 0.312 / 0.222 / 0.114 | 0.195 / 0.158 / 0.114 | 0.214 / 0.16 / 0.0943 | 0.352 / 0.192 / 0.117 | 0.302 / 0.193 / 0.113 | met on the schematic |
-| psat_ff_10c_3v6: Saturated output power, ff at 3.6 V and 10 C (ff_cold's models, MIM low), beside the cold-fast flag's trip, every band | >= 16 dBm |  |  |  | 18.3 / 18.8 / 18.7 |  | met on the schematic |
-| pae_ff_10c_3v6: Power-added efficiency at saturation, ff at 3.6 V and 10 C (ff_cold's models, MIM low), beside the cold-fast flag's trip, every band | >= 20 % |  |  |  | 21.6 / 24.8 / 23.7 |  | met on the schematic |
-| h2_ff_10c_3v6: Second harmonic at the port, ff at 3.6 V and 10 C (ff_cold's models, MIM low), beside the cold-fast flag's trip, every band | <= -25 dBc |  |  |  | -26.4 / -27.4 / -32.4 |  | met on the schematic |
-| h3_ff_10c_3v6: Third harmonic at the port, ff at 3.6 V and 10 C (ff_cold's models, MIM low), beside the cold-fast flag's trip, every band | <= -20 dBc |  |  |  | -22.3 / -21.2 / -21.0 |  | met on the schematic |
-| stress_ff_10c_3v6: Worst device voltage over its rating, at full drive, ff at 3.6 V and 10 C (ff_cold's models, MIM low), beside the cold-fast flag's trip, every band | <= 1 |  |  |  | 0.911 / 0.919 / 0.909 |  | met on the schematic |
-| psat_tt_20c_3v6: Saturated output power, tt at 3.6 V and 20 C, beside the hot-fast flag's trip, every band | >= 16 dBm | 19.5 / 19.5 / 19.5 |  |  |  |  | met on the schematic |
-| pae_tt_20c_3v6: Power-added efficiency at saturation, tt at 3.6 V and 20 C, beside the hot-fast flag's trip, every band | >= 20 % | 24.4 / 24.1 / 23.3 |  |  |  |  | met on the schematic |
-| h2_tt_20c_3v6: Second harmonic at the port, tt at 3.6 V and 20 C, beside the hot-fast flag's trip, every band | <= -25 dBc | -49.4 / -41.8 / -31.8 |  |  |  |  | met on the schematic |
-| h3_tt_20c_3v6: Third harmonic at the port, tt at 3.6 V and 20 C, beside the hot-fast flag's trip, every band | <= -20 dBc | -20.7 / -21.0 / -21.4 |  |  |  |  | met on the schematic |
-| stress_tt_20c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and 20 C, beside the hot-fast flag's trip, every band | <= 1 | 0.838 / 0.947 / 0.956 |  |  |  |  | met on the schematic |
+| psat_900_mismatch: Saturated output power, 900 MHz, 3 mismatch samples, tt | >= 16 dBm | 18.7..18.7 (3) |  |  |  |  | met on the schematic |
+| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -40.0..-38.3 (3) |  |  |  |  | met on the schematic |
+| psat_tt_105c_3v0: Saturated output power, tt at 3.0 V and 105 C, every band | >= 16 dBm | 17.1 / 16.9 / 16.6 |  |  |  |  | met on the schematic |
+| pae_tt_105c_3v0: Power-added efficiency at saturation, tt at 3.0 V and 105 C, every band | >= 20 % | 21.7 / 21.2 / 20.1 |  |  |  |  | met on the schematic |
+| h2_tt_105c_3v0: Second harmonic at the port, tt at 3.0 V and 105 C, every band | <= -25 dBc | -35.2 / -35.0 / -38.7 |  |  |  |  | met on the schematic |
+| h3_tt_105c_3v0: Third harmonic at the port, tt at 3.0 V and 105 C, every band | <= -20 dBc | -23.2 / -23.6 / -23.5 |  |  |  |  | met on the schematic |
+| stress_tt_105c_3v0: Worst device voltage over its rating, at full drive, tt at 3.0 V and 105 C, every band | <= 1 | 0.65 / 0.728 / 0.726 |  |  |  |  | met on the schematic |
+| psat_tt_m40c_3v6: Saturated output power, tt at 3.6 V and -40 C, every band | >= 16 dBm | 19.8 / 19.8 / 19.8 |  |  |  |  | met on the schematic |
+| pae_tt_m40c_3v6: Power-added efficiency at saturation, tt at 3.6 V and -40 C, every band | >= 20 % | 25.4 / 25.4 / 24.5 |  |  |  |  | met on the schematic |
+| h2_tt_m40c_3v6: Second harmonic at the port, tt at 3.6 V and -40 C, every band | <= -25 dBc | -36.3 / -35.0 / -29.2 |  |  |  |  | met on the schematic |
+| h3_tt_m40c_3v6: Third harmonic at the port, tt at 3.6 V and -40 C, every band | <= -20 dBc | -19.9 / -20.1 / -20.6 |  |  |  |  | missed on the schematic |
+| stress_tt_m40c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and -40 C, every band | <= 1 | 0.899 / 0.981 / 0.991 |  |  |  |  | met on the schematic |
+| psat_ff_40c_3v0: Saturated output power, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | >= 16 dBm |  |  |  |  | 17.0 / 17.2 / 17.2 | met on the schematic |
+| pae_ff_40c_3v0: Power-added efficiency at saturation, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | >= 20 % |  |  |  |  | 21.7 / 24.1 / 23.7 | met on the schematic |
+| h2_ff_40c_3v0: Second harmonic at the port, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= -25 dBc |  |  |  |  | -25.5 / -28.2 / -35.3 | met on the schematic |
+| h3_ff_40c_3v0: Third harmonic at the port, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= -20 dBc |  |  |  |  | -21.4 / -20.6 / -20.6 | met on the schematic |
+| stress_ff_40c_3v0: Worst device voltage over its rating, at full drive, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= 1 |  |  |  |  | 0.678 / 0.763 / 0.757 | met on the schematic |
+| jfwd_pa: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), at full drive, every band | <= 0.4 V | 0.272 / 0.365 / 0.269 | 0.262 / 0.336 / 0.25 | 0.255 / 0.331 / 0.232 | 0.183 / 0.241 / 0.218 | 0.213 / 0.328 / 0.295 | met on the schematic |
+| jfwd_wake: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), through wake-up and power-down, every band | <= 0.4 V | 0.312 / 0.366 / 0.266 | 0.281 / 0.336 / 0.281 | 0.254 / 0.332 / 0.346 | 0.353 / 0.295 / 0.343 | 0.302 / 0.328 / 0.285 | met on the schematic |
+| jfwd_sleep: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), powered down with full drive applied, every band | <= 0.4 V | 0.312 / 0.224 / 0.114 | 0.195 / 0.159 / 0.107 | 0.214 / 0.161 / 0.0944 | 0.353 / 0.192 / 0.117 | 0.302 / 0.194 / 0.114 | met on the schematic |
+| psat_ff_10c_3v6: Saturated output power, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | >= 16 dBm |  |  |  | 18.5 / 18.9 / 18.9 |  | met on the schematic |
+| pae_ff_10c_3v6: Power-added efficiency at saturation, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | >= 20 % |  |  |  | 21.1 / 24.3 / 23.5 |  | met on the schematic |
+| h2_ff_10c_3v6: Second harmonic at the port, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= -25 dBc |  |  |  | -27.9 / -29.3 / -33.6 |  | met on the schematic |
+| h3_ff_10c_3v6: Third harmonic at the port, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= -20 dBc |  |  |  | -21.5 / -20.2 / -19.9 |  | missed on the schematic |
+| stress_ff_10c_3v6: Worst device voltage over its rating, at full drive, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= 1 |  |  |  | 0.94 / 0.933 / 0.934 |  | met on the schematic |
+| psat_tt_20c_3v6: Saturated output power, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | >= 16 dBm | 19.5 / 19.6 / 19.5 |  |  |  |  | met on the schematic |
+| pae_tt_20c_3v6: Power-added efficiency at saturation, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | >= 20 % | 24.5 / 24.4 / 23.7 |  |  |  |  | met on the schematic |
+| h2_tt_20c_3v6: Second harmonic at the port, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= -25 dBc | -39.3 / -37.8 / -29.9 |  |  |  |  | met on the schematic |
+| h3_tt_20c_3v6: Third harmonic at the port, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= -20 dBc | -20.3 / -20.6 / -21.1 |  |  |  |  | met on the schematic |
+| stress_tt_20c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= 1 | 0.83 / 0.956 / 0.966 |  |  |  |  | met on the schematic |
 
 ## The schematic core
 
@@ -164,13 +164,13 @@ driven by ideal gate sources. At tt 700 MHz it comes out 4.1 dB below the transi
 points it lies within 1.6 dB (the table below; design notes, "The model's envelope, its H2, and the
 three bands"). No row reads the model's H2.
 
-- model_pout: the model's output power against the transistors, 900 MHz (dB): tt band=900: 0.08855, ss_hot band=900: 0.1596, ss_cold band=900: 0.08097, ff_cold band=900: 0.09725, ff_hot band=900: 0.04039
-- model_pout_bands: likewise, 700 and 1200 MHz (dB): tt band=700: 0.04247, tt band=1200: 0.1273, ss_hot band=700: 0.0987, ss_hot band=1200: 0.2895, ss_cold band=700: 0.06539, ss_cold band=1200: 0.1045, ff_cold band=700: 0.07905, ff_cold band=1200: 0.1677, ff_hot band=700: 0.001311, ff_hot band=1200: 0.08955
-- model_pout_vdd36: likewise at vdd 3.6 V, characterised at the corner's own supply, 900 MHz (dB): tt band=900 vdd=3.6: 0.2483, ss_hot band=900 vdd=3.6: 0.2108, ss_cold band=900 vdd=3.6: 0.2825
-- model_pout_vdd30: likewise at vdd 3.0 V (dB): tt band=900 vdd=3.0: 0.3139, ff_cold band=900 vdd=3.0: 0.218, ff_hot band=900 vdd=3.0: 0.4365
+- model_pout: the model's output power against the transistors, 900 MHz (dB): not measured in this run
+- model_pout_bands: likewise, 700 and 1200 MHz (dB): not measured in this run
+- model_pout_vdd36: likewise at vdd 3.6 V, characterised at the corner's own supply, 900 MHz (dB): tt band=900 vdd=3.6: 0.02592, ss_hot band=900 vdd=3.6: 0.674, ss_cold band=900 vdd=3.6: 0.07723
+- model_pout_vdd30: likewise at vdd 3.0 V (dB): not measured in this run
 - seq_failures: failed checks of the sequencer's bench and proof: tt: 0
 - seq_band_hold: band changes reaching the banks while active: tt: 0
-- seq_model_wake: the longest wake-up on the model's envelope in the sequencer's bench, every band, the tt parameter sets (ns): tt: 470.8
+- seq_model_wake: the longest wake-up on the model's envelope in the sequencer's bench, every band, the tt parameter sets (ns): tt: 674.5
 - flow_setup: the sequencer's setup slack after routing, worst of slow and fast (ns): tt: 26.87
 - flow_hold: hold slack, likewise (ns): tt: 0.0585
 - flow_drc: DRC violations of the sequencer's layout: tt: 0
@@ -180,21 +180,21 @@ The model against the transistors, each corner and band of the same run (the mod
 
 | corner | MHz | Pout (dBm) | H2 (dBc) | H3 (dBc) | supply (mW) | model wake-up (ns) |
 |---|---|---|---|---|---|---|
-| tt | 700 | 18.92 / 18.88 | -42.8 / -38.6 | -20.5 / -20.6 | 299 / 304 | 450 |
-| tt | 900 | 18.91 / 18.82 | -33.8 / -34.4 | -21.1 / -21.4 | 306 / 307 | 449 |
-| tt | 1200 | 18.84 / 18.71 | -25.3 / -25.7 | -22.3 / -22.6 | 320 / 318 | 450 |
-| ss_hot | 700 | 16.71 / 16.61 | -26.3 / -26.0 | -27.5 / -28.0 | 246 / 244 | 452 |
-| ss_hot | 900 | 16.55 / 16.39 | -26.1 / -25.8 | -27.5 / -28.0 | 238 / 234 | 452 |
-| ss_hot | 1200 | 16.24 / 15.95 | -28.0 / -27.7 | -26.7 / -26.9 | 221 / 214 | 458 |
-| ss_cold | 700 | 18.33 / 18.26 | -26.1 / -26.6 | -22.9 / -23.3 | 291 / 291 | 451 |
-| ss_cold | 900 | 18.30 / 18.22 | -25.6 / -26.0 | -23.5 / -23.9 | 289 / 288 | 450 |
-| ss_cold | 1200 | 18.26 / 18.15 | -24.3 / -24.8 | -24.1 / -24.4 | 283 / 281 | 450 |
-| ff_cold | 700 | 18.87 / 18.80 | -25.1 / -25.8 | -21.6 / -21.6 | 311 / 312 | 486 |
-| ff_cold | 900 | 19.27 / 19.18 | -27.5 / -27.5 | -20.0 / -20.4 | 302 / 300 | 487 |
-| ff_cold | 1200 | 19.32 / 19.16 | -34.7 / -33.2 | -20.2 / -20.8 | 316 / 312 | 487 |
-| ff_hot | 700 | 18.48 / 18.47 | -25.8 / -25.8 | -21.8 / -21.8 | 323 / 325 | 450 |
-| ff_hot | 900 | 18.77 / 18.73 | -28.8 / -28.8 | -20.4 / -20.6 | 314 / 316 | 449 |
-| ff_hot | 1200 | 18.79 / 18.70 | -35.4 / -34.5 | -20.0 / -20.4 | 324 / 325 | 448 |
+| tt | 700 | 18.79 / 18.77 | -45.4 / -40.2 | -20.4 / -20.5 | 295 / 299 | 658 |
+| tt | 900 | 18.79 / 18.73 | -38.5 / -39.4 | -20.7 / -21.1 | 298 / 299 | 649 |
+| tt | 1200 | 18.76 / 18.67 | -29.5 / -30.1 | -21.3 / -21.6 | 305 / 304 | 630 |
+| ss_hot | 700 | 16.64 / 16.55 | -26.4 / -26.1 | -27.3 / -27.8 | 244 / 242 | 608 |
+| ss_hot | 900 | 16.50 / 16.36 | -26.0 / -25.6 | -27.3 / -27.8 | 235 / 231 | 600 |
+| ss_hot | 1200 | 16.26 / 16.01 | -28.1 / -27.7 | -26.2 / -26.5 | 216 / 211 | 579 |
+| ss_cold | 700 | 18.28 / 18.22 | -26.4 / -26.9 | -22.8 / -23.2 | 288 / 287 | 606 |
+| ss_cold | 900 | 18.26 / 18.18 | -26.1 / -26.5 | -23.3 / -23.7 | 285 / 282 | 600 |
+| ss_cold | 1200 | 18.22 / 18.12 | -25.5 / -26.1 | -23.6 / -23.9 | 275 / 271 | 587 |
+| ff_cold | 700 | not measured: not settled: the gate's mean moved from 0.80131 to 0.79802 V | | | | |
+| ff_cold | 900 | not measured: not settled: the gate's mean moved from 0.8006 to 0.79826 V | | | | |
+| ff_cold | 1200 | 19.36 / 19.20 | -35.2 / -33.3 | -19.9 / -20.6 | 320 / 315 | 548 |
+| ff_hot | 700 | 18.38 / 18.35 | -26.7 / -26.9 | -21.7 / -21.8 | 320 / 323 | 596 |
+| ff_hot | 900 | 18.72 / 18.66 | -29.3 / -29.1 | -20.2 / -20.5 | 312 / 313 | 592 |
+| ff_hot | 1200 | 18.75 / 18.64 | -32.2 / -31.6 | -19.7 / -20.1 | 322 / 322 | 582 |
 
 ## The drawn core
 
@@ -219,28 +219,18 @@ The curves are drawn by `make plots` (tools/plots.py) from the records of the ru
 
 From signoff/pending (rows measured and not met, and parts not built):
 
-- mirrortank:spec:psat_1200: 15.95 dBm at ss_hot (16 at least), the only point outside: the step's driver took it from 14.36 dBm (design notes, "Typical silicon at 105 C and 3.0 V short at 1200 MHz", three attempts); earlier attempts in "PAE at ss_hot with candidate D"
-- mirrortank:spec:pae_700: 17.7 % at ss_hot (20 at least), 1 outside: as pae_900
-- mirrortank:spec:pae_900: 17.5 % at ss_hot (20 at least), 1 outside: the cell's drain efficiency at 105 C and 3.0 V times the network's 0.5; three recorded attempts (design notes, "PAE at ss_hot with candidate D" and "H3 and H2 at the fast corners and the network placed for the drawn core")
-- mirrortank:spec:pae_1200: 17.2 % at ss_hot (20 at least), 1 outside: as pae_900 (14.3 % before the step's driver)
-- mirrortank:spec:gate_step: 89-546 mV (50 at most; worst ss_cold 900 MHz), 15 outside: the first cycle in which the driver's last stage starts steps the gate's mean, set by the start's phase against f0; three recorded attempts (design notes, "Misses of the whole macro at the corners"); the step's tripled header and footer raised it (design notes, "Typical silicon at 105 C and 3.0 V short at 1200 MHz")
-- mirrortank:spec:k_700: -77 at ss_cold (1 at least), 1 outside: a regression of this step, not yet attempted: the driver's doubled first stages and their rail (design note 9's mechanism, suspected); a scratch sp run at ss_cold with the step-3 driver (and this step's junction capacitors) gave K 6.2e4 / 8.0e4 / 1.1e5 at 700 / 900 / 1200 MHz (sim sp ss_cold), so the next step either restores that driver or finds the loop
-- mirrortank:spec:k_900: -112 at ss_cold (1 at least), 1 outside: as k_700
-- mirrortank:spec:k_1200: -205 at ss_cold (1 at least), 1 outside: as k_700
-- mirrortank:spec:h2_1200: -24.77 dBc at ss_cold (-25 at most), 1 outside: new in this step (-26.3 before), with short2_1200's shift of the network and the stronger driver; not yet attempted
-- mirrortank:spec:short2_1200: 0.2526 at ss_cold (0.25 at most), 1 outside (0.244 before): bank_sec's wider gate-line buffer (review R20) moved the off switches' capacitance; with the step-3 driver 0.2508 (sim zd ss_cold/1200), so it is the buffer; not yet attempted (a retune of the fixed sections, or the gate-line fix of step 5's redrawn core)
-- mirrortank:spec:stress_wake_ss_cold_vdd36: 1.013 at ss_cold, vdd 3.6 V, 900 MHz (1 at most): new with the step's stronger driver (0.96 before); not yet attempted
-- mirrortank:spec:pae_tt_105c_3v0: 19.56 % at 1200 MHz (20 at least), tt at 3.0 V and 105 C (review R17): the driver now swings the gate there (output met); three recorded attempts (design notes, "Typical silicon at 105 C and 3.0 V short at 1200 MHz")
-- mirrortank:spec:h2_tt_m40c_3v6: -21.5 dBc at 1200 MHz (-25 at most), tt at 3.6 V and -40 C: vcas stays at vdd there, since no corner flag trips (review R16); the continuous cascode law is not built (bias_continuous_laws: three scratch attempts)
-- mirrortank:spec:h3_tt_m40c_3v6: -19.0 dBc at 700 MHz (-20 at most; -19.9 at 900), tt at 3.6 V and -40 C: as h2_tt_m40c_3v6
-- mirrortank:spec:stress_tt_m40c_3v6: 1.031 at 1200 MHz (1 at most; 1.02 at 900), tt at 3.6 V and -40 C: as h2_tt_m40c_3v6
-- mirrortank:spec:h2_ff_40c_3v0: -23.1 dBc at 700 MHz (-25 at most), ff at 3.0 V and 40 C: the hot-fast flag does not trip at 3.0 V there, so vcas = vdd (review R16); as h2_tt_m40c_3v6
-- mirrortank:spec:h3_ff_40c_3v0: -18.8 dBc at 700 MHz (-20 at most; -19.5 at 900), ff at 3.0 V and 40 C: as h2_ff_40c_3v0
-- bias_continuous_laws: review R15 and R16: bias_gen keeps its two one-step corner flags, not latched (the cold-fast flag trips between 5 and 15 C at ff 3.6 V, the hot-fast flag at 3.6 V on every process once warm); three scratch tries at laws continuous in temperature, supply and process missed the corner study's curve on the bias alone (design notes, "The bias steps between the corners"); the rows between the corners and beside both trips run and their misses are listed above
+- mirrortank:spec:pae_700: 17.6 % at ss_hot (20 at least), 1 outside: as pae_900
+- mirrortank:spec:pae_900: 17.6 % at ss_hot (20 at least), 1 outside: the cell's drain efficiency at 105 C and 3.0 V times the network's 0.5; three recorded attempts (design notes, "PAE at ss_hot with candidate D" and "H3 and H2 at the fast corners and the network placed for the drawn core")
+- mirrortank:spec:pae_1200: 17.7 % at ss_hot (20 at least), 1 outside: as pae_900 (14.3 % before step 4's driver)
+- mirrortank:spec:gate_step: 190-585 mV (50 at most; worst ff_cold 1200 MHz, 585 mV, and ss_cold 900 MHz, 581 mV), 15 outside: the first cycle in which the driver's last stage starts steps the gate's mean, set by the start's phase against f0; three recorded attempts (design notes, "Misses of the whole macro at the corners"); step 4's tripled header and footer raised it, and at ff_cold the continuous law's open replica extension leaves vr slow to recover (design notes, "The gate's mean at ff_cold recovers slowly")
+- mirrortank:spec:h3_tt_m40c_3v6: -19.87 dBc at 700 MHz (-20 at most; -20.13 at 900, -20.64 at 1200), tt at 3.6 V and -40 C: three recorded attempts (design notes, "H3 at two points between the corners after the merge"); the one that met it cost psat_1200 at ss_hot and PAE at ff_hot 700 MHz
+- mirrortank:spec:h3_ff_10c_3v6: -19.95 dBc at 1200 MHz (-20 at most; -20.20 at 900), ff at 3.6 V and 10 C (ff_cold's models): as h3_tt_m40c_3v6
+- mirrortank:spec:model_pout: not measured at ff_cold 900 MHz: the model bench refuses its gate run as not settled (the gate's mean 0.8006 then 0.7983 V over the last two windows, 2 mV allowed); at ff_cold the continuous law's open replica extension brings vgb back from the drive's start with a time constant of about 150 ns (0.96 V 230 ns after drv_en at 700 MHz), and the gate run lasts 640 ns after drv_en; not yet attempted (design notes, "The gate's mean at ff_cold recovers slowly"); every other corner and band met
+- mirrortank:spec:model_pout_bands: not measured at ff_cold 700 MHz (the gate's mean 0.8013 then 0.7980 V) nor 900 MHz: as model_pout
+- mirrortank:spec:model_pout_vdd30: not measured at ff_cold 900 MHz at 3.0 V: as model_pout (the gate run is the characterisation's, at ff_cold's own 3.6 V)
 - model_second_temperature: review R19: the model is judged at the far supply (rows model_pout_vdd36, model_pout_vdd30) but not at a second temperature: it has no temperature law, each corner's set holds its own temperature
-- mim_crossed_corners: review R22, while designing step 4: the MIM corner crossed against the MOS corner was not run on this step's circuits (the design review's crossed runs stand: ff_hot with cap high PAE 16.5-17.4 %, tt with cap low H2 -22.9 and H3 -18.5 dBc at 700 MHz); the trim that they need is step 5
 - core_currents: review R18: the drawn core still returns its currents through 2-2.5 um metal2 and its configuration is extracted with capacitance only; the redrawn core, its resistance extraction and its layout fault are step 5
-- mim_trim: review R22: no trim of the banks for the MIM's +-11.5 %, which on silicon is independent of the MOS corner; step 5
+- mim_trim: review R22: no trim of the banks for the MIM's +-11.5 %, which on silicon is independent of the MOS corner; step 5. The crossed corners on step 4's circuits (design notes, "The MIM corner crossed against the MOS corner, on step 4's circuits"): ff_hot with cap high PAE 17.1 % at 900 MHz; tt with cap and res low H2 -22.7, H3 -18.2 dBc at 700 MHz; ss_hot with cap low H2 -23.0 dBc at 700 MHz
 - load_mismatch: review R21: no row at VSWR 3:1 and no limit on the drain's swing under load mismatch (stress up to 1.045 at ff_cold 900 MHz over eight phases, by the design review); step 6
 - rest_drawn: architecture, "Steps", 7: the driver, bias_gen, level shifters and input match are simulated from their schematics; only the core is drawn
 - logic_pd_ff_hot: design review, "Review of steps 2 and 3" (also found): the logic's power-down current is given from the flow's typical power report (0.458 uA), not at the power-down row's fast, hot corner

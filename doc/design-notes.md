@@ -856,3 +856,37 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   narrow pfet bin of note 32's attempts) gave H2 -25.49 / -28.12 dBc at ff 3.0 V 40 C 700 / 900 MHz:
   not caught, since the other sizes had changed with it. The fault kept is the extension's gate
   resistor drawn a tenth of its length (tests/faults, extension_gate_resistor_decimal).
+
+## 36. H3 at two points between the corners after the merge (open, three attempts)
+- Failed (the clean-clone CI run of this step, d9ca7fe): h3_tt_m40c_3v6 -19.87 dBc at 700 MHz (tt at
+  3.6 V and -40 C) and h3_ff_10c_3v6 -19.95 dBc at 1200 MHz (ff at 3.6 V and 10 C), -20 at most; the
+  other bands and every other H3 row met.
+- Cause: the same thinning as note 35. Both points sit where vcas is high for the supply on fast or
+  typical silicon cold (about 2.26 V at tt 3.6 V -40 C), and the drain's third harmonic rises with its
+  swing; the network sits where short2_1200 at ss_cold and psat at ss_hot 1200 MHz leave it.
+- Attempts (scratch copies of d9ca7fe; `signoff sim signoff/mirrortank.toml pa --corner C --at band=B
+  --at temp=T --at vdd=V --samples 0`, extracted core), each judged at both points:
+  1. bank_sec's fixed section at l 20.6 (drawn): tt 3.6 V -40 C 700 MHz H3 -19.91 dBc (miss), ff 3.6 V
+     10 C 1200 MHz -20.05 dBc.
+  2. bias_gen's cold sink 38 um (from 35): -20.08 and -19.98 dBc (miss).
+  3. Both: -20.13 and -20.08 dBc, met, but ss_hot 1200 MHz 15.97 dBm (16 at least) and PAE 19.81 % at
+     ff_hot 700 MHz (20 at least), two specification rows at the corners. Not kept.
+- Left: the rows are on the pending list with their figures. The fixed network cannot hold both ends of
+  the MIM and MOS spread; the trim of step 5 moves the network with the measured MIM, and a cascode law
+  that lowers vcas on typical silicon cold without touching ss_hot is the bias's lever.
+
+## 37. The gate's mean at ff_cold recovers slowly (open, not yet attempted)
+- Failed (the clean-clone CI run of this step, d9ca7fe): the model bench at ff_cold refused its gate
+  run as not settled at 700 and 900 MHz (the gate's mean 0.8013 then 0.7980 V, and 0.8006 then
+  0.7983 V, over the last two 20-cycle windows; 2 mV allowed), so model_pout, model_pout_bands and
+  model_pout_vdd30 have no value there; and gate_step reads 585 mV at ff_cold 1200 MHz (311 mV with
+  the flags).
+- Cause: that run's gate record at ff_cold 700 MHz has vgb 0.962 V 230 ns after drv_en, falling
+  with a time constant of about 150 ns to 0.798 V at the end (640 ns). At ff_cold the law opens the
+  3400 um replica extension fully and the replica's feed runs at about 0.15 uA/um, so vr is a soft
+  node: the charge that the driver's start pushes into the gate returns through the 1 kohm and that
+  soft node slowly. vcas is settled there (1.979 V).
+- Left: a stiffer vr at ff_cold (a larger feed when the extension is open, or a smaller extension on a
+  larger feed), or a gate run long enough for the tail; neither attempted in this step. The wake rows
+  met at ff_cold (0.450-0.452 us), so the tail costs the model's characterisation and gate_step, not
+  the wake-up.

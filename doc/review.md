@@ -22,11 +22,11 @@ review's cases are in the document "mirrortank: second design review".
 | R12 | The logic's power-down current is not modelled | The kit's clock gate (dlclkp_1) stops every flop in power-down once the banks show the band; the flow's power report gives the logic's power-down current, 0.458 uA at tt (design notes, "The clock gate and the logic's power-down current") | the flow bench (flow/run.sh: rows flow_setup, flow_hold, flow_drc, and pd_current_ua printed, CI); tests/seq_tb.sv case 7 (the gate's edges, pytest) | yes; the datasheet carries the figure (its "Model, sequencer and flow" part) |
 | R13 | The gate steps when the driver starts | The last stage's header and footer close together; the hold divider holds the driver output near its running average, 0.45 vdd with a 0.423 vdd tap at 1200 MHz (design notes, "The driver's footer closed before its header"); the first cycle in which the last stage starts still steps the gate's mean by up to 0.44 V (design notes, "Misses of the whole macro at the corners", three attempts) | the wake bench prints gate_step_mv: the project's row gate_step (50 mV at most, every corner and band, CI) | in part: gate_step stays pending |
 | R14 | The output spans 8.8 dB over the corners | The revised blocks: 2.25 mm cell, the candidate-D driver, a replica bias with corner flags that follows the corner study's curve, vcas from a replica stack at the fast corners, banks at nominal (placed for the extracted core: design notes, "H3 and H2 at the fast corners and the network placed for the drawn core"), vcas lifted at ff_hot by the stack's foot resistor | every locked row at all five corners on the extracted core (CI); three recorded attempts on ss_hot PAE (design notes, "PAE at ss_hot with candidate D") | yes; ss_hot PAE and output power stay pending |
-| R15 | The cold-fast flag switches the bias in one step between the corners | Not fixed: the flag stays a comparator, not latched; its comment says where it trips. Three scratch tries at continuous laws missed the corner study's curve on the bias alone (design notes, "The bias steps between the corners") | the project's pa rows between the corners (ff at 3.0 V and 40 C) and beside the flag's trip (ff at 3.6 V and 10 C): Pout, PAE, H2, H3 and stress in every band (CI) | in part: the rows run; the continuous law is not built (pending) |
-| R16 | The hot-fast flag detects the supply, not the process | Not fixed, as R15; the flag's comment says where it trips on each process | the pa rows at tt with 3.6 V and -40 C, at ff with 3.0 V and 40 C, and beside the flag's trip (tt at 3.6 V and 20 C), stress included (CI) | in part: the rows run; the cascode law is not built (pending) |
-| R17 | Typical silicon at 105 C and 3.0 V misses at 1200 MHz | The driver's chain ahead of its last stage doubled and its last stage's header and footer tripled (design notes, "Typical silicon at 105 C and 3.0 V short at 1200 MHz", three attempts) | the pa rows at tt with 3.0 V and 105 C in every band (CI); ss_hot's rows at every band | yes; PAE there at 1200 MHz stays pending |
+| R15 | The cold-fast flag switches the bias in one step between the corners | The flags are gone: vgb follows a continuous law, a pnp Veb sensor whose steal from a reference copy sets how far a 3400 um replica extension's gate sits under the replica node, so vgb falls by degrees on fast cold silicon (design notes, "Continuous bias laws in place of the corner flags"); no comparator, nothing latched | the project's pa rows between the corners (ff at 3.0 V and 40 C, ff at 3.6 V and 10 C where the flag tripped): Pout, PAE, H2, H3 and stress in every band (CI); the circuit fault extension_gate_resistor_decimal (the extension's gate resistor a tenth of its length), caught by psat_tt_105c_3v0 (CI) | yes |
+| R16 | The hot-fast flag detects the supply, not the process | vcas from a replica stack at every corner on a 23 kohm foot, pulled by a sink on 0.94 Veb (flat in temperature, steep in process) and a cold sink on Veb plus 0.26 V (rising with the supply), so the drain's swing is limited at a high supply on every process (design notes, "Continuous bias laws in place of the corner flags"); nothing reads the supply alone as a process | the pa rows at tt with 3.6 V and -40 C, at ff with 3.0 V and 40 C, and at tt with 3.6 V and 20 C where the flag tripped, stress included (CI) | yes |
+| R17 | Typical silicon at 105 C and 3.0 V misses at 1200 MHz | The driver's chain ahead of its last stage doubled and its last stage's header and footer tripled (design notes, "Typical silicon at 105 C and 3.0 V short at 1200 MHz", three attempts) | the pa rows at tt with 3.0 V and 105 C in every band (CI); ss_hot's rows at every band | yes: with stages 1 and 2 on rails of their own (design notes, "K below one at ss_cold after the driver's enlargement") and the vgb law's reference copy widened (design notes, "Continuous bias laws in place of the corner flags"), PAE there at 1200 MHz is met (20.15 %, CI run of d9ca7fe) |
 | R18 | The drawn core's currents return through 2-2.5 um metal2 | Not in this step: the core is redrawn for its currents, with its configuration extracted with resistance and a layout fault that narrows a return, in the next step (architecture, "Steps", 5) | none yet | no (step 5; pending) |
-| R19 | The model row is met by construction | Each corner's parameter set is characterised at that corner's own supply, read from its corner table; the model and the pa deck run at the run's supply (design notes, "The model was judged only where it was characterised") | the project's rows model_pout_vdd36 (tt, ss_hot, ss_cold) and model_pout_vdd30 (tt, ff_cold, ff_hot) at 900 MHz (CI) | in part: the supply is judged; a second temperature is not (pending) |
+| R19 | The model row is met by construction | Each corner's parameter set is characterised at that corner's own supply, read from its corner table; the model and the pa deck run at the run's supply (design notes, "The model was judged only where it was characterised") | the project's rows model_pout_vdd36 (tt, ss_hot, ss_cold) and model_pout_vdd30 (tt, ff_cold, ff_hot) at 900 MHz (CI) | in part: the supply is judged; a second temperature is not (pending); at ff_cold the model bench refused its gate run as not settled in the CI run of d9ca7fe (pending: design notes, "The gate's mean at ff_cold recovers slowly") |
 | R20 | Junction forward bias is not checked | mirrortank.stress prints jfwd_v, the largest forward bias of any MOS source or drain against its body and of any n-well against the substrate; bank_sec's gate-line buffer widened (drawn), a capacitor on each level shifter's latch node, keepers on bias_gen's switched mirrors, capacitors on its nand gates' inner nodes (design notes, "Junctions opened where stress did not look") | pytest: a known junction voltage (tests/cases/stress_tiny), a pfet's drain over its well, a well under the substrate, a body not saved; the rows jfwd_pa, jfwd_wake, jfwd_sleep at every corner and band (CI); the circuit fault bias_keepers_dropped, caught by jfwd_wake | yes |
 | R21 | Load mismatch overstresses the cell | Not in this step: the drain's swing limit under mismatch comes with the ramped power control (architecture, "Steps", 6) | none yet | no (step 6; pending) |
-| R22 | The network has no tolerance for the MIM spread | Not in this step: the three-bit MIM trim of both banks (architecture, "Steps", 5) | none yet; the crossed MIM and MOS corners were not run in this step | no (step 5; pending) |
+| R22 | The network has no tolerance for the MIM spread | Not in this step: the three-bit MIM trim of both banks (architecture, "Steps", 5). The crossed MIM and MOS corners were run on this step's circuits in a scratch configuration (design notes, "The MIM corner crossed against the MOS corner, on step 4's circuits"): ff_hot with cap high PAE 17.1 % at 900 MHz, tt with cap low H2 -22.7 and H3 -18.2 dBc at 700 MHz | the crossed runs, by hand while designing; no CI row yet | no (step 5; pending) |
