@@ -886,7 +886,10 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   3400 um replica extension fully and the replica's feed runs at about 0.15 uA/um, so vr is a soft
   node: the charge that the driver's start pushes into the gate returns through the 1 kohm and that
   soft node slowly. vcas is settled there (1.979 V).
-- Left: a stiffer vr at ff_cold (a larger feed when the extension is open, or a smaller extension on a
-  larger feed), or a gate run long enough for the tail; neither attempted in this step. The wake rows
+- Attempt 1 (scratch copy, not taken into the bench, since no CI run could follow it in this step): the
+  gate run at 1280 ns after drv_en; `signoff sim signoff/mirrortank.toml model --corner ff_cold
+  --at band=900 --samples 0` settled and gave model_pout_vdd36 0.058 dB and model_pout_vdd30 0.190 dB.
+- Left: that longer gate run, or a stiffer vr at ff_cold (a larger feed when the extension is open, or a
+  smaller extension on a larger feed), which would also lower gate_step there. The wake rows
   met at ff_cold (0.450-0.452 us), so the tail costs the model's characterisation and gate_step, not
   the wake-up.
