@@ -9,6 +9,8 @@
 * mismatch: the bias mirror's replica is a line of its own, the cell's bottom device one line of three
 * copies (m=3), which share one draw.
 .include $ROOT/cells/mirrortank.spice
+.include $ROOT/benches/inc/trim.spice
+.include $ROOT/benches/inc/trim_lines.spice
 
 .param vdd=3.3 vddd=1.8 band=900
 .param va={band<1000?vddd:0} vb={band<800?vddd:0}
@@ -22,7 +24,7 @@ Vdrv drv_en 0 pwl(0 0 2n 0 2.2n {vddd})
 Vba bank_a 0 {va}
 Vbb bank_b 0 {vb}
 Rsrc rfin 0 50
-Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b mirrortank
+Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b tf0 tf1 tf2 ta0 ta1 ta2 tb0 tb1 tb2 mirrortank
 Rload rfout 0 50
 
 .save v(vdd) i(vdd) i(v.xdut.vprobe_drv) v(xdut.vgb) v(xdut.vcas) v(xdut.xbias.vr)

@@ -8,6 +8,8 @@
 * (settle_db, and the supply current within 1%) and refuses a record that is still moving. The step is
 * held at T/200 for the FFT.
 .include $ROOT/cells/mirrortank.spice
+.include $ROOT/benches/inc/trim.spice
+.include $ROOT/benches/inc/trim_lines.spice
 .include $ROOT/benches/inc/save_stress.spice
 
 * Defaults for running by hand; the sign-off tool's corner and row parameters come after and win.
@@ -25,7 +27,7 @@ Vbb bank_b 0 {vb}
 * 4 dBm available: 1 V peak EMF behind 50 ohm.
 Vsrc src 0 sin(0 1 {f0})
 Rsrc src rfin 50
-Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b mirrortank
+Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b tf0 tf1 tf2 ta0 ta1 ta2 tb0 tb1 tb2 mirrortank
 Rload rfout 0 50
 
 * The gate and the bias mirror's replica node, for the gate's offset (review R9); the stress list saves

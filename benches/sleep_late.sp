@@ -12,6 +12,7 @@
 * checks that the record shows vdd up before vddd, takes the supply currents over the last quarter against
 * the quarter before (both after vddd is up), and stress over the whole run.
 .include $ROOT/cells/mirrortank.spice
+.include $ROOT/benches/inc/trim.spice
 .include $ROOT/benches/inc/seq_cosim.spice
 .include $ROOT/benches/inc/save_stress.spice
 
@@ -26,16 +27,29 @@ Bclk clk 0 V = v(clk_rail) * v(vddd) / {vddd}
 Ven en 0 0
 Bb1 band1 0 V = {vb1} * v(vddd) / {vddd}
 Bb0 band0 0 V = {vb0} * v(vddd) / {vddd}
-Xseq clk en band1 band0 s_bias_en s_fc s_cas_en s_drv_en s_bank_a s_bank_b active vddd 0 seq_cosim
+* The trim code from the MIM monitor (trim.spice) on the tune pins, following the vddd rail as the band pins.
+Btu2 tune2 0 V = {vddd*tk2} * v(vddd) / {vddd}
+Btu1 tune1 0 V = {vddd*tk1} * v(vddd) / {vddd}
+Btu0 tune0 0 V = {vddd*tk0} * v(vddd) / {vddd}
+Xseq clk en band1 band0 tune2 tune1 tune0 s_bias_en s_fc s_cas_en s_drv_en s_bank_a s_bank_b active s_tf0 s_tf1 s_tf2 s_ta0 s_ta1 s_ta2 s_tb0 s_tb1 s_tb2 vddd 0 seq_cosim
 Bbias bias_en 0 V = v(s_bias_en) * v(vddd) / {vddd}
 Bfc fc 0 V = v(s_fc) * v(vddd) / {vddd}
 Bcas cas_en 0 V = v(s_cas_en) * v(vddd) / {vddd}
 Bdrv drv_en 0 V = v(s_drv_en) * v(vddd) / {vddd}
 Bba bank_a 0 V = v(s_bank_a) * v(vddd) / {vddd}
 Bbb bank_b 0 V = v(s_bank_b) * v(vddd) / {vddd}
+Btf0 tf0 0 V = v(s_tf0) * v(vddd) / {vddd}
+Btf1 tf1 0 V = v(s_tf1) * v(vddd) / {vddd}
+Btf2 tf2 0 V = v(s_tf2) * v(vddd) / {vddd}
+Bta0 ta0 0 V = v(s_ta0) * v(vddd) / {vddd}
+Bta1 ta1 0 V = v(s_ta1) * v(vddd) / {vddd}
+Bta2 ta2 0 V = v(s_ta2) * v(vddd) / {vddd}
+Btb0 tb0 0 V = v(s_tb0) * v(vddd) / {vddd}
+Btb1 tb1 0 V = v(s_tb1) * v(vddd) / {vddd}
+Btb2 tb2 0 V = v(s_tb2) * v(vddd) / {vddd}
 Vsrc src 0 sin(0 1 {f0})
 Rsrc src rfin 50
-Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b mirrortank
+Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b tf0 tf1 tf2 ta0 ta1 ta2 tb0 tb1 tb2 mirrortank
 Rload rfout 0 50
 
 .save v(vdd) v(vddd) i(vdd) i(vddd)

@@ -2,6 +2,8 @@
 * Port 1 is rfin, port 2 rfout, both 50 ohm. The sweep runs 100 points a decade from f0/10^4 to 7 GHz,
 * which covers 300 kHz to 6 GHz and puts f0 itself on the grid, where S11 is read.
 .include $ROOT/cells/mirrortank.spice
+.include $ROOT/benches/inc/trim.spice
+.include $ROOT/benches/inc/trim_lines.spice
 
 .param vdd=3.3 vddd=1.8 band=900
 .param va={band<1000?vddd:0} vb={band<800?vddd:0}
@@ -16,7 +18,7 @@ Vba bank_a 0 {va}
 Vbb bank_b 0 {vb}
 Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b mirrortank
+Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b tf0 tf1 tf2 ta0 ta1 ta2 tb0 tb1 tb2 mirrortank
 
 .sp dec 100 {band*1e6/1e4} 7g
 

@@ -21,6 +21,7 @@
 * The run saves only the port, the enables and the off nodes (no stress: the wake deck covers stress at
 * every corner).
 .include $ROOT/cells/mirrortank.spice
+.include $ROOT/benches/inc/trim.spice
 .include $ROOT/benches/inc/seq_cosim.spice
 
 .param vdd=3.3 vddd=1.8 band=900
@@ -34,10 +35,14 @@ Vclk clk 0 pulse(0 {vddd} {tclk/3} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 Ven en 0 pwl(0 0 {5*tclk} 0 {5*tclk+0.2n} {vddd} {350*tclk} {vddd} {350*tclk+0.2n} 0)
 Vb1 band1 0 {vb1}
 Vb0 band0 0 {vb0}
-Xseq clk en band1 band0 bias_en fc cas_en drv_en bank_a bank_b active vddd 0 seq_cosim
+* The trim code from the MIM monitor (trim.spice) on the tune pins, held like the band.
+Vtu2 tune2 0 {vddd*tk2}
+Vtu1 tune1 0 {vddd*tk1}
+Vtu0 tune0 0 {vddd*tk0}
+Xseq clk en band1 band0 tune2 tune1 tune0 bias_en fc cas_en drv_en bank_a bank_b active tf0 tf1 tf2 ta0 ta1 ta2 tb0 tb1 tb2 vddd 0 seq_cosim
 Vsrc src 0 sin(0 1 {f0})
 Rsrc src rfin 50
-Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b mirrortank
+Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b tf0 tf1 tf2 ta0 ta1 ta2 tb0 tb1 tb2 mirrortank
 Rload rfout 0 50
 
 .save v(rfout) v(en) v(drv_en) v(vddd) v(xdut.vsoff) v(xdut.xbs.xa) v(xdut.xbs.xb)

@@ -2,6 +2,8 @@
 * A 1 A AC current is injected into the drain node, so v(drain) is Zd. The source and load stay 50 ohm.
 * The sweep runs from 0.5 f0 to 4 f0 in steps of 0.01 f0, so f0, 2 f0 and 3 f0 lie on the grid.
 .include $ROOT/cells/mirrortank.spice
+.include $ROOT/benches/inc/trim.spice
+.include $ROOT/benches/inc/trim_lines.spice
 
 .param vdd=3.3 vddd=1.8 band=900
 .param f0={band*1e6} va={band<1000?vddd:0} vb={band<800?vddd:0}
@@ -15,7 +17,7 @@ Vdrv drv_en 0 {vddd}
 Vba bank_a 0 {va}
 Vbb bank_b 0 {vb}
 Rsrc rfin 0 50
-Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b mirrortank
+Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b tf0 tf1 tf2 ta0 ta1 ta2 tb0 tb1 tb2 mirrortank
 Rload rfout 0 50
 Iinj 0 xdut.drain dc 0 ac 1
 

@@ -14,17 +14,17 @@
 * (the 3 f0 current shunted by C1, the 2 f0 zero nearer 2 f0): H3 -22.1 / -20.2 / -20.4 dBc and ff_cold
 * H2 -30.4 dBc at 1200 MHz, -27.0 dBc at 900 MHz, for 0.55 dB and 2.6 points of PAE at ss_hot 1200 MHz
 * (cap high; design notes, "H3 and H2 at the fast corners and the network placed for the drawn core").
-* Step 5 (MIM trim, review R22): the section is re-centred to 0.9085 of the value the comment above
-* gives, l from the kit's area and perimeter terms; the trim cell beside it adds 3.3 % of it a code
-* step, and code 3, the monitor's code at nominal MIM, brings it back to 0.998 of that value.
-XCf drain vss sky130_fd_pr__cap_mim_m3_1 w=30 l=16.16 m=1
+* Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.586 of the value the
+* comment above gives (l from the kit's area and perimeter terms), so that with the trim cell's
+* steps at code 3 and its off steps counted every band's network is where it was at nominal MIM.
+XCf drain vss sky130_fd_pr__cap_mim_m3_1 w=30 l=10.36 m=1
 * Bit a section: 3.49 pF (Magic adds about 4.5 % of metal4 over metal3 to each section) brings the
 * primary to 1.61 f0 at 900 MHz (sim zd tt/900, extracted): 1 % above 1.6 f0, so that the MIM's
 * +-11.5 % is shared between ss_hot (open3 3.66) and ff_cold (4.26).
-* Step 5 (MIM trim, review R22): the section is re-centred to 0.9085 of the value the comment above
-* gives, l from the kit's area and perimeter terms; the trim cell beside it adds 3.3 % of it a code
-* step, and code 3, the monitor's code at nominal MIM, brings it back to 0.998 of that value.
-XCa drain xa sky130_fd_pr__cap_mim_m3_1 w=30 l=26.15 m=2
+* Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.906 of the value the
+* comment above gives (l from the kit's area and perimeter terms), so that with the trim cell's
+* steps at code 3 and its off steps counted every band's network is where it was at nominal MIM.
+XCa drain xa sky130_fd_pr__cap_mim_m3_1 w=30 l=26.09 m=2
 * Bit a switch: 1440 um each, so the off section keeps 0.15 of its capacitance (measured at tt on the
 * schematic; the tuning range needs the off state small) while the stack's 3 ohm keeps the branch Q
 * near 17 at 900 MHz.
@@ -37,10 +37,10 @@ XRa xa ab vss sky130_fd_pr__res_high_po w=0.35 l=50
 * Bit b section: 4.93 pF (l 27: 0.18 pF off the 5.09 pF that put the primary 2 % above 1.6 f0 at
 * 700 MHz, sim zd tt/700, extracted), which hands back part of the fixed section's added capacitance at
 * 700 MHz, where ss_hot's H2 was -25.0 dBc with it (open3 3.49 at ss_hot, 4.72 at ff_cold).
-* Step 5 (MIM trim, review R22): the section is re-centred to 0.9085 of the value the comment above
-* gives, l from the kit's area and perimeter terms; the trim cell beside it adds 3.3 % of it a code
-* step, and code 3, the monitor's code at nominal MIM, brings it back to 0.998 of that value.
-XCb drain xb sky130_fd_pr__cap_mim_m3_1 w=30 l=24.51 m=3
+* Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.880 of the value the
+* comment above gives (l from the kit's area and perimeter terms), so that with the trim cell's
+* steps at code 3 and its off steps counted every band's network is where it was at nominal MIM.
+XCb drain xb sky130_fd_pr__cap_mim_m3_1 w=30 l=23.74 m=3
 * Bit b switch: 2144 um each, scaled with its section.
 XSub xb vdd yb vss sky130_fd_pr__nfet_g5v0d10v5 w=715 l=0.5 nf=48 m=3 ad=104 as=104 pd=745 ps=745
 XSlb yb bg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=715 l=0.5 nf=48 m=3 ad=104 as=104 pd=745 ps=745

@@ -27,16 +27,16 @@
 * 700 MHz (sim pa and zd at those corners, extracted; design notes, "H3 at the fast corners after the
 * merge"). A cold sink of 40 um in bias_gen instead gave H3 -20.11 / -20.12 dBc but PAE 19.1 % at
 * ff_hot 700 MHz.
-* Step 5 (MIM trim, review R22): the section is re-centred to 0.9085 of the value the comment above
-* gives, l from the kit's area and perimeter terms; the trim cell beside it adds 3.3 % of it a code
-* step, and code 3, the monitor's code at nominal MIM, brings it back to 0.998 of that value.
-XCf out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=18.34 m=4
+* Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.584 of the value the
+* comment above gives (l from the kit's area and perimeter terms), so that with the trim cell's
+* steps at code 3 and its off steps counted every band's network is where it was at nominal MIM.
+XCf out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=11.72 m=4
 * Bit a section: 10.24 pF brings the secondary to 1.16 f0 at 900 MHz (sim zd tt/900, extracted), 1 %
 * above 1.15 f0 like the primary, for the MIM corners.
-* Step 5 (MIM trim, review R22): the section is re-centred to 0.9085 of the value the comment above
-* gives, l from the kit's area and perimeter terms; the trim cell beside it adds 3.3 % of it a code
-* step, and code 3, the monitor's code at nominal MIM, brings it back to 0.998 of that value.
-XCa out xa sky130_fd_pr__cap_mim_m3_1 w=30 l=25.56 m=6
+* Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.915 of the value the
+* comment above gives (l from the kit's area and perimeter terms), so that with the trim cell's
+* steps at code 3 and its off steps counted every band's network is where it was at nominal MIM.
+XCa out xa sky130_fd_pr__cap_mim_m3_1 w=30 l=25.74 m=6
 * Bit a switch: 6400 um; 0.34 ohm against the section's 17 ohm gives a branch Q near 45 at 900 MHz.
 XSa xa ag vss vss sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=53 m=8 ad=116 as=116 pd=832 ps=832
 * Off-node bias of bit a: 2.2 kohm (8.3 um of high poly; 2.6 kohm at ss_hot) against the node's
@@ -52,10 +52,10 @@ XRa xa va vss sky130_fd_pr__res_high_po w=1.41 l=8.3
 * Bit b section: 14.9 pF (l 27.3: 0.35 pF off the 15.25 pF that put the secondary 1.5 % above 1.15 f0
 * at 700 MHz, sim zd tt/700, extracted), handing back part of the fixed section's added capacitance at
 * 700 MHz, as the primary's bit b does.
-* Step 5 (MIM trim, review R22): the section is re-centred to 0.9085 of the value the comment above
-* gives, l from the kit's area and perimeter terms; the trim cell beside it adds 3.3 % of it a code
-* step, and code 3, the monitor's code at nominal MIM, brings it back to 0.998 of that value.
-XCb out xb sky130_fd_pr__cap_mim_m3_1 w=30 l=24.79 m=9
+* Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.874 of the value the
+* comment above gives (l from the kit's area and perimeter terms), so that with the trim cell's
+* steps at code 3 and its off steps counted every band's network is where it was at nominal MIM.
+XCb out xb sky130_fd_pr__cap_mim_m3_1 w=30 l=23.84 m=9
 * Bit b switch: 9550 um, scaled with its section.
 XSb xb bg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=796 l=0.5 nf=53 m=12 ad=115 as=115 pd=828 ps=828
 * Off-node bias of bit b: as bit a's.

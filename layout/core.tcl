@@ -324,9 +324,9 @@ proc bank_pri {} {
     set ca [list $pitch [expr {2 * $pitch}]]
     set cb [list [expr {3 * $pitch}] [expr {4 * $pitch}] [expr {5 * $pitch}]]
     set ytop 19.5
-    foreach x $cf { mim_column $x {0} 30 17.8 $ytop }
-    foreach x $ca { mim_column $x {0} 30 28.8 $ytop }
-    foreach x $cb { mim_column $x {0} 30 27 $ytop }
+    foreach x $cf { mim_column $x {0} 30 10.36 $ytop }
+    foreach x $ca { mim_column $x {0} 30 26.09 $ytop }
+    foreach x $cb { mim_column $x {0} 30 23.74 $ytop }
     rect m4 -15.7 16.5 [expr {5 * $pitch + 14.2}] $ytop
     rect m3 [expr {[lindex $ca 0] - 15.93}] -13.805 [expr {[lindex $ca end] + 15.93}] 13.805
     rect m3 [expr {[lindex $cb 0] - 15.93}] -13.75 [expr {[lindex $cb end] + 15.93}] 13.75
@@ -472,9 +472,9 @@ proc bank_sec {} {
     load bank_sec
     set p 33.06
     set ytop 83
-    foreach x [list 0 $p] { mim_column $x {0 31.6} 30 20.2 $ytop }
-    foreach x [list [expr {2 * $p}] [expr {3 * $p}]] { mim_column $x {0 31.6 63.2} 30 28.15 $ytop }
-    foreach x [list [expr {4 * $p}] [expr {5 * $p}] [expr {6 * $p}]] { mim_column $x {0 31.6 63.2} 30 27.3 $ytop }
+    foreach x [list 0 $p] { mim_column $x {0 31.6} 30 11.72 $ytop }
+    foreach x [list [expr {2 * $p}] [expr {3 * $p}]] { mim_column $x {0 31.6 63.2} 30 25.74 $ytop }
+    foreach x [list [expr {4 * $p}] [expr {5 * $p}] [expr {6 * $p}]] { mim_column $x {0 31.6 63.2} 30 23.84 $ytop }
     rect m4 -15.7 [expr {$ytop - 3}] [expr {6 * $p + 14.2}] $ytop
     rect m3 -15.93 -15.115 [expr {$p + 15.93}] 46.715
     rect m3 [expr {2 * $p - 15.93}] -14.195 [expr {3 * $p + 15.93}] 77.395

@@ -14,6 +14,7 @@
 * mirrortank.model appends the header, the netlist and the .param lines (those below are defaults); its
 * vdd is the characterisation supply, the corner's own nominal vdd, as model/gate's (review R19); vsup,
 * the primary's supply source, shows the bench that it took.
+.include $ROOT/benches/inc/trim.spice
 .param vdd=3.3 vddd=1.8 band=900
 .param vgm=1.05 vg1=1.3 vg2=0 vg3=0 pg2=0 pg3=0 vcm=3.3 vsm=2.3
 .param f0={band*1e6} tper={1/(band*1e6)} va={band<1000?vdd:0} vb={band<800?vdd:0}
@@ -22,6 +23,17 @@ Vprim vdd_prim 0 {vdd}
 Vbank vdd_bank 0 {vdd}
 Vba bank_a 0 {va}
 Vbb bank_b 0 {vb}
+* The MIM trim's nine lines at vdd level, decoded from the monitor's code (trim.spice) and the band as
+* the sequencer does (tfK = tune[K], taK = tune[K] and bit a, tbK = tune[K] and bit b).
+Vtf0 tf0 0 {vdd*tk0}
+Vtf1 tf1 0 {vdd*tk1}
+Vtf2 tf2 0 {vdd*tk2}
+Vta0 ta0 0 {band<1000?vdd*tk0:0}
+Vta1 ta1 0 {band<1000?vdd*tk1:0}
+Vta2 ta2 0 {band<1000?vdd*tk2:0}
+Vtb0 tb0 0 {band<800?vdd*tk0:0}
+Vtb1 tb1 0 {band<800?vdd*tk1:0}
+Vtb2 tb2 0 {band<800?vdd*tk2:0}
 * The gate: mean and fundamental (a sine from t = 0), then the second and third harmonics in series.
 Vg1 vgb ng1 sin({vgm} {vg1} {f0} 0 0 0)
 Vg2 ng1 ng2 sin(0 {vg2} {2*f0} 0 0 {pg2})
@@ -35,6 +47,8 @@ Vpd drain drain_c 0
 Xpa drain_c 0 vgb vcas 0 pa_cell
 Xbp drain bank_a bank_b vdd_bank 0 bank_pri
 Xbs rfout bank_a bank_b vsoff vdd_bank 0 bank_sec
+Xtp drain tf0 tf1 tf2 ta0 ta1 ta2 tb0 tb1 tb2 vdd_bank 0 trim_pri
+Xts rfout tf0 tf1 tf2 ta0 ta1 ta2 tb0 tb1 tb2 vsoff vdd_bank 0 trim_sec
 Xt drain vdd_prim rfout 0 xfmr k=0.79
 Rload rfout 0 50
 Iinj 0 drain dc 0 ac 1
