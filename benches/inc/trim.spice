@@ -32,6 +32,8 @@ XCmim_mon mim_mon 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 
 .control
 set num_threads=1
+* The deck's own .save list may leave the monitor's current out: save it for this run alone.
+save i(vmim_mon)
 ac lin 1 100meg 100meg
 let mim_c = abs(imag(i(vmim_mon))) / (2 * pi * 1e8)
 let code = 0
@@ -59,6 +61,7 @@ end
 let mim_pf = mim_c * 1e12
 echo "mim_monitor_pf = $&mim_pf"
 echo "trim_code = $&code"
+delete all
 alterparam tcode = $&code
 * The monitor's plot goes, so the deck's own analyses keep their usual names (ac1, tran1).
 destroy all
