@@ -1,8 +1,8 @@
 // mirrortank wake-up sequencer.
 //
 // Brings the class-F power amplifier up in a fixed order so that no device sees a voltage outside its
-// rating while the bias and cascode nodes are still moving, and latches the band (bank code) only
-// while the amplifier is not active:
+// rating while the bias and cascode nodes are still moving, and latches the band (bank code) and the
+// MIM trim code (tune) only while the amplifier is not active:
 //
 //   IDLE -> LOAD -> BIAS -> CASC -> ON
 //
@@ -17,16 +17,25 @@
 //
 // Clock gate (design review R12): every flop is clocked from gclk, the output of the kit's integrated
 // clock gate (sky130_fd_sc_hd__dlclkp_1: a latch open while clk is low, and gclk = clk AND latch).
-// Its enable is en, or a band code that has not yet reached the bank flops. In power-down, once the
-// banks show the band, gclk stops low and only the gate's own latch sees clk: the logic draws leakage
+// Its enable is en, or a band or trim code that has not yet reached the bank and trim flops. In
+// power-down, once the banks and trim lines show the band and tune, gclk stops low and only the gate's own latch sees clk: the logic draws leakage
 // and one cell's clock power. See the clock gate's section below for the wake-up through it.
 //
 // Every output is taken straight from a flop: nothing is decoded after the register, so a change of
 // state can never glitch an enable line into the analog core.
 //
-// Condition of use: band[1:0] must be stable from en rising until active rises. A band written in the
-// same register write as en is taken (see the LOAD step); vddd must come up with en held low, since
-// the bank flops have no reset (below).
+// Condition of use: band[1:0] and tune[2:0] must be stable from en rising until active rises. A band
+// or tune written in the same register write as en is taken (see the LOAD step); vddd must come up
+// with en held low, since the bank and trim flops have no reset (below).
+//
+// MIM trim (step 5, design review R22): tune[2:0], set per die by production from its MIM monitor,
+// passes two synchroniser flops and is latched with the band, by the same load enable as the bank
+// flops, into nine band-qualified trim lines, each a flop (nothing decoded after the register):
+//   tf[K] = tune[K]                 (the steps beside each bank's fixed section)
+//   ta[K] = tune[K] and bank bit a  (beside bit a's section: 900 and 700 MHz)
+//   tb[K] = tune[K] and bank bit b  (beside bit b's section: 700 MHz only)
+// so a tune change is never applied while active, and the trim, like the bank code, survives
+// power-down.
 
 `timescale 1ns / 1ps
 
@@ -34,13 +43,17 @@ module seq (
     input  logic       clk,     // 32 MHz crystal reference (31.25 ns)
     input  logic       en,      // enable, asynchronous to clk; low = power-down
     input  logic [1:0] band,    // 00 = 700 MHz, 01 = 900 MHz, 10 = 1200 MHz, 11 reserved (acts as 10)
+    input  logic [2:0] tune,    // MIM trim code, 0 to 7 (3.3 % of each section's MIM a step; 3 at nominal)
     output logic       bias_en,
     output logic       fc,
     output logic       cas_en,
     output logic       drv_en,
     output logic       bank_a,
     output logic       bank_b,
-    output logic       active
+    output logic       active,
+    output logic [2:0] tf,      // trim lines beside the fixed sections: tune
+    output logic [2:0] ta,      // beside bit a's sections: tune where bank bit a is in
+    output logic [2:0] tb       // beside bit b's sections: tune where bank bit b is in
 );
 
   // ---- Step lengths, in clk cycles at 32 MHz (31.25 ns). Total en -> drv_en is 2 to 3 cycles of
@@ -84,17 +97,31 @@ module seq (
   // held while en_s2 is low; the bank flops hold unless band_pending); at en falling, the state,
   // counter, output and en flops are held in reset, and the bank flops again hold.
   //
-  // band_pending keeps gclk running in power-down until a new band code has crossed band_s1, band_s2
-  // and the bank flops; it is low only when they all agree with band, so a stopped clock always leaves
-  // the banks showing the band (and unknown flops after vddd rises, in simulation X, keep it running
-  // until they are loaded: three clocks). A band change at the latch's closing edge is the same case
-  // as en's: only band_s1, a synchroniser flop, can take the runt.
+  // band_pending keeps gclk running in power-down until a new band or tune code has crossed its two
+  // synchroniser flops (band_s1, band_s2; tune_s1, tune_s2) and reached the bank and trim flops; it is
+  // low only when they all agree with band and tune, so a stopped clock always leaves the banks and
+  // trim lines showing the band and tune (and unknown flops after vddd rises, in simulation X, keep it
+  // running until they are loaded: three clocks). A band or tune change at the latch's closing edge is
+  // the same case as en's: only band_s1 or tune_s1, synchroniser flops, can take the runt.
   logic gclk, band_pending, gate_en;
   logic [1:0] band_s1, band_s2;
+  logic [2:0] tune_s1, tune_s2;
   logic bank_a_q, bank_b_q;
+  logic [2:0] tf_q, ta_q, tb_q;
+  // The decode of the second synchroniser flops: what the next load puts into the bank and trim flops.
+  // 00 -> both banks in (700 MHz); 01 -> bank_a only (900 MHz); 10 and 11 -> none (1200 MHz).
+  logic bank_a_d, bank_b_d;
+  logic [2:0] tf_d, ta_d, tb_d;
+  assign bank_a_d = ~band_s2[1];
+  assign bank_b_d = ~band_s2[1] & ~band_s2[0];
+  assign tf_d     = tune_s2;
+  assign ta_d     = tune_s2 & {3{bank_a_d}};
+  assign tb_d     = tune_s2 & {3{bank_b_d}};
 
   assign band_pending = (band != band_s1) || (band_s1 != band_s2) ||
-                        (bank_a_q != ~band_s2[1]) || (bank_b_q != (~band_s2[1] & ~band_s2[0]));
+                        (tune != tune_s1) || (tune_s1 != tune_s2) ||
+                        (bank_a_q != bank_a_d) || (bank_b_q != bank_b_d) ||
+                        (tf_q != tf_d) || (ta_q != ta_d) || (tb_q != tb_d);
   assign gate_en = en || band_pending;
 
   sky130_fd_sc_hd__dlclkp_1 u_icg (
@@ -117,12 +144,14 @@ module seq (
     end
   end
 
-  // ---- band synchroniser. Not reset by en: the bank code must survive power-down, and the IDLE
-  // loading below depends on these flops following band while en is low (band_pending runs gclk for
-  // them).
+  // ---- band and tune synchronisers. Not reset by en: the bank and trim codes must survive
+  // power-down, and the IDLE loading below depends on these flops following band and tune while en is
+  // low (band_pending runs gclk for them).
   always_ff @(posedge gclk) begin
     band_s1 <= band;
     band_s2 <= band_s1;
+    tune_s1 <= tune;
+    tune_s2 <= tune_s1;
   end
 
   // ---- Next state. en_s2 is low only while en is low or for the two clocks after en rises; the state
@@ -207,8 +236,8 @@ module seq (
     end
   end
 
-  // ---- Bank flops (the band latch). Loaded from the second band flop only while the amplifier is not
-  // active:
+  // ---- Bank and trim flops (the band latch). Loaded from the second band and tune flops only while
+  // the amplifier is not active:
   //   (a) in IDLE while the synchronised en is low, every gclk edge, so the banks follow band in
   //       power-down and a power-up X is replaced within three clocks (two band flops and this one);
   //       in power-down, gclk runs only for those clocks (band_pending);
@@ -219,7 +248,9 @@ module seq (
   // load is also gated by the active flop itself, so the invariant holds from any register contents
   // (an upset or an unreachable state), not only along the legal sequence; neither load ever falls
   // on the edge where active rises (both keep the next state in IDLE or LOAD).
-  // No reset: the banks stay tuned through power-down.
+  // No reset: the banks and the trim stay tuned through power-down. The trim flops take exactly the
+  // bank flops' load (same enable, same clock), decoded from the same band_s2, so the nine trim lines
+  // always show the trim of the band the banks show.
   //
   // idle_q: the idle load (a) waits one whole clock after en falls. en low drops active at once, but
   // the core sees bias_en fall through its level shifter, up to 15 ns later (cells/lvl_shift.spice),
@@ -245,12 +276,24 @@ module seq (
     end
   end
 
+  // Trim flops: the band-qualified trim lines, decoded before the register as the bank bits are.
+  always_ff @(posedge gclk) begin
+    if (bank_load) begin
+      tf_q <= tf_d;
+      ta_q <= ta_d;
+      tb_q <= tb_d;
+    end
+  end
+
   assign bias_en = bias_q;
   assign fc      = fc_q;
   assign cas_en  = cas_q;
   assign drv_en  = drv_q;
   assign bank_a  = bank_a_q;
   assign bank_b  = bank_b_q;
+  assign tf      = tf_q;
+  assign ta      = ta_q;
+  assign tb      = tb_q;
   // active names the same states as bias_en; sharing the flop means the reported state and the bias
   // can never disagree, even for one clock.
   assign active  = bias_q;

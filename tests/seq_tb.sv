@@ -1,16 +1,24 @@
 // Self-checking bench of the mirrortank wake-up sequencer (rtl/seq.sv), directed cases:
-//   0. power-up with en low: outputs low at once, the bank code known within three clocks
+//   0. power-up with en low: outputs low at once, the bank code and trim lines known within three clocks
 //   1. normal wake: exact cycle of every step, thermometer order, fc only in BIAS, active timing
-//   2. en falls in every state, clock running and clock stopped: all enables and active low at once
-//   3. band changes while active: the bank outputs hold
-//   4. band written together with en at any phase (00 -> 10), and 01 -> 10 with its bits skewed
-//   5. random state, counter and output flops forced while active: en low still brings IDLE at once,
-//      and with en held high the sequencer recovers to ON (no lock-up)
-//   6. band code 11 acts as 10
-//   7. clock gate (design review R12): with en low and band steady, gclk stops; a band change runs it
-//      for three edges (two if the banks keep their code), after which the banks show the new code;
-//      en rising restarts it at once
-// Prints "FAIL: ..." for each failed check, then "N passed, N failed" and "band_while_active = N".
+//   2. en falls in every state, clock running and clock stopped: all enables and active low at once,
+//      the bank and trim lines unmoved
+//   3. band and tune change while active: the bank and trim outputs hold
+//   4. band and tune written together with en at any phase (00 -> 10), and 01 -> 10 with its bits
+//      skewed
+//   5. random state, counter, output and synchroniser flops forced while active: en low still brings
+//      IDLE at once, and with en held high the sequencer recovers to ON (no lock-up)
+//   6. band code 11 acts as 10, for the banks and the trim lines
+//   7. clock gate (design review R12): with en low and band and tune steady, gclk stops; a band change
+//      runs it for three edges (two if the banks keep their code), a tune change for three, after which
+//      the banks and trim lines show the new codes; en rising restarts it at once
+//   8. tune written with en, its three bits skewed against en and each other by up to 0.9 cycle
+//   9. power-down from random contents of the band, tune, bank, trim and idle flops (clock gate): gclk
+//      runs until the banks and trim lines show band and tune, then stops
+// The trim lines (tf, ta, tb: step 5's MIM trim) are checked wherever the bank bits are: always the
+// decode of the band and tune latched in IDLE or LOAD, never moving while active.
+// Prints "FAIL: ..." for each failed check, then "N passed, N failed" and "band_while_active = N"
+// (bank and trim lines changed while active).
 // The expected step lengths are written here from the specification, not read from the design,
 // so a changed count in the RTL shows as failures.
 
@@ -32,14 +40,16 @@ module seq_tb;
   logic       clk = 1'b0;
   logic       en;  // left X until the first initial statement, so en = 0 is a real negedge
   logic [1:0] band = 2'b01;
+  logic [2:0] tune = 3'd3;
   bit         clk_run = 1'b1;
 
   wire bias_en, fc, cas_en, drv_en, bank_a, bank_b, active;
+  wire [2:0] tf, ta, tb;
 
   seq dut (
-      .clk(clk), .en(en), .band(band),
+      .clk(clk), .en(en), .band(band), .tune(tune),
       .bias_en(bias_en), .fc(fc), .cas_en(cas_en), .drv_en(drv_en),
-      .bank_a(bank_a), .bank_b(bank_b), .active(active)
+      .bank_a(bank_a), .bank_b(bank_b), .active(active), .tf(tf), .ta(ta), .tb(tb)
   );
 
   wire [6:0] outs = {bias_en, fc, cas_en, drv_en, bank_a, bank_b, active};
@@ -82,6 +92,9 @@ module seq_tb;
     outs_prev = outs;
   end
   always @(en) t_en = $realtime;
+  // ... and of any trim line.
+  realtime t_trim_chg = -1.0;
+  always @(tf, ta, tb) t_trim_chg = $realtime;
 
   // ---- band_while_active at the pins (bwa_pins), shared with the sign-off bench; this bench never
   // writes the registers itself.
@@ -105,9 +118,11 @@ module seq_tb;
   end
 
   // ---- Sequences used by several cases
-  // Hold en low with the given band long enough for the bank flops to follow it (3 clocks + margin).
-  task automatic settle_idle(input logic [1:0] code);
+  // Hold en low with the given band and tune long enough for the bank and trim flops to follow them
+  // (3 clocks + margin); t < 0 draws a random tune code.
+  task automatic settle_idle(input logic [1:0] code, input int t = -1);
     band = code;
+    tune = (t < 0) ? rnd(8) : t;
     en   = 1'b0;
     repeat (5) @(posedge clk);
     #1;
@@ -117,6 +132,7 @@ module seq_tb;
   // exp_state >= 0: the state the register must hold just before en falls.
   task automatic drop_en_and_check(input string where, input bit stop_clock, input int exp_state = -1);
     logic [4:0] was;
+    logic [10:0] lines_was;
     int unsigned pos_before;
     realtime t_drop;
     @(posedge clk);
@@ -129,12 +145,15 @@ module seq_tb;
       #(TCLK * (1 + rnd(4)));
     end
     was = enables();
+    lines_was = lines();
     pos_before = n_pos;
     en = 1'b0;
     t_drop = $realtime;
     #0.001;
     check(enables() === 5'b00000,
           $sformatf("%s: enables %b not all low 1 ps after en fell (were %b)", where, enables(), was));
+    check(lines() === lines_was,
+          $sformatf("%s: bank and trim lines %b moved when en fell (were %b)", where, lines(), lines_was));
     // Those that were high fell in the time step of en, not later.
     if (was[4]) check(t_chg[I_BIAS] == t_drop, {where, ": bias_en fell later than en"});
     if (was[3]) check(t_chg[I_FC] == t_drop, {where, ": fc fell later than en"});
@@ -149,6 +168,7 @@ module seq_tb;
       #(4 * TCLK);
       check(n_pos == pos_before && enables() === 5'b00000 && dut.state_q == S_IDLE,
             {where, ": not held in IDLE with the clock stopped"});
+      check(lines() === lines_was, {where, ": bank and trim lines moved with the clock stopped"});
       clk_run = 1'b1;
     end
   endtask
@@ -176,17 +196,20 @@ module seq_tb;
     check({bank_a, bank_b} === bank_of(band),
           $sformatf("power-up: bank %b%b after 3 clocks with en low, expected %b", bank_a, bank_b,
                     bank_of(band)));
+    check({tf, ta, tb} === trim_of(band, tune),
+          $sformatf("power-up: trim %b after 3 clocks with en low, expected %b (band %b tune %0d)",
+                    {tf, ta, tb}, trim_of(band, tune), band, tune));
   endtask
 
   task automatic case1_normal_wake();
     for (int code = 0; code < 4; code++) begin
       for (int rep = 0; rep < 3; rep++) begin
         realtime t_edge[0:25];
-        logic [1:0] exp_bank;
+        logic [10:0] exp_lines;
         string where;
-        where = $sformatf("wake band %b rep %0d", code[1:0], rep);
-        settle_idle(code[1:0]);
-        exp_bank = bank_of(code[1:0]);
+        settle_idle(code[1:0], (code * 3 + rep * 5) % 8);
+        where = $sformatf("wake band %b tune %0d rep %0d", code[1:0], tune, rep);
+        exp_lines = lines_of(code[1:0], tune);
         @(posedge clk);
         #(rnd_phase());
         en = 1'b1;
@@ -201,7 +224,8 @@ module seq_tb;
                           k, enables(), expect_after(k)));
           check(active === bias_en, $sformatf("%s: active %b differs from bias_en %b", where, active,
                                               bias_en));
-          check({bank_a, bank_b} === exp_bank, $sformatf("%s: bank %b%b moved", where, bank_a, bank_b));
+          check(lines() === exp_lines, $sformatf("%s: bank and trim lines %b, expected %b", where, lines(),
+                                                 exp_lines));
         end
         // Each step's edges all fall on one clock edge.
         check(t_chg[I_BIAS] == t_edge[K_BIAS] && t_chg[I_ACT] == t_edge[K_BIAS],
@@ -248,61 +272,79 @@ module seq_tb;
   endtask
 
   task automatic case3_band_during_active();
-    for (int rep = 0; rep < 12; rep++) begin
-      logic [1:0] code, exp_bank;
+    for (int rep = 0; rep < 24; rep++) begin
+      logic [1:0] code;
+      logic [10:0] exp_lines;
       bit seen;
       string where;
       code = rnd(4);
-      where = $sformatf("band changes while active, band %b rep %0d", code, rep);
       settle_idle(code);
-      exp_bank = bank_of(code);
+      where = $sformatf("band and tune change while active, band %b tune %0d rep %0d", code, tune, rep);
+      exp_lines = lines_of(code, tune);
       @(posedge clk);
       #(rnd_phase());
       en = 1'b1;
       wait_active(K_BIAS + 2, seen);
       check(seen, {where, ": active did not rise"});
-      // Toggle band at random times through BIAS, CASC and well into ON.
+      // Toggle band, tune or both at random times through BIAS, CASC and well into ON (even reps:
+      // tune alone, so a trim line could move with the banks still).
       for (int j = 0; j < 40; j++) begin
         #(0.1 + rnd(2000) / 100.0);
-        band = rnd(4);
-        check({bank_a, bank_b} === exp_bank,
-              $sformatf("%s: bank %b%b, expected %b", where, bank_a, bank_b, exp_bank));
+        if (rep % 2 == 0) tune = rnd(8);
+        else begin
+          case (rnd(3))
+            0: band = rnd(4);
+            1: tune = rnd(8);
+            default: begin
+              band = rnd(4);
+              tune = rnd(8);
+            end
+          endcase
+        end
+        check(lines() === exp_lines,
+              $sformatf("%s: bank and trim lines %b, expected %b", where, lines(), exp_lines));
       end
-      check(drv_en === 1'b1, {where, ": not in ON after the band changes"});
+      check(drv_en === 1'b1, {where, ": not in ON after the band and tune changes"});
       drop_en_and_check(where, rnd(2));
-      // The bank is not reset by en: unchanged right after power-down ...
-      check({bank_a, bank_b} === exp_bank, {where, ": bank moved when en fell"});
-      // ... and follows band again in IDLE.
-      repeat (3) @(posedge clk);
+      // The bank and trim are not reset by en: unchanged right after power-down ...
+      check(lines() === exp_lines, {where, ": bank or trim moved when en fell"});
+      // ... and follow band and tune again in IDLE (two clocks: the idle load waits one after en fell).
+      repeat (4) @(posedge clk);
       #1;
-      check({bank_a, bank_b} === bank_of(band),
-            $sformatf("%s: bank %b%b in IDLE does not follow band %b", where, bank_a, bank_b, band));
+      check(lines() === lines_of(band, tune),
+            $sformatf("%s: bank and trim %b in IDLE do not follow band %b tune %0d (%b)", where, lines(),
+                      band, tune, lines_of(band, tune)));
     end
   endtask
 
   // 00 -> to_code written together with en at phase phi after a clock edge (phi = 0: the same time
   // step as the edge); en_first orders the two assignments inside that time step.
+  // The tune code moves in the same write, from a random code to another random one.
   task automatic wake_with_band(input logic [1:0] from_code, input logic [1:0] to_code,
                                 input realtime phi, input bit en_first, input string where);
     bit seen;
+    logic [2:0] to_tune;
     settle_idle(from_code);
-    check({bank_a, bank_b} === bank_of(from_code), {where, ": bank not settled in IDLE"});
+    to_tune = (tune + 1 + rnd(7)) % 8;
+    check(lines() === lines_of(from_code, tune), {where, ": bank and trim not settled in IDLE"});
     @(posedge clk);
     if (phi > 0) #(phi);
     if (en_first) begin
       en   = 1'b1;
       band = to_code;
+      tune = to_tune;
     end else begin
       band = to_code;
+      tune = to_tune;
       en   = 1'b1;
     end
     wait_active(K_BIAS + 3, seen);
     check(seen, {where, ": active did not rise"});
-    check({bank_a, bank_b} === bank_of(to_code),
-          $sformatf("%s: bank %b%b when active rose, expected %b", where, bank_a, bank_b,
-                    bank_of(to_code)));
-    check(t_chg[I_BA] < t_chg[I_ACT] && t_chg[I_BB] < t_chg[I_ACT],
-          {where, ": bank did not settle before active rose"});
+    check(lines() === lines_of(to_code, to_tune),
+          $sformatf("%s: bank and trim %b when active rose, expected %b (tune %0d)", where, lines(),
+                    lines_of(to_code, to_tune), to_tune));
+    check(t_chg[I_BA] < t_chg[I_ACT] && t_chg[I_BB] < t_chg[I_ACT] && t_trim_chg < t_chg[I_ACT],
+          {where, ": bank and trim did not settle before active rose"});
     drop_en_and_check(where, 1'b0);
   endtask
 
@@ -353,8 +395,9 @@ module seq_tb;
             check(band == 2'b10, {where, ": bench did not write 10"});
             wait_active(K_BIAS + 3, seen);
             check(seen, {where, ": active did not rise"});
-            check({bank_a, bank_b} === 2'b00,
-                  $sformatf("%s: bank %b%b when active rose, expected 00", where, bank_a, bank_b));
+            check(lines() === lines_of(2'b10, tune),
+                  $sformatf("%s: bank and trim %b when active rose, expected %b", where, lines(),
+                            lines_of(2'b10, tune)));
             drop_en_and_check(where, 1'b0);
           end
         end
@@ -393,7 +436,10 @@ module seq_tb;
       dut.en_s2   = es[0];
       dut.band_s1 = rnd(4);
       dut.band_s2 = rnd(4);
-      band        = rnd(4);  // the bank must still not move while active is high
+      dut.tune_s1 = rnd(8);
+      dut.tune_s2 = rnd(8);
+      band        = rnd(4);  // the bank and trim must still not move while active is high
+      tune        = rnd(8);
       #0.001;
       check(dut.state_q == st && dut.cnt_q == cnt && {bias_en, fc, cas_en, drv_en} == o &&
             {dut.en_s1, dut.en_s2} == es, {where, ": bench could not set the flops"});
@@ -411,6 +457,7 @@ module seq_tb;
         repeat (rnd(3)) @(posedge clk);
         #1;
         band = rnd(4);
+        tune = rnd(8);
       end
       drop_en_and_check(where, rnd(2));
     end
@@ -419,12 +466,19 @@ module seq_tb;
 
   task automatic case6_reserved_code();
     for (int code = 0; code < 4; code++) begin
-      settle_idle(code[1:0]);
-      check({bank_a, bank_b} === bank_of(code[1:0]),
-            $sformatf("IDLE: band %b gives bank %b%b, expected %b", code[1:0], bank_a, bank_b,
-                      bank_of(code[1:0])));
+      for (int t = 0; t < 8; t++) begin
+        settle_idle(code[1:0], t);
+        check(lines() === lines_of(code[1:0], t[2:0]),
+              $sformatf("IDLE: band %b tune %0d gives bank and trim %b, expected %b", code[1:0], t, lines(),
+                        lines_of(code[1:0], t[2:0])));
+      end
     end
     check(bank_of(2'b11) == bank_of(2'b10), "bench: 11 does not map as 10");
+    // The trim decode written out for one code, against trim_of: 700 MHz takes every section's steps,
+    // 900 MHz the fixed and bit a's, 1200 MHz the fixed sections' alone.
+    check(trim_of(2'b00, 3'd5) == 9'b101_101_101 && trim_of(2'b01, 3'd5) == 9'b101_101_000 &&
+          trim_of(2'b10, 3'd5) == 9'b101_000_000 && trim_of(2'b11, 3'd5) == 9'b101_000_000,
+          "bench: trim_of does not decode as the bank coding");
     for (int rep = 0; rep < 8; rep++) begin
       wake_with_band(2'b00, 2'b11, rnd(31250) / 1000.0, rnd(2), $sformatf("band 00->11 with en (rep %0d)", rep));
       wake_with_band(2'b01, 2'b11, rnd(31250) / 1000.0, rnd(2), $sformatf("band 01->11 with en (rep %0d)", rep));
@@ -438,12 +492,13 @@ module seq_tb;
   task automatic case7_clock_gate();
     for (int rep = 0; rep < 16; rep++) begin
       logic [1:0] code, band_was;
+      logic [2:0] tune_was;
       int unsigned g0;
       bit seen;
       string where;
       code = rnd(4);
-      where = $sformatf("clock gate, band %b rep %0d", code, rep);
       settle_idle(code);
+      where = $sformatf("clock gate, band %b tune %0d rep %0d", code, tune, rep);
       // Stopped: no gclk edge over eight clk cycles in power-down with band steady.
       g0 = n_gpos;
       repeat (8) @(posedge clk);
@@ -464,6 +519,44 @@ module seq_tb;
       check({bank_a, bank_b} === bank_of(code),
             $sformatf("%s: bank %b%b after the band change, expected %b", where, bank_a, bank_b,
                       bank_of(code)));
+      check(lines() === lines_of(code, tune),
+            $sformatf("%s: bank and trim %b after the band change, expected %b", where, lines(),
+                      lines_of(code, tune)));
+      // Stopped again; then a tune change runs gclk three edges (tf is the tune itself, so the trim
+      // flops always change), after which the trim lines show the new code.
+      g0 = n_gpos;
+      repeat (4) @(posedge clk);
+      #1;
+      check(n_gpos == g0, $sformatf("%s: gclk ran %0d edges after the band change had landed", where,
+                                    n_gpos - g0));
+      #(rnd_phase());
+      tune_was = tune;
+      tune = (tune + 1 + rnd(7)) % 8;
+      g0 = n_gpos;
+      repeat (8) @(posedge clk);
+      #1;
+      check(n_gpos - g0 == 3,
+            $sformatf("%s: gclk ran %0d edges for a tune change %0d -> %0d", where, n_gpos - g0, tune_was,
+                      tune));
+      check(lines() === lines_of(code, tune),
+            $sformatf("%s: bank and trim %b after the tune change, expected %b", where, lines(),
+                      lines_of(code, tune)));
+      // A tune change with one bit moved back before it landed (a glitch): gclk still stops with the
+      // lines showing the tune it stopped on.
+      #(rnd_phase());
+      tune_was = tune;
+      tune[rnd(3)] ^= 1'b1;
+      @(posedge clk);
+      #(rnd_phase());
+      tune = tune_was;
+      repeat (8) @(posedge clk);
+      #1;
+      g0 = n_gpos;
+      repeat (4) @(posedge clk);
+      #1;
+      check(n_gpos == g0 && lines() === lines_of(code, tune),
+            $sformatf("%s: after a tune glitch gclk ran %0d edges, lines %b, expected %b", where,
+                      n_gpos - g0, lines(), lines_of(code, tune)));
       // The first clk edge after en rises reaches gclk.
       @(posedge clk);
       #(rnd_phase());
@@ -478,6 +571,117 @@ module seq_tb;
     end
   endtask
 
+  // Tune written with en, each of its three bits at its own point from 0.9 cycle before en to 0.9
+  // cycle after it (the condition of use: stable from en rising until active rises; a bit written
+  // within a cycle after en still crosses the synchroniser before the LOAD load).
+  task automatic case8_tune_with_en();
+    for (int rep = 0; rep < 48; rep++) begin
+      logic [1:0] code;
+      logic [2:0] from_t, to_t;
+      realtime d[0:2], phi, now0;
+      bit seen, done[0:2];
+      string where;
+      code = rnd(4);
+      from_t = rnd(8);
+      to_t = (from_t + 1 + rnd(7)) % 8;
+      settle_idle(code, from_t);
+      for (int i = 0; i < 3; i++) begin
+        d[i] = (rnd(1801) - 900) / 1000.0 * TCLK;  // -0.9 to +0.9 cycle from en
+        done[i] = 1'b0;
+      end
+      phi = rnd(31250) / 1000.0;
+      where = $sformatf("tune %0d->%0d with en, bits at %+0.2f %+0.2f %+0.2f ns, band %b (rep %0d)", from_t,
+                        to_t, d[2], d[1], d[0], code, rep);
+      @(posedge clk);
+      #(phi);
+      // Bits written before en, in time order, then en, then those after it.
+      // Now is 1 cycle before en (relative time -TCLK).
+      now0 = -TCLK;
+      for (int n = 0; n < 3; n++) begin
+        int which;
+        realtime tn;
+        tn = 1.0e9;
+        which = -1;
+        for (int i = 0; i < 3; i++) if (!done[i] && d[i] < 0.0 && d[i] < tn) begin tn = d[i]; which = i; end
+        if (which >= 0) begin
+          #(tn - now0);
+          now0 = tn;
+          done[which] = 1'b1;
+          tune[which] = to_t[which];
+        end
+      end
+      #(0.0 - now0);
+      now0 = 0.0;
+      en = 1'b1;
+      for (int n = 0; n < 3; n++) begin
+        int which;
+        realtime tn;
+        tn = 1.0e9;
+        which = -1;
+        for (int i = 0; i < 3; i++) if (!done[i] && d[i] < tn) begin tn = d[i]; which = i; end
+        if (which >= 0) begin
+          #(tn - now0);
+          now0 = tn;
+          done[which] = 1'b1;
+          tune[which] = to_t[which];
+        end
+      end
+      check(tune == to_t, {where, ": bench did not write the new tune"});
+      wait_active(K_BIAS + 3, seen);
+      check(seen, {where, ": active did not rise"});
+      check(lines() === lines_of(code, to_t),
+            $sformatf("%s: bank and trim %b when active rose, expected %b", where, lines(), lines_of(code, to_t)));
+      check(t_trim_chg < t_chg[I_ACT], {where, ": trim did not settle before active rose"});
+      drop_en_and_check(where, rnd(2));
+    end
+  endtask
+
+  task automatic case9_power_down_random_flops();
+    for (int rep = 0; rep < 200; rep++) begin
+      int unsigned g0;
+      logic [10:0] exp_lines;
+      string where;
+      settle_idle(rnd(4));
+      exp_lines = lines_of(band, tune);
+      #(rnd_phase());
+      where = $sformatf("power-down from random flops, band %b tune %0d (rep %0d)", band, tune, rep);
+      if (rep % 2 == 0) begin
+        // One register group upset alone (each in turn), so each term of band_pending is needed.
+        case ((rep / 2) % 9)
+          0: dut.band_s1 = dut.band_s1 ^ (1 + rnd(3));
+          1: dut.band_s2 = dut.band_s2 ^ (1 + rnd(3));
+          2: dut.tune_s1 = dut.tune_s1 ^ (1 + rnd(7));
+          3: dut.tune_s2 = dut.tune_s2 ^ (1 + rnd(7));
+          4: dut.bank_a_q = ~dut.bank_a_q;
+          5: dut.bank_b_q = ~dut.bank_b_q;
+          6: dut.tf_q = dut.tf_q ^ (1 + rnd(7));
+          7: dut.ta_q = dut.ta_q ^ (1 + rnd(7));
+          default: dut.tb_q = dut.tb_q ^ (1 + rnd(7));
+        endcase
+        where = {where, $sformatf(", group %0d alone", (rep / 2) % 9)};
+      end else begin
+        dut.band_s1  = rnd(4);
+        dut.band_s2  = rnd(4);
+        dut.tune_s1  = rnd(8);
+        dut.tune_s2  = rnd(8);
+        dut.bank_a_q = rnd(2);
+        dut.bank_b_q = rnd(2);
+        dut.tf_q     = rnd(8);
+        dut.ta_q     = rnd(8);
+        dut.tb_q     = rnd(8);
+        dut.idle_q   = rnd(2);
+      end
+      // Two synchroniser edges, one to set idle_q, one to load: four clocks, then a margin.
+      repeat (5) @(posedge clk);
+      #1;
+      check(lines() === exp_lines, $sformatf("%s: bank and trim %b, expected %b", where, lines(), exp_lines));
+      g0 = n_gpos;
+      repeat (4) @(posedge clk);
+      #1;
+      check(n_gpos == g0, $sformatf("%s: gclk ran %0d edges once the lines had landed", where, n_gpos - g0));
+    end
+  endtask
+
   // ---- Run
   initial begin
     en = 1'b0;  // X -> 0: the power-up clear, with no clock edge yet
@@ -489,8 +693,11 @@ module seq_tb;
     case5_random_state();
     case6_reserved_code();
     case7_clock_gate();
+    case8_tune_with_en();
+    case9_power_down_random_flops();
     check(inv_events > 0, "invariant monitor saw no events");
-    check(bwa_pins == 0, $sformatf("bank changed %0d times while active", bwa_pins));
+    check(bwa_pins == 0, $sformatf("bank or trim changed %0d times while active (%0d of them trim)", bwa_pins,
+                                   bwa_trim));
     $display("%0d passed, %0d failed", n_pass, n_fail);
     $display("band_while_active = %0d", bwa_pins);
     $finish;
