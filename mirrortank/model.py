@@ -26,12 +26,18 @@ transistors at a point where it was not characterised. For the corner and band i
      Step 1's run also brings the blocks up from power-down at the sequencer's times: the envelope's
      time constants (measure_env).
      Both decks run at the characterisation supply (each checks its supply source's level in the record).
-  3. The parameters (VDD_CHAR: the characterisation supply) go into RUN_DIR/mirrortank_rnm_params.svh;
-     Icarus runs rtl/mirrortank_rnm_point.sv at the judged supply (the sequencer wakes the model, which
-     prints its settled figures).
+  3. The parameters (VDD_CHAR: the characterisation supply; TRIM_P: the MIM trim code) go into
+     RUN_DIR/mirrortank_rnm_params.svh; Icarus runs rtl/mirrortank_rnm_point.sv at the judged supply (the
+     sequencer, given the band and that trim code, wakes the model, which prints its settled figures).
   4. The transistors: the pa bench's deck (benches/pa.sp, without the stress save list, which only the
      stress figure needs), run here at the same corner and the judged supply, measured by mirrortank.pa.
      It runs beside steps 1-2 (two ngspice processes at most).
+
+The MIM trim (step 5, review R22): every run is characterised at the trim code that production's MIM
+monitor gives at the corner (trim_code: the corner's MIM, its `cap` key in the configuration, against the
+banks' re-centred sections and the 3.3 % step of cells/trim_pri.spice). The code goes to every deck as
+.param tune (a deck that drives the nine trim lines takes it from there) and to the model as TRIM_P,
+whose valid flags trim lines that are not that code's decode.
 
 Figures: pout_err_db = |model pout - transistors' pout|, the model's and the transistors' pout_dbm, h2_dbc,
 h3_dbc and pdc_mw, vdd_char_v and vdd_v (the two supplies), and the derived parameters. Every deck
@@ -76,6 +82,13 @@ FC_CURRENT_RATIO = 4.0   # bias_gen's fast charge: a fourfold current into a fou
 SAG_FLOOR = 0.003        # a drive sag under 0.3 % of the settled fundamental is taken as none
 RECOVERY_START_CYCLES = 4
 ENV_RISE = 1 - math.exp(-1)
+# The MIM trim (cells/trim_pri.spice, trim_sec.spice): the banks' MIM sections are RECENTRE of their
+# nominal value, each trim step adds TRIM_STEP of a section, codes 0 to 7; the MIM sits MIM_SPREAD off
+# nominal at a corner whose `cap` key is "high" or "low" (the kit's cap_mim_m3_1 corners).
+TRIM_RECENTRE = 0.9085
+TRIM_STEP = 0.033
+TRIM_CODES = 8
+MIM_SPREAD = 0.115
 _LOG_FAULT = re.compile(r"error|timestep too small|aborted|singular matrix|no convergence", re.I)
 
 
@@ -135,6 +148,24 @@ def corner_supply(corner, process, config=CONFIG):
     if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not 0 < vdd < 10:
         raise MeasureError(f"corner {corner!r} gives vdd {vdd!r}, not a supply in volts")
     return float(vdd)
+
+
+def mim_factor(table):
+    """The corner's MIM capacitance against nominal, from its [[corner]] table's `cap` key (none: nominal)."""
+    cap = table.get("cap", "nominal")
+    factors = {"nominal": 1.0, "high": 1.0 + MIM_SPREAD, "low": 1.0 - MIM_SPREAD}
+    if cap not in factors:
+        raise MeasureError(f"corner {table.get('name')!r} gives cap {cap!r}, not high, low or none")
+    return factors[cap]
+
+
+def trim_code(table):
+    """The MIM trim code that production's monitor gives at the corner: the code that brings the
+    re-centred sections nearest nominal, RECENTRE x MIM x (1 + STEP x code) = 1, within 0 to 7 (tt: 3,
+    MIM high: 0, MIM low: 7)."""
+    mim = mim_factor(table)
+    code = round((1.0 / (TRIM_RECENTRE * mim) - 1.0) / TRIM_STEP)
+    return int(min(max(code, 0), TRIM_CODES - 1))
 
 
 def check_supply(plot, name, vdd_char, deck):
@@ -356,13 +387,17 @@ def measure_cell(run_dir, f0, vdd_char):
     }
 
 
-def model_params(gate, cell, envelope, vdd_char, band):
-    """The model's parameters from the block decks run at the characterisation supply vdd_char."""
+def model_params(gate, cell, envelope, vdd_char, band, trim):
+    """The model's parameters from the block decks run at the characterisation supply vdd_char and the
+    MIM trim code trim."""
+    if isinstance(trim, bool) or not isinstance(trim, int) or not 0 <= trim < TRIM_CODES:
+        raise MeasureError(f"trim code {trim!r} is not 0 to {TRIM_CODES - 1}")
     zd1 = cell["zd"][0]
     rd = 1 / (1 / zd1).real
     h = cell["h"]
     return {
-        "BANK_A_P": band < 1000, "BANK_B_P": band < 800, "F0_MHZ": float(band), "VDD_CHAR": float(vdd_char),
+        "BANK_A_P": band < 1000, "BANK_B_P": band < 800, "TRIM_P": trim, "F0_MHZ": float(band),
+        "VDD_CHAR": float(vdd_char),
         "VKNEE": cell["vknee"], "RKNEE": cell["vknee"] * abs(zd1) / cell["v1"], "KAPPA": cell["kappa"],
         "I1_SAT": gate["i1_sat"],
         "VD2_REL": cell["vd2_rel"], "VD3_REL": cell["vd3_rel"],
@@ -380,23 +415,30 @@ def band_code(band):
     return "2'b00" if band < 800 else ("2'b01" if band < 1000 else "2'b10")
 
 
-def write_params(path, params, vdd_char, vdd, band, corner):
+def write_params(path, params, vdd_char, vdd, band, corner, tune=None):
     """The parameter overrides as `MIRRORTANK_RNM_PARAMS (for rtl/mirrortank_rnm_point.sv) and, the same, as
     `MIRRORTANK_RNM_PARAMS_<band> (tools/rnm_set.py gathers three bands' into one set for
     rtl/mirrortank_rnm_bands.sv); `MIRRORTANK_RNM_VDD, the characterisation supply (the set's own, which
-    tools/rnm_set.py carries), and `MIRRORTANK_RNM_RUN_VDD, the judged supply the point bench runs the
-    model at."""
-    def value(v):
+    tools/rnm_set.py carries), `MIRRORTANK_RNM_RUN_VDD, the judged supply the point bench runs the
+    model at, and `MIRRORTANK_RNM_TUNE, the trim code the point bench gives the sequencer (the set's
+    TRIM_P unless tune is given)."""
+    def value(k, v):
+        if k == "TRIM_P":
+            return f"3'd{int(v)}"
         return f"1'b{int(v)}" if isinstance(v, bool) else f"{float(v):.9g}"
     if float(params["VDD_CHAR"]) != float(vdd_char):
         raise MeasureError(f"VDD_CHAR {params['VDD_CHAR']} is not the characterisation supply {vdd_char}")
-    overrides = ", \\\n    ".join(f".{k}({value(v)})" for k, v in params.items())
+    tune = params["TRIM_P"] if tune is None else tune
+    if isinstance(tune, bool) or not isinstance(tune, int) or not 0 <= tune < TRIM_CODES:
+        raise MeasureError(f"trim code {tune!r} is not 0 to {TRIM_CODES - 1}")
+    overrides = ", \\\n    ".join(f".{k}({value(k, v)})" for k, v in params.items())
     Path(path).write_text(
         f"// Written by the model bench (mirrortank.model) at corner {corner}, band {band:g} MHz; not committed.\n"
         f"// Characterised at vdd {vdd_char:g} V (the corner's own); the model runs at vdd {vdd:g} V.\n"
         f"`define MIRRORTANK_RNM_PARAMS \\\n    {overrides}\n"
         f"`define MIRRORTANK_RNM_PARAMS_{band:.0f} \\\n    {overrides}\n"
         f"`define MIRRORTANK_RNM_BAND {band_code(band)}\n"
+        f"`define MIRRORTANK_RNM_TUNE 3'd{tune}\n"
         f"`define MIRRORTANK_RNM_VDD {vdd_char:.9g}\n"
         f"`define MIRRORTANK_RNM_RUN_VDD {vdd:.9g}\n")
 
@@ -444,12 +486,13 @@ def main(argv=None):
         vdd, vddd = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VDDD")
         corner = env("SIGNOFF_CORNER")
         vdd_char = corner_supply(corner, env("SIGNOFF_PROCESS"))
+        trim = trim_code(corner_table(corner))
         for path in (header, netlist):
             if not Path(path).is_file():
                 raise MeasureError(f"{path} does not exist")
         # The pa deck at the judged supply (the run's); the block decks at the characterisation supply.
-        judged = {"vdd": vdd, "vddd": vddd, "band": band}
-        char = {"vdd": vdd_char, "vddd": vddd, "band": band}
+        judged = {"vdd": vdd, "vddd": vddd, "band": band, "tune": trim}
+        char = {"vdd": vdd_char, "vddd": vddd, "band": band, "tune": trim}
         pa_deck(run_dir / "pa.sp", header, netlist, judged)
         write_deck(ROOT / "benches/model/gate.sp", run_dir / "gate.sp", header, netlist, char)
         transistors = start(run_dir / "pa.sp", run_dir)
@@ -466,7 +509,7 @@ def main(argv=None):
             transistors[0].wait()
             transistors[1].close()
             raise
-        params = model_params(gate, cell, envelope, vdd_char, band)
+        params = model_params(gate, cell, envelope, vdd_char, band, trim)
         write_params(run_dir / PARAMS_FILE, params, vdd_char, vdd, band, corner)
         model = run_model(run_dir)
         finish(*transistors, run_dir / "pa.sp")
@@ -478,7 +521,7 @@ def main(argv=None):
             "model_h3_dbc": model["h3_dbc"], "tr_h3_dbc": tr["h3_dbc"],
             "model_pdc_mw": model["pdc_mw"], "tr_pdc_mw": tr["pdc_mw"],
             "model_wake_ns": model["wake_ns"],
-            "vdd_char_v": vdd_char, "vdd_v": vdd,
+            "vdd_char_v": vdd_char, "vdd_v": vdd, "trim_code": trim,
             "cell_pout_dbm": cell["pout_cell_dbm"],
             "vknee_v": params["VKNEE"], "kappa": params["KAPPA"], "i1_sat_ma": 1e3 * params["I1_SAT"],
             "rknee_ohm": params["RKNEE"],
@@ -490,7 +533,8 @@ def main(argv=None):
             "sag": params["SAG"], "tau_rec_ns": params["TAU_REC_NS"],
         }
         limit = "current" if figures["v1i_v"] < figures["v1v_v"] else "knee"
-        comments = [f"model: corner {corner}, {band:g} MHz, characterised at vdd {vdd_char:g} V, judged at vdd {vdd:g} V: "
+        comments = [f"model: corner {corner}, {band:g} MHz, characterised at vdd {vdd_char:g} V and MIM trim code {trim}, "
+                    f"judged at vdd {vdd:g} V: "
                     f"the drain fundamental is {limit}-limited "
                     f"(knee {figures['v1v_v']:.4g} V, current {figures['v1i_v']:.4g} V); parameters in {PARAMS_FILE}"]
         return figures, comments

@@ -2,8 +2,10 @@
 //
 // It takes the sequencer's enables and a real supply, and gives the output power, the port's second and
 // third harmonics, the supply power and the output envelope (0 to 1 of its settled amplitude). It models
-// the band it was characterised at (bank code BANK_A_P, BANK_B_P); with another bank code it drops
-// valid and reports no output. The model bench (mirrortank.model) derives every parameter from
+// the band it was characterised at (bank code BANK_A_P, BANK_B_P) and the MIM trim code it was
+// characterised at (TRIM_P: the code that the MIM monitor gives at the corner, as production sets it);
+// with another bank code, or trim lines that are not that code's decode for its band, it drops valid and
+// reports no output. The model bench (mirrortank.model) derives every parameter from
 // simulations of the blocks at one corner and band, at the corner's own nominal supply VDD_CHAR (tt 3.3,
 // ss 3.0, ff 3.6 V), and writes them as an include file of parameter overrides; the defaults below are
 // only placeholders of the right order, and no figure of them is a result. The laws in vdd below carry
@@ -56,6 +58,10 @@ module mirrortank_rnm #(
     // The band this parameter set describes, as the sequencer decodes it into the bank bits.
     parameter bit  BANK_A_P        = 1'b1,
     parameter bit  BANK_B_P        = 1'b0,
+    // The MIM trim code of the characterisation (step 5, review R22). The nine trim lines must read its
+    // band-qualified decode: tf = TRIM_P, ta = TRIM_P where bit a is in, tb = TRIM_P where bit b is in.
+    // The default, 3, is the code of nominal MIM (tt); a parameter set from the model bench gives its own.
+    parameter bit [2:0] TRIM_P     = 3'd3,
     parameter real F0_MHZ          = 900.0,
     parameter real VDD_CHAR        = 3.3,      // supply of the characterisation, the corner's nominal (V)
     // Drain
@@ -95,6 +101,9 @@ module mirrortank_rnm #(
     input  logic drv_en,
     input  logic bank_a,
     input  logic bank_b,
+    input  logic [2:0] tf,    // the trim lines, as the sequencer drives them (rtl/seq.sv)
+    input  logic [2:0] ta,
+    input  logic [2:0] tb,
     input  real  vdd,
     output real  pout_dbm,    // output power now (dBm into the 50 ohm port)
     output real  psat_dbm,    // output power once settled in ON at this vdd
@@ -102,7 +111,7 @@ module mirrortank_rnm #(
     output real  h3_dbc,
     output real  pdc_mw,      // power from the supplies now
     output real  env,         // output envelope, 0 to 1 of settled
-    output logic valid        // the bank code is the band of this parameter set
+    output logic valid        // the bank code is the band of this parameter set, the trim lines its code
 );
 
   // ---- Settled ON figures at this supply
@@ -119,7 +128,8 @@ module mirrortank_rnm #(
     scale2   = (vdd / VDD_CHAR) * (vdd / VDD_CHAR);
     pon_mw   = 1e3 * vdd * idc_a + (PDRV_MW + PBIAS_MW) * scale2;
     prest_mw = pon_mw - PBIAS_MW * scale2 - 1e3 * vdd * ICQ;
-    valid    = (bank_a === BANK_A_P) && (bank_b === BANK_B_P);
+    valid    = (bank_a === BANK_A_P) && (bank_b === BANK_B_P) && (tf === TRIM_P) &&
+               (ta === (BANK_A_P ? TRIM_P : 3'b000)) && (tb === (BANK_B_P ? TRIM_P : 3'b000));
   end
 
   // ---- Envelope: first-order lags on the enables

@@ -1,14 +1,14 @@
 // mirrortank_rnm_point: the model bench's run of the real-number model (mirrortank.model). Not synthesised.
 //
 // The sequencer (rtl/seq.sv) wakes the model from power-down with the 32 MHz bench clock: en rises at
-// 100 ns with the band code of the parameter set. 3 us later the model prints its settled figures, and
+// 100 ns with the band code and the MIM trim code of the parameter set. 3 us later the model prints its settled figures, and
 // the time from the en edge to the last moment the envelope lay outside +-1 dB of settled. Every line
 // this bench prints starts with "rnm:"; the bench reads the figures from those lines and refuses a run
 // that lacks one, or prints "rnm: error".
 //
 // The parameters come from mirrortank_rnm_params.svh, written by the model bench into its run folder
 // (iverilog -I RUN_DIR): `MIRRORTANK_RNM_PARAMS (the parameter overrides), `MIRRORTANK_RNM_BAND (the
-// band code) and `MIRRORTANK_RNM_RUN_VDD (the supply the run judges the model at, the sign-off run's;
+// band code), `MIRRORTANK_RNM_TUNE (the trim code, the set's TRIM_P) and `MIRRORTANK_RNM_RUN_VDD (the supply the run judges the model at, the sign-off run's;
 // the parameters were characterised at the corner's own, `MIRRORTANK_RNM_VDD = VDD_CHAR).
 
 `timescale 1ns / 1ps
@@ -22,7 +22,9 @@ module mirrortank_rnm_point;
   logic clk = 1'b0;
   logic en = 1'b0;
   logic [1:0] band = `MIRRORTANK_RNM_BAND;
+  logic [2:0] tune = `MIRRORTANK_RNM_TUNE;
   logic bias_en, fc, cas_en, drv_en, bank_a, bank_b, active;
+  logic [2:0] tf, ta, tb;
   real vdd = `MIRRORTANK_RNM_RUN_VDD;
   real pout_dbm, psat_dbm, h2_dbc, h3_dbc, pdc_mw, env;
   logic valid;
@@ -30,13 +32,13 @@ module mirrortank_rnm_point;
   always #(TCLK_NS / 2) clk = ~clk;
 
   seq u_seq (
-      .clk(clk), .en(en), .band(band), .bias_en(bias_en), .fc(fc), .cas_en(cas_en), .drv_en(drv_en),
-      .bank_a(bank_a), .bank_b(bank_b), .active(active)
+      .clk(clk), .en(en), .band(band), .tune(tune), .bias_en(bias_en), .fc(fc), .cas_en(cas_en),
+      .drv_en(drv_en), .bank_a(bank_a), .bank_b(bank_b), .active(active), .tf(tf), .ta(ta), .tb(tb)
   );
 
   mirrortank_rnm #(`MIRRORTANK_RNM_PARAMS) u_rnm (
       .bias_en(bias_en), .fc(fc), .cas_en(cas_en), .drv_en(drv_en), .bank_a(bank_a), .bank_b(bank_b),
-      .vdd(vdd), .pout_dbm(pout_dbm), .psat_dbm(psat_dbm), .h2_dbc(h2_dbc), .h3_dbc(h3_dbc),
+      .tf(tf), .ta(ta), .tb(tb), .vdd(vdd), .pout_dbm(pout_dbm), .psat_dbm(psat_dbm), .h2_dbc(h2_dbc), .h3_dbc(h3_dbc),
       .pdc_mw(pdc_mw), .env(env), .valid(valid)
   );
 
@@ -53,7 +55,8 @@ module mirrortank_rnm_point;
     #(EN_NS) en = 1'b1;
     #(END_NS - EN_NS);
     if (!valid) begin
-      $display("rnm: error: the bank code %b%b is not the band of the parameter set", bank_a, bank_b);
+      $display("rnm: error: the bank code %b%b and trim lines %b %b %b are not the band and trim code %0d of the parameter set",
+               bank_a, bank_b, tf, ta, tb, u_rnm.TRIM_P);
     end else if (env < 0.999) begin
       $display("rnm: error: the envelope is %f of settled %0.0f ns after en rose", env, END_NS - EN_NS);
     end else begin

@@ -3,6 +3,7 @@
 // Two records, with the model of the three bands (rtl/mirrortank_rnm_bands.sv) and the parameter sets of
 // one corner (mirrortank_rnm_set.svh, iverilog -I model/<corner>):
 //
+//   The sequencer's tune input holds the sets' MIM trim code (their TRIM_P) throughout.
 //   1. A duty-cycled burst train: the sequencer (rtl/seq.sv) on the 32 MHz bench clock, en high for
 //      BURST_NS of every PERIOD_NS, BURSTS times, the band stepping 700, 900, 1200 MHz from burst to
 //      burst (written while en is low), the supply at the characterised vdd. Every SAMPLE_NS a
@@ -36,7 +37,9 @@ module mirrortank_rnm_records;
   logic clk = 1'b0;
   logic en = 1'b0;
   logic [1:0] band = 2'b00;
+  logic [2:0] tune, trim_p;
   logic bias_en, fc, cas_en, drv_en, bank_a, bank_b, active;
+  logic [2:0] tf, ta, tb;
   real vdd = VDD_CHAR;
   real pout_dbm, psat_dbm, h2_dbc, h3_dbc, pdc_mw, env, f0_mhz;
   logic valid;
@@ -45,15 +48,18 @@ module mirrortank_rnm_records;
 
   always #(TCLK_NS / 2) clk = ~clk;
 
+  // The trim code of the parameter sets, from the model itself.
+  assign tune = trim_p;
+
   seq u_seq (
-      .clk(clk), .en(en), .band(band), .bias_en(bias_en), .fc(fc), .cas_en(cas_en), .drv_en(drv_en),
-      .bank_a(bank_a), .bank_b(bank_b), .active(active)
+      .clk(clk), .en(en), .band(band), .tune(tune), .bias_en(bias_en), .fc(fc), .cas_en(cas_en),
+      .drv_en(drv_en), .bank_a(bank_a), .bank_b(bank_b), .active(active), .tf(tf), .ta(ta), .tb(tb)
   );
 
   mirrortank_rnm_bands u_rnm (
       .bias_en(bias_en), .fc(fc), .cas_en(cas_en), .drv_en(drv_en), .bank_a(bank_a), .bank_b(bank_b),
-      .vdd(vdd), .pout_dbm(pout_dbm), .psat_dbm(psat_dbm), .h2_dbc(h2_dbc), .h3_dbc(h3_dbc),
-      .pdc_mw(pdc_mw), .env(env), .f0_mhz(f0_mhz), .valid(valid)
+      .tf(tf), .ta(ta), .tb(tb), .vdd(vdd), .pout_dbm(pout_dbm), .psat_dbm(psat_dbm), .h2_dbc(h2_dbc),
+      .h3_dbc(h3_dbc), .pdc_mw(pdc_mw), .env(env), .f0_mhz(f0_mhz), .trim_p(trim_p), .valid(valid)
   );
 
   function automatic real f0_of(input logic [1:0] code);

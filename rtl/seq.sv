@@ -256,13 +256,20 @@ module seq (
   // the core sees bias_en fall through its level shifter, up to 15 ns later (cells/lvl_shift.spice),
   // while a bank line's shifter may be faster: a load on the first clock after en fell (which may come
   // within those 15 ns) reached the banks while the shifted bias_en was still high (the seq bench:
-  // 52 changes, 8-15 ns after en fell). idle_q is set by the first clock edge that finds the
-  // synchronised en low in IDLE, so the first idle load falls on the second, at least 31.25 ns after
-  // en fell. In steady power-down idle_q stays high, so a band change still takes three clocks.
+  // 52 changes, 8-15 ns after en fell). idle_q is set by the first clock edge that finds en itself
+  // low (and the synchronised en low, in IDLE), so the first idle load falls on the second, at least
+  // 31.25 ns after en fell. In steady power-down idle_q stays high, so a band change still takes three
+  // clocks. idle_q samples en itself, not en_s2: en_s2 is cleared by en at once, so a flop set from it
+  // alone was already high when en fell within two clocks of rising (en_s2 still low), and the first
+  // clock after the fall loaded. Along the legal sequence active had not risen then, but from upset
+  // contents (the sign-off bench's R5 case: bias_q set, en falling one clock after it rose) the banks
+  // and trim lines moved 8-13 ns after en fell, with the shifted bias_en still high. idle_q is thus a
+  // synchroniser flop of en's fall: it is read one whole clock later, and a late resolution only
+  // moves the first idle load by one clock (en's paths are false paths, flow/seq.sdc).
   logic bank_load, idle_q;
 
   always_ff @(posedge gclk) begin
-    idle_q <= !en_s2 && (state_q == IDLE);
+    idle_q <= !en && !en_s2 && (state_q == IDLE);
   end
 
   assign bank_load = !bias_q && (((state_q == IDLE) && !en_s2 && idle_q) ||

@@ -1,10 +1,10 @@
 // Sign-off bench of the mirrortank wake-up sequencer (rtl/seq.sv) driving the macro's real-number model
-// (rtl/mirrortank_rnm_bands.sv): self-checking, Icarus, random en and band timing drawn from fixed, named
-// seeds, a bounded count of runs per seed. Run by the seq command bench (python3 -m mirrortank.seqcheck)
+// (rtl/mirrortank_rnm_bands.sv): self-checking, Icarus, random en, band and tune (the MIM trim code) timing
+// drawn from fixed, named seeds, a bounded count of runs per seed. Run by the seq command bench (python3 -m mirrortank.seqcheck)
 // together with the sequencer's proof. The model takes the parameter sets of the three bands from
 // mirrortank_rnm_set.svh on the include path (model/tt/, made by `make model-set` from model bench runs
-// at tt); it sees the enables and bank bits as the core does, bias_en and the bank bits through the
-// modelled level shifters.
+// at tt); it sees the enables, bank bits and trim lines as the core does, bias_en, the bank bits and the
+// nine trim lines through the modelled level shifters.
 //
 // What it checks, for each seed:
 //   - the order: drv_en implies cas_en implies bias_en at every output change, fc only with bias_en and
@@ -16,19 +16,23 @@
 //   - the wake-up time on the model's envelope: in every wake that reaches ON, en rising to the last
 //     moment the envelope lay outside +-1 dB of settled, at most the specification's 1 us, judged just
 //     before en falls (an envelope still outside then fails only if 1 us has passed); the model runs the
-//     band given at en rising (its f0);
+//     band given at en rising (its f0). The model holds the trim code of its parameter sets (TRIM_P):
+//     half the wakes carry that code and are judged so; in the others the lines carry another code, and
+//     the model must flag them (valid low, no envelope);
 //   - power-down on the model: 200 ns after en falls (en still low), the envelope under 0.01 and the
 //     supply power under 1 mW;
-//   - band_while_active: every change of bank_a or bank_b while active is high, at the sequencer's
-//     pins and at the banks' end of the level shifters (below);
+//   - band_while_active: every change of bank_a, bank_b or a trim line (tf, ta, tb) while active is high,
+//     at the sequencer's pins and at the banks' end of the level shifters (below);
+//   - the trim lines: after each IDLE or LOAD they read the decode of the band and tune latched (tf =
+//     tune, ta = tune where bit a is in, tb = tune where bit b is in), beside the bank bits;
 //   - reset: en low brings every enable and active low in the same time step, with or without a
 //     running clock, and no output is unknown (x or z) after en falls;
-//   - review R5: random contents of every register (state, counter, synchronisers, output and bank
-//     flops), then en falling with the clock running or stopped; with en held, recovery to ON;
-//   - review R6: the band changed in the clock cycle in which en rises (with en, before it, after it,
-//     its two bits apart), with the level shifters' delay modelled as a delay of each line on the
-//     bench's view of the outputs; the banks must hold the new band before the shifted bias_en rises
-//     and never move while it is high.
+//   - review R5: random contents of every register (state, counter, synchronisers, output, bank and
+//     trim flops), then en falling with the clock running or stopped; with en held, recovery to ON;
+//   - review R6: the band and tune changed in the clock cycle in which en rises (with en, before it,
+//     after it, their five bits apart), with the level shifters' delay modelled as a delay of each line
+//     on the bench's view of the outputs; the banks and trim lines must hold the new codes before the
+//     shifted bias_en rises and never move while it is high.
 // Prints "FAIL: ..." for each failed check, then "model_wake_ns = W" (the longest wake-up on the
 // model's envelope), "failures = N" and "band_while_active = N", then "seq_signoff_tb done". The step lengths are written here from the plan, not read from the design.
 
@@ -63,14 +67,16 @@ module seq_signoff_tb;
   logic       clk = 1'b0;
   logic       en;  // X until the first statement sets it low: a real power-up edge
   logic [1:0] band = 2'b01;
+  logic [2:0] tune = 3'd3;
   bit         clk_run = 1'b1;
 
   wire bias_en, fc, cas_en, drv_en, bank_a, bank_b, active;
+  wire [2:0] tf, ta, tb;
 
   seq dut (
-      .clk(clk), .en(en), .band(band),
+      .clk(clk), .en(en), .band(band), .tune(tune),
       .bias_en(bias_en), .fc(fc), .cas_en(cas_en), .drv_en(drv_en),
-      .bank_a(bank_a), .bank_b(bank_b), .active(active)
+      .bank_a(bank_a), .bank_b(bank_b), .active(active), .tf(tf), .ta(ta), .tb(tb)
   );
 
   int     n_checks = 0, n_fail = 0;
@@ -103,11 +109,11 @@ module seq_signoff_tb;
     rnd_real = lo + (hi - lo) * (rnd(100001) / 100000.0);
   endfunction
 
-  function automatic bit known(input logic [6:0] v);
+  function automatic bit known(input logic [15:0] v);
     known = (^v !== 1'bx);
   endfunction
 
-  wire [6:0] outs = {bias_en, fc, cas_en, drv_en, bank_a, bank_b, active};
+  wire [15:0] outs = {bias_en, fc, cas_en, drv_en, bank_a, bank_b, active, tf, ta, tb};
 
   // ---- The level shifters: each line delayed on its own (transport: every edge arrives). The bench
   // draws the delays per run; the banks' view is what the analog core sees.
@@ -117,6 +123,14 @@ module seq_signoff_tb;
   always @(bias_en) bias_h <= #(d_bias) bias_en;
   always @(bank_a) ba_h <= #(d_ba) bank_a;
   always @(bank_b) bb_h <= #(d_bb) bank_b;
+  // The nine trim lines, {tf, ta, tb} as bits 8..0, each through its own shifter.
+  wire [8:0] trim = {tf, ta, tb};
+  realtime   d_trim[0:8];
+  logic [8:0] trim_h;
+  for (genvar i = 0; i < 9; i++) begin : g_trim_ls
+    initial d_trim[i] = 1.0;
+    always @(trim[i]) trim_h[i] <= #(d_trim[i]) trim[i];
+  end
 
   // ---- The model of the macro, as the core sees the sequencer: bias_en and the bank bits through the
   // shifters, fc, cas_en and drv_en straight, at the supply of its parameter set.
@@ -124,10 +138,12 @@ module seq_signoff_tb;
   real  m_pout, m_psat, m_h2, m_h3, m_pdc, m_env, m_f0;
   logic m_valid;
 
+  logic [2:0] m_trim;  // the trim code of the model's parameter sets
   mirrortank_rnm_bands model (
       .bias_en(bias_h), .fc(fc), .cas_en(cas_en), .drv_en(drv_en), .bank_a(ba_h), .bank_b(bb_h),
+      .tf(trim_h[8:6]), .ta(trim_h[5:3]), .tb(trim_h[2:0]),
       .vdd(m_vdd), .pout_dbm(m_pout), .psat_dbm(m_psat), .h2_dbc(m_h2), .h3_dbc(m_h3), .pdc_mw(m_pdc),
-      .env(m_env), .f0_mhz(m_f0), .valid(m_valid)
+      .env(m_env), .f0_mhz(m_f0), .trim_p(m_trim), .valid(m_valid)
   );
 
   localparam real ENV_LO = 0.891250938;  // -1 dB
@@ -141,7 +157,8 @@ module seq_signoff_tb;
   bit         env_judge = 1'b0;
   realtime    env_t_en;
   logic [1:0] env_code;
-  int         n_env_wakes = 0;
+  logic [2:0] env_tune;
+  int         n_env_wakes = 0, n_trim_flagged = 0;
   realtime    env_wake_max = 0.0;
 
   function automatic real f0_of(input logic [1:0] code);
@@ -152,6 +169,14 @@ module seq_signoff_tb;
     realtime t_in;
     if (!env_judge) return;
     env_judge = 1'b0;
+    if (env_tune !== m_trim) begin
+      // Lines of another trim code than the model's: the model must flag the run, and give no output.
+      n_trim_flagged++;
+      check(m_valid === 1'b0 && m_env == 0.0 && m_f0 == 0.0,
+            $sformatf("%s: trim code %0d at the lines, the model's is %0d: valid %b, envelope %0.4f, %0.0f MHz",
+                      where, env_tune, m_trim, m_valid, m_env, m_f0));
+      return;
+    end
     check(m_valid === 1'b1 && m_f0 == f0_of(env_code),
           $sformatf("%s: the model runs %0.0f MHz (valid %b), the band at en rising is %0.0f MHz", where, m_f0,
                     m_valid, f0_of(env_code)));
@@ -198,8 +223,8 @@ module seq_signoff_tb;
   // ---- band_while_active at the pins (bwa_pins), shared with the other sequencer bench.
   `include "seq_tb_bwa.svh"
 
-  // ---- band_while_active at the banks: a shifted bank line changing while active or the shifted
-  // bias_en is high, or in the time step where either changes.
+  // ---- band_while_active at the banks: a shifted bank or trim line changing while active or the
+  // shifted bias_en is high, or in the time step where either changes.
   bit bank_counted = 1'b0;
   always @(posedge bias_h) t_bias_h_r = $realtime;
   always @(bias_h) begin
@@ -211,13 +236,13 @@ module seq_signoff_tb;
                $realtime);
     end
   end
-  always @(ba_h, bb_h) begin
+  always @(ba_h, bb_h, trim_h) begin
     bank_counted = 1'b0;
     if (!forcing && (bias_h !== 1'b0 || active !== 1'b0 || t_bias_h_chg == $realtime ||
                      t_act_chg == $realtime)) begin
       bwa_banks++;
       bank_counted = 1'b1;
-      $display("  shifted bank changed while active (t = %0.3f ns, %0.3f ns after en fell; shifted bias_en %b, active %b)",
+      $display("  shifted bank or trim changed while active (t = %0.3f ns, %0.3f ns after en fell; shifted bias_en %b, active %b)",
                $realtime, $realtime - t_en_f, bias_h, active);
     end
     t_bank_h_chg = $realtime;
@@ -247,11 +272,24 @@ module seq_signoff_tb;
     d_bias = rnd_real(LS_MIN_NS, LS_MAX_NS);
     d_ba   = rnd_real(LS_MIN_NS, LS_MAX_NS);
     d_bb   = rnd_real(LS_MIN_NS, LS_MAX_NS);
+    for (int i = 0; i < 9; i++) d_trim[i] = rnd_real(LS_MIN_NS, LS_MAX_NS);
   endtask
 
-  // Hold en low with the band given for a few cycles (the banks may or may not follow it there).
-  task automatic idle(input logic [1:0] code, input int cycles);
+  // Every trim line's shifter at one delay (the directed R6 skews).
+  task automatic set_trim_shifters(input realtime d);
+    for (int i = 0; i < 9; i++) d_trim[i] = d;
+  endtask
+
+  // A tune code for a wake: the model's own (TRIM_P) half the time, else any code.
+  function automatic logic [2:0] draw_tune();
+    draw_tune = rnd(2) ? m_trim : 3'(rnd(8));
+  endfunction
+
+  // Hold en low with the band and tune given for a few cycles (the banks and trim may or may not
+  // follow them there).
+  task automatic idle(input logic [1:0] code, input logic [2:0] t, input int cycles);
     band = code;
+    tune = t;
     en   = 1'b0;
     repeat (cycles) @(posedge clk);
     #(LS_MAX_NS + 1.0);
@@ -262,7 +300,7 @@ module seq_signoff_tb;
   // stopped) that they stay low with no clock.
   task automatic drop_en(input string where, input bit stop_clock);
     int unsigned pos_before;
-    logic [1:0] bank_was;
+    logic [10:0] lines_was;
     @(posedge clk);
     #(rnd_phase());
     if (stop_clock) begin
@@ -270,38 +308,41 @@ module seq_signoff_tb;
       #(TCLK * (1 + rnd(4)) + rnd_real(0.0, TCLK));
     end
     pos_before = n_pos;
-    bank_was = {bank_a, bank_b};
+    lines_was = lines();
     judge_env(where);
     en = 1'b0;
     #0.001;
     check(enables() === 5'b00000, $sformatf("%s: enables %b 1 ps after en fell", where, enables()));
     check(known(outs), $sformatf("%s: output unknown after en fell: %b", where, outs));
-    check({bank_a, bank_b} === bank_was, $sformatf("%s: bank moved when en fell", where));
+    check(lines() === lines_was, $sformatf("%s: bank or trim moved when en fell", where));
     check(n_pos == pos_before, {where, ": a clock edge was needed"});
     if (stop_clock) begin
       #(4 * TCLK);
       check(n_pos == pos_before && enables() === 5'b00000 && known(outs),
             {where, ": not held low with the clock stopped"});
+      check(lines() === lines_was, $sformatf("%s: bank or trim moved with the clock stopped", where));
       clk_run = 1'b1;
     end
   endtask
 
-  // One wake: band code_at_en in place at en rising (written before, with, or just after en inside
-  // the cycle of en rising, as band_mode says), en held for hold_edges clock edges (the step checks
-  // stop there), then en falls with the clock running or stopped. After active rises the band
-  // is changed at random inside cycles: it must not reach the banks.
+  // One wake: band code_at_en and tune tune_at_en in place at en rising (written before, with, or just
+  // after en inside the cycle of en rising, as band_mode says), en held for hold_edges clock edges (the
+  // step checks stop there), then en falls with the clock running or stopped. After active rises the
+  // band and tune are changed at random inside cycles: they must not reach the banks or trim lines.
   //   band_mode 0: written in idle, a few cycles before en
   //             1: written in the time step of en (order by bench draw)
   //             2: written at a random point of the cycle in which en rises, before or after en
-  //             3: its two bits written at two random points of that cycle
+  //             3: their five bits written at five random points of that cycle
   task automatic wake(input string where, input logic [1:0] code_before, input logic [1:0] code_at_en,
+                      input logic [2:0] tune_before, input logic [2:0] tune_at_en,
                       input int band_mode, input int hold_edges, input bit stop_clock,
                       input bit toggle_band);
-    realtime t_en, t_edge1, t_b1, t_b0;
-    logic [1:0] exp_bank;
+    realtime t_en, t_edge1;
+    logic [10:0] exp_lines;
     int k;
-    idle(band_mode == 0 ? code_at_en : code_before, 3 + rnd(5));
-    exp_bank = bank_of(code_at_en);
+    if (band_mode == 0) idle(code_at_en, tune_at_en, 3 + rnd(5));
+    else idle(code_before, tune_before, 3 + rnd(5));
+    exp_lines = lines_of(code_at_en, tune_at_en);
     @(posedge clk);
     case (band_mode)
       0: begin
@@ -313,50 +354,62 @@ module seq_signoff_tb;
         if (rnd(2)) begin
           en = 1'b1;
           band = code_at_en;
+          tune = tune_at_en;
         end else begin
           band = code_at_en;
+          tune = tune_at_en;
           en = 1'b1;
         end
       end
       2: begin
         realtime t_a, t_b;
         t_a = rnd_real(0.05, TCLK - 0.05);  // en
-        t_b = rnd_real(0.05, TCLK - 0.05);  // band
+        t_b = rnd_real(0.05, TCLK - 0.05);  // band and tune
         if (t_a <= t_b) begin
           #(t_a) en = 1'b1;
-          #(t_b - t_a) band = code_at_en;
+          #(t_b - t_a) begin
+            band = code_at_en;
+            tune = tune_at_en;
+          end
         end else begin
-          #(t_b) band = code_at_en;
+          #(t_b) begin
+            band = code_at_en;
+            tune = tune_at_en;
+          end
           #(t_a - t_b) en = 1'b1;
         end
       end
       default: begin
-        realtime t_a;
-        logic [2:0] done;
-        t_a = rnd_real(0.05, TCLK - 0.05);
-        t_b1 = rnd_real(0.05, TCLK - 0.05);
-        t_b0 = rnd_real(0.05, TCLK - 0.05);
-        // Apply the three writes in time order inside the cycle.
-        done = 3'b000;
-        begin
-          realtime now0, t_next;
-          int which;
-          now0 = 0.0;
-          for (int n = 0; n < 3; n++) begin
-            t_next = 1.0e9;
-            which = 0;
-            if (!done[0] && t_a < t_next) begin t_next = t_a; which = 0; end
-            if (!done[1] && t_b1 < t_next) begin t_next = t_b1; which = 1; end
-            if (!done[2] && t_b0 < t_next) begin t_next = t_b0; which = 2; end
-            #(t_next - now0);
-            now0 = t_next;
-            done[which] = 1'b1;
-            case (which)
-              0: en = 1'b1;
-              1: band[1] = code_at_en[1];
-              default: band[0] = code_at_en[0];
-            endcase
-          end
+        // Six writes (en, band[1], band[0], tune[2], tune[1], tune[0]) at random points of the cycle,
+        // applied in time order.
+        realtime t_w[0:5];
+        bit done[0:5];
+        realtime now0, t_next;
+        int which;
+        for (int i = 0; i < 6; i++) begin
+          t_w[i] = rnd_real(0.05, TCLK - 0.05);
+          done[i] = 1'b0;
+        end
+        now0 = 0.0;
+        for (int n = 0; n < 6; n++) begin
+          t_next = 1.0e9;
+          which = 0;
+          for (int i = 0; i < 6; i++)
+            if (!done[i] && t_w[i] < t_next) begin
+              t_next = t_w[i];
+              which = i;
+            end
+          #(t_next - now0);
+          now0 = t_next;
+          done[which] = 1'b1;
+          case (which)
+            0: en = 1'b1;
+            1: band[1] = code_at_en[1];
+            2: band[0] = code_at_en[0];
+            3: tune[2] = tune_at_en[2];
+            4: tune[1] = tune_at_en[1];
+            default: tune[0] = tune_at_en[0];
+          endcase
         end
       end
     endcase
@@ -372,19 +425,19 @@ module seq_signoff_tb;
             $sformatf("%s: after edge %0d {bias,fc,cas,drv,active} = %b, expected %b", where, k,
                       enables(), expect_after(k)));
       if (k == K_BIAS) begin
-        check({bank_a, bank_b} === exp_bank,
-              $sformatf("%s: bank %b%b when active rose, expected %b (band %b)", where, bank_a, bank_b,
-                        exp_bank, code_at_en));
+        check(lines() === exp_lines,
+              $sformatf("%s: bank and trim %b when active rose, expected %b (band %b tune %0d)", where,
+                        lines(), exp_lines, code_at_en, tune_at_en));
         banks_loaded = 1'b1;
       end
       if (k == K_BIAS + 1) begin
-        // Every shifted line has arrived (each delay is under half a cycle): the banks must show
-        // the new band, and must have settled before the shifted bias_en rose.
-        check({ba_h, bb_h} === exp_bank && bias_h === 1'b1,
-              $sformatf("%s: at the banks %b%b bias %b, expected %b and 1", where, ba_h, bb_h, bias_h,
-                        exp_bank));
+        // Every shifted line has arrived (each delay is under half a cycle): the banks and trim must
+        // show the new codes, and must have settled before the shifted bias_en rose.
+        check({ba_h, bb_h, trim_h} === exp_lines && bias_h === 1'b1,
+              $sformatf("%s: at the banks %b bias %b, expected %b and 1", where, {ba_h, bb_h, trim_h}, bias_h,
+                        exp_lines));
         check(t_bank_h_chg < t_bias_h_r,
-              $sformatf("%s: shifted bank changed at %0.3f ns, not before the shifted bias_en rose at %0.3f ns",
+              $sformatf("%s: shifted bank or trim changed at %0.3f ns, not before the shifted bias_en rose at %0.3f ns",
                         where, t_bank_h_chg, t_bias_h_r));
       end
       if (k == K_ON) begin
@@ -396,17 +449,26 @@ module seq_signoff_tb;
               $sformatf("%s: drv_en %0.3f ns after the first edge, expected %0.3f ns", where,
                         t_drv_r - t_edge1, (K_ON - 1) * TCLK));
       end
-      // Band condition of use: stable from en rising until active rises; afterwards free.
+      // Band and tune condition of use: stable from en rising until active rises; afterwards free.
       if (toggle_band && k >= K_BIAS && rnd(2)) begin
         #(rnd_real(0.1, TCLK - 2.5));
-        if (rnd(2)) band = rnd(4);
-        else band[rnd(2)] = rnd(2);
+        case (rnd(5))
+          0: band = rnd(4);
+          1: band[rnd(2)] = rnd(2);
+          2: tune = rnd(8);
+          3: tune[rnd(3)] = rnd(2);
+          default: begin
+            band = rnd(4);
+            tune = rnd(8);
+          end
+        endcase
       end
     end
     if (hold_edges >= K_ON) begin
       env_judge = 1'b1;
       env_t_en  = t_en;
       env_code  = code_at_en;
+      env_tune  = tune_at_en;
     end
     drop_en(where, stop_clock);
   endtask
@@ -420,8 +482,12 @@ module seq_signoff_tb;
     repeat (4) @(posedge clk);
     #1;
     check(enables() === 5'b00000, $sformatf("power-up: enables %b with en low", enables()));
-    // The banks too: the bank flops have no reset, and follow the band in IDLE within three clocks.
+    // The banks and trim too: their flops have no reset, and follow band and tune in IDLE within three
+    // clocks.
     check(known(outs), $sformatf("power-up: an output unknown after 4 clocks with en low: %b", outs));
+    check(lines() === lines_of(band, tune),
+          $sformatf("power-up: bank and trim %b after 4 clocks with en low, expected %b", lines(),
+                    lines_of(band, tune)));
     if (known(outs)) banks_loaded = 1'b1;
   endtask
 
@@ -429,49 +495,59 @@ module seq_signoff_tb;
   task automatic case_random_wakes();
     for (int r = 0; r < N_RANDOM_WAKES; r++) begin
       logic [1:0] c0, c1;
+      logic [2:0] t0, t1;
       int mode, hold;
       bit stop, tog;
       c0 = rnd(4);
       c1 = rnd(4);
+      t0 = rnd(8);
+      t1 = draw_tune();
       mode = rnd(4);
       hold = (rnd(3) == 0) ? 1 + rnd(K_ON + 1) : K_ON + rnd(12);
       stop = rnd(2);
       tog = rnd(2);
       draw_shifters();
-      wake($sformatf("random wake %0d (band %b->%b mode %0d, %0d edges, clock %s)", r, c0, c1, mode,
-                     hold, stop ? "stopped" : "running"), c0, c1, mode, hold, stop, tog);
+      wake($sformatf("random wake %0d (band %b->%b tune %0d->%0d mode %0d, %0d edges, clock %s)", r, c0, c1,
+                     t0, t1, mode, hold, stop ? "stopped" : "running"), c0, c1, t0, t1, mode, hold, stop, tog);
     end
   endtask
 
-  // R6: the band changed in the cycle in which en rises, every pair of codes, each way of writing it,
-  // with the shifted lines at the extremes of their delay and at random.
+  // R6: the band (and a tune, moved with it) changed in the cycle in which en rises, every pair of band
+  // codes, each way of writing them, with the shifted lines at the extremes of their delay and at
+  // random; then the tune alone changed there, the band kept.
   task automatic case_r6();
     for (int skew = 0; skew < 3; skew++) begin
       for (int c0 = 0; c0 < 4; c0++) begin
         for (int c1 = 0; c1 < 4; c1++) begin
-          if (c0 == c1) continue;
           for (int mode = 1; mode < 4; mode++) begin
+            logic [2:0] t0, t1;
+            t0 = rnd(8);
+            // c0 == c1: the tune alone moves (to another code); else the tune moves or stays.
+            t1 = (c0 == c1) ? 3'((t0 + 1 + rnd(7)) % 8) : draw_tune();
             case (skew)
-              0: begin d_bias = LS_MIN_NS; d_ba = LS_MAX_NS; d_bb = LS_MAX_NS; end
-              1: begin d_bias = LS_MAX_NS; d_ba = LS_MIN_NS; d_bb = LS_MIN_NS; end
+              0: begin d_bias = LS_MIN_NS; d_ba = LS_MAX_NS; d_bb = LS_MAX_NS; set_trim_shifters(LS_MAX_NS); end
+              1: begin d_bias = LS_MAX_NS; d_ba = LS_MIN_NS; d_bb = LS_MIN_NS; set_trim_shifters(LS_MIN_NS); end
               default: draw_shifters();
             endcase
-            wake($sformatf("R6 band %b->%b in the cycle of en (mode %0d, shifters bias %0.2f a %0.2f b %0.2f ns)",
-                           c0[1:0], c1[1:0], mode, d_bias, d_ba, d_bb),
-                 c0[1:0], c1[1:0], mode, K_BIAS + 2, 1'b0, 1'b1);
+            wake($sformatf("R6 band %b->%b tune %0d->%0d in the cycle of en (mode %0d, shifters bias %0.2f a %0.2f b %0.2f ns)",
+                           c0[1:0], c1[1:0], t0, t1, mode, d_bias, d_ba, d_bb),
+                 c0[1:0], c1[1:0], t0, t1, mode, K_BIAS + 2, 1'b0, 1'b1);
           end
         end
       end
     end
     for (int r = 0; r < N_R6_RANDOM; r++) begin
       logic [1:0] c0, c1;
+      logic [2:0] t0, t1;
       int mode;
       c0 = rnd(4);
       c1 = rnd(4);
+      t0 = rnd(8);
+      t1 = draw_tune();
       mode = 1 + rnd(3);
       draw_shifters();
-      wake($sformatf("R6 random %0d band %b->%b mode %0d", r, c0, c1, mode), c0, c1, mode,
-           K_BIAS + 2 + rnd(12), rnd(2), 1'b1);
+      wake($sformatf("R6 random %0d band %b->%b tune %0d->%0d mode %0d", r, c0, c1, t0, t1, mode), c0, c1, t0,
+           t1, mode, K_BIAS + 2 + rnd(12), rnd(2), 1'b1);
     end
   endtask
 
@@ -483,6 +559,8 @@ module seq_signoff_tb;
       logic [2:0] st, cnt;
       logic [3:0] o;
       logic [1:0] es, b1, b2, bk;
+      logic [2:0] u1, u2;
+      logic [8:0] tr;
       bit hold_en, stop;
       string where;
       st = rnd(8);
@@ -492,13 +570,16 @@ module seq_signoff_tb;
       b1 = rnd(4);
       b2 = rnd(4);
       bk = rnd(4);
+      u1 = rnd(8);
+      u2 = rnd(8);
+      tr = rnd(512);
       hold_en = rnd(2);
       stop = rnd(2);
-      where = $sformatf("R5 random registers state %0d cnt %0d outs %b en_s %b bank %b (%0d, %s)", st,
-                        cnt, o, es, bk, r, hold_en ? "en held" : (stop ? "en falls, clock stopped" :
-                                                                  "en falls"));
+      where = $sformatf("R5 random registers state %0d cnt %0d outs %b en_s %b bank %b trim %b (%0d, %s)", st,
+                        cnt, o, es, bk, tr, r, hold_en ? "en held" : (stop ? "en falls, clock stopped" :
+                                                                      "en falls"));
       draw_shifters();
-      idle(rnd(4), 3);
+      idle(rnd(4), draw_tune(), 3);
       @(posedge clk);
       #(rnd_phase());
       en = 1'b1;
@@ -521,16 +602,23 @@ module seq_signoff_tb;
       dut.band_s2  = b2;
       dut.bank_a_q = bk[1];
       dut.bank_b_q = bk[0];
+      dut.tune_s1  = u1;
+      dut.tune_s2  = u2;
+      dut.tf_q     = tr[8:6];
+      dut.ta_q     = tr[5:3];
+      dut.tb_q     = tr[2:0];
       // The shifted lines take the written values at once; their delayed copies then arrive unchanged.
       bias_h = o[3];
       ba_h = bk[1];
       bb_h = bk[0];
+      trim_h = tr;
       #0.001;
       forcing = 1'b0;
       check(dut.state_q == st && dut.cnt_q == cnt && {bias_en, fc, cas_en, drv_en} == o &&
-            {dut.en_s1, dut.en_s2} == es && {bank_a, bank_b} == bk,
+            {dut.en_s1, dut.en_s2} == es && {bank_a, bank_b} == bk && trim == tr,
             {where, ": bench could not set the registers"});
-      band = rnd(4);  // must not reach the banks while active is high
+      band = rnd(4);  // must not reach the banks or trim while active is high
+      tune = rnd(8);
       if (hold_en) begin
         bit on_seen;
         on_seen = 1'b0;
@@ -553,16 +641,23 @@ module seq_signoff_tb;
         check(enables() === 5'b00000,
               $sformatf("%s: enables %b 1 ps after en fell", where, enables()));
         check(known(outs), $sformatf("%s: output unknown after en fell: %b", where, outs));
-        check({bank_a, bank_b} === bk, {where, ": bank moved when en fell"});
+        check({bank_a, bank_b, trim} === {bk, tr}, {where, ": bank or trim moved when en fell"});
         check(dut.state_q == S_IDLE, {where, ": state not IDLE after en fell"});
         check(n_pos == pos_before, {where, ": a clock edge was needed"});
         inv_on = 1'b1;  // en low has cleared the state and output flops
         if (stop) begin
           #(4 * TCLK);
-          check(n_pos == pos_before && enables() === 5'b00000,
-                {where, ": not held low with the clock stopped"});
+          check(n_pos == pos_before && enables() === 5'b00000 && {bank_a, bank_b, trim} === {bk, tr},
+                {where, ": not held low, or bank or trim moved, with the clock stopped"});
           clk_run = 1'b1;
         end
+        // In power-down the clock gate runs until the banks and trim show band and tune, from whatever
+        // the registers held: two synchroniser clocks, one for idle_q, one load.
+        repeat (5) @(posedge clk);
+        #1;
+        check(lines() === lines_of(band, tune),
+              $sformatf("%s: bank and trim %b in power-down, expected %b (band %b tune %0d)", where, lines(),
+                        lines_of(band, tune), band, tune));
       end
     end
   endtask
@@ -575,7 +670,10 @@ module seq_signoff_tb;
     $display("model: %0d wakes judged on the envelope, the longest %0.1f ns; %0d power-downs judged",
              n_env_wakes, env_wake_max, n_off_judged);
     $display("model_wake_ns = %0.3f", env_wake_max);
-    $display("band changes while active: %0d at the pins, %0d at the banks", bwa_pins, bwa_banks);
+    $display("model: %0d wakes with another trim code than the model's (%0d), each flagged", n_trim_flagged,
+             m_trim);
+    $display("band changes while active: %0d at the pins (%0d of them trim lines), %0d at the banks", bwa_pins,
+             bwa_trim, bwa_banks);
     $display("failures = %0d", n_fail);
     $display("band_while_active = %0d", band_while_active);
     $display("seq_signoff_tb done");
@@ -601,8 +699,9 @@ module seq_signoff_tb;
     end
     check(inv_events > 0, "order monitor saw no events");
     check(n_env_wakes > 0 && n_off_judged > 0, "no wake or power-down was judged on the model");
+    check(n_trim_flagged > 0, "no wake with another trim code was judged on the model");
     check(bwa_pins + bwa_banks == 0,
-          $sformatf("bank changed %0d times while active", bwa_pins + bwa_banks));
+          $sformatf("bank or trim changed %0d times while active", bwa_pins + bwa_banks));
     report_and_finish();
   end
 

@@ -13,6 +13,10 @@
 - test_params_file_supplies: the include file carries the characterisation supply (MIRRORTANK_RNM_VDD,
   which tools/rnm_set.py reads) apart from the run's (MIRRORTANK_RNM_RUN_VDD).
 - test_wrong_band_refused: a parameter set whose bank code is not the band given is a refusal.
+- test_trim_code, test_wrong_trim_refused: the MIM trim code of each corner (tt 3, MIM high 0, MIM low
+  7), carried as TRIM_P and given to the sequencer; trim lines of another code are a refusal (the
+  model's valid), and so is a code outside 0 to 7.
+- test_rnm_set_tool: tools/rnm_set.py gathers three bands' files with TRIM_P, and refuses two codes.
 - test_envelope_fit: a made-up record of the blocks coming up (lags of known time constants) gives
   those time constants, the drive's sag and its recovery back; a bias that never starts is refused.
 - test_deck_needs_end, test_unsettled_refused: a template without .end, and two windows that differ.
@@ -62,9 +66,9 @@ def iverilog():
 ENVELOPE = {"TAU_FC_NS": 9.5, "TAU_CAS_NS": 20.0, "TAU_DRV_NS": 1.3, "SAG": 0.03, "TAU_REC_NS": 27.0}
 
 
-def _run(tmp_path, gate, cell, band=900, code_band=None, vdd=VDD):
-    params = model.model_params(gate, cell, ENVELOPE, VDD, band if code_band is None else code_band)
-    model.write_params(tmp_path / model.PARAMS_FILE, params, VDD, vdd, band, "test")
+def _run(tmp_path, gate, cell, band=900, code_band=None, vdd=VDD, trim=3, tune=None):
+    params = model.model_params(gate, cell, ENVELOPE, VDD, band if code_band is None else code_band, trim)
+    model.write_params(tmp_path / model.PARAMS_FILE, params, VDD, vdd, band, "test", tune=tune)
     return params, model.run_model(tmp_path)
 
 
@@ -125,11 +129,12 @@ def test_block_supply_checked(tmp_path):
 
 def test_params_file_supplies(tmp_path):
     gate, cell = _blocks()
-    params = model.model_params(gate, cell, ENVELOPE, VDD, 900)
+    params = model.model_params(gate, cell, ENVELOPE, VDD, 900, 5)
     model.write_params(tmp_path / model.PARAMS_FILE, params, VDD, 3.6, 900, "test")
     text = (tmp_path / model.PARAMS_FILE).read_text()
     assert "`define MIRRORTANK_RNM_VDD 3.3\n" in text and "`define MIRRORTANK_RNM_RUN_VDD 3.6\n" in text
     assert ".VDD_CHAR(3.3)" in text
+    assert ".TRIM_P(3'd5)" in text and "`define MIRRORTANK_RNM_TUNE 3'd5\n" in text
     with pytest.raises(MeasureError, match="characterisation supply"):
         model.write_params(tmp_path / model.PARAMS_FILE, params, 3.0, 3.6, 900, "test")
 
@@ -138,6 +143,51 @@ def test_wrong_band_refused(tmp_path, iverilog):
     gate, cell = _blocks()
     with pytest.raises(MeasureError, match="bank code"):
         _run(tmp_path, gate, cell, band=900, code_band=1200)
+
+
+@pytest.mark.parametrize("band", [700, 900, 1200])
+def test_trim_code(tmp_path, iverilog, band):
+    got = {c: model.trim_code(model.corner_table(c)) for c in ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")}
+    assert got == {"tt": 3, "ss_hot": 0, "ss_cold": 0, "ff_cold": 7, "ff_hot": 7}
+    # Each code through the sequencer into the model: valid, the same figures as at tt's code.
+    gate, cell = _blocks()
+    _, ref = _run(tmp_path, gate, cell, band=band)
+    for trim in (0, 7):
+        params, figures = _run(tmp_path, gate, cell, band=band, trim=trim)
+        assert params["TRIM_P"] == trim
+        assert figures["pout_dbm"] == pytest.approx(ref["pout_dbm"], abs=1e-9)
+
+
+@pytest.mark.parametrize("band", [700, 900, 1200])
+def test_wrong_trim_refused(tmp_path, iverilog, band):
+    gate, cell = _blocks()
+    with pytest.raises(MeasureError, match="trim code 5"):
+        _run(tmp_path, gate, cell, band=band, trim=5, tune=4)
+    for bad in (8, -1, True, 2.0):
+        with pytest.raises(MeasureError, match="trim code"):
+            model.model_params(gate, cell, ENVELOPE, VDD, band, bad)
+
+
+def test_rnm_set_tool(tmp_path):
+    import subprocess
+    import sys
+    gate, cell = _blocks()
+    runs = []
+    for band, trim in ((700, 7), (900, 7), (1200, 7)):
+        run = tmp_path / f"run_{band}"
+        run.mkdir()
+        params = model.model_params(gate, cell, ENVELOPE, VDD, band, trim)
+        model.write_params(run / model.PARAMS_FILE, params, VDD, VDD, band, "ff_cold")
+        runs.append(str(run))
+    tool = [sys.executable, str(model.ROOT / "tools" / "rnm_set.py")]
+    out = tmp_path / "set.svh"
+    got = subprocess.run(tool + [str(out)] + runs + ["--run", "test"], capture_output=True, text=True)
+    assert got.returncode == 0, got.stderr
+    assert out.read_text().count(".TRIM_P(3'd7)") == 3
+    params = model.model_params(gate, cell, ENVELOPE, VDD, 900, 6)
+    model.write_params(tmp_path / "run_900" / model.PARAMS_FILE, params, VDD, VDD, 900, "ff_cold")
+    bad = subprocess.run(tool + [str(tmp_path / "bad.svh")] + runs + ["--run", "test"], capture_output=True, text=True)
+    assert bad.returncode != 0 and "trim codes" in bad.stderr
 
 
 def test_deck_needs_end(tmp_path):

@@ -7,7 +7,7 @@ mirrortank_rnm_params.svh that mirrortank.model wrote there. OUT (model/<corner>
 read by rtl/mirrortank_rnm_bands.sv) gets `MIRRORTANK_RNM_PARAMS_700, _900 and _1200 and the supply
 `MIRRORTANK_RNM_VDD, the characterisation supply (the corner's own; each run's file carries it apart
 from the supply the run judged the model at, which a set does not need). It refuses folders from different corners or supplies, a band missing or given
-twice, and a file that is not the bench's. `make model-set` runs the three benches and this.
+twice, sets of different MIM trim codes (TRIM_P: one corner has one), and a file that is not the bench's. `make model-set` runs the three benches and this.
 """
 
 import argparse
@@ -32,7 +32,10 @@ def read_set(folder):
     vdd = re.search(r"^`define MIRRORTANK_RNM_VDD (\S+)$", text, re.M)
     if not block or not vdd:
         sys.exit(f"rnm_set: {path} lacks MIRRORTANK_RNM_PARAMS_{band} or MIRRORTANK_RNM_VDD")
-    return corner, band, float(vdd.group(1)), block.group(1)
+    trim = re.findall(r"\.TRIM_P\(3'd([0-7])\)", block.group(1))
+    if len(trim) != 1:
+        sys.exit(f"rnm_set: {path} gives TRIM_P {len(trim)} times in its set, expected once")
+    return corner, band, float(vdd.group(1)), block.group(1), int(trim[0])
 
 
 def main():
@@ -42,10 +45,12 @@ def main():
     p.add_argument("--run", required=True, help="the command that made the runs, for the file's header")
     args = p.parse_args()
     sets = [read_set(r) for r in args.runs]
-    corners, vdds = {s[0] for s in sets}, {s[2] for s in sets}
+    corners, vdds, trims = {s[0] for s in sets}, {s[2] for s in sets}, {s[4] for s in sets}
     bands = sorted((s[1] for s in sets), key=int)
     if len(corners) != 1 or len(vdds) != 1:
         sys.exit(f"rnm_set: the runs are of corners {sorted(corners)} and supplies {sorted(vdds)}: give one corner")
+    if len(trims) != 1:
+        sys.exit(f"rnm_set: the runs carry MIM trim codes {sorted(trims)}: one corner has one")
     if tuple(bands) != BANDS:
         sys.exit(f"rnm_set: the runs are of bands {bands}, expected {list(BANDS)}")
     corner, vdd = corners.pop(), vdds.pop()
@@ -57,7 +62,7 @@ def main():
         "`ifndef MIRRORTANK_RNM_SET",
         "`define MIRRORTANK_RNM_SET",
     ]
-    for _, band, _, block in sorted(sets, key=lambda s: int(s[1])):
+    for _, band, _, block, _ in sorted(sets, key=lambda s: int(s[1])):
         lines.append(f"`define MIRRORTANK_RNM_PARAMS_{band} \\\n{block}")
     lines.append(f"`define MIRRORTANK_RNM_VDD {vdd:.9g}")
     lines.append("`endif")

@@ -7,7 +7,9 @@
 // covered (multiclock: each time step of the proof may or may not hold a clock edge).
 //
 //   P1  the bank outputs do not change in a step where active is high or was high one step before
-//       (so not on the edge where active rises, nor while it is high, nor as it falls);
+//       (so not on the edge where active rises, nor while it is high, nor as it falls); the same for
+//       the nine trim lines (tf, ta, tb: the MIM trim code, band-qualified, step 5), with tune a free
+//       input like band;
 //   P2  drv_en implies cas_en implies bias_en, fc implies bias_en and not cas_en, active equals
 //       bias_en, from the design's first register update on (a clock edge or en low): before that, the
 //       output flops hold whatever they woke with;
@@ -17,24 +19,28 @@
 module seq_props (
     input logic       clk,
     input logic       en,
-    input logic [1:0] band
+    input logic [1:0] band,
+    input logic [2:0] tune
 );
 
   logic bias_en, fc, cas_en, drv_en, bank_a, bank_b, active;
+  logic [2:0] tf, ta, tb;
 
   seq dut (
-      .clk(clk), .en(en), .band(band),
+      .clk(clk), .en(en), .band(band), .tune(tune),
       .bias_en(bias_en), .fc(fc), .cas_en(cas_en), .drv_en(drv_en),
-      .bank_a(bank_a), .bank_b(bank_b), .active(active)
+      .bank_a(bank_a), .bank_b(bank_b), .active(active), .tf(tf), .ta(ta), .tb(tb)
   );
 
-  // The previous step's bank outputs and active, on the proof's own time step.
+  // The previous step's bank and trim outputs and active, on the proof's own time step.
   reg       past_valid = 1'b0;
   reg [1:0] bank_prev;
+  reg [8:0] trim_prev;
   reg       active_prev;
   always @($global_clock) begin
     past_valid  <= 1'b1;
     bank_prev   <= {bank_a, bank_b};
+    trim_prev   <= {tf, ta, tb};
     active_prev <= active;
   end
 
@@ -47,6 +53,7 @@ module seq_props (
 
   always @(*) begin
     if (past_valid && (active || active_prev)) p1_bank_hold: assert ({bank_a, bank_b} == bank_prev);
+    if (past_valid && (active || active_prev)) p1_trim_hold: assert ({tf, ta, tb} == trim_prev);
     if (written) begin
       p2_drv_cas: assert (!drv_en || cas_en);
       p2_cas_bias: assert (!cas_en || bias_en);
