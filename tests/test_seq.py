@@ -4,7 +4,9 @@
 - test_seq_outputs_are_flops: after synthesis every output bit is a flop's Q, so no enable can glitch
   from decoding logic behind the register.
 - test_seq_cosim_harness: benches/inc/seq_cosim.spice in a small ngspice deck, through d_cosim, with the
-  step timing of the wake-up and the immediate power-down checked on the analog nodes.
+  step timing of the wake-up and the immediate power-down checked on the analog nodes, and the nine trim
+  lines: the decode of band and tune in IDLE, held while a new tune is written in ON, the new code
+  after power-down. The subcircuit's pin list is checked against the one the analog decks use.
 
 The sequencer instantiates the kit's clock gate (sky130_fd_sc_hd__dlclkp_1): Icarus builds take the
 kit's Verilog model of it and yosys its blackbox view, both named in mk/seq.mk (make seq-files).
@@ -28,7 +30,10 @@ BENCH = ROOT / "tests" / "seq_tb.sv"
 HARNESS = ROOT / "benches" / "inc" / "seq_cosim.spice"
 
 TCLK_NS = 31.25  # 32 MHz reference
-OUTPUTS = ("bias_en", "fc", "cas_en", "drv_en", "bank_a", "bank_b", "active")
+OUTPUTS = ("bias_en", "fc", "cas_en", "drv_en", "bank_a", "bank_b", "active", "tf", "ta", "tb")
+# The subcircuit's pins as the analog decks instantiate it (inputs, outputs, supplies).
+COSIM_PINS = ("clk en band1 band0 tune2 tune1 tune0 bias_en fc cas_en drv_en bank_a bank_b active "
+              "tf0 tf1 tf2 ta0 ta1 ta2 tb0 tb1 tb2 vddd vss")
 
 
 def _tool(name: str) -> str:
@@ -145,8 +150,14 @@ ven en 0 PWL(0 0 100n 0 100.1n {{vddd}} 1000n {{vddd}} 1000.1n 0)
 * band 01: 900 MHz, bank_a in, bank_b out
 vb1 band1 0 0
 vb0 band0 0 {{vddd}}
+* tune 101 until 500 ns (tf 101, ta 101, tb 000 at 900 MHz), then 010 while the amplifier is active:
+* the lines hold it off until power-down, and show 010 after it.
+vt2 tune2 0 PWL(0 {{vddd}} 500n {{vddd}} 500.1n 0)
+vt1 tune1 0 PWL(0 0 500n 0 500.1n {{vddd}})
+vt0 tune0 0 PWL(0 {{vddd}} 500n {{vddd}} 500.1n 0)
 
-xseq clk en band1 band0 bias_en fc cas_en drv_en bank_a bank_b active vddd 0 seq_cosim
+xseq clk en band1 band0 tune2 tune1 tune0 bias_en fc cas_en drv_en bank_a bank_b active
++ tf0 tf1 tf2 ta0 ta1 ta2 tb0 tb1 tb2 vddd 0 seq_cosim
 rl1 bias_en 0 10k
 rl2 fc 0 10k
 rl3 cas_en 0 10k
@@ -154,6 +165,15 @@ rl4 drv_en 0 10k
 rl5 bank_a 0 10k
 rl6 bank_b 0 10k
 rl7 active 0 10k
+rt0 tf0 0 10k
+rt1 tf1 0 10k
+rt2 tf2 0 10k
+rt3 ta0 0 10k
+rt4 ta1 0 10k
+rt5 ta2 0 10k
+rt6 tb0 0 10k
+rt7 tb1 0 10k
+rt8 tb2 0 10k
 
 .control
 set num_threads=1
@@ -177,9 +197,55 @@ meas tran v_bank_b_on   find v(bank_b) at=900n
 meas tran v_drv_on      find v(drv_en) at=900n
 meas tran v_bank_a_off  find v(bank_a) at=1150n
 meas tran v_active_off  find v(active) at=1150n
+meas tran v_tf0_idle find v(tf0) at=99n
+meas tran v_tf1_idle find v(tf1) at=99n
+meas tran v_tf2_idle find v(tf2) at=99n
+meas tran v_ta0_idle find v(ta0) at=99n
+meas tran v_ta1_idle find v(ta1) at=99n
+meas tran v_ta2_idle find v(ta2) at=99n
+meas tran v_tb0_idle find v(tb0) at=99n
+meas tran v_tb1_idle find v(tb1) at=99n
+meas tran v_tb2_idle find v(tb2) at=99n
+meas tran v_tf0_on find v(tf0) at=900n
+meas tran v_tf1_on find v(tf1) at=900n
+meas tran v_tf2_on find v(tf2) at=900n
+meas tran v_ta0_on find v(ta0) at=900n
+meas tran v_ta1_on find v(ta1) at=900n
+meas tran v_ta2_on find v(ta2) at=900n
+meas tran v_tb0_on find v(tb0) at=900n
+meas tran v_tb1_on find v(tb1) at=900n
+meas tran v_tb2_on find v(tb2) at=900n
+meas tran v_tf0_off find v(tf0) at=1150n
+meas tran v_tf1_off find v(tf1) at=1150n
+meas tran v_tf2_off find v(tf2) at=1150n
+meas tran v_ta0_off find v(ta0) at=1150n
+meas tran v_ta1_off find v(ta1) at=1150n
+meas tran v_ta2_off find v(ta2) at=1150n
+meas tran v_tb0_off find v(tb0) at=1150n
+meas tran v_tb1_off find v(tb1) at=1150n
+meas tran v_tb2_off find v(tb2) at=1150n
+meas tran t_tf1_r when v(tf1)={{vddd/2}} rise=1 td=500n
 .endc
 .end
 """
+
+
+def test_seq_cosim_pins():
+    """The subcircuit's pin list is exactly the one the analog decks instantiate."""
+    if not HARNESS.is_file():
+        pytest.fail(f"missing harness {HARNESS}")
+    lines, joined = HARNESS.read_text().splitlines(), []
+    for i, line in enumerate(lines):
+        if line.lower().startswith(".subckt seq_cosim"):
+            joined = [line]
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                joined.append(more[1:])
+            break
+    assert joined, "no .subckt seq_cosim line"
+    pins = " ".join(" ".join(joined).split()[2:])
+    assert pins == COSIM_PINS, f"seq_cosim pins {pins!r}, expected {COSIM_PINS!r}"
 
 
 def test_seq_cosim_harness(tmp_path):
@@ -199,9 +265,11 @@ def test_seq_cosim_harness(tmp_path):
     assert res.returncode == 0, f"ngspice exited {res.returncode}:\n{text[-4000:]}"
     assert not re.search(r"error", text, re.I), f"ngspice reported an error:\n{text[-4000:]}"
     m = _measure(res.stdout)
+    trim_lines = [f"{g}{k}" for g in ("tf", "ta", "tb") for k in range(3)]
     wanted = ("t_en_r", "t_active_r", "t_bias_r", "t_fc_r", "t_fc_f", "t_cas_r", "t_drv_r", "t_en_f",
               "t_active_f", "t_bias_f", "t_cas_f", "t_drv_f", "v_bank_a_idle", "v_bank_b_idle",
-              "v_bank_a_on", "v_bank_b_on", "v_drv_on", "v_bank_a_off", "v_active_off")
+              "v_bank_a_on", "v_bank_b_on", "v_drv_on", "v_bank_a_off", "v_active_off", "t_tf1_r",
+              *(f"v_{n}_{w}" for n in trim_lines for w in ("idle", "on", "off")))
     missing = [w for w in wanted if w not in m]
     assert not missing, f"measures not printed: {missing}\n{res.stdout[-4000:]}"
 
@@ -229,3 +297,14 @@ def test_seq_cosim_harness(tmp_path):
     assert abs(m["v_drv_on"] - vddd) < 1e-3, "drv_en not at vddd in ON"
     assert abs(m["v_bank_a_off"] - vddd) < 1e-3, "bank moved at power-down"
     assert abs(m["v_active_off"]) < 1e-3, "active not low after power-down"
+    # Trim at 900 MHz (bank a in, b out): tune 101 in IDLE and held in ON although 010 was written at
+    # 500 ns; 010 after power-down. Each line at 0 or vddd.
+    expect = {"idle": (1, 0, 1), "on": (1, 0, 1), "off": (0, 1, 0)}   # tune bits 0, 1, 2
+    for when, bits in expect.items():
+        for k in range(3):
+            for group, qualified in (("tf", 1), ("ta", 1), ("tb", 0)):
+                want = vddd * bits[k] * qualified
+                got = m[f"v_{group}{k}_{when}"]
+                assert abs(got - want) < 1e-3, f"{group}{k} in {when}: {got:.4f} V, expected {want:.4f} V"
+    # The new tune reaches the lines only after en fell (1000 ns), on the second clock after it.
+    assert ns["t_en_f"] + TCLK_NS < ns["t_tf1_r"] < ns["t_en_f"] + 3 * TCLK_NS, f"tf1 rose at {ns['t_tf1_r']:.3f} ns, en fell at {ns['t_en_f']:.3f} ns"
