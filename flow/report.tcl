@@ -3,7 +3,7 @@
 #   REPORT_MODE=power:  power in idle with every flop clocked (the gate held open, as without a clock
 #                       gate) and in power-down (lines "power idle_clocked|down internal switching
 #                       leakage total", in W)
-# In power-down en is low and band steady: the clock gate's output is then held low (rtl/seq.sv,
+# In power-down en is low and band and tune steady: the clock gate's output is then held low (rtl/seq.sv,
 # clock gate), so it is given no activity here, and no flop or gate output moves. What remains is the
 # block's leakage and the clock power of the cells that still see clk (the gate, and any buffer ahead
 # of it).
@@ -51,13 +51,13 @@ switch $::env(REPORT_MODE) {
     # No clock is defined here (no SDC), so each pin's activity is the one set below; -density is in
     # transitions per ns (the Liberty's time unit): clk at 32 MHz is 0.064. The SDC's input slews.
     set_input_transition 0.15 [get_ports clk]
-    set_input_transition 0.2 [get_ports {en band[0] band[1]}]
+    set_input_transition 0.2 [get_ports {en band[0] band[1] tune[0] tune[1] tune[2]}]
     set clk_pins [get_pins -of_objects [get_nets clk]]
     set gclk_pins [get_pins -of_objects [get_nets {gclk clknet_*}]]
     # Every pin still (en low, band steady, tie cells constant), then clk and its loads toggling.
     set_power_activity -pins [get_pins *] -density 0 -duty 0.5
     set_power_activity -input_ports {en} -density 0 -duty 0
-    set_power_activity -input_ports {band[0] band[1]} -density 0 -duty 0.5
+    set_power_activity -input_ports {band[0] band[1] tune[0] tune[1] tune[2]} -density 0 -duty 0.5
     set_power_activity -input_ports {clk} -density 0.064 -duty 0.5
     set_power_activity -pins $clk_pins -density 0.064 -duty 0.5
     # Idle with the gate held open (as without a clock gate: every flop clocked, no data moving), for

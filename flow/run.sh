@@ -9,7 +9,7 @@
 #   setup_slack_ns = X     worst setup slack of the slow and fast corners, routed design
 #   hold_slack_ns = Y      worst hold slack, likewise
 #   drc_violations = N     the router's violations plus the DRC deck's on the GDS
-#   pd_current_ua = Z      vddd current in power-down (en low, band steady): leakage and the clock
+#   pd_current_ua = Z      vddd current in power-down (en low, band and tune steady): leakage and the clock
 #                          gate's clock power, tt 25 C 1.80 V
 # Exits non-zero when a step fails or a report line can't be parsed (no figure is then printed).
 set -euo pipefail

@@ -9,14 +9,17 @@ set_clock_transition 0.15 [get_clocks clk]
 set_timing_derate -late 1.05
 set_timing_derate -early 0.95
 
-# en and band are asynchronous to clk. Each enters through flops that synchronise it (en_s1, en_s2;
-# band_s1, band_s2), or resets flops whose D equals their reset value at its release, or opens the
-# clock gate, whose latch takes it in the low phase of clk; none is a timed path.
-set_false_path -from [get_ports {en band[0] band[1]}]
-set_input_transition 0.2 [get_ports {en band[0] band[1]}]
+# en, band and tune are asynchronous to clk. Each enters through flops that synchronise it (en_s1,
+# en_s2 and idle_q for en; band_s1, band_s2; tune_s1, tune_s2), or resets flops whose D equals their
+# reset value at its release, or opens the clock gate, whose latch takes it in the low phase of clk;
+# none is a timed path.
+set async_ins [get_ports {en band[0] band[1] tune[0] tune[1] tune[2]}]
+set_false_path -from $async_ins
+set_input_transition 0.2 $async_ins
 
 # The outputs feed the analog level shifters, which take them untimed; they settle within a cycle
-# of the clock edge (a flop output each), judged here against a zero external delay.
-set outs [get_ports {bias_en fc cas_en drv_en bank_a bank_b active}]
+# of the clock edge (a flop output each), judged here against a zero external delay. The nine trim
+# lines (tf, ta, tb) are flop outputs like the bank bits.
+set outs [get_ports {bias_en fc cas_en drv_en bank_a bank_b active tf[*] ta[*] tb[*]}]
 set_output_delay 0.0 -clock clk $outs
 set_load 0.02 $outs
