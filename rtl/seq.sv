@@ -93,9 +93,11 @@ module seq (
   // gclk and still takes its two or three edges (two, or three when its first flop resolves late);
   // the state register, the wake-up order and every step count see the same edges as without a gate.
   // An en edge at the latch's closing edge can make the latch late and gclk's pulse short (a runt).
-  // Only synchroniser flops can then change: at en rising, every other flop's D equals its Q (IDLE is
-  // held while en_s2 is low; the bank flops hold unless band_pending); at en falling, the state,
-  // counter, output and en flops are held in reset, and the bank flops again hold.
+  // Only synchroniser flops can then change (idle_q, which samples en's fall, is one): at en rising,
+  // every other flop's D equals its Q (IDLE is held while en_s2 is low; the bank and trim flops hold
+  // unless band_pending); at en falling, the state, counter, output and en flops are held in reset,
+  // and the bank and trim flops again hold (a runt needs the gate to close, so band_pending low, and
+  // then a load would not change them).
   //
   // band_pending keeps gclk running in power-down until a new band or tune code has crossed its two
   // synchroniser flops (band_s1, band_s2; tune_s1, tune_s2) and reached the bank and trim flops; it is
