@@ -34,10 +34,11 @@ transistors at a point where it was not characterised. For the corner and band i
      It runs beside steps 1-2 (two ngspice processes at most).
 
 The MIM trim (step 5, review R22): every run is characterised at the trim code that production's MIM
-monitor gives at the corner (trim_code: the corner's MIM, its `cap` key in the configuration, against the
-banks' re-centred sections and the 3.3 % step of cells/trim_pri.spice). The code goes to every deck as
-.param tune (a deck that drives the nine trim lines takes it from there) and to the model as TRIM_P,
-whose valid flags trim lines that are not that code's decode.
+monitor gives at the corner: benches/model/mim.sp measures the kit's cap_mim_m3_1 unit at the run's
+corner and maps it by the fixed table of benches/inc/trim.spice (monitor_code); the code never comes
+from the corner's name. The model/cell deck and the pa deck measure their own monitors and print
+their codes, which must equal it (a refusal otherwise). The code goes to every deck as .param tune and
+to the model as TRIM_P, whose valid flags trim lines that are not that code's decode.
 
 Figures: pout_err_db = |model pout - transistors' pout|, the model's and the transistors' pout_dbm, h2_dbc,
 h3_dbc and pdc_mw, vdd_char_v and vdd_v (the two supplies), and the derived parameters. Every deck
@@ -82,13 +83,10 @@ FC_CURRENT_RATIO = 4.0   # bias_gen's fast charge: a fourfold current into a fou
 SAG_FLOOR = 0.003        # a drive sag under 0.3 % of the settled fundamental is taken as none
 RECOVERY_START_CYCLES = 4
 ENV_RISE = 1 - math.exp(-1)
-# The MIM trim (cells/trim_pri.spice, trim_sec.spice): the banks' MIM sections are RECENTRE of their
-# nominal value, each trim step adds TRIM_STEP of a section, codes 0 to 7; the MIM sits MIM_SPREAD off
-# nominal at a corner whose `cap` key is "high" or "low" (the kit's cap_mim_m3_1 corners).
-TRIM_RECENTRE = 0.9085
-TRIM_STEP = 0.033
+# The MIM trim (cells/trim_pri.spice, trim_sec.spice): codes 0 to 7, printed by the monitor of
+# benches/inc/trim.spice as "trim_code = N".
 TRIM_CODES = 8
-MIM_SPREAD = 0.115
+_TRIM_LINE = re.compile(r"^trim_code\s*=\s*(\S+)\s*$", re.M)
 _LOG_FAULT = re.compile(r"error|timestep too small|aborted|singular matrix|no convergence", re.I)
 
 
@@ -150,22 +148,28 @@ def corner_supply(corner, process, config=CONFIG):
     return float(vdd)
 
 
-def mim_factor(table):
-    """The corner's MIM capacitance against nominal, from its [[corner]] table's `cap` key (none: nominal)."""
-    cap = table.get("cap", "nominal")
-    factors = {"nominal": 1.0, "high": 1.0 + MIM_SPREAD, "low": 1.0 - MIM_SPREAD}
-    if cap not in factors:
-        raise MeasureError(f"corner {table.get('name')!r} gives cap {cap!r}, not high, low or none")
-    return factors[cap]
+def logged_code(log):
+    """The trim code a deck's monitor printed in its log ("trim_code = N", one code)."""
+    text = Path(log).read_text(errors="replace")
+    codes = set()
+    for word in _TRIM_LINE.findall(text):
+        try:
+            value = float(word)
+        except ValueError:
+            raise MeasureError(f"{Path(log).name}: trim_code {word!r} is not a number") from None
+        if value != int(value) or not 0 <= value < TRIM_CODES:
+            raise MeasureError(f"{Path(log).name}: trim code {word} is not 0 to {TRIM_CODES - 1}")
+        codes.add(int(value))
+    if len(codes) != 1:
+        raise MeasureError(f"{Path(log).name}: {len(codes)} trim codes printed, one expected")
+    return codes.pop()
 
 
-def trim_code(table):
-    """The MIM trim code that production's monitor gives at the corner: the code that brings the
-    re-centred sections nearest nominal, RECENTRE x MIM x (1 + STEP x code) = 1, within 0 to 7 (tt: 3,
-    MIM high: 0, MIM low: 7)."""
-    mim = mim_factor(table)
-    code = round((1.0 / (TRIM_RECENTRE * mim) - 1.0) / TRIM_STEP)
-    return int(min(max(code, 0), TRIM_CODES - 1))
+def monitor_code(run_dir, header, netlist):
+    """Production's reading: the MIM monitor deck (benches/model/mim.sp) at the run's corner."""
+    write_deck(ROOT / "benches/model/mim.sp", Path(run_dir) / "mim.sp", header, netlist, {})
+    finish(*start(Path(run_dir) / "mim.sp", run_dir), Path(run_dir) / "mim.sp")
+    return logged_code(Path(run_dir) / "mim.log")
 
 
 def check_supply(plot, name, vdd_char, deck):
@@ -486,10 +490,10 @@ def main(argv=None):
         vdd, vddd = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VDDD")
         corner = env("SIGNOFF_CORNER")
         vdd_char = corner_supply(corner, env("SIGNOFF_PROCESS"))
-        trim = trim_code(corner_table(corner))
         for path in (header, netlist):
             if not Path(path).is_file():
                 raise MeasureError(f"{path} does not exist")
+        trim = monitor_code(run_dir, header, netlist)
         # The pa deck at the judged supply (the run's); the block decks at the characterisation supply.
         judged = {"vdd": vdd, "vddd": vddd, "band": band, "tune": trim}
         char = {"vdd": vdd_char, "vddd": vddd, "band": band, "tune": trim}
@@ -503,6 +507,9 @@ def main(argv=None):
             drive = {k: gate[k] for k in ("vgm", "vg1", "vg2", "vg3", "pg2", "pg3", "vcm", "vsm")}
             write_deck(ROOT / "benches/model/cell.sp", run_dir / "cell.sp", header, netlist, {**char, **drive})
             finish(*start(run_dir / "cell.sp", run_dir), run_dir / "cell.sp")
+            if logged_code(run_dir / "cell.log") != trim:
+                raise MeasureError(f"cell.sp's monitor gave trim code {logged_code(run_dir / 'cell.log')}, "
+                                   f"the monitor deck {trim}")
             cell = measure_cell(run_dir, f0, vdd_char)
         except BaseException:
             transistors[0].kill()      # our own child, by its handle
@@ -513,6 +520,9 @@ def main(argv=None):
         write_params(run_dir / PARAMS_FILE, params, vdd_char, vdd, band, corner)
         model = run_model(run_dir)
         finish(*transistors, run_dir / "pa.sp")
+        if logged_code(run_dir / "pa.log") != trim:
+            raise MeasureError(f"pa.sp's monitor gave trim code {logged_code(run_dir / 'pa.log')}, the "
+                               f"monitor deck {trim}")
         tr, _ = pa.measure(read_raw(run_dir / "pa.raw"), f0)
         figures = {
             "pout_err_db": abs(model["pout_dbm"] - tr["pout_dbm"]),

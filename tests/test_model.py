@@ -13,9 +13,11 @@
 - test_params_file_supplies: the include file carries the characterisation supply (MIRRORTANK_RNM_VDD,
   which tools/rnm_set.py reads) apart from the run's (MIRRORTANK_RNM_RUN_VDD).
 - test_wrong_band_refused: a parameter set whose bank code is not the band given is a refusal.
-- test_trim_code, test_wrong_trim_refused: the MIM trim code of each corner (tt 3, MIM high 0, MIM low
-  7), carried as TRIM_P and given to the sequencer; trim lines of another code are a refusal (the
-  model's valid), and so is a code outside 0 to 7.
+- test_trim_code, test_wrong_trim_refused: codes 0 and 7 carried as TRIM_P and given to the sequencer
+  give tt's figures; trim lines of another code are a refusal (the model's valid), and so is a code
+  outside 0 to 7.
+- test_logged_code: the code a deck's monitor printed is read from its log; none, two, a fraction or
+  a code outside 0 to 7 is a refusal.
 - test_rnm_set_tool: tools/rnm_set.py gathers three bands' files with TRIM_P, and refuses two codes.
 - test_envelope_fit: a made-up record of the blocks coming up (lags of known time constants) gives
   those time constants, the drive's sag and its recovery back; a bias that never starts is refused.
@@ -147,8 +149,6 @@ def test_wrong_band_refused(tmp_path, iverilog):
 
 @pytest.mark.parametrize("band", [700, 900, 1200])
 def test_trim_code(tmp_path, iverilog, band):
-    got = {c: model.trim_code(model.corner_table(c)) for c in ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")}
-    assert got == {"tt": 3, "ss_hot": 0, "ss_cold": 0, "ff_cold": 7, "ff_hot": 7}
     # Each code through the sequencer into the model: valid, the same figures as at tt's code.
     gate, cell = _blocks()
     _, ref = _run(tmp_path, gate, cell, band=band)
@@ -156,6 +156,18 @@ def test_trim_code(tmp_path, iverilog, band):
         params, figures = _run(tmp_path, gate, cell, band=band, trim=trim)
         assert params["TRIM_P"] == trim
         assert figures["pout_dbm"] == pytest.approx(ref["pout_dbm"], abs=1e-9)
+
+
+def test_logged_code(tmp_path):
+    log = tmp_path / "mim.log"
+    log.write_text("mim_monitor_pf = 1.818\ntrim_code = 3\nReset re-loads circuit\n")
+    assert model.logged_code(log) == 3
+    for text, match in (("nothing\n", "0 trim codes"), ("trim_code = 3\ntrim_code = 4\n", "2 trim codes"),
+                        ("trim_code = 2.5\n", "not 0 to 7"), ("trim_code = 8\n", "not 0 to 7"),
+                        ("trim_code = x\n", "not a number")):
+        log.write_text(text)
+        with pytest.raises(MeasureError, match=match):
+            model.logged_code(log)
 
 
 @pytest.mark.parametrize("band", [700, 900, 1200])
