@@ -4,6 +4,7 @@
 * supply currents over the last quarter and checks them against the quarter before (a record still
 * settling is refused).
 .include $ROOT/cells/mirrortank.spice
+.include $ROOT/benches/inc/trim_cosim.spice
 .include $ROOT/benches/inc/trim.spice
 .include $ROOT/benches/inc/seq_cosim.spice
 .include $ROOT/benches/inc/save_stress.spice

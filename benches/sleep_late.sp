@@ -12,6 +12,7 @@
 * checks that the record shows vdd up before vddd, takes the supply currents over the last quarter against
 * the quarter before (both after vddd is up), and stress over the whole run.
 .include $ROOT/cells/mirrortank.spice
+.include $ROOT/benches/inc/trim_cosim.spice
 .include $ROOT/benches/inc/trim.spice
 .include $ROOT/benches/inc/seq_cosim.spice
 .include $ROOT/benches/inc/save_stress.spice

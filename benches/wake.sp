@@ -5,6 +5,7 @@
 * constants, 40 ns), so stress covers wake-up, power-down and idle. The drive (4 dBm available) is
 * applied throughout. The step is held at T/60 of the RF period for the per-cycle envelope.
 .include $ROOT/cells/mirrortank.spice
+.include $ROOT/benches/inc/trim_cosim.spice
 .include $ROOT/benches/inc/trim.spice
 .include $ROOT/benches/inc/seq_cosim.spice
 .include $ROOT/benches/inc/save_stress.spice

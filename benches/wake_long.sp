@@ -21,6 +21,7 @@
 * The run saves only the port, the enables and the off nodes (no stress: the wake deck covers stress at
 * every corner).
 .include $ROOT/cells/mirrortank.spice
+.include $ROOT/benches/inc/trim_cosim.spice
 .include $ROOT/benches/inc/trim.spice
 .include $ROOT/benches/inc/seq_cosim.spice
 

@@ -3,7 +3,8 @@
 * Its control block runs first: a short AC run measures one cap_mim_m3_1 unit (w 30, l 30) at the
 * deck's corner, the fixed table below maps that capacitance to the code, and alterparam and reset
 * put the code into {tcode} before the deck's own analysis. The code never comes from the corner's
-* name. The AC run takes the whole circuit's operating point first (a few seconds).
+* name. The AC run takes the whole circuit's operating point first (a few seconds); decks that
+* co-simulate the sequencer read the unit's instance instead (see the control block).
 *
 * The table (design notes, "The MIM trim"). Each code step adds 3.4 % of a section's nominal MIM and
 * an off step keeps beta of its capacitance (about 0.15 in trim_pri, 0.2 in trim_sec), so a band whose
@@ -32,10 +33,20 @@ XCmim_mon mim_mon 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 
 .control
 set num_threads=1
+if $?trim_cosim
+* A deck that co-simulates the sequencer (trim_cosim.spice sets trim_cosim) can't run an analysis
+* before its own: Icarus's VVP runs once, and an AC run here would start it ("This VVP simulation has
+* already run and can not be reused" at the deck's run). There the unit's capacitance is read from
+* the kit's capacitor instance, which its corner's parameters set at load: 1.81805 pF at tt against
+* the AC run's 1.8198 pF, under 0.1 %, far inside the table's 3.4 % steps.
+  let mim_c = @c.xcmim_mon.c1[capacitance]
+else
 * The deck's own .save list may leave the monitor's current out: save it for this run alone.
-save i(vmim_mon)
-ac lin 1 100meg 100meg
-let mim_c = abs(imag(i(vmim_mon))) / (2 * pi * 1e8)
+  save i(vmim_mon)
+  ac lin 1 100meg 100meg
+  let mim_c = abs(imag(i(vmim_mon))) / (2 * pi * 1e8)
+  delete all
+end
 let code = 0
 if mim_c le 1.9968e-12
   let code = 1
@@ -61,7 +72,6 @@ end
 let mim_pf = mim_c * 1e12
 echo "mim_monitor_pf = $&mim_pf"
 echo "trim_code = $&code"
-delete all
 alterparam tcode = $&code
 * The monitor's plot goes, so the deck's own analyses keep their usual names (ac1, tran1).
 destroy all
