@@ -5,7 +5,8 @@
 #   make seq     the sequencer that the wake and sleep decks co-simulate (build/seq.vvp)
 #   make probes  regenerate the stress save list from the cells (benches/inc/save_stress.spice)
 #   make network the output network's equations: bank values, zero and poles, for each band
-#   make layout  the drawn core (pa_cell, bank_pri, bank_sec) from layout/core.tcl into build/gds/ (Magic)
+#   make layout  the drawn core (pa_cell, bank_pri, bank_sec, and the trim cells trim_pri, trim_sec
+#                from layout/trim.tcl) from layout/core.tcl into build/gds/ (Magic)
 #   make extracted  the core's netlists that the benches simulate (build/extracted/merged/)
 #   make core-png  the picture of the drawn core (doc/img/core.png, tools/core_png.py with KLayout's module)
 #   make model-records  the real-number model's burst train and output power against supply (Icarus),
@@ -27,7 +28,7 @@ include mk/seq.mk
 # The drawn core: Magic in batch with the kit's rc file (no HOME needed). Each GDS is removed first and
 # must be written again, since Magic can stop on a script error without an exit status.
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := pa_cell bank_pri bank_sec
+LAYOUT_CELLS := pa_cell bank_pri bank_sec trim_pri trim_sec
 
 layout:
 	@mkdir -p build/gds

@@ -589,7 +589,9 @@ proc check_drc {name} {
     }
 }
 
-set cells [expr {[info exists ::env(CORE_CELLS)] ? $::env(CORE_CELLS) : "pa_cell bank_pri bank_sec"}]
+# The MIM trim cells beside the banks, drawn with the helpers above.
+source [file join [file dirname [info script]] trim.tcl]
+set cells [expr {[info exists ::env(CORE_CELLS)] ? $::env(CORE_CELLS) : "pa_cell bank_pri bank_sec trim_pri trim_sec"}]
 foreach c $cells { $c }
 if {[info exists ::env(CORE_DRC)]} { foreach c $cells { check_drc $c } }
 quit -noprompt
