@@ -39,7 +39,7 @@ proc tvias {type w h} {
 # A line of the log for a high-current shape: its net, layer, width, current and the 105 C limit
 # (mA rms per um of width, or mA per cut times the cuts).
 proc em {what layer width irms} {
-    set per [dict get {m2 3.4 m3 8.4 m4 8.4 via1 0.16 via2 0.27 via3 0.27} $layer]
+    set per [dict get {m2 3.4 m3 8.4 m4 8.4 m2+m3 11.8 via1 0.16 via2 0.27 via3 0.27} $layer]
     set lim [expr {$per * $width}]
     set unit [expr {[string match via* $layer] ? "cuts" : "um"}]
     puts [format "EM %s %s %s %.4g %s: %.2f mA rms, limit %.1f mA at 105 C%s" $::top $what $layer $width $unit \
@@ -184,7 +184,7 @@ proc trim_pri {} {
     rect m2 0 $::ty(v1) $xmax $::ty(v2)
     rect m3 0 $::ty(v1) $xmax $::ty(v2)
     rect via2 0.3 [expr {$::ty(v1) + 0.3}] [expr {$xmax - 0.3}] [expr {$::ty(v2) - 0.3}]
-    em "vss bus" m3 [expr {$::ty(v2) - $::ty(v1)}] 14.9
+    em "vss bus" m2+m3 [expr {$::ty(v2) - $::ty(v1)}] 14.9
     # vdd bus: the inverters' pfets and the upper devices' gates (no RF current)
     rect m2 0 $::ty(d1) $xmax $::ty(d2)
 
@@ -284,24 +284,27 @@ proc trim_pri_step {n X nf m cw cl} {
 
 # ---------------------------------------------------------------------------------------------------
 # trim_sec: nine columns (trim_sec_step). Heights (yn = 0 as in trim_pri): vss bus 15..23 (8 um: all
-# nine steps' 49 mA rms return through it), switch rows from 24 up (1, 2 or 4 rows, 93.7 at most),
-# MIM units 93.5..125 under the bar at 126..134, the inverter gap 0..-9, pfet row, vsoff line at -21.51,
+# nine steps' 49 mA rms return through it), switch rows from 24 up (1 or 2 rows, 58.2 at most),
+# MIM units 59.5..91 under the bar at 92..100, the inverter gap 0..-9, pfet row, vsoff line at -21.51,
 # vdd bus -30..-27.
 proc trim_sec {} {
     set ::portnum 0
     set ::top trim_sec
     load trim_sec
-    array set ::ty {yn 0 yp -9 v1 15 v2 23 ybot 24 mtop 125 bar1 126 bar2 134 d1 -30 d2 -27}
+    array set ::ty {yn 0 yp -9 v1 15 v2 23 ybot 24 mtop 91 bar1 92 bar2 100 d1 -30 d2 -27}
     set ::ty(psrc) [expr {$::ty(yp) - 15 / 2.0 - 1.01 - 4}]
-    # section: {unit w, unit l, fingers to a row}; steps m = 1, 2, 4 units and rows
+    # section: {unit w, unit l, fingers to a row of step 0}; steps m = 1, 2, 4 units; the switch is
+    # one row for step 0, two rows for steps 1 and 2 (step 2's rows twice as long): four rows of the
+    # largest switch made the cell 164 um tall for 68 um of switch, two keep the switch band at 34 um
+    # and the columns no wider than the four MIM units above them
     set secs {f {8 8.87 6} a {12 12.47 13} b {15 14.58 19}}
     set x 0
     set ::tpins {}
     foreach {sec p} $secs {
         lassign $p cw cl nf
-        foreach k {0 1 2} {
+        foreach k {0 1 2} R {1 2 2} {
             set m [expr {1 << $k}]
-            set x [trim_sec_step $sec$k $x $nf $m $cw $cl]
+            set x [trim_sec_step $sec$k $x $R [expr {$nf * $m / $R}] $m $cw $cl]
         }
     }
     set xmax $x
@@ -312,8 +315,7 @@ proc trim_sec {} {
     rect m2 0 $::ty(v1) $xmax $::ty(v2)
     rect m3 0 $::ty(v1) $xmax $::ty(v2)
     rect via2 0.3 [expr {$::ty(v1) + 0.3}] [expr {$xmax - 0.3}] [expr {$::ty(v2) - 0.3}]
-    em "vss bus" m3 [expr {$::ty(v2) - $::ty(v1)}] 49
-    em "vss bus" m2 [expr {$::ty(v2) - $::ty(v1)}] 49
+    em "vss bus" m2+m3 [expr {$::ty(v2) - $::ty(v1)}] 49
     # vsoff line (metal3) over the pfet row, at the off-node pfets' sources
     rect m3 0 [expr {$::ty(psrc) - 0.5}] $xmax [expr {$::ty(psrc) + 0.5}]
     # vdd bus
@@ -333,8 +335,8 @@ proc trim_sec {} {
     save_cell trim_sec
 }
 
-# One step of trim_sec in the column from x = X; returns the next column's X. The switch is m rows
-# (1, 2, 4) of nf fingers of 15 um, m MIM units of cw x cl. Left to right: the off-node resistor
+# One step of trim_sec in the column from x = X; returns the next column's X. The switch is R rows
+# (1 or 2) of nf fingers of 15 um, m MIM units of cw x cl. Left to right: the off-node resistor
 # (res_high_po 1.41 x 37.7, crossing under the vss bus from the node to vn below), the g line (the
 # switch's gate trunk, metal1, down into the inverter gap), the switch (sources on the outer and
 # every other rail, drains x on the rails between, the drain rails under a metal3 strap up to the MIM
@@ -344,10 +346,9 @@ proc trim_sec {} {
 # n -> cn), the off-node inverter (2 um n, 30 um p from vsoff: n -> vn). In the gap: vn in metal3 at
 # the top, the input n in metal3 below it (inverter 1 and the off-node inverter), gn in metal2,
 # cn in metal3 at the bottom.
-proc trim_sec_step {n X nf m cw cl} {
+proc trim_sec_step {n X R nf m cw cl} {
     set yn $::ty(yn) ; set yp $::ty(yp)
-    set R $m
-    set big [expr {$nf * $m >= 38}]
+    set big [expr {$nf * $R >= 38}]
     set xr [expr {$X + 1.7}]
     set gl [expr {$xr + 1.535 + 0.8}]
     set hx [expr {$nf / 2.0 * $::PITCH + 0.815}]
@@ -358,7 +359,7 @@ proc trim_sec_step {n X nf m cw cl} {
     set ytop [expr {$::ty(ybot) + $R * $s}]
     set hs [expr {min([dict get {f 2.0 a 3.0 b 4.0} [string index $n 0]], $hx - 0.14)}]
     set sx1 [expr {$x0 - $hs}] ; set sx2 [expr {$x0 + $hs}]
-    set rails [dict get {1 {d s} 2 {s d s} 4 {s d s d s}} $R]
+    set rails [dict get {1 {d s} 2 {s d s}} $R]
     set rows {}
     for {set k 0} {$k < $R} {incr k} {
         lappend rows [list [expr {[lindex $rails $k] eq "s" ? 1 : 0}] l]
@@ -381,10 +382,11 @@ proc trim_sec_step {n X nf m cw cl} {
         rect m3 $or1 [expr {$::ty(v1) + 0.5}] $or2 [expr {$ytop + 0.3}]
         rect via2 [expr {$or1 + 0.2}] [expr {$::ty(v2) + 0.2}] [expr {$or2 - 0.2}] [expr {$ytop}]
         set right [expr {$or2 + 1.2}]
-        em "vss trunk $n" m3 3 [expr {$i * ($R - 1.0) / $R}]
-        em "vss trunk $n" m2 3 [expr {$i * ($R - 1.0) / $R}]
+        # (metal2 and metal3 in parallel, joined by the via2 array all along)
+        em "vss trunk $n" m2+m3 3 [expr {$i * ($R - 1.0) / $R}]
+        em "vss trunk $n via2" via2 [tvias via2 2.6 [expr {$ytop - $::ty(v2) - 0.2}]] [expr {$i * ($R - 1.0) / $R}]
     }
-    em "vss rail $n (bottom)" m2 [expr {$::tr(xr) - $::tr(xl)}] [expr {$i / (2.0 * $R)}]
+    em "vss rail $n (bottom)" m2 [expr {$::tr(xr) - $::tr(xl)}] [expr {$i / double($R)}]
 
     # MIM units over the switch
     set mw [tmims_w $cw $m]
