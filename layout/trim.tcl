@@ -134,7 +134,9 @@ proc tmims {xa ytop w l m ybar} {
     set gap 1.5
     set nc [expr {$m == 1 ? 1 : 2}] ; set nr [expr {$m == 4 ? 2 : 1}]
     # the top plate's metal4 is w - 0.39 wide, centred 0.73 left of the unit's centre (its right edge
-    # holds the bottom plate's own metal4 strip); the spine keeps 0.3 um inside it
+    # holds the bottom plate's own metal4 strip); the spine keeps 0.3 um inside it. A unit carries at
+    # most 3.5 mA rms (trim_sec's b units at 700 MHz): a 3 to 6 um spine holds 25 to 50 mA at 105 C,
+    # and the generator's via3 array on the top plate has hundreds of cuts (0.27 mA each).
     set sw [expr {min(6.0, $w - 1.0)}]
     for {set i 0} {$i < $nc} {incr i} {
         set ux [expr {$xa + $hw + $i * (2 * $hw + $gap)}]
@@ -340,8 +342,8 @@ proc trim_sec {} {
 # (res_high_po 1.41 x 37.7, crossing under the vss bus from the node to vn below), the g line (the
 # switch's gate trunk, metal1, down into the inverter gap), the switch (sources on the outer and
 # every other rail, drains x on the rails between, the drain rails under a metal3 strap up to the MIM
-# plane), the source trunk (metal2 under metal3, for two rows and more: it takes the upper source
-# rails down into the bus; the bottom rail drops in directly). Under the switch, right of the g line:
+# plane), the source trunk (metal2 under metal3, for two rows: it takes the upper source rail down
+# into the bus; the bottom rail drops in directly). Under the switch, right of the g line:
 # inverter 2 (cn -> gn; 24/8 um, or 72/24 um for the three largest switches), inverter 1 (4/10 um,
 # n -> cn), the off-node inverter (2 um n, 30 um p from vsoff: n -> vn). In the gap: vn in metal3 at
 # the top, the input n in metal3 below it (inverter 1 and the off-node inverter), gn in metal2,
