@@ -21,10 +21,14 @@
 #   to the derated DC limit a cut).
 # The RF current through an on step is 2 pi f0 C V at 700 MHz (both banks' b steps are on only there;
 # the f steps, on in every band, carry 1.71 times more at 1200 MHz, which the figures below also give):
-#   trim_pri (2.4 V peak at the drain), per step mA rms: f0 0.24 f1 0.49 f2 0.97 (1200 MHz: 0.42 0.83
-#     1.66), a0 0.78 a1 1.56 a2 3.1, b0 1.1 b1 2.2 b2 4.4; all nine on 14.9 mA rms (21 mA peak).
-#   trim_sec (2.5 V peak across the secondary), per step mA rms: f0 1.15 f1 2.3 f2 4.6 (1200 MHz: 2.0
-#     3.9 7.9), a0 2.4 a1 4.8 a2 9.6, b0 3.5 b1 7.0 b2 13.9; all nine on 49 mA rms (69 mA peak).
+#   trim_pri (2.4 V peak at the drain; units 43.4, 139.8, 196.6 fF), per step mA rms: f0 0.32 f1 0.65
+#     f2 1.30 (1200 MHz: 0.56 1.11 2.22), a0 1.04 a1 2.09 a2 4.17, b0 1.47 b1 2.94 b2 5.87; all nine
+#     on 19.8 mA rms (28 mA peak).
+#   trim_sec (2.5 V peak across the secondary; units 206.4, 430.5, 626.4 fF), per step mA rms: f0 1.61
+#     f1 3.21 f2 6.42 (1200 MHz: 2.75 5.50 11.0), a0 3.35 a1 6.69 a2 13.4, b0 4.87 b1 9.74 b2 19.5;
+#     all nine on 68.8 mA rms (97 mA peak).
+#   (All nine on is the largest sum: at 1200 MHz the b steps are off, and the f and a steps together
+#   carry less than that even at 1.71 times their 700 MHz current.)
 # Via cuts as Magic writes them: via2 0.2 um squares at 0.4 um pitch, 0.04 um in from the via's edge;
 # via3 the same, 0.06 um in; via1 0.15 um at 0.32 um pitch. tvias gives the count of a rectangle.
 
@@ -135,8 +139,9 @@ proc tmims {xa ytop w l m ybar} {
     set nc [expr {$m == 1 ? 1 : 2}] ; set nr [expr {$m == 4 ? 2 : 1}]
     # the top plate's metal4 is w - 0.39 wide, centred 0.73 left of the unit's centre (its right edge
     # holds the bottom plate's own metal4 strip); the spine keeps 0.3 um inside it. A unit carries at
-    # most 3.5 mA rms (trim_sec's b units at 700 MHz): a 3 to 6 um spine holds 25 to 50 mA at 105 C,
-    # and the generator's via3 array on the top plate has hundreds of cuts (0.27 mA each).
+    # most 4.9 mA rms (trim_sec's b units at 700 MHz; its f units 2.8 mA at 1200 MHz): a 4 to 6 um
+    # spine (units 5 to 18 um wide) holds 34 to 50 mA at 105 C, and the generator's via3 array on the
+    # top plate has hundreds of cuts (0.27 mA each).
     set sw [expr {min(6.0, $w - 1.0)}]
     for {set i 0} {$i < $nc} {incr i} {
         set ux [expr {$xa + $hw + $i * (2 * $hw + $gap)}]
@@ -160,15 +165,17 @@ proc tmims_w {w m} {
 
 # ---------------------------------------------------------------------------------------------------
 # trim_pri: nine columns, each a step of bank_pri's bit scaled down (trim_pri_step). Heights (yn = 0 is
-# the inverter nfets' bottom ring): vss bus 7..12, switch rows from 13 up, MIM units under the bar at
-# 74.5..78.5, the inverter gap 0..-8, pfet row below it, vdd bus -23..-21.
+# the inverter nfets' bottom ring): vss bus 7..12, switch rows from 13 up, MIM units up to 74.5 under
+# the bar at 75.5..79.5, the inverter gap 0..-8, pfet row below it, vdd bus -23..-21. (b2's four units,
+# two rows of 9.91 um, reach down to 53.2: their MIM layer must keep 1.34 um from the pull-up's metal3
+# stub at 51.35, which Magic counts as unrelated metal3, capm.11; a bar one um lower left 1.23.)
 proc trim_pri {} {
     set ::portnum 0
     set ::top trim_pri
     load trim_pri
-    array set ::ty {yn 0 yp -8 v1 7 v2 12 ybot 13 mtop 73.5 bar1 74.5 bar2 78.5 d1 -23 d2 -21}
+    array set ::ty {yn 0 yp -8 v1 7 v2 12 ybot 13 mtop 74.5 bar1 75.5 bar2 79.5 d1 -23 d2 -21}
     # section: {unit w, unit l, nf of each device per unit}; steps m = 1, 2, 4 units
-    set secs {f {4 3.75 1} a {7 7.15 3} b {8 8.87 4}}
+    set secs {f {5 4.04 1} a {8 8.4 4} b {10 9.51 5}}
     set x 0
     set ::tpins {}
     foreach {sec p} $secs {
@@ -179,14 +186,14 @@ proc trim_pri {} {
         }
     }
     set xmax $x
-    # port bar (drain): all steps' top plates. 14.9 mA rms with all nine on, fed at its pin.
+    # port bar (drain): all steps' top plates. 19.8 mA rms with all nine on, fed at its pin.
     rect m4 0 $::ty(bar1) $xmax $::ty(bar2)
-    em "drain bar" m4 [expr {$::ty(bar2) - $::ty(bar1)}] 14.9
+    em "drain bar" m4 [expr {$::ty(bar2) - $::ty(bar1)}] 19.8
     # vss bus: metal2 and metal3 with via2 all along; every switch and inverter returns into it.
     rect m2 0 $::ty(v1) $xmax $::ty(v2)
     rect m3 0 $::ty(v1) $xmax $::ty(v2)
     rect via2 0.3 [expr {$::ty(v1) + 0.3}] [expr {$xmax - 0.3}] [expr {$::ty(v2) - 0.3}]
-    em "vss bus" m2+m3 [expr {$::ty(v2) - $::ty(v1)}] 14.9
+    em "vss bus" m2+m3 [expr {$::ty(v2) - $::ty(v1)}] 19.8
     # vdd bus: the inverters' pfets and the upper devices' gates (no RF current)
     rect m2 0 $::ty(d1) $xmax $::ty(d2)
 
@@ -242,7 +249,7 @@ proc trim_pri_step {n X nf m cw cl} {
     # drain strap: metal3 from the drain rail's via2 up into the MIM plane
     rect m3 $sx1 [expr {$dy - 3}] $sx2 [expr {[lindex $pl 1] + 0.5}]
     tag x$n m3 $sx1 [expr {$dy + 4}] $sx2 [expr {$dy + 5}]
-    set i [dict get {f0 0.24 f1 0.49 f2 0.97 a0 0.78 a1 1.56 a2 3.1 b0 1.1 b1 2.2 b2 4.4} $n]
+    set i [dict get {f0 0.32 f1 0.65 f2 1.30 a0 1.04 a1 2.09 a2 4.17 b0 1.47 b1 2.94 b2 5.87} $n]
     if {[string match f* $n]} { set i [expr {$i * 12 / 7.0}] }
     em "x$n strap" m3 [expr {$sx2 - $sx1}] $i
     em "x$n rail via2" via2 [tvias via2 [expr {$sx2 - $sx1 - 0.4}] 5.4] $i
@@ -286,20 +293,21 @@ proc trim_pri_step {n X nf m cw cl} {
 
 # ---------------------------------------------------------------------------------------------------
 # trim_sec: nine columns (trim_sec_step). Heights (yn = 0 as in trim_pri): vss bus 15..23 (8 um: all
-# nine steps' 49 mA rms return through it), switch rows from 24 up (1 or 2 rows, 58.2 at most),
-# MIM units 59.5..91 under the bar at 92..100, the inverter gap 0..-9, pfet row, vsoff line at -21.51,
-# vdd bus -30..-27.
+# nine steps' 68.8 mA rms return through it), switch rows from 24 up (1 or 2 rows, 58.2 at most),
+# MIM units 59.5..96 (b2's four: two rows of 17.48 um) under the bar at 97..106, the inverter gap
+# 0..-9, pfet row (inverter 2's 16 um pfets reach the vdd bus), vsoff line at -21.51, vdd bus -30..-27.
 proc trim_sec {} {
     set ::portnum 0
     set ::top trim_sec
     load trim_sec
-    array set ::ty {yn 0 yp -9 v1 15 v2 23 ybot 24 mtop 91 bar1 92 bar2 100 d1 -30 d2 -27}
+    array set ::ty {yn 0 yp -9 v1 15 v2 23 ybot 24 mtop 96 bar1 97 bar2 106 d1 -30 d2 -27}
     set ::ty(psrc) [expr {$::ty(yp) - 15 / 2.0 - 1.01 - 4}]
     # section: {unit w, unit l, fingers to a row of step 0}; steps m = 1, 2, 4 units; the switch is
     # one row for step 0, two rows for steps 1 and 2 (step 2's rows twice as long): four rows of the
     # largest switch made the cell 164 um tall for 68 um of switch, two keep the switch band at 34 um
-    # and the columns no wider than the four MIM units above them
-    set secs {f {8 8.87 6} a {12 12.47 13} b {15 14.58 19}}
+    # and the columns about as wide as the four MIM units above them (b2's rows of 54, 44.3 um, are
+    # the widest: 3 um more than its units)
+    set secs {f {10 9.99 8} a {15 14.03 18} b {18 17.08 27}}
     set x 0
     set ::tpins {}
     foreach {sec p} $secs {
@@ -310,14 +318,14 @@ proc trim_sec {} {
         }
     }
     set xmax $x
-    # port bar (out): 49 mA rms with all nine on
+    # port bar (out): 68.8 mA rms with all nine on (9 um: 8 um of metal4 holds only 67 mA at 105 C)
     rect m4 0 $::ty(bar1) $xmax $::ty(bar2)
-    em "out bar" m4 [expr {$::ty(bar2) - $::ty(bar1)}] 49
+    em "out bar" m4 [expr {$::ty(bar2) - $::ty(bar1)}] 68.8
     # vss bus: metal2 under metal3, via2 all along
     rect m2 0 $::ty(v1) $xmax $::ty(v2)
     rect m3 0 $::ty(v1) $xmax $::ty(v2)
     rect via2 0.3 [expr {$::ty(v1) + 0.3}] [expr {$xmax - 0.3}] [expr {$::ty(v2) - 0.3}]
-    em "vss bus" m2+m3 [expr {$::ty(v2) - $::ty(v1)}] 49
+    em "vss bus" m2+m3 [expr {$::ty(v2) - $::ty(v1)}] 68.8
     # vsoff line (metal3) over the pfet row, at the off-node pfets' sources
     rect m3 0 [expr {$::ty(psrc) - 0.5}] $xmax [expr {$::ty(psrc) + 0.5}]
     # vdd bus
@@ -344,13 +352,17 @@ proc trim_sec {} {
 # every other rail, drains x on the rails between, the drain rails under a metal3 strap up to the MIM
 # plane), the source trunk (metal2 under metal3, for two rows: it takes the upper source rail down
 # into the bus; the bottom rail drops in directly). Under the switch, right of the g line:
-# inverter 2 (cn -> gn; 24/8 um, or 72/24 um for the three largest switches), inverter 1 (4/10 um,
-# n -> cn), the off-node inverter (2 um n, 30 um p from vsoff: n -> vn). In the gap: vn in metal3 at
-# the top, the input n in metal3 below it (inverter 1 and the off-node inverter), gn in metal2,
-# cn in metal3 at the bottom.
+# inverter 2 (cn -> gn; 24/8 um, 48/16 um for switches of 400 to 799 um, 100/32 um for 800 um and
+# more), inverter 1 (4/10 um, n -> cn), the off-node inverter (2 um n, 30 um p from vsoff: n -> vn).
+# In the gap: vn in metal3 at the top, the input n in metal3 below it (inverter 1 and the off-node
+# inverter), gn in metal2, cn in metal3 at the bottom.
 proc trim_sec_step {n X R nf m cw cl} {
     set yn $::ty(yn) ; set yp $::ty(yp)
-    set big [expr {$nf * $R >= 38}]
+    # inverter 2's size by the switch's fingers (15 um): 54 and more (810 um) 100/32, 27 to 53 (405 to
+    # 795 um) 48/16, fewer 24/8: {n finger w, n fingers, p finger w, p fingers}
+    set nft [expr {$nf * $R}]
+    set i2 [expr {$nft >= 54 ? {12.5 8 16 2} : ($nft >= 27 ? {12 4 16 1} : {12 2 8 1})}]
+    lassign $i2 wn2 nfn2 wp2 nfp2
     set xr [expr {$X + 1.7}]
     set gl [expr {$xr + 1.535 + 0.8}]
     set hx [expr {$nf / 2.0 * $::PITCH + 0.815}]
@@ -370,7 +382,7 @@ proc trim_sec_step {n X R nf m cw cl} {
     set dlow $::tr(dlow)
     # the bottom source rail drops into the bus
     rect m2 $::tr(xl) [expr {$::ty(v1) + 0.5}] $::tr(xr) $::ty(ybot)
-    set i [dict get {f0 1.15 f1 2.3 f2 4.6 a0 2.4 a1 4.8 a2 9.6 b0 3.5 b1 7.0 b2 13.9} $n]
+    set i [dict get {f0 1.61 f1 3.21 f2 6.42 a0 3.35 a1 6.69 a2 13.4 b0 4.87 b1 9.74 b2 19.5} $n]
     if {[string match f* $n]} { set i [expr {$i * 12 / 7.0}] }
     set right [expr {$::tr(xr) + 1.2}]
     if {$R > 1} {
@@ -414,16 +426,13 @@ proc trim_sec_step {n X R nf m cw cl} {
     rect m1 $gl [expr {$yn - 5.1}] [expr {$gl + 1}] [expr {$::ty(ybot) + 1}]
 
     # inverters: 2, 1, off-node, left to right
-    set hx2 [expr {($big ? 6 : 2) / 2.0 * $::PITCH + 0.815}]
+    set hx2 [expr {$nfn2 / 2.0 * $::PITCH + 0.815}]
     set x2 [expr {$gl + 1.5 + $hx2 + 2.06}]
-    set x1 [expr {$x2 + ($big ? 7.7 : 6.1)}]
+    # inverter 1's gate trunk 1.4 um right of inverter 2's guard ring
+    set x1 [expr {$x2 + $nfn2 * 0.395 + 5.32}]
     set x3 [expr {$x1 + 6}]
     set vs [expr {$::ty(v1) + 1}]
-    if {$big} {
-        inv $x2 $yn $yp 12 6 12 2 $vs $::ty(d2)
-    } else {
-        inv $x2 $yn $yp 12 2 8 1 $vs $::ty(d2)
-    }
+    inv $x2 $yn $yp $wn2 $nfn2 $wp2 $nfp2 $vs $::ty(d2)
     set t2 $::inv_trunk
     inv $x1 $yn $yp 4 1 10 1 $vs $::ty(d2)
     set t1 $::inv_trunk
