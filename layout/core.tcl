@@ -324,7 +324,7 @@ proc bank_pri {} {
     set ca [list $pitch [expr {2 * $pitch}]]
     set cb [list [expr {3 * $pitch}] [expr {4 * $pitch}] [expr {5 * $pitch}]]
     set ytop 19.5
-    foreach x $cf { mim_column $x {0} 30 10.36 $ytop }
+    foreach x $cf { mim_column $x {0} 30 6.22 $ytop }
     foreach x $ca { mim_column $x {0} 30 26.09 $ytop }
     foreach x $cb { mim_column $x {0} 30 23.74 $ytop }
     rect m4 -15.7 16.5 [expr {5 * $pitch + 14.2}] $ytop
@@ -472,7 +472,7 @@ proc bank_sec {} {
     load bank_sec
     set p 33.06
     set ytop 83
-    foreach x [list 0 $p] { mim_column $x {0 31.6} 30 11.72 $ytop }
+    foreach x [list 0 $p] { mim_column $x {0 31.6} 30 8.29 $ytop }
     foreach x [list [expr {2 * $p}] [expr {3 * $p}]] { mim_column $x {0 31.6 63.2} 30 25.74 $ytop }
     foreach x [list [expr {4 * $p}] [expr {5 * $p}] [expr {6 * $p}]] { mim_column $x {0 31.6 63.2} 30 23.84 $ytop }
     rect m4 -15.7 [expr {$ytop - 3}] [expr {6 * $p + 14.2}] $ytop
