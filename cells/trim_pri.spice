@@ -11,36 +11,39 @@
 * MIM in every band, with the off steps counted.
 * Each step is bank_pri's bit scaled down: two nfet_g5v0d10v5 in series (upper gate at vdd, review R4),
 * the off node pulled up through 50 kohm from the line's complement (no DC in any state), two local
-* inverters. Switch width 345-430 um per pF of step, as bank_pri's bits (413-435: branch Q near 17, off
-* state about 0.15 of the step), in 15 um fingers (the f steps' 15 um a unit is the smallest row).
+* inverters. Switch width 380-430 um per pF of step for the a and b steps, as bank_pri's bits (413-435:
+* branch Q near 17, off state about 0.15 of the step), in 15 um fingers. The f steps carry the fixed
+* section's current at 1200 MHz too, where the drain swings most: at 345 um per pF their on node swung
+* 0.55 V below vss (sim pa ff_hot/1200, code 7, extracted: f2's upper device's drain junction, review
+* R20), so they have 690 um per pF (30 um a unit), which halves that swing.
 * Caps: one unit for each section, m = 1, 2, 4 units for steps 0, 1, 2 (units matched to each other):
 *   f: 43.4 fF (w 5, l 4.04); a: 139.8 fF (w 8, l 8.4); b: 196.6 fF (w 10, l 9.51): 4.0 % of bank_pri's
 *   nominal 1.084, 3.495 and 4.916 pF. Buffers: 2/5 um first inverter (as bank_pri's) makes the
 *   complement for the pull-up; a 4/10 um second inverter drives at most 300 um of switch gate (about
 *   0.7 pF) in about a nanosecond: switching happens only in idle.
 .subckt trim_pri drain f0 f1 f2 a0 a1 a2 b0 b1 b2 vdd vss
-* Step f0 beside the fixed section: 1 unit(s), switch 15 um each.
+* Step f0 beside the fixed section: 1 unit(s), switch 30 um each.
 XCf0 drain xf0 sky130_fd_pr__cap_mim_m3_1 w=5 l=4.04 m=1
-XSuf0 xf0 vdd yf0 vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=1 ad=2.17 as=2.17 pd=16.76 ps=16.76
-XSlf0 yf0 gf0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=1 ad=2.17 as=2.17 pd=16.76 ps=16.76
+XSuf0 xf0 vdd yf0 vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=4.35 as=4.35 pd=32.36 ps=32.36
+XSlf0 yf0 gf0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=4.35 as=4.35 pd=32.36 ps=32.36
 XRf0 xf0 cf0 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XIf01n cf0 f0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.29 as=0.29 pd=3.24 ps=3.24
 XIf01p cf0 f0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.72 as=0.72 pd=6.36 ps=6.36
 XIf02n gf0 cf0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=0.58 as=0.58 pd=5.32 ps=5.32
 XIf02p gf0 cf0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=1.45 as=1.45 pd=11.56 ps=11.56
-* Step f1 beside the fixed section: 2 unit(s), switch 30 um each.
+* Step f1 beside the fixed section: 2 unit(s), switch 60 um each.
 XCf1 drain xf1 sky130_fd_pr__cap_mim_m3_1 w=5 l=4.04 m=2
-XSuf1 xf1 vdd yf1 vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=4.35 as=4.35 pd=32.36 ps=32.36
-XSlf1 yf1 gf1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=4.35 as=4.35 pd=32.36 ps=32.36
+XSuf1 xf1 vdd yf1 vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=8.7 as=8.7 pd=63.56 ps=63.56
+XSlf1 yf1 gf1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=8.7 as=8.7 pd=63.56 ps=63.56
 XRf1 xf1 cf1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XIf11n cf1 f1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.29 as=0.29 pd=3.24 ps=3.24
 XIf11p cf1 f1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.72 as=0.72 pd=6.36 ps=6.36
 XIf12n gf1 cf1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=0.58 as=0.58 pd=5.32 ps=5.32
 XIf12p gf1 cf1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=1.45 as=1.45 pd=11.56 ps=11.56
-* Step f2 beside the fixed section: 4 unit(s), switch 60 um each.
+* Step f2 beside the fixed section: 4 unit(s), switch 120 um each.
 XCf2 drain xf2 sky130_fd_pr__cap_mim_m3_1 w=5 l=4.04 m=4
-XSuf2 xf2 vdd yf2 vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=8.7 as=8.7 pd=63.56 ps=63.56
-XSlf2 yf2 gf2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=8.7 as=8.7 pd=63.56 ps=63.56
+XSuf2 xf2 vdd yf2 vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=8 ad=17.4 as=17.4 pd=125.96 ps=125.96
+XSlf2 yf2 gf2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=8 ad=17.4 as=17.4 pd=125.96 ps=125.96
 XRf2 xf2 cf2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XIf21n cf2 f2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.29 as=0.29 pd=3.24 ps=3.24
 XIf21p cf2 f2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.72 as=0.72 pd=6.36 ps=6.36

@@ -175,7 +175,7 @@ proc trim_pri {} {
     load trim_pri
     array set ::ty {yn 0 yp -8 v1 7 v2 12 ybot 13 mtop 74.5 bar1 75.5 bar2 79.5 d1 -23 d2 -21}
     # section: {unit w, unit l, nf of each device per unit}; steps m = 1, 2, 4 units
-    set secs {f {5 4.04 1} a {8 8.4 4} b {10 9.51 5}}
+    set secs {f {5 4.04 2} a {8 8.4 4} b {10 9.51 5}}
     set x 0
     set ::tpins {}
     foreach {sec p} $secs {

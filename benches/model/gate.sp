@@ -7,13 +7,15 @@
 * clock from tb = 5 ns: bias_en and fc rise at tb (BIAS), fc falls and cas_en rises 6 cycles later
 * (CASC), drv_en rises 4 cycles after that (ON). The model bench fits the envelope's time constants to
 * vgb in BIAS, vcas in CASC and the cell current's fundamental in ON. Each block has its own supply
-* source. The run goes on 640 ns after drv_en (448 to 768 RF cycles): the gate's mean recovers from
+* source. The run goes on 1280 ns after drv_en (896 to 1536 RF cycles): the gate's mean recovers from
 * its step with up to some 65 ns (ss_hot, 1200 MHz: 200 cycles left it 8.5 mV apart over the last two
 * windows, 2 mV allowed), and since step 4's continuous cascode law vcas comes up from its replica
 * stack's 23 kohm foot on the cell's 20 pF with a tail of about 190 ns (tt 700 MHz: vcas 2.59 V and
 * still rising 26 mV a window 320 ns after drv_en, the cell's current 1.1 % apart over the last two
 * windows against 1 % allowed; make model-set); the measure checks the last 20 whole cycles against the
-* 20 before them.
+* 20 before them. At ff_cold the continuous law's open replica extension brings vgb back from the
+* drive's start with about 150 ns (design notes, "The gate's mean at ff_cold recovers slowly"): 640 ns
+* left the gate's mean 2.3-3.3 mV apart over the last two windows at 700 and 900 MHz; 1280 ns settles it.
 * mirrortank.model appends the sign-off header (models, corner, temperature), the netlist of the
 * blocks, and .param lines for vdd, vddd and band; the defaults here are for running by hand. Its vdd is
 * the characterisation supply, the corner's own nominal vdd, whatever supply the run judges the model at
@@ -39,7 +41,7 @@ Xpa vdd_cell drv_out vgb vcas 0 pa_cell
 Xbias vgb vcas vsoff bias_en fc cas_en vdd_bias 0 bias_gen
 
 .save v(vgb) v(vcas) v(vsoff) v(drv_out) v(vdd_cell) i(vdrvs) i(vbias) i(vcell)
-.tran {tper/100} {td+640n} 0 {tper/100}
+.tran {tper/100} {td+1280n} 0 {tper/100}
 
 .control
 set num_threads=1
