@@ -893,3 +893,74 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   smaller extension on a larger feed), which would also lower gate_step there. The wake rows
   met at ff_cold (0.450-0.452 us), so the tail costs the model's characterisation and gate_step, not
   the wake-up.
+
+## 38. The MIM trim (review R22; step 5)
+- Failed (step 4's circuits, design note 33): with the banks at nominal, PAE missed wherever the MIM sat
+  high and H2/H3 where it sat low; no fixed placement served both ends.
+- Built: cells trim_pri and trim_sec beside the banks, three binary steps beside each bank section (f
+  beside the fixed section, a beside bit a, b beside bit b), nine lines from the sequencer already
+  qualified by the band (fK = tune[K], aK = tune[K] and bit a, bK = tune[K] and bit b), latched with the
+  band in IDLE and LOAD (rtl/seq.sv), one level shifter each. Every deck that holds the banks includes
+  benches/inc/trim.spice: one cap_mim_m3_1 unit (30 x 30 um) measured at the deck's corner, mapped to the
+  code by one fixed table, then alterparam and reset before the deck's own analysis.
+- First cut failed (sim trimc tt, scratch configuration, 900 MHz, schematic trim cells): a step sized as
+  3.3 % of its section moved the network by only 0.8 of that, and all steps off still showed 296 fF on
+  trim_pri's f group (0.15 of every off step's MIM: beta), so code 3 sat 2 % of MIM high and 7 codes
+  spanned 19.6 % against the monitor's 23.9 % (cap_high +12.1 %, cap_low -11.75 %, ngspice on the kit's
+  corners). Fix: a step's unit is sigma = 4.0 % (trim_pri) and 4.2 % (trim_sec) of its section's nominal
+  MIM, so a code moves a section by sigma (1 - beta) = 3.4 %; the mean of the re-centred banks is
+  K = 1 - sigma (3 + 4 beta), and a band sits at m (K + c sigma) + (7 - c) beta sigma of its nominal
+  network for MIM m and code c. The table's thresholds are where two codes are equally far from 1 (the
+  two cells' thresholds differ by under 1.1 fF; the table is their mean): typical 1.818 pF gives code 3,
+  cap_high 2.040 pF code 0, cap_low 1.608 pF code 7, each within 0.3 % of nominal by that equation.
+- The off steps made the banks' placement band-dependent: at 1200 MHz every a and b step is off and
+  shows beta of its MIM. The fixed sections therefore take what the off steps add (zd tt/1200 with the
+  first re-centring: zd2 0.223 against step 4's 0.200; forcing code 1 in a scratch deck gave 0.208, so
+  about 2.5 codes of the f group too much): bank_pri's fixed section 0.586 and bit a 0.906 of nominal,
+  bank_sec's 0.584 and 0.915, bits b 0.880 and 0.874.
+- Drawn trim cells (layout/trim.tcl): the extracted cells show 0.25 pF (trim_pri) and 0.83 pF (trim_sec)
+  more with every step off than the schematics (finger-strip coupling on each step's node), and their
+  steps come out 8-12 % smaller. zd tt/1200 with them: 0.243. Fix: the fixed sections lower by those
+  amounts (bank_pri l 6.22, 0.355 of nominal; bank_sec l 8.29, 0.415): zd at tt 0.104 / 0.143 / 0.201 and
+  zd3 4.50 / 4.09 / 4.12 at 700 / 900 / 1200 MHz against step 4's 0.105 / 0.141 / 0.200 and 4.47 / 4.12 /
+  4.20 (sim zd tt/700,900,1200, extracted core and trim cells). The table keeps the schematic's step; the
+  drawn step's 8-12 % shortfall costs up to 0.4 of a step at the code range's ends.
+- Failed: trim_pri's f2 step, on at code 7, swung its on node 0.55 V below vss at ff_hot 1200 MHz (sim pa
+  ff_hot/1200: the upper switch's drain junction; row jfwd_pa at most 0.4), since the f steps carry the
+  fixed section's current at 1200 MHz with switches sized for 900 MHz. Fix: the f switches doubled (690
+  um per pF): 0.29 V there.
+- Figures with the trim (sim pa, extracted, each at its monitor's code; the crossed corners in the
+  scratch configurations of design note 33, regenerated from this configuration):
+  | point | code | figure, with the trim | step 4, no trim |
+  |---|---|---|---|
+  | ss_hot 700 / 900 / 1200 MHz | 0 | PAE 21.09 / 20.14 / 19.05 %, 1200 MHz 16.19 dBm | 17.6 / 17.6 / 17.7 % |
+  | ff_cold 900 MHz | 7 | H3 -21.83 dBc | -20.02 |
+  | ff_hot 1200 MHz | 7 | PAE 19.74 %, H3 -21.24 dBc | 21.9 %, -20.11 |
+  | ff at 10 C, 3.6 V, 1200 MHz | 7 | H3 -20.84 dBc | -19.95 |
+  | tt at -40 C, 3.6 V, 700 MHz | 3 | H3 -19.60 dBc, stress 0.997 | -19.87 |
+  | tt 900 / 1200 MHz | 3 | 18.69 / 18.59 dBm, PAE 23.46 / 22.84 %, H3 -21.33 / -21.35 dBc | |
+  | ff_hot with cap high, 900 MHz (crossed) | 0 | PAE 19.76 % | 17.1 % |
+  | tt with cap low, 700 MHz (crossed) | 7 | H2 -34.30, H3 -19.92 dBc, PAE 24.65 % | -22.7, -18.2 |
+  | tt with cap high, 900 MHz (crossed) | 0 | PAE 23.15 %, H2 -46.0 dBc | |
+  The trim turns ss_hot's PAE misses at 700 and 900 MHz and the cold fast corner's H3 into passes; PAE
+  at 1200 MHz at ss_hot and ff_hot, and H3 at tt cold 700 MHz, still miss (the trimmed network at 1200
+  MHz loses to its switched f steps and its off a and b steps what the fixed MIM did not).
+
+## 39. The MIM monitor in the decks that co-simulate the sequencer
+- Failed (sim wake tt/900): "This VVP simulation has already run and can not be reused", then the
+  co-simulator's port counts read 0: the monitor's AC run started Icarus's VVP, and after reset the
+  deck's own run could not start it again.
+- Fix: those decks (wake, wake_long, sleep, sleep_late) include benches/inc/trim_cosim.spice, which tells
+  trim.spice to read the unit's capacitance from the kit's capacitor instance (set at load from the
+  corner's parameters) in place of the AC run: 1.81805 pF at tt against the AC run's 1.8198 pF, under
+  0.1 %, far inside a code step; the same table then maps it. A tiny deck with the co-simulated sequencer
+  and a reset before any analysis ran clean and latched code 7 on tune.
+
+## 40. The fault stage's time, and the power-down edge alone
+- Failed (the clean-clone CI run of step 4): 87 minutes, of which the fault stage took 51: the keeper
+  fault (bias_keepers_dropped) reran jfwd_wake, fifteen wake runs of about 10 minutes each.
+- Fix: benches/pdn.sp, the power-down edge alone from full drive (all enables fall together as the
+  sequencer's reset does; 120 cycles of f0 on, 200 ns after), with row jfwd_pdn (at most 0.4 V, every
+  band, the five corners) and the keeper fault aimed at it. sim pdn ff_cold/1200: 0.338 V; on a copy with
+  the fault's patch: 0.501 V (caught). The wake rows stay; jfwd_wake still covers the edge inside the
+  whole sequence.
