@@ -22,8 +22,10 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
                      last stage  vgb   vcas          |    )||(       to vss, [bank_sec] across it)
                                  |      |           vss
                               [bias_gen]  vgb (replica mirror), vcas, vsoff 0.7 vdd
+                                            [trim_pri] beside bank_pri, [trim_sec] beside bank_sec
                                  |
-   en, band[1:0], clk --[seq]--[lvl_shift x 6]--> bias_en fc cas_en drv_en bank_a bank_b
+   en, band[1:0], tune[2:0], clk --[seq]--[lvl_shift x 15]--> bias_en fc cas_en drv_en bank_a bank_b,
+                                                       tf[2:0] ta[2:0] tb[2:0] (the trim steps)
         (vddd 1.8 V)    active <--
 ```
 
@@ -36,13 +38,28 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 | vss | ground | - | |
 | en | in | vddd | enable; low = power-down (the sequencer resets asynchronously) |
 | band[1:0] | in | vddd | 00 = 700 MHz, 01 = 900 MHz, 10 = 1200 MHz, 11 reserved (acts as 10) |
+| tune[2:0] | in | vddd | the MIM trim code, set per die from production's MIM monitor (table below); latched with the band in IDLE and LOAD, never applied while active |
 | clk | in | vddd | the chip's 32 MHz crystal reference, the sequencer's clock |
 | active | out | vddd | high from BIAS through ON; the band is never applied while it is high |
 
 ## Operating conditions and conditions of use
 
 - vdd 3.0 to 3.6 V, vddd 1.8 V +-10 %, -40 to 105 C; clk 32 MHz.
-- band[1:0] stable from en rising until active rises; a band written together with en is taken.
+- band[1:0] and tune[2:0] stable from en rising until active rises; a code written together with en
+  is taken.
+- tune[2:0] from production's MIM monitor: one cap_mim_m3_1 unit of 30 x 30 um measured at test, mapped
+  by this table (the design notes, "The MIM trim"; every bench of this datasheet measures such a unit at
+  its corner first and sets the code by the same table):
+
+  | code | monitor C (pF) | code | monitor C (pF) |
+  |---|---|---|---|
+  | 0 | above 1.9968 | 4 | 1.7305 - 1.7888 |
+  | 1 | 1.9212 - 1.9968 | 5 | 1.6766 - 1.7305 |
+  | 2 | 1.8521 - 1.9212 | 6 | 1.6267 - 1.6766 |
+  | 3 | 1.7888 - 1.8521 | 7 | 1.6267 and below |
+
+  Each code adds about 3.4 % of the banks' nominal MIM; code 3 is the typical die's (1.818 pF), the
+  kit's cap_high corner reads 2.040 pF (code 0) and cap_low 1.608 pF (code 7).
 - en low while vddd rises (the bank flops have no reset).
 - Wake-up: IDLE, LOAD (2 cycles), BIAS (6), CASC (4), ON, after a 2-3 cycle synchroniser: drv_en
   about 440-470 ns after en; the output envelope then settles within the 1 us budget.
