@@ -39,6 +39,14 @@ set ::portnum 0
 proc pin {name layer x1 y1 x2 y2} {
     tag $name $layer $x1 $y1 $x2 $y2
     port make [incr ::portnum]
+    set ::pidx($name) $::portnum
+}
+
+# One more label of a port already made (the same net, where the level above lands on it): it takes
+# the port's own index, so the port stays one.
+proc pinalso {name layer x1 y1 x2 y2} {
+    tag $name $layer $x1 $y1 $x2 $y2
+    port make $::pidx($name)
 }
 
 # A via of one type over a rectangle, with both its metals grown 0.1 um around it (enclosure rules).
@@ -49,6 +57,85 @@ proc via {type x1 y1 x2 y2} {
 }
 
 proc at {x y} { box values [g $x]um [g $y]um [g $x]um [g $y]um }
+
+# ---- High-current wiring (review R18; project issue "Step 5", item 1)
+#
+# Electromigration limits at 105 C. The kit's technology LEF (sky130_fd_sc_hd, nom corner, layers met1
+# to met5 and their vias) gives each limit at Tj = 90 C only and says nothing of other temperatures:
+#   met1, met2  2.8 mA/um average (DC), 6.1 mA/um rms      mcon 0.36 mA, via(1) 0.29 mA a cut (DC)
+#   met3, met4  6.8 mA/um DC, 14.9 mA/um rms               via2, via3 0.48 mA a cut (DC)
+#   met5        10.17 mA/um DC, 22.34 mA/um rms            via4 2.49 mA a cut (DC)
+# Derating to 105 C (done here, not the kit's): Black's law for the same lifetime, with an activation
+# energy of 0.9 eV and a current exponent of 2 (aluminium), gives exp(0.9 eV / (2 k) (1/378.15 K -
+# 1/363.15 K)) = 0.565. It is applied to the rms limits too (conservative: those are heating limits)
+# and each via's DC limit is applied to its rms current (the LEF has no rms figure for a cut):
+#   met1, met2  1.58 mA/um DC, 3.45 mA/um rms              via(1) 0.164 mA a cut
+#   met3, met4  3.84 mA/um DC, 8.42 mA/um rms              via2, via3 0.271 mA a cut
+#   met5        5.75 mA/um DC, 12.6 mA/um rms              via4 1.41 mA a cut
+# Currents (worst corner): two runs of the pa bench on the extracted core of 71dbf00 with 0 V probes
+# added in a scratch copy at each cell's ports (not committed):
+#   run P700:  signoff sim signoff/mirrortank.toml pa --corner ff_cold --at band=700 --at temp=-40
+#              --at vdd=3.6 --samples 0 -j 1 (both bits on, the largest bank currents)
+#   run P1200: the same at band=1200 (both bits off; the largest gate-drive current)
+#   pa_cell    drain 71.8 mA DC, 110.0 mA rms; sources 71.8 mA DC, 106.0 mA rms (P700);
+#              drv (the gate's feed through Cc) 34.6 mA rms (P1200), 1.4 mA rms at P700's 700 MHz
+#   bank_pri   drain 108.6 mA rms, vss 108.2 mA rms (P700); 75.4 / 39.2 mA rms (P1200)
+#   bank_sec   out 252.4 mA rms, vss 252.1 mA rms (P700); 179.0 / 178.7 mA rms (P1200, Cf and the off
+#              sections' displacement current)
+# Per section (P700, split by the sections' capacitance, not probed): bank_pri Cf 12, bit a 40, bit b
+# 56 mA rms; bank_sec Cf 41, bit a 86, bit b 125 mA rms; bank_sec's Cf return is sized for the whole
+# 179 mA of P1200 (an upper bound on its share).
+set ::EM {m1 {1.58 3.45} m2 {1.58 3.45} m3 {3.84 8.42} m4 {3.84 8.42} m5 {5.75 12.6}}
+set ::EMVIA {via1 0.164 via2 0.271 via3 0.271 via4 1.41}
+# Cut pitch of each via type in Magic's arrays (um); a rectangle a x b holds floor(a/p) floor(b/p).
+set ::VPITCH {via1 0.32 via2 0.4 via3 0.4 via4 1.6}
+proc cuts {type x1 y1 x2 y2} {
+    set p [dict get $::VPITCH $type]
+    return [expr {int(floor(($x2 - $x1) / $p + 1e-6)) * int(floor(($y2 - $y1) / $p + 1e-6))}]
+}
+
+# A stack of metals from lo up to hi (m2..m5) over one rectangle: every metal over the whole of it,
+# via2 and via3 arrays inset 0.15 um, the via4 array 0.4 um (its enclosures). Adds the cuts to
+# ::nvia(name,type) for the log's VIAS lines.
+proc upstack {name x1 y1 x2 y2 {lo m2} {hi m5}} {
+    set metals {m2 m3 m4 m5}
+    set vias {m2 via2 m3 via3 m4 via4}
+    set i1 [lsearch $metals $lo] ; set i2 [lsearch $metals $hi]
+    foreach m [lrange $metals $i1 $i2] { rect $m $x1 $y1 $x2 $y2 }
+    for {set i $i1} {$i < $i2} {incr i} {
+        set v [dict get $vias [lindex $metals $i]]
+        set in [expr {$v eq "via4" ? 0.4 : 0.15}]
+        rect $v [expr {$x1 + $in}] [expr {$y1 + $in}] [expr {$x2 - $in}] [expr {$y2 - $in}]
+        set n [cuts $v [expr {$x1 + $in}] [expr {$y1 + $in}] [expr {$x2 - $in}] [expr {$y2 - $in}]]
+        if {![info exists ::nvia($name,$v)]} { set ::nvia($name,$v) 0 }
+        incr ::nvia($name,$v) $n
+    }
+}
+
+# A via array of one type over a rectangle whose metals the caller has drawn; counted like upstack's.
+proc varray {name type x1 y1 x2 y2} {
+    rect $type $x1 $y1 $x2 $y2
+    if {![info exists ::nvia($name,$type)]} { set ::nvia($name,$type) 0 }
+    incr ::nvia($name,$type) [cuts $type $x1 $y1 $x2 $y2]
+}
+
+# The log's record of one high-current path: its current (mA, "dc" or "rms"), its narrowest metal
+# (layer and width, um) and its via counts, against the 105 C limits above.
+proc em {name ma kind layer width} {
+    set lim [lindex [dict get $::EM $layer] [expr {$kind eq "dc" ? 0 : 1}]]
+    set cap [expr {$lim * $width}]
+    set line [format "EM %s %.1f mA %s on %s %.2f um: limit %.1f mA" $name $ma $kind $layer $width $cap]
+    foreach v {via1 via2 via3 via4} {
+        if {[info exists ::nvia($name,$v)]} {
+            set vl [expr {$::nvia($name,$v) * [dict get $::EMVIA $v]}]
+            append line [format ", %s %d cuts (%.0f mA)" $v $::nvia($name,$v) $vl]
+            if {$vl < $ma} { append line " OVER" }
+        }
+    }
+    if {$cap < $ma} { append line " OVER" }
+    puts $line
+}
+
 
 # The generators draw at the origin of the cell being edited, so each distinct device is drawn once
 # in its own subcell (named after the leaf cell and its sizes) and placed with its origin at (x, y).
@@ -107,6 +194,19 @@ proc mim_column {x ys w l ytop} {
     set ylo [lindex [lsort -real $ys] 0]
     # a 6 um metal4 spine through the unit cells, over the top plates, up to the bar
     rect m4 [expr {$x - 3.73}] $ylo [expr {$x + 2.27}] $ytop
+}
+
+# via4 from a column's metal4 spine (mim_column) to a metal5 plane over the array, in the gaps
+# between its units only (Magic refuses a via4 over a unit's own metal4, the MIM cell's top plate):
+# the units (30 x l) at ys, the spine up to ybar. Counted under name.
+proc spine_vias {name x ys l ybar} {
+    set ys [lsort -real $ys]
+    set e [expr {$l / 2.0 + 0.14 + 0.5}]
+    for {set k 0} {$k < [llength $ys]} {incr k} {
+        set y1 [expr {[lindex $ys $k] + $e}]
+        set y2 [expr {$k + 1 < [llength $ys] ? [lindex $ys [expr {$k + 1}]] - $e : $ybar - 1.0}]
+        if {$y2 - $y1 >= 0.8} { varray $name via4 [expr {$x - 3.33}] $y1 [expr {$x + 1.87}] $y2 }
+    }
 }
 
 # ---------------------------------------------------------------------------------------------------
@@ -263,6 +363,7 @@ proc rpoly {x y w l} {
 proc pa_cell {} {
     global OUT
     set ::portnum 0
+    array unset ::nvia
     set ::top pa_cell
     load pa_cell
     stack 0 0 15 75
@@ -285,8 +386,50 @@ proc pa_cell {} {
     rect m3 40 -62.6 137.98 62.6
     rect m4 40.2 63.2 136.4 $ytop
 
-    # vgb: the left trunk's metal3 to Cc's bottom plane
+    # vgb: the gate's feed, 34.6 mA rms (run P1200; 1.4 mA at P700's 700 MHz). Cc's bottom plane
+    # (metal3) reaches the left gate trunk over its whole height (8.4 x 66.6 um of metal3: the current
+    # crosses 66.6 um, 560 mA rms at 105 C); the metal1 trunk is 5 um wide (17 mA rms at 105 C; it
+    # carries at most one gate bar's quarter, 8.7 mA, from the islands to the inner bars); it takes the
+    # metal3 through metal2 islands above and below the mid rails (via1 and via2 side by side, counted
+    # below) and at y0 (the stack's own via1 and via2).
     rect m3 -40 0.9 $::st(tl) 3.1
+    set tl $::st(tl)
+    set s [expr {15 + 1.93}]
+    set ya [expr {1.5 * $s}]
+    rect m1 [expr {$tl - 4}] [expr {-$ya - 7.5 - 0.39}] $tl [expr {$ya + 7.5 + 0.39}]
+    rect m3 -40 -33.3 [expr {$tl + 0.9}] 33.3
+    foreach sg {1 -1} {
+        set i1 [expr {$sg * ($ya - 0.3)}] ; set i2 [expr {$sg * ($ya + 7.8)}]
+        set y1 [expr {min($i1, $i2)}] ; set y2 [expr {max($i1, $i2)}]
+        rect m2 [expr {$tl - 3.8}] $y1 [expr {$tl + 0.9}] $y2
+        varray vgb via1 [expr {$tl - 3.6}] [expr {$y1 + 0.2}] [expr {$tl - 1.6}] [expr {$y2 - 0.2}]
+        varray vgb via2 [expr {$tl - 1.3}] [expr {$y1 + 0.2}] [expr {$tl + 0.7}] [expr {$y2 - 0.2}]
+    }
+    em vgb 34.6 rms m3 66.6
+    em vgb_trunk 8.7 rms m1 5
+    # The gate bars themselves are the generator's: metal1 0.23 um, about 60 um long, four to a device
+    # (above and below each row), each fed from the left trunk only: 8.7 mA rms at the trunk's end
+    # against 0.8 mA rms for 0.23 um of metal1 at 105 C. Not met (see the step's report).
+
+    # drain: the centre rail's metal3 band (15.2 x 60.3 um) with metal4 and a metal5 pad over it
+    # through via3 and via4 arrays. 71.8 mA DC, 110.0 mA rms (P700): 15.2 um each of metal3 and
+    # metal4 (117 mA DC, 256 mA rms at 105 C) and of metal5 (87 mA DC, 192 mA rms).
+    upstack drain [expr {$::st(xl) + 0.3}] -7.6 [expr {$::st(xr) - 0.3}] 7.6 m3 m5
+    em drain 71.8 dc m3 30.4
+
+    # sources: the outer rails (vss, 7.9 x 66 um of metal2 each) up through via stacks over their whole
+    # length into a metal5 plane over and beside the stack (top, bottom, and a joint on the right),
+    # which reaches the cell's top and bottom edges, where vss is labelled. 71.8 mA DC, 106.0 mA rms
+    # (P700), half a rail: each rail's current rises where it enters the rail; the plane's 70 um of
+    # metal5 carries 400 mA DC at 105 C.
+    foreach sg {1 -1} {
+        set i1 [expr {$sg * ($ya + 0.9)}] ; set i2 [expr {$sg * ($::st(top) - 0.3)}]
+        upstack pa_src [expr {$::st(xl) + 0.3}] [expr {min($i1, $i2)}] [expr {$::st(or2) - 0.3}] [expr {max($i1, $i2)}]
+    }
+    rect m5 -31 26.0 39.5 66.2
+    rect m5 -31 -62.6 39.5 -26.0
+    rect m5 37 -62.6 39.5 66.2
+    em pa_src 71.8 dc m5 70
     # vcas: the right trunk's metal3 up through via3 to metal4, to Cd's first column
     rect m3 $::st(tr) -1.1 [expr {$::st(tr) + 1}] 4.6
     via via3 [expr {$::st(tr) + 0.1}] 2.5 [expr {$::st(tr) + 0.9}] 4.5
@@ -302,6 +445,9 @@ proc pa_cell {} {
     pin vcas m1 [expr {$::st(tr) + 0.1}] -10 [expr {$::st(tr) + 0.9}] -6
     pin vss m2 [expr {$::st(or) + 0.1}] -20 [expr {$::st(or2) - 0.1}] -12
     tag mid m2 [expr {$::st(ml) + 0.1}] -4 [expr {$::st(ml) + 2.4}] 4
+    pinalso drain m5 -10 -2 10 2
+    pinalso vss m5 -20 64.2 20 66.2
+    pinalso vss m5 -20 -62.6 20 -60.6
 
     save_cell pa_cell
 }
@@ -316,6 +462,7 @@ proc pa_cell {} {
 # the nfet row of the local buffers, the pfet row, the vdd bus.
 proc bank_pri {} {
     set ::portnum 0
+    array unset ::nvia
     set ::top bank_pri
     load bank_pri
     set pitch 33.06
@@ -324,37 +471,76 @@ proc bank_pri {} {
     set ca [list $pitch [expr {2 * $pitch}]]
     set cb [list [expr {3 * $pitch}] [expr {4 * $pitch}] [expr {5 * $pitch}]]
     set ytop 19.5
-    foreach x $cf { mim_column $x {0} 30 17.8 $ytop }
-    foreach x $ca { mim_column $x {0} 30 28.8 $ytop }
-    foreach x $cb { mim_column $x {0} 30 27 $ytop }
-    rect m4 -15.7 16.5 [expr {5 * $pitch + 14.2}] $ytop
-    rect m3 [expr {[lindex $ca 0] - 15.93}] -13.805 [expr {[lindex $ca end] + 15.93}] 13.805
-    rect m3 [expr {[lindex $cb 0] - 15.93}] -13.75 [expr {[lindex $cb end] + 15.93}] 13.75
+    # MIM lengths of the schematic (cells/bank_pri.spice, step 5's re-centred sections), w 30
+    set lf 16.16 ; set la 26.15 ; set lb 24.51
+    foreach x $cf { mim_column $x {0} 30 $lf $ytop }
+    foreach x $ca { mim_column $x {0} 30 $la $ytop }
+    foreach x $cb { mim_column $x {0} 30 $lb $ytop }
+    # the top-plate bar (drain): from 0.5 um above the units (l/2 + 0.14) up to ytop
+    set ybar [expr {max($lf, $la, $lb) / 2.0 + 0.64}]
+    rect m4 -15.7 $ybar [expr {5 * $pitch + 14.2}] $ytop
+    # bottom-plate planes over +-15.2 (any l up to 30), so the centre rails' straps always meet them
+    rect m3 [expr {[lindex $ca 0] - 15.93}] -15.2 [expr {[lindex $ca end] + 15.93}] 15.2
+    rect m3 [expr {[lindex $cb 0] - 15.93}] -15.2 [expr {[lindex $cb end] + 15.93}] 15.2
 
-    # buses and rows
+    # drain: a metal5 plane over the array (195 um wide), on the bar through via4 along all of it and
+    # on the spines above the units. Current 108.6 mA rms (run P700; 75.4 at P1200): metal5 195 um
+    # carries 2460 mA rms at 105 C, the bar's via4 (3 rows) 512 mA; a spine carries one unit, at most
+    # 19 mA rms (a third of bit b's 56 mA), against 50 mA rms for 6 um of metal4.
+    rect m5 -15.7 -13 [expr {5 * $pitch + 14.2}] $ytop
+    foreach x $cf { spine_vias drain $x {0} $lf $ybar }
+    foreach x $ca { spine_vias drain $x {0} $la $ybar }
+    foreach x $cb { spine_vias drain $x {0} $lb $ybar }
+    varray drain via4 -15.3 [expr {$ybar + 0.4}] [expr {5 * $pitch + 13.8}] [expr {$ytop - 0.4}]
+    em drain 108.6 rms m5 195
+
+    # buses and rows; the vss bus (metal2) is 6.2 um: the switches' returns no longer run along it
     set y0 -50
-    set vss1 -86.16 ; set vss2 -84.16
+    set vss1 -86.16 ; set vss2 -80
     set yn -99 ; set yp -105
     set vdd1 -122 ; set vdd2 -120
     set xmin -16 ; set xmax 182
     rect m2 $xmin $vss1 $xmax $vss2
     rect m2 $xmin $vdd1 $xmax $vdd2
 
-    # Cf's bottom plate (the unit's own metal3) down to vss
-    rect m3 -5 -3 5 [expr {$vss2 - 0.1}]
-    via via2 -4 [expr {$vss1 + 0.2}] 4 [expr {$vss2 - 0.2}]
+    # vss: a metal5 plane over the stacks, the bus and the buffers (198 x 106 um), fed by the via
+    # stacks below, with labels at the left, right and bottom edges. It carries the bank's return,
+    # 108.2 mA rms (P700): 198 um of metal5, 2490 mA rms at 105 C.
+    rect m5 $xmin $vdd1 $xmax -16.14
+
+    # Cf's bottom plate (the unit's own metal3) down a 10 um metal3 strap to the bus, and through a
+    # via3/via4 stack into the vss plane. 12 mA rms (P700, by capacitance); at most the bank's 39.2 mA
+    # rms of P1200: 10 um of metal3 carries 84 mA rms at 105 C.
+    rect m3 -5 -3 5 [expr {$vss1 + 0.3}]
+    upstack cf_ret -4.7 -45 4.7 -20 m3 m5
+    em cf_ret 39.2 rms m3 10
 
     # bit a: stack, pull-up, buffers
     bit_pri a [expr {1.5 * $pitch}] 15 48 20.5 5 40 $y0 $yn $yp $vss1 $vss2 $vdd1 $vdd2
     # bit b: 144 fingers of 14.9 um (2145.6 um against the schematic's 2145)
     bit_pri b [expr {4 * $pitch}] 14.9 72 86 80 112 $y0 $yn $yp $vss1 $vss2 $vdd1 $vdd2
+    # each bit's section current (P700, by capacitance: a 40, b 56 mA rms) rises from the centre rail
+    # in its 10 um metal3 strap (84 mA rms at 105 C); its lower device's sources reach the vss plane
+    # through the stacks on both outer rails (half each: 20 and 28 mA rms), which cover each rail but
+    # for the strap's 10.8 um gap, so the current rises where it enters the rail (metal2 carries it
+    # at most 5.4 um sideways); the stacks' pads are 7.5 um of metal3 and metal4 (63 mA rms at 105 C).
+    em a_src 20 rms m3 7.5
+    em b_src 28 rms m3 7.5
+    # the bus's stacks between the bits, clear of the resistor, gate and Cf lines' metal3
+    foreach sg {{-15.5 19.55} {21.45 27.3} {71.9 85.05} {86.95 100.45} {164.0 181.5}} {
+        upstack bus [lindex $sg 0] [expr {$vss1 + 0.3}] [lindex $sg 1] [expr {$vss2 - 0.3}]
+    }
 
-    # ports (schematic order: drain a b vdd vss)
+    # ports (schematic order: drain a b vdd vss); drain and vss also on metal5 along the edges
     pin drain m4 40 17 60 19
     pin a m1 [expr {$::inv1(a) + 0.1}] [expr {$yp - 1}] [expr {$::inv1(a) + 0.9}] [expr {$yp - 0.2}]
     pin b m1 [expr {$::inv1(b) + 0.1}] [expr {$yp - 1}] [expr {$::inv1(b) + 0.9}] [expr {$yp - 0.2}]
     pin vdd m2 [expr {$xmin + 1}] [expr {$vdd1 + 0.2}] [expr {$xmin + 10}] [expr {$vdd2 - 0.2}]
     pin vss m2 [expr {$xmin + 1}] [expr {$vss1 + 0.2}] [expr {$xmin + 10}] [expr {$vss2 - 0.2}]
+    foreach x {-10 75 160} { pinalso drain m5 $x [expr {$ytop - 2}] [expr {$x + 15}] $ytop }
+    pinalso vss m5 $xmin -60 [expr {$xmin + 2.5}] -40
+    pinalso vss m5 [expr {$xmax - 2.5}] -60 $xmax -40
+    pinalso vss m5 80 $vdd1 100 [expr {$vdd1 + 2}]
 
     save_cell bank_pri
 }
@@ -365,6 +551,13 @@ proc bit_pri {n xs w nf xr x1 x2 y0 yn yp vss1 vss2 vdd1 vdd2} {
     stack $xs $y0 $w $nf
     # centre rail (x$n) up into the section's plane
     rect m3 [expr {$xs - 5}] $y0 [expr {$xs + 5}] -13
+    # the lower device's sources (outer rails) up to the metal5 vss plane: the top rail beside the
+    # centre rail's strap, the bottom rail over its whole width and down over the bus
+    set s [expr {$w + 1.93}]
+    set ya [expr {$y0 + 1.5 * $s}] ; set yb [expr {$y0 - 1.5 * $s}]
+    upstack ${n}_src [expr {$::st(xl) + 0.3}] [expr {$ya + 0.9}] [expr {$xs - 5.4}] [expr {$::st(top) - 0.3}]
+    upstack ${n}_src [expr {$xs + 5.4}] [expr {$ya + 0.9}] [expr {$::st(xr) - 0.3}] [expr {$::st(top) - 0.3}]
+    upstack ${n}_src [expr {$::st(xl) + 0.3}] [expr {$vss1 + 0.3}] [expr {$::st(xr) - 0.3}] [expr {$yb - 0.9}]
     tag x$n m3 [expr {$xs - 4}] [expr {$y0 + 12}] [expr {$xs + 4}] [expr {$y0 + 14}]
     tag y$n m2 [expr {$::st(ml) + 0.1}] [expr {$y0 - 4}] [expr {$::st(ml) + 2.4}] [expr {$y0 + 4}]
     # outer rails down to the vss bus
@@ -403,7 +596,7 @@ proc bit_pri {n xs w nf xr x1 x2 y0 yn yp vss1 vss2 vdd1 vdd2} {
 # to a metal3 strap (x0 + sx1 .. x0 + sx2, drawn by the caller down to ::sw(dlow)). The gate bars run
 # to a metal1 trunk on the left, which rises by via1, via2, via3 to metal4 above the top ring
 # (::sw(g4x), ::sw(g4y): the metal4 pad's corner). Sets ::sw(...) for the caller.
-proc swrows {x0 ytop w nf R sx1 sx2} {
+proc swrows {x0 ytop w nf R sx1 sx2 {name sw} {segs {}}} {
     set s [expr {$w + 1.93}]
     set h [expr {$w / 2.0}]
     set hx [expr {$nf / 2.0 * $::PITCH + 0.815}]
@@ -435,10 +628,18 @@ proc swrows {x0 ytop w nf R sx1 sx2} {
         if {$j % 2 == 0} {
             rect m2 $xl $y1 $or2 $y2
             ring_vias $x0 $nf $yj
+            # source rail: up to the metal5 vss plane through via stacks beside the drain strap
+            # (segs: x ranges clear of the strap's metal3 and the gate line's metal4)
+            foreach sg $segs {
+                upstack ${name}_src [lindex $sg 0] [expr {$y1 + 0.3}] [lindex $sg 1] [expr {$y2 - 0.3}]
+            }
         } else {
             set y1 [expr {$yj - 3}] ; set y2 [expr {$yj + 3}]
             rect m2 $xl $y1 $xr $y2
-            rect via2 [expr {$x0 + $sx1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x0 + $sx2 - 0.4}] [expr {$y2 - 0.4}]
+            # drain rail: metal3 over its whole length, with via2 along it, so the strap's current
+            # spreads along metal2 and metal3 together
+            rect m3 $xl $y1 $xr $y2
+            varray ${name}_drn via2 [expr {$xl + 0.4}] [expr {$y1 + 0.4}] [expr {$xr - 0.4}] [expr {$y2 - 0.4}]
             set dlow $y1
         }
     }
@@ -458,49 +659,100 @@ proc swrows {x0 ytop w nf R sx1 sx2} {
 
 # ---------------------------------------------------------------------------------------------------
 # bank_sec: MIM units in three rows (y = 0, 31.6, 63.2) and seven columns (33.06 um): Cf (4 units
-# 30 x 20.2, two columns of two), Ca (6 units 30 x 28.15, two columns of three), Cb (9 units
-# 30 x 27.3, three columns of three); each section's units alike and of the schematic's size. Top
-# plates (out) join in a metal4 bar above; each section's bottom plates share a metal3 plane. Under
-# Ca and Cb stand their switches (XSa: 4 rows of 106 fingers of 15.09 um = 6398 um against 6400;
-# XSb: 6 rows of 106 of 15.02 um = 9553 um against 9552), each drain strap rising into its section's
-# plane. Below them the vss bus, the nfet row, the pfet row and the vdd bus of the buffers and of the
-# off-node inverters (whose pfets, 11 fingers of 15 um, share a metal3 vsoff line at their sources);
-# each off-node resistor (res_high_po 1.41 x 8.3) stands between its section and its inverter.
+# 30 x lf, two columns of two), Ca (6 units 30 x la, two columns of three), Cb (9 units 30 x lb, three
+# columns of three); each section's units alike and of the schematic's size (lf, la, lb below: a change
+# of l re-flows the drawing, since each section's metal3 plane covers any l up to 30 at this pitch).
+# Top plates (out) join in metal4 spines and a bar above, and in a metal5 plane over the whole array;
+# each section's bottom plates share a metal3 plane. Under Ca and Cb stand their switches (XSa: 4
+# rows of 106 fingers of 15.09 um = 6398 um against 6400; XSb: 6 rows of 106 of 15.02 um = 9553 um
+# against 9552), each drain strap rising into its section's plane; their source rails rise through
+# via stacks into a metal5 vss plane that covers the switches, the bus and the buffers. Below the
+# switches the vss bus, the nfet row, the pfet row and the vdd bus of the buffers and of the off-node
+# inverters (whose pfets, 11 fingers of 15 um, share a metal3 vsoff line at their sources); each
+# off-node resistor (res_high_po 1.41 x 8.3) stands between its section and its inverter.
 proc bank_sec {} {
     set ::portnum 0
+    array unset ::nvia
     set ::top bank_sec
     load bank_sec
     set p 33.06
     set ytop 83
-    foreach x [list 0 $p] { mim_column $x {0 31.6} 30 20.2 $ytop }
-    foreach x [list [expr {2 * $p}] [expr {3 * $p}]] { mim_column $x {0 31.6 63.2} 30 28.15 $ytop }
-    foreach x [list [expr {4 * $p}] [expr {5 * $p}] [expr {6 * $p}]] { mim_column $x {0 31.6 63.2} 30 27.3 $ytop }
-    rect m4 -15.7 [expr {$ytop - 3}] [expr {6 * $p + 14.2}] $ytop
-    rect m3 -15.93 -15.115 [expr {$p + 15.93}] 46.715
-    rect m3 [expr {2 * $p - 15.93}] -14.195 [expr {3 * $p + 15.93}] 77.395
-    rect m3 [expr {4 * $p - 15.93}] -14.09 [expr {6 * $p + 15.93}] 77.29
+    # MIM lengths of the schematic (cells/bank_sec.spice, step 5's re-centred sections), w 30
+    set lf 18.34 ; set la 25.56 ; set lb 24.79
+    foreach x [list 0 $p] { mim_column $x {0 31.6} 30 $lf $ytop }
+    foreach x [list [expr {2 * $p}] [expr {3 * $p}]] { mim_column $x {0 31.6 63.2} 30 $la $ytop }
+    foreach x [list [expr {4 * $p}] [expr {5 * $p}] [expr {6 * $p}]] { mim_column $x {0 31.6 63.2} 30 $lb $ytop }
+    # the top-plate bar: from 0.5 um above the top row's units (l/2 + 0.14) up to ytop
+    set ybar [expr {63.2 + max($la, $lb) / 2.0 + 0.64}]
+    rect m4 -15.7 $ybar [expr {6 * $p + 14.2}] $ytop
+    # bottom-plate planes: each unit's own metal3 reaches l/2 + 0.2 about its centre; the planes span
+    # +-15.2 (l up to 30), so the straps below always meet them
+    rect m3 -15.93 -15.2 [expr {$p + 15.93}] [expr {31.6 + 15.2}]
+    rect m3 [expr {2 * $p - 15.93}] -15.2 [expr {3 * $p + 15.93}] [expr {63.2 + 15.2}]
+    rect m3 [expr {4 * $p - 15.93}] -15.2 [expr {6 * $p + 15.93}] [expr {63.2 + 15.2}]
 
-    set vss1 -123.3 ; set vss2 -121.3
+    # out: a metal5 plane over the array (228 um wide, 86 um long), on the 5.7 um metal4 bar above
+    # the units (via4 along all of it, 426 cuts) and on each column's 6 um metal4 spine (via4 in the
+    # gaps between units). Current 252.4 mA rms (run P700): metal5 228 um carries 2870 mA rms at
+    # 105 C; via4 in all 1210 cuts, 1706 mA; a spine carries its column (3 units of Ca or Cb) up to the
+    # bar, 43 mA rms (P700), against 50 mA rms for 6 um of metal4.
+    rect m5 -15.7 -3 [expr {6 * $p + 14.2}] $ytop
+    foreach x [list 0 $p] { spine_vias out $x {0 31.6} $lf $ybar }
+    foreach x [list [expr {2 * $p}] [expr {3 * $p}]] { spine_vias out $x {0 31.6 63.2} $la $ybar }
+    foreach x [list [expr {4 * $p}] [expr {5 * $p}] [expr {6 * $p}]] { spine_vias out $x {0 31.6 63.2} $lb $ybar }
+    varray out via4 -15.3 [expr {$ybar + 0.4}] [expr {6 * $p + 13.8}] [expr {$ytop - 0.4}]
+    em out 252.4 rms m5 228
+
+    # vss bus (metal2, now 9.3 um: it carries only the buffers' and the off inverters' currents) and
+    # the vdd bus
+    set vss1 -123.3 ; set vss2 -114
     set yn -140 ; set yp -146
     set vdd1 -165.5 ; set vdd2 -163.5
     set xmin -16 ; set xmax 215
     rect m2 $xmin $vss1 $xmax $vss2
     rect m2 $xmin $vdd1 $xmax $vdd2
-    # Cf's bottom plane to vss
-    rect m3 -12 -15 -4 [expr {$vss2 - 0.1}]
-    via via2 -11 [expr {$vss1 + 0.2}] -5 [expr {$vss2 - 0.2}]
 
-    # switches
-    swrows 55 -19 15.09 106 4 -3 17
+    # vss: a metal5 plane over the switches, the bus and the buffers (231 x 147 um), fed by every via
+    # stack below and brought out on labels at the left, right and bottom edges. It carries the
+    # bank's whole return, 252.1 mA rms (P700): 231 um of metal5, 2910 mA rms at 105 C.
+    rect m5 $xmin $vdd1 $xmax -18.7
+
+    # Cf's return: its bottom plane down a 23.5 um metal3 strap to the bus, and through a via3/via4
+    # stack (22.9 x 78 um) into the vss plane. Current: at most the whole 179.0 mA rms of run P1200
+    # (41 mA rms at P700); 23.5 um of metal3 carries 198 mA rms at 105 C.
+    rect m3 -15.5 $vss1 8 -15.2
+    upstack cf_ret -15.2 -100 7.7 -22 m3 m5
+    em cf_ret 179.0 rms m3 23.5
+
+    # switches. Segments of the source rails that take via stacks: clear of the drain strap's metal3
+    # (a: 52-72, b: 155.3-175.3) and of the gate lines' metal4 (x 30 and 150, from the buffers).
+    swrows 55 -19 15.09 106 4 -3 17 sa {{12.8 28.8} {31.2 51.4} {72.6 97.2}}
     rect m3 52 $::sw(dlow) 72 -13.5
     tag xa m3 53 [expr {$::sw(dlow) + 1}] 71 [expr {$::sw(dlow) + 3}]
     rect m2 $::sw(or) $vss2 $::sw(or2) [expr {$::sw(bot) + 0.1}]
     array set swa [array get ::sw]
-    swrows 165.3 -19 15.02 106 6 -10 10
+    # bit a, 86 mA rms (P700, by capacitance): the strap's 20 um of metal3 carries 168 mA rms; each of
+    # the two drain rails (half each, 43 mA rms) has 6 um of metal2 and 6 um of metal3 (71 mA rms
+    # together) and via2 along 84 um; the source rails rise through the stacks counted here, into the
+    # vss plane (the inner rail carries two rows' half, 43 mA rms: 15.2 um of metal2 there).
+    em sa_drn 86 rms m3 20
+    em sa_src 43 rms m2 15.2
+    swrows 165.3 -19 15.02 106 6 -10 10 sb {{123.1 148.8} {176.0 207.5}}
     rect m3 155.3 $::sw(dlow) 175.3 -13.5
     tag xb m3 156.3 [expr {$::sw(dlow) + 1}] 174.3 [expr {$::sw(dlow) + 3}]
     rect m2 $::sw(xl) $vss2 $::sw(or2) [expr {$::sw(bot) + 0.1}]
     array set swb [array get ::sw]
+    # bit b, 125 mA rms (P700, by capacitance): strap 20 um of metal3 (168 mA rms); three drain rails
+    # (42 mA rms each) of 6 um metal2 + 6 um metal3; two inner source rails of 15.1 um metal2.
+    em sb_drn 125 rms m3 20
+    em sb_src 42 rms m2 15.1
+
+    # the vss bus into the plane through via stacks, clear of the resistor lines' metal3 (x 60, 110)
+    # and the gate lines' metal4 (x 30, 150). It carries the buffers' currents (a few mA) and joins
+    # the switches' right trunks (metal2) to the plane.
+    foreach sg {{-15.5 28.8} {31.2 59.0} {61.0 109.0} {111.0 148.8} {151.2 214.7}} {
+        upstack bus [lindex $sg 0] [expr {$vss1 + 0.3}] [lindex $sg 1] [expr {$vss2 - 0.3}]
+    }
 
     # off-node resistors: a under its switch, into xa's strap; b between the switches, into Cb's plane
     # (rl: their length; rpoly's metal3 pads sit at y +- (rl/2 + 3 .. rl/2 + 4), each line ends mid-pad)
@@ -524,13 +776,17 @@ proc bank_sec {} {
     bits_sec b 125 150 110 $swb(g4x) $swb(g4y) $yn $yp $vss1 $vdd2 $ypsrc
     rect m3 59 [expr {$ypsrc - 0.5}] 111 [expr {$ypsrc + 0.5}]
 
-    # ports (schematic order: out a b vsoff vdd vss)
+    # ports (schematic order: out a b vsoff vdd vss); out and vss also on metal5 along the edges
     pin out m4 40 [expr {$ytop - 2.5}] 60 [expr {$ytop - 0.5}]
     pin a m1 [expr {$::inv1(a) + 0.1}] [expr {$yp - 1}] [expr {$::inv1(a) + 0.9}] [expr {$yp - 0.2}]
     pin b m1 [expr {$::inv1(b) + 0.1}] [expr {$yp - 1}] [expr {$::inv1(b) + 0.9}] [expr {$yp - 0.2}]
     pin vsoff m3 80 [expr {$ypsrc - 0.4}] 90 [expr {$ypsrc + 0.4}]
     pin vdd m2 [expr {$xmin + 1}] [expr {$vdd1 + 0.2}] [expr {$xmin + 10}] [expr {$vdd2 - 0.2}]
     pin vss m2 [expr {$xmin + 1}] [expr {$vss1 + 0.2}] [expr {$xmin + 10}] [expr {$vss2 - 0.2}]
+    foreach x {-10 90 190} { pinalso out m5 $x [expr {$ytop - 2}] [expr {$x + 20}] $ytop }
+    pinalso vss m5 $xmin -70 [expr {$xmin + 2.5}] -50
+    pinalso vss m5 [expr {$xmax - 2.5}] -70 $xmax -50
+    pinalso vss m5 90 $vdd1 110 [expr {$vdd1 + 2}]
 
     save_cell bank_sec
 }
