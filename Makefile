@@ -7,6 +7,7 @@
 #   make network the output network's equations: bank values, zero and poles, for each band
 #   make layout  the drawn core (pa_cell, bank_pri, bank_sec) from layout/core.tcl into build/gds/ (Magic)
 #   make extracted  the core's netlists that the benches simulate (build/extracted/merged/)
+#   make core-sch  the renamed schematic copies that the core's loss bench needs (build/core_sch.spice)
 #   make core-png  the picture of the drawn core (doc/img/core.png, tools/core_png.py with KLayout's module)
 #   make model-records  the real-number model's burst train and output power against supply (Icarus),
 #                with the committed parameter sets (model/tt), into build/model-records/
@@ -18,7 +19,7 @@ PYTHON ?= python3
 CONFIG := signoff/mirrortank.toml
 CELLS := cells/mirrortank.spice $(filter-out cells/mirrortank.spice,$(sort $(wildcard cells/*.spice)))
 
-.PHONY: all tt seq layout extracted probes network plots test pytest signoff signoff-core signoff-both core-png pending clean model-records model-set
+.PHONY: all tt seq layout core-sch extracted probes network plots test pytest signoff signoff-core signoff-both core-png pending clean model-records model-set
 
 all: tt
 
@@ -36,17 +37,24 @@ layout:
 	@for c in $(LAYOUT_CELLS); do test -s build/gds/$$c.gds || { tail -n 20 build/layout.log; echo "layout: build/gds/$$c.gds was not written" >&2; exit 1; }; done
 	@grep -E "^CELL " build/layout.log
 
-# Magic's extraction of the drawn core (signoff extract, with capacitance, on signoff/core.toml, which
-# names no netlist of its own), then each cell's parallel fingers merged into one instance with m
+# Magic's extraction of the drawn core (signoff extract, with capacitance, on signoff/core_extract.toml,
+# which names no netlist of its own; signoff/core.toml extracts with resistance for its own rows), then
+# each cell's parallel fingers merged into one instance with m
 # (tools/merge_fingers.py): the same devices and every capacitance, simulated some 14 times faster
 # (sim pa tt/900: 75 s against 17.5 min, figures within 0.01 dB). signoff/mirrortank.toml simulates these.
 extracted: layout
 	rm -rf build/extracted/magic build/extracted/merged
-	signoff extract signoff/core.toml $(LAYOUT_CELLS) --to build/extracted/magic
+	signoff extract signoff/core_extract.toml $(LAYOUT_CELLS) --to build/extracted/magic
 	@mkdir -p build/extracted/merged
 	for c in $(LAYOUT_CELLS); do $(PYTHON) tools/merge_fingers.py build/extracted/magic/$$c.spice build/extracted/merged/$$c.spice || exit 1; done
 
 seq: build/seq.vvp
+
+# Renamed copies of the drawn cells' schematics (CELL_sch, tools/sch_copy.py), which the core's loss
+# bench (benches/loss_core.sp) simulates beside the extracted cells. Always rewritten: it is cheap.
+CORE_SCH_CELLS := pa_cell bank_pri bank_sec
+core-sch:
+	$(PYTHON) tools/sch_copy.py build/core_sch.spice $(CORE_SCH_CELLS)
 
 # Pout, PAE, H2, H3 (and the rest of what pa prints) at tt in each band. A failed sim fails make.
 tt: seq extracted
@@ -107,7 +115,7 @@ signoff: seq extracted
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0
 
 # The drawn core on its own: DRC, LVS, extraction and its row (signoff/core.toml), judged the same way.
-signoff-core: layout
+signoff-core: layout core-sch
 	signoff run signoff/core.toml 2>&1 | tee build/signoff-core.log; test $${PIPESTATUS[0]} -eq 0
 
 pending:
@@ -117,7 +125,7 @@ pending:
 # make test runs the two sign-off runs side by side (the drawn core's run is short and fits beside the
 # macro's long wake runs), each into its own log, and prints both logs when both have ended: the macro's
 # verdict, then the core's. It fails if either run exits non-zero.
-signoff-both: seq extracted
+signoff-both: seq extracted core-sch
 	@rm -f build/signoff.rc build/signoff-core.rc
 	@( signoff run $(CONFIG) > build/signoff.log 2>&1; echo $$? > build/signoff.rc ) & \
 	 ( signoff run signoff/core.toml > build/signoff-core.log 2>&1; echo $$? > build/signoff-core.rc ) & \

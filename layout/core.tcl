@@ -94,6 +94,29 @@ proc cuts {type x1 y1 x2 y2} {
     return [expr {int(floor(($x2 - $x1) / $p + 1e-6)) * int(floor(($y2 - $y1) / $p + 1e-6))}]
 }
 
+# A via array as tiles of at most ::VTILE um a side, 0.4 um apart (via4: 0.8 um), not one area: Magic's
+# resistance extraction gives each via area one node at its centre, so one long array would send its
+# current along the metal below to that centre (seen: 0.23 ohm of metal2 to the middle of a 44 um
+# via2 area under bank_sec's vss label). Returns the cuts drawn.
+set ::VTILE 4.0
+proc vtiles {type x1 y1 x2 y2} {
+    set gap [expr {$type eq "via4" ? 0.8 : 0.4}]
+    set t [expr {$type eq "via4" ? 4.8 : $::VTILE}]
+    set nx [expr {max(1, int(ceil(($x2 - $x1 + $gap) / ($t + $gap))))}]
+    set ny [expr {max(1, int(ceil(($y2 - $y1 + $gap) / ($t + $gap))))}]
+    set wx [expr {($x2 - $x1 - ($nx - 1) * $gap) / $nx}]
+    set wy [expr {($y2 - $y1 - ($ny - 1) * $gap) / $ny}]
+    set n 0
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set a1 [expr {$x1 + $i * ($wx + $gap)}] ; set b1 [expr {$y1 + $j * ($wy + $gap)}]
+            rect $type $a1 $b1 [expr {$a1 + $wx}] [expr {$b1 + $wy}]
+            incr n [cuts $type $a1 $b1 [expr {$a1 + $wx}] [expr {$b1 + $wy}]]
+        }
+    }
+    return $n
+}
+
 # A stack of metals from lo up to hi (m2..m5) over one rectangle: every metal over the whole of it,
 # via2 and via3 arrays inset 0.15 um, the via4 array 0.4 um (its enclosures). Adds the cuts to
 # ::nvia(name,type) for the log's VIAS lines.
@@ -105,8 +128,7 @@ proc upstack {name x1 y1 x2 y2 {lo m2} {hi m5}} {
     for {set i $i1} {$i < $i2} {incr i} {
         set v [dict get $vias [lindex $metals $i]]
         set in [expr {$v eq "via4" ? 0.4 : 0.15}]
-        rect $v [expr {$x1 + $in}] [expr {$y1 + $in}] [expr {$x2 - $in}] [expr {$y2 - $in}]
-        set n [cuts $v [expr {$x1 + $in}] [expr {$y1 + $in}] [expr {$x2 - $in}] [expr {$y2 - $in}]]
+        set n [vtiles $v [expr {$x1 + $in}] [expr {$y1 + $in}] [expr {$x2 - $in}] [expr {$y2 - $in}]]
         if {![info exists ::nvia($name,$v)]} { set ::nvia($name,$v) 0 }
         incr ::nvia($name,$v) $n
     }
@@ -114,9 +136,9 @@ proc upstack {name x1 y1 x2 y2 {lo m2} {hi m5}} {
 
 # A via array of one type over a rectangle whose metals the caller has drawn; counted like upstack's.
 proc varray {name type x1 y1 x2 y2} {
-    rect $type $x1 $y1 $x2 $y2
+    set n [vtiles $type $x1 $y1 $x2 $y2]
     if {![info exists ::nvia($name,$type)]} { set ::nvia($name,$type) 0 }
-    incr ::nvia($name,$type) [cuts $type $x1 $y1 $x2 $y2]
+    incr ::nvia($name,$type) $n
 }
 
 # The log's record of one high-current path: its current (mA, "dc" or "rms"), its narrowest metal
@@ -498,13 +520,17 @@ proc bank_pri {} {
     set y0 -50
     set vss1 -86.16 ; set vss2 -80
     set yn -99 ; set yp -105
-    set vdd1 -122 ; set vdd2 -120
+    set vdd1 -135 ; set vdd2 -120
     set xmin -16 ; set xmax 182
     rect m2 $xmin $vss1 $xmax $vss2
+    # the vdd bus: 15 um of metal2, metal3 and metal4 through via2 and via3 (it feeds the switches'
+    # upper gates, see bit_pri; 36 mA rms at P1200, by the drain and vss currents' difference)
     rect m2 $xmin $vdd1 $xmax $vdd2
+    upstack vdd [expr {$xmin + 0.3}] [expr {$vdd1 + 0.3}] [expr {$xmax - 0.3}] [expr {$vdd2 - 0.5}] m2 m4
+    em vdd 36 rms m3 14.2
 
     # vss: a metal5 plane over the stacks, the bus and the buffers (198 x 106 um), fed by the via
-    # stacks below, with labels at the left, right and bottom edges. It carries the bank's return,
+    # stacks below, with labels along the bottom edge. It carries the bank's return,
     # 108.2 mA rms (P700): 198 um of metal5, 2490 mA rms at 105 C.
     rect m5 $xmin $vdd1 $xmax -16.14
 
@@ -520,27 +546,30 @@ proc bank_pri {} {
     # bit b: 144 fingers of 14.9 um (2145.6 um against the schematic's 2145)
     bit_pri b [expr {4 * $pitch}] 14.9 72 86 80 112 $y0 $yn $yp $vss1 $vss2 $vdd1 $vdd2
     # each bit's section current (P700, by capacitance: a 40, b 56 mA rms) rises from the centre rail
-    # in its 10 um metal3 strap (84 mA rms at 105 C); its lower device's sources reach the vss plane
-    # through the stacks on both outer rails (half each: 20 and 28 mA rms), which cover each rail but
-    # for the strap's 10.8 um gap, so the current rises where it enters the rail (metal2 carries it
-    # at most 5.4 um sideways); the stacks' pads are 7.5 um of metal3 and metal4 (63 mA rms at 105 C).
+    # in its 24 um strap of metal3 and metal4 (404 mA rms at 105 C); its lower device's sources reach
+    # the vss plane through the stacks on both outer rails (half each: 20 and 28 mA rms), which cover
+    # each rail but for the strap's 25 um gap, so the current rises where it enters the rail (metal2
+    # carries it at most 12.5 um sideways); the stacks' pads are 7.5 um of metal3 and metal4 (63 mA rms at 105 C).
     em a_src 20 rms m3 7.5
     em b_src 28 rms m3 7.5
-    # the bus's stacks between the bits, clear of the resistor, gate and Cf lines' metal3
-    foreach sg {{-15.5 19.55} {21.45 27.3} {71.9 85.05} {86.95 100.45} {164.0 181.5}} {
+    # the bus's stacks between the bits, clear of the resistor, gate and Cf lines' metal3 (and of
+    # the upper gates' 6 um vdd lines)
+    foreach sg {{-15.5 19.55} {21.45 27.3} {76.85 85.05} {86.95 100.45} {169.0 181.5}} {
         upstack bus [lindex $sg 0] [expr {$vss1 + 0.3}] [lindex $sg 1] [expr {$vss2 - 0.3}]
     }
 
     # ports (schematic order: drain a b vdd vss); drain and vss also on metal5 along the edges
-    pin drain m4 40 17 60 19
+    pin drain m4 75 17 95 19
     pin a m1 [expr {$::inv1(a) + 0.1}] [expr {$yp - 1}] [expr {$::inv1(a) + 0.9}] [expr {$yp - 0.2}]
     pin b m1 [expr {$::inv1(b) + 0.1}] [expr {$yp - 1}] [expr {$::inv1(b) + 0.9}] [expr {$yp - 0.2}]
     pin vdd m2 [expr {$xmin + 1}] [expr {$vdd1 + 0.2}] [expr {$xmin + 10}] [expr {$vdd2 - 0.2}]
-    pin vss m2 [expr {$xmin + 1}] [expr {$vss1 + 0.2}] [expr {$xmin + 10}] [expr {$vss2 - 0.2}]
-    foreach x {-10 75 160} { pinalso drain m5 $x [expr {$ytop - 2}] [expr {$x + 15}] $ytop }
-    pinalso vss m5 $xmin -60 [expr {$xmin + 2.5}] -40
-    pinalso vss m5 [expr {$xmax - 2.5}] -60 $xmax -40
-    pinalso vss m5 80 $vdd1 100 [expr {$vdd1 + 2}]
+    # The extracted netlist has one node per port, at the label on the lowest metal (Magic's
+    # resistance extraction under signoff): vss's metal4 label stands between the bits, on the bus's
+    # via stack under the middle of the metal5 plane; drain's on the bar's middle. The metal5 labels
+    # along the top and bottom edges, near their middles, are the other landings (see bank_sec).
+    pin vss m4 90 -85 97 -81
+    foreach x {60 80 100} { pinalso drain m5 $x [expr {$ytop - 2}] [expr {$x + 10}] $ytop }
+    foreach x {55 80 105} { pinalso vss m5 $x $vdd1 [expr {$x + 10}] [expr {$vdd1 + 2}] }
 
     save_cell bank_pri
 }
@@ -549,23 +578,31 @@ proc bank_pri {} {
 # buffers at x1 (a -> $n b) and x2 ($n b -> $n g).
 proc bit_pri {n xs w nf xr x1 x2 y0 yn yp vss1 vss2 vdd1 vdd2} {
     stack $xs $y0 $w $nf
-    # centre rail (x$n) up into the section's plane
-    rect m3 [expr {$xs - 5}] $y0 [expr {$xs + 5}] -13
+    # centre rail (x$n) up into the section's plane: a 24 um strap of metal3, with metal4 over it
+    # through via3 (a 10 um metal3 strap alone gave about 0.17 ohm, 6 % of the stack's 3 ohm)
+    rect m3 [expr {$xs - 12}] $y0 [expr {$xs + 12}] -13
+    rect m4 [expr {$xs - 12}] [expr {$y0 - 7}] [expr {$xs + 12}] -14.3
+    varray ${n}_drn via3 [expr {$xs - 11.85}] [expr {$y0 - 6.85}] [expr {$xs + 11.85}] -14.45
     # the lower device's sources (outer rails) up to the metal5 vss plane: the top rail beside the
     # centre rail's strap, the bottom rail over its whole width and down over the bus
     set s [expr {$w + 1.93}]
     set ya [expr {$y0 + 1.5 * $s}] ; set yb [expr {$y0 - 1.5 * $s}]
-    upstack ${n}_src [expr {$::st(xl) + 0.3}] [expr {$ya + 0.9}] [expr {$xs - 5.4}] [expr {$::st(top) - 0.3}]
-    upstack ${n}_src [expr {$xs + 5.4}] [expr {$ya + 0.9}] [expr {$::st(xr) - 0.3}] [expr {$::st(top) - 0.3}]
+    upstack ${n}_src [expr {$::st(xl) + 0.3}] [expr {$ya + 0.9}] [expr {$xs - 12.5}] [expr {$::st(top) - 0.3}]
+    upstack ${n}_src [expr {$xs + 12.5}] [expr {$ya + 0.9}] [expr {$::st(xr) - 0.3}] [expr {$::st(top) - 0.3}]
     upstack ${n}_src [expr {$::st(xl) + 0.3}] [expr {$vss1 + 0.3}] [expr {$::st(xr) - 0.3}] [expr {$yb - 0.9}]
     tag x$n m3 [expr {$xs - 4}] [expr {$y0 + 12}] [expr {$xs + 4}] [expr {$y0 + 14}]
     tag y$n m2 [expr {$::st(ml) + 0.1}] [expr {$y0 - 4}] [expr {$::st(ml) + 2.4}] [expr {$y0 + 4}]
     # outer rails down to the vss bus
     rect m2 $::st(xl) $vss2 $::st(or2) [expr {$::st(bot) + 0.1}]
     # upper gates from the vdd bus
+    # (the off sections' current returns partly through the upper devices' gates to vdd: bank_pri's
+    # drain takes 75.4 mA rms and its vss 39.2 mA rms at P1200; the rc extraction put 0.16 dB of the
+    # loss row at tt 1200 MHz on the old 1 um metal3 line and 2 um metal2 bus): a 6 um line of metal3
+    # and metal4 through via3, from the vdd bus (below) to the trunk's via2
     set tr $::st(tr)
-    rect m3 $tr [expr {$vdd1 + 0.1}] [expr {$tr + 1}] [expr {$y0 + 1.1}]
-    via via2 [expr {$tr + 0.1}] [expr {$vdd1 + 0.2}] [expr {$tr + 0.9}] [expr {$vdd2 - 0.2}]
+    rect m3 $tr [expr {$vdd1 + 0.3}] [expr {$tr + 6}] [expr {$y0 + 1.1}]
+    rect m4 $tr [expr {$vdd1 + 0.3}] [expr {$tr + 6}] [expr {$y0 - 0.5}]
+    varray vdd via3 [expr {$tr + 0.15}] [expr {$vdd2 + 0.5}] [expr {$tr + 5.85}] [expr {$y0 - 0.65}]
     set tl $::st(tl)
     # buffers
     inv $x1 $yn $yp 2 1 5 1 $vss1 $vdd2
@@ -596,7 +633,7 @@ proc bit_pri {n xs w nf xr x1 x2 y0 yn yp vss1 vss2 vdd1 vdd2} {
 # to a metal3 strap (x0 + sx1 .. x0 + sx2, drawn by the caller down to ::sw(dlow)). The gate bars run
 # to a metal1 trunk on the left, which rises by via1, via2, via3 to metal4 above the top ring
 # (::sw(g4x), ::sw(g4y): the metal4 pad's corner). Sets ::sw(...) for the caller.
-proc swrows {x0 ytop w nf R sx1 sx2 {name sw} {segs {}}} {
+proc swrows {x0 ytop w nf R sx1 sx2 {name sw} {segs {}} {dsegs {}}} {
     set s [expr {$w + 1.93}]
     set h [expr {$w / 2.0}]
     set hx [expr {$nf / 2.0 * $::PITCH + 0.815}]
@@ -640,6 +677,11 @@ proc swrows {x0 ytop w nf R sx1 sx2 {name sw} {segs {}}} {
             # spreads along metal2 and metal3 together
             rect m3 $xl $y1 $xr $y2
             varray ${name}_drn via2 [expr {$xl + 0.4}] [expr {$y1 + 0.4}] [expr {$xr - 0.4}] [expr {$y2 - 0.4}]
+            # and metal4 over it through via3 (dsegs: x ranges clear of the gate line's metal4)
+            foreach sg $dsegs {
+                rect m4 [lindex $sg 0] $y1 [lindex $sg 1] $y2
+                varray ${name}_drn via3 [expr {[lindex $sg 0] + 0.15}] [expr {$y1 + 0.15}] [expr {[lindex $sg 1] - 0.15}] [expr {$y2 - 0.15}]
+            }
             set dlow $y1
         }
     }
@@ -653,7 +695,7 @@ proc swrows {x0 ytop w nf R sx1 sx2 {name sw} {segs {}}} {
     via via2 [expr {$tl + 1.7}] [expr {$yv - 0.4}] [expr {$tl + 2.5}] [expr {$yv + 0.4}]
     rect m3 [expr {$tl + 1.6}] [expr {$yv - 0.5}] [expr {$tl + 4.3}] [expr {$yv + 0.5}]
     via via3 [expr {$tl + 3.4}] [expr {$yv - 0.4}] [expr {$tl + 4.2}] [expr {$yv + 0.4}]
-    array set ::sw [list tl $tl or $or1 or2 $or2 xl $xl xr $xr bot [expr {$ybot - 0.3}] dlow $dlow \
+    array set ::sw [list tl $tl or $or1 or2 $or2 xl $xl xr $xr bot [expr {$ybot - 0.3}] dlow $dlow ytop $ytop s $s \
         g4x [expr {$tl + 3.3}] g4y [expr {$yv - 0.5}]]
 }
 
@@ -713,7 +755,7 @@ proc bank_sec {} {
     rect m2 $xmin $vdd1 $xmax $vdd2
 
     # vss: a metal5 plane over the switches, the bus and the buffers (231 x 147 um), fed by every via
-    # stack below and brought out on labels at the left, right and bottom edges. It carries the
+    # stack below and brought out on labels along the bottom edge. It carries the
     # bank's whole return, 252.1 mA rms (P700): 231 um of metal5, 2910 mA rms at 105 C.
     rect m5 $xmin $vdd1 $xmax -18.7
 
@@ -725,32 +767,42 @@ proc bank_sec {} {
     em cf_ret 179.0 rms m3 23.5
 
     # switches. Segments of the source rails that take via stacks: clear of the drain strap's metal3
-    # (a: 52-72, b: 155.3-175.3) and of the gate lines' metal4 (x 30 and 150, from the buffers).
-    swrows 55 -19 15.09 106 4 -3 17 sa {{12.8 28.8} {31.2 51.4} {72.6 97.2}}
-    rect m3 52 $::sw(dlow) 72 -13.5
+    # (a: 50.6-82, b: 151.5-191) and of the gate lines' metal4 (x 30 and 150, from the buffers). The
+    # drain straps (metal3 and metal4 through via3) and the drain rails (metal2, metal3, and metal4
+    # but at the gate lines) take the section's current from its plane to the fingers: with 20 um of
+    # metal3 alone, the rc extraction gave bit a 0.28 ohm from its plane to its fingers' drains
+    # against its switch's 0.34 ohm.
+    swrows 55 -19 15.09 106 4 -3 17 sa {{12.8 28.8} {31.2 50.0} {82.6 97.2}} {{12.5 28.9} {31.1 97.5}}
+    rect m3 50.6 $::sw(dlow) 82 -13.5
+    rect m4 50.6 $::sw(dlow) 82 -14.3
+    varray sa_drn via3 50.75 [expr {$::sw(ytop) - $::sw(s) + 3.5}] 81.85 -14.45
     tag xa m3 53 [expr {$::sw(dlow) + 1}] 71 [expr {$::sw(dlow) + 3}]
     rect m2 $::sw(or) $vss2 $::sw(or2) [expr {$::sw(bot) + 0.1}]
     array set swa [array get ::sw]
-    # bit a, 86 mA rms (P700, by capacitance): the strap's 20 um of metal3 carries 168 mA rms; each of
-    # the two drain rails (half each, 43 mA rms) has 6 um of metal2 and 6 um of metal3 (71 mA rms
-    # together) and via2 along 84 um; the source rails rise through the stacks counted here, into the
+    # bit a, 86 mA rms (P700, by capacitance): the strap's 31.4 um of metal3 and of metal4 carry 529 mA
+    # rms; each of the two drain rails (half each, 43 mA rms) has 6 um of metal2, metal3 and metal4
+    # (122 mA rms together) and via2 and via3 along 84 um; the source rails rise through the stacks counted here, into the
     # vss plane (the inner rail carries two rows' half, 43 mA rms: 15.2 um of metal2 there).
-    em sa_drn 86 rms m3 20
+    em sa_drn 86 rms m3 62.8
     em sa_src 43 rms m2 15.2
-    swrows 165.3 -19 15.02 106 6 -10 10 sb {{123.1 148.8} {176.0 207.5}}
-    rect m3 155.3 $::sw(dlow) 175.3 -13.5
+    swrows 165.3 -19 15.02 106 6 -10 10 sb {{123.1 148.8} {191.6 207.5}} {{122.8 148.9} {151.1 207.8}}
+    rect m3 151.5 $::sw(dlow) 191 -13.5
+    rect m4 151.5 $::sw(dlow) 191 -14.3
+    varray sb_drn via3 151.65 [expr {$::sw(ytop) - $::sw(s) + 3.5}] 190.85 -14.45
     tag xb m3 156.3 [expr {$::sw(dlow) + 1}] 174.3 [expr {$::sw(dlow) + 3}]
     rect m2 $::sw(xl) $vss2 $::sw(or2) [expr {$::sw(bot) + 0.1}]
     array set swb [array get ::sw]
-    # bit b, 125 mA rms (P700, by capacitance): strap 20 um of metal3 (168 mA rms); three drain rails
-    # (42 mA rms each) of 6 um metal2 + 6 um metal3; two inner source rails of 15.1 um metal2.
-    em sb_drn 125 rms m3 20
+    # bit b, 125 mA rms (P700, by capacitance): strap 39.5 um of metal3 and of metal4 (665 mA rms);
+    # three drain rails (42 mA rms each) of 6 um metal2, metal3, metal4; two inner source rails of
+    # 15.1 um metal2.
+    em sb_drn 125 rms m3 79
     em sb_src 42 rms m2 15.1
 
     # the vss bus into the plane through via stacks, clear of the resistor lines' metal3 (x 60, 110)
-    # and the gate lines' metal4 (x 30, 150). It carries the buffers' currents (a few mA) and joins
+    # and the gate lines' metal4 (x 30); from x 122.5 switch b's bottom source rail (its stacks) lies
+    # over the bus. It carries the buffers' currents (a few mA) and joins
     # the switches' right trunks (metal2) to the plane.
-    foreach sg {{-15.5 28.8} {31.2 59.0} {61.0 109.0} {111.0 148.8} {151.2 214.7}} {
+    foreach sg {{-15.5 28.8} {31.2 59.0} {61.0 109.0} {111.0 122.0}} {
         upstack bus [lindex $sg 0] [expr {$vss1 + 0.3}] [lindex $sg 1] [expr {$vss2 - 0.3}]
     }
 
@@ -777,16 +829,22 @@ proc bank_sec {} {
     rect m3 59 [expr {$ypsrc - 0.5}] 111 [expr {$ypsrc + 0.5}]
 
     # ports (schematic order: out a b vsoff vdd vss); out and vss also on metal5 along the edges
-    pin out m4 40 [expr {$ytop - 2.5}] 60 [expr {$ytop - 0.5}]
+    pin out m4 88 [expr {$ytop - 2.5}] 108 [expr {$ytop - 0.5}]
     pin a m1 [expr {$::inv1(a) + 0.1}] [expr {$yp - 1}] [expr {$::inv1(a) + 0.9}] [expr {$yp - 0.2}]
     pin b m1 [expr {$::inv1(b) + 0.1}] [expr {$yp - 1}] [expr {$::inv1(b) + 0.9}] [expr {$yp - 0.2}]
     pin vsoff m3 80 [expr {$ypsrc - 0.4}] 90 [expr {$ypsrc + 0.4}]
     pin vdd m2 [expr {$xmin + 1}] [expr {$vdd1 + 0.2}] [expr {$xmin + 10}] [expr {$vdd2 - 0.2}]
-    pin vss m2 [expr {$xmin + 1}] [expr {$vss1 + 0.2}] [expr {$xmin + 10}] [expr {$vss2 - 0.2}]
-    foreach x {-10 90 190} { pinalso out m5 $x [expr {$ytop - 2}] [expr {$x + 20}] $ytop }
-    pinalso vss m5 $xmin -70 [expr {$xmin + 2.5}] -50
-    pinalso vss m5 [expr {$xmax - 2.5}] -70 $xmax -50
-    pinalso vss m5 90 $vdd1 110 [expr {$vdd1 + 2}]
+    # The extracted netlist has one node per port, at the label on the lowest metal (seen in Magic's
+    # resistance extraction under signoff): vss's and out's metal4 labels stand at the middle of
+    # their metal5 planes, where a strap of the level above lands (between the switches, over bit
+    # b's inner source rail; the top-plate bar's middle); the metal5 labels along the top and bottom
+    # edges, near their middles, are the other landings. Magic does not always take the metal4 one
+    # (bank_pri's port nodes fell on metal5 edge labels), so every label of these ports stands
+    # where the planes' resistance to the devices is small: labels at a plane's far end put up to
+    # 0.15 ohm of metal5 in the row's figure.
+    pin vss m4 130 -55 140 -51
+    foreach x {73 93 113} { pinalso out m5 $x [expr {$ytop - 2}] [expr {$x + 10}] $ytop }
+    foreach x {70 100 130} { pinalso vss m5 $x $vdd1 [expr {$x + 10}] [expr {$vdd1 + 2}] }
 
     save_cell bank_sec
 }
