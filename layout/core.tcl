@@ -214,8 +214,9 @@ proc mim {x y w l} {
 proc mim_column {x ys w l ytop} {
     foreach y $ys { mim $x $y $w $l }
     set ylo [lindex [lsort -real $ys] 0]
-    # a 6 um metal4 spine through the unit cells, over the top plates, up to the bar
-    rect m4 [expr {$x - 3.73}] $ylo [expr {$x + 2.27}] $ytop
+    # a 24 um metal4 spine through the unit cells, over the top plates, up to the bar (step 5: 6 um
+    # put 0.25 ohm of metal4 between neighbouring units of a column)
+    rect m4 [expr {$x - 12}] $ylo [expr {$x + 12}] $ytop
 }
 
 # via4 from a column's metal4 spine (mim_column) to a metal5 plane over the array, in the gaps
@@ -227,7 +228,7 @@ proc spine_vias {name x ys l ybar} {
     for {set k 0} {$k < [llength $ys]} {incr k} {
         set y1 [expr {[lindex $ys $k] + $e}]
         set y2 [expr {$k + 1 < [llength $ys] ? [lindex $ys [expr {$k + 1}]] - $e : $ybar - 1.0}]
-        if {$y2 - $y1 >= 0.8} { varray $name via4 [expr {$x - 3.33}] $y1 [expr {$x + 1.87}] $y2 }
+        if {$y2 - $y1 >= 0.8} { varray $name via4 [expr {$x - 11.6}] $y1 [expr {$x + 11.6}] $y2 }
     }
 }
 
@@ -507,8 +508,8 @@ proc bank_pri {} {
 
     # drain: a metal5 plane over the array (195 um wide), on the bar through via4 along all of it and
     # on the spines above the units. Current 108.6 mA rms (run P700; 75.4 at P1200): metal5 195 um
-    # carries 2460 mA rms at 105 C, the bar's via4 (3 rows) 512 mA; a spine carries one unit, at most
-    # 19 mA rms (a third of bit b's 56 mA), against 50 mA rms for 6 um of metal4.
+    # carries 2460 mA rms at 105 C; via4 160 cuts in tiles, 226 mA; a spine carries one unit, at most
+    # 19 mA rms (a third of bit b's 56 mA), against 202 mA rms for 24 um of metal4.
     rect m5 -15.7 -13 [expr {5 * $pitch + 14.2}] $ytop
     foreach x $cf { spine_vias drain $x {0} $lf $ybar }
     foreach x $ca { spine_vias drain $x {0} $la $ybar }
@@ -734,10 +735,10 @@ proc bank_sec {} {
     rect m3 [expr {4 * $p - 15.93}] -15.2 [expr {6 * $p + 15.93}] [expr {63.2 + 15.2}]
 
     # out: a metal5 plane over the array (228 um wide, 86 um long), on the 5.7 um metal4 bar above
-    # the units (via4 along all of it, 426 cuts) and on each column's 6 um metal4 spine (via4 in the
-    # gaps between units). Current 252.4 mA rms (run P700): metal5 228 um carries 2870 mA rms at
-    # 105 C; via4 in all 1210 cuts, 1706 mA; a spine carries its column (3 units of Ca or Cb) up to the
-    # bar, 43 mA rms (P700), against 50 mA rms for 6 um of metal4.
+    # the units (via4 tiles along all of it) and on each column's 24 um metal4 spine (via4 tiles in
+    # the gaps between units). Current 252.4 mA rms (run P700): metal5 228 um carries 2870 mA rms at
+    # 105 C; via4 in all 764 cuts, 1077 mA; a spine carries its column (3 units of Ca or Cb) up to the
+    # bar and the plane, 43 mA rms (P700), against 202 mA rms for 24 um of metal4.
     rect m5 -15.7 -3 [expr {6 * $p + 14.2}] $ytop
     foreach x [list 0 $p] { spine_vias out $x {0 31.6} $lf $ybar }
     foreach x [list [expr {2 * $p}] [expr {3 * $p}]] { spine_vias out $x {0 31.6 63.2} $la $ybar }
