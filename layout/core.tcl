@@ -85,6 +85,8 @@ proc at {x y} { box values [g $x]um [g $y]um [g $x]um [g $y]um }
 # Per section (P700, split by the sections' capacitance, not probed): bank_pri Cf 12, bit a 40, bit b
 # 56 mA rms; bank_sec Cf 41, bit a 86, bit b 125 mA rms; bank_sec's Cf return is sized for the whole
 # 179 mA of P1200 (an upper bound on its share).
+# `make layout` prints one EM line a path (build/layout.log): its current, its narrowest metal and its
+# via cuts against these limits (OVER where one is exceeded); the cut counts in the comments are those.
 set ::EM {m1 {1.58 3.45} m2 {1.58 3.45} m3 {3.84 8.42} m4 {3.84 8.42} m5 {5.75 12.6}}
 set ::EMVIA {via1 0.164 via2 0.271 via3 0.271 via4 1.41}
 # Cut pitch of each via type in Magic's arrays (um); a rectangle a x b holds floor(a/p) floor(b/p).
