@@ -14,10 +14,10 @@
 * (the 3 f0 current shunted by C1, the 2 f0 zero nearer 2 f0): H3 -22.1 / -20.2 / -20.4 dBc and ff_cold
 * H2 -30.4 dBc at 1200 MHz, -27.0 dBc at 900 MHz, for 0.55 dB and 2.6 points of PAE at ss_hot 1200 MHz
 * (cap high; design notes, "H3 and H2 at the fast corners and the network placed for the drawn core").
-* Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.355 of the value the
+* Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.243 of the value the
 * comment above gives (l from the kit's area and perimeter terms), so that with the trim cell's
 * steps at code 3 and its off steps counted every band's network is where it was at nominal MIM.
-XCf drain vss sky130_fd_pr__cap_mim_m3_1 w=30 l=6.22 m=1
+XCf drain vss sky130_fd_pr__cap_mim_m3_1 w=30 l=4.20 m=1
 * Bit a section: 3.49 pF (Magic adds about 4.5 % of metal4 over metal3 to each section) brings the
 * primary to 1.61 f0 at 900 MHz (sim zd tt/900, extracted): 1 % above 1.6 f0, so that the MIM's
 * +-11.5 % is shared between ss_hot (open3 3.66) and ff_cold (4.26).

@@ -27,10 +27,10 @@
 * 700 MHz (sim pa and zd at those corners, extracted; design notes, "H3 at the fast corners after the
 * merge"). A cold sink of 40 um in bias_gen instead gave H3 -20.11 / -20.12 dBc but PAE 19.1 % at
 * ff_hot 700 MHz.
-* Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.415 of the value the
+* Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.303 of the value the
 * comment above gives (l from the kit's area and perimeter terms), so that with the trim cell's
 * steps at code 3 and its off steps counted every band's network is where it was at nominal MIM.
-XCf out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=8.29 m=4
+XCf out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=6.01 m=4
 * Bit a section: 10.24 pF brings the secondary to 1.16 f0 at 900 MHz (sim zd tt/900, extracted), 1 %
 * above 1.15 f0 like the primary, for the MIM corners.
 * Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.915 of the value the

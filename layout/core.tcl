@@ -497,7 +497,7 @@ proc bank_pri {} {
     set cb [list [expr {3 * $pitch}] [expr {4 * $pitch}] [expr {5 * $pitch}]]
     set ytop 19.5
     # MIM lengths of the schematic (cells/bank_pri.spice, step 5's re-centred sections), w 30
-    set lf 6.22 ; set la 26.09 ; set lb 23.74
+    set lf 4.20 ; set la 26.09 ; set lb 23.74
     foreach x $cf { mim_column $x {0} 30 $lf $ytop }
     foreach x $ca { mim_column $x {0} 30 $la $ytop }
     foreach x $cb { mim_column $x {0} 30 $lb $ytop }
@@ -540,7 +540,7 @@ proc bank_pri {} {
     # Cf's bottom plate (the unit's own metal3) down a 10 um metal3 strap to the bus, and through a
     # via3/via4 stack into the vss plane. 12 mA rms (P700, by capacitance); at most the bank's 39.2 mA
     # rms of P1200: 10 um of metal3 carries 84 mA rms at 105 C.
-    rect m3 -5 -3 5 [expr {$vss1 + 0.3}]
+    rect m3 -5 0 5 [expr {$vss1 + 0.3}]
     upstack cf_ret -4.7 -45 4.7 -20 m3 m5
     em cf_ret 39.2 rms m3 10
 
@@ -723,7 +723,7 @@ proc bank_sec {} {
     set p 33.06
     set ytop 83
     # MIM lengths of the schematic (cells/bank_sec.spice, step 5's re-centred sections), w 30
-    set lf 8.29 ; set la 25.74 ; set lb 23.84
+    set lf 6.01 ; set la 25.74 ; set lb 23.84
     foreach x [list 0 $p] { mim_column $x {0 31.6} 30 $lf $ytop }
     foreach x [list [expr {2 * $p}] [expr {3 * $p}]] { mim_column $x {0 31.6 63.2} 30 $la $ytop }
     foreach x [list [expr {4 * $p}] [expr {5 * $p}] [expr {6 * $p}]] { mim_column $x {0 31.6 63.2} 30 $lb $ytop }

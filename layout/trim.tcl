@@ -42,7 +42,7 @@ proc tvias {type w h} {
 
 # A line of the log for a high-current shape: its net, layer, width, current and the 105 C limit
 # (mA rms per um of width, or mA per cut times the cuts).
-proc em {what layer width irms} {
+proc tem {what layer width irms} {
     set per [dict get {m2 3.4 m3 8.4 m4 8.4 m2+m3 11.8 via1 0.16 via2 0.27 via3 0.27} $layer]
     set lim [expr {$per * $width}]
     set unit [expr {[string match via* $layer] ? "cuts" : "um"}]
@@ -188,12 +188,12 @@ proc trim_pri {} {
     set xmax $x
     # port bar (drain): all steps' top plates. 19.8 mA rms with all nine on, fed at its pin.
     rect m4 0 $::ty(bar1) $xmax $::ty(bar2)
-    em "drain bar" m4 [expr {$::ty(bar2) - $::ty(bar1)}] 19.8
+    tem "drain bar" m4 [expr {$::ty(bar2) - $::ty(bar1)}] 19.8
     # vss bus: metal2 and metal3 with via2 all along; every switch and inverter returns into it.
     rect m2 0 $::ty(v1) $xmax $::ty(v2)
     rect m3 0 $::ty(v1) $xmax $::ty(v2)
     rect via2 0.3 [expr {$::ty(v1) + 0.3}] [expr {$xmax - 0.3}] [expr {$::ty(v2) - 0.3}]
-    em "vss bus" m2+m3 [expr {$::ty(v2) - $::ty(v1)}] 19.8
+    tem "vss bus" m2+m3 [expr {$::ty(v2) - $::ty(v1)}] 19.8
     # vdd bus: the inverters' pfets and the upper devices' gates (no RF current)
     rect m2 0 $::ty(d1) $xmax $::ty(d2)
 
@@ -251,9 +251,9 @@ proc trim_pri_step {n X nf m cw cl} {
     tag x$n m3 $sx1 [expr {$dy + 4}] $sx2 [expr {$dy + 5}]
     set i [dict get {f0 0.32 f1 0.65 f2 1.30 a0 1.04 a1 2.09 a2 4.17 b0 1.47 b1 2.94 b2 5.87} $n]
     if {[string match f* $n]} { set i [expr {$i * 12 / 7.0}] }
-    em "x$n strap" m3 [expr {$sx2 - $sx1}] $i
-    em "x$n rail via2" via2 [tvias via2 [expr {$sx2 - $sx1 - 0.4}] 5.4] $i
-    em "x$n rail" m2 6 $i
+    tem "x$n strap" m3 [expr {$sx2 - $sx1}] $i
+    tem "x$n rail via2" via2 [tvias via2 [expr {$sx2 - $sx1 - 0.4}] 5.4] $i
+    tem "x$n rail" m2 6 $i
 
     # pull-up: 0.35 x 50, top head at the strap's foot (metal3 stub), bottom head into the gap
     set l 50
@@ -320,12 +320,12 @@ proc trim_sec {} {
     set xmax $x
     # port bar (out): 68.8 mA rms with all nine on (9 um: 8 um of metal4 holds only 67 mA at 105 C)
     rect m4 0 $::ty(bar1) $xmax $::ty(bar2)
-    em "out bar" m4 [expr {$::ty(bar2) - $::ty(bar1)}] 68.8
+    tem "out bar" m4 [expr {$::ty(bar2) - $::ty(bar1)}] 68.8
     # vss bus: metal2 under metal3, via2 all along
     rect m2 0 $::ty(v1) $xmax $::ty(v2)
     rect m3 0 $::ty(v1) $xmax $::ty(v2)
     rect via2 0.3 [expr {$::ty(v1) + 0.3}] [expr {$xmax - 0.3}] [expr {$::ty(v2) - 0.3}]
-    em "vss bus" m2+m3 [expr {$::ty(v2) - $::ty(v1)}] 68.8
+    tem "vss bus" m2+m3 [expr {$::ty(v2) - $::ty(v1)}] 68.8
     # vsoff line (metal3) over the pfet row, at the off-node pfets' sources
     rect m3 0 [expr {$::ty(psrc) - 0.5}] $xmax [expr {$::ty(psrc) + 0.5}]
     # vdd bus
@@ -397,10 +397,10 @@ proc trim_sec_step {n X R nf m cw cl} {
         rect via2 [expr {$or1 + 0.2}] [expr {$::ty(v2) + 0.2}] [expr {$or2 - 0.2}] [expr {$ytop}]
         set right [expr {$or2 + 1.2}]
         # (metal2 and metal3 in parallel, joined by the via2 array all along)
-        em "vss trunk $n" m2+m3 3 [expr {$i * ($R - 1.0) / $R}]
-        em "vss trunk $n via2" via2 [tvias via2 2.6 [expr {$ytop - $::ty(v2) - 0.2}]] [expr {$i * ($R - 1.0) / $R}]
+        tem "vss trunk $n" m2+m3 3 [expr {$i * ($R - 1.0) / $R}]
+        tem "vss trunk $n via2" via2 [tvias via2 2.6 [expr {$ytop - $::ty(v2) - 0.2}]] [expr {$i * ($R - 1.0) / $R}]
     }
-    em "vss rail $n (bottom)" m2 [expr {$::tr(xr) - $::tr(xl)}] [expr {$i / double($R)}]
+    tem "vss rail $n (bottom)" m2 [expr {$::tr(xr) - $::tr(xl)}] [expr {$i / double($R)}]
 
     # MIM units over the switch
     set mw [tmims_w $cw $m]
@@ -418,9 +418,9 @@ proc trim_sec_step {n X R nf m cw cl} {
     # drain strap: metal3 from the lowest drain rail (and the stub) up into the plane
     rect m3 $sx1 [expr {min($dlow - 3, $yt + 0.25)}] $sx2 [expr {[lindex $pl 1] + 0.5}]
     tag x$n m3 $sx1 [expr {$dlow + 4}] $sx2 [expr {$dlow + 5}]
-    em "x$n strap" m3 [expr {$sx2 - $sx1}] $i
-    em "x$n rail via2 (each drain rail)" via2 [tvias via2 [expr {$sx2 - $sx1 - 0.4}] 5.4] [expr {$i / max(1, $R / 2)}]
-    em "x$n rail" m2 6 [expr {$i / max(1, $R / 2)}]
+    tem "x$n strap" m3 [expr {$sx2 - $sx1}] $i
+    tem "x$n rail via2 (each drain rail)" via2 [tvias via2 [expr {$sx2 - $sx1 - 0.4}] 5.4] [expr {$i / max(1, $R / 2)}]
+    tem "x$n rail" m2 6 [expr {$i / max(1, $R / 2)}]
 
     # g line: the gate trunk down into the gap
     rect m1 $gl [expr {$yn - 5.1}] [expr {$gl + 1}] [expr {$::ty(ybot) + 1}]
