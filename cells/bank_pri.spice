@@ -37,10 +37,10 @@ XRa xa ab vss sky130_fd_pr__res_high_po w=0.35 l=50
 * Bit b section: 4.93 pF (l 27: 0.18 pF off the 5.09 pF that put the primary 2 % above 1.6 f0 at
 * 700 MHz, sim zd tt/700, extracted), which hands back part of the fixed section's added capacitance at
 * 700 MHz, where ss_hot's H2 was -25.0 dBc with it (open3 3.49 at ss_hot, 4.72 at ff_cold).
-* Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.880 of the value the
+* Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.915 of the value the
 * comment above gives (l from the kit's area and perimeter terms), so that with the trim cell's
 * steps at code 3 and its off steps counted every band's network is where it was at nominal MIM.
-XCb drain xb sky130_fd_pr__cap_mim_m3_1 w=30 l=23.74 m=3
+XCb drain xb sky130_fd_pr__cap_mim_m3_1 w=30 l=24.70 m=3
 * Bit b switch: 2144 um each, scaled with its section.
 XSub xb vdd yb vss sky130_fd_pr__nfet_g5v0d10v5 w=715 l=0.5 nf=48 m=3 ad=104 as=104 pd=745 ps=745
 XSlb yb bg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=715 l=0.5 nf=48 m=3 ad=104 as=104 pd=745 ps=745

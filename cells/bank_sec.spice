@@ -52,10 +52,10 @@ XRa xa va vss sky130_fd_pr__res_high_po w=1.41 l=8.3
 * Bit b section: 14.9 pF (l 27.3: 0.35 pF off the 15.25 pF that put the secondary 1.5 % above 1.15 f0
 * at 700 MHz, sim zd tt/700, extracted), handing back part of the fixed section's added capacitance at
 * 700 MHz, as the primary's bit b does.
-* Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.874 of the value the
+* Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.909 of the value the
 * comment above gives (l from the kit's area and perimeter terms), so that with the trim cell's
 * steps at code 3 and its off steps counted every band's network is where it was at nominal MIM.
-XCb out xb sky130_fd_pr__cap_mim_m3_1 w=30 l=23.84 m=9
+XCb out xb sky130_fd_pr__cap_mim_m3_1 w=30 l=24.80 m=9
 * Bit b switch: 9550 um, scaled with its section.
 XSb xb bg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=796 l=0.5 nf=53 m=12 ad=115 as=115 pd=828 ps=828
 * Off-node bias of bit b: as bit a's.

@@ -497,7 +497,7 @@ proc bank_pri {} {
     set cb [list [expr {3 * $pitch}] [expr {4 * $pitch}] [expr {5 * $pitch}]]
     set ytop 19.5
     # MIM lengths of the schematic (cells/bank_pri.spice, step 5's re-centred sections), w 30
-    set lf 4.20 ; set la 26.09 ; set lb 23.74
+    set lf 4.20 ; set la 26.09 ; set lb 24.70
     foreach x $cf { mim_column $x {0} 30 $lf $ytop }
     foreach x $ca { mim_column $x {0} 30 $la $ytop }
     foreach x $cb { mim_column $x {0} 30 $lb $ytop }
@@ -723,7 +723,7 @@ proc bank_sec {} {
     set p 33.06
     set ytop 83
     # MIM lengths of the schematic (cells/bank_sec.spice, step 5's re-centred sections), w 30
-    set lf 6.01 ; set la 25.74 ; set lb 23.84
+    set lf 6.01 ; set la 25.74 ; set lb 24.80
     foreach x [list 0 $p] { mim_column $x {0 31.6} 30 $lf $ytop }
     foreach x [list [expr {2 * $p}] [expr {3 * $p}]] { mim_column $x {0 31.6 63.2} 30 $la $ytop }
     foreach x [list [expr {4 * $p}] [expr {5 * $p}] [expr {6 * $p}]] { mim_column $x {0 31.6 63.2} 30 $lb $ytop }

@@ -27,6 +27,17 @@ driver swings the gate at 1200 MHz hot and at 3.0 V, with its first two stages o
 A circuit fault aimed at the laws (the extension's gate resistor a tenth of its length) is caught by a
 row between the corners. What the CI run below still misses is on `signoff/pending`.
 
+Step 5 (the drawn core's currents and the MIM trim, review R18 and R22) is built: the core (pa_cell,
+bank_pri, bank_sec) is redrawn with its sources, drains and returns on metal3-metal5 with via stacks,
+vss along its edges and a wide gate feed, each high-current shape beside its current and the kit's
+electromigration limit at 105 C (layout/core.tcl); its own configuration extracts with resistance and
+judges the drain-to-port loss against the schematic core (row loss_core), with a layout fault that
+narrows a return. The macro has a three-bit MIM trim, tune[2:0]: cells trim_pri and trim_sec (drawn,
+layout/trim.tcl) beside the banks, nine band-qualified lines latched by the sequencer with the band,
+and every deck measures one cap_mim_m3_1 unit at its corner and sets the code from one fixed table
+(benches/inc/trim.spice) before its own analysis, as production sets it from its MIM monitor. A short
+power-down bench (pdn) carries the junction fault, so that CI fits in an hour.
+
 ## Block diagram
 
 ```

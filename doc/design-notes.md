@@ -964,3 +964,51 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   band, the five corners) and the keeper fault aimed at it. sim pdn ff_cold/1200: 0.338 V; on a copy with
   the fault's patch: 0.501 V (caught). The wake rows stay; jfwd_wake still covers the edge inside the
   whole sequence.
+
+## 41. The core redrawn for its currents (review R18)
+- Currents (two pa runs on step 4's extracted core with 0 V probes at the cells' ports, scratch copies:
+  `signoff sim signoff/mirrortank.toml pa --corner ff_cold --at temp=-40 --at vdd=3.6`, P700 at 700 MHz
+  and P1200 at 1200 MHz): pa_cell 71.8 mA DC and 110 mA rms at the drain, bank_sec's output and vss
+  252 mA rms, bank_pri's drain 109 mA rms, bank_sec's fixed section up to 179 mA rms at 1200 MHz. Limits
+  at 105 C: the kit's tech LEF gives 90 C only; derated by Black's law (0.9 eV, exponent 2), 0.565.
+- Failed: Magic refused via4 over a unit's own metal4 (a subcell's shape). Fix: via4 only in the gaps
+  between units and along the bar, with 24 um top-plate spines.
+- Failed: separate via arrays 0.4 um apart broke the via spacing rules, two metal3 gaps 0.2 and 0.395 um.
+  Fix: arrays 1 um apart, the fixed section's strap run into the bus stack, 0.45 um margins.
+- Failed (first rc run of loss_core): 0.46-0.79 dB of extra loss. Cause: Magic's resistance extraction
+  gives each via area one node at its centre, so a 44 um via2 area under bank_sec's vss label added
+  0.23 ohm of metal2. Fix: every array tiled in squares of at most 4 um, wider drain straps: 0.34 dB.
+- Failed: bank_pri's off sections return about 36 mA rms into vdd at 1200 MHz through the upper devices'
+  gates, over a 2 um bus and 1 um line (0.16 dB). Fix: 15 um of metal2-metal4 bus, 6 um feeds: 0.23 dB.
+- Open: loss_core still reads 0.22-0.35 dB at tt and the slow corners (0.09-0.19 at the fast ones; row
+  at most 0.2); shorting one net at a time in the rc netlist (tt 900 MHz) found no single cause (each
+  of bank_sec's vss, out, gate lines and switch nodes and bank_pri's inner nodes 0.02-0.07 dB, the
+  capacitance alone 0.04-0.06 dB). Three attempts are the tiling, the drain straps and the vdd bus above.
+  Its fault (sec_return_narrow: bit a's return to 2 um of metal2, 0.45-1.11 dB) can only be judged once
+  the row passes. pa_cell's 0.23 um metal1 gate bars from the generator carry about 8.7 mA rms each at
+  1200 MHz against 0.8 mA: a different finger arrangement is needed.
+- The redraw's extra capacitance moved the network: zd tt 0.105 / 0.152 / 0.226 at 700 / 900 / 1200 MHz.
+  Fix: the fixed sections lower (bank_pri l 4.20, bank_sec l 6.01): 0.103 / 0.142 / 0.202, zd3 4.48 /
+  4.08 / 4.02 (sim zd tt, extracted).
+
+## 42. The trim cells drawn
+- Failed: Magic's full rules found 12 met2.3a errors in trim_sec (a 0.9 x 0.7 um metal2 notch beside a
+  wide rail). Fix: the bottom rail's drop runs across to the trunk.
+- Failed: capm.11 at trim_pri's b2 (the MIM 1.23 um from the pull-up's metal3 stub). Fix: the MIM row
+  and bar 1 um higher.
+- Failed: trim_sec's out bar of 8 um of metal4 is good for 67 mA rms at 105 C against 68.8 mA with all
+  nine steps on. Fix: a 9 um bar (75.6 mA).
+- The drawn cells show 0.25 and 0.83 pF more with every step off than their schematics (each step's
+  node couples to the switch's source strips) and steps 8-12 % smaller; taken by the fixed sections
+  (design note 38).
+
+## 43. H3 at 700 MHz with the trimmed network
+- Failed (a scratch full run of the redrawn core before this fix, and sim pa): with the network centred
+  at every MIM, H3 at 700 MHz read -19.85 dBc at ss_cold (cap high, code 0; -23.2 in step 4, whose
+  network sat low there with the MIM), -20.22 at tt and -19.60 at tt, -40 C, 3.6 V.
+- Attempts (both banks' bit b sections only, so only 700 MHz moves; sim pa, extracted, scratch copies):
+  1. +2 %: ss_cold -20.08, tt -20.37, tt -40 C 3.6 V -19.71 dBc; ss_hot PAE 20.86 %.
+  2. +4 % (kept: bank_pri's bit b l 24.70, bank_sec's l 24.80): ss_cold -20.32, tt -40 C 3.6 V -19.88
+     dBc; ss_hot 700 MHz PAE 20.65 % (21.08 before), ff_cold H2 -36.2 dBc.
+  With step 4's three attempts on the same point (design note 36), tt at -40 C and 3.6 V stays on the
+  pending list at its best figure; a further step moves ss_hot's PAE at 700 MHz toward its limit.

@@ -25,8 +25,8 @@ review's cases are in the document "mirrortank: second design review".
 | R15 | The cold-fast flag switches the bias in one step between the corners | The flags are gone: vgb follows a continuous law, a pnp Veb sensor whose steal from a reference copy sets how far a 3400 um replica extension's gate sits under the replica node, so vgb falls by degrees on fast cold silicon (design notes, "Continuous bias laws in place of the corner flags"); no comparator, nothing latched | the project's pa rows between the corners (ff at 3.0 V and 40 C, ff at 3.6 V and 10 C where the flag tripped): Pout, PAE, H2, H3 and stress in every band (CI); the circuit fault extension_gate_resistor_decimal (the extension's gate resistor a tenth of its length), caught by psat_tt_105c_3v0 (CI) | yes |
 | R16 | The hot-fast flag detects the supply, not the process | vcas from a replica stack at every corner on a 23 kohm foot, pulled by a sink on 0.94 Veb (flat in temperature, steep in process) and a cold sink on Veb plus 0.26 V (rising with the supply), so the drain's swing is limited at a high supply on every process (design notes, "Continuous bias laws in place of the corner flags"); nothing reads the supply alone as a process | the pa rows at tt with 3.6 V and -40 C, at ff with 3.0 V and 40 C, and at tt with 3.6 V and 20 C where the flag tripped, stress included (CI) | yes |
 | R17 | Typical silicon at 105 C and 3.0 V misses at 1200 MHz | The driver's chain ahead of its last stage doubled and its last stage's header and footer tripled (design notes, "Typical silicon at 105 C and 3.0 V short at 1200 MHz", three attempts) | the pa rows at tt with 3.0 V and 105 C in every band (CI); ss_hot's rows at every band | yes: with stages 1 and 2 on rails of their own (design notes, "K below one at ss_cold after the driver's enlargement") and the vgb law's reference copy widened (design notes, "Continuous bias laws in place of the corner flags"), PAE there at 1200 MHz is met (20.15 %, CI run of d9ca7fe) |
-| R18 | The drawn core's currents return through 2-2.5 um metal2 | Not in this step: the core is redrawn for its currents, with its configuration extracted with resistance and a layout fault that narrows a return, in the next step (architecture, "Steps", 5) | none yet | no (step 5; pending) |
+| R18 | The drawn core's currents return through 2-2.5 um metal2 | Step 5: the core redrawn (layout/core.tcl): sources, drains, each section's switch return and the secondary's output and ground on metal3-metal5 with via stacks tiled for the resistance extraction, vss on metal5 planes labelled along the edges, a wide gate feed; each high-current shape has its current (pa runs at ff_cold, 700 and 1200 MHz) and the kit's limit at 105 C beside it. The core's configuration extracts with resistance (signoff/core.toml) and row loss_core judges the drain-to-port loss at f0 against the schematic core in every band at the five corners; the macro's own extraction stays capacitance-only (signoff/core_extract.toml). The trim cells are not yet in that row | row loss_core (signoff run signoff/core.toml) and its layout fault sec_return_narrow (bit a's return narrowed to 2 um of metal2: 0.45-1.11 dB); open3_900_core; DRC and LVS of the five drawn cells | partly: loss_core misses at tt and the slow corners (0.22-0.35 dB against 0.2) and its fault can't be judged while the row misses (pending); pa_cell's 0.23 um gate bars carry about 8.7 mA rms against 0.8 mA (design notes, "The core redrawn for its currents") |
 | R19 | The model row is met by construction | Each corner's parameter set is characterised at that corner's own supply, read from its corner table; the model and the pa deck run at the run's supply (design notes, "The model was judged only where it was characterised") | the project's rows model_pout_vdd36 (tt, ss_hot, ss_cold) and model_pout_vdd30 (tt, ff_cold, ff_hot) at 900 MHz (CI) | in part: the supply is judged; a second temperature is not (pending); at ff_cold the model bench refused its gate run as not settled in the CI run of d9ca7fe (pending: design notes, "The gate's mean at ff_cold recovers slowly") |
 | R20 | Junction forward bias is not checked | mirrortank.stress prints jfwd_v, the largest forward bias of any MOS source or drain against its body and of any n-well against the substrate; bank_sec's gate-line buffer widened (drawn), a capacitor on each level shifter's latch node, keepers on bias_gen's switched mirrors, capacitors on its nand gates' inner nodes (design notes, "Junctions opened where stress did not look") | pytest: a known junction voltage (tests/cases/stress_tiny), a pfet's drain over its well, a well under the substrate, a body not saved; the rows jfwd_pa, jfwd_wake, jfwd_sleep at every corner and band (CI); the circuit fault bias_keepers_dropped, caught by jfwd_wake | yes |
 | R21 | Load mismatch overstresses the cell | Not in this step: the drain's swing limit under mismatch comes with the ramped power control (architecture, "Steps", 6) | none yet | no (step 6; pending) |
-| R22 | The network has no tolerance for the MIM spread | Not in this step: the three-bit MIM trim of both banks (architecture, "Steps", 5). The crossed MIM and MOS corners were run on this step's circuits in a scratch configuration (design notes, "The MIM corner crossed against the MOS corner, on step 4's circuits"): ff_hot with cap high PAE 17.1 % at 900 MHz, tt with cap low H2 -22.7 and H3 -18.2 dBc at 700 MHz | the crossed runs, by hand while designing; no CI row yet | no (step 5; pending) |
+| R22 | The network has no tolerance for the MIM spread | Step 5: a three-bit trim, tune[2:0], on both banks (cells trim_pri and trim_sec, drawn), nine band-qualified lines latched with the band in IDLE and LOAD; every deck measures one cap_mim_m3_1 unit at its corner and maps it by one fixed table to the code before its analysis (benches/inc/trim.spice; the co-simulated decks read the unit's instance, design notes, "The MIM monitor in the decks that co-simulate the sequencer"); the banks are re-centred so that code 3 gives the nominal network. Crossed corners run with the trim in scratch configurations (design notes, "The MIM trim"): ff_hot with cap high PAE 19.76 % at 900 MHz (17.1 % without), tt with cap low H2 -34.3 and H3 -19.9 dBc at 700 MHz (-22.7 and -18.2 without), tt with cap high PAE 23.1 % at 900 MHz | every row at the five corners and the between-corner points with the code from the monitor (CI); the sequencer's bench and proof cover the trim lines as the bank bits (p1_trim_hold); the crossed pairs by hand while designing | partly: the crossed pairs have no CI row; what still misses is on signoff/pending |
