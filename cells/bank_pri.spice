@@ -38,8 +38,9 @@ XRa xa ab vss sky130_fd_pr__res_high_po w=0.35 l=50
 * 700 MHz, sim zd tt/700, extracted), which hands back part of the fixed section's added capacitance at
 * 700 MHz, where ss_hot's H2 was -25.0 dBc with it (open3 3.49 at ss_hot, 4.72 at ff_cold).
 * Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.915 of the value the
-* comment above gives (l from the kit's area and perimeter terms), so that with the trim cell's
-* steps at code 3 and its off steps counted every band's network is where it was at nominal MIM.
+* comment above gives (l from the kit's area and perimeter terms): 4 % above the re-centring that puts
+* the 700 MHz network where it was at nominal MIM, for H3 at 700 MHz at ss_cold (-20.32 against -19.85
+* dBc; design notes, "H3 at 700 MHz with the trimmed network").
 XCb drain xb sky130_fd_pr__cap_mim_m3_1 w=30 l=24.70 m=3
 * Bit b switch: 2144 um each, scaled with its section.
 XSub xb vdd yb vss sky130_fd_pr__nfet_g5v0d10v5 w=715 l=0.5 nf=48 m=3 ad=104 as=104 pd=745 ps=745

@@ -53,8 +53,9 @@ XRa xa va vss sky130_fd_pr__res_high_po w=1.41 l=8.3
 * at 700 MHz, sim zd tt/700, extracted), handing back part of the fixed section's added capacitance at
 * 700 MHz, as the primary's bit b does.
 * Step 5 (MIM trim, review R22; design notes, "The MIM trim"): re-centred to 0.909 of the value the
-* comment above gives (l from the kit's area and perimeter terms), so that with the trim cell's
-* steps at code 3 and its off steps counted every band's network is where it was at nominal MIM.
+* comment above gives (l from the kit's area and perimeter terms): 4 % above the re-centring that puts
+* the 700 MHz network where it was at nominal MIM, for H3 at 700 MHz at ss_cold (-20.32 against -19.85
+* dBc; design notes, "H3 at 700 MHz with the trimmed network").
 XCb out xb sky130_fd_pr__cap_mim_m3_1 w=30 l=24.80 m=9
 * Bit b switch: 9550 um, scaled with its section.
 XSb xb bg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=796 l=0.5 nf=53 m=12 ad=115 as=115 pd=828 ps=828
