@@ -1,8 +1,8 @@
-"""Draw the core's three leaf cells side by side into doc/img/core.png (KLayout's Python module).
+"""Draw the core's five leaf cells side by side into doc/img/core.png (KLayout's Python module).
 
     $PYTHON_EXE tools/core_png.py [GDS_DIR] [PNG]      (make core-png; after make layout)
 
-Reads build/gds/{pa_cell,bank_pri,bank_sec}.gds, places them left to right 30 um apart with their
+Reads build/gds/{pa_cell,bank_pri,bank_sec,trim_pri,trim_sec}.gds, places them left to right 30 um apart with their
 names, and renders them with the kit's layer colours. A missing GDS is an error, never a blank picture.
 """
 
@@ -12,7 +12,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["pa_cell", "bank_pri", "bank_sec"]
+CELLS = ["pa_cell", "bank_pri", "bank_sec", "trim_pri", "trim_sec"]
 GAP = 30.0      # um between cells
 WIDTH = 1400    # pixels
 
