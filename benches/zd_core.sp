@@ -3,7 +3,10 @@
 * L2 1.2 nH, k 0.79, each winding R = 2 pi f0 L / 8), not as a cell, so this bench holds only drawn
 * blocks. The core's bias comes from sources at the levels bias_gen gives at tt (vgb 1.055 V; vcas and
 * the bank bits at vdd, vsoff 0.7 vdd): the drain impedance depends on them only through the devices'
-* capacitances. A 1 A AC current is injected into the drain node, so v(drain) is Zd.
+* capacitances. A 1 A AC current is injected into the drain node, so v(drain) is Zd. Three points, f0,
+* 2 f0 and 3 f0, the ones the row reads: since the core is extracted with resistance (step 5), a
+* 351-point sweep did not finish in the 30 minutes a run may take while the macro ran beside it (the
+* clean-clone CI run of step 5, tt 900 MHz).
 .param vdd=3.3 vddd=1.8 band=900
 .param f0={band*1e6} va={band<1000?vdd:0} vb={band<800?vdd:0}
 .param lp=1.9n ls=1.2n
@@ -26,7 +29,7 @@ Kps Lp Ls 0.79
 Rload rfout 0 50
 Iinj 0 drain dc 0 ac 1
 
-.ac lin 351 {0.5*f0} {4*f0}
+.ac lin 3 {f0} {3*f0}
 
 .control
 set num_threads=1

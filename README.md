@@ -61,10 +61,12 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 | pa_cell | cells/pa_cell.spice | cascode of two 2.25 mm nfet_g5v0d10v5, 20 pF gate coupling, 20 pF cascode decoupling (drawn) |
 | bank_pri | cells/bank_pri.spice | fixed + bit a + bit b MIM sections; two series switches each, upper gate at vdd (drawn) |
 | bank_sec | cells/bank_sec.spice | the same across the secondary; one switch each, off node charged to vsoff through a per-bit inverter; a 400 um gate-line buffer n device, so the port's swing does not bounce the gate line under vss (drawn) |
+| trim_pri | cells/trim_pri.spice | the MIM trim beside bank_pri: three binary steps beside each section (f, a, b), each a bank_pri bit scaled down, on nine band-qualified lines (drawn) |
+| trim_sec | cells/trim_sec.spice | the same beside bank_sec, each step a bank_sec bit scaled down (drawn) |
 | xfmr | cells/xfmr.spice | L1, L2, k, each winding R = 2 pi f0 L / 8 for the band in use |
 | bias_gen | cells/bias_gen.spice | replica mirror of the cell's device for vgb, with a 3400 um replica extension opened by degrees by a pnp Veb strength sensor (continuous in temperature, supply and process: no flag, no comparator, review R15); vcas from a replica stack at every corner on a 23 kohm foot, pulled down by a process sink and a cold, supply-rising sink (review R16); fast charge by a fourfold current and replica; vsoff 0.7 vdd from two dividers; RC power-down paths of 23 and 40 ns; keepers and inner-node capacitors against junction kicks |
 | lvl_shift | cells/lvl_shift.spice | vddd to vdd, g5v0d10v5 only, output low with its input low or vddd absent; a 12 fF capacitor on the latch node against the input edge's kick |
-| seq | rtl/seq.sv | IDLE, LOAD, BIAS, CASC, ON at 32 MHz; band latched only while idle; the kit's clock gate (dlclkp_1) stops every flop in power-down |
+| seq | rtl/seq.sv | IDLE, LOAD, BIAS, CASC, ON at 32 MHz; band and tune latched only while idle, the nine trim lines decoded before their flops; the kit's clock gate (dlclkp_1) stops every flop in power-down |
 | mirrortank | cells/mirrortank.spice | the top level that every deck includes (never listed as a cell) |
 
 ## Results
