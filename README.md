@@ -71,6 +71,12 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 
 ## Results
 
+Step 5's circuits (the trim, the redrawn core) are not yet in the table below: its clean-clone CI run (commit
+094e4b6, started 2026-12-24 03:55) had not finished when this was written; the step's figures so far are in
+the design notes ("The MIM trim", "H3 at 700 MHz with the trimmed network", "The core redrawn for its
+currents", "The trim's off switches at ss_cold and 3.6 V") and on signoff/pending, read from that run's
+folders. The table, the datasheet's tables and the paragraph below are step 4's.
+
 Figures from the clean-clone run of CI on commit d9ca7fe (`.ci/run` on 2026-12-23 with an empty HOME,
 which runs `make test`: pytest (140 passed), then `signoff run signoff/mirrortank.toml` beside
 `signoff run signoff/core.toml`; the whole run took 87 min 0 s on 8 cores, of which the macro's spec
@@ -228,7 +234,7 @@ sits off tune: H2 misses at the fast corners and at 1200 MHz, H3 at tt, and zd3 
 ![Drain impedance in each band, tt](doc/img/zd_tt.png)
 ![Full drive at 900 MHz, tt](doc/img/pa_tt_900.png)
 ![Wake-up and power-down at 900 MHz, tt](doc/img/wake_tt_900.png)
-![The drawn core: pa_cell, bank_pri, bank_sec](doc/img/core.png)
+![The drawn core: pa_cell, bank_pri, bank_sec, trim_pri, trim_sec (make core-png, from the layouts of the clean-clone CI run of 094e4b6)](doc/img/core.png)
 
 The curves are drawn by `make plots` (tools/plots.py, run on that CI run's build/signoff/mirrortank
 folder); the core's picture by `make core-png` (tools/core_png.py) from the GDS that `make layout`

@@ -1012,3 +1012,23 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
      dBc; ss_hot 700 MHz PAE 20.65 % (21.08 before), ff_cold H2 -36.2 dBc.
   With step 4's three attempts on the same point (design note 36), tt at -40 C and 3.6 V stays on the
   pending list at its best figure; a further step moves ss_hot's PAE at 700 MHz toward its limit.
+
+## 44. The trim's off switches at ss_cold and 3.6 V (open)
+- Failed (the clean-clone CI run of 094e4b6, read from its run folders): stress_wake_ss_cold_vdd36 1.007 at
+  ss_cold 900 MHz with vdd 3.6 V: trim_sec's f2 switch (extracted x0), off at code 0 (the cap-high
+  monitor), Vgd 5.04 V against 5.0.
+- Cause: an off step's node sits at vsoff (0.7 vdd, 2.52 V) and swings with the port, while its gate is
+  held at vss by a driver sized to stop the gate line bouncing under vss (review R20). bank_sec's own
+  off switches stay under 5 V only because their gate lines move with the drain (the design review's
+  "also found").
+- Not yet attempted. Levers: a lower vsoff for the trim's off nodes, or a gate held a little above vss
+  while off.
+
+## 45. CI time with the trim
+- Failed: the clean-clone CI run of 094e4b6 ran well over an hour (the macro's spec stage alone past 100
+  minutes: fifteen wake runs at about 25 minutes each while the core's resistance-extracted run took the
+  other cores, 15 sleep, 15 pdn, 21 model and 33 pa runs, and wake_long), against the issue's hour.
+- Cause: the trim adds 2 cells, 9 level shifters and 153 MOS devices to every deck of the macro, and the
+  core's own run (rc extraction, 30 minutes) now competes for the same eight cores.
+- Not yet mended: the core's run with fewer cores (-j) beside the macro's, and the wake bench's fifteen
+  points, are the levers.
