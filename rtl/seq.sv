@@ -43,7 +43,7 @@ module seq (
     input  logic       clk,     // 32 MHz crystal reference (31.25 ns)
     input  logic       en,      // enable, asynchronous to clk; low = power-down
     input  logic [1:0] band,    // 00 = 700 MHz, 01 = 900 MHz, 10 = 1200 MHz, 11 reserved (acts as 10)
-    input  logic [2:0] tune,    // MIM trim code, 0 to 7 (3.3 % of each section's MIM a step; 3 at nominal)
+    input  logic [2:0] tune,    // MIM trim code, 0 to 7 (about 3.4 % of each section's nominal MIM a step; 3 at nominal MIM)
     output logic       bias_en,
     output logic       fc,
     output logic       cas_en,
