@@ -72,8 +72,9 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 ## Results
 
 Step 5's circuits (the trim, the redrawn core) are not yet in the table below: its clean-clone CI run (commit
-094e4b6, started 2026-12-24 03:55) had not finished when this was written; the step's figures so far are in
-the design notes ("The MIM trim", "H3 at 700 MHz with the trimmed network", "The core redrawn for its
+094e4b6, started 2026-12-24 03:55) had finished its spec stages (the macro's in 6433 s, 78 of 84 rows met;
+the core's with loss_core 3 of 15 points over and open3_900_core timed out) but not the macro's fault
+stage when this was written; the step's figures are in the design notes ("The MIM trim", "H3 at 700 MHz with the trimmed network", "The core redrawn for its
 currents", "The trim's off switches at ss_cold and 3.6 V") and on signoff/pending, read from that run's
 folders. The table, the datasheet's tables and the paragraph below are step 4's.
 
