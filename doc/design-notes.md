@@ -1032,3 +1032,11 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   core's own run (rc extraction, 30 minutes) now competes for the same eight cores.
 - Not yet mended: the core's run with fewer cores (-j) beside the macro's, and the wake bench's fifteen
   points, are the levers.
+
+## 46. The swapped-bits fault under the trim
+- Failed (the clean-clone CI run of 094e4b6, fault stage): the fault's patch no longer applied (the top
+  level's context moved with the trim lines); regenerated. Then, on a patched copy, short2_900 no longer
+  caught it: zd2_ratio 0.234 at ss_hot, 0.226 at ss_cold, 0.207 at tt, 0.193 at ff_hot, 0.181 at ff_cold
+  (0.25 at most), since each corner's network now sits at nominal with its code.
+- Fix: the fault names pae_900: sim pa ss_hot/900 on a patched copy gave PAE 15.9 % (20.1 % without) and
+  H2 -24.4 dBc. Not rerun in CI.
