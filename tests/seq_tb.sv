@@ -489,33 +489,38 @@ module seq_tb;
   int unsigned n_gpos = 0;
   always @(posedge dut.gclk) n_gpos++;
 
+  // The gated clock's edges over the next n clk cycles (sampled 1 ns after the last).
+  task automatic gclk_edges(input int n, output int unsigned edges);
+    int unsigned g;
+    g = n_gpos;
+    repeat (n) @(posedge clk);
+    #1;
+    edges = n_gpos - g;
+  endtask
+
   task automatic case7_clock_gate();
     for (int rep = 0; rep < 16; rep++) begin
       logic [1:0] code, band_was;
       logic [2:0] tune_was;
-      int unsigned g0;
+      int unsigned g0, ng;
       bit seen;
       string where;
       code = rnd(4);
       settle_idle(code);
       where = $sformatf("clock gate, band %b tune %0d rep %0d", code, tune, rep);
       // Stopped: no gclk edge over eight clk cycles in power-down with band steady.
-      g0 = n_gpos;
-      repeat (8) @(posedge clk);
-      #1;
-      check(n_gpos == g0, $sformatf("%s: gclk ran %0d edges in power-down with band steady", where,
-                                    n_gpos - g0));
+      gclk_edges(8, ng);
+      check(ng == 0, $sformatf("%s: gclk ran %0d edges in power-down with band steady", where,
+                                    ng));
       // A band change runs gclk only until the banks show it.
       #(rnd_phase());
       band_was = code;
       code = (code + 1 + rnd(3)) % 4;
       band = code;
-      g0 = n_gpos;
-      repeat (8) @(posedge clk);
-      #1;
+      gclk_edges(8, ng);
       // Two edges cross the band flops, a third loads the banks (none when 10 and 11 swap: same banks).
-      check(n_gpos - g0 == ((bank_of(code) == bank_of(band_was)) ? 2 : 3),
-            $sformatf("%s: gclk ran %0d edges for a band change", where, n_gpos - g0));
+      check(ng == ((bank_of(code) == bank_of(band_was)) ? 2 : 3),
+            $sformatf("%s: gclk ran %0d edges for a band change", where, ng));
       check({bank_a, bank_b} === bank_of(code),
             $sformatf("%s: bank %b%b after the band change, expected %b", where, bank_a, bank_b,
                       bank_of(code)));
@@ -524,19 +529,15 @@ module seq_tb;
                       lines_of(code, tune)));
       // Stopped again; then a tune change runs gclk three edges (tf is the tune itself, so the trim
       // flops always change), after which the trim lines show the new code.
-      g0 = n_gpos;
-      repeat (4) @(posedge clk);
-      #1;
-      check(n_gpos == g0, $sformatf("%s: gclk ran %0d edges after the band change had landed", where,
-                                    n_gpos - g0));
+      gclk_edges(4, ng);
+      check(ng == 0, $sformatf("%s: gclk ran %0d edges after the band change had landed", where,
+                                    ng));
       #(rnd_phase());
       tune_was = tune;
       tune = (tune + 1 + rnd(7)) % 8;
-      g0 = n_gpos;
-      repeat (8) @(posedge clk);
-      #1;
-      check(n_gpos - g0 == 3,
-            $sformatf("%s: gclk ran %0d edges for a tune change %0d -> %0d", where, n_gpos - g0, tune_was,
+      gclk_edges(8, ng);
+      check(ng == 3,
+            $sformatf("%s: gclk ran %0d edges for a tune change %0d -> %0d", where, ng, tune_was,
                       tune));
       check(lines() === lines_of(code, tune),
             $sformatf("%s: bank and trim %b after the tune change, expected %b", where, lines(),
@@ -551,12 +552,10 @@ module seq_tb;
       tune = tune_was;
       repeat (8) @(posedge clk);
       #1;
-      g0 = n_gpos;
-      repeat (4) @(posedge clk);
-      #1;
-      check(n_gpos == g0 && lines() === lines_of(code, tune),
+      gclk_edges(4, ng);
+      check(ng == 0 && lines() === lines_of(code, tune),
             $sformatf("%s: after a tune glitch gclk ran %0d edges, lines %b, expected %b", where,
-                      n_gpos - g0, lines(), lines_of(code, tune)));
+                      ng, lines(), lines_of(code, tune)));
       // The first clk edge after en rises reaches gclk.
       @(posedge clk);
       #(rnd_phase());
@@ -638,7 +637,7 @@ module seq_tb;
 
   task automatic case9_power_down_random_flops();
     for (int rep = 0; rep < 200; rep++) begin
-      int unsigned g0;
+      int unsigned ng;
       logic [10:0] exp_lines;
       string where;
       settle_idle(rnd(4));
@@ -675,10 +674,8 @@ module seq_tb;
       repeat (5) @(posedge clk);
       #1;
       check(lines() === exp_lines, $sformatf("%s: bank and trim %b, expected %b", where, lines(), exp_lines));
-      g0 = n_gpos;
-      repeat (4) @(posedge clk);
-      #1;
-      check(n_gpos == g0, $sformatf("%s: gclk ran %0d edges once the lines had landed", where, n_gpos - g0));
+      gclk_edges(4, ng);
+      check(ng == 0, $sformatf("%s: gclk ran %0d edges once the lines had landed", where, ng));
     end
   endtask
 
