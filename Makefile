@@ -125,11 +125,15 @@ pending:
 
 # make test runs the two sign-off runs side by side (the drawn core's run is short and fits beside the
 # macro's long wake runs), each into its own log, and prints both logs when both have ended: the macro's
-# verdict, then the core's. It fails if either run exits non-zero.
+# verdict, then the core's. It fails if either run exits non-zero. The core's run (extraction, DRC and
+# LVS, then short AC runs: about a quarter of an hour of one core) takes one core, the macro's every core:
+# nine runs on eight cores while both run, against sixteen when each took them all (design notes, "CI time").
+JOBS ?= $(shell nproc)
+CORE_JOBS ?= 1
 signoff-both: seq extracted core-sch
 	@rm -f build/signoff.rc build/signoff-core.rc
-	@( signoff run $(CONFIG) > build/signoff.log 2>&1; echo $$? > build/signoff.rc ) & \
-	 ( signoff run signoff/core.toml > build/signoff-core.log 2>&1; echo $$? > build/signoff-core.rc ) & \
+	@( signoff run -j $(JOBS) $(CONFIG) > build/signoff.log 2>&1; echo $$? > build/signoff.rc ) & \
+	 ( signoff run -j $(CORE_JOBS) signoff/core.toml > build/signoff-core.log 2>&1; echo $$? > build/signoff-core.rc ) & \
 	 wait
 	@cat build/signoff.log; cat build/signoff-core.log
 	@test "$$(cat build/signoff.rc)" = 0 || { echo "make: signoff run $(CONFIG) exited $$(cat build/signoff.rc)" >&2; exit 1; }

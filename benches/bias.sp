@@ -28,6 +28,9 @@ Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b tf0 tf1 tf2 ta
 Rload rfout 0 50
 
 .save v(vdd) i(vdd) i(v.xdut.vprobe_drv) v(xdut.vgb) v(xdut.vcas) v(xdut.xbias.vr)
+* KLU, ngspice's sparse solver for circuits of this size, in place of its default Sparse 1.3 (design
+* notes, "CI time"): the pa bench's figures agree to nine digits in 0.88 of the time.
+.options klu
 .tran 0.1n 600n 0 0.2n
 
 .control

@@ -58,6 +58,9 @@ Rs_s ns_s 0 {rs}
 Kps_s Lp_s Ls_s {k}
 Rload_s rfout_s 0 50
 Iinj_s 0 drain_s dc 0 ac 1
+* KLU, ngspice's sparse solver for circuits of this size, in place of its default Sparse 1.3 (design
+* notes, "CI time"): the pa bench's figures agree to nine digits in 0.88 of the time.
+.options klu
 
 .ac lin 1 {f0} {f0}
 

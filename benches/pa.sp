@@ -6,7 +6,7 @@
 * through the bias resistor with an effective 38 ns, so the shortest run (267 ns at 1200 MHz) is about
 * seven of those; the measurement checks the last 20 whole cycles against the 20 before them
 * (settle_db, and the supply current within 1%) and refuses a record that is still moving. The step is
-* held at T/200 for the FFT.
+* held at T/100 for the FFT (below, by the .tran line).
 .include $ROOT/cells/mirrortank.spice
 .include $ROOT/benches/inc/trim.spice
 .include $ROOT/benches/inc/trim_lines.spice
@@ -33,7 +33,12 @@ Rload rfout 0 50
 * The gate and the bias mirror's replica node, for the gate's offset (review R9); the stress list saves
 * them too, but the offset must not depend on that generated file.
 .save v(rfout) v(vdd) v(vddd) i(vdd) i(vddd) i(v.xdut.vprobe_drv) v(xdut.vgb) v(xdut.xbias.vr)
-.tran {tper/200} {320*tper} 0 {tper/200}
+* KLU, ngspice's sparse solver for circuits of this size, in place of its default Sparse 1.3 (design
+* notes, "CI time"): the pa bench's figures agree to nine digits in 0.88 of the time.
+.options klu
+* Step T/100, the coarsest mirrortank.pa takes (its resampling loses under 0.03 dB at H3): against T/200,
+* sim pa tt/900 moved Pout 0.001 dB, H3 0.08 dB, PAE 0.02 points and stress 0.0001, in half the time.
+.tran {tper/100} {320*tper} 0 {tper/100}
 
 .control
 set num_threads=1

@@ -30,6 +30,9 @@ Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b tf0 tf1 tf2 ta
 Rload rfout 0 50
 
 .save v(vdd) v(vddd) i(vdd) i(vddd)
+* KLU, ngspice's sparse solver for circuits of this size, in place of its default Sparse 1.3 (design
+* notes, "CI time"): the pa bench's figures agree to nine digits in 0.88 of the time.
+.options klu
 .tran {tper/20} {64*tclk} 0 {tper/20}
 
 .control

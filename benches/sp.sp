@@ -21,6 +21,9 @@ Vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b tf0 tf1 tf2 ta0 ta1 ta2 tb0 tb1 tb2 mirrortank
 
 .sp dec 100 {band*1e6/1e4} 7g
+* KLU, ngspice's sparse solver for circuits of this size, in place of its default Sparse 1.3 (design
+* notes, "CI time"): the pa bench's figures agree to nine digits in 0.88 of the time.
+.options klu
 
 .control
 set num_threads=1

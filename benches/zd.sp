@@ -20,6 +20,9 @@ Rsrc rfin 0 50
 Xdut rfin rfout vdd vddd 0 bias_en fc cas_en drv_en bank_a bank_b tf0 tf1 tf2 ta0 ta1 ta2 tb0 tb1 tb2 mirrortank
 Rload rfout 0 50
 Iinj 0 xdut.drain dc 0 ac 1
+* KLU, ngspice's sparse solver for circuits of this size, in place of its default Sparse 1.3 (design
+* notes, "CI time"): the pa bench's figures agree to nine digits in 0.88 of the time.
+.options klu
 
 .ac lin 351 {0.5*f0} {4*f0}
 

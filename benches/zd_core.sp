@@ -28,6 +28,9 @@ Rs ns 0 {2*3.14159265*f0*ls/8}
 Kps Lp Ls 0.79
 Rload rfout 0 50
 Iinj 0 drain dc 0 ac 1
+* KLU, ngspice's sparse solver for circuits of this size, in place of its default Sparse 1.3 (design
+* notes, "CI time"): the pa bench's figures agree to nine digits in 0.88 of the time.
+.options klu
 
 .ac lin 3 {f0} {3*f0}
 

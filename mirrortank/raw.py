@@ -267,9 +267,10 @@ PER_CYCLE = 256
 def uniform(t, x, start, cycles, f0, per_cycle=PER_CYCLE):
     """x over `cycles` whole cycles of f0 from `start`, resampled at per_cycle points a cycle.
 
-    Linear interpolation (np.interp) is exact enough because the decks limit their step to T/200 or
+    Linear interpolation (np.interp) is exact enough because the decks limit their step to T/100 or
     finer: a harmonic n sampled every h and joined by straight lines keeps sinc^2(n h / T) of its
-    amplitude, 1 - 7e-4 for n = 3 at T/200 (0.006 dB). coarse_steps() refuses a record far coarser.
+    amplitude, 1 - 3e-3 for n = 3 at T/100 (0.026 dB; 0.006 dB at T/200). coarse_steps() refuses a
+    record coarser than its bound.
     """
     grid = start + np.arange(int(cycles) * per_cycle) / (per_cycle * f0)
     return np.interp(grid, t, x)
@@ -282,7 +283,7 @@ def coarse_steps(t, start, end, f0, worst=100):
     if len(steps) == 0 or steps.max() * f0 * worst > 1.0 + 1e-9:
         largest = steps.max() * f0 if len(steps) else math.inf
         raise MeasureError(f"time step up to T/{1 / largest:.0f} between {start:.6g} s and {end:.6g} s; "
-                           f"the measure needs T/{worst} or finer (the decks use T/200)")
+                           f"the measure needs T/{worst} or finer")
 
 
 def whole_cycles(t, f0):

@@ -54,7 +54,7 @@ SETTLED_SPAN_DB = 0.2
 BAND_DB = 1.0
 PER_CYCLE = 64
 # The envelope is a ratio to the settled level, so the resampling's loss cancels; T/50 keeps its
-# cycle-to-cycle wobble under 0.01 dB where the step changes (the deck uses T/100 or finer).
+# cycle-to-cycle wobble under 0.01 dB where the step changes (the deck uses T/50).
 WORST_STEP = 50
 LONG_WORST_STEP = 25
 LONG_ON = 10e-6

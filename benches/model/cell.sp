@@ -54,6 +54,9 @@ Rload rfout 0 50
 Iinj 0 drain dc 0 ac 1
 
 .save v(drain) v(rfout) v(vdd_prim) i(vpd) i(vprim) i(vbank)
+* KLU, ngspice's sparse solver for circuits of this size, in place of its default Sparse 1.3 (design
+* notes, "CI time"): the pa bench's figures agree to nine digits in 0.88 of the time.
+.options klu
 .ac lin 3 {f0} {3*f0}
 .tran {tper/200} {200*tper} 0 {tper/200}
 

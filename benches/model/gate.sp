@@ -41,6 +41,9 @@ Xpa vdd_cell drv_out vgb vcas 0 pa_cell
 Xbias vgb vcas vsoff bias_en fc cas_en vdd_bias 0 bias_gen
 
 .save v(vgb) v(vcas) v(vsoff) v(drv_out) v(vdd_cell) i(vdrvs) i(vbias) i(vcell)
+* KLU, ngspice's sparse solver for circuits of this size, in place of its default Sparse 1.3 (design
+* notes, "CI time"): the pa bench's figures agree to nine digits in 0.88 of the time.
+.options klu
 .tran {tper/100} {td+1280n} 0 {tper/100}
 
 .control

@@ -1030,8 +1030,7 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   other cores, 15 sleep, 15 pdn, 21 model and 33 pa runs, and wake_long), against the issue's hour.
 - Cause: the trim adds 2 cells, 9 level shifters and 153 MOS devices to every deck of the macro, and the
   core's own run (rc extraction, 30 minutes) now competes for the same eight cores.
-- Not yet mended: the core's run with fewer cores (-j) beside the macro's, and the wake bench's fifteen
-  points, are the levers.
+- Mended in note 47.
 
 ## 46. The swapped-bits fault under the trim
 - Failed (the clean-clone CI run of 094e4b6, fault stage): the fault's patch no longer applied (the top
@@ -1040,3 +1039,28 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   (0.25 at most), since each corner's network now sits at nominal with its code.
 - Fix: the fault names pae_900: sim pa ss_hot/900 on a patched copy gave PAE 15.9 % (20.1 % without) and
   H2 -24.4 dBc. Not rerun in CI.
+
+## 47. CI time
+- Failed: the stop-hook CI of a5f352a did not finish in its 7200 s. The clean-clone run of 094e4b6 had
+  shown why (read from its run folders): the macro's benches took about 50,000 s of CPU (pa 33 runs
+  13,600 s, wake 16 runs 14,700, sleep_late 5,600, sleep 3,900, model 21 runs about 9,500, pdn 1,300), and
+  each pa run took 500-600 s against 204-231 s alone: the core's run took eight more cores beside the
+  macro's eight, and its 15 loss runs took about 4 minutes each.
+- Cause: the trim's two cells and nine level shifters took the decks from about 226 to 522 MOS devices
+  (about 0.57 of each run's time, sim pa tt/900 on copies with the trim cells or their shifters taken
+  out: 135 s and 147 s against 204 s); ngspice's default solver on the core's resistance-extracted
+  netlist; two runs of sixteen processes on eight cores.
+- Fix, with the figures of single runs on this machine (sim ... tt/900, the same build):
+  - Every deck solves with KLU (`.options klu`): pa's figures agree to nine digits with Sparse 1.3's,
+    in 180 s against 204 s beside three other runs; loss_core tt/900 on the drawn core's rc netlist in
+    17 s. A device-bypass option was tried and refused: it moved H2 by 6 dB (-40.7 to -34.1 dBc) and
+    PAE by 0.5 point.
+  - pa steps at T/100, the coarsest mirrortank.pa takes (its linear resampling keeps sinc^2(3/100) of
+    H3, 0.026 dB low), in 103 s against 231 s: Pout 18.677 against 18.678 dBm, PAE 23.70 against
+    23.72 %, H2 -40.21 against -40.23 dBc, H3 -21.18 against -21.10 dBc, stress 0.8777 against 0.8778.
+    H3 reads 0.08 dB lower at the coarser step; the rows near their limit are read with that in mind.
+  - wake steps at T/50 (mirrortank.wake's bound) over 45 bench cycles (en high 34, 1.06 us; 6 after)
+    against T/60 over 55: 302 s against 472 s; stress_wake 0.8759 against 0.8763, wake_900 0.4537 us
+    (equal), gate_step 421.6 against 414.6 mV, jfwd_wake 0.349 V (equal).
+  - make test gives the core's run one core (-j 1) and the macro's every core (-j nproc).
+
