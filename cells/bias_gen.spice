@@ -23,7 +23,8 @@
 * holds its value while the gate's 25 pF charges through the large resistor (25 ns).
 * Power-down pulls vgb and vcas down through RC paths of at least 20 ns (review R5); every branch is off.
 * vsoff: 0.7 vdd from switched dividers, on with bias_en and strong while fc is high (review R11).
-.subckt bias_gen vgb vcas vsoff bias_en fc cas_en vdd vss
+* vsofft: 0.64 vdd, a tap of the weak divider under vsoff, for the MIM trim's secondary off nodes.
+.subckt bias_gen vgb vcas vsoff vsofft bias_en fc cas_en vdd vss
 * Enable inverters.
 XIbn bb bias_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIbp bb bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -161,10 +162,12 @@ XRpc vcas nc2 vss sky130_fd_pr__res_high_po w=1.41 l=8.3
 * 0.696, scratch op at tt), so vsoff does not step when fc falls; a 300 kohm weak divider left vsoff
 * 0.3 V low at drv_en (sim wake tt/1200), the nodes having drained the strong one's charge. A diode stack (step 1) held a fixed level
 * but could source only 30 uA: the off nodes took 5-8 us to charge (review R11).
-* Weak divider: 3 k over 7 k; its switches (about 100 and 60 ohm) keep the ratio within 1 %.
+* Weak divider: 3 k over 7 k; its switches (about 100 and 60 ohm) keep the ratio within 1 %. Its lower
+* leg is split at 0.64 vdd (0.6 k over 6.4 k) for vsofft.
 XPsw nv_s1 bb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46 ps=46
 XRsw1 nv_s1 vsoff vss sky130_fd_pr__res_high_po w=1.41 l=12.1
-XRsw2 vsoff nv_s2 vss sky130_fd_pr__res_high_po w=1.41 l=29.9
+XRsw2 vsoff vsofft vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRsw3 vsofft nv_s2 vss sky130_fd_pr__res_high_po w=1.41 l=27.6
 XNsw nv_s2 bias_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 * Strong divider: 1.2 k over 2.8 k; 100 um of p switch (about 40 ohm) and 40 um of n (about 30 ohm)
 * keep the ratio within 1 %. It draws about 0.9 mA for the 187 ns of the BIAS step.
@@ -176,4 +179,13 @@ XNss nv_s4 fc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=5.8
 * (about 2.5 kohm, about 0.8 mA peak): about 16 mV of ripple, scaled from 10 mV at 4 kohm (not a
 * separate run).
 XCs vsoff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
+*
+* vsofft (design notes, "The trim's off switches at ss_cold and 3.6 V"): trim_sec's off steps have their
+* gates held hard at vss (review R20), unlike bank_sec's, whose gate lines move with the drain, so their
+* node must sit lower for its peak (level plus the port's swing, about 0.7 vdd) to stay under 5 V:
+* at 0.64 vdd the node swings from about -0.06 vdd to 1.34 vdd (4.82 V at 3.6 V; 5.04 V at vsoff).
+* Thevenin about 2.3 kohm (1.3 kohm while fc holds vsoff): the trim's off nodes (under 10 pF, each
+* through its 10 kohm) charge in the BIAS and CASC steps. 5.4 pF keeps the nodes' RF current through
+* their resistors (under 0.3 mA each) to a few tens of mV of ripple.
+XCst vsofft vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 .ends bias_gen

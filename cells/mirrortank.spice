@@ -27,11 +27,12 @@ Xin rfin drv_in vss in_match
 Vprobe_drv vdd vdd_drv 0
 Xdrv drv_in drv_out bias_en_h cas_en_h drv_en_h bank_a_h vdd_drv vss driver
 Xpa drain drv_out vgb vcas vss pa_cell
-Xbias vgb vcas vsoff bias_en_h fc_h cas_en_h vdd vss bias_gen
+Xbias vgb vcas vsoff vsofft bias_en_h fc_h cas_en_h vdd vss bias_gen
 Xbp drain bank_a_h bank_b_h vdd vss bank_pri
 Xbs rfout bank_a_h bank_b_h vsoff vdd vss bank_sec
-* The trim steps beside each bank (cells trim_pri and trim_sec), on the same nine shifted lines.
+* The trim steps beside each bank (cells trim_pri and trim_sec), on the same nine shifted lines;
+* trim_sec's off nodes sit at vsofft (0.64 vdd), below bank_sec's vsoff (bias_gen).
 Xtp drain tf0_h tf1_h tf2_h ta0_h ta1_h ta2_h tb0_h tb1_h tb2_h vdd vss trim_pri
-Xts rfout tf0_h tf1_h tf2_h ta0_h ta1_h ta2_h tb0_h tb1_h tb2_h vsoff vdd vss trim_sec
+Xts rfout tf0_h tf1_h tf2_h ta0_h ta1_h ta2_h tb0_h tb1_h tb2_h vsofft vdd vss trim_sec
 Xt drain vdd rfout vss xfmr k={kx}
 .ends mirrortank

@@ -38,7 +38,7 @@ Rsrc src rfin 50
 Xin rfin drv_in 0 in_match
 Xdrv drv_in drv_out bias_en cas_en drv_en bank_a vdd_drv 0 driver
 Xpa vdd_cell drv_out vgb vcas 0 pa_cell
-Xbias vgb vcas vsoff bias_en fc cas_en vdd_bias 0 bias_gen
+Xbias vgb vcas vsoff vsofft bias_en fc cas_en vdd_bias 0 bias_gen
 
 .save v(vgb) v(vcas) v(vsoff) v(drv_out) v(vdd_cell) i(vdrvs) i(vbias) i(vcell)
 * KLU, ngspice's sparse solver for circuits of this size, in place of its default Sparse 1.3 (design

@@ -1013,7 +1013,7 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   With step 4's three attempts on the same point (design note 36), tt at -40 C and 3.6 V stays on the
   pending list at its best figure; a further step moves ss_hot's PAE at 700 MHz toward its limit.
 
-## 44. The trim's off switches at ss_cold and 3.6 V (open)
+## 44. The trim's off switches at ss_cold and 3.6 V
 - Failed (the clean-clone CI run of 094e4b6, read from its run folders): stress_wake_ss_cold_vdd36 1.007 at
   ss_cold 900 MHz with vdd 3.6 V: trim_sec's f2 switch (extracted x0), off at code 0 (the cap-high
   monitor), Vgd 5.04 V against 5.0.
@@ -1021,8 +1021,14 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   held at vss by a driver sized to stop the gate line bouncing under vss (review R20). bank_sec's own
   off switches stay under 5 V only because their gate lines move with the drain (the design review's
   "also found").
-- Not yet attempted. Levers: a lower vsoff for the trim's off nodes, or a gate held a little above vss
-  while off.
+- Fix (attempt 1, kept): the trim's off nodes take their own level, vsofft = 0.64 vdd, a tap of bias_gen's
+  weak vsoff divider (its 7 kohm leg split 0.6 / 6.4 kohm; 5.4 pF of MIM on the tap); bank_sec keeps
+  vsoff. The node then swings about -0.06 to 1.34 vdd. sim wake ss_cold/900 at 3.6 V:
+  stress_wake_ss_cold_vdd36 0.980 (1.007 before; the worst device is now bank_sec's x0, Vgs 4.90 V),
+  soff_err 38.6 mV, jfwd_wake 0.390 V (bank_pri's x1, not the trim); sim pa ss_cold/900 at 3.6 V: stress
+  0.983, Pout 19.92 dBm, PAE 24.96 %; sim pa ss_hot/1200 (3.0 V, where the node's low swing is deepest
+  against its level): jfwd 0.238 V (bank_sec, not the trim), PAE 18.77 % (18.82 in the CI run of
+  094e4b6, at T/200). The model's cell deck takes vsofft as 0.64 / 0.7 of its vsoff source.
 
 ## 45. CI time with the trim
 - Failed: the clean-clone CI run of 094e4b6 ran well over an hour (the macro's spec stage alone past 100
