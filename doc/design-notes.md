@@ -1065,8 +1065,16 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
     H3, 0.026 dB low), in 103 s against 231 s: Pout 18.677 against 18.678 dBm, PAE 23.70 against
     23.72 %, H2 -40.21 against -40.23 dBc, H3 -21.18 against -21.10 dBc, stress 0.8777 against 0.8778.
     H3 reads 0.08 dB lower at the coarser step; the rows near their limit are read with that in mind.
-  - wake steps at T/50 (mirrortank.wake's bound) over 45 bench cycles (en high 34, 1.06 us; 6 after)
-    against T/60 over 55: 302 s against 472 s; stress_wake 0.8759 against 0.8763, wake_900 0.4537 us
-    (equal), gate_step 421.6 against 414.6 mV, jfwd_wake 0.349 V (equal).
+  - wake at T/50 over 45 bench cycles (en high 1.06 us) ran tt/900 in 302 s against 472 s, but in the
+    clean-clone CI run of 7261bde all five 1200 MHz runs stopped with 'timestep too small' at 41.67 ns
+    (the bench clock's second edge, a multiple of the step), and ff_cold/900's gate mean had not
+    settled within 1.06 us. Kept: T/60 as before, en high 1.25 us as before, 6 cycles after en falls
+    (10 before): 51 bench cycles against 55 (sim wake tt/1200 with KLU: stress_wake 0.856, wake 0.452 us;
+    the same deck at T/50 without KLU stopped at the same edge).
   - make test gives the core's run one core (-j 1) and the macro's every core (-j nproc).
+- The clean-clone CI run of 7261bde (KLU, pa at T/100, wake at T/50, the core on one core) took 4717 s,
+  with three scratch simulations beside it for about 25 minutes and seven wake runs cut short by the
+  step failure above: still over the issue's hour. Not yet mended; the levers left are the trim lines'
+  level shifters (nine of 16 devices each, whose output chain the trim cells' own inverters repeat)
+  and the model bench's cell deck at T/100.
 
