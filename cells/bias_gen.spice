@@ -183,9 +183,11 @@ XCs vsoff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
 * vsofft (design notes, "The trim's off switches at ss_cold and 3.6 V"): trim_sec's off steps have their
 * gates held hard at vss (review R20), unlike bank_sec's, whose gate lines move with the drain, so their
 * node must sit lower for its peak (level plus the port's swing, about 0.7 vdd) to stay under 5 V:
-* at 0.64 vdd the node swings from about -0.06 vdd to 1.34 vdd (4.82 V at 3.6 V; 5.04 V at vsoff).
-* Thevenin about 2.3 kohm (1.3 kohm while fc holds vsoff): the trim's off nodes (under 10 pF, each
-* through its 10 kohm) charge in the BIAS and CASC steps. 5.4 pF keeps the nodes' RF current through
-* their resistors (under 0.3 mA each) to a few tens of mV of ripple.
+* at 0.64 vdd the node should swing from about -0.06 vdd to 1.34 vdd (estimated from the 5.04 V peak
+* at vsoff, sim wake ss_cold/900 at 3.6 V; the same run with vsofft gave stress 0.980, the worst device
+* then bank_sec's). Estimated, not separately run: Thevenin about 2.3 kohm (1.3 kohm while fc holds
+* vsoff), so the trim's off nodes (under 10 pF, each through its 10 kohm) charge in the BIAS and CASC
+* steps; 5.4 pF holds the nodes' RF current through their resistors (under 0.3 mA each) to a few tens
+* of mV of ripple. The tap's ratio is set by the resistor lengths and was not read from an op.
 XCst vsofft vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 .ends bias_gen

@@ -71,12 +71,13 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 
 ## Results
 
-Step 5's circuits (the trim, the redrawn core) are not yet in the table below: its clean-clone CI run (commit
-094e4b6, started 2026-12-24 03:55) had finished its spec stages (the macro's in 6433 s, 78 of 84 rows met;
-the core's with loss_core 3 of 15 points over and open3_900_core timed out) but not the macro's fault
-stage when this was written; the step's figures are in the design notes ("The MIM trim", "H3 at 700 MHz with the trimmed network", "The core redrawn for its
-currents", "The trim's off switches at ss_cold and 3.6 V") and on signoff/pending, read from that run's
-folders. The table, the datasheet's tables and the paragraph below are step 4's.
+Step 5's circuits (the trim, the redrawn core) are not yet in the table below. Its latest clean-clone CI
+run (commit 7261bde, 2026-12-24, 4717 s with scratch simulations beside it) ended in SIGNOFF ERROR for the
+macro (75 of 84 rows; its five wake runs at 1200 MHz stopped at the T/50 step, since mended to T/60 and not
+rerun) and SIGNOFF FAIL for the core (open3_900_core at ff_hot and ff_cold, whose bench holds no trim
+cells; loss_core 3 of 15 points over); both now stand on signoff/pending. The step's figures are in the design notes ("The MIM trim", "H3 at 700 MHz with the trimmed network", "The core redrawn for its
+currents", "The trim's off switches at ss_cold and 3.6 V", "CI time") and on signoff/pending, read from
+that run's report. The table, the datasheet's tables and the paragraph below are step 4's.
 
 Figures from the clean-clone run of CI on commit d9ca7fe (`.ci/run` on 2026-12-23 with an empty HOME,
 which runs `make test`: pytest (140 passed), then `signoff run signoff/mirrortank.toml` beside
