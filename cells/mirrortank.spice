@@ -12,16 +12,17 @@ XLcas cas_en cas_en_h vddd vdd vss lvl_shift
 XLdrv drv_en drv_en_h vddd vdd vss lvl_shift
 XLba bank_a bank_a_h vddd vdd vss lvl_shift
 XLbb bank_b bank_b_h vddd vdd vss lvl_shift
-* The MIM trim's nine band-qualified lines (review R22): one shifter each, as the bank bits.
-XLtf0 tf0 tf0_h vddd vdd vss lvl_shift
-XLtf1 tf1 tf1_h vddd vdd vss lvl_shift
-XLtf2 tf2 tf2_h vddd vdd vss lvl_shift
-XLta0 ta0 ta0_h vddd vdd vss lvl_shift
-XLta1 ta1 ta1_h vddd vdd vss lvl_shift
-XLta2 ta2 ta2_h vddd vdd vss lvl_shift
-XLtb0 tb0 tb0_h vddd vdd vss lvl_shift
-XLtb1 tb1 tb1_h vddd vdd vss lvl_shift
-XLtb2 tb2 tb2_h vddd vdd vss lvl_shift
+* The MIM trim's nine band-qualified lines (review R22): one shifter each, the light lvl_shift_trim
+* (static lines into the trim cells' own inverters).
+XLtf0 tf0 tf0_h vddd vdd vss lvl_shift_trim
+XLtf1 tf1 tf1_h vddd vdd vss lvl_shift_trim
+XLtf2 tf2 tf2_h vddd vdd vss lvl_shift_trim
+XLta0 ta0 ta0_h vddd vdd vss lvl_shift_trim
+XLta1 ta1 ta1_h vddd vdd vss lvl_shift_trim
+XLta2 ta2 ta2_h vddd vdd vss lvl_shift_trim
+XLtb0 tb0 tb0_h vddd vdd vss lvl_shift_trim
+XLtb1 tb1 tb1_h vddd vdd vss lvl_shift_trim
+XLtb2 tb2 tb2_h vddd vdd vss lvl_shift_trim
 Xin rfin drv_in vss in_match
 * A 0 V probe on the driver's supply, so that benches can print the driver's own power (review R2).
 Vprobe_drv vdd vdd_drv 0

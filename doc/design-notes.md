@@ -1078,3 +1078,9 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   level shifters (nine of 16 devices each, whose output chain the trim cells' own inverters repeat)
   and the model bench's cell deck at T/100.
 
+- (later) The trim's nine lines now pass lvl_shift_trim: lvl_shift's input stage, latch and vddd-absent
+  reset with one output inverter, since each line is static in a burst and drives only the two trim
+  cells' local inverters (about 40 fF), not 5 pF: 36 devices fewer in every deck. sim pa
+  signoff/mirrortank.toml --corner tt --at band=900 (six points, one after another, -j 1): 587 s for
+  six runs, about 98 s a run against 103 s; tt/900 Pout 18.679 dBm, PAE 23.70 %, H2 -40.24, H3 -21.20 dBc,
+  stress 0.852.
