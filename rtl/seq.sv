@@ -13,7 +13,24 @@
 //   active   high in BIAS, CASC, ON   (the amplifier reports itself active)
 //
 // Power-down: en low clears the state, the step counter, every output flop and the en synchroniser
-// asynchronously, so the amplifier reaches IDLE at once, with or without a running clock.
+// asynchronously, so the amplifier reaches IDLE at once, with or without a running clock; the one
+// exception is a ramp down (step 6, below), which needs the running clock.
+//
+// Ramped power control (step 6): pwr[2:0] sets the output level (7 = full power, each step about 2 dB
+// lower, 0 about -14 dB) and ramp[1:0] the ramp (00 none, 01/10/11 about 2/4/8 us). Both pass two
+// synchroniser flops and are latched with band and tune by the same load enable, so they are frozen
+// while active. lvl[2:0] (a flop) is the level code to the analog level control:
+//   ramp 00: lvl = the latched pwr from BIAS on (settled before drv_en); the wake-up as before, and en
+//            low clears everything at once, as before.
+//   ramp 01/10/11: lvl = 0 as drv_en rises, then +1 every N clocks (N = 9, 18, 37) until it equals the
+//            latched pwr (7 steps x N = 63, 126, 259 clocks = 1.97, 3.94, 8.09 us). en falling in ON
+//            starts a ramp down (state RDN): lvl -1 every N clocks to 0, N clocks more at 0, then every
+//            enable falls together and the sequencer is in IDLE. active stays high through it.
+//            hold_q, set on entering ON with a ramp latched and cleared as the ramp down ends, keeps
+//            en's asynchronous clear off the state and output flops meanwhile (their clear is
+//            en OR hold_q, which changes only with en or a clock edge, so it cannot glitch), and keeps
+//            the clock gate open: THE RAMP DOWN NEEDS THE RUNNING CLOCK. en rising again during a ramp
+//            down does not stop it: the ramp down finishes, the sequencer passes IDLE and wakes anew.
 //
 // Clock gate (design review R12): every flop is clocked from gclk, the output of the kit's integrated
 // clock gate (sky130_fd_sc_hd__dlclkp_1: a latch open while clk is low, and gclk = clk AND latch).
@@ -44,6 +61,8 @@ module seq (
     input  logic       en,      // enable, asynchronous to clk; low = power-down
     input  logic [1:0] band,    // 00 = 700 MHz, 01 = 900 MHz, 10 = 1200 MHz, 11 reserved (acts as 10)
     input  logic [2:0] tune,    // MIM trim code, 0 to 7 (about 3.4 % of each section's nominal MIM a step; 3 at nominal MIM)
+    input  logic [2:0] pwr,     // output level: 7 = full power, each step about 2 dB lower
+    input  logic [1:0] ramp,    // 00 = no ramp; 01, 10, 11 = ramp of about 2, 4, 8 us
     output logic       bias_en,
     output logic       fc,
     output logic       cas_en,
@@ -53,7 +72,8 @@ module seq (
     output logic       active,
     output logic [2:0] tf,      // trim lines beside the fixed sections: tune
     output logic [2:0] ta,      // beside bit a's sections: tune where bank bit a is in
-    output logic [2:0] tb       // beside bit b's sections: tune where bank bit b is in
+    output logic [2:0] tb,      // beside bit b's sections: tune where bank bit b is in
+    output logic [2:0] lvl      // level code to the analog level control (0 .. latched pwr)
 );
 
   // ---- Step lengths, in clk cycles at 32 MHz (31.25 ns). Total en -> drv_en is 2 to 3 cycles of
@@ -86,6 +106,14 @@ module seq (
   localparam logic [2:0] BIAS = 3'd2;
   localparam logic [2:0] CASC = 3'd3;
   localparam logic [2:0] ON   = 3'd4;
+  localparam logic [2:0] RDN  = 3'd5;  // ramp down after en fell in ON with a ramp latched
+
+  // Ramp step length, in clocks, for ramp 01, 10, 11: 7 steps of N clocks are 63, 126 and 259 clocks
+  // (1.97, 3.94, 8.09 us at 32 MHz), each within 10 % of 2, 4 and 8 us.
+  localparam int unsigned RAMP_N1 = 9;
+  localparam int unsigned RAMP_N2 = 18;
+  localparam int unsigned RAMP_N3 = 37;
+  localparam int unsigned RCNT_W = 6;  // holds RAMP_N3 - 1 = 36
 
   // ---- Clock gate. gate_en is en itself, so the gate wakes asynchronously: en rising opens the latch
   // in the next low phase of clk (at once if clk is low), so the first clk edge after en rises reaches
@@ -108,6 +136,9 @@ module seq (
   logic gclk, band_pending, gate_en;
   logic [1:0] band_s1, band_s2;
   logic [2:0] tune_s1, tune_s2;
+  logic [2:0] pwr_s1, pwr_s2, pwr_q;
+  logic [1:0] ramp_s1, ramp_s2, ramp_q;
+  logic hold_q;
   logic bank_a_q, bank_b_q;
   logic [2:0] tf_q, ta_q, tb_q;
   // The decode of the second synchroniser flops: what the next load puts into the bank and trim flops.
@@ -123,8 +154,11 @@ module seq (
   assign band_pending = (band != band_s1) || (band_s1 != band_s2) ||
                         (tune != tune_s1) || (tune_s1 != tune_s2) ||
                         (bank_a_q != bank_a_d) || (bank_b_q != bank_b_d) ||
-                        (tf_q != tf_d) || (ta_q != ta_d) || (tb_q != tb_d);
-  assign gate_en = en || band_pending;
+                        (tf_q != tf_d) || (ta_q != ta_d) || (tb_q != tb_d) ||
+                        (pwr != pwr_s1) || (pwr_s1 != pwr_s2) || (pwr_q != pwr_s2) ||
+                        (ramp != ramp_s1) || (ramp_s1 != ramp_s2) || (ramp_q != ramp_s2);
+  // hold_q keeps the gate open through a ramp down (en low): the ramp down is stepped by the clock.
+  assign gate_en = en || band_pending || hold_q;
 
   sky130_fd_sc_hd__dlclkp_1 u_icg (
       .GCLK(gclk),
@@ -154,6 +188,10 @@ module seq (
     band_s2 <= band_s1;
     tune_s1 <= tune;
     tune_s2 <= tune_s1;
+    pwr_s1  <= pwr;
+    pwr_s2  <= pwr_s1;
+    ramp_s1 <= ramp;
+    ramp_s2 <= ramp_s1;
   end
 
   // ---- Next state. en_s2 is low only while en is low or for the two clocks after en rises; the state
@@ -164,6 +202,10 @@ module seq (
   (* fsm_encoding = "none" *) logic [2:0] state_q;
   logic [2:0]       state_d;
   logic [CNT_W-1:0] cnt_q, cnt_d;
+  // The ramp's step counter and level (below), read by the next-state logic in RDN.
+  logic [RCNT_W-1:0] rcnt_q, rcnt_d, ramp_n1;
+  logic [2:0]        lvl_q, lvl_d;
+  logic              ramp_tick, hold_d;
 
   always_comb begin
     state_d = state_q;
@@ -202,28 +244,91 @@ module seq (
       ON: begin
         cnt_d = '0;
       end
+      RDN: begin
+        // The ramp down ends N clocks after lvl reached 0 (ramp_tick with lvl 0); en rising meanwhile
+        // does not stop it.
+        cnt_d = '0;
+        if (ramp_tick && (lvl_q == '0)) state_d = IDLE;
+      end
       default: begin
-        // Unused codes (5 to 7) restart the wake-up from IDLE rather than lock up.
+        // Unused codes (6 and 7) restart the wake-up from IDLE rather than lock up.
         state_d = IDLE;
         cnt_d   = '0;
       end
     endcase
-    // Belt and braces: a state other than IDLE with en_s2 low cannot arise (en low clears both), but
-    // if it did, the amplifier goes down rather than stays up unsynchronised.
+    // en low (en_s2 low): with hold_q set (ON with a ramp latched), ON goes on to the ramp down and the
+    // ramp down runs to its end. Otherwise en low has already cleared the register (this branch is
+    // belt and braces: a state other than IDLE with en_s2 low and no hold cannot arise, and if it did,
+    // the amplifier goes down rather than stays up unsynchronised).
     if (!en_s2) begin
-      state_d = IDLE;
-      cnt_d   = '0;
+      if (hold_q && (state_q == ON)) begin
+        state_d = RDN;
+      end else if (!(hold_q && (state_q == RDN))) begin
+        state_d = IDLE;
+      end
+      cnt_d = '0;
     end
+  end
+
+  // ---- Ramp step counter and level. rcnt_q counts the N clocks of one ramp step in ON and RDN;
+  // ramp_tick marks the last clock of a step. Both are cleared with the state (en OR hold_q).
+  always_comb begin
+    case (ramp_q)
+      2'b01:   ramp_n1 = RCNT_W'(RAMP_N1 - 1);
+      2'b10:   ramp_n1 = RCNT_W'(RAMP_N2 - 1);
+      default: ramp_n1 = RCNT_W'(RAMP_N3 - 1);
+    endcase
+  end
+  assign ramp_tick = (rcnt_q == '0);
+
+  always_comb begin
+    rcnt_d = '0;
+    lvl_d  = '0;
+    if (ramp_q == 2'b00) begin
+      // No ramp: the latched level from BIAS on, settled before drv_en rises.
+      if ((state_d == BIAS) || (state_d == CASC) || (state_d == ON)) lvl_d = pwr_q;
+    end else if ((state_d == ON) && (state_q != ON)) begin
+      // drv_en rises with lvl 0; the first step N clocks later.
+      rcnt_d = ramp_n1;
+    end else if ((state_d == ON) || (state_d == RDN)) begin
+      rcnt_d = ramp_tick ? ramp_n1 : rcnt_q - 1'b1;
+      lvl_d  = lvl_q;
+      if (state_d == RDN) begin
+        if (state_q != RDN) rcnt_d = ramp_n1;               // the ramp down's first step: N clocks
+        else if (ramp_tick && (lvl_q != '0)) lvl_d = lvl_q - 1'b1;
+      end else if (ramp_tick && (lvl_q < pwr_q)) begin
+        lvl_d = lvl_q + 1'b1;
+      end
+      // Never above the latched level, whatever the register held (an upset).
+      if (lvl_d > pwr_q) lvl_d = pwr_q;
+    end
+  end
+
+  // hold_q: set on entering ON with a ramp latched, held through ON and the ramp down, cleared as the
+  // ramp down ends (the state leaves ON and RDN).
+  assign hold_d = (ramp_q != 2'b00) && ((state_d == ON) || (state_d == RDN));
+
+  // The asynchronous clear of the state and output register: en, except while hold_q is set. It
+  // changes only with en or with hold_q, a flop, so it cannot glitch. hold_q itself has no clear:
+  // when set it must outlive en; when low, en low holds it low through this same clear.
+  logic rst_n;
+  assign rst_n = en || hold_q;
+
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) hold_q <= 1'b0;
+    else hold_q <= hold_d;
   end
 
   // ---- State and output register. The enables are registered from the next state, so each is a
   // flop output and all change on one clock edge; en low clears them all in the same instant.
   logic bias_q, fc_q, cas_q, drv_q;
 
-  always_ff @(posedge gclk or negedge en) begin
-    if (!en) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) begin
       state_q <= IDLE;
       cnt_q   <= '0;
+      rcnt_q  <= '0;
+      lvl_q   <= '0;
       bias_q  <= 1'b0;
       fc_q    <= 1'b0;
       cas_q   <= 1'b0;
@@ -231,10 +336,12 @@ module seq (
     end else begin
       state_q <= state_d;
       cnt_q   <= cnt_d;
-      bias_q  <= (state_d == BIAS) || (state_d == CASC) || (state_d == ON);
+      rcnt_q  <= rcnt_d;
+      lvl_q   <= lvl_d;
+      bias_q  <= (state_d == BIAS) || (state_d == CASC) || (state_d == ON) || (state_d == RDN);
       fc_q    <= (state_d == BIAS);
-      cas_q   <= (state_d == CASC) || (state_d == ON);
-      drv_q   <= (state_d == ON);
+      cas_q   <= (state_d == CASC) || (state_d == ON) || (state_d == RDN);
+      drv_q   <= (state_d == ON) || (state_d == RDN);
     end
   end
 
@@ -294,6 +401,14 @@ module seq (
     end
   end
 
+  // Level and ramp latches: the same load enable, so pwr and ramp are frozen while active.
+  always_ff @(posedge gclk) begin
+    if (bank_load) begin
+      pwr_q  <= pwr_s2;
+      ramp_q <= ramp_s2;
+    end
+  end
+
   assign bias_en = bias_q;
   assign fc      = fc_q;
   assign cas_en  = cas_q;
@@ -303,6 +418,7 @@ module seq (
   assign tf      = tf_q;
   assign ta      = ta_q;
   assign tb      = tb_q;
+  assign lvl     = lvl_q;
   // active names the same states as bias_en; sharing the flop means the reported state and the bias
   // can never disagree, even for one clock.
   assign active  = bias_q;

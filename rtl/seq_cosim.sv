@@ -28,6 +28,8 @@ module seq_cosim (
       .en     (din[1]),
       .band   ({din[2], din[3]}),
       .tune   ({din[4], din[5], din[6]}),
+      .pwr    (3'b111),  // step 6: full power, no ramp, so the analog decks and their pin lists are
+      .ramp   (2'b00),   // unchanged and the co-simulated wake-up is the one before step 6
       .bias_en(dout[0]),
       .fc     (dout[1]),
       .cas_en (dout[2]),
@@ -37,7 +39,8 @@ module seq_cosim (
       .active (dout[6]),
       .tf     (tf),
       .ta     (ta),
-      .tb     (tb)
+      .tb     (tb),
+      .lvl    ()         // the level code is not co-simulated (pwr tied to 7, ramp to 00)
   );
 
   assign dout[7:9]   = {tf[0], tf[1], tf[2]};

@@ -68,15 +68,18 @@ module seq_signoff_tb;
   logic       en;  // X until the first statement sets it low: a real power-up edge
   logic [1:0] band = 2'b01;
   logic [2:0] tune = 3'd3;
+  logic [2:0] pwr = 3'd7;   // full power, no ramp: the wake-up as before step 6
+  logic [1:0] ramp = 2'b00;
   bit         clk_run = 1'b1;
 
   wire bias_en, fc, cas_en, drv_en, bank_a, bank_b, active;
-  wire [2:0] tf, ta, tb;
+  wire [2:0] tf, ta, tb, lvl;
 
   seq dut (
-      .clk(clk), .en(en), .band(band), .tune(tune),
+      .clk(clk), .en(en), .band(band), .tune(tune), .pwr(pwr), .ramp(ramp),
       .bias_en(bias_en), .fc(fc), .cas_en(cas_en), .drv_en(drv_en),
-      .bank_a(bank_a), .bank_b(bank_b), .active(active), .tf(tf), .ta(ta), .tb(tb)
+      .bank_a(bank_a), .bank_b(bank_b), .active(active), .tf(tf), .ta(ta), .tb(tb),
+      .lvl(lvl)
   );
 
   int     n_checks = 0, n_fail = 0;

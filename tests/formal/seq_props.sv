@@ -20,16 +20,18 @@ module seq_props (
     input logic       clk,
     input logic       en,
     input logic [1:0] band,
-    input logic [2:0] tune
+    input logic [2:0] tune,
+    input logic [2:0] pwr,
+    input logic [1:0] ramp
 );
 
   logic bias_en, fc, cas_en, drv_en, bank_a, bank_b, active;
-  logic [2:0] tf, ta, tb;
+  logic [2:0] tf, ta, tb, lvl;
 
   seq dut (
-      .clk(clk), .en(en), .band(band), .tune(tune),
+      .clk(clk), .en(en), .band(band), .tune(tune), .pwr(pwr), .ramp(ramp),
       .bias_en(bias_en), .fc(fc), .cas_en(cas_en), .drv_en(drv_en),
-      .bank_a(bank_a), .bank_b(bank_b), .active(active), .tf(tf), .ta(ta), .tb(tb)
+      .bank_a(bank_a), .bank_b(bank_b), .active(active), .tf(tf), .ta(ta), .tb(tb), .lvl(lvl)
   );
 
   // The previous step's bank and trim outputs and active, on the proof's own time step.
