@@ -51,9 +51,12 @@ module mirrortank_rnm_records;
   // The trim code of the parameter sets, from the model itself.
   assign tune = trim_p;
 
+  // Step 6's level control is not modelled: full power, no ramp (the wake-up and power-down before
+  // step 6), lvl left open.
   seq u_seq (
-      .clk(clk), .en(en), .band(band), .tune(tune), .bias_en(bias_en), .fc(fc), .cas_en(cas_en),
-      .drv_en(drv_en), .bank_a(bank_a), .bank_b(bank_b), .active(active), .tf(tf), .ta(ta), .tb(tb)
+      .clk(clk), .en(en), .band(band), .tune(tune), .pwr(3'd7), .ramp(2'b00), .bias_en(bias_en), .fc(fc),
+      .cas_en(cas_en), .drv_en(drv_en), .bank_a(bank_a), .bank_b(bank_b), .active(active), .tf(tf), .ta(ta),
+      .tb(tb), .lvl()
   );
 
   mirrortank_rnm_bands u_rnm (

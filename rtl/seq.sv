@@ -4,46 +4,60 @@
 // rating while the bias and cascode nodes are still moving, and latches the band (bank code) and the
 // MIM trim code (tune) only while the amplifier is not active:
 //
-//   IDLE -> LOAD -> BIAS -> CASC -> ON
+//   IDLE -> LOAD -> BIAS -> CASC -> ON  (-> RDN -> IDLE: step 6's ramp down, below)
 //
-//   bias_en  high in BIAS, CASC, ON   (bias generators on)
-//   fc       high in BIAS only        (fast charge of the bias gate nodes)
-//   cas_en   high in CASC, ON         (cascode gate driven)
-//   drv_en   high in ON only          (drive stage enabled)
-//   active   high in BIAS, CASC, ON   (the amplifier reports itself active)
+//   bias_en  high in BIAS, CASC, ON, RDN   (bias generators on)
+//   fc       high in BIAS only             (fast charge of the bias gate nodes)
+//   cas_en   high in CASC, ON, RDN         (cascode gate driven)
+//   drv_en   high in ON, RDN               (drive stage enabled)
+//   active   high in BIAS, CASC, ON, RDN   (the amplifier reports itself active)
 //
 // Power-down: en low clears the state, the step counter, every output flop and the en synchroniser
 // asynchronously, so the amplifier reaches IDLE at once, with or without a running clock; the one
 // exception is a ramp down (step 6, below), which needs the running clock.
 //
-// Ramped power control (step 6): pwr[2:0] sets the output level (7 = full power, each step about 2 dB
+// Ramped power control (step 6): pwr[2:0] sets the output level (7 = full power, each code about 2 dB
 // lower, 0 about -14 dB) and ramp[1:0] the ramp (00 none, 01/10/11 about 2/4/8 us). Both pass two
 // synchroniser flops and are latched with band and tune by the same load enable, so they are frozen
-// while active. lvl[2:0] (a flop) is the level code to the analog level control:
-//   ramp 00: lvl = the latched pwr from BIAS on (settled before drv_en); the wake-up as before, and en
-//            low clears everything at once, as before.
-//   ramp 01/10/11: lvl = 0 as drv_en rises, then +1 every N clocks (N = 9, 18, 37) until it equals the
-//            latched pwr (7 steps x N = 63, 126, 259 clocks = 1.97, 3.94, 8.09 us). en falling in ON
-//            starts a ramp down (state RDN): lvl -1 every N clocks to 0, N clocks more at 0, then every
-//            enable falls together and the sequencer is in IDLE. active stays high through it.
-//            hold_q, set on entering ON with a ramp latched and cleared as the ramp down ends, keeps
-//            en's asynchronous clear off the state and output flops meanwhile (their clear is
-//            en OR hold_q, which changes only with en or a clock edge, so it cannot glitch), and keeps
-//            the clock gate open: THE RAMP DOWN NEEDS THE RUNNING CLOCK. en rising again during a ramp
-//            down does not stop it: the ramp down finishes, the sequencer passes IDLE and wakes anew.
+// while active and while ramping down. lvl[2:0] (a flop) is the level code to the analog level control,
+// never above the latched pwr:
+//   ramp 00: lvl = the latched pwr from BIAS on (settled before drv_en rises); the wake-up timing as
+//            before, and en low clears everything at once, as before.
+//   ramp 01/10/11: lvl = 0 as drv_en rises, then +1 every N clocks (N = 9, 18, 36) up to the latched pwr
+//            (7 steps x N = 63, 126, 252 clocks = 1.97, 3.94, 7.88 us at 32 MHz). en falling in ON (at or
+//            on the way to the level) starts a ramp down (state RDN) once en's fall has crossed its
+//            synchroniser: RDN from the third clock edge after en fell (the fourth if the first
+//            synchroniser flop resolves late; an en low pulse that no clock edge samples is not seen).
+//            lvl holds N clocks from there, then -1 every N clocks to 0, N clocks more at 0 (as drv_en
+//            rose N clocks before the first step up), then bias_en, cas_en, drv_en and active fall
+//            together, as in the normal power-down, and the sequencer is in IDLE. A ramp down from
+//            level L thus takes (L + 1) x N clocks. en falling before ON (LOAD, BIAS, CASC: lvl still
+//            0, drv_en low) clears everything at once, as with ramp 00.
+//            en rising again during a ramp down does not stop it: the ramp down finishes, the sequencer
+//            passes IDLE and wakes anew (LOAD loads band, tune, pwr and ramp again).
+//            Abort (emergency stop): ramp set to 00 while en is low clears everything at once, a ramp
+//            down under way included.
+//   hold_q, set as ON is entered with a ramp latched and cleared as the ramp down ends, keeps en's
+//   asynchronous clear off the state, counter, output and en flops meanwhile (their clear is en OR
+//   hold_q: hold_q is a flop, so there is no loop), and keeps the clock gate open: THE RAMP DOWN NEEDS
+//   THE RUNNING CLOCK. hold_q's own asynchronous clear comes from the input pins only: en low with ramp
+//   00 (raw, asynchronous like en).
 //
 // Clock gate (design review R12): every flop is clocked from gclk, the output of the kit's integrated
 // clock gate (sky130_fd_sc_hd__dlclkp_1: a latch open while clk is low, and gclk = clk AND latch).
-// Its enable is en, or a band or trim code that has not yet reached the bank and trim flops. In
-// power-down, once the banks and trim lines show the band and tune, gclk stops low and only the gate's own latch sees clk: the logic draws leakage
+// Its enable is en, or a band, trim, pwr or ramp code that has not yet reached its flops, or hold_q (a
+// ramp down). In power-down, once the banks and trim lines show the band and tune, gclk stops low and only the gate's own latch sees clk: the logic draws leakage
 // and one cell's clock power. See the clock gate's section below for the wake-up through it.
 //
 // Every output is taken straight from a flop: nothing is decoded after the register, so a change of
 // state can never glitch an enable line into the analog core.
 //
-// Condition of use: band[1:0] and tune[2:0] must be stable from en rising until active rises. A band
-// or tune written in the same register write as en is taken (see the LOAD step); vddd must come up
-// with en held low, since the bank and trim flops have no reset (below).
+// Condition of use: band[1:0], tune[2:0], pwr[2:0] and ramp[1:0] must be stable from en rising until
+// active rises. A band or tune written in the same register write as en is taken (see the LOAD step);
+// vddd must come up with en held low and ramp at 00, since the bank, trim, pwr and ramp flops have no
+// reset (below) and hold_q is cleared by en low with ramp 00 only. ramp must not change while active or
+// ramping down, except to 00 as the abort: while en is low, a change between two non-zero codes may pass
+// through 00 and abort the ramp down.
 //
 // MIM trim (step 5, design review R22): tune[2:0], set per die by production from its MIM monitor,
 // passes two synchroniser flops and is latched with the band, by the same load enable as the bank
@@ -106,16 +120,17 @@ module seq (
   localparam logic [2:0] BIAS = 3'd2;
   localparam logic [2:0] CASC = 3'd3;
   localparam logic [2:0] ON   = 3'd4;
-  localparam logic [2:0] RDN  = 3'd5;  // ramp down after en fell in ON with a ramp latched
+  localparam logic [2:0] RDN  = 3'd5;  // ramp down: en fell in ON with a ramp latched
 
-  // Ramp step length, in clocks, for ramp 01, 10, 11: 7 steps of N clocks are 63, 126 and 259 clocks
-  // (1.97, 3.94, 8.09 us at 32 MHz), each within 10 % of 2, 4 and 8 us.
+  // Ramp step length N, in clocks, for ramp 01, 10, 11: 7 steps of N clocks are 63, 126 and 252 clocks
+  // (1.97, 3.94, 7.88 us at 32 MHz), each within 10 % of 2, 4 and 8 us.
   localparam int unsigned RAMP_N1 = 9;
   localparam int unsigned RAMP_N2 = 18;
-  localparam int unsigned RAMP_N3 = 37;
-  localparam int unsigned RCNT_W = 6;  // holds RAMP_N3 - 1 = 36
+  localparam int unsigned RAMP_N3 = 36;
+  localparam int unsigned RCNT_W = 6;  // holds RAMP_N3 - 1 = 35
 
-  // ---- Clock gate. gate_en is en itself, so the gate wakes asynchronously: en rising opens the latch
+  // ---- Clock gate. gate_en is en (with band_pending and hold_q, below), so the gate wakes
+  // asynchronously: en rising opens the latch
   // in the next low phase of clk (at once if clk is low), so the first clk edge after en rises reaches
   // gclk, as it would reach a free-running register. The en synchroniser below is therefore clocked by
   // gclk and still takes its two or three edges (two, or three when its first flop resolves late);
@@ -125,14 +140,17 @@ module seq (
   // every other flop's D equals its Q (IDLE is held while en_s2 is low; the bank and trim flops hold
   // unless band_pending); at en falling, the state, counter, output and en flops are held in reset,
   // and the bank and trim flops again hold (a runt needs the gate to close, so band_pending low, and
-  // then a load would not change them).
+  // then a load would not change them). With hold_q set (a ramp down), en falling does not close the
+  // gate; the abort (ramp to 00 with en low) clears hold_q asynchronously, which is then en falling's
+  // case: the same flops are held in reset.
   //
   // band_pending keeps gclk running in power-down until a new band or tune code has crossed its two
   // synchroniser flops (band_s1, band_s2; tune_s1, tune_s2) and reached the bank and trim flops; it is
   // low only when they all agree with band and tune, so a stopped clock always leaves the banks and
   // trim lines showing the band and tune (and unknown flops after vddd rises, in simulation X, keep it
   // running until they are loaded: three clocks). A band or tune change at the latch's closing edge is
-  // the same case as en's: only band_s1 or tune_s1, synchroniser flops, can take the runt.
+  // the same case as en's: only band_s1 or tune_s1, synchroniser flops, can take the runt. pwr and ramp
+  // (step 6) are latched the same way and take part in band_pending alike.
   logic gclk, band_pending, gate_en;
   logic [1:0] band_s1, band_s2;
   logic [2:0] tune_s1, tune_s2;
@@ -166,21 +184,37 @@ module seq (
       .CLK (clk)
   );
 
+  // ---- The asynchronous clears. rst_n clears the en synchroniser and the state, counter, ramp and
+  // output flops: en low, except while hold_q is set (a ramp down). hold_q is a flop, and its own clear
+  // (hold_clr_n) comes from the input pins alone, so neither clear depends on a flop it clears: no loop.
+  //   hold_clr_n low: en low with ramp 00. At power-up (vddd rises with en low and ramp 00) it clears
+  //   hold_q, so rst_n is low and every other flop of the clear follows; in a ramp down it is the abort.
+  // rst_n changes with en, or with hold_q (at a clock edge, or at the abort, after en fell). One race is
+  // left: en falling within hold_q's clock-to-output delay of the edge that enters ON with a ramp
+  // latched gives rst_n a short low pulse, which may clear only some of its flops (the enables' order
+  // may then be broken until the next edge). The next edge sets every enable and hold_q from the next
+  // state again, and a cleared state goes down through IDLE; lvl is 0 throughout, as on entering ON.
+  // Neither bench nor the proof models it: both take a clear as instantaneous.
+  logic hold_clr_n, rst_n;
+  assign hold_clr_n = en || (ramp != 2'b00);
+  assign rst_n      = en || hold_q;
+
   // ---- en synchroniser. A reset synchroniser: en low clears both flops at once (power-down needs no
   // clock); en rising is taken in through two flops, so the release meets the state register's timing
-  // whatever its phase against clk.
+  // whatever its phase against clk. While hold_q is set en low does not clear them, and en's fall is
+  // taken in through the same two flops (their D is en): the ramp down starts from a synchronised en.
   logic en_s1, en_s2;
-  always_ff @(posedge gclk or negedge en) begin
-    if (!en) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) begin
       en_s1 <= 1'b0;
       en_s2 <= 1'b0;
     end else begin
-      en_s1 <= 1'b1;
+      en_s1 <= en;
       en_s2 <= en_s1;
     end
   end
 
-  // ---- band and tune synchronisers. Not reset by en: the bank and trim codes must survive
+  // ---- band, tune, pwr and ramp synchronisers. Not reset by en: the bank and trim codes must survive
   // power-down, and the IDLE loading below depends on these flops following band and tune while en is
   // low (band_pending runs gclk for them).
   always_ff @(posedge gclk) begin
@@ -196,13 +230,14 @@ module seq (
 
   // ---- Next state. en_s2 is low only while en is low or for the two clocks after en rises; the state
   // register is held in IDLE across both, so its own asynchronous release by en is never timing
-  // critical (its D input equals its reset value then).
+  // critical (its D input equals its reset value then). In a ramp down (hold_q) the register is not
+  // cleared, and en_s2, a synchroniser flop's output, is what it reads of en.
   // fsm_encoding none: synthesis keeps this binary encoding (and its recovery from unused codes)
   // rather than re-encoding, so the bench's forced-state cases hold for the netlist as well.
   (* fsm_encoding = "none" *) logic [2:0] state_q;
   logic [2:0]       state_d;
   logic [CNT_W-1:0] cnt_q, cnt_d;
-  // The ramp's step counter and level (below), read by the next-state logic in RDN.
+  // The ramp's step counter and level (below); the next-state logic reads them in RDN.
   logic [RCNT_W-1:0] rcnt_q, rcnt_d, ramp_n1;
   logic [2:0]        lvl_q, lvl_d;
   logic              ramp_tick, hold_d;
@@ -245,8 +280,7 @@ module seq (
         cnt_d = '0;
       end
       RDN: begin
-        // The ramp down ends N clocks after lvl reached 0 (ramp_tick with lvl 0); en rising meanwhile
-        // does not stop it.
+        // The ramp down ends N clocks after lvl reached 0; en rising meanwhile does not stop it.
         cnt_d = '0;
         if (ramp_tick && (lvl_q == '0)) state_d = IDLE;
       end
@@ -256,10 +290,10 @@ module seq (
         cnt_d   = '0;
       end
     endcase
-    // en low (en_s2 low): with hold_q set (ON with a ramp latched), ON goes on to the ramp down and the
-    // ramp down runs to its end. Otherwise en low has already cleared the register (this branch is
-    // belt and braces: a state other than IDLE with en_s2 low and no hold cannot arise, and if it did,
-    // the amplifier goes down rather than stays up unsynchronised).
+    // en low (en_s2 low): with hold_q set, ON goes on to the ramp down, and the ramp down runs to its
+    // end. Otherwise en low has already cleared the register; this branch is belt and braces (a state
+    // other than IDLE with en_s2 low and no hold cannot arise, and if it did, the amplifier goes down
+    // rather than stays up unsynchronised).
     if (!en_s2) begin
       if (hold_q && (state_q == ON)) begin
         state_d = RDN;
@@ -271,7 +305,7 @@ module seq (
   end
 
   // ---- Ramp step counter and level. rcnt_q counts the N clocks of one ramp step in ON and RDN;
-  // ramp_tick marks the last clock of a step. Both are cleared with the state (en OR hold_q).
+  // ramp_tick marks the last clock of a step. Both are cleared with the state (rst_n).
   always_comb begin
     case (ramp_q)
       2'b01:   ramp_n1 = RCNT_W'(RAMP_N1 - 1);
@@ -288,39 +322,47 @@ module seq (
       // No ramp: the latched level from BIAS on, settled before drv_en rises.
       if ((state_d == BIAS) || (state_d == CASC) || (state_d == ON)) lvl_d = pwr_q;
     end else if ((state_d == ON) && (state_q != ON)) begin
-      // drv_en rises with lvl 0; the first step N clocks later.
+      // drv_en rises with lvl 0; the first step up N clocks later.
       rcnt_d = ramp_n1;
-    end else if ((state_d == ON) || (state_d == RDN)) begin
-      rcnt_d = ramp_tick ? ramp_n1 : rcnt_q - 1'b1;
-      lvl_d  = lvl_q;
-      if (state_d == RDN) begin
-        if (state_q != RDN) rcnt_d = ramp_n1;               // the ramp down's first step: N clocks
-        else if (ramp_tick && (lvl_q != '0)) lvl_d = lvl_q - 1'b1;
-      end else if (ramp_tick && (lvl_q < pwr_q)) begin
-        lvl_d = lvl_q + 1'b1;
+    end else if (state_d == ON) begin
+      lvl_d = lvl_q;
+      if (lvl_q < pwr_q) begin
+        if (ramp_tick) begin
+          lvl_d  = lvl_q + 1'b1;
+          rcnt_d = ramp_n1;
+        end else begin
+          rcnt_d = rcnt_q - 1'b1;
+        end
       end
-      // Never above the latched level, whatever the register held (an upset).
-      if (lvl_d > pwr_q) lvl_d = pwr_q;
+      // At the level the counter rests at 0.
+    end else if (state_d == RDN) begin
+      lvl_d = lvl_q;
+      if (state_q != RDN) begin
+        // The level holds N clocks from the synchronised en fall.
+        rcnt_d = ramp_n1;
+      end else if (ramp_tick) begin
+        rcnt_d = ramp_n1;
+        if (lvl_q != '0) lvl_d = lvl_q - 1'b1;
+      end else begin
+        rcnt_d = rcnt_q - 1'b1;
+      end
     end
+    // Never above the latched level, whatever the register held (an upset).
+    if (lvl_d > pwr_q) lvl_d = pwr_q;
   end
 
-  // hold_q: set on entering ON with a ramp latched, held through ON and the ramp down, cleared as the
-  // ramp down ends (the state leaves ON and RDN).
+  // hold_q: set as ON is entered with a ramp latched, held through ON and the ramp down, cleared as the
+  // ramp down ends (the state leaves ON and RDN), or at once by hold_clr_n (en low with ramp 00).
   assign hold_d = (ramp_q != 2'b00) && ((state_d == ON) || (state_d == RDN));
 
-  // The asynchronous clear of the state and output register: en, except while hold_q is set. It
-  // changes only with en or with hold_q, a flop, so it cannot glitch. hold_q itself has no clear:
-  // when set it must outlive en; when low, en low holds it low through this same clear.
-  logic rst_n;
-  assign rst_n = en || hold_q;
-
-  always_ff @(posedge gclk or negedge rst_n) begin
-    if (!rst_n) hold_q <= 1'b0;
+  always_ff @(posedge gclk or negedge hold_clr_n) begin
+    if (!hold_clr_n) hold_q <= 1'b0;
     else hold_q <= hold_d;
   end
 
   // ---- State and output register. The enables are registered from the next state, so each is a
-  // flop output and all change on one clock edge; en low clears them all in the same instant.
+  // flop output and all change on one clock edge; en low (with no ramp down under way) clears them all
+  // in the same instant.
   logic bias_q, fc_q, cas_q, drv_q;
 
   always_ff @(posedge gclk or negedge rst_n) begin
@@ -353,10 +395,11 @@ module seq (
   //   (b) once more at the clock that starts the last LOAD cycle. By then band_s2 holds a band written
   //       together with en (both crossed two flops; one extra clock of metastability resolution on a
   //       band bit is covered), and the banks settle a full cycle before bias_en and active rise.
-  // Never loaded in BIAS, CASC or ON: the band code is never applied while active is high. The
-  // load is also gated by the active flop itself, so the invariant holds from any register contents
-  // (an upset or an unreachable state), not only along the legal sequence; neither load ever falls
-  // on the edge where active rises (both keep the next state in IDLE or LOAD).
+  // Never loaded in BIAS, CASC, ON or RDN: the band code is never applied while active is high. The
+  // load is also gated by the active flop itself and by hold_q (load_ok), so the invariant holds from
+  // any register contents (an upset or an unreachable state), not only along the legal sequence, and
+  // nothing is loaded while a ramp down holds the state; neither load ever falls on the edge where
+  // active rises (both keep the next state in IDLE or LOAD).
   // No reset: the banks and the trim stay tuned through power-down. The trim flops take exactly the
   // bank flops' load (same enable, same clock), decoded from the same band_s2, so the nine trim lines
   // always show the trim of the band the banks show.
@@ -375,13 +418,14 @@ module seq (
   // and trim lines moved 8-13 ns after en fell, with the shifted bias_en still high. idle_q is thus a
   // synchroniser flop of en's fall: it is read one whole clock later, and a late resolution only
   // moves the first idle load by one clock (en's paths are false paths, flow/seq.sdc).
-  logic bank_load, idle_q;
+  logic bank_load, load_ok, idle_q;
 
   always_ff @(posedge gclk) begin
     idle_q <= !en && !en_s2 && (state_q == IDLE);
   end
 
-  assign bank_load = !bias_q && (((state_q == IDLE) && !en_s2 && idle_q) ||
+  assign load_ok   = !bias_q && !hold_q;
+  assign bank_load = load_ok && (((state_q == IDLE) && !en_s2 && idle_q) ||
                                  ((state_q == LOAD) && (cnt_q == CNT_W'(1))));
 
   always_ff @(posedge gclk) begin
@@ -401,7 +445,8 @@ module seq (
     end
   end
 
-  // Level and ramp latches: the same load enable, so pwr and ramp are frozen while active.
+  // Level and ramp latches (step 6): the same load enable, so pwr and ramp are frozen while active
+  // and while ramping down. No reset, as the bank flops: the first idle loads set them after power-up.
   always_ff @(posedge gclk) begin
     if (bank_load) begin
       pwr_q  <= pwr_s2;

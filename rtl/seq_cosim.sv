@@ -28,8 +28,8 @@ module seq_cosim (
       .en     (din[1]),
       .band   ({din[2], din[3]}),
       .tune   ({din[4], din[5], din[6]}),
-      .pwr    (3'b111),  // step 6: full power, no ramp, so the analog decks and their pin lists are
-      .ramp   (2'b00),   // unchanged and the co-simulated wake-up is the one before step 6
+      .pwr    (3'b111),  // step 6: full power, no ramp (the analog level control does not exist yet),
+      .ramp   (2'b00),   // so the port list and the co-simulated wake-up are the ones before step 6
       .bias_en(dout[0]),
       .fc     (dout[1]),
       .cas_en (dout[2]),
@@ -40,7 +40,7 @@ module seq_cosim (
       .tf     (tf),
       .ta     (ta),
       .tb     (tb),
-      .lvl    ()         // the level code is not co-simulated (pwr tied to 7, ramp to 00)
+      .lvl    ()         // the level code is not co-simulated
   );
 
   assign dout[7:9]   = {tf[0], tf[1], tf[2]};

@@ -32,9 +32,18 @@
 //   - review R6: the band and tune changed in the clock cycle in which en rises (with en, before it,
 //     after it, their five bits apart), with the level shifters' delay modelled as a delay of each line
 //     on the bench's view of the outputs; the banks and trim lines must hold the new codes before the
-//     shifted bias_en rises and never move while it is high.
+//     shifted bias_en rises and never move while it is high;
+//   - step 6, the ramped power control (pwr, ramp, lvl), once, from the first seed: the cases of
+//     tests/seq_tb_ramp.svh, shared with tests/seq_tb.sv (lvl's steps and their spacing for each ramp
+//     setting, the ramp's length, lvl never above the latched pwr, the ramp down ending before bias_en
+//     falls, en rising again during it, the abort, pwr, ramp, band and tune changed while active not
+//     applied, ramp 00 as before), under this bench's monitors (order, band_while_active at the pins
+//     and at the banks, the model). The other cases run with ramp 00 and pwr 7, the wake-up before step
+//     6; R5 writes step 6's flops too. After a ramp down the model's power-down is judged from the
+//     enables' fall, not from en's.
 // Prints "FAIL: ..." for each failed check, then "model_wake_ns = W" (the longest wake-up on the
-// model's envelope), "failures = N" and "band_while_active = N", then "seq_signoff_tb done". The step lengths are written here from the plan, not read from the design.
+// model's envelope), "ramp: N checks, N failed" (step 6's cases, counted in failures too), "failures = N"
+// and "band_while_active = N", then "seq_signoff_tb done". The step lengths are written here from the plan, not read from the design.
 
 `timescale 1ns / 1ps
 
@@ -112,11 +121,11 @@ module seq_signoff_tb;
     rnd_real = lo + (hi - lo) * (rnd(100001) / 100000.0);
   endfunction
 
-  function automatic bit known(input logic [15:0] v);
+  function automatic bit known(input logic [18:0] v);
     known = (^v !== 1'bx);
   endfunction
 
-  wire [15:0] outs = {bias_en, fc, cas_en, drv_en, bank_a, bank_b, active, tf, ta, tb};
+  wire [18:0] outs = {bias_en, fc, cas_en, drv_en, bank_a, bank_b, active, tf, ta, tb, lvl};
 
   // ---- The level shifters: each line delayed on its own (transport: every edge arrives). The bench
   // draws the delays per run; the banks' view is what the analog core sees.
@@ -203,6 +212,12 @@ module seq_signoff_tb;
   always @(negedge en) begin
     realtime t_fall;
     t_fall = $realtime;
+    // A ramp down (step 6: hold_q set) keeps the enables up after en fell: judged from their fall, if en
+    // is still low then.
+    if (dut.hold_q === 1'b1) begin
+      wait (bias_en !== 1'b1 || en !== 1'b0);
+      t_fall = $realtime;
+    end
     #(OFF_NS);
     if (t_en_r < t_fall && en === 1'b0) begin
       n_off_judged++;
@@ -488,6 +503,9 @@ module seq_signoff_tb;
     // The banks and trim too: their flops have no reset, and follow band and tune in IDLE within three
     // clocks.
     check(known(outs), $sformatf("power-up: an output unknown after 4 clocks with en low: %b", outs));
+    check(dut.hold_q === 1'b0 && lvl === 3'd0 && dut.pwr_q === pwr && dut.ramp_q === ramp,
+          $sformatf("power-up: hold_q %b lvl %b, pwr %b ramp %b latched, after 4 clocks with en low and ramp 00",
+                    dut.hold_q, lvl, dut.pwr_q, dut.ramp_q));
     check(lines() === lines_of(band, tune),
           $sformatf("power-up: bank and trim %b after 4 clocks with en low, expected %b", lines(),
                     lines_of(band, tune)));
@@ -610,6 +628,12 @@ module seq_signoff_tb;
       dut.tf_q     = tr[8:6];
       dut.ta_q     = tr[5:3];
       dut.tb_q     = tr[2:0];
+      // Step 6's flops: with ramp 00 at the pin, en low clears hold_q and so everything at once.
+      dut.hold_q   = rnd(2);
+      dut.lvl_q    = rnd(8);
+      dut.rcnt_q   = rnd(64);
+      dut.pwr_q    = rnd(8);
+      dut.ramp_q   = rnd(4);
       // The shifted lines take the written values at once; their delayed copies then arrive unchanged.
       bias_h = o[3];
       ba_h = bk[1];
@@ -628,7 +652,9 @@ module seq_signoff_tb;
         @(posedge clk);
         #0.01;
         inv_on = 1'b1;  // the first update has been made
-        for (int i = 0; i < 2 + K_ON + 2 && !on_seen; i++) begin
+        // At most a restart, and from RDN, or from ON with en_s low and hold_q set, a whole ramp down
+        // before it ((7 + 1) x 36 clocks at the longest).
+        for (int i = 0; i < 2 + K_ON + 2 + 8 * 36 && !on_seen; i++) begin
           @(posedge clk);
           #1;
           on_seen = (dut.state_q == S_ON && enables() === 5'b10111 && known(outs));
@@ -665,6 +691,9 @@ module seq_signoff_tb;
     end
   endtask
 
+  // ---- Step 6: the ramped power control's cases, shared with tests/seq_tb.sv.
+  `include "seq_tb_ramp.svh"
+
   // ---- Run
   task automatic report_and_finish();
     int band_while_active;
@@ -677,6 +706,7 @@ module seq_signoff_tb;
              m_trim);
     $display("band changes while active: %0d at the pins (%0d of them trim lines), %0d at the banks", bwa_pins,
              bwa_trim, bwa_banks);
+    $display("ramp: %0d checks, %0d failed", ramp_checks, ramp_fails);
     $display("failures = %0d", n_fail);
     $display("band_while_active = %0d", band_while_active);
     $display("seq_signoff_tb done");
@@ -700,6 +730,10 @@ module seq_signoff_tb;
       case_random_wakes();
       case_r5();
     end
+    // Step 6's cases once, from the first seed again.
+    seed = seeds[0];
+    seed_name = seeds[0];
+    ramp_cases();
     check(inv_events > 0, "order monitor saw no events");
     check(n_env_wakes > 0 && n_off_judged > 0, "no wake or power-down was judged on the model");
     check(n_trim_flagged > 0, "no wake with another trim code was judged on the model");

@@ -15,10 +15,17 @@
 //   8. tune written with en, its three bits skewed against en and each other by up to 0.9 cycle
 //   9. power-down from random contents of the band, tune, bank, trim and idle flops (clock gate): gclk
 //      runs until the banks and trim lines show band and tune, then stops
+//  10. the ramped power control (step 6: pwr, ramp, lvl), tests/seq_tb_ramp.svh: lvl's steps and their
+//      spacing in clocks for each ramp setting, the ramp's length, lvl never above the latched pwr, the
+//      ramp down ending before bias_en falls, en rising again during a ramp down, the abort (ramp 00
+//      with en low), pwr, ramp, band and tune changed while active not applied, and ramp 00 as before
+// Cases 0 to 9 run with ramp 00 and pwr 7, the wake-up before step 6; case 0 also checks lvl and hold_q
+// at power-up (en low, ramp 00), and case 5 writes the step 6 flops (hold_q, lvl, the ramp counter, the
+// latched pwr and ramp) at random as well.
 // The trim lines (tf, ta, tb: step 5's MIM trim) are checked wherever the bank bits are: always the
 // decode of the band and tune latched in IDLE or LOAD, never moving while active.
-// Prints "FAIL: ..." for each failed check, then "N passed, N failed" and "band_while_active = N"
-// (bank and trim lines changed while active).
+// Prints "FAIL: ..." for each failed check, then "ramp: N checks, N failed" (case 10's share), "N passed,
+// N failed" and "band_while_active = N" (bank and trim lines changed while active).
 // The expected step lengths are written here from the specification, not read from the design,
 // so a changed count in the RTL shows as failures.
 
@@ -194,6 +201,9 @@ module seq_tb;
     #0.001;
     check(enables() === 5'b00000, $sformatf("power-up: enables %b not low before any clock", enables()));
     check(dut.state_q == S_IDLE, "power-up: state not IDLE before any clock");
+    // Step 6: en low with ramp 00 clears hold_q, and through it the level and ramp counter.
+    check(dut.hold_q === 1'b0 && lvl === 3'd0 && dut.rcnt_q === '0,
+          $sformatf("power-up: hold_q %b lvl %b rcnt %b not cleared before any clock", dut.hold_q, lvl, dut.rcnt_q));
     repeat (3) @(posedge clk);
     #1;
     check({bank_a, bank_b} === bank_of(band),
@@ -202,6 +212,9 @@ module seq_tb;
     check({tf, ta, tb} === trim_of(band, tune),
           $sformatf("power-up: trim %b after 3 clocks with en low, expected %b (band %b tune %0d)",
                     {tf, ta, tb}, trim_of(band, tune), band, tune));
+    check(^{outs, tf, ta, tb, lvl} !== 1'bx && dut.pwr_q === pwr && dut.ramp_q === ramp,
+          $sformatf("power-up: an output unknown after 3 clocks with en low (%b %b %b %b lvl %b), or pwr %b ramp %b not latched",
+                    outs, tf, ta, tb, lvl, dut.pwr_q, dut.ramp_q));
   endtask
 
   task automatic case1_normal_wake();
@@ -441,16 +454,24 @@ module seq_tb;
       dut.band_s2 = rnd(4);
       dut.tune_s1 = rnd(8);
       dut.tune_s2 = rnd(8);
+      // Step 6's flops too: with ramp 00 at the pin, en low clears hold_q and so everything at once.
+      dut.hold_q  = rnd(2);
+      dut.lvl_q   = rnd(8);
+      dut.rcnt_q  = rnd(64);
+      dut.pwr_q   = rnd(8);
+      dut.ramp_q  = rnd(4);
       band        = rnd(4);  // the bank and trim must still not move while active is high
       tune        = rnd(8);
       #0.001;
       check(dut.state_q == st && dut.cnt_q == cnt && {bias_en, fc, cas_en, drv_en} == o &&
             {dut.en_s1, dut.en_s2} == es, {where, ": bench could not set the flops"});
       if (hold_en) begin
-        // No lock-up: from any state the sequencer reaches ON with en held (at most a restart).
+        // No lock-up: from any state the sequencer reaches ON with en held (at most a restart, and
+        // from RDN, or from ON with en_s low and hold_q set, a whole ramp down before it: (7 + 1) x 36
+        // clocks at the longest).
         bit on_seen;
         on_seen = 1'b0;
-        for (int i = 0; i < 2 + K_ON + 2 && !on_seen; i++) begin
+        for (int i = 0; i < 2 + K_ON + 2 + 8 * 36 && !on_seen; i++) begin
           @(posedge clk);
           #1;
           on_seen = (dut.state_q == S_ON && enables() === 5'b10111);
@@ -682,6 +703,9 @@ module seq_tb;
     end
   endtask
 
+  // ---- Case 10: the ramped power control (step 6).
+  `include "seq_tb_ramp.svh"
+
   // ---- Run
   initial begin
     en = 1'b0;  // X -> 0: the power-up clear, with no clock edge yet
@@ -695,9 +719,11 @@ module seq_tb;
     case7_clock_gate();
     case8_tune_with_en();
     case9_power_down_random_flops();
+    ramp_cases();
     check(inv_events > 0, "invariant monitor saw no events");
     check(bwa_pins == 0, $sformatf("bank or trim changed %0d times while active (%0d of them trim)", bwa_pins,
                                    bwa_trim));
+    $display("ramp: %0d checks, %0d failed", ramp_checks, ramp_fails);
     $display("%0d passed, %0d failed", n_pass, n_fail);
     $display("band_while_active = %0d", bwa_pins);
     $finish;

@@ -30,7 +30,7 @@ BENCH = ROOT / "tests" / "seq_tb.sv"
 HARNESS = ROOT / "benches" / "inc" / "seq_cosim.spice"
 
 TCLK_NS = 31.25  # 32 MHz reference
-OUTPUTS = ("bias_en", "fc", "cas_en", "drv_en", "bank_a", "bank_b", "active", "tf", "ta", "tb")
+OUTPUTS = ("bias_en", "fc", "cas_en", "drv_en", "bank_a", "bank_b", "active", "tf", "ta", "tb", "lvl")
 # The subcircuit's pins as the analog decks instantiate it (inputs, outputs, supplies).
 COSIM_PINS = ("clk en band1 band0 tune2 tune1 tune0 bias_en fc cas_en drv_en bank_a bank_b active "
               "tf0 tf1 tf2 ta0 ta1 ta2 tb0 tb1 tb2 vddd vss")
