@@ -17,12 +17,13 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # The power-down current is reported at the typical view (flow/report.tcl, run by flow/run.sh).
 
-# Some 40 cells (before the trim: some 60 with its 15 flops; step 6 adds 25 flops): a fixed
-# die with room for two met4 and two met5 straps of the stock grid (pitch 27 um) and the 32 pins (with
-# step 5's tune[2:0] and the nine trim lines, step 6's pwr[2:0], ramp[1:0] and lvl[2:0]), placed by the
-# flow.
-export DIE_AREA  = 0 0 70 70
-export CORE_AREA = 7.36 8.16 62.56 62.56
+# Some 40 cells (before the trim: some 60 with its 15 flops): a fixed die with room for two met4 and
+# two met5 straps of the stock grid (pitch 27 um) and the 24 pins (with step 5's tune[2:0] and the
+# nine trim lines), placed by the flow. Step 6 (pwr[2:0], ramp[1:0], lvl[2:0]: 32 pins, 25 flops more)
+# took the cells from 1301 to 2656 um2 (yosys and abc on the tt Liberty) and the flow's placement to
+# 103 % of the 70 um die's core: the die is 100 um a side, its core 186 sites by 31 rows (7215 um2).
+export DIE_AREA  = 0 0 100 100
+export CORE_AREA = 7.36 8.16 92.92 92.48
 export PLACE_DENSITY = 0.35
 
 # Hold repaired with 50 ps to spare at either corner; setup has some 25 ns at 32 MHz.

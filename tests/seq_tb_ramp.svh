@@ -1,16 +1,16 @@
 // Shared by the sequencer's two Icarus benches (tests/seq_tb.sv, the directed cases that pytest runs,
 // and tests/seq_signoff_tb.sv, the sign-off bench): the cases of the ramped power control (step 6: the
 // pwr and ramp inputs, the level code lvl). Included inside each bench module after its check task,
-// the helpers of seq_tb_common.svh, clk_run, n_pos and the S_IDLE and S_ON codes. The ramp's step
+// the helpers of seq_tb_common.svh, clk_run, n_pos and the S_IDLE code. The ramp's step
 // lengths (N = 9, 18, 36 clocks for ramp 01, 10, 11) and its lengths (2, 4, 8 us, within 10 %) are
 // written here from the specification, not read from the design.
 //
 //   ramp_case_up_down     every ramp setting and several levels: lvl 0 as drv_en rises, +1 every N
 //                         clocks (edge by edge) to the latched pwr, the ramp's length in clocks and in
-//                         us; en falling at the top, during the ramp up or on drv_en's edge: lvl holds
-//                         N clocks from the synchronised fall (three edges), -1 every N clocks, N
-//                         clocks at 0, then bias_en, cas_en, drv_en and active fall on one edge; the
-//                         clock gate open throughout the ramp down and stopped after it
+//                         us; en falling at the top, during the ramp up or just after drv_en rose:
+//                         lvl holds N clocks from the synchronised fall (three edges), -1 every N
+//                         clocks, N clocks at 0, then bias_en, cas_en, drv_en and active fall on one
+//                         edge; the clock gate open throughout the ramp down and stopped after it
 //   ramp_case_before_on   en falling before ON with a ramp latched (LOAD, BIAS, CASC): all low at once
 //   ramp_case_rerise      en rising again during a ramp down: the ramp down finishes, then a new
 //                         wake-up with the pwr written meanwhile, ended by the abort written while active
