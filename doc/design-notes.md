@@ -1084,3 +1084,61 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   signoff/mirrortank.toml --corner tt --at band=900 (six points, one after another, -j 1): 587 s for
   six runs, about 98 s a run against 103 s; tt/900 Pout 18.679 dBm, PAE 23.70 %, H2 -40.24, H3 -21.20 dBc,
   stress 0.852.
+
+## 48. Step 6: the ramp logic, and the level through the cascode gate (attempt 1: analysis)
+- Built: the sequencer's ramp (rtl/seq.sv): pwr[2:0] and ramp[1:0] latched with the band and frozen
+  while active or ramping down; lvl[2:0] a flop; ramp 00 wakes as before; otherwise lvl starts at 0 as
+  drv_en rises and steps every 9, 18 or 36 clocks (1.97, 3.94, 7.88 us over seven steps) to pwr, and
+  en falling ramps it down to 0 before the enables fall. The flop that holds the state out of reset
+  through the ramp down (hold_q) is cleared from the pins alone (en low with ramp 00), so power-up with
+  en low and ramp 00 (the condition of use) clears it, and ramp 00 with en low aborts a ramp down at
+  once. A first cut fed hold_q to its own clear: a logic loop (the proof did not build) and X after
+  power-up (two bench checks failed). The flow's die grew from 70 to 100 um a side (the cells filled
+  103 % of the old core). seq_tb: 32673 checks, 0 failed; the proof passes; fault
+  seq_ramp_down_skipped caught by seq_failures (3646 on a patched copy).
+- Not built: the analog level control that lvl[2:0] should drive. The macro ties pwr 7 and ramp 00 in
+  the co-simulated wrapper.
+- Attempt 1 (analysis, not kept): an open-loop divider of bias_gen's vcas onto the cascode gate. The
+  pa deck with the cascode gate at k times vcas (an ideal source, scratch copies of 7d4f2a6's deck,
+  900 MHz), Pout in dBm:
+  | k | tt (vcas 2.73 V) | ff_cold (1.97 V) | ss_hot (2.87 V) |
+  |---|---|---|---|
+  | 1.0 | 18.67 | 19.18 | 16.56 |
+  | 0.8 | 18.24 | 16.40 | 16.06 |
+  | 0.7 | 17.41 | 13.62 | 15.14 |
+  | 0.6 | 15.25 | 9.29 | 13.15 |
+  | 0.5 | 11.48 | 1.54 | 9.78 |
+  | 0.45 | 8.59 | -4.06 | 7.28 |
+  | 0.4 | 4.52 | -7.36 | 3.88 |
+  The first step down from full power decides: at tt and ss the cell is held by the supply (the swing
+  saturates: k 0.8 costs 0.4-0.5 dB), while at ff_cold vcas is already the bias law's swing limit and
+  the cell is held by the cascode's current (k 0.8 costs 2.8 dB). No divider of vcas gives the same
+  steps at both; a divider from a fixed voltage does no better at the top (the -2 dB point lies at
+  1.78 V at tt, about 1.65 V at ff_cold, about 1.9 V at ss_hot), though lower down the slope is alike
+  (about 2 dB per 100 mV at 1.2-1.4 V on all three). The step rows (2 +- 1 dB at the five corners) need
+  the level closed on the output: a detector on the port or the drain against a level reference,
+  through the cascode gate. Pending (level_control).
+
+## 49. Load mismatch (review R21, step 6)
+- Built: benches/mismatch.sp, the pa bench with the port through 50 ohm of line, (ph + 1)/16 of a wave,
+  into 150 ohm (VSWR 3:1), and mirrortank.mismatch, which takes the power delivered into the line from
+  the fundamentals of the port's voltage and current and refuses a port impedance off the 3:1 circle.
+  Rows stress_mismatch and jfwd_mismatch bind at ff_cold and ff_hot, 900 and 1200 MHz, eight phases;
+  pout_mismatch prints the delivered power (stretch).
+- Failed first: ngspice's lossless T element stopped a run with 'timestep too small' at random instants
+  (sim mismatch ff_cold/900, ph 1, at 76.5 ns; the same with the delay moved by 0.1 % and 0.37 % of a
+  period: at 90.9 and 294.8 ns). Cause: not found; the line's own breakpoints are the suspect. Fix: a
+  lumped line of 48 LC sections (cut-off above 30 f0 at the longest); all 32 runs then finished and the
+  port impedance lies on the 3:1 circle (16.69-149.99 ohm).
+- Figures (sim mismatch at the four corner-band pairs, eight phases each, scratch runs of this commit's
+  deck): stress 0.80-1.0017 at ff_cold 900 MHz, 0.81-1.0314 at ff_cold 1200, 0.77-0.93 at ff_hot 900,
+  0.77-0.97 at ff_hot 1200; jfwd_v at most 0.361 V; the delivered power 15.0-19.8 dBm (matched:
+  about 19 dBm at ff_cold). Four of 32 points miss, each at the cascode's gate-drain (5.0-5.16 V), with
+  the port at 51-150 ohm: the drain swings higher into the larger load. The review's figures (up to 1.045 at
+  ff_cold 900 MHz) were of an earlier build.
+- Not built: the limit on the drain's swing (pending swing_limiter). At ff_cold the cell is held by the
+  cascode's current (vcas 1.97 V), so a lower cascode gate lowers the drain's peak faster than the gate:
+  k 0.8 of vcas took the matched stress from 0.935 to 0.858 (design note 48's runs). A detector of the
+  gate-drain voltage itself (a compensated divider from the drain to vcas) against the device's rating,
+  pulling the cascode gate down while it trips, is the plan; the detector's threshold must not move
+  with the corner's Vth, and the matched load must never trip it.
