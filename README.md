@@ -38,6 +38,18 @@ and every deck measures one cap_mim_m3_1 unit at its corner and sets the code fr
 (benches/inc/trim.spice) before its own analysis, as production sets it from its MIM monitor. A short
 power-down bench (pdn) carries the junction fault, so that CI fits in an hour.
 
+Step 6 (ramped power control and load mismatch, review R21) is begun. The sequencer takes pwr[2:0]
+and ramp[1:0], latched with the band and frozen while active, and gives a level code lvl[2:0]: with
+ramp 00 the wake-up is as before; otherwise the level starts at 0 as the driver starts and steps every
+9, 18 or 36 clocks (1.97, 3.94, 7.88 us over seven steps) up to pwr, and en falling ramps it down to 0
+before the amplifier powers down (en low with ramp 00 still clears at once; vddd comes up with en low
+and ramp 00). Its bench, proof and a planted logic fault cover the ramp. No analog level control takes
+lvl yet, so the macro's decks tie pwr 7 and ramp 00 (design notes, "Step 6: the ramp logic, and the
+level through the cascode gate"). A mismatch bench drives full power through a 50 ohm line into 150 ohm
+(VSWR 3:1) at eight phases at the fast corners; the limit on the drain's swing that the review asks for
+is not built, and the row's misses are on `signoff/pending`. The trim's nine static lines pass a lighter
+level shifter (lvl_shift_trim), 36 devices fewer in every deck.
+
 ## Block diagram
 
 ```
@@ -66,7 +78,8 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 | xfmr | cells/xfmr.spice | L1, L2, k, each winding R = 2 pi f0 L / 8 for the band in use |
 | bias_gen | cells/bias_gen.spice | replica mirror of the cell's device for vgb, with a 3400 um replica extension opened by degrees by a pnp Veb strength sensor (continuous in temperature, supply and process: no flag, no comparator, review R15); vcas from a replica stack at every corner on a 23 kohm foot, pulled down by a process sink and a cold, supply-rising sink (review R16); fast charge by a fourfold current and replica; vsoff 0.7 vdd from two dividers; RC power-down paths of 23 and 40 ns; keepers and inner-node capacitors against junction kicks |
 | lvl_shift | cells/lvl_shift.spice | vddd to vdd, g5v0d10v5 only, output low with its input low or vddd absent; a 12 fF capacitor on the latch node against the input edge's kick |
-| seq | rtl/seq.sv | IDLE, LOAD, BIAS, CASC, ON at 32 MHz; band and tune latched only while idle, the nine trim lines decoded before their flops; the kit's clock gate (dlclkp_1) stops every flop in power-down |
+| lvl_shift_trim | cells/lvl_shift_trim.spice | lvl_shift with one output inverter in place of its 5 pF buffer, for the trim's nine static lines into the trim cells' own inverters |
+| seq | rtl/seq.sv | IDLE, LOAD, BIAS, CASC, ON at 32 MHz; band, tune, pwr and ramp latched only while idle, the nine trim lines decoded before their flops; the level code lvl stepped up after ON and down after en falls when a ramp is set (step 6); the kit's clock gate (dlclkp_1) stops every flop in power-down |
 | mirrortank | cells/mirrortank.spice | the top level that every deck includes (never listed as a cell) |
 
 ## Results
