@@ -89,7 +89,8 @@ def main(argv):
                         "is listed under \"What stays unmet\".")
     table = results(str(macro / "spec"))
     text = text.replace("{{RESULTS}}", "Each cell is one corner; rows with several bands give 700 / 900 / 1200 "
-                        "MHz; mismatch rows give the least and greatest of their samples (tools/results.py "
+                        "MHz; rows with several points in a band (mismatch samples, or the load's eight phases) give the least "
+                        "and greatest of them with their count (tools/results.py "
                         "from the run's spec/ folder). tt is 3.3 V, 27 C; ss_hot 3.0 V, 105 C; ss_cold 3.0 V, "
                         "-40 C; ff_cold 3.6 V, -40 C; ff_hot 3.6 V, 105 C.\n\n" + table)
     if len(argv) == 6:

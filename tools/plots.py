@@ -6,7 +6,8 @@
 Writes doc/img/zd_tt.png (drain impedance in each band), doc/img/pa_tt_900.png (drain, gate and port
 waveforms over the last two cycles), doc/img/wake_tt_900.png (the per-cycle output envelope through
 wake-up and power-down) and doc/img/pout_pae_corners.png (output power and PAE in each band at each
-corner, from the run's spec/values.csv). Each plot's title names the run and the corner it comes from. The PNGs are
+corner, from the run's spec/values.csv) and doc/img/mismatch.png (stress and delivered power over the
+VSWR 3:1 load's eight phases at the fast corners, rows stress_mismatch and pout_mismatch). Each plot's title names the run and the corner it comes from. The PNGs are
 committed with this generator; rerun it after a run that moves the figures (needs matplotlib).
 """
 
@@ -110,6 +111,41 @@ def corners_plot(run):
     plt.close(fig)
 
 
+def mismatch_plot(run):
+    import csv
+    import re
+    got = {}
+    with open(run / "spec" / "values.csv") as f:
+        for r in csv.DictReader(f):
+            if r["row"] in ("stress_mismatch", "pout_mismatch"):
+                band = re.search(r"band=([0-9.]+)", r["where"])
+                ph = re.search(r"ph=([0-9.]+)", r["where"])
+                if not (band and ph):
+                    raise SystemExit(f"plots: {r['row']} at '{r['where']}' names no band or phase")
+                key = (r["where"].split()[0], int(float(band.group(1))))
+                got.setdefault((r["row"], key), {})[int(float(ph.group(1)))] = float(r["value"])
+    pairs = [(c, b) for c in ("ff_cold", "ff_hot") for b in (900, 1200)]
+    fig, axs = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=100)
+    for ax, row, limit, unit in ((axs[0], "stress_mismatch", 1.0, "stress (of the ratings)"),
+                                 (axs[1], "pout_mismatch", 16.0, "delivered power (dBm)")):
+        for corner, band in pairs:
+            pts = got.get((row, (corner, band)), {})
+            if sorted(pts) != list(range(8)):
+                raise SystemExit(f"plots: the run has not {row} at all eight phases at {corner} {band} MHz")
+            # The line turns the load's reflection by -2 x (ph + 1) x 22.5 degrees.
+            xy = sorted(((-45 * (k + 1)) % 360, pts[k]) for k in range(8))
+            ax.plot([x for x, _ in xy], [y for _, y in xy], "o-", ms=3, lw=1, label=f"{corner} {band} MHz")
+        ax.axhline(limit, color="k", lw=0.8, ls="--")
+        ax.set_xlabel("reflection's phase at the port (deg), 150 ohm through (ph + 1)/16 wave")
+        ax.set_ylabel(unit)
+        ax.grid(True, lw=0.3)
+    axs[0].legend(fontsize=7)
+    fig.suptitle(f"Full drive into a VSWR 3:1 load (mismatch bench, {RUN_NAME})", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(OUT / "mismatch.png")
+    plt.close(fig)
+
+
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "mirrortank"
     OUT.mkdir(parents=True, exist_ok=True)
@@ -117,6 +153,7 @@ def main():
     pa_plot(run)
     wake_plot(run)
     corners_plot(run)
+    mismatch_plot(run)
     print(f"# wrote {', '.join(p.name for p in sorted(OUT.glob('*.png')))} from {run}")
 
 

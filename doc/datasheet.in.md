@@ -41,6 +41,7 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 | tune[2:0] | in | vddd | the MIM trim code, set per die from production's MIM monitor (table below); latched with the band in IDLE and LOAD, never applied while active |
 | clk | in | vddd | the chip's 32 MHz crystal reference, the sequencer's clock |
 | active | out | vddd | high from BIAS through ON; the band is never applied while it is high |
+| pwr[2:0], ramp[1:0] | in | vddd | (step 6, the sequencer only) output level (7 full) and burst ramp (00 none; 01, 10, 11: 1.97, 3.94, 7.88 us); latched with the band, frozen while active; the sequencer's level code lvl[2:0] drives no analog level control yet, so the macro runs at full power with no ramp |
 
 ## Operating conditions and conditions of use
 
@@ -60,7 +61,9 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 
   Each code adds about 3.4 % of the banks' nominal MIM; code 3 is the typical die's (1.818 pF), the
   kit's cap_high corner reads 2.040 pF (code 0) and cap_low 1.608 pF (code 7).
-- en low while vddd rises (the bank flops have no reset).
+- en low while vddd rises (the bank flops have no reset), and ramp[1:0] at 00 (en low with ramp 00
+  clears the ramp-down hold; with a ramp set, en falling ramps the level down before power-down, and
+  ramp set to 00 with en low stops that at once).
 - Wake-up: IDLE, LOAD (2 cycles), BIAS (6), CASC (4), ON, after a 2-3 cycle synchroniser: drv_en
   about 440-470 ns after en; the output envelope then settles within the 1 us budget.
 - In power-down the sequencer's clock gate stops every flop once the banks show the band; the logic's
@@ -101,6 +104,7 @@ three bands"). No row reads the model's H2.
 ![Drain impedance in each band, tt](img/zd_tt.png)
 ![Full drive at 900 MHz, tt](img/pa_tt_900.png)
 ![Wake-up and power-down at 900 MHz, tt](img/wake_tt_900.png)
+![Stress and delivered power into a VSWR 3:1 load over its phase, fast corners](img/mismatch.png)
 
 The curves are drawn by `make plots` (tools/plots.py) from the records of the run named above.
 
