@@ -13,8 +13,8 @@
 //   active   high in BIAS, CASC, ON, RDN   (the amplifier reports itself active)
 //
 // Power-down: en low clears the state, the step counter, every output flop and the en synchroniser
-// asynchronously, so the amplifier reaches IDLE at once, with or without a running clock; the one
-// exception is a ramp down (step 6, below), which needs the running clock.
+// asynchronously, so the amplifier reaches IDLE at once, with or without a running clock; the
+// exceptions are CASC, ON and RDN with a ramp latched (step 6, below), which need the running clock.
 //
 // Ramped power control (step 6): pwr[2:0] sets the output level (7 = full power, each code about 2 dB
 // lower, 0 about -14 dB) and ramp[1:0] the ramp (00 none, 01/10/11 about 2/4/8 us). Both pass two
@@ -31,23 +31,34 @@
 //            lvl holds N clocks from there, then -1 every N clocks to 0, N clocks more at 0 (as drv_en
 //            rose N clocks before the first step up), then bias_en, cas_en, drv_en and active fall
 //            together, as in the normal power-down, and the sequencer is in IDLE. A ramp down from
-//            level L thus takes (L + 1) x N clocks. en falling before ON (LOAD, BIAS, CASC: lvl still
-//            0, drv_en low) clears everything at once, as with ramp 00.
+//            level L thus takes (L + 1) x N clocks. en falling in LOAD or BIAS clears everything at
+//            once, as with ramp 00. en falling in CASC (hold_q set, lvl 0, drv_en low) is seen through
+//            the synchroniser, as in ON: in CASC's first two clocks (the first one alone on a late
+//            resolution) the state goes to IDLE on the third clock edge after en fell (the fourth on
+//            a late resolution), bias_en, cas_en and active falling together, drv_en never rising,
+//            no ramp down; hold_q clears on that edge, so rst_n (en low) then clears the whole
+//            register. Power-down from CASC thus takes three or four edges instead of none, and an en
+//            low pulse there that no clock edge samples is not seen. en falling later in CASC is seen
+//            only after ON was entered: drv_en rises with lvl 0 and the ramp down from 0 follows (N
+//            clocks, then IDLE).
 //            en rising again during a ramp down does not stop it: the ramp down finishes, the sequencer
 //            passes IDLE and wakes anew (LOAD loads band, tune, pwr and ramp again).
 //            Abort (emergency stop): ramp set to 00 while en is low clears everything at once, a ramp
 //            down under way included.
-//   hold_q, set as ON is entered with a ramp latched and cleared as the ramp down ends, keeps en's
-//   asynchronous clear off the state, counter, output and en flops meanwhile (their clear is en OR
-//   hold_q: hold_q is a flop, so there is no loop), and keeps the clock gate open: THE RAMP DOWN NEEDS
-//   THE RUNNING CLOCK. hold_q's own asynchronous clear comes from the input pins only: en low with ramp
-//   00 (raw, asynchronous like en).
+//   hold_q, set as CASC is entered with a ramp latched and cleared as the state leaves CASC, ON and
+//   RDN, keeps en's asynchronous clear off the state, counter, output and en flops meanwhile (their
+//   clear is en OR hold_q: hold_q is a flop, so there is no loop), and keeps the clock gate open: THE
+//   RAMP DOWN NEEDS THE RUNNING CLOCK. hold_q's own asynchronous clear comes from the input pins only:
+//   en low with ramp 00 (raw, asynchronous like en). It is set one state before ON so that it is
+//   stable when drv_en rises: a runt on the clear (en falling at the edge that sets hold_q) can then
+//   only put bias_en, fc and cas_en out of order for one clock, with drv_en low (at rst_n, below).
 //
 // Clock gate (design review R12): every flop is clocked from gclk, the output of the kit's integrated
 // clock gate (sky130_fd_sc_hd__dlclkp_1: a latch open while clk is low, and gclk = clk AND latch).
-// Its enable is en, or a band, trim, pwr or ramp code that has not yet reached its flops, or hold_q (a
-// ramp down). In power-down, once the banks and trim lines show the band and tune, gclk stops low and only the gate's own latch sees clk: the logic draws leakage
-// and one cell's clock power. See the clock gate's section below for the wake-up through it.
+// Its enable is en, or a band, trim, pwr or ramp code that has not yet reached its flops, or hold_q
+// (CASC, ON or RDN with a ramp latched). In power-down, once the banks and trim lines show the band
+// and tune, gclk stops low and only the gate's own latch sees clk: the logic draws leakage and one
+// cell's clock power. See the clock gate's section below for the wake-up through it.
 //
 // Every output is taken straight from a flop: nothing is decoded after the register, so a change of
 // state can never glitch an enable line into the analog core.
@@ -103,7 +114,9 @@ module seq (
   // on over an unbiased stack. The wake bench judges whether it is long enough.
   localparam int unsigned BIAS_CYCLES = 6;
   // CASC: 4 cycles (125 ns) for the cascode gate to settle before the drive stage swings the drain,
-  // so the power device never carries the full drain swing with its cascode still rising.
+  // so the power device never carries the full drain swing with its cascode still rising. CASC counts
+  // up from 0, the counter's cleared value, so a clear at CASC's entry (a runt, at rst_n below) cannot
+  // shorten it.
   localparam int unsigned CASC_CYCLES = 4;
 
   // The bank load sits one cycle before the end of LOAD, so LOAD must last at least two cycles.
@@ -140,9 +153,9 @@ module seq (
   // every other flop's D equals its Q (IDLE is held while en_s2 is low; the bank and trim flops hold
   // unless band_pending); at en falling, the state, counter, output and en flops are held in reset,
   // and the bank and trim flops again hold (a runt needs the gate to close, so band_pending low, and
-  // then a load would not change them). With hold_q set (a ramp down), en falling does not close the
-  // gate; the abort (ramp to 00 with en low) clears hold_q asynchronously, which is then en falling's
-  // case: the same flops are held in reset.
+  // then a load would not change them). With hold_q set (CASC, ON or RDN with a ramp latched), en
+  // falling does not close the gate; the abort (ramp to 00 with en low) clears hold_q asynchronously,
+  // which is then en falling's case: the same flops are held in reset.
   //
   // band_pending keeps gclk running in power-down until a new band or tune code has crossed its two
   // synchroniser flops (band_s1, band_s2; tune_s1, tune_s2) and reached the bank and trim flops; it is
@@ -175,7 +188,8 @@ module seq (
                         (tf_q != tf_d) || (ta_q != ta_d) || (tb_q != tb_d) ||
                         (pwr != pwr_s1) || (pwr_s1 != pwr_s2) || (pwr_q != pwr_s2) ||
                         (ramp != ramp_s1) || (ramp_s1 != ramp_s2) || (ramp_q != ramp_s2);
-  // hold_q keeps the gate open through a ramp down (en low): the ramp down is stepped by the clock.
+  // hold_q keeps the gate open with en low: en's fall crosses its synchroniser by the clock, and the
+  // ramp down is stepped by it.
   assign gate_en = en || band_pending || hold_q;
 
   sky130_fd_sc_hd__dlclkp_1 u_icg (
@@ -185,16 +199,28 @@ module seq (
   );
 
   // ---- The asynchronous clears. rst_n clears the en synchroniser and the state, counter, ramp and
-  // output flops: en low, except while hold_q is set (a ramp down). hold_q is a flop, and its own clear
-  // (hold_clr_n) comes from the input pins alone, so neither clear depends on a flop it clears: no loop.
+  // output flops: en low, except while hold_q is set (CASC, ON, RDN with a ramp latched). hold_q is a
+  // flop, and its own clear (hold_clr_n) comes from the input pins alone, so neither clear depends on
+  // a flop it clears: no loop.
   //   hold_clr_n low: en low with ramp 00. At power-up (vddd rises with en low and ramp 00) it clears
-  //   hold_q, so rst_n is low and every other flop of the clear follows; in a ramp down it is the abort.
-  // rst_n changes with en, or with hold_q (at a clock edge, or at the abort, after en fell). One race is
-  // left: en falling within hold_q's clock-to-output delay of the edge that enters ON with a ramp
-  // latched gives rst_n a short low pulse, which may clear only some of its flops (the enables' order
-  // may then be broken until the next edge). The next edge sets every enable and hold_q from the next
-  // state again, and a cleared state goes down through IDLE; lvl is 0 throughout, as on entering ON.
-  // Neither bench nor the proof models it: both take a clear as instantaneous.
+  //   hold_q, so rst_n is low and every other flop of the clear follows; with hold_q set it is the
+  //   abort.
+  // rst_n changes with en, or with hold_q (at a clock edge, or at the abort, after en fell). Where a
+  // short low pulse (a runt, which may clear only some flops) can still occur, and why it is harmless:
+  //   - en falling within about hold_q's clock-to-output delay of the edge that enters CASC with a
+  //     ramp latched (before or after it), so each flop may keep its BIAS value, take its CASC value
+  //     or be cleared. drv_en, lvl, the ramp counter and the step counter are 0 in both (CASC counts
+  //     up from the counter's cleared value), so they stay 0; the state can only be IDLE, LOAD, BIAS
+  //     or CASC, never a later one; bias_en, fc and cas_en may be out of order for one clock, with
+  //     drv_en low. The next edge sets them from the next state again: from BIAS or CASC hold_q stays
+  //     set and the synchronised en fall brings IDLE before ON (CASC is never shortened), otherwise
+  //     hold_q clears and en low clears the whole register. hold_q is thus stable on the edge that
+  //     enters ON, where drv_en rises, and through ON and RDN.
+  //   - en rising as hold_q falls (the edge that leaves CASC or RDN for IDLE): that edge has loaded
+  //     every flop of the clear with its cleared value except the en synchroniser, and a partly
+  //     cleared synchroniser can only delay the new wake-up or send it back once from LOAD to IDLE,
+  //     before anything is enabled.
+  // Neither bench nor the proof models a runt: both take a clear as instantaneous.
   logic hold_clr_n, rst_n;
   assign hold_clr_n = en || (ramp != 2'b00);
   assign rst_n      = en || hold_q;
@@ -202,7 +228,8 @@ module seq (
   // ---- en synchroniser. A reset synchroniser: en low clears both flops at once (power-down needs no
   // clock); en rising is taken in through two flops, so the release meets the state register's timing
   // whatever its phase against clk. While hold_q is set en low does not clear them, and en's fall is
-  // taken in through the same two flops (their D is en): the ramp down starts from a synchronised en.
+  // taken in through the same two flops (their D is en): the ramp down, or CASC's way down to IDLE,
+  // starts from a synchronised en.
   logic en_s1, en_s2;
   always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -230,8 +257,9 @@ module seq (
 
   // ---- Next state. en_s2 is low only while en is low or for the two clocks after en rises; the state
   // register is held in IDLE across both, so its own asynchronous release by en is never timing
-  // critical (its D input equals its reset value then). In a ramp down (hold_q) the register is not
-  // cleared, and en_s2, a synchroniser flop's output, is what it reads of en.
+  // critical (its D input equals its reset value then). While hold_q is set (CASC, ON, RDN with a
+  // ramp latched) the register is not cleared, and en_s2, a synchroniser flop's output, is what it
+  // reads of en.
   // fsm_encoding none: synthesis keeps this binary encoding (and its recovery from unused codes)
   // rather than re-encoding, so the bench's forced-state cases hold for the netlist as well.
   (* fsm_encoding = "none" *) logic [2:0] state_q;
@@ -263,17 +291,18 @@ module seq (
       BIAS: begin
         if (cnt_q == '0) begin
           state_d = CASC;
-          cnt_d   = CNT_W'(CASC_CYCLES - 1);
+          cnt_d   = '0;
         end else begin
           cnt_d = cnt_q - 1'b1;
         end
       end
       CASC: begin
-        if (cnt_q == '0) begin
+        // Counts up (see CASC_CYCLES); >= so that an upset count above the end still ends CASC.
+        if (cnt_q >= CNT_W'(CASC_CYCLES - 1)) begin
           state_d = ON;
           cnt_d   = '0;
         end else begin
-          cnt_d = cnt_q - 1'b1;
+          cnt_d = cnt_q + 1'b1;
         end
       end
       ON: begin
@@ -290,10 +319,11 @@ module seq (
         cnt_d   = '0;
       end
     endcase
-    // en low (en_s2 low): with hold_q set, ON goes on to the ramp down, and the ramp down runs to its
-    // end. Otherwise en low has already cleared the register; this branch is belt and braces (a state
-    // other than IDLE with en_s2 low and no hold cannot arise, and if it did, the amplifier goes down
-    // rather than stays up unsynchronised).
+    // en low (en_s2 low): with hold_q set, ON goes on to the ramp down, the ramp down runs to its
+    // end, and CASC goes to IDLE (drv_en never rose, lvl is 0: nothing to ramp down). Otherwise en low
+    // has already cleared the register; this branch is belt and braces (a state other than IDLE with
+    // en_s2 low and no hold cannot arise, and if it did, the amplifier goes down rather than stays up
+    // unsynchronised).
     if (!en_s2) begin
       if (hold_q && (state_q == ON)) begin
         state_d = RDN;
@@ -351,9 +381,10 @@ module seq (
     if (lvl_d > pwr_q) lvl_d = pwr_q;
   end
 
-  // hold_q: set as ON is entered with a ramp latched, held through ON and the ramp down, cleared as the
-  // ramp down ends (the state leaves ON and RDN), or at once by hold_clr_n (en low with ramp 00).
-  assign hold_d = (ramp_q != 2'b00) && ((state_d == ON) || (state_d == RDN));
+  // hold_q: set as CASC is entered with a ramp latched (so it is stable when ON is entered), held
+  // through CASC, ON and the ramp down, cleared as the state leaves them (the ramp down's end, or en
+  // seen low in CASC), or at once by hold_clr_n (en low with ramp 00).
+  assign hold_d = (ramp_q != 2'b00) && ((state_d == CASC) || (state_d == ON) || (state_d == RDN));
 
   always_ff @(posedge gclk or negedge hold_clr_n) begin
     if (!hold_clr_n) hold_q <= 1'b0;
@@ -361,8 +392,8 @@ module seq (
   end
 
   // ---- State and output register. The enables are registered from the next state, so each is a
-  // flop output and all change on one clock edge; en low (with no ramp down under way) clears them all
-  // in the same instant.
+  // flop output and all change on one clock edge; en low (with hold_q low) clears them all in the same
+  // instant.
   logic bias_q, fc_q, cas_q, drv_q;
 
   always_ff @(posedge gclk or negedge rst_n) begin
@@ -398,7 +429,7 @@ module seq (
   // Never loaded in BIAS, CASC, ON or RDN: the band code is never applied while active is high. The
   // load is also gated by the active flop itself and by hold_q (load_ok), so the invariant holds from
   // any register contents (an upset or an unreachable state), not only along the legal sequence, and
-  // nothing is loaded while a ramp down holds the state; neither load ever falls on the edge where
+  // nothing is loaded while hold_q holds the state; neither load ever falls on the edge where
   // active rises (both keep the next state in IDLE or LOAD).
   // No reset: the banks and the trim stay tuned through power-down. The trim flops take exactly the
   // bank flops' load (same enable, same clock), decoded from the same band_s2, so the nine trim lines

@@ -36,10 +36,11 @@
 //   - step 6, the ramped power control (pwr, ramp, lvl), once, from the first seed: the cases of
 //     tests/seq_tb_ramp.svh, shared with tests/seq_tb.sv (lvl's steps and their spacing for each ramp
 //     setting, the ramp's length, lvl never above the latched pwr, the ramp down ending before bias_en
-//     falls, en rising again during it, the abort, pwr, ramp, band and tune changed while active not
-//     applied, ramp 00 as before), under this bench's monitors (order, band_while_active at the pins
-//     and at the banks, the model). The other cases run with ramp 00 and pwr 7, the wake-up before step
-//     6; R5 writes step 6's flops too. After a ramp down the model's power-down is judged from the
+//     falls, en rising again during it, en falling in CASC, the abort, pwr, ramp, band and tune changed
+//     while active not applied, ramp 00 as before), under this bench's monitors (order,
+//     band_while_active at the pins and at the banks, the model). The other cases run with ramp 00 and
+//     pwr 7, the wake-up before step 6; R5 writes step 6's flops too. After a ramp down, or en
+//     falling in CASC with a ramp latched (hold_q set), the model's power-down is judged from the
 //     enables' fall, not from en's.
 // Prints "FAIL: ..." for each failed check, then "model_wake_ns = W" (the longest wake-up on the
 // model's envelope), "ramp: N checks, N failed" (step 6's cases, counted in failures too), "failures = N"
@@ -71,7 +72,7 @@ module seq_signoff_tb;
   localparam realtime LS_MAX_NS = 15.0;
 
   // State codes of rtl/seq.sv, needed only to force and observe the state register.
-  localparam logic [2:0] S_IDLE = 3'd0, S_ON = 3'd4;
+  localparam logic [2:0] S_IDLE = 3'd0, S_CASC = 3'd3, S_ON = 3'd4;
 
   logic       clk = 1'b0;
   logic       en;  // X until the first statement sets it low: a real power-up edge
@@ -212,8 +213,8 @@ module seq_signoff_tb;
   always @(negedge en) begin
     realtime t_fall;
     t_fall = $realtime;
-    // A ramp down (step 6: hold_q set) keeps the enables up after en fell: judged from their fall, if en
-    // is still low then.
+    // hold_q set (step 6: CASC, ON or RDN with a ramp latched) keeps the enables up after en fell:
+    // judged from their fall, if en is still low then.
     if (dut.hold_q === 1'b1) begin
       wait (bias_en !== 1'b1 || en !== 1'b0);
       t_fall = $realtime;

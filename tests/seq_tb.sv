@@ -17,8 +17,9 @@
 //      runs until the banks and trim lines show band and tune, then stops
 //  10. the ramped power control (step 6: pwr, ramp, lvl), tests/seq_tb_ramp.svh: lvl's steps and their
 //      spacing in clocks for each ramp setting, the ramp's length, lvl never above the latched pwr, the
-//      ramp down ending before bias_en falls, en rising again during a ramp down, the abort (ramp 00
-//      with en low), pwr, ramp, band and tune changed while active not applied, and ramp 00 as before
+//      ramp down ending before bias_en falls, en rising again during a ramp down, en falling in CASC
+//      (seen through the synchroniser: no drive, to IDLE), the abort (ramp 00 with en low), pwr, ramp,
+//      band and tune changed while active not applied, and ramp 00 as before
 // Cases 0 to 9 run with ramp 00 and pwr 7, the wake-up before step 6; case 0 also checks lvl and hold_q
 // at power-up (en low, ramp 00), and case 5 writes the step 6 flops (hold_q, lvl, the ramp counter, the
 // latched pwr and ramp) at random as well.

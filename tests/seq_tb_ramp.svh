@@ -1,7 +1,7 @@
 // Shared by the sequencer's two Icarus benches (tests/seq_tb.sv, the directed cases that pytest runs,
 // and tests/seq_signoff_tb.sv, the sign-off bench): the cases of the ramped power control (step 6: the
 // pwr and ramp inputs, the level code lvl). Included inside each bench module after its check task,
-// the helpers of seq_tb_common.svh, clk_run, n_pos and the S_IDLE code. The ramp's step
+// the helpers of seq_tb_common.svh, clk_run, n_pos and the S_IDLE and S_CASC codes. The ramp's step
 // lengths (N = 9, 18, 36 clocks for ramp 01, 10, 11) and its lengths (2, 4, 8 us, within 10 %) are
 // written here from the specification, not read from the design.
 //
@@ -11,7 +11,14 @@
 //                         lvl holds N clocks from the synchronised fall (three edges), -1 every N
 //                         clocks, N clocks at 0, then bias_en, cas_en, drv_en and active fall on one
 //                         edge; the clock gate open throughout the ramp down and stopped after it
-//   ramp_case_before_on   en falling before ON with a ramp latched (LOAD, BIAS, CASC): all low at once
+//   ramp_case_before_on   en falling in LOAD or BIAS with a ramp latched: all low at once
+//   ramp_case_casc        en falling in CASC with a ramp latched (hold_q set), after each of its four
+//                         edges: not cleared at once; if the fall is seen in CASC (its first two
+//                         clocks), drv_en never rises, lvl stays 0, and the enables fall together on
+//                         the third edge after en fell (within 4 clocks), with hold_q, to IDLE and a
+//                         stopped clock; if seen only in ON (its last two clocks), drv_en rises with
+//                         lvl 0 and a ramp down from 0 follows (N clocks); the abort (ramp 00) written
+//                         0 to 2 edges after en fell still clears at once
 //   ramp_case_rerise      en rising again during a ramp down: the ramp down finishes, then a new
 //                         wake-up with the pwr written meanwhile, ended by the abort written while active
 //   ramp_case_abort       ramp set to 00 while en is low, before the ramp down starts or during it,
@@ -86,6 +93,8 @@
   always @(negedge cas_en) r_t_off[1] = $realtime;
   always @(negedge drv_en) r_t_off[2] = $realtime;
   always @(negedge active) r_t_off[3] = $realtime;
+  int unsigned r_drv_rises = 0;
+  always @(posedge drv_en) r_drv_rises++;
   int unsigned r_gpos = 0;
   always @(posedge dut.gclk) r_gpos++;
 
@@ -303,8 +312,8 @@
       int unsigned c0;
       r = 1 + rnd(3);
       p = rnd(8);
-      k = K_LOAD + rnd(K_ON - K_LOAD);  // the last edge before en falls: LOAD .. CASC
-      where = $sformatf("ramp %b pwr %0d, en falls after wake edge %0d (before ON)", r, p, k);
+      k = K_LOAD + rnd(K_CASC - K_LOAD);  // the last edge before en falls: LOAD or BIAS
+      where = $sformatf("ramp %b pwr %0d, en falls after wake edge %0d (LOAD or BIAS)", r, p, k);
       r_wake_up(where, r, p, k - K_ON, 1'b0, exp_lines);
       #(rnd(25000) / 1000.0);
       c0 = n_pos;
@@ -314,6 +323,89 @@
              n_pos == c0,
              $sformatf("%s: enables %b lvl %0d state %0d hold_q %b 1 ps after en fell, expected all low at once",
                        where, enables(), lvl, dut.state_q, dut.hold_q));
+      r_mon = 1'b0;
+    end
+  endtask
+
+  // en falling in CASC with a ramp latched (hold_q set since CASC's entry): en's fall reaches the
+  // state through its synchroniser only (the third edge after the fall, in this bench, which has no
+  // late resolution).
+  task automatic ramp_case_casc();
+    for (int rep = 0; rep < 28; rep++) begin
+      logic [1:0] r;
+      logic [2:0] p;
+      logic [10:0] exp_lines;
+      int n, k, at, e_end;
+      bit abort, in_casc;
+      int unsigned c0, d0, g1;
+      realtime t_fall;
+      string where;
+      r = 1 + rnd(3);
+      n = ramp_n_of(r);
+      p = rnd(8);
+      k = K_CASC + rep % CASC_CYCLES;      // en falls after this edge: every edge of CASC in turn
+      in_casc = (k + 3 <= K_ON);             // the synchronised fall reaches the state before ON
+      abort = (rep >= 20);
+      at = rnd(3);
+      e_end = in_casc ? 3 : 3 + n;
+      where = $sformatf("ramp %b pwr %0d, en falls after wake edge %0d (CASC)", r, p, k);
+      if (abort) where = {where, $sformatf(", ramp 00 %0d edges later", at)};
+      r_wake_up(where, r, p, k - K_ON, 1'b0, exp_lines);
+      if (in_casc) r_n = 0;  // no ramp down: the monitor of bias_en's fall after one does not apply
+      #(rnd(25000) / 1000.0);
+      c0 = n_pos;
+      d0 = r_drv_rises;
+      en = 1'b0;
+      t_fall = $realtime;
+      #0.001;
+      rcheck(enables() === 5'b10101 && lvl === 3'd0 && dut.state_q == S_CASC && dut.hold_q === 1'b1,
+             $sformatf("%s: enables %b lvl %0d state %0d hold_q %b 1 ps after en fell, expected CASC held (hold_q set)",
+                       where, enables(), lvl, dut.state_q, dut.hold_q));
+      if (abort) begin
+        repeat (at) @(posedge clk);
+        #(1 + rnd(25000) / 1000.0);
+        c0 = n_pos;
+        r_abort = 1'b1;
+        ramp = 2'b00;
+        #0.001;
+        rcheck(enables() === 5'b00000 && lvl === 3'd0 && dut.state_q == S_IDLE && dut.hold_q === 1'b0 &&
+               dut.en_s2 === 1'b0 && n_pos == c0,
+               $sformatf("%s: enables %b lvl %0d state %0d hold_q %b 1 ps after ramp 00, expected all low at once",
+                         where, enables(), lvl, dut.state_q, dut.hold_q));
+      end else begin
+        for (int e = 1; e <= e_end + 4; e++) begin
+          @(posedge clk);
+          #1;
+          if (e < e_end)
+            rcheck(enables() === expect_after(k + e) && lvl === 3'd0 && dut.hold_q === 1'b1,
+                   $sformatf("%s: edge %0d after en fell: enables %b lvl %0d hold_q %b, expected %b, 0, 1", where, e,
+                             enables(), lvl, dut.hold_q, expect_after(k + e)));
+          else
+            rcheck(enables() === 5'b00000 && lvl === 3'd0 && dut.state_q == S_IDLE && dut.hold_q === 1'b0 &&
+                   dut.en_s1 === 1'b0 && dut.en_s2 === 1'b0,
+                   $sformatf("%s: edge %0d after en fell: enables %b lvl %0d state %0d hold_q %b, expected all low in IDLE",
+                             where, e, enables(), lvl, dut.state_q, dut.hold_q));
+          // drv_en falls with them only if it rose (ON entered).
+          if (e == e_end)
+            rcheck(r_t_off[0] == r_t_off[1] && (in_casc || r_t_off[0] == r_t_off[2]) && r_t_off[0] == r_t_off[3] &&
+                   $realtime - r_t_off[0] < 1.5,
+                   {where, ": the enables and active did not fall together"});
+          rcheck(lines() === exp_lines,
+                 $sformatf("%s: edge %0d after en fell: bank and trim %b, expected %b", where, e, lines(), exp_lines));
+        end
+        if (in_casc)
+          rcheck(r_drv_rises == d0 && r_t_off[0] - t_fall <= 4 * TCLK,
+                 $sformatf("%s: drv_en rose %0d times; the enables fell %0.3f ns after en, expected none and at most 4 clocks",
+                           where, r_drv_rises - d0, r_t_off[0] - t_fall));
+        else
+          rcheck(r_drv_rises == d0 + 1, $sformatf("%s: drv_en rose %0d times, expected once (ON entered)", where,
+                                                  r_drv_rises - d0));
+        // hold_q low and band and tune steady: the gate stops.
+        g1 = r_gpos;
+        repeat (8) @(posedge clk);
+        #1;
+        rcheck(r_gpos == g1, $sformatf("%s: the gated clock ran %0d edges in power-down", where, r_gpos - g1));
+      end
       r_mon = 1'b0;
     end
   endtask
@@ -481,6 +573,7 @@
     ramp_case_no_ramp();
     ramp_case_up_down();
     ramp_case_before_on();
+    ramp_case_casc();
     ramp_case_rerise();
     ramp_case_abort();
     ramp_case_changes();

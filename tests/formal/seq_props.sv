@@ -10,21 +10,25 @@
 //       (so not on the edge where active rises, nor while it is high, nor as it falls); the same for
 //       the nine trim lines (tf, ta, tb: the MIM trim code, band-qualified, step 5), with tune a free
 //       input like band; and for the latched pwr and ramp (step 6). Each also in a step where hold_q
-//       (step 6's ramp down) is high or was high one step before;
+//       (step 6: CASC, ON and RDN with a ramp latched) is high or was high one step before;
 //   P2  drv_en implies cas_en implies bias_en, fc implies bias_en and not cas_en, active equals
 //       bias_en, from the design's first register update on (a clock edge, or the state register's
 //       asynchronous clear): before that, the output flops hold whatever they woke with;
-//   P3  en low with no ramp down under way (hold_q low), and in particular en low with ramp at 00 (the
-//       pins alone: the power-down without a ramp, and the abort), holds every enable and active low in
-//       the same step, with or without a clock edge;
+//   P3  en low with hold_q low (no ramp latched, or not in CASC, ON or RDN), and in particular en low
+//       with ramp at 00 (the pins alone: the power-down without a ramp, and the abort), holds every
+//       enable and active low in the same step, with or without a clock edge;
 //   P4  (step 6) lvl never exceeds the latched pwr, from the design's first register update on;
 //   P5  (step 6) with a ramp latched, bias_en never falls while lvl is above 0 unless ramp is at 00
 //       with en low (the abort), and lvl moves by one code at most a step while hold_q stays set,
 //       from the first time en is low with ramp at 00 (the condition of use: vddd comes up so). The
 //       invariants the design keeps from then on are asserted beside them (P5a-P5e), so that
 //       k-induction can use them: a legal state code, the enables as the state gives them, hold_q set
-//       exactly in ON and RDN with a ramp latched, RDN only with a ramp latched, lvl 0 outside ON and
-//       RDN with a ramp latched.
+//       exactly in CASC, ON and RDN with a ramp latched, RDN only with a ramp latched, lvl 0 outside ON
+//       and RDN with a ramp latched;
+//   P5f (step 6, also from the first time en is low with ramp at 00) drv_en high implies hold_q high or
+//       ramp latched 00, and drv_en rising with a ramp latched finds hold_q already set in the step
+//       before: hold_q does not change on the edge where the drive comes on (the runt of rtl/seq.sv's
+//       rst_n comment can then occur only where drv_en is low).
 // Only the wrapper's own flags (past_valid, written, legal) have initial values.
 //
 // The design's internal signals that P1, P3, P4 and P5 read (dut_*) are driven by seq.sby's script,
@@ -66,7 +70,7 @@ module seq_props (
   reg [8:0] trim_prev;
   reg       active_prev;
   reg [4:0] pr_prev;  // {pwr_q, ramp_q}
-  reg       hold_prev, bias_prev;
+  reg       hold_prev, bias_prev, drv_prev;
   reg [2:0] lvl_prev;
   reg [1:0] ramp_q_prev;
   always @($global_clock) begin
@@ -77,12 +81,13 @@ module seq_props (
     pr_prev     <= {dut_pwr_q, dut_ramp_q};
     hold_prev   <= dut_hold_q;
     bias_prev   <= bias_en;
+    drv_prev    <= drv_en;
     lvl_prev    <= lvl;
     ramp_q_prev <= dut_ramp_q;
   end
 
   // Set by the design's first register update: a clock edge, or the state register's clear (rst_n
-  // low: en low with no ramp down under way).
+  // low: en low with hold_q low).
   reg written = 1'b0;
   always @(posedge clk or negedge dut_rst_n) begin
     if (!dut_rst_n) written <= 1'b1;
@@ -98,6 +103,7 @@ module seq_props (
   wire legal_now = legal || (!en && (ramp == 2'b00));
 
   wire in_on_rdn = (dut_state_q == S_ON) || (dut_state_q == S_RDN);
+  wire in_held   = (dut_state_q == S_CASC) || in_on_rdn;  // hold_q's states with a ramp latched
   wire ramped    = (dut_ramp_q != 2'b00);
 
   always @(*) begin
@@ -120,10 +126,13 @@ module seq_props (
       p5a_state_legal: assert (dut_state_q <= S_RDN);
       p5b_enables: assert (bias_en == (dut_state_q >= S_BIAS) && fc == (dut_state_q == S_BIAS) &&
                            cas_en == (dut_state_q >= S_CASC) && drv_en == (dut_state_q >= S_ON));
-      p5c_hold: assert (dut_hold_q == (ramped && in_on_rdn));
+      p5c_hold: assert (dut_hold_q == (ramped && in_held));
       p5d_rdn_ramped: assert (dut_state_q != S_RDN || ramped);
       p5e_lvl_zero: assert (!ramped || in_on_rdn || lvl == 3'd0);
+      p5f_drv_hold: assert (!drv_en || dut_hold_q || !ramped);
     end
+    if (legal && past_valid && ramped && drv_en && !drv_prev)
+      p5f_hold_before_drv: assert (hold_prev);
     if (legal && past_valid && ramp_q_prev != 2'b00 && bias_prev && !bias_en)
       p5_no_fall_above_0: assert (lvl_prev == 3'd0 || (!en && ramp == 2'b00));
     if (legal && past_valid && hold_prev && dut_hold_q)
