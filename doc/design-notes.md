@@ -1142,3 +1142,26 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   gate-drain voltage itself (a compensated divider from the drain to vcas) against the device's rating,
   pulling the cascode gate down while it trips, is the plan; the detector's threshold must not move
   with the corner's Vth, and the matched load must never trip it.
+
+## 50. Step 6: hold_q set on entering CASC (pending ramp_entry_race)
+- The race: rst_n = en OR hold_q, and hold_q rose on the edge that entered ON, so en falling within
+  hold_q's clock-to-output delay of that edge gave rst_n a runt that could clear only some flops with
+  drv_en high. Mended: hold_q is set one state earlier, on the edge that enters CASC with a ramp
+  latched, so it is stable when drv_en rises, and through ON and RDN.
+- What follows: en falling in CASC with a ramp latched is seen through the en synchroniser; from
+  CASC's first two clocks the state goes to IDLE on the third edge after en fell (the fourth on a late
+  resolution), drv_en never rising, lvl 0, and hold_q clears on that edge so en low clears the rest.
+  Power-down from CASC thus takes 62.5 to 125 ns instead of none. A fall in CASC's last two clocks
+  reaches the state in ON: drv_en rises with lvl 0 and the ramp down from 0 follows (N clocks). LOAD
+  and BIAS clear at once as before; the abort clears at once everywhere.
+- A runt can still occur at CASC's entry. There drv_en, lvl, the ramp counter and the step counter are
+  0 before and after the edge, provided CASC counts up from the counter's cleared value: with the
+  count down from 3, a runt clearing count bits but not the state could have shortened CASC and let
+  drv_en rise early. CASC now counts up, so a partial clear can only put bias_en, fc and cas_en out of
+  order for one clock, with drv_en low (rtl/seq.sv, the rst_n comment). Not simulated: the bench and
+  the proof take a clear as instantaneous.
+- Bench: ramp_case_casc, en falling after each CASC edge (28 draws, 8 of them aborted); seq_tb 34661
+  checks, 0 failed (32673 before). Proof: p5c_hold names CASC; p5f_drv_hold (drv_en implies hold_q or
+  ramp 00) and p5f_hold_before_drv (drv_en rising with a ramp finds hold_q set the step before) pass;
+  on the previous RTL the induction step fails at p5f_hold_before_drv. Fault seq_ramp_down_skipped
+  regenerated (its context moved): failures 4406 on a patched copy.
