@@ -63,7 +63,8 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
   kit's cap_high corner reads 2.040 pF (code 0) and cap_low 1.608 pF (code 7).
 - en low while vddd rises (the bank flops have no reset), and ramp[1:0] at 00 (en low with ramp 00
   clears the ramp-down hold; with a ramp set, en falling ramps the level down before power-down, and
-  ramp set to 00 with en low stops that at once).
+  ramp set to 00 with en low stops that at once). With a ramp set, en falling in CASC powers down
+  three or four clock edges later (62.5-125 ns), through the en synchroniser, not at once.
 - Wake-up: IDLE, LOAD (2 cycles), BIAS (6), CASC (4), ON, after a 2-3 cycle synchroniser: drv_en
   about 440-470 ns after en; the output envelope then settles within the 1 us budget.
 - In power-down the sequencer's clock gate stops every flop once the banks show the band; the logic's
