@@ -136,7 +136,7 @@ def mismatch_plot(run):
             xy = sorted(((-45 * (k + 1)) % 360, pts[k]) for k in range(8))
             ax.plot([x for x, _ in xy], [y for _, y in xy], "o-", ms=3, lw=1, label=f"{corner} {band} MHz")
         ax.axhline(limit, color="k", lw=0.8, ls="--")
-        ax.set_xlabel("reflection's phase at the port (deg), 150 ohm through (ph + 1)/16 wave")
+        ax.set_xlabel("reflection phase at the port (deg)")
         ax.set_ylabel(unit)
         ax.grid(True, lw=0.3)
     axs[0].legend(fontsize=7)

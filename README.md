@@ -84,135 +84,132 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 
 ## Results
 
-Step 5's circuits (the trim, the redrawn core) are not yet in the table below. Its latest clean-clone CI
-run (commit 7261bde, 2026-12-24, 4717 s with scratch simulations beside it) ended in SIGNOFF ERROR for the
-macro (75 of 84 rows; its five wake runs at 1200 MHz stopped at the T/50 step, since mended to T/60 and not
-rerun) and SIGNOFF FAIL for the core (open3_900_core at ff_hot and ff_cold, whose bench holds no trim
-cells; loss_core 3 of 15 points over); both now stand on signoff/pending. The step's figures are in the design notes ("The MIM trim", "H3 at 700 MHz with the trimmed network", "The core redrawn for its
-currents", "The trim's off switches at ss_cold and 3.6 V", "CI time") and on signoff/pending, read from
-that run's report. The table, the datasheet's tables and the paragraph below are step 4's.
+Figures from the clean-clone run of CI on commit 5833544 (`.ci/run` on 2026-12-24 with an empty HOME,
+which runs `make test`: pytest (156 passed), then `signoff run signoff/mirrortank.toml` beside
+`signoff run signoff/core.toml`; the whole run took 6438 s (107 min) on 8 cores, of which the macro's
+spec stage 5196 s and its faults stage 1192 s), printed by `python3 tools/results.py` from that run's
+spec/ folder (generated; rerun it after a run that moves them). Verdicts: SIGNOFF OPEN for the macro
+(lock 2 of 2; spec 81 of 86 items; faults 6 of 6 caught) and SIGNOFF OPEN for the drawn core (DRC, LVS,
+extraction passed; loss_core 3 of 15 points over and open3_900_core at the two cap-low corners; its
+layout fault open while its row misses): everything that failed is on `signoff/pending`, and only
+SIGNOFF PASS is signed off. Since that run: the sequencer sets its ramp-down hold on entering CASC (its
+bench, proof and fault rerun on their own, design notes, "Step 6: hold_q set on entering CASC"), the keeper fault names
+the new row jfwd_pdn_900 (so its row reads "not run" below), and signoff/pending and the docs were
+written from this run; nothing in the analog decks changed.
 
-Figures from the clean-clone run of CI on commit d9ca7fe (`.ci/run` on 2026-12-23 with an empty HOME,
-which runs `make test`: pytest (140 passed), then `signoff run signoff/mirrortank.toml` beside
-`signoff run signoff/core.toml`; the whole run took 87 min 0 s on 8 cores, of which the macro's spec
-stage 2106 s and its faults stage 3078 s), printed by `python3 tools/results.py` from that run's spec/
-folder (generated; rerun it after a run that moves them). That run's verdict was SIGNOFF FAIL for the
-macro: its pending list was the previous step's (rows met now were still on it, and the new misses were
-not), and the fault replica_long_channel was not caught by the row it then named (bias_icell_mismatch:
-the faulted bias's record is refused as not settled, an error rather than a fail). After the run, and
-with nothing else changed, signoff/pending was set to exactly that run's nine failing rows, and that
-fault now names h2_900 (sim pa tt/900 on a patched copy: -22.34 dBc against -25); CI was not run again
-on this commit. Lock 2 of 2; the drawn core SIGNOFF PASS (DRC, LVS, extraction, its row, its fault).
-Each cell is one corner; rows with several bands give 700 / 900 / 1200 MHz; mismatch rows give the
-least and greatest of their samples. tt is 3.3 V, 27 C; ss_hot 3.0 V, 105 C; ss_cold 3.0 V, -40 C;
-ff_cold 3.6 V, -40 C; ff_hot 3.6 V, 105 C; the rows between the corners sit in the column of the corner
-whose models they use, at the temperature and supply their names give. The drawn core (pa_cell,
-bank_pri, bank_sec) is simulated from its extracted netlist; the status reads "on the schematic"
-because the other leaves are simulated from their schematics.
+Each cell is one corner; rows with several bands give 700 / 900 / 1200 MHz; rows with several points
+in a band (mismatch samples, or the mismatched load's eight phases) give the least and greatest of them
+with their count. tt is 3.3 V, 27 C; ss_hot 3.0 V, 105 C; ss_cold 3.0 V, -40 C; ff_cold 3.6 V, -40 C;
+ff_hot 3.6 V, 105 C; the rows between the corners sit in the column of the corner whose models they use,
+at the temperature and supply their names give. The drawn core (pa_cell, bank_pri, bank_sec, trim_pri,
+trim_sec) is simulated from its extracted netlist; the status reads "on the schematic" because the other
+leaves are simulated from their schematics.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| psat_700: Saturated output power, 700 MHz | >= 16 dBm | 18.8 | 16.5 | 18.2 | 18.9 | 18.3 | met on the schematic |
-| psat_900: Saturated output power, 900 MHz | >= 16 dBm | 18.7 | 16.4 | 18.2 | 19.2 | 18.7 | met on the schematic |
-| psat_1200: Saturated output power, 1200 MHz | >= 16 dBm | 18.7 | 16.0 | 18.1 | 19.2 | 18.6 | met on the schematic |
-| pae_700: Power-added efficiency at saturation, 700 MHz | >= 20 % | 24.3 | 17.6 | 22.2 | 23.4 | 20.4 | missed on the schematic |
-| pae_900: Power-added efficiency at saturation, 900 MHz | >= 20 % | 24.2 | 17.6 | 22.4 | 26.6 | 22.6 | missed on the schematic |
-| pae_1200: Power-added efficiency at saturation, 1200 MHz | >= 20 % | 23.4 | 17.7 | 22.9 | 25.6 | 21.9 | missed on the schematic |
-| h2_700: Second harmonic at the port, 700 MHz | <= -25 dBc | -40.2 | -26.1 | -26.9 | -25.8 | -26.9 | met on the schematic |
-| h2_900: Second harmonic at the port, 900 MHz | <= -25 dBc | -39.4 | -25.6 | -26.5 | -27.6 | -29.1 | met on the schematic |
-| h2_1200: Second harmonic at the port, 1200 MHz | <= -25 dBc | -30.1 | -27.7 | -26.1 | -33.3 | -31.6 | met on the schematic |
-| h3_700: Third harmonic at the port, 700 MHz | <= -20 dBc | -20.5 | -27.8 | -23.2 | -21.2 | -21.8 | met on the schematic |
-| h3_900: Third harmonic at the port, 900 MHz | <= -20 dBc | -21.1 | -27.8 | -23.7 | -20.0 | -20.5 | met on the schematic |
-| h3_1200: Third harmonic at the port, 1200 MHz | <= -20 dBc | -21.6 | -26.5 | -23.9 | -20.6 | -20.1 | met on the schematic |
-| k_700: Least Rollet K, 300 kHz to 6 GHz, 700 MHz band | >= 1 | 1.18e+07 | 1.31e+07 | 1.59e+07 | 2.13e+08 | 8.95e+06 | met on the schematic |
-| k_900: Least Rollet K, 300 kHz to 6 GHz, 900 MHz band | >= 1 | 7.38e+06 | 8.73e+06 | 9.64e+06 | 1.18e+08 | 5.91e+06 | met on the schematic |
-| k_1200: Least Rollet K, 300 kHz to 6 GHz, 1200 MHz band | >= 1 | 3.79e+06 | 4.23e+06 | 4.58e+06 | 5.39e+07 | 3.33e+06 | met on the schematic |
-| b1_700: Least stability measure B1, 300 kHz to 6 GHz, 700 MHz band | >= 0 | 0.00843 | 0.0117 | 0.00738 | 0.00658 | 0.00987 | met on the schematic |
-| b1_900: Least stability measure B1, 300 kHz to 6 GHz, 900 MHz band | >= 0 | 0.0117 | 0.015 | 0.0102 | 0.0101 | 0.0136 | met on the schematic |
-| b1_1200: Least stability measure B1, 300 kHz to 6 GHz, 1200 MHz band | >= 0 | 0.0137 | 0.0105 | 0.0115 | 0.0174 | 0.0166 | met on the schematic |
-| short2_700: Drain impedance at 2 f0 over that at f0, 700 MHz | <= 0.25 | 0.105 | 0.154 | 0.147 | 0.0976 | 0.106 | met on the schematic |
-| short2_900: Drain impedance at 2 f0 over that at f0, 900 MHz | <= 0.25 | 0.141 | 0.195 | 0.188 | 0.113 | 0.127 | met on the schematic |
-| short2_1200: Drain impedance at 2 f0 over that at f0, 1200 MHz | <= 0.25 | 0.2 | 0.242 | 0.242 | 0.161 | 0.176 | met on the schematic |
-| open3_700: Drain impedance at 3 f0 over that at 2 f0, 700 MHz | >= 3 | 4.47 | 3.51 | 3.88 | 4.69 | 4.12 | met on the schematic |
-| open3_900: Drain impedance at 3 f0 over that at 2 f0, 900 MHz | >= 3 | 4.12 | 3.35 | 3.55 | 4.68 | 4.12 | met on the schematic |
-| open3_1200: Drain impedance at 3 f0 over that at 2 f0, 1200 MHz | >= 3 | 4.20 | 3.64 | 3.67 | 4.54 | 4.46 | met on the schematic |
-| stress_700: Worst device voltage over its rating, 700 MHz at full drive | <= 1 | 0.714 | 0.652 | 0.651 | 0.955 | 0.848 | met on the schematic |
-| stress_900: Worst device voltage over its rating, 900 MHz at full drive | <= 1 | 0.867 | 0.7 | 0.792 | 0.956 | 0.906 | met on the schematic |
-| stress_1200: Worst device voltage over its rating, 1200 MHz at full drive | <= 1 | 0.873 | 0.701 | 0.804 | 0.946 | 0.912 | met on the schematic |
-| stress_wake: Worst device voltage over its rating, through wake-up and power-down, every band | <= 1 | 0.814 / 0.865 / 0.871 | 0.705 / 0.7 / 0.699 | 0.743 / 0.792 / 0.804 | 0.996 / 0.984 / 0.998 | 0.873 / 0.9 / 0.894 | met on the schematic |
-| stress_sleep: Worst device voltage over its rating, powered down with full drive applied, every band | <= 1 | 0.814 / 0.75 / 0.675 | 0.705 / 0.668 / 0.615 | 0.744 / 0.693 / 0.612 | 0.915 / 0.832 / 0.731 | 0.874 / 0.804 / 0.734 | met on the schematic |
-| wake_900: Wake-up time, enable edge to envelope within 1 dB of settled, 900 MHz | <= 1 us | 0.454 | 0.525 | 0.48 | 0.451 | 0.485 | met on the schematic |
-| sleep_current: Power-down supply current | <= 5 uA |  |  |  |  | 0.197 / 0.376 / 0.477 | met on the schematic |
-| supply_power: Supply power, 900 MHz, full drive | <= 360 mW | 299 |  |  |  |  | met on the schematic |
-| model_pout: Model output power against the transistors, 900 MHz | <= 1 dB |  |  |  |  |  | not measured |
+| psat_700: Saturated output power, 700 MHz | >= 16 dBm | 18.7 | 16.8 | 18.2 | 19.2 | 18.6 | met on the schematic |
+| psat_900: Saturated output power, 900 MHz | >= 16 dBm | 18.7 | 16.6 | 18.1 | 19.1 | 18.5 | met on the schematic |
+| psat_1200: Saturated output power, 1200 MHz | >= 16 dBm | 18.6 | 16.1 | 18.0 | 18.9 | 18.3 | met on the schematic |
+| pae_700: Power-added efficiency at saturation, 700 MHz | >= 20 % | 24.1 | 20.6 | 24.8 | 25.2 | 21.5 | met on the schematic |
+| pae_900: Power-added efficiency at saturation, 900 MHz | >= 20 % | 23.7 | 20.0 | 24.6 | 24.7 | 20.8 | met on the schematic |
+| pae_1200: Power-added efficiency at saturation, 1200 MHz | >= 20 % | 22.6 | 18.8 | 23.8 | 22.9 | 19.4 | missed on the schematic |
+| h2_700: Second harmonic at the port, 700 MHz | <= -25 dBc | -39.4 | -32.1 | -38.3 | -36.2 | -41.0 | met on the schematic |
+| h2_900: Second harmonic at the port, 900 MHz | <= -25 dBc | -40.2 | -32.1 | -37.2 | -34.0 | -43.9 | met on the schematic |
+| h2_1200: Second harmonic at the port, 1200 MHz | <= -25 dBc | -30.0 | -38.1 | -28.9 | -36.8 | -35.2 | met on the schematic |
+| h3_700: Third harmonic at the port, 700 MHz | <= -20 dBc | -20.6 | -24.3 | -20.4 | -21.8 | -22.5 | met on the schematic |
+| h3_900: Third harmonic at the port, 900 MHz | <= -20 dBc | -21.2 | -24.6 | -21.3 | -22.0 | -22.3 | met on the schematic |
+| h3_1200: Third harmonic at the port, 1200 MHz | <= -20 dBc | -21.8 | -24.3 | -22.2 | -22.2 | -21.7 | met on the schematic |
+| k_700: Least Rollet K, 300 kHz to 6 GHz, 700 MHz band | >= 1 | 1.14e+07 | 1.14e+07 | 1.35e+07 | 2.45e+08 | 9.94e+06 | met on the schematic |
+| k_900: Least Rollet K, 300 kHz to 6 GHz, 900 MHz band | >= 1 | 7.26e+06 | 7.97e+06 | 8.62e+06 | 1.32e+08 | 6.42e+06 | met on the schematic |
+| k_1200: Least Rollet K, 300 kHz to 6 GHz, 1200 MHz band | >= 1 | 4.05e+06 | 4.41e+06 | 4.65e+06 | 6.1e+07 | 3.73e+06 | met on the schematic |
+| b1_700: Least stability measure B1, 300 kHz to 6 GHz, 700 MHz band | >= 0 | 0.0087 | 0.0128 | 0.00821 | 0.00613 | 0.00924 | met on the schematic |
+| b1_900: Least stability measure B1, 300 kHz to 6 GHz, 900 MHz band | >= 0 | 0.0129 | 0.017 | 0.0119 | 0.0102 | 0.014 | met on the schematic |
+| b1_1200: Least stability measure B1, 300 kHz to 6 GHz, 1200 MHz band | >= 0 | 0.0189 | 0.0156 | 0.0165 | 0.0203 | 0.0217 | met on the schematic |
+| short2_700: Drain impedance at 2 f0 over that at f0, 700 MHz | <= 0.25 | 0.106 | 0.115 | 0.107 | 0.0959 | 0.106 | met on the schematic |
+| short2_900: Drain impedance at 2 f0 over that at f0, 900 MHz | <= 0.25 | 0.143 | 0.154 | 0.145 | 0.13 | 0.144 | met on the schematic |
+| short2_1200: Drain impedance at 2 f0 over that at f0, 1200 MHz | <= 0.25 | 0.204 | 0.208 | 0.206 | 0.187 | 0.203 | met on the schematic |
+| open3_700: Drain impedance at 3 f0 over that at 2 f0, 700 MHz | >= 3 | 4.44 | 3.93 | 4.48 | 5.00 | 4.38 | met on the schematic |
+| open3_900: Drain impedance at 3 f0 over that at 2 f0, 900 MHz | >= 3 | 4.07 | 3.74 | 4.09 | 4.47 | 4.02 | met on the schematic |
+| open3_1200: Drain impedance at 3 f0 over that at 2 f0, 1200 MHz | >= 3 | 3.99 | 3.92 | 3.98 | 4.00 | 3.96 | met on the schematic |
+| stress_700: Worst device voltage over its rating, 700 MHz at full drive | <= 1 | 0.845 | 0.715 | 0.793 | 0.924 | 0.829 | met on the schematic |
+| stress_900: Worst device voltage over its rating, 900 MHz at full drive | <= 1 | 0.852 | 0.713 | 0.799 | 0.928 | 0.864 | met on the schematic |
+| stress_1200: Worst device voltage over its rating, 1200 MHz at full drive | <= 1 | 0.858 | 0.707 | 0.804 | 0.913 | 0.874 | met on the schematic |
+| stress_wake: Worst device voltage over its rating, through wake-up and power-down, every band | <= 1 | 0.843 / 0.85 / 0.856 | 0.715 / 0.713 / 0.705 | 0.792 / 0.799 / 0.804 | 0.932 / 0.936 / 0.946 | 0.843 / 0.857 / 0.858 | met on the schematic |
+| stress_sleep: Worst device voltage over its rating, powered down with full drive applied, every band | <= 1 | 0.812 / 0.753 / 0.675 | 0.7 / 0.664 / 0.615 | 0.738 / 0.689 / 0.612 | 0.916 / 0.846 / 0.735 | 0.843 / 0.791 / 0.734 | met on the schematic |
+| wake_900: Wake-up time, enable edge to envelope within 1 dB of settled, 900 MHz | <= 1 us | 0.454 | 0.51 | 0.468 | 0.451 | 0.509 | met on the schematic |
+| sleep_current: Power-down supply current | <= 5 uA |  |  |  |  | 0.298 / 0.498 / 0.619 | met on the schematic |
+| supply_power: Supply power, 900 MHz, full drive | <= 360 mW | 301 |  |  |  |  | met on the schematic |
+| model_pout: Model output power against the transistors, 900 MHz | <= 1 dB | 0.0785 | 0.143 | 0.0768 | 0.11 | 0.107 | met on the schematic |
 | seq_failures: Failed checks in the sequencer's bench and proof | <= 0 | 0 |  |  |  |  | met |
 | seq_band_hold: Band changes applied while the sequencer reports active | <= 0 | 0 |  |  |  |  | met |
-| flow_setup: Sequencer setup slack after routing, worst of slow and fast corners | >= 0 ns | 26.9 |  |  |  |  | met |
-| flow_hold: Sequencer hold slack after routing, worst of slow and fast corners | >= 0 ns | 0.0585 |  |  |  |  | met |
+| flow_setup: Sequencer setup slack after routing, worst of slow and fast corners | >= 0 ns | 24.1 |  |  |  |  | met |
+| flow_hold: Sequencer hold slack after routing, worst of slow and fast corners | >= 0 ns | 0.0529 |  |  |  |  | met |
 | flow_drc: Sequencer layout DRC violations | <= 0 | 0 |  |  |  |  | met |
 | s11_700: Input return loss at f0, 700 MHz band | <= -10 dB | -24.0 | -17.8 | -22.5 | -18.8 | -22.5 | met on the schematic (stretch) |
 | s11_900: Input return loss at f0, 900 MHz band | <= -10 dB | -25.4 | -18.0 | -23.2 | -19.3 | -23.9 | met on the schematic (stretch) |
 | s11_1200: Input return loss at f0, 1200 MHz band | <= -10 dB | -26.7 | -18.1 | -23.7 | -19.7 | -25.1 | met on the schematic (stretch) |
-| pae30_900: Power-added efficiency at saturation, 900 MHz, typical | >= 30 % | 24.2 |  |  |  |  | missed on the schematic (stretch) |
+| pae30_900: Power-added efficiency at saturation, 900 MHz, typical | >= 30 % | 23.7 |  |  |  |  | missed on the schematic (stretch) |
 | kzero_low: Shift of the 2 f0 zero with k 10% low, 900 MHz | report % | -12.0 |  |  |  |  | measured on the schematic (stretch) |
 | kzero_high: Shift of the 2 f0 zero with k 10% high, 900 MHz | report % | 22.2 |  |  |  |  | measured on the schematic (stretch) |
 | kpole_low: Shift of the 3 f0 pole with k 10% low, 900 MHz | report % | -15.1 |  |  |  |  | measured on the schematic (stretch) |
 | kpole_high: Shift of the 3 f0 pole with k 10% high, 900 MHz | report % | 27.9 |  |  |  |  | measured on the schematic (stretch) |
-| vgb_offset_ff_hot: Gate mean against the bias replica at full drive, ff_hot | >= -10 and <= 10 mV |  |  |  |  | 0.042 / 0.0294 / 0.0538 | met on the schematic |
-| gate_step: Gate mean's largest per-cycle excursion in the 150 ns after drv_en rises | <= 50 mV | 259 / 417 / 257 | 446 / 226 / 190 | 308 / 581 / 196 | 406 / 415 / 585 | 270 / 384 / 207 | missed on the schematic |
-| seq_model_wake: Wake-up on the model's envelope with the sequencer, every band, random en and band timing | <= 1000 ns | 675 |  |  |  |  | met |
-| model_pout_bands: Model output power against the transistors, 700 and 1200 MHz | <= 1 dB |  |  |  |  |  | not measured |
-| model_pout_vdd36: Model output power against the transistors at vdd 3.6 V, characterised at the corner's own supply, 900 MHz | <= 1 dB | 0.0259 | 0.674 | 0.0772 |  |  | met on the schematic |
-| model_pout_vdd30: Model output power against the transistors at vdd 3.0 V, characterised at the corner's own supply, 900 MHz | <= 1 dB |  |  |  |  |  | not measured |
-| soff_err: Secondary bank's off nodes against vsoff when drv_en rises (bands with a bit off) | <= 100 mV | 12.8 / 20.5 | 36.7 / 50.0 | 25.9 / 38.4 | 1.75 / 4.84 | 5.11 / 9.67 | met on the schematic |
-| wake_long_900: Wake-up against the level of a burst of over 10 us, 900 MHz | <= 1 us | 0.453 |  |  |  |  | met on the schematic |
+| vgb_offset_ff_hot: Gate mean against the bias replica at full drive, ff_hot | >= -10 and <= 10 mV |  |  |  |  | 0.194 / 0.145 / 0.169 | met on the schematic |
+| gate_step: Gate mean's largest per-cycle excursion in the 150 ns after drv_en rises | <= 50 mV | 257 / 412 / 268 | 459 / 231 / 187 | 306 / 577 / 199 | 405 / 414 / 582 | 267 / 380 / 210 | missed on the schematic |
+| seq_model_wake: Wake-up on the model's envelope with the sequencer, every band, random en and band timing | <= 1000 ns | 691 |  |  |  |  | met |
+| model_pout_bands: Model output power against the transistors, 700 and 1200 MHz | <= 1 dB | 0.0399 / 0.108 | 0.0905 / 0.27 | 0.0418 / 0.102 | 0.0326 / 0.195 | 0.0651 / 0.152 | met on the schematic |
+| model_pout_vdd36: Model output power against the transistors at vdd 3.6 V, characterised at the corner's own supply, 900 MHz | <= 1 dB | 0.0387 | 0.563 | 0.109 |  |  | met on the schematic |
+| model_pout_vdd30: Model output power against the transistors at vdd 3.0 V, characterised at the corner's own supply, 900 MHz | <= 1 dB | 0.281 |  |  | 0.218 | 0.211 | met on the schematic |
+| soff_err: Secondary bank's off nodes against vsoff when drv_en rises (bands with a bit off) | <= 100 mV | 19.5 / 28.8 | 49.2 / 60.4 | 38.1 / 47.7 | 4.87 / 9.61 | 8.85 / 15.4 | met on the schematic |
+| wake_long_900: Wake-up against the level of a burst of over 10 us, 900 MHz | <= 1 us | 0.454 |  |  |  |  | met on the schematic |
 | wake_ss_cold_vdd36: Wake-up at ss_cold with vdd 3.6 V (the level shifters' hardest flip), 900 MHz | <= 1 us |  |  | 0.451 |  |  | met on the schematic |
-| stress_wake_ss_cold_vdd36: Stress over wake-up and power-down at ss_cold with vdd 3.6 V, 900 MHz | <= 1 |  |  | 0.968 |  |  | met on the schematic |
-| stress_sleep_late: Stress over power-up with vddd rising after vdd, en low, drive applied | <= 1 | 0.811 / 0.748 / 0.661 | 0.702 / 0.665 / 0.602 | 0.741 / 0.691 / 0.601 | 0.912 / 0.829 / 0.721 | 0.87 / 0.803 / 0.721 | met on the schematic |
-| idd_sleep_late: Power-down current after vddd rose after vdd (ff_hot) | <= 5 uA |  |  |  |  | 0.162 / 0.34 / 0.442 | met on the schematic |
-| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 29.3..31.2 (20) |  |  |  |  | met on the schematic |
-| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 33.5..35.9 (20) |  |  |  |  | met on the schematic |
+| stress_wake_ss_cold_vdd36: Stress over wake-up and power-down at ss_cold with vdd 3.6 V, 900 MHz | <= 1 |  |  | 0.98 |  |  | met on the schematic |
+| stress_sleep_late: Stress over power-up with vddd rising after vdd, en low, drive applied | <= 1 | 0.812 / 0.752 / 0.671 | 0.697 / 0.662 / 0.602 | 0.736 / 0.686 / 0.601 | 0.911 / 0.84 / 0.732 | 0.88 / 0.816 / 0.731 | met on the schematic |
+| idd_sleep_late: Power-down current after vddd rose after vdd (ff_hot) | <= 5 uA |  |  |  |  | 0.263 / 0.462 / 0.584 | met on the schematic |
+| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 29.4..31.2 (20) |  |  |  |  | met on the schematic |
+| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 33.4..35.8 (20) |  |  |  |  | met on the schematic |
 | bias_vgb_mismatch: Gate bias at no drive, 20 mismatch samples, tt | >= 0.95 and <= 1.16 V | 1.05..1.06 (20) |  |  |  |  | met on the schematic |
 | psat_900_mismatch: Saturated output power, 900 MHz, 3 mismatch samples, tt | >= 16 dBm | 18.7..18.7 (3) |  |  |  |  | met on the schematic |
-| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -40.0..-38.3 (3) |  |  |  |  | met on the schematic |
-| psat_tt_105c_3v0: Saturated output power, tt at 3.0 V and 105 C, every band | >= 16 dBm | 17.1 / 16.9 / 16.6 |  |  |  |  | met on the schematic |
-| pae_tt_105c_3v0: Power-added efficiency at saturation, tt at 3.0 V and 105 C, every band | >= 20 % | 21.7 / 21.2 / 20.1 |  |  |  |  | met on the schematic |
-| h2_tt_105c_3v0: Second harmonic at the port, tt at 3.0 V and 105 C, every band | <= -25 dBc | -35.2 / -35.0 / -38.7 |  |  |  |  | met on the schematic |
-| h3_tt_105c_3v0: Third harmonic at the port, tt at 3.0 V and 105 C, every band | <= -20 dBc | -23.2 / -23.6 / -23.5 |  |  |  |  | met on the schematic |
-| stress_tt_105c_3v0: Worst device voltage over its rating, at full drive, tt at 3.0 V and 105 C, every band | <= 1 | 0.65 / 0.728 / 0.726 |  |  |  |  | met on the schematic |
-| psat_tt_m40c_3v6: Saturated output power, tt at 3.6 V and -40 C, every band | >= 16 dBm | 19.8 / 19.8 / 19.8 |  |  |  |  | met on the schematic |
-| pae_tt_m40c_3v6: Power-added efficiency at saturation, tt at 3.6 V and -40 C, every band | >= 20 % | 25.4 / 25.4 / 24.5 |  |  |  |  | met on the schematic |
-| h2_tt_m40c_3v6: Second harmonic at the port, tt at 3.6 V and -40 C, every band | <= -25 dBc | -36.3 / -35.0 / -29.2 |  |  |  |  | met on the schematic |
-| h3_tt_m40c_3v6: Third harmonic at the port, tt at 3.6 V and -40 C, every band | <= -20 dBc | -19.9 / -20.1 / -20.6 |  |  |  |  | missed on the schematic |
-| stress_tt_m40c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and -40 C, every band | <= 1 | 0.899 / 0.981 / 0.991 |  |  |  |  | met on the schematic |
-| psat_ff_40c_3v0: Saturated output power, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | >= 16 dBm |  |  |  |  | 17.0 / 17.2 / 17.2 | met on the schematic |
-| pae_ff_40c_3v0: Power-added efficiency at saturation, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | >= 20 % |  |  |  |  | 21.7 / 24.1 / 23.7 | met on the schematic |
-| h2_ff_40c_3v0: Second harmonic at the port, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= -25 dBc |  |  |  |  | -25.5 / -28.2 / -35.3 | met on the schematic |
-| h3_ff_40c_3v0: Third harmonic at the port, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= -20 dBc |  |  |  |  | -21.4 / -20.6 / -20.6 | met on the schematic |
-| stress_ff_40c_3v0: Worst device voltage over its rating, at full drive, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= 1 |  |  |  |  | 0.678 / 0.763 / 0.757 | met on the schematic |
-| jfwd_pa: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), at full drive, every band | <= 0.4 V | 0.272 / 0.365 / 0.269 | 0.262 / 0.336 / 0.25 | 0.255 / 0.331 / 0.232 | 0.183 / 0.241 / 0.218 | 0.213 / 0.328 / 0.295 | met on the schematic |
-| jfwd_wake: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), through wake-up and power-down, every band | <= 0.4 V | 0.312 / 0.366 / 0.266 | 0.281 / 0.336 / 0.281 | 0.254 / 0.332 / 0.346 | 0.353 / 0.295 / 0.343 | 0.302 / 0.328 / 0.285 | met on the schematic |
-| jfwd_sleep: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), powered down with full drive applied, every band | <= 0.4 V | 0.312 / 0.224 / 0.114 | 0.195 / 0.159 / 0.107 | 0.214 / 0.161 / 0.0944 | 0.353 / 0.192 / 0.117 | 0.302 / 0.194 / 0.114 | met on the schematic |
-| psat_ff_10c_3v6: Saturated output power, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | >= 16 dBm |  |  |  | 18.5 / 18.9 / 18.9 |  | met on the schematic |
-| pae_ff_10c_3v6: Power-added efficiency at saturation, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | >= 20 % |  |  |  | 21.1 / 24.3 / 23.5 |  | met on the schematic |
-| h2_ff_10c_3v6: Second harmonic at the port, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= -25 dBc |  |  |  | -27.9 / -29.3 / -33.6 |  | met on the schematic |
-| h3_ff_10c_3v6: Third harmonic at the port, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= -20 dBc |  |  |  | -21.5 / -20.2 / -19.9 |  | missed on the schematic |
-| stress_ff_10c_3v6: Worst device voltage over its rating, at full drive, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= 1 |  |  |  | 0.94 / 0.933 / 0.934 |  | met on the schematic |
-| psat_tt_20c_3v6: Saturated output power, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | >= 16 dBm | 19.5 / 19.6 / 19.5 |  |  |  |  | met on the schematic |
-| pae_tt_20c_3v6: Power-added efficiency at saturation, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | >= 20 % | 24.5 / 24.4 / 23.7 |  |  |  |  | met on the schematic |
-| h2_tt_20c_3v6: Second harmonic at the port, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= -25 dBc | -39.3 / -37.8 / -29.9 |  |  |  |  | met on the schematic |
-| h3_tt_20c_3v6: Third harmonic at the port, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= -20 dBc | -20.3 / -20.6 / -21.1 |  |  |  |  | met on the schematic |
-| stress_tt_20c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= 1 | 0.83 / 0.956 / 0.966 |  |  |  |  | met on the schematic |
+| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -41.9..-39.6 (3) |  |  |  |  | met on the schematic |
+| psat_tt_105c_3v0: Saturated output power, tt at 3.0 V and 105 C, every band | >= 16 dBm | 17.0 / 16.8 / 16.4 |  |  |  |  | met on the schematic |
+| pae_tt_105c_3v0: Power-added efficiency at saturation, tt at 3.0 V and 105 C, every band | >= 20 % | 21.4 / 20.7 / 19.2 |  |  |  |  | missed on the schematic |
+| h2_tt_105c_3v0: Second harmonic at the port, tt at 3.0 V and 105 C, every band | <= -25 dBc | -34.6 / -35.4 / -43.5 |  |  |  |  | met on the schematic |
+| h3_tt_105c_3v0: Third harmonic at the port, tt at 3.0 V and 105 C, every band | <= -20 dBc | -23.3 / -23.7 / -23.6 |  |  |  |  | met on the schematic |
+| stress_tt_105c_3v0: Worst device voltage over its rating, at full drive, tt at 3.0 V and 105 C, every band | <= 1 | 0.717 / 0.715 / 0.712 |  |  |  |  | met on the schematic |
+| psat_tt_m40c_3v6: Saturated output power, tt at 3.6 V and -40 C, every band | >= 16 dBm | 19.7 / 19.7 / 19.7 |  |  |  |  | met on the schematic |
+| pae_tt_m40c_3v6: Power-added efficiency at saturation, tt at 3.6 V and -40 C, every band | >= 20 % | 25.2 / 25.0 / 23.8 |  |  |  |  | met on the schematic |
+| h2_tt_m40c_3v6: Second harmonic at the port, tt at 3.6 V and -40 C, every band | <= -25 dBc | -36.1 / -34.9 / -28.5 |  |  |  |  | met on the schematic |
+| h3_tt_m40c_3v6: Third harmonic at the port, tt at 3.6 V and -40 C, every band | <= -20 dBc | -20.0 / -20.3 / -20.8 |  |  |  |  | missed on the schematic |
+| stress_tt_m40c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and -40 C, every band | <= 1 | 0.943 / 0.963 / 0.974 |  |  |  |  | met on the schematic |
+| psat_ff_40c_3v0: Saturated output power, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | >= 16 dBm |  |  |  |  | 17.2 / 17.1 / 16.9 | met on the schematic |
+| pae_ff_40c_3v0: Power-added efficiency at saturation, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | >= 20 % |  |  |  |  | 22.7 / 22.3 / 21.2 | met on the schematic |
+| h2_ff_40c_3v0: Second harmonic at the port, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= -25 dBc |  |  |  |  | -37.0 / -35.1 / -38.9 | met on the schematic |
+| h3_ff_40c_3v0: Third harmonic at the port, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= -20 dBc |  |  |  |  | -22.4 / -22.6 / -22.3 | met on the schematic |
+| stress_ff_40c_3v0: Worst device voltage over its rating, at full drive, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= 1 |  |  |  |  | 0.67 / 0.726 / 0.726 | met on the schematic |
+| jfwd_pa: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), at full drive, every band | <= 0.4 V | 0.292 / 0.349 / 0.304 | 0.252 / 0.328 / 0.238 | 0.241 / 0.32 / 0.216 | 0.2 / 0.248 / 0.223 | 0.266 / 0.32 / 0.284 | met on the schematic |
+| jfwd_wake: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), through wake-up and power-down, every band | <= 0.4 V | 0.336 / 0.35 / 0.304 | 0.281 / 0.33 / 0.281 | 0.24 / 0.322 / 0.345 | 0.394 / 0.28 / 0.343 | 0.272 / 0.319 / 0.276 | met on the schematic |
+| jfwd_sleep: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), powered down with full drive applied, every band | <= 0.4 V | 0.336 / 0.243 / 0.114 | 0.184 / 0.149 / 0.107 | 0.187 / 0.139 / 0.0944 | 0.394 / 0.244 / 0.117 | 0.18 / 0.134 / 0.114 | met on the schematic |
+| jfwd_pdn: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), power-down from full drive, every band | <= 0.4 V | 0.289 / 0.338 / 0.316 | 0.242 / 0.291 / 0.271 | 0.315 / 0.302 / 0.309 | 0.338 / 0.266 / 0.338 | 0.269 / 0.315 / 0.272 | met on the schematic |
+| jfwd_pdn_900: Largest junction forward bias at the power-down edge from full drive, 900 MHz (the keeper fault's row) | <= 0.4 V |  |  |  |  |  | not run |
+| psat_ff_10c_3v6: Saturated output power, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | >= 16 dBm |  |  |  | 18.8 / 18.7 / 18.5 |  | met on the schematic |
+| pae_ff_10c_3v6: Power-added efficiency at saturation, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | >= 20 % |  |  |  | 22.8 / 22.2 / 20.7 |  | met on the schematic |
+| h2_ff_10c_3v6: Second harmonic at the port, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= -25 dBc |  |  |  | -41.3 / -42.5 / -39.0 |  | met on the schematic |
+| h3_ff_10c_3v6: Third harmonic at the port, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= -20 dBc |  |  |  | -22.1 / -21.8 / -21.2 |  | met on the schematic |
+| stress_ff_10c_3v6: Worst device voltage over its rating, at full drive, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= 1 |  |  |  | 0.898 / 0.905 / 0.893 |  | met on the schematic |
+| psat_tt_20c_3v6: Saturated output power, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | >= 16 dBm | 19.5 / 19.5 / 19.4 |  |  |  |  | met on the schematic |
+| pae_tt_20c_3v6: Power-added efficiency at saturation, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | >= 20 % | 24.3 / 24.0 / 22.9 |  |  |  |  | met on the schematic |
+| h2_tt_20c_3v6: Second harmonic at the port, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= -25 dBc | -38.7 / -37.8 / -29.4 |  |  |  |  | met on the schematic |
+| h3_tt_20c_3v6: Third harmonic at the port, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= -20 dBc | -20.4 / -20.8 / -21.2 |  |  |  |  | met on the schematic |
+| stress_tt_20c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= 1 | 0.927 / 0.939 / 0.949 |  |  |  |  | met on the schematic |
+| stress_mismatch: Device stress at full drive into a VSWR 3:1 load, eight phases of the reflection | <= 1 |  |  |  | 0.804..1.00 (8) / 0.807..1.03 (8) | 0.767..0.927 (8) / 0.77..0.967 (8) | missed on the schematic |
+| jfwd_mismatch: Largest junction forward bias at full drive into a VSWR 3:1 load, eight phases of the reflection | <= 0.4 V |  |  |  | 0.209..0.279 (8) / 0.203..0.256 (8) | 0.23..0.361 (8) / 0.203..0.337 (8) | met on the schematic |
+| pout_mismatch: Output power delivered into the VSWR 3:1 load, eight phases (printed beside the matched psat rows: the power lost to the mismatch) | >= 16 dBm |  |  |  | 15.5..19.8 (8) / 15.5..19.6 (8) | 15.0..19.2 (8) / 14.9..18.9 (8) | missed on the schematic (stretch) |
 
-Missed in that run: PAE at ss_hot in every band (17.6-17.7 %); the gate step (190-585 mV); H3 at tt,
-3.6 V, -40 C, 700 MHz (-19.87 dBc) and at ff, 3.6 V, 10 C, 1200 MHz (-19.95 dBc), three attempts each
-(design notes, "H3 at two points between the corners after the merge"); and the model rows at ff_cold,
-whose gate run the model bench refused as not settled (design notes, "The gate's mean at ff_cold
-recovers slowly"). Each is on `signoff/pending` with its reason. Met now that step 4's first CI run
-missed: Rollet K at ss_cold (the driver's split rails), psat_1200 at ss_hot (16.01 dBm), h2_1200 and
-short2_1200 at ss_cold, the wake's stress at ss_cold and 3.6 V, PAE at tt, 3.0 V, 105 C, 1200 MHz
-(20.15 %), and every row at tt, 3.6 V, -40 C and ff, 3.0 V, 40 C but the H3 above (the continuous
-bias laws).
+Missed in that run, each on `signoff/pending` with its reason and attempts: PAE at 1200 MHz at ss_hot
+(18.77 %) and ff_hot (19.43 %) and at tt, 3.0 V, 105 C (19.24 %); the gate step (187-582 mV); H3 at tt,
+3.6 V, -40 C, 700 MHz (-19.96 dBc); and step 6's stress into the mismatched load at ff_cold (1.0001-1.0314
+at 4 of 32 points: the cascode's gate-drain, with no swing limiter yet). Met now that step 5's CI run
+missed: the wake's stress at ss_cold and 3.6 V (0.980, bias_gen's vsofft), and every wake run at 1200 MHz
+ran (T/60).
 
 ### The same rows on the schematic core
 
@@ -249,6 +246,7 @@ sits off tune: H2 misses at the fast corners and at 1200 MHz, H3 at tt, and zd3 
 ![Drain impedance in each band, tt](doc/img/zd_tt.png)
 ![Full drive at 900 MHz, tt](doc/img/pa_tt_900.png)
 ![Wake-up and power-down at 900 MHz, tt](doc/img/wake_tt_900.png)
+![Stress and delivered power into a VSWR 3:1 load over its phase, fast corners](doc/img/mismatch.png)
 ![The drawn core: pa_cell, bank_pri, bank_sec, trim_pri, trim_sec (make core-png, from the layouts of the clean-clone CI run of 094e4b6)](doc/img/core.png)
 
 The curves are drawn by `make plots` (tools/plots.py, run on that CI run's build/signoff/mirrortank

@@ -9,7 +9,7 @@ L2 1.2 nH, k 0.79, winding Q 8; a lumped model outside the drawn core) with a sw
 bank on each winding puts the drain impedance's poles at f0 and 3 f0 and its zero near 2 f0 in every
 band.
 
-Figures from one run: the clean-clone CI run of commit d9ca7fe (.ci/run on 2026-12-23, empty HOME, make test, 87 min 0 s on 8 cores). Verdicts: `signoff run signoff/mirrortank.toml`: SIGNOFF FAIL; `signoff run signoff/core.toml`: SIGNOFF PASS. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed under "What stays unmet".
+Figures from one run: the clean-clone CI run of commit 5833544 (.ci/run, 2026-12-24, empty HOME, 6438 s on 8 cores; signoff run signoff/mirrortank.toml and signoff/core.toml); the sequencer's ramp-entry change, the keeper fault's row and signoff/pending came after it. Verdicts: `signoff run signoff/mirrortank.toml`: SIGNOFF OPEN; `signoff run signoff/core.toml`: SIGNOFF OPEN. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed under "What stays unmet".
 
 ## Block diagram and pins
 
@@ -22,8 +22,10 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
                      last stage  vgb   vcas          |    )||(       to vss, [bank_sec] across it)
                                  |      |           vss
                               [bias_gen]  vgb (replica mirror), vcas, vsoff 0.7 vdd
+                                            [trim_pri] beside bank_pri, [trim_sec] beside bank_sec
                                  |
-   en, band[1:0], clk --[seq]--[lvl_shift x 6]--> bias_en fc cas_en drv_en bank_a bank_b
+   en, band[1:0], tune[2:0], clk --[seq]--[lvl_shift x 15]--> bias_en fc cas_en drv_en bank_a bank_b,
+                                                       tf[2:0] ta[2:0] tb[2:0] (the trim steps)
         (vddd 1.8 V)    active <--
 ```
 
@@ -36,14 +38,33 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 | vss | ground | - | |
 | en | in | vddd | enable; low = power-down (the sequencer resets asynchronously) |
 | band[1:0] | in | vddd | 00 = 700 MHz, 01 = 900 MHz, 10 = 1200 MHz, 11 reserved (acts as 10) |
+| tune[2:0] | in | vddd | the MIM trim code, set per die from production's MIM monitor (table below); latched with the band in IDLE and LOAD, never applied while active |
 | clk | in | vddd | the chip's 32 MHz crystal reference, the sequencer's clock |
 | active | out | vddd | high from BIAS through ON; the band is never applied while it is high |
+| pwr[2:0], ramp[1:0] | in | vddd | (step 6, the sequencer only) output level (7 full) and burst ramp (00 none; 01, 10, 11: 1.97, 3.94, 7.88 us); latched with the band, frozen while active; the sequencer's level code lvl[2:0] drives no analog level control yet, so the macro runs at full power with no ramp |
 
 ## Operating conditions and conditions of use
 
 - vdd 3.0 to 3.6 V, vddd 1.8 V +-10 %, -40 to 105 C; clk 32 MHz.
-- band[1:0] stable from en rising until active rises; a band written together with en is taken.
-- en low while vddd rises (the bank flops have no reset).
+- band[1:0] and tune[2:0] stable from en rising until active rises; a code written together with en
+  is taken.
+- tune[2:0] from production's MIM monitor: one cap_mim_m3_1 unit of 30 x 30 um measured at test, mapped
+  by this table (the design notes, "The MIM trim"; every bench of this datasheet measures such a unit at
+  its corner first and sets the code by the same table):
+
+  | code | monitor C (pF) | code | monitor C (pF) |
+  |---|---|---|---|
+  | 0 | above 1.9968 | 4 | 1.7305 - 1.7888 |
+  | 1 | 1.9212 - 1.9968 | 5 | 1.6766 - 1.7305 |
+  | 2 | 1.8521 - 1.9212 | 6 | 1.6267 - 1.6766 |
+  | 3 | 1.7888 - 1.8521 | 7 | 1.6267 and below |
+
+  Each code adds about 3.4 % of the banks' nominal MIM; code 3 is the typical die's (1.818 pF), the
+  kit's cap_high corner reads 2.040 pF (code 0) and cap_low 1.608 pF (code 7).
+- en low while vddd rises (the bank flops have no reset), and ramp[1:0] at 00 (en low with ramp 00
+  clears the ramp-down hold; with a ramp set, en falling ramps the level down before power-down, and
+  ramp set to 00 with en low stops that at once). With a ramp set, en falling in CASC powers down
+  three or four clock edges later (62.5-125 ns), through the en synchroniser, not at once.
 - Wake-up: IDLE, LOAD (2 cycles), BIAS (6), CASC (4), ON, after a 2-3 cycle synchroniser: drv_en
   about 440-470 ns after en; the output envelope then settles within the 1 us budget.
 - In power-down the sequencer's clock gate stops every flop once the banks show the band; the logic's
@@ -52,101 +73,106 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 
 ## Every row at every corner (drawn core extracted)
 
-Each cell is one corner; rows with several bands give 700 / 900 / 1200 MHz; mismatch rows give the least and greatest of their samples (tools/results.py from the run's spec/ folder). tt is 3.3 V, 27 C; ss_hot 3.0 V, 105 C; ss_cold 3.0 V, -40 C; ff_cold 3.6 V, -40 C; ff_hot 3.6 V, 105 C.
+Each cell is one corner; rows with several bands give 700 / 900 / 1200 MHz; rows with several points in a band (mismatch samples, or the load's eight phases) give the least and greatest of them with their count (tools/results.py from the run's spec/ folder). tt is 3.3 V, 27 C; ss_hot 3.0 V, 105 C; ss_cold 3.0 V, -40 C; ff_cold 3.6 V, -40 C; ff_hot 3.6 V, 105 C.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| psat_700: Saturated output power, 700 MHz | >= 16 dBm | 18.8 | 16.5 | 18.2 | 18.9 | 18.3 | met on the schematic |
-| psat_900: Saturated output power, 900 MHz | >= 16 dBm | 18.7 | 16.4 | 18.2 | 19.2 | 18.7 | met on the schematic |
-| psat_1200: Saturated output power, 1200 MHz | >= 16 dBm | 18.7 | 16.0 | 18.1 | 19.2 | 18.6 | met on the schematic |
-| pae_700: Power-added efficiency at saturation, 700 MHz | >= 20 % | 24.3 | 17.6 | 22.2 | 23.4 | 20.4 | missed on the schematic |
-| pae_900: Power-added efficiency at saturation, 900 MHz | >= 20 % | 24.2 | 17.6 | 22.4 | 26.6 | 22.6 | missed on the schematic |
-| pae_1200: Power-added efficiency at saturation, 1200 MHz | >= 20 % | 23.4 | 17.7 | 22.9 | 25.6 | 21.9 | missed on the schematic |
-| h2_700: Second harmonic at the port, 700 MHz | <= -25 dBc | -40.2 | -26.1 | -26.9 | -25.8 | -26.9 | met on the schematic |
-| h2_900: Second harmonic at the port, 900 MHz | <= -25 dBc | -39.4 | -25.6 | -26.5 | -27.6 | -29.1 | met on the schematic |
-| h2_1200: Second harmonic at the port, 1200 MHz | <= -25 dBc | -30.1 | -27.7 | -26.1 | -33.3 | -31.6 | met on the schematic |
-| h3_700: Third harmonic at the port, 700 MHz | <= -20 dBc | -20.5 | -27.8 | -23.2 | -21.2 | -21.8 | met on the schematic |
-| h3_900: Third harmonic at the port, 900 MHz | <= -20 dBc | -21.1 | -27.8 | -23.7 | -20.0 | -20.5 | met on the schematic |
-| h3_1200: Third harmonic at the port, 1200 MHz | <= -20 dBc | -21.6 | -26.5 | -23.9 | -20.6 | -20.1 | met on the schematic |
-| k_700: Least Rollet K, 300 kHz to 6 GHz, 700 MHz band | >= 1 | 1.18e+07 | 1.31e+07 | 1.59e+07 | 2.13e+08 | 8.95e+06 | met on the schematic |
-| k_900: Least Rollet K, 300 kHz to 6 GHz, 900 MHz band | >= 1 | 7.38e+06 | 8.73e+06 | 9.64e+06 | 1.18e+08 | 5.91e+06 | met on the schematic |
-| k_1200: Least Rollet K, 300 kHz to 6 GHz, 1200 MHz band | >= 1 | 3.79e+06 | 4.23e+06 | 4.58e+06 | 5.39e+07 | 3.33e+06 | met on the schematic |
-| b1_700: Least stability measure B1, 300 kHz to 6 GHz, 700 MHz band | >= 0 | 0.00843 | 0.0117 | 0.00738 | 0.00658 | 0.00987 | met on the schematic |
-| b1_900: Least stability measure B1, 300 kHz to 6 GHz, 900 MHz band | >= 0 | 0.0117 | 0.015 | 0.0102 | 0.0101 | 0.0136 | met on the schematic |
-| b1_1200: Least stability measure B1, 300 kHz to 6 GHz, 1200 MHz band | >= 0 | 0.0137 | 0.0105 | 0.0115 | 0.0174 | 0.0166 | met on the schematic |
-| short2_700: Drain impedance at 2 f0 over that at f0, 700 MHz | <= 0.25 | 0.105 | 0.154 | 0.147 | 0.0976 | 0.106 | met on the schematic |
-| short2_900: Drain impedance at 2 f0 over that at f0, 900 MHz | <= 0.25 | 0.141 | 0.195 | 0.188 | 0.113 | 0.127 | met on the schematic |
-| short2_1200: Drain impedance at 2 f0 over that at f0, 1200 MHz | <= 0.25 | 0.2 | 0.242 | 0.242 | 0.161 | 0.176 | met on the schematic |
-| open3_700: Drain impedance at 3 f0 over that at 2 f0, 700 MHz | >= 3 | 4.47 | 3.51 | 3.88 | 4.69 | 4.12 | met on the schematic |
-| open3_900: Drain impedance at 3 f0 over that at 2 f0, 900 MHz | >= 3 | 4.12 | 3.35 | 3.55 | 4.68 | 4.12 | met on the schematic |
-| open3_1200: Drain impedance at 3 f0 over that at 2 f0, 1200 MHz | >= 3 | 4.20 | 3.64 | 3.67 | 4.54 | 4.46 | met on the schematic |
-| stress_700: Worst device voltage over its rating, 700 MHz at full drive | <= 1 | 0.714 | 0.652 | 0.651 | 0.955 | 0.848 | met on the schematic |
-| stress_900: Worst device voltage over its rating, 900 MHz at full drive | <= 1 | 0.867 | 0.7 | 0.792 | 0.956 | 0.906 | met on the schematic |
-| stress_1200: Worst device voltage over its rating, 1200 MHz at full drive | <= 1 | 0.873 | 0.701 | 0.804 | 0.946 | 0.912 | met on the schematic |
-| stress_wake: Worst device voltage over its rating, through wake-up and power-down, every band | <= 1 | 0.814 / 0.865 / 0.871 | 0.705 / 0.7 / 0.699 | 0.743 / 0.792 / 0.804 | 0.996 / 0.984 / 0.998 | 0.873 / 0.9 / 0.894 | met on the schematic |
-| stress_sleep: Worst device voltage over its rating, powered down with full drive applied, every band | <= 1 | 0.814 / 0.75 / 0.675 | 0.705 / 0.668 / 0.615 | 0.744 / 0.693 / 0.612 | 0.915 / 0.832 / 0.731 | 0.874 / 0.804 / 0.734 | met on the schematic |
-| wake_900: Wake-up time, enable edge to envelope within 1 dB of settled, 900 MHz | <= 1 us | 0.454 | 0.525 | 0.48 | 0.451 | 0.485 | met on the schematic |
-| sleep_current: Power-down supply current | <= 5 uA |  |  |  |  | 0.197 / 0.376 / 0.477 | met on the schematic |
-| supply_power: Supply power, 900 MHz, full drive | <= 360 mW | 299 |  |  |  |  | met on the schematic |
-| model_pout: Model output power against the transistors, 900 MHz | <= 1 dB |  |  |  |  |  | not measured |
+| psat_700: Saturated output power, 700 MHz | >= 16 dBm | 18.7 | 16.8 | 18.2 | 19.2 | 18.6 | met on the schematic |
+| psat_900: Saturated output power, 900 MHz | >= 16 dBm | 18.7 | 16.6 | 18.1 | 19.1 | 18.5 | met on the schematic |
+| psat_1200: Saturated output power, 1200 MHz | >= 16 dBm | 18.6 | 16.1 | 18.0 | 18.9 | 18.3 | met on the schematic |
+| pae_700: Power-added efficiency at saturation, 700 MHz | >= 20 % | 24.1 | 20.6 | 24.8 | 25.2 | 21.5 | met on the schematic |
+| pae_900: Power-added efficiency at saturation, 900 MHz | >= 20 % | 23.7 | 20.0 | 24.6 | 24.7 | 20.8 | met on the schematic |
+| pae_1200: Power-added efficiency at saturation, 1200 MHz | >= 20 % | 22.6 | 18.8 | 23.8 | 22.9 | 19.4 | missed on the schematic |
+| h2_700: Second harmonic at the port, 700 MHz | <= -25 dBc | -39.4 | -32.1 | -38.3 | -36.2 | -41.0 | met on the schematic |
+| h2_900: Second harmonic at the port, 900 MHz | <= -25 dBc | -40.2 | -32.1 | -37.2 | -34.0 | -43.9 | met on the schematic |
+| h2_1200: Second harmonic at the port, 1200 MHz | <= -25 dBc | -30.0 | -38.1 | -28.9 | -36.8 | -35.2 | met on the schematic |
+| h3_700: Third harmonic at the port, 700 MHz | <= -20 dBc | -20.6 | -24.3 | -20.4 | -21.8 | -22.5 | met on the schematic |
+| h3_900: Third harmonic at the port, 900 MHz | <= -20 dBc | -21.2 | -24.6 | -21.3 | -22.0 | -22.3 | met on the schematic |
+| h3_1200: Third harmonic at the port, 1200 MHz | <= -20 dBc | -21.8 | -24.3 | -22.2 | -22.2 | -21.7 | met on the schematic |
+| k_700: Least Rollet K, 300 kHz to 6 GHz, 700 MHz band | >= 1 | 1.14e+07 | 1.14e+07 | 1.35e+07 | 2.45e+08 | 9.94e+06 | met on the schematic |
+| k_900: Least Rollet K, 300 kHz to 6 GHz, 900 MHz band | >= 1 | 7.26e+06 | 7.97e+06 | 8.62e+06 | 1.32e+08 | 6.42e+06 | met on the schematic |
+| k_1200: Least Rollet K, 300 kHz to 6 GHz, 1200 MHz band | >= 1 | 4.05e+06 | 4.41e+06 | 4.65e+06 | 6.1e+07 | 3.73e+06 | met on the schematic |
+| b1_700: Least stability measure B1, 300 kHz to 6 GHz, 700 MHz band | >= 0 | 0.0087 | 0.0128 | 0.00821 | 0.00613 | 0.00924 | met on the schematic |
+| b1_900: Least stability measure B1, 300 kHz to 6 GHz, 900 MHz band | >= 0 | 0.0129 | 0.017 | 0.0119 | 0.0102 | 0.014 | met on the schematic |
+| b1_1200: Least stability measure B1, 300 kHz to 6 GHz, 1200 MHz band | >= 0 | 0.0189 | 0.0156 | 0.0165 | 0.0203 | 0.0217 | met on the schematic |
+| short2_700: Drain impedance at 2 f0 over that at f0, 700 MHz | <= 0.25 | 0.106 | 0.115 | 0.107 | 0.0959 | 0.106 | met on the schematic |
+| short2_900: Drain impedance at 2 f0 over that at f0, 900 MHz | <= 0.25 | 0.143 | 0.154 | 0.145 | 0.13 | 0.144 | met on the schematic |
+| short2_1200: Drain impedance at 2 f0 over that at f0, 1200 MHz | <= 0.25 | 0.204 | 0.208 | 0.206 | 0.187 | 0.203 | met on the schematic |
+| open3_700: Drain impedance at 3 f0 over that at 2 f0, 700 MHz | >= 3 | 4.44 | 3.93 | 4.48 | 5.00 | 4.38 | met on the schematic |
+| open3_900: Drain impedance at 3 f0 over that at 2 f0, 900 MHz | >= 3 | 4.07 | 3.74 | 4.09 | 4.47 | 4.02 | met on the schematic |
+| open3_1200: Drain impedance at 3 f0 over that at 2 f0, 1200 MHz | >= 3 | 3.99 | 3.92 | 3.98 | 4.00 | 3.96 | met on the schematic |
+| stress_700: Worst device voltage over its rating, 700 MHz at full drive | <= 1 | 0.845 | 0.715 | 0.793 | 0.924 | 0.829 | met on the schematic |
+| stress_900: Worst device voltage over its rating, 900 MHz at full drive | <= 1 | 0.852 | 0.713 | 0.799 | 0.928 | 0.864 | met on the schematic |
+| stress_1200: Worst device voltage over its rating, 1200 MHz at full drive | <= 1 | 0.858 | 0.707 | 0.804 | 0.913 | 0.874 | met on the schematic |
+| stress_wake: Worst device voltage over its rating, through wake-up and power-down, every band | <= 1 | 0.843 / 0.85 / 0.856 | 0.715 / 0.713 / 0.705 | 0.792 / 0.799 / 0.804 | 0.932 / 0.936 / 0.946 | 0.843 / 0.857 / 0.858 | met on the schematic |
+| stress_sleep: Worst device voltage over its rating, powered down with full drive applied, every band | <= 1 | 0.812 / 0.753 / 0.675 | 0.7 / 0.664 / 0.615 | 0.738 / 0.689 / 0.612 | 0.916 / 0.846 / 0.735 | 0.843 / 0.791 / 0.734 | met on the schematic |
+| wake_900: Wake-up time, enable edge to envelope within 1 dB of settled, 900 MHz | <= 1 us | 0.454 | 0.51 | 0.468 | 0.451 | 0.509 | met on the schematic |
+| sleep_current: Power-down supply current | <= 5 uA |  |  |  |  | 0.298 / 0.498 / 0.619 | met on the schematic |
+| supply_power: Supply power, 900 MHz, full drive | <= 360 mW | 301 |  |  |  |  | met on the schematic |
+| model_pout: Model output power against the transistors, 900 MHz | <= 1 dB | 0.0785 | 0.143 | 0.0768 | 0.11 | 0.107 | met on the schematic |
 | seq_failures: Failed checks in the sequencer's bench and proof | <= 0 | 0 |  |  |  |  | met |
 | seq_band_hold: Band changes applied while the sequencer reports active | <= 0 | 0 |  |  |  |  | met |
-| flow_setup: Sequencer setup slack after routing, worst of slow and fast corners | >= 0 ns | 26.9 |  |  |  |  | met |
-| flow_hold: Sequencer hold slack after routing, worst of slow and fast corners | >= 0 ns | 0.0585 |  |  |  |  | met |
+| flow_setup: Sequencer setup slack after routing, worst of slow and fast corners | >= 0 ns | 24.1 |  |  |  |  | met |
+| flow_hold: Sequencer hold slack after routing, worst of slow and fast corners | >= 0 ns | 0.0529 |  |  |  |  | met |
 | flow_drc: Sequencer layout DRC violations | <= 0 | 0 |  |  |  |  | met |
 | s11_700: Input return loss at f0, 700 MHz band | <= -10 dB | -24.0 | -17.8 | -22.5 | -18.8 | -22.5 | met on the schematic (stretch) |
 | s11_900: Input return loss at f0, 900 MHz band | <= -10 dB | -25.4 | -18.0 | -23.2 | -19.3 | -23.9 | met on the schematic (stretch) |
 | s11_1200: Input return loss at f0, 1200 MHz band | <= -10 dB | -26.7 | -18.1 | -23.7 | -19.7 | -25.1 | met on the schematic (stretch) |
-| pae30_900: Power-added efficiency at saturation, 900 MHz, typical | >= 30 % | 24.2 |  |  |  |  | missed on the schematic (stretch) |
+| pae30_900: Power-added efficiency at saturation, 900 MHz, typical | >= 30 % | 23.7 |  |  |  |  | missed on the schematic (stretch) |
 | kzero_low: Shift of the 2 f0 zero with k 10% low, 900 MHz | report % | -12.0 |  |  |  |  | measured on the schematic (stretch) |
 | kzero_high: Shift of the 2 f0 zero with k 10% high, 900 MHz | report % | 22.2 |  |  |  |  | measured on the schematic (stretch) |
 | kpole_low: Shift of the 3 f0 pole with k 10% low, 900 MHz | report % | -15.1 |  |  |  |  | measured on the schematic (stretch) |
 | kpole_high: Shift of the 3 f0 pole with k 10% high, 900 MHz | report % | 27.9 |  |  |  |  | measured on the schematic (stretch) |
-| vgb_offset_ff_hot: Gate mean against the bias replica at full drive, ff_hot | >= -10 and <= 10 mV |  |  |  |  | 0.042 / 0.0294 / 0.0538 | met on the schematic |
-| gate_step: Gate mean's largest per-cycle excursion in the 150 ns after drv_en rises | <= 50 mV | 259 / 417 / 257 | 446 / 226 / 190 | 308 / 581 / 196 | 406 / 415 / 585 | 270 / 384 / 207 | missed on the schematic |
-| seq_model_wake: Wake-up on the model's envelope with the sequencer, every band, random en and band timing | <= 1000 ns | 675 |  |  |  |  | met |
-| model_pout_bands: Model output power against the transistors, 700 and 1200 MHz | <= 1 dB |  |  |  |  |  | not measured |
-| model_pout_vdd36: Model output power against the transistors at vdd 3.6 V, characterised at the corner's own supply, 900 MHz | <= 1 dB | 0.0259 | 0.674 | 0.0772 |  |  | met on the schematic |
-| model_pout_vdd30: Model output power against the transistors at vdd 3.0 V, characterised at the corner's own supply, 900 MHz | <= 1 dB |  |  |  |  |  | not measured |
-| soff_err: Secondary bank's off nodes against vsoff when drv_en rises (bands with a bit off) | <= 100 mV | 12.8 / 20.5 | 36.7 / 50.0 | 25.9 / 38.4 | 1.75 / 4.84 | 5.11 / 9.67 | met on the schematic |
-| wake_long_900: Wake-up against the level of a burst of over 10 us, 900 MHz | <= 1 us | 0.453 |  |  |  |  | met on the schematic |
+| vgb_offset_ff_hot: Gate mean against the bias replica at full drive, ff_hot | >= -10 and <= 10 mV |  |  |  |  | 0.194 / 0.145 / 0.169 | met on the schematic |
+| gate_step: Gate mean's largest per-cycle excursion in the 150 ns after drv_en rises | <= 50 mV | 257 / 412 / 268 | 459 / 231 / 187 | 306 / 577 / 199 | 405 / 414 / 582 | 267 / 380 / 210 | missed on the schematic |
+| seq_model_wake: Wake-up on the model's envelope with the sequencer, every band, random en and band timing | <= 1000 ns | 691 |  |  |  |  | met |
+| model_pout_bands: Model output power against the transistors, 700 and 1200 MHz | <= 1 dB | 0.0399 / 0.108 | 0.0905 / 0.27 | 0.0418 / 0.102 | 0.0326 / 0.195 | 0.0651 / 0.152 | met on the schematic |
+| model_pout_vdd36: Model output power against the transistors at vdd 3.6 V, characterised at the corner's own supply, 900 MHz | <= 1 dB | 0.0387 | 0.563 | 0.109 |  |  | met on the schematic |
+| model_pout_vdd30: Model output power against the transistors at vdd 3.0 V, characterised at the corner's own supply, 900 MHz | <= 1 dB | 0.281 |  |  | 0.218 | 0.211 | met on the schematic |
+| soff_err: Secondary bank's off nodes against vsoff when drv_en rises (bands with a bit off) | <= 100 mV | 19.5 / 28.8 | 49.2 / 60.4 | 38.1 / 47.7 | 4.87 / 9.61 | 8.85 / 15.4 | met on the schematic |
+| wake_long_900: Wake-up against the level of a burst of over 10 us, 900 MHz | <= 1 us | 0.454 |  |  |  |  | met on the schematic |
 | wake_ss_cold_vdd36: Wake-up at ss_cold with vdd 3.6 V (the level shifters' hardest flip), 900 MHz | <= 1 us |  |  | 0.451 |  |  | met on the schematic |
-| stress_wake_ss_cold_vdd36: Stress over wake-up and power-down at ss_cold with vdd 3.6 V, 900 MHz | <= 1 |  |  | 0.968 |  |  | met on the schematic |
-| stress_sleep_late: Stress over power-up with vddd rising after vdd, en low, drive applied | <= 1 | 0.811 / 0.748 / 0.661 | 0.702 / 0.665 / 0.602 | 0.741 / 0.691 / 0.601 | 0.912 / 0.829 / 0.721 | 0.87 / 0.803 / 0.721 | met on the schematic |
-| idd_sleep_late: Power-down current after vddd rose after vdd (ff_hot) | <= 5 uA |  |  |  |  | 0.162 / 0.34 / 0.442 | met on the schematic |
-| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 29.3..31.2 (20) |  |  |  |  | met on the schematic |
-| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 33.5..35.9 (20) |  |  |  |  | met on the schematic |
+| stress_wake_ss_cold_vdd36: Stress over wake-up and power-down at ss_cold with vdd 3.6 V, 900 MHz | <= 1 |  |  | 0.98 |  |  | met on the schematic |
+| stress_sleep_late: Stress over power-up with vddd rising after vdd, en low, drive applied | <= 1 | 0.812 / 0.752 / 0.671 | 0.697 / 0.662 / 0.602 | 0.736 / 0.686 / 0.601 | 0.911 / 0.84 / 0.732 | 0.88 / 0.816 / 0.731 | met on the schematic |
+| idd_sleep_late: Power-down current after vddd rose after vdd (ff_hot) | <= 5 uA |  |  |  |  | 0.263 / 0.462 / 0.584 | met on the schematic |
+| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 29.4..31.2 (20) |  |  |  |  | met on the schematic |
+| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 33.4..35.8 (20) |  |  |  |  | met on the schematic |
 | bias_vgb_mismatch: Gate bias at no drive, 20 mismatch samples, tt | >= 0.95 and <= 1.16 V | 1.05..1.06 (20) |  |  |  |  | met on the schematic |
 | psat_900_mismatch: Saturated output power, 900 MHz, 3 mismatch samples, tt | >= 16 dBm | 18.7..18.7 (3) |  |  |  |  | met on the schematic |
-| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -40.0..-38.3 (3) |  |  |  |  | met on the schematic |
-| psat_tt_105c_3v0: Saturated output power, tt at 3.0 V and 105 C, every band | >= 16 dBm | 17.1 / 16.9 / 16.6 |  |  |  |  | met on the schematic |
-| pae_tt_105c_3v0: Power-added efficiency at saturation, tt at 3.0 V and 105 C, every band | >= 20 % | 21.7 / 21.2 / 20.1 |  |  |  |  | met on the schematic |
-| h2_tt_105c_3v0: Second harmonic at the port, tt at 3.0 V and 105 C, every band | <= -25 dBc | -35.2 / -35.0 / -38.7 |  |  |  |  | met on the schematic |
-| h3_tt_105c_3v0: Third harmonic at the port, tt at 3.0 V and 105 C, every band | <= -20 dBc | -23.2 / -23.6 / -23.5 |  |  |  |  | met on the schematic |
-| stress_tt_105c_3v0: Worst device voltage over its rating, at full drive, tt at 3.0 V and 105 C, every band | <= 1 | 0.65 / 0.728 / 0.726 |  |  |  |  | met on the schematic |
-| psat_tt_m40c_3v6: Saturated output power, tt at 3.6 V and -40 C, every band | >= 16 dBm | 19.8 / 19.8 / 19.8 |  |  |  |  | met on the schematic |
-| pae_tt_m40c_3v6: Power-added efficiency at saturation, tt at 3.6 V and -40 C, every band | >= 20 % | 25.4 / 25.4 / 24.5 |  |  |  |  | met on the schematic |
-| h2_tt_m40c_3v6: Second harmonic at the port, tt at 3.6 V and -40 C, every band | <= -25 dBc | -36.3 / -35.0 / -29.2 |  |  |  |  | met on the schematic |
-| h3_tt_m40c_3v6: Third harmonic at the port, tt at 3.6 V and -40 C, every band | <= -20 dBc | -19.9 / -20.1 / -20.6 |  |  |  |  | missed on the schematic |
-| stress_tt_m40c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and -40 C, every band | <= 1 | 0.899 / 0.981 / 0.991 |  |  |  |  | met on the schematic |
-| psat_ff_40c_3v0: Saturated output power, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | >= 16 dBm |  |  |  |  | 17.0 / 17.2 / 17.2 | met on the schematic |
-| pae_ff_40c_3v0: Power-added efficiency at saturation, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | >= 20 % |  |  |  |  | 21.7 / 24.1 / 23.7 | met on the schematic |
-| h2_ff_40c_3v0: Second harmonic at the port, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= -25 dBc |  |  |  |  | -25.5 / -28.2 / -35.3 | met on the schematic |
-| h3_ff_40c_3v0: Third harmonic at the port, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= -20 dBc |  |  |  |  | -21.4 / -20.6 / -20.6 | met on the schematic |
-| stress_ff_40c_3v0: Worst device voltage over its rating, at full drive, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= 1 |  |  |  |  | 0.678 / 0.763 / 0.757 | met on the schematic |
-| jfwd_pa: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), at full drive, every band | <= 0.4 V | 0.272 / 0.365 / 0.269 | 0.262 / 0.336 / 0.25 | 0.255 / 0.331 / 0.232 | 0.183 / 0.241 / 0.218 | 0.213 / 0.328 / 0.295 | met on the schematic |
-| jfwd_wake: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), through wake-up and power-down, every band | <= 0.4 V | 0.312 / 0.366 / 0.266 | 0.281 / 0.336 / 0.281 | 0.254 / 0.332 / 0.346 | 0.353 / 0.295 / 0.343 | 0.302 / 0.328 / 0.285 | met on the schematic |
-| jfwd_sleep: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), powered down with full drive applied, every band | <= 0.4 V | 0.312 / 0.224 / 0.114 | 0.195 / 0.159 / 0.107 | 0.214 / 0.161 / 0.0944 | 0.353 / 0.192 / 0.117 | 0.302 / 0.194 / 0.114 | met on the schematic |
-| psat_ff_10c_3v6: Saturated output power, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | >= 16 dBm |  |  |  | 18.5 / 18.9 / 18.9 |  | met on the schematic |
-| pae_ff_10c_3v6: Power-added efficiency at saturation, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | >= 20 % |  |  |  | 21.1 / 24.3 / 23.5 |  | met on the schematic |
-| h2_ff_10c_3v6: Second harmonic at the port, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= -25 dBc |  |  |  | -27.9 / -29.3 / -33.6 |  | met on the schematic |
-| h3_ff_10c_3v6: Third harmonic at the port, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= -20 dBc |  |  |  | -21.5 / -20.2 / -19.9 |  | missed on the schematic |
-| stress_ff_10c_3v6: Worst device voltage over its rating, at full drive, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= 1 |  |  |  | 0.94 / 0.933 / 0.934 |  | met on the schematic |
-| psat_tt_20c_3v6: Saturated output power, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | >= 16 dBm | 19.5 / 19.6 / 19.5 |  |  |  |  | met on the schematic |
-| pae_tt_20c_3v6: Power-added efficiency at saturation, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | >= 20 % | 24.5 / 24.4 / 23.7 |  |  |  |  | met on the schematic |
-| h2_tt_20c_3v6: Second harmonic at the port, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= -25 dBc | -39.3 / -37.8 / -29.9 |  |  |  |  | met on the schematic |
-| h3_tt_20c_3v6: Third harmonic at the port, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= -20 dBc | -20.3 / -20.6 / -21.1 |  |  |  |  | met on the schematic |
-| stress_tt_20c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= 1 | 0.83 / 0.956 / 0.966 |  |  |  |  | met on the schematic |
+| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -41.9..-39.6 (3) |  |  |  |  | met on the schematic |
+| psat_tt_105c_3v0: Saturated output power, tt at 3.0 V and 105 C, every band | >= 16 dBm | 17.0 / 16.8 / 16.4 |  |  |  |  | met on the schematic |
+| pae_tt_105c_3v0: Power-added efficiency at saturation, tt at 3.0 V and 105 C, every band | >= 20 % | 21.4 / 20.7 / 19.2 |  |  |  |  | missed on the schematic |
+| h2_tt_105c_3v0: Second harmonic at the port, tt at 3.0 V and 105 C, every band | <= -25 dBc | -34.6 / -35.4 / -43.5 |  |  |  |  | met on the schematic |
+| h3_tt_105c_3v0: Third harmonic at the port, tt at 3.0 V and 105 C, every band | <= -20 dBc | -23.3 / -23.7 / -23.6 |  |  |  |  | met on the schematic |
+| stress_tt_105c_3v0: Worst device voltage over its rating, at full drive, tt at 3.0 V and 105 C, every band | <= 1 | 0.717 / 0.715 / 0.712 |  |  |  |  | met on the schematic |
+| psat_tt_m40c_3v6: Saturated output power, tt at 3.6 V and -40 C, every band | >= 16 dBm | 19.7 / 19.7 / 19.7 |  |  |  |  | met on the schematic |
+| pae_tt_m40c_3v6: Power-added efficiency at saturation, tt at 3.6 V and -40 C, every band | >= 20 % | 25.2 / 25.0 / 23.8 |  |  |  |  | met on the schematic |
+| h2_tt_m40c_3v6: Second harmonic at the port, tt at 3.6 V and -40 C, every band | <= -25 dBc | -36.1 / -34.9 / -28.5 |  |  |  |  | met on the schematic |
+| h3_tt_m40c_3v6: Third harmonic at the port, tt at 3.6 V and -40 C, every band | <= -20 dBc | -20.0 / -20.3 / -20.8 |  |  |  |  | missed on the schematic |
+| stress_tt_m40c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and -40 C, every band | <= 1 | 0.943 / 0.963 / 0.974 |  |  |  |  | met on the schematic |
+| psat_ff_40c_3v0: Saturated output power, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | >= 16 dBm |  |  |  |  | 17.2 / 17.1 / 16.9 | met on the schematic |
+| pae_ff_40c_3v0: Power-added efficiency at saturation, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | >= 20 % |  |  |  |  | 22.7 / 22.3 / 21.2 | met on the schematic |
+| h2_ff_40c_3v0: Second harmonic at the port, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= -25 dBc |  |  |  |  | -37.0 / -35.1 / -38.9 | met on the schematic |
+| h3_ff_40c_3v0: Third harmonic at the port, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= -20 dBc |  |  |  |  | -22.4 / -22.6 / -22.3 | met on the schematic |
+| stress_ff_40c_3v0: Worst device voltage over its rating, at full drive, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= 1 |  |  |  |  | 0.67 / 0.726 / 0.726 | met on the schematic |
+| jfwd_pa: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), at full drive, every band | <= 0.4 V | 0.292 / 0.349 / 0.304 | 0.252 / 0.328 / 0.238 | 0.241 / 0.32 / 0.216 | 0.2 / 0.248 / 0.223 | 0.266 / 0.32 / 0.284 | met on the schematic |
+| jfwd_wake: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), through wake-up and power-down, every band | <= 0.4 V | 0.336 / 0.35 / 0.304 | 0.281 / 0.33 / 0.281 | 0.24 / 0.322 / 0.345 | 0.394 / 0.28 / 0.343 | 0.272 / 0.319 / 0.276 | met on the schematic |
+| jfwd_sleep: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), powered down with full drive applied, every band | <= 0.4 V | 0.336 / 0.243 / 0.114 | 0.184 / 0.149 / 0.107 | 0.187 / 0.139 / 0.0944 | 0.394 / 0.244 / 0.117 | 0.18 / 0.134 / 0.114 | met on the schematic |
+| jfwd_pdn: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), power-down from full drive, every band | <= 0.4 V | 0.289 / 0.338 / 0.316 | 0.242 / 0.291 / 0.271 | 0.315 / 0.302 / 0.309 | 0.338 / 0.266 / 0.338 | 0.269 / 0.315 / 0.272 | met on the schematic |
+| jfwd_pdn_900: Largest junction forward bias at the power-down edge from full drive, 900 MHz (the keeper fault's row) | <= 0.4 V |  |  |  |  |  | not run |
+| psat_ff_10c_3v6: Saturated output power, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | >= 16 dBm |  |  |  | 18.8 / 18.7 / 18.5 |  | met on the schematic |
+| pae_ff_10c_3v6: Power-added efficiency at saturation, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | >= 20 % |  |  |  | 22.8 / 22.2 / 20.7 |  | met on the schematic |
+| h2_ff_10c_3v6: Second harmonic at the port, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= -25 dBc |  |  |  | -41.3 / -42.5 / -39.0 |  | met on the schematic |
+| h3_ff_10c_3v6: Third harmonic at the port, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= -20 dBc |  |  |  | -22.1 / -21.8 / -21.2 |  | met on the schematic |
+| stress_ff_10c_3v6: Worst device voltage over its rating, at full drive, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= 1 |  |  |  | 0.898 / 0.905 / 0.893 |  | met on the schematic |
+| psat_tt_20c_3v6: Saturated output power, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | >= 16 dBm | 19.5 / 19.5 / 19.4 |  |  |  |  | met on the schematic |
+| pae_tt_20c_3v6: Power-added efficiency at saturation, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | >= 20 % | 24.3 / 24.0 / 22.9 |  |  |  |  | met on the schematic |
+| h2_tt_20c_3v6: Second harmonic at the port, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= -25 dBc | -38.7 / -37.8 / -29.4 |  |  |  |  | met on the schematic |
+| h3_tt_20c_3v6: Third harmonic at the port, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= -20 dBc | -20.4 / -20.8 / -21.2 |  |  |  |  | met on the schematic |
+| stress_tt_20c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= 1 | 0.927 / 0.939 / 0.949 |  |  |  |  | met on the schematic |
+| stress_mismatch: Device stress at full drive into a VSWR 3:1 load, eight phases of the reflection | <= 1 |  |  |  | 0.804..1.00 (8) / 0.807..1.03 (8) | 0.767..0.927 (8) / 0.77..0.967 (8) | missed on the schematic |
+| jfwd_mismatch: Largest junction forward bias at full drive into a VSWR 3:1 load, eight phases of the reflection | <= 0.4 V |  |  |  | 0.209..0.279 (8) / 0.203..0.256 (8) | 0.23..0.361 (8) / 0.203..0.337 (8) | met on the schematic |
+| pout_mismatch: Output power delivered into the VSWR 3:1 load, eight phases (printed beside the matched psat rows: the power lost to the mismatch) | >= 16 dBm |  |  |  | 15.5..19.8 (8) / 15.5..19.6 (8) | 15.0..19.2 (8) / 14.9..18.9 (8) | missed on the schematic (stretch) |
 
 ## The schematic core
 
@@ -164,45 +190,47 @@ driven by ideal gate sources. At tt 700 MHz it comes out 4.1 dB below the transi
 points it lies within 1.6 dB (the table below; design notes, "The model's envelope, its H2, and the
 three bands"). No row reads the model's H2.
 
-- model_pout: the model's output power against the transistors, 900 MHz (dB): not measured in this run
-- model_pout_bands: likewise, 700 and 1200 MHz (dB): not measured in this run
-- model_pout_vdd36: likewise at vdd 3.6 V, characterised at the corner's own supply, 900 MHz (dB): tt band=900 vdd=3.6: 0.02592, ss_hot band=900 vdd=3.6: 0.674, ss_cold band=900 vdd=3.6: 0.07723
-- model_pout_vdd30: likewise at vdd 3.0 V (dB): not measured in this run
+- model_pout: the model's output power against the transistors, 900 MHz (dB): tt band=900: 0.07846, ss_hot band=900: 0.1432, ss_cold band=900: 0.0768, ff_cold band=900: 0.1105, ff_hot band=900: 0.1067
+- model_pout_bands: likewise, 700 and 1200 MHz (dB): tt band=700: 0.03993, tt band=1200: 0.1077, ss_hot band=700: 0.09052, ss_hot band=1200: 0.2704, ss_cold band=700: 0.0418, ss_cold band=1200: 0.1022, ff_cold band=700: 0.03258, ff_cold band=1200: 0.1946, ff_hot band=700: 0.06512, ff_hot band=1200: 0.1519
+- model_pout_vdd36: likewise at vdd 3.6 V, characterised at the corner's own supply, 900 MHz (dB): tt band=900 vdd=3.6: 0.03873, ss_hot band=900 vdd=3.6: 0.5632, ss_cold band=900 vdd=3.6: 0.1094
+- model_pout_vdd30: likewise at vdd 3.0 V (dB): tt band=900 vdd=3.0: 0.2807, ff_cold band=900 vdd=3.0: 0.218, ff_hot band=900 vdd=3.0: 0.2107
 - seq_failures: failed checks of the sequencer's bench and proof: tt: 0
 - seq_band_hold: band changes reaching the banks while active: tt: 0
-- seq_model_wake: the longest wake-up on the model's envelope in the sequencer's bench, every band, the tt parameter sets (ns): tt: 674.5
-- flow_setup: the sequencer's setup slack after routing, worst of slow and fast (ns): tt: 26.87
-- flow_hold: hold slack, likewise (ns): tt: 0.0585
+- seq_model_wake: the longest wake-up on the model's envelope in the sequencer's bench, every band, the tt parameter sets (ns): tt: 691.3
+- flow_setup: the sequencer's setup slack after routing, worst of slow and fast (ns): tt: 24.1
+- flow_hold: hold slack, likewise (ns): tt: 0.0529
 - flow_drc: DRC violations of the sequencer's layout: tt: 0
-- the logic's power-down current (vddd, en low, the clock gate closed, tt 25 C 1.80 V), from the flow's power report in the same run: 0.458 uA; the analog benches' iddd is the co-simulated logic's modelled zero
+- the logic's power-down current (vddd, en low, the clock gate closed, tt 25 C 1.80 V), from the flow's power report in the same run: 0.459 uA; the analog benches' iddd is the co-simulated logic's modelled zero
 
 The model against the transistors, each corner and band of the same run (the model bench: model / transistors; the model's wake-up from en rising, with the sequencer; the transistors' wake-up is the wake row's):
 
 | corner | MHz | Pout (dBm) | H2 (dBc) | H3 (dBc) | supply (mW) | model wake-up (ns) |
 |---|---|---|---|---|---|---|
-| tt | 700 | 18.79 / 18.77 | -45.4 / -40.2 | -20.4 / -20.5 | 295 / 299 | 658 |
-| tt | 900 | 18.79 / 18.73 | -38.5 / -39.4 | -20.7 / -21.1 | 298 / 299 | 649 |
-| tt | 1200 | 18.76 / 18.67 | -29.5 / -30.1 | -21.3 / -21.6 | 305 / 304 | 630 |
-| ss_hot | 700 | 16.64 / 16.55 | -26.4 / -26.1 | -27.3 / -27.8 | 244 / 242 | 608 |
-| ss_hot | 900 | 16.50 / 16.36 | -26.0 / -25.6 | -27.3 / -27.8 | 235 / 231 | 600 |
-| ss_hot | 1200 | 16.26 / 16.01 | -28.1 / -27.7 | -26.2 / -26.5 | 216 / 211 | 579 |
-| ss_cold | 700 | 18.28 / 18.22 | -26.4 / -26.9 | -22.8 / -23.2 | 288 / 287 | 606 |
-| ss_cold | 900 | 18.26 / 18.18 | -26.1 / -26.5 | -23.3 / -23.7 | 285 / 282 | 600 |
-| ss_cold | 1200 | 18.22 / 18.12 | -25.5 / -26.1 | -23.6 / -23.9 | 275 / 271 | 587 |
-| ff_cold | 700 | not measured: not settled: the gate's mean moved from 0.80131 to 0.79802 V | | | | |
-| ff_cold | 900 | not measured: not settled: the gate's mean moved from 0.8006 to 0.79826 V | | | | |
-| ff_cold | 1200 | 19.36 / 19.20 | -35.2 / -33.3 | -19.9 / -20.6 | 320 / 315 | 548 |
-| ff_hot | 700 | 18.38 / 18.35 | -26.7 / -26.9 | -21.7 / -21.8 | 320 / 323 | 596 |
-| ff_hot | 900 | 18.72 / 18.66 | -29.3 / -29.1 | -20.2 / -20.5 | 312 / 313 | 592 |
-| ff_hot | 1200 | 18.75 / 18.64 | -32.2 / -31.6 | -19.7 / -20.1 | 322 / 322 | 582 |
+| tt | 700 | 18.78 / 18.74 | -42.9 / -39.4 | -20.4 / -20.6 | 297 / 300 | 676 |
+| tt | 900 | 18.76 / 18.68 | -38.8 / -40.2 | -20.8 / -21.2 | 301 / 301 | 666 |
+| tt | 1200 | 18.66 / 18.55 | -29.1 / -30.0 | -21.4 / -21.8 | 308 / 306 | 642 |
+| ss_hot | 700 | 16.90 / 16.81 | -32.2 / -32.1 | -23.9 / -24.3 | 220 / 220 | 608 |
+| ss_hot | 900 | 16.73 / 16.59 | -32.6 / -32.1 | -24.2 / -24.6 | 217 / 215 | 600 |
+| ss_hot | 1200 | 16.37 / 16.10 | -39.3 / -38.1 | -24.0 / -24.3 | 209 / 204 | 578 |
+| ss_cold | 700 | 18.24 / 18.20 | -40.1 / -38.3 | -20.2 / -20.4 | 254 / 256 | 606 |
+| ss_cold | 900 | 18.22 / 18.15 | -35.3 / -37.2 | -20.8 / -21.3 | 256 / 255 | 600 |
+| ss_cold | 1200 | 18.14 / 18.04 | -27.9 / -28.9 | -21.8 / -22.2 | 259 / 257 | 586 |
+| ff_cold | 700 | 19.23 / 19.20 | -33.7 / -36.2 | -21.8 / -21.8 | 317 / 321 | 448 |
+| ff_cold | 900 | 19.26 / 19.15 | -33.7 / -34.0 | -21.5 / -22.0 | 324 / 323 | 503 |
+| ff_cold | 1200 | 19.14 / 18.94 | -38.6 / -36.8 | -21.4 / -22.2 | 336 / 331 | 564 |
+| ff_hot | 700 | 18.64 / 18.57 | -39.8 / -41.0 | -22.2 / -22.5 | 322 / 323 | 605 |
+| ff_hot | 900 | 18.60 / 18.49 | -44.6 / -43.9 | -21.7 / -22.3 | 328 / 327 | 601 |
+| ff_hot | 1200 | 18.45 / 18.30 | -35.3 / -35.2 | -21.2 / -21.7 | 337 / 335 | 589 |
 
 ## The drawn core
 
 Drawn in Magic Tcl from the kit's generators (layout/core.tcl); DRC, LVS and extraction of capacitance by `signoff run signoff/core.toml`:
 
 - pa_cell: 35,544 um2
-- bank_pri: 28,017 um2
 - bank_sec: 57,404 um2
+- bank_pri: 30,591 um2
+- trim_sec: 42,063 um2
+- trim_pri: 19,925 um2
 
 ![The drawn core: pa_cell, bank_pri, bank_sec](img/core.png)
 
@@ -212,6 +240,7 @@ Drawn in Magic Tcl from the kit's generators (layout/core.tcl); DRC, LVS and ext
 ![Drain impedance in each band, tt](img/zd_tt.png)
 ![Full drive at 900 MHz, tt](img/pa_tt_900.png)
 ![Wake-up and power-down at 900 MHz, tt](img/wake_tt_900.png)
+![Stress and delivered power into a VSWR 3:1 load over its phase, fast corners](img/mismatch.png)
 
 The curves are drawn by `make plots` (tools/plots.py) from the records of the run named above.
 
@@ -219,18 +248,23 @@ The curves are drawn by `make plots` (tools/plots.py) from the records of the ru
 
 From signoff/pending (rows measured and not met, and parts not built):
 
-- mirrortank:spec:pae_700: 17.6 % at ss_hot (20 at least), 1 outside: as pae_900
-- mirrortank:spec:pae_900: 17.6 % at ss_hot (20 at least), 1 outside: the cell's drain efficiency at 105 C and 3.0 V times the network's 0.5; three recorded attempts (design notes, "PAE at ss_hot with candidate D" and "H3 and H2 at the fast corners and the network placed for the drawn core")
-- mirrortank:spec:pae_1200: 17.7 % at ss_hot (20 at least), 1 outside: as pae_900 (14.3 % before step 4's driver)
-- mirrortank:spec:gate_step: 190-585 mV (50 at most; worst ff_cold 1200 MHz, 585 mV, and ss_cold 900 MHz, 581 mV), 15 outside: the first cycle in which the driver's last stage starts steps the gate's mean, set by the start's phase against f0; three recorded attempts (design notes, "Misses of the whole macro at the corners"); step 4's tripled header and footer raised it, and at ff_cold the continuous law's open replica extension leaves vr slow to recover (design notes, "The gate's mean at ff_cold recovers slowly")
-- mirrortank:spec:h3_tt_m40c_3v6: -19.87 dBc at 700 MHz (-20 at most; -20.13 at 900, -20.64 at 1200), tt at 3.6 V and -40 C: three recorded attempts (design notes, "H3 at two points between the corners after the merge"); the one that met it cost psat_1200 at ss_hot and PAE at ff_hot 700 MHz
-- mirrortank:spec:h3_ff_10c_3v6: -19.95 dBc at 1200 MHz (-20 at most; -20.20 at 900), ff at 3.6 V and 10 C (ff_cold's models): as h3_tt_m40c_3v6
-- mirrortank:spec:model_pout: not measured at ff_cold 900 MHz: the model bench refuses its gate run as not settled (the gate's mean 0.8006 then 0.7983 V over the last two windows, 2 mV allowed); at ff_cold the continuous law's open replica extension brings vgb back from the drive's start with a time constant of about 150 ns (0.96 V 230 ns after drv_en at 700 MHz), and the gate run lasts 640 ns after drv_en; not yet attempted (design notes, "The gate's mean at ff_cold recovers slowly"); every other corner and band met
-- mirrortank:spec:model_pout_bands: not measured at ff_cold 700 MHz (the gate's mean 0.8013 then 0.7980 V) nor 900 MHz: as model_pout
-- mirrortank:spec:model_pout_vdd30: not measured at ff_cold 900 MHz at 3.0 V: as model_pout (the gate run is the characterisation's, at ff_cold's own 3.6 V)
+- mirrortank:spec:pae_1200: 18.77 % at ss_hot and 19.43 % at ff_hot (18.78 / 19.43 in the CI run of 7261bde, 18.82 / 19.46 in that of 094e4b6) (20 at least), 2 outside: the trimmed network centred at every MIM; before the trim ss_hot read 17.7 % and ff_hot, whose cap-low network then sat high, 21.9 %; attempts: the trim itself (design notes, "The MIM trim"), trim_sec's off-node resistors four times longer (+0.12 points, not kept), and step 4's three (design notes, "PAE at ss_hot with candidate D")
+- mirrortank:spec:gate_step: 187-582 mV (50 at most; worst ff_cold 1200 MHz, 582 mV, and ss_cold 900 MHz, 577 mV; the same in the CI run of 094e4b6), 15 outside: the first cycle in which the driver's last stage starts steps the gate's mean, set by the start's phase against f0; three recorded attempts (design notes, "Misses of the whole macro at the corners")
+- mirrortank:spec:h3_tt_m40c_3v6: -19.96 dBc at 700 MHz (-19.88 at T/200 in the run of 094e4b6) (-20 at most), tt at 3.6 V and -40 C: attempts: bit b sections +2 % (-19.71) and +4 % (-19.88, kept) (design notes, "H3 at 700 MHz with the trimmed network"), and step 4's three (design notes, "H3 at two points between the corners after the merge")
+- mirrortank:spec:pae_tt_105c_3v0: 19.24 % at 1200 MHz (20 at least; 21.38 / 20.68 % at 700 / 900), tt at 3.0 V and 105 C: as pae_1200, the trimmed network at 1200 MHz (it met before the trim); one attempt, the off-node resistors above (design notes, "The MIM trim")
+- mirrortank:spec:stress_mismatch: 1.0017 (ph 6) and 1.0001 (ph 7) at ff_cold 900 MHz, 1.0314 (ph 5) and 1.0032 (ph 7) at ff_cold 1200 MHz (1 at most; ff_hot 0.77-0.97 at both), 4 of 32 outside (the same as scratch runs of sim mismatch before it): every miss is the cascode's gate-drain (5.0-5.16 V of 5 V) with the port's impedance at 51-150 ohm; the limiter is not built (swing_limiter below), no attempt yet
+- core:spec:loss_core: 0.255 dB at ss_hot 700 MHz, 0.251 at ss_cold 700 and 0.212 at ss_cold 900 (the same in the CI run of 7261bde) (0.2 at most; 3 outside; tt 0.177 / 0.129 / -0.100, ff_hot -0.162 at 1200 MHz): no single net carries it; attempts: via arrays tiled, wider drain straps, bank_pri's vdd bus and feeds (design notes, "The core redrawn for its currents")
+- core:spec:open3_900_core: 2.45 at ff_hot and 2.60 at ff_cold (3 at least; tt 3.17, ss_hot 3.31, ss_cold 3.68), 2 outside: the core's row holds pa_cell and both banks but not the trim cells, and at the cap-low corners the trim's code 7 switches in the steps the bench leaves out (the macro's open3_900, with the trim, 4.02-4.47 at the five corners); mended with loss_core_trim_cells below, not attempted
+- core:faults:sec_return_narrow: its row loss_core misses without the fault, so the fault (0.45-1.11 dB with bit a's return narrowed) can't be judged until the row passes
 - model_second_temperature: review R19: the model is judged at the far supply (rows model_pout_vdd36, model_pout_vdd30) but not at a second temperature: it has no temperature law, each corner's set holds its own temperature
-- core_currents: review R18: the drawn core still returns its currents through 2-2.5 um metal2 and its configuration is extracted with capacitance only; the redrawn core, its resistance extraction and its layout fault are step 5
-- mim_trim: review R22: no trim of the banks for the MIM's +-11.5 %, which on silicon is independent of the MOS corner; step 5. The crossed corners on step 4's circuits (design notes, "The MIM corner crossed against the MOS corner, on step 4's circuits"): ff_hot with cap high PAE 17.1 % at 900 MHz; tt with cap and res low H2 -22.7, H3 -18.2 dBc at 700 MHz; ss_hot with cap low H2 -23.0 dBc at 700 MHz
-- load_mismatch: review R21: no row at VSWR 3:1 and no limit on the drain's swing under load mismatch (stress up to 1.045 at ff_cold 900 MHz over eight phases, by the design review); step 6
-- rest_drawn: architecture, "Steps", 7: the driver, bias_gen, level shifters and input match are simulated from their schematics; only the core is drawn
+- core_gate_bars: review R18 (also found at step 5's redraw): pa_cell's 0.23 um metal1 gate bars from the kit's generator carry about 8.7 mA rms each at 1200 MHz against about 0.8 mA at 105 C; a different finger arrangement is needed (design notes, "The core redrawn for its currents")
+- loss_core_trim_cells: the core's loss row holds pa_cell, bank_pri and bank_sec; the trim cells beside the banks are not in it yet (they are drawn, DRC and LVS clean, and the macro simulates them extracted)
+- mim_trim_crossed_rows: review R22: the MIM corner crossed against the MOS corner runs in scratch configurations while designing (design notes, "The MIM trim"), not in CI
+- swing_limiter: review R21 (step 6): no limit on the drain's swing acts under load mismatch yet; the worst device at VSWR 3:1 is the cascode's gate-drain (5.0 V of 5 V at ff_cold 900 MHz), and at ff_cold a lower cascode gate lowers it (k 0.8 of vcas: stress 0.935 to 0.858, matched load), so a detector on the drain's peak that pulls the cascode gate down while it trips is the plan; not attempted (design notes, "Load mismatch")
+- mismatch_circuit_fault: step 6: the circuit fault that stress_mismatch should catch belongs with the limiter above (a limiter disabled); not built
+- level_control: step 6: lvl[2:0] drives no analog level control (the macro's co-simulated wrapper ties pwr 7 and ramp 00): attempt 1, an open-loop divider of vcas onto the cascode gate, analysed and not kept (the first step down from full power costs 0.4-0.5 dB at tt and ss_hot but 2.8 dB at ff_cold: design notes, "Step 6: the ramp logic, and the level through the cascode gate")
+- level_rows: step 6: Pout at every level (every band at tt, 900 MHz at the five corners, steps 2 +- 1 dB, monotonic), PAE at full and lowest level, stress at every level and during a ramp, the ramped burst's envelope spectrum at 1 and 2 MHz against no ramp, and the ramp's length on the transistors: no bench yet, since no analog level control exists
+- model_level_ramp: step 6: the real-number model does not take the level or the ramp (rtl/mirrortank_rnm*.sv tie pwr 7 and ramp 00), nor is it judged at three levels
+- datasheet_step6: step 6: the datasheet's level curve, PAE at back-off, a ramped burst's envelope and spectrum, and the stress over the mismatched load's phase are not drawn (they need the level control and its rows above); the mismatch plot is drawn (tools/plots.py)
+- rest_drawn: architecture, "Steps", 7: the driver, bias_gen, level shifters and input match are simulated from their schematics; only the core and the trim cells are drawn
 - logic_pd_ff_hot: design review, "Review of steps 2 and 3" (also found): the logic's power-down current is given from the flow's typical power report (0.458 uA), not at the power-down row's fast, hot corner
