@@ -86,8 +86,8 @@ Xl46 n46 n47 lsec
 Xl47 n47 n48 lsec
 Rload n48 0 150
 
-* The gate and the bias mirror's replica node, for the gate's offset (review R9); the stress list saves
-* them too, but the offset must not depend on that generated file.
+* The port's current, and the pa bench's own saves (the gate and the replica node, which
+* mirrortank.mismatch does not read; the stress list saves what the stress figure reads).
 .save i(vport) v(rfout) v(vdd) v(vddd) i(vdd) i(vddd) i(v.xdut.vprobe_drv) v(xdut.vgb) v(xdut.xbias.vr)
 * KLU, ngspice's sparse solver for circuits of this size, in place of its default Sparse 1.3 (design
 * notes, "CI time"): the pa bench's figures agree to nine digits in 0.88 of the time.
