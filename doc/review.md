@@ -28,5 +28,5 @@ review's cases are in the document "mirrortank: second design review".
 | R18 | The drawn core's currents return through 2-2.5 um metal2 | Step 5: the core redrawn (layout/core.tcl): sources, drains, each section's switch return and the secondary's output and ground on metal3-metal5 with via stacks tiled for the resistance extraction, vss on metal5 planes labelled along the edges, a wide gate feed; each high-current shape has its current (pa runs at ff_cold, 700 and 1200 MHz) and the kit's limit at 105 C beside it. The core's configuration extracts with resistance (signoff/core.toml) and row loss_core judges the drain-to-port loss at f0 against the schematic core in every band at the five corners; the macro's own extraction stays capacitance-only (signoff/core_extract.toml). The trim cells are not yet in that row | row loss_core (signoff run signoff/core.toml) and its layout fault sec_return_narrow (bit a's return narrowed to 2 um of metal2: 0.45-1.11 dB); open3_900_core; DRC and LVS of the five drawn cells | partly: loss_core misses at tt and the slow corners (0.22-0.35 dB against 0.2) and its fault can't be judged while the row misses (pending); pa_cell's 0.23 um gate bars carry about 8.7 mA rms against 0.8 mA (design notes, "The core redrawn for its currents") |
 | R19 | The model row is met by construction | Each corner's parameter set is characterised at that corner's own supply, read from its corner table; the model and the pa deck run at the run's supply (design notes, "The model was judged only where it was characterised") | the project's rows model_pout_vdd36 (tt, ss_hot, ss_cold) and model_pout_vdd30 (tt, ff_cold, ff_hot) at 900 MHz (CI) | in part: the supply is judged; a second temperature is not (pending); at ff_cold the model bench refused its gate run as not settled in the CI run of d9ca7fe (pending: design notes, "The gate's mean at ff_cold recovers slowly") |
 | R20 | Junction forward bias is not checked | mirrortank.stress prints jfwd_v, the largest forward bias of any MOS source or drain against its body and of any n-well against the substrate; bank_sec's gate-line buffer widened (drawn), a capacitor on each level shifter's latch node, keepers on bias_gen's switched mirrors, capacitors on its nand gates' inner nodes (design notes, "Junctions opened where stress did not look") | pytest: a known junction voltage (tests/cases/stress_tiny), a pfet's drain over its well, a well under the substrate, a body not saved; the rows jfwd_pa, jfwd_wake, jfwd_sleep at every corner and band (CI); the circuit fault bias_keepers_dropped, caught by jfwd_wake | yes |
-| R21 | Load mismatch overstresses the cell | Not in this step: the drain's swing limit under mismatch comes with the ramped power control (architecture, "Steps", 6) | none yet | no (step 6; pending) |
+| R21 | Load mismatch overstresses the cell | Step 6: a mismatch bench (benches/mismatch.sp: 50 ohm line of 48 LC sections into 150 ohm, eight phases) and rows stress_mismatch, jfwd_mismatch, pout_mismatch at ff_cold and ff_hot, 900 and 1200 MHz; the swing limiter is not built | rows stress_mismatch and jfwd_mismatch (clean-clone CI runs of 5833544 and 2588cd9: stress 0.77-1.0314, 4 of 32 points over at ff_cold; jfwd at most 0.361 V) | no (stress_mismatch, swing_limiter, mismatch_circuit_fault on pending) |
 | R22 | The network has no tolerance for the MIM spread | Step 5: a three-bit trim, tune[2:0], on both banks (cells trim_pri and trim_sec, drawn), nine band-qualified lines latched with the band in IDLE and LOAD; every deck measures one cap_mim_m3_1 unit at its corner and maps it by one fixed table to the code before its analysis (benches/inc/trim.spice; the co-simulated decks read the unit's instance, design notes, "The MIM monitor in the decks that co-simulate the sequencer"); the banks are re-centred so that code 3 gives the nominal network. Crossed corners run with the trim in scratch configurations (design notes, "The MIM trim"): ff_hot with cap high PAE 19.76 % at 900 MHz (17.1 % without), tt with cap low H2 -34.3 and H3 -19.9 dBc at 700 MHz (-22.7 and -18.2 without), tt with cap high PAE 23.1 % at 900 MHz | every row at the five corners and the between-corner points with the code from the monitor (CI); the sequencer's bench and proof cover the trim lines as the bank bits (p1_trim_hold); the crossed pairs by hand while designing | partly: the crossed pairs have no CI row; what still misses is on signoff/pending |
