@@ -33,7 +33,7 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 |---|---|---|---|
 | rfin | in | - | RF drive from a 50 ohm source, 4 dBm available |
 | rfout | out | - | 50 ohm output port (a board filter follows) |
-| vdd | supply | 3.0-3.6 V | the amplifier, driver, bias and level shifters |
+| vdd | supply | 3.0-3.6 V | the amplifier, driver, bias and level shifters; the primary's RF current returns through it, so it must be held by a low-impedance supply and decoupled to vss at the macro (conditions of use) |
 | vddd | supply | 1.8 V +-10 % | the sequencer (the kit's 1.8 V standard cells) |
 | vss | ground | - | |
 | en | in | vddd | enable; low = power-down (the sequencer resets asynchronously) |
@@ -46,6 +46,10 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 ## Operating conditions and conditions of use
 
 - vdd 3.0 to 3.6 V, vddd 1.8 V +-10 %, -40 to 105 C; clk 32 MHz.
+- vdd held at the macro's pins by a low-impedance supply: every figure of this datasheet holds so (every
+  bench drives vdd from an ideal source at the pin). The macro holds no decoupling between vdd and vss and
+  the primary winding's RF current returns through vdd, so vdd must be decoupled to vss at the macro; fed
+  through bond wires without that decoupling, the amplifier fails its PAE and harmonic rows.
 - band[1:0] and tune[2:0] stable from en rising until active rises; a code written together with en
   is taken.
 - tune[2:0] from production's MIM monitor: one cap_mim_m3_1 unit of 30 x 30 um measured at test, mapped
