@@ -1,6 +1,8 @@
 * pa: large-signal transient at full drive (4 dBm available from 50 ohm), amplifier active
 * The run enters the ON state as the sequencer makes it: bias and cascode are enabled and settled (the
-* operating point), fast charge is off, and drv_en rises at 2 ns; the bank bits decode the band as the
+* operating point), fast charge is off, and drv_en rises at 2 ns plus drv_ph eighths of a period (drv_ph 0
+* to 7, a row's `at`; 0 by default), so a row can start the driver at every phase of the drive, as
+* silicon does, since the sequencer's clock has no phase relation to f0; the bank bits decode the band as the
 * sequencer does (700: a and b, 900: a, 1200: none). The run is
 * 320 cycles of f0: the gate's coupling cap starts from the driver's DC operating point and recovers
 * through the bias resistor with an effective 38 ns, so the shortest run (267 ns at 1200 MHz) is about
@@ -13,7 +15,7 @@
 .include $ROOT/benches/inc/save_stress.spice
 
 * Defaults for running by hand; the sign-off tool's corner and row parameters come after and win.
-.param vdd=3.3 vddd=1.8 band=900
+.param vdd=3.3 vddd=1.8 band=900 drv_ph=0
 .param f0={band*1e6} tper={1/(band*1e6)} va={band<1000?vddd:0} vb={band<800?vddd:0}
 
 Vdd vdd 0 {vdd}
@@ -21,7 +23,8 @@ Vddd vddd 0 {vddd}
 Vbias bias_en 0 {vddd}
 Vfc fc 0 0
 Vcas cas_en 0 {vddd}
-Vdrv drv_en 0 pwl(0 0 2n 0 2.2n {vddd})
+.param tdrv={2n+drv_ph*tper/8}
+Vdrv drv_en 0 pwl(0 0 {tdrv} 0 {tdrv+0.2n} {vddd})
 Vba bank_a 0 {va}
 Vbb bank_b 0 {vb}
 * 4 dBm available: 1 V peak EMF behind 50 ohm.

@@ -1165,3 +1165,27 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   ramp 00) and p5f_hold_before_drv (drv_en rising with a ramp finds hold_q set the step before) pass;
   on the previous RTL the induction step fails at p5f_hold_before_drv. Fault seq_ramp_down_skipped
   regenerated (its context moved): failures 4406 on a patched copy.
+
+## 51. The secondary's off nodes at ss_cold and 3.6 V
+- Failed (found at review): slow silicon at -40 C on a 3.6 V supply, 1200 MHz (both bank bits off, trim
+  code 0), the whole macro with drv_en raised from CASC with the drive present: stress 1.020, bank_sec's
+  bit-a off switch, its off node xa at 5.14 V against its gate line ag at 0.04 V, 2.85 ns after drv_en;
+  5.0 V (0.996) settled. The stress rows had run ss only at 3.0 V, and 3.6 V only with tt and ff models.
+- Shown here: the pa bench takes drv_ph, drv_en's delay in eighths of a period, and row
+  stress_ss_cold_vdd36 runs it over eight phases in every band at ss_cold with vdd 3.6 V; the wake row
+  stress_wake_ss_cold_vdd36 runs every band. On the cells before the fix (scratch runs of sim pa ss_cold
+  at 3.6 V, drv_en stepped over the phases): 1.059 at 1200 MHz, drv_ph 3 (xa 5.37 V, ag 0.06 V, 2 ns
+  after drv_en; the port 3.83 V in that cycle against 3.38 V settled), 0.997-0.998 at the other seven,
+  0.968-0.976 at 700 MHz and 0.983-0.987 at 900 MHz. The phase window is about a quarter period wide
+  (steps of 13 ps between drv_ph 1 and 4: over 1.0 from 2.221 to 2.403 ns, peak 1.060 at 2.30 ns). sim
+  wake ss_cold at 3.6 V, the bench's own phase: 0.966 / 0.993 at 700 / 1200 MHz, and at drv_en the off
+  nodes sit about 0.15-0.19 V under their settled level (vsoff 2.40 V, settling to 2.53 V over about 700
+  ns), so the wake start at the worst phase reads lower than the pa bench's, about the review's 5.14 V.
+- Cause: the off node sits at vsoff, 0.7 vdd (2.53 V at 3.6 V), and swings with the port through its
+  section: 0.73 of the port's swing (4.86 V peak to peak settled at ss_cold 3.6 V, 1200 MHz). When the
+  last stage starts early in the drive's rising half, its first pulse is wider (the gate peaks at 2.74 V
+  against 2.56 V settled) and the output network rings up to 0.45 V over its settled peak for a cycle.
+  The off node's window is its gate rating above the gate line and the junction row (0.4 V) below vss:
+  5.4 V, against 4.86 V settled and 0.34 V of overshoot. trim_sec's off steps keep 0.2 of their
+  capacitance, so their nodes swing 0.8 of the port (5.0 V settled at 1200 MHz, 5.2 V at 700 MHz) about
+  vsofft: the same start read 1.031 on its largest fixed step.
