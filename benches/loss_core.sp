@@ -2,7 +2,7 @@
 * one run (row loss_core of signoff/core.toml). Two copies of the same circuit, each with the amplifier
 * active and no drive: the cascode, both banks, the transformer written out as its lumped model (as in
 * benches/zd_core.sp: L1 1.9 nH, L2 1.2 nH, k 0.79, each winding R = 2 pi f0 L / 8), bias sources at the
-* levels bias_gen gives at tt (vgb 1.055 V; vcas and the bank bits at vdd, vsoff 0.7 vdd) and 50 ohm at
+* levels bias_gen gives at tt (vgb 1.055 V; vcas and the bank bits at vdd, vsoff 0.62 vdd) and 50 ohm at
 * rfout. A 1 A AC current is injected at each copy's drain. The first copy instantiates the listed
 * cells, which signoff supplies extracted (with resistance: signoff/core.toml); the second their
 * schematics, renamed CELL_sch by tools/sch_copy.py (`make core-sch`, build/core_sch.spice).
@@ -26,7 +26,7 @@
 Vdd vdd 0 {vdd}
 Vgb vgb 0 1.055
 Vcas vcas 0 {vdd}
-Vsoff vsoff 0 {0.7*vdd}
+Vsoff vsoff 0 {0.62*vdd}
 Vba bank_a 0 {va}
 Vbb bank_b 0 {vb}
 Vdrv drv 0 0

@@ -2,7 +2,7 @@
 * amplifier active, no drive. The transformer is written here as the lumped model it is (L1 1.9 nH,
 * L2 1.2 nH, k 0.79, each winding R = 2 pi f0 L / 8), not as a cell, so this bench holds only drawn
 * blocks. The core's bias comes from sources at the levels bias_gen gives at tt (vgb 1.055 V; vcas and
-* the bank bits at vdd, vsoff 0.7 vdd): the drain impedance depends on them only through the devices'
+* the bank bits at vdd, vsoff 0.62 vdd): the drain impedance depends on them only through the devices'
 * capacitances. A 1 A AC current is injected into the drain node, so v(drain) is Zd. Three points, f0,
 * 2 f0 and 3 f0, the ones the row reads: since the core is extracted with resistance (step 5), a
 * 351-point sweep did not finish in the 30 minutes a run may take while the macro ran beside it (the
@@ -14,7 +14,7 @@
 Vdd vdd 0 {vdd}
 Vgb vgb 0 1.055
 Vcas vcas 0 {vdd}
-Vsoff vsoff 0 {0.7*vdd}
+Vsoff vsoff 0 {0.62*vdd}
 Vba bank_a 0 {va}
 Vbb bank_b 0 {vb}
 Vdrv drv 0 0

@@ -1,8 +1,11 @@
 * bank_sec: the secondary's switched cap_mim_m3_1 bank, across the secondary (rfout to vss).
 * Coding as the primary: 1200 MHz no bit, 900 MHz bit a, 700 MHz bits a and b.
-* One nfet_g5v0d10v5 a switch; its off node is held at vsoff, 0.7 vdd from bias_gen (2.1-2.5 V, review
-* R4), so with the port swinging about 2.5 V peak the off node stays within 0-4.9 V: no junction opens
-* and the switch's Vgd stays under 5.0 V.
+* One nfet_g5v0d10v5 a switch; its off node is held at vsoff, 0.62 vdd from bias_gen (1.86-2.23 V, review
+* R4), and swings 0.73 of the port's swing about it. The largest swing is at ss_cold with vdd 3.6 V: the
+* port 3.4 V peak settled at 1200 MHz (the node 4.86 V peak to peak) and up to 0.45 V more in the first
+* cycles after drv_en at the drive's worst phase. The node then stays within -0.11 to 5.06 V against a
+* gate line within 0.06 V of vss: Vgd at most 5.0 V (stress 0.9985) and the drain junction at most
+* 0.11 V forward (design notes, "The secondary's off nodes at ss_cold and 3.6 V").
 * Off-node bias (review R11): each bit has a small inverter supplied from vsoff, driven by the bit
 * itself, and 2.2 kohm from its output to the off node. An off bit's node charges to vsoff through
 * about 2.5 kohm (inverter and resistor) on 12-18 pF (section plus switch) within the BIAS and CASC

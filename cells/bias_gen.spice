@@ -22,8 +22,8 @@
 * Fast charge (fc high, BIAS step): a fourfold current and a fourfold replica come in together, so vr
 * holds its value while the gate's 25 pF charges through the large resistor (25 ns).
 * Power-down pulls vgb and vcas down through RC paths of at least 20 ns (review R5); every branch is off.
-* vsoff: 0.7 vdd from switched dividers, on with bias_en and strong while fc is high (review R11).
-* vsofft: 0.64 vdd, a tap of the weak divider under vsoff, for the MIM trim's secondary off nodes.
+* vsoff: 0.62 vdd from switched dividers, on with bias_en and strong while fc is high (review R11).
+* vsofft: 0.63 vdd, a tap of the weak divider over vsoff, for the MIM trim's secondary off nodes.
 .subckt bias_gen vgb vcas vsoff vsofft bias_en fc cas_en vdd vss
 * Enable inverters.
 XIbn bb bias_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -154,40 +154,49 @@ XMskc ft e4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=35 l=0.5 nf=10 ad=10.15 as=10
 XMpc nc2 cb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XRpc vcas nc2 vss sky130_fd_pr__res_high_po w=1.41 l=8.3
 *
-* vsoff (review R4, R11): the secondary bank's off-node level, 0.7 vdd (2.1-2.5 V over the supply
+* vsoff (review R4, R11): the secondary bank's off-node level, 0.62 vdd (1.86-2.23 V over the supply
 * range), from two dividers of one poly type, so their ratio holds over process and temperature:
 * a weak one (10 kohm, 0.33 mA at 3.3 V) while bias_en is high, and a strong one (4 kohm, Thevenin
-* 0.84 kohm) while fc is high, which charges the off nodes (up to 36 pF at 1200 MHz) within the BIAS
-* step; the weak one (Thevenin 2.1 kohm) finishes within CASC. Both have the same ratio (0.693 and
-* 0.696, scratch op at tt), so vsoff does not step when fc falls; a 300 kohm weak divider left vsoff
-* 0.3 V low at drv_en (sim wake tt/1200), the nodes having drained the strong one's charge. A diode stack (step 1) held a fixed level
-* but could source only 30 uA: the off nodes took 5-8 us to charge (review R11).
-* Weak divider: 3 k over 7 k; its switches (about 100 and 60 ohm) keep the ratio within 1 %. Its lower
-* leg is split at 0.64 vdd (0.6 k over 6.4 k) for vsofft.
+* 0.96 kohm) while fc is high, which charges the off nodes (up to 36 pF at 1200 MHz) within the BIAS
+* step; the weak one (Thevenin 2.4 kohm) finishes within CASC. Both have one ratio by their lengths, so vsoff does
+* not step when fc falls; a 300 kohm weak divider left vsoff 0.3 V low at drv_en (sim wake tt/1200),
+* the nodes having drained the strong one's charge. A diode stack (step 1) held a fixed level but
+* could source only 30 uA: the off nodes took 5-8 us to charge (review R11).
+* The level (design notes, "The secondary's off nodes at ss_cold and 3.6 V"): an off node swings 0.73
+* of the port's swing, 4.86 V peak to peak at ss_cold with vdd 3.6 V, 1200 MHz, and up to 0.34 V more
+* in the first cycles after drv_en at the worst phase of the drive. Its window is the switch's 5.0 V of
+* gate rating above its gate line and the junction row's 0.4 V under vss. At 0.7 vdd the start reached
+* 5.37 V (stress 1.06); at 0.62 vdd 5.06 V (0.9985) with the trough at -0.11 V (sim pa ss_cold/1200 at
+* 3.6 V, drv_ph 3). Lower (0.59 vdd) cost PAE where the swing is small and vsoff needs no margin:
+* sim pa ss_hot/1200 18.67 % against 18.77 % (0.62 vdd: 18.70 %); one ratio serves both supply ends.
+* Weak divider: 3.8 k over 6.3 k; its switches (about 100 and 60 ohm) keep the ratio within 1 %. Its
+* upper leg is split 3.7 k over 0.1 k, and vsofft (0.63 vdd) is the tap above vsoff.
 XPsw nv_s1 bb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46 ps=46
-XRsw1 nv_s1 vsoff vss sky130_fd_pr__res_high_po w=1.41 l=12.1
-XRsw2 vsoff vsofft vss sky130_fd_pr__res_high_po w=1.41 l=2.3
-XRsw3 vsofft nv_s2 vss sky130_fd_pr__res_high_po w=1.41 l=27.6
+XRsw1 nv_s1 vsofft vss sky130_fd_pr__res_high_po w=1.41 l=15.3
+XRsw2 vsofft vsoff vss sky130_fd_pr__res_high_po w=1.41 l=0.5 m=4
+XRsw3 vsoff nv_s2 vss sky130_fd_pr__res_high_po w=1.41 l=26.9
 XNsw nv_s2 bias_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
-* Strong divider: 1.2 k over 2.8 k; 100 um of p switch (about 40 ohm) and 40 um of n (about 30 ohm)
+* Strong divider: 1.5 k over 2.5 k; 100 um of p switch (about 40 ohm) and 40 um of n (about 30 ohm)
 * keep the ratio within 1 %. It draws about 0.9 mA for the 187 ns of the BIAS step.
 XPss nv_s3 fcn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=8 ad=14.5 as=14.5 pd=113 ps=113
-XRss1 nv_s3 vsoff vss sky130_fd_pr__res_high_po w=1.41 l=4.0
-XRss2 vsoff nv_s4 vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+XRss1 nv_s3 vsoff vss sky130_fd_pr__res_high_po w=1.41 l=5.38
+XRss2 vsoff nv_s4 vss sky130_fd_pr__res_high_po w=1.41 l=9.82
 XNss nv_s4 fc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46 ps=46
 * Decoupling: 10 pF holds vsoff against the off nodes' RF current through their inverter and resistor
 * (about 2.5 kohm, about 0.8 mA peak): about 16 mV of ripple, scaled from 10 mV at 4 kohm (not a
 * separate run).
 XCs vsoff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
 *
-* vsofft (design notes, "The trim's off switches at ss_cold and 3.6 V"): trim_sec's off steps have their
-* gates held hard at vss (review R20), unlike bank_sec's, whose gate lines move with the drain, so their
-* node must sit lower for its peak (level plus the port's swing, about 0.7 vdd) to stay under 5 V:
-* at 0.64 vdd the node should swing from about -0.06 vdd to 1.34 vdd (estimated from the 5.04 V peak
-* at vsoff, sim wake ss_cold/900 at 3.6 V; the same run with vsofft gave stress 0.980, the worst device
-* then bank_sec's). Estimated, not separately run: Thevenin about 2.3 kohm (1.3 kohm while fc holds
-* vsoff), so the trim's off nodes (under 10 pF, each through its 10 kohm) charge in the BIAS and CASC
-* steps; 5.4 pF holds the nodes' RF current through their resistors (under 0.3 mA each) to a few tens
-* of mV of ripple. The tap's ratio is set by the resistor lengths and was not read from an op.
+* vsofft (design notes, "The trim's off switches at ss_cold and 3.6 V" and "The secondary's off nodes
+* at ss_cold and 3.6 V"): trim_sec's off steps keep 0.2 of their capacitance, so their nodes swing 0.8
+* of the port's swing, 5.0-5.2 V peak to peak settled at ss_cold with vdd 3.6 V, with their gates held
+* hard at vss (review R20). At 0.63 vdd (2.27 V there; sim pa ss_cold/1200 at 3.6 V) the settled node
+* spans -0.16 to 4.84 V (700 MHz, vsofft then 0.628 vdd: -0.26 to 4.89 V, stress 0.976), which fills the window of 5.0 V of gate
+* rating and the junction row's 0.4 V: the first cycles after drv_en at the drive's worst phase take the
+* largest step's node to 5.19 V (stress 1.032, on signoff/pending), and no level clears both ends.
+* Estimated, not separately run: Thevenin about 2.4 kohm (0.8 kohm while fc holds vsoff), so the trim's
+* off nodes (under 10 pF, each through its 10 kohm) charge in the BIAS and CASC steps; 5.4 pF holds the
+* nodes' RF current through their resistors (under 0.3 mA each) to a few tens of mV of ripple. The tap
+* reads 0.630 vdd and vsoff 0.621 vdd (sim pa ss_cold/1200 at 3.6 V, means over the settled window).
 XCst vsofft vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 .ends bias_gen

@@ -32,7 +32,7 @@ Xbias vgb vcas vsoff vsofft bias_en_h fc_h cas_en_h vdd vss bias_gen
 Xbp drain bank_a_h bank_b_h vdd vss bank_pri
 Xbs rfout bank_a_h bank_b_h vsoff vdd vss bank_sec
 * The trim steps beside each bank (cells trim_pri and trim_sec), on the same nine shifted lines;
-* trim_sec's off nodes sit at vsofft (0.64 vdd), below bank_sec's vsoff (bias_gen).
+* trim_sec's off nodes sit at vsofft (0.63 vdd), beside bank_sec's vsoff (0.62 vdd; bias_gen).
 Xtp drain tf0_h tf1_h tf2_h ta0_h ta1_h ta2_h tb0_h tb1_h tb2_h vdd vss trim_pri
 Xts rfout tf0_h tf1_h tf2_h ta0_h ta1_h ta2_h tb0_h tb1_h tb2_h vsofft vdd vss trim_sec
 Xt drain vdd rfout vss xfmr k={kx}

@@ -6,7 +6,7 @@
 * by 3.4 % of nominal, as trim_pri's, and code 3 gives the nominal network at nominal MIM.
 * Each step is bank_sec's bit scaled down: one nfet_g5v0d10v5 switch at about 580-650 um per pF of step
 * (bank_sec's 625-641: branch Q near 45), in 15 um fingers; its off node held at the vsoff pin (review R4,
-* R11; the top level gives it bias_gen's vsofft, 0.64 vdd: design notes, "The trim's off switches at
+* R11; the top level gives it bias_gen's vsofft, 0.63 vdd: design notes, "The trim's off switches at
 * ss_cold and 3.6 V") through a small vsoff inverter driven by the line and 10 kohm of high poly (w 1.41, l 37.7): the
 * largest step's node (2.5 pF of step and about 2.4 pF of switch) charges with about 50 ns, within the
 * BIAS and CASC steps (about 310 ns); the smaller ones faster. 10 kohm against the node's reactance

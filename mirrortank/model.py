@@ -262,7 +262,7 @@ def measure_gate(run_dir, f0, vdd_char):
     if not 0.5 <= means["vcas"] <= vdd_char + 0.05:
         raise MeasureError(f"vcas averages {means['vcas']:.4g} V, outside 0.5 V to vdd")
     if not 0.4 * vdd_char <= means["vsoff"] <= 0.9 * vdd_char:
-        raise MeasureError(f"vsoff averages {means['vsoff']:.4g} V, not near 0.7 vdd")
+        raise MeasureError(f"vsoff averages {means['vsoff']:.4g} V, not near 0.62 vdd")
     _, icell = spectrum(t, x["icell"], last, f0)
     _, icell0 = spectrum(t, x["icell"], before, f0)
     settled("the cell current's fundamental", abs(icell[1]), abs(icell0[1]))

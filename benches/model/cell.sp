@@ -48,9 +48,9 @@ Xpa drain_c 0 vgb vcas 0 pa_cell
 Xbp drain bank_a bank_b vdd_bank 0 bank_pri
 Xbs rfout bank_a bank_b vsoff vdd_bank 0 bank_sec
 Xtp drain tf0 tf1 tf2 ta0 ta1 ta2 tb0 tb1 tb2 vdd_bank 0 trim_pri
-* trim_sec's off nodes at bias_gen's vsofft, its weak divider's tap at 0.64 / 0.7 of vsoff (2.3 kohm,
+* trim_sec's off nodes at bias_gen's vsofft, its weak divider's tap at 0.63 / 0.62 of vsoff (2.3 kohm,
 * 5.4 pF).
-Vsot vsot 0 {vsm*0.64/0.7}
+Vsot vsot 0 {vsm*0.63/0.62}
 Rsot vsot vsofft 2.3k
 Csot vsofft 0 5.4p
 Xts rfout tf0 tf1 tf2 ta0 ta1 ta2 tb0 tb1 tb2 vsofft vdd_bank 0 trim_sec

@@ -21,7 +21,7 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
       30 ohm series  tri-state   |  2 x 2.25 mm    [bank_pri]  )||(-- rfout (50 ohm; secondary L2 1.2 nH
                      last stage  vgb   vcas          |    )||(       to vss, [bank_sec] across it)
                                  |      |           vss
-                              [bias_gen]  vgb (replica mirror), vcas, vsoff 0.7 vdd
+                              [bias_gen]  vgb (replica mirror), vcas, vsoff 0.62 vdd
                                             [trim_pri] beside bank_pri, [trim_sec] beside bank_sec
                                  |
    en, band[1:0], tune[2:0], clk --[seq]--[lvl_shift x 15]--> bias_en fc cas_en drv_en bank_a bank_b,

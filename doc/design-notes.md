@@ -1189,3 +1189,30 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   5.4 V, against 4.86 V settled and 0.34 V of overshoot. trim_sec's off steps keep 0.2 of their
   capacitance, so their nodes swing 0.8 of the port (5.0 V settled at 1200 MHz, 5.2 V at 700 MHz) about
   vsofft: the same start read 1.031 on its largest fixed step.
+- Fix attempts, each bias_gen's divider ratio alone (vsofft kept at its level), scratch runs of sim pa
+  against the same runs of the cells before (PAE at ss_hot 1200 MHz 18.772 %, ff_hot 1200 MHz 19.432 %,
+  tt 3.0 V 105 C 1200 MHz 19.235 %: the listed misses that the level reaches):
+  1. vsoff 0.59 vdd: bank_sec's switch 0.966 at drv_ph 3, so trim_sec's step (1.032) became the worst
+     device; ss_hot 1200 MHz PAE 18.671 % (-0.101 points: over the tenth a listed miss may lose). Left out.
+  2. vsoff 0.65 vdd: PAE 18.727 / 19.401 / 19.203 %; bank_sec's switch 1.021 at drv_ph 3. Not kept.
+  3. vsoff 0.62 vdd (kept): bank_sec's switch 0.9985 at drv_ph 3 (xa -0.11 to 5.06 V, 4.72 V settled),
+     trim_sec's step 1.032; PAE 18.698 / 19.381 / 19.183 % (-0.074 / -0.051 / -0.052 points); tt 900 / 1200
+     MHz 18.68 / 18.56 dBm, PAE 23.69 / 22.55 %, stress 0.834 / 0.829; tt -40 C 3.6 V 700 MHz H3 -19.959
+     dBc (the listed miss unchanged: no bank_sec bit is off at 700 MHz), 1200 MHz stress 0.944 (0.974
+     before); zd at ss_cold and ff_cold 1200 MHz 0.207 / 0.188 and 3.97 / 4.00; sim mismatch ff_cold/1200
+     at ph 5, 6, 7: stress 1.030, 0.990, 1.004 (the cascode, as before), jfwd 0.248-0.256 V.
+     sim wake ss_cold/1200 at 3.6 V: stress 0.961 (0.993 before), soff_err 52.4 mV (49.0), jfwd 0.252 V;
+     sim wake ss_hot/1200: soff_err 70.4 mV (60.4 in the CI run of 5833544; 100 at most), wake 0.507 us.
+- Why the ratio: an off node's swing grows with the supply and the level serves two ends. Where the swing
+  is small (3.0 V, hot) a lower level costs PAE (attempt 1) and buys nothing; at 3.6 V cold the start's
+  overshoot needs the level 0.3 V under 0.7 vdd. A level flat in the supply would serve both, but the
+  only flat sources at hand (a diode stack, as at step 1) move with temperature the wrong way: up when
+  cold, where the swing is largest.
+- Left: trim_sec's off steps. Their nodes swing 0.8 of the port (5.0 V settled at 1200 MHz, 5.2 V at 700
+  MHz), so their settled span (-0.16 to 4.84 V at 1200 MHz, -0.26 to 4.89 V at 700 MHz, and -0.35 V in
+  the wake run's first cycles at 700 MHz) fills the window, and the start's 0.36 V takes the largest step
+  to 1.032 at drv_ph 3: no level of vsofft clears the gate without forward-biasing the junction past the
+  row's 0.4 V. What would: an off step that keeps more of its capacitance (a larger switch or a capacitor
+  on its node, which moves the trim's step and the network's centring and redraws trim_sec), or a first
+  cycle without the overshoot (the driver's start, design note 19). Row stress_ss_cold_vdd36 stays on
+  signoff/pending with that figure.
