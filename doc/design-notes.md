@@ -1216,3 +1216,8 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   on its node, which moves the trim's step and the network's centring and redraws trim_sec), or a first
   cycle without the overshoot (the driver's start, design note 19). Row stress_ss_cold_vdd36 stays on
   signoff/pending with that figure.
+- The clean-clone CI run of a087cc5: stress_ss_cold_vdd36 misses only at 1200 MHz drv_ph 3 (1.032,
+  trim_sec's step; 0.962-0.977 at the other 23 points); stress_wake_ss_cold_vdd36 0.968 / 0.959 / 0.961
+  at 700 / 900 / 1200 MHz; stress_mismatch's four misses as before (the cascode). soff_err rose most at
+  ss_cold 1200 MHz, 77.9 mV against 47.7 (100 at most): at 3.0 V vsoff is now 1.86 V, and the off-node
+  inverter's thick-oxide p device, cold, has that much less overdrive.
