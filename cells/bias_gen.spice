@@ -162,13 +162,10 @@ XRpc vcas nc2 vss sky130_fd_pr__res_high_po w=1.41 l=8.3
 * not step when fc falls; a 300 kohm weak divider left vsoff 0.3 V low at drv_en (sim wake tt/1200),
 * the nodes having drained the strong one's charge. A diode stack (step 1) held a fixed level but
 * could source only 30 uA: the off nodes took 5-8 us to charge (review R11).
-* The level (design notes, "The secondary's off nodes at ss_cold and 3.6 V"): an off node swings 0.73
-* of the port's swing, 4.86 V peak to peak at ss_cold with vdd 3.6 V, 1200 MHz, and up to 0.34 V more
-* in the first cycles after drv_en at the worst phase of the drive. Its window is the switch's 5.0 V of
-* gate rating above its gate line and the junction row's 0.4 V under vss. At 0.7 vdd the start reached
-* 5.37 V (stress 1.06); at 0.62 vdd 5.06 V (0.9985) with the trough at -0.11 V (sim pa ss_cold/1200 at
-* 3.6 V, drv_ph 3). Lower (0.59 vdd) cost PAE where the swing is small and vsoff needs no margin:
-* sim pa ss_hot/1200 18.67 % against 18.77 % (0.62 vdd: 18.70 %); one ratio serves both supply ends.
+* The level (design notes, "The secondary's off nodes at ss_cold and 3.6 V"): an off node's window is
+* the switch's 5.0 V of gate rating above its gate line and the junction row's 0.4 V under vss, and its
+* swing (bank_sec's comment) nearly fills it at ss_cold with vdd 3.6 V; 0.62 vdd puts the peak at the
+* gate rating there, and no lower, since at 3.0 V, where the swing is small, a lower level costs PAE.
 * Weak divider: 3.8 k over 6.3 k; its switches (about 100 and 60 ohm) keep the ratio within 1 %. Its
 * upper leg is split 3.7 k over 0.1 k, and vsofft (0.63 vdd) is the tap above vsoff.
 XPsw nv_s1 bb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46 ps=46
@@ -191,7 +188,8 @@ XCs vsoff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
 * at ss_cold and 3.6 V"): trim_sec's off steps keep 0.2 of their capacitance, so their nodes swing 0.8
 * of the port's swing, 5.0-5.2 V peak to peak settled at ss_cold with vdd 3.6 V, with their gates held
 * hard at vss (review R20). At 0.63 vdd (2.27 V there; sim pa ss_cold/1200 at 3.6 V) the settled node
-* spans -0.16 to 4.84 V (700 MHz, vsofft then 0.628 vdd: -0.26 to 4.89 V, stress 0.976), which fills the window of 5.0 V of gate
+* spans -0.16 to 4.84 V (700 MHz: about -0.26 to 4.89 V, stress at most 0.977 in the CI run of a087cc5),
+* which fills the window of 5.0 V of gate
 * rating and the junction row's 0.4 V: the first cycles after drv_en at the drive's worst phase take the
 * largest step's node to 5.19 V (stress 1.032, on signoff/pending), and no level clears both ends.
 * Estimated, not separately run: Thevenin about 2.4 kohm (0.8 kohm while fc holds vsoff), so the trim's
