@@ -205,11 +205,11 @@ leaves are simulated from their schematics.
 | pout_mismatch: Output power delivered into the VSWR 3:1 load, eight phases (printed beside the matched psat rows: the power lost to the mismatch) | >= 16 dBm |  |  |  | 15.5..19.8 (8) / 15.5..19.6 (8) | 15.0..19.2 (8) / 14.9..18.9 (8) | missed on the schematic (stretch) |
 
 Missed in that run, each on `signoff/pending` with its reason and attempts: PAE at 1200 MHz at ss_hot
-(18.77 %) and ff_hot (19.43 %) and at tt, 3.0 V, 105 C (19.24 %); the gate step (187-582 mV); H3 at tt,
-3.6 V, -40 C, 700 MHz (-19.96 dBc); and step 6's stress into the mismatched load at ff_cold (1.0001-1.0314
-at 4 of 32 points: the cascode's gate-drain, with no swing limiter yet). Met now that step 5's CI run
-missed: the wake's stress at ss_cold and 3.6 V (0.980, bias_gen's vsofft), and every wake run at 1200 MHz
-ran (T/60).
+(18.70 %) and ff_hot (19.38 %) and at tt, 3.0 V, 105 C (19.18 %); the gate step (187-582 mV); H3 at tt,
+3.6 V, -40 C, 700 MHz (-19.96 dBc); the stress at ss_cold with vdd 3.6 V, 1200 MHz, with drv_en at one
+of its eight phases (1.032: trim_sec's largest step's off switch in the first cycles after drv_en); and
+step 6's stress into the mismatched load at ff_cold (1.0005-1.0301 at 4 of 32 points: the cascode's
+gate-drain, with no swing limiter yet).
 
 ### The same rows on the schematic core
 
