@@ -9,7 +9,7 @@ L2 1.2 nH, k 0.79, winding Q 8; a lumped model outside the drawn core) with a sw
 bank on each winding puts the drain impedance's poles at f0 and 3 f0 and its zero near 2 f0 in every
 band.
 
-Figures from one run: the clean-clone CI run of commit a087cc5 (.ci/run, 2026-12-25, empty HOME, 4306 s on 8 cores; signoff run signoff/mirrortank.toml and signoff/core.toml); signoff/pending's figures, this datasheet and the README's results came after it, from the same run. Verdicts: `signoff run signoff/mirrortank.toml`: SIGNOFF OPEN; `signoff run signoff/core.toml`: SIGNOFF OPEN. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed under "What stays unmet".
+Figures from one run: the clean-clone CI run of commit 86a5be1 (.ci/run, 2026-12-25, empty HOME, 5128 s on 8 cores; signoff run signoff/mirrortank.toml and signoff/core.toml), whose figures are those of the clean-clone CI run of a087cc5 (nothing that runs changed between the two commits); this datasheet came after it, from the same run. Verdicts: `signoff run signoff/mirrortank.toml`: SIGNOFF OPEN; `signoff run signoff/core.toml`: SIGNOFF OPEN. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed under "What stays unmet".
 
 ## Block diagram and pins
 
@@ -231,11 +231,11 @@ The model against the transistors, each corner and band of the same run (the mod
 
 Drawn in Magic Tcl from the kit's generators (layout/core.tcl); DRC, LVS and extraction of capacitance by `signoff run signoff/core.toml`:
 
-- bank_pri: 30,591 um2
 - pa_cell: 35,544 um2
+- bank_pri: 30,591 um2
+- bank_sec: 57,404 um2
 - trim_pri: 19,925 um2
 - trim_sec: 42,063 um2
-- bank_sec: 57,404 um2
 
 ![The drawn core: pa_cell, bank_pri, bank_sec](img/core.png)
 
@@ -254,7 +254,7 @@ The curves are drawn by `make plots` (tools/plots.py) from the records of the ru
 From signoff/pending (rows measured and not met, and parts not built):
 
 - mirrortank:spec:pae_1200: 18.70 % at ss_hot and 19.38 % at ff_hot (18.77 / 19.43 in the CI run of 5833544, before vsoff fell from 0.7 to 0.62 vdd; 18.78 / 19.43 in that of 7261bde) (20 at least), 2 outside: the trimmed network centred at every MIM; before the trim ss_hot read 17.7 % and ff_hot, whose cap-low network then sat high, 21.9 %; attempts: the trim itself (design notes, "The MIM trim"), trim_sec's off-node resistors four times longer (+0.12 points, not kept), and step 4's three (design notes, "PAE at ss_hot with candidate D")
-- mirrortank:spec:gate_step: 187-582 mV (50 at most; worst ff_cold 1200 MHz, 582 mV, and ss_cold 900 MHz, 577 mV; the same in the CI run of 094e4b6), 15 outside: the first cycle in which the driver's last stage starts steps the gate's mean, set by the start's phase against f0; three recorded attempts (design notes, "Misses of the whole macro at the corners")
+- mirrortank:spec:gate_step: 187-582 mV (50 at most; 700 / 900 / 1200 MHz: tt 257 / 420 / 272, ss_hot 462 / 230 / 187, ss_cold 305 / 577 / 199, ff_cold 405 / 414 / 582, ff_hot 268 / 380 / 210 mV; the same range in the CI run of 094e4b6), 15 outside, every corner and band: the first cycle in which the driver's last stage starts steps the gate's mean, set by the start's phase against f0; three recorded attempts (design notes, "Misses of the whole macro at the corners")
 - mirrortank:spec:h3_tt_m40c_3v6: -19.96 dBc at 700 MHz (-19.88 at T/200 in the run of 094e4b6) (-20 at most), tt at 3.6 V and -40 C: attempts: bit b sections +2 % (-19.71) and +4 % (-19.88, kept) (design notes, "H3 at 700 MHz with the trimmed network"), and step 4's three (design notes, "H3 at two points between the corners after the merge")
 - mirrortank:spec:pae_tt_105c_3v0: 19.18 % at 1200 MHz (20 at least; 21.38 / 20.67 % at 700 / 900; 19.24 % in the CI run of 5833544, before vsoff fell to 0.62 vdd), tt at 3.0 V and 105 C: as pae_1200, the trimmed network at 1200 MHz (it met before the trim); one attempt, the off-node resistors above (design notes, "The MIM trim")
 - mirrortank:spec:stress_ss_cold_vdd36: 1.032 at 1200 MHz, drv_ph 3 (1 at most; 0.966-0.968 at the other seven phases, 700 MHz 0.970-0.977, 900 MHz 0.962-0.967), 1 of 24 outside: trim_sec's largest fixed step's off switch (Vgs 5.16 V: its node 5.19 V against its gate line at 0.03 V, 2 ns after drv_en, where the port's first cycles overshoot by 0.45 V at this phase); bank_sec's bit-a switch, the review's device, 0.9985 there (1.059 before vsoff fell to 0.62 vdd; scratch runs of sim pa ss_cold/1200 at 3.6 V, drv_ph 3); three recorded attempts, vsoff 0.59, 0.65 and 0.62 vdd (design notes, "The secondary's off nodes at ss_cold and 3.6 V"), none moves the trim's node: its settled swing fills the window between the gate rating and the junction row
