@@ -40,7 +40,7 @@ layout:
 
 # Magic's extraction of the drawn core (signoff extract, with capacitance, on signoff/core_extract.toml,
 # which names no netlist of its own; signoff/core.toml extracts with resistance for its own rows), then
-# each cell's parallel fingers merged into one instance with m
+# each cell's parallel devices of one gate size merged into one instance with m, their junctions summed
 # (tools/merge_fingers.py): the same devices and every capacitance, simulated some 14 times faster
 # (sim pa tt/900: 75 s against 17.5 min, figures within 0.01 dB). signoff/mirrortank.toml simulates these.
 extracted: layout

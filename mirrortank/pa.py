@@ -12,6 +12,10 @@ Over the last 20 whole cycles of f0 = band, resampled at M = 256 points a cycle 
     stress    = mirrortank.stress over the whole record
     jfwd_v    = the largest junction forward bias over the whole record (mirrortank.stress, review R20)
 
+With --start (the pa_start bench: the pa deck cut to its first 60 cycles), only stress and jfwd_v, over
+a record of at least 40 whole cycles from 0 (steps no coarser than T/100, steady supplies, RF at the
+port in its last 20 cycles): the driver's start, which the full run's settling checks would refuse.
+
 The power cell's gate against the bias mirror's replica (review R9), over the same last window:
 
     vgb_mean_v    = < v(xdut.vgb) >,   vr_mean_v = < v(xdut.xbias.vr) >     (resampled, whole cycles)
@@ -48,6 +52,9 @@ GATE_SWING_MIN = 0.1
 REPLICA_SHARE = 0.25
 REPLICA_MIN = 0.2
 OFFSET_MATCH = 2e-3
+# --start: the driver's start transient is over within 20 cycles (stress over cycles 20-40 within 0.001
+# of the settled run's at every drv_ph, ss_cold 3.6 V, the pa records of the clean-clone CI run of 905b6c0)
+START_CYCLES = 40
 
 
 def harmonics(x, cycles, orders=(1, 2, 3)):
@@ -170,13 +177,40 @@ def gate_figures(plot, t, f0, last, before, end):
     return figures, comment
 
 
+def measure_start(plot, f0):
+    """The driver's start alone (--start, the pa_start bench): the record runs from drv_en low through at
+    least START_CYCLES whole cycles, at steps no coarser than T/100, and its last window carries RF at the
+    port from steady supplies. Only stress and jfwd_v are figures: the record is not settled."""
+    t = plot.time()
+    plot.require(VECTORS, KINDS)
+    cycles = whole_cycles(t, f0)
+    if t[0] != 0 or cycles < START_CYCLES:
+        raise MeasureError(f"{plot.path.name}: {cycles} whole cycles of {f0 / 1e6:g} MHz from "
+                           f"{t[0] * 1e9:.4g} ns; the start needs {START_CYCLES} from 0")
+    end = t[-1]
+    coarse_steps(t, 0.0, end, f0)
+    last = end - WINDOW / f0
+    for name in ("vsup", "vsupd"):
+        check_supply(name, uniform(t, plot.vector(name, "voltage"), last, WINDOW, f0))
+    mean, v = harmonics(uniform(t, plot.vector("vout", "voltage"), last, WINDOW, f0), WINDOW, (1,))
+    check_port("vout", mean, abs(v[1]))
+    return [f"pa --start: f0 {f0 / 1e6:g} MHz, {cycles} whole cycles from 0 to {end * 1e9:.4g} ns, "
+            f"vout fundamental {abs(v[1]):.4g} V over the last {WINDOW}"]
+
+
 def main(argv=None):
-    args = common.parser("pa figures from RUN_DIR/pa.raw").parse_args(argv)
+    p = common.parser("pa figures from RUN_DIR/pa.raw")
+    p.add_argument("--start", action="store_true",
+                   help="the driver's start alone (the pa_start bench): stress and jfwd_v only")
+    args = p.parse_args(argv)
 
     def run():
         f0 = common.band_mhz(args.band) * 1e6
         plot = read_raw(Path(args.run_dir) / "pa.raw")
-        figures, comments = measure(plot, f0)
+        if args.start:
+            figures, comments = {}, measure_start(plot, f0)
+        else:
+            figures, comments = measure(plot, f0)
         more, words = stress.figures(args.run_dir, plot)
         figures.update(more)
         return figures, comments + words

@@ -186,3 +186,27 @@ def test_harmonics_of_a_pure_tone():
     assert abs(v[1]) == pytest.approx(1.5) and np.angle(v[1]) == pytest.approx(0.4)
     assert abs(v[2]) < 1e-12 and abs(v[3]) < 1e-12
     assert math.isclose(10 * math.log10(1.5 ** 2 / 100 / 1e-3), 10 * math.log10(22.5), rel_tol=1e-12)
+
+
+def test_start_takes_an_unsettled_record(cases):
+    """--start (the pa_start bench) judges the driver's start: a record whose fundamental still moves gives
+    stress and jfwd_v, and no figure that needs a settled record."""
+    done, figures = cli("pa", cases / "drift", "--start")
+    assert done.returncode == 0, done.stderr
+    assert set(figures) == {"stress", "jfwd_v"}
+    full, full_figures = cli("pa", cases / "known")
+    assert full.returncode == 0, full.stderr
+    assert figures["stress"] == pytest.approx(full_figures["stress"], rel=0.05)
+
+
+def test_start_refuses_a_short_record(cases):
+    """--start still needs 40 whole cycles from 0."""
+    done, figures = cli("pa", cases / "few", "--start")
+    assert done.returncode != 0 and not figures
+    assert "39 whole cycles" in done.stderr and "40" in done.stderr, done.stderr
+
+
+def test_start_refuses_a_swapped_supply(cases):
+    """--start keeps the supply and port checks: vsup and vout swapped is refused."""
+    done, figures = cli("pa", cases / "swapped", "--start")
+    assert done.returncode != 0 and not figures

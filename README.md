@@ -272,7 +272,8 @@ side, then the pending list:
 
 `make layout` draws the core into build/gds/ (layout/core.tcl, Magic with the kit's generators);
 `make extracted` gives the netlists the benches simulate (Magic's extraction with capacitance, each
-cell's parallel fingers merged by tools/merge_fingers.py); `make core-png` draws doc/img/core.png.
+cell's parallel devices of one gate size merged, their junctions summed, by tools/merge_fingers.py);
+`make core-png` draws doc/img/core.png.
 The sequencer's sign-off bench and proof run as `python3 -m mirrortank.seqcheck DIR`
 (tests/seq_signoff_tb.sv on Icarus, the sequencer driving the model of rtl/mirrortank_rnm_bands.sv;
 tests/formal/seq.sby on SymbiYosys), its flow as `flow/run.sh DIR` (the kit's stock OpenROAD flow on

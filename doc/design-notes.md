@@ -1221,3 +1221,36 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   at 700 / 900 / 1200 MHz; stress_mismatch's four misses as before (the cascode). soff_err rose most at
   ss_cold 1200 MHz, 77.9 mV against 47.7 (100 at most): at 3.0 V vsoff is now 1.86 V, and the off-node
   inverter's thick-oxide p device, cold, has that much less overdrive.
+
+## 52. CI time, again
+- Failed: the CI run of 905b6c0 did not finish in its 7200 s. Its clean-clone run here took 6333 s (the
+  macro's spec stage 89 minutes on eight cores, its fault stage 15, the rest 2), and the four clean-clone
+  runs of issue 20's commits, the same work, took 4306-6333 s: this machine's speed alone moves a run by
+  half.
+- Cause, read from the run folders of that clean-clone run (each run's files' times): the spec stage is
+  some 700 minutes of one core, packed eight at a time to within 1% of ideal (wake 18 runs 177 minutes,
+  pa 57 runs 125, model 21 runs 118 with two ngspice processes each, mismatch 32 runs 86, sleep_late 79,
+  sleep 43, wake_long 43, pdn 20). Issue 20's row stress_ss_cold_vdd36 added 21 full pa runs (about 48
+  minutes) and two wake runs (20). The fault stage runs each fault's row one point after the other: the
+  swapped-bits fault's five pa runs took 14 minutes, against one minute for the two logic faults.
+- Fix:
+  - tools/merge_fingers.py also merges parallel devices of one gate size whose junctions differ (a row's
+    end fingers), with the mean of ad, as, pd and ps (m times it is their sum; BSIM4's junction terms are
+    linear in them): 431 MOS devices in the pa deck in place of 486 (the core's 200 to 145). sim pa tt/900 (both
+    runs side by side, ngspice alone on each deck): 93.6 s against 106.7 s; Pout 18.68135 against
+    18.68129 dBm, PAE 23.6887 against 23.6886 %, H2 -40.339 against -40.342 dBc, H3 -21.2558 against
+    -21.2559 dBc, stress 0.834090 against 0.834088, jfwd 0.348697 against 0.348685 V.
+  - stress_ss_cold_vdd36 judges the driver's start at its eight phases on a new bench, pa_start: the pa
+    deck cut to 60 cycles (ncyc, a row's `at`), stress and junctions only (mirrortank.pa --start). Read
+    from the 24 full records of the clean-clone run of 905b6c0, stress over cycles 20-40, 40-80, 80-160
+    and 160-320 agrees between the phases within 0.001 at each band (the start's overshoot lies in the
+    first 20 cycles), so the settled run is judged once a band, at phase 0, by the new row
+    stress_ss_cold_vdd36_settled. signoff sim pa_start --corner ss_cold: the 24 points in 9.3 minutes of
+    CPU (about 50 before), the same figures (1.0319 at 1200 MHz drv_ph 3, 0.962-0.977 at the other 23).
+  - Each circuit fault names a row of one point where it bites, from the fault stage of the clean-clone
+    run of 905b6c0: pae_900_ss_hot (15.9 %), h2_900_tt (-22.2 dBc), jfwd_pdn_900 narrowed to ff_cold
+    (0.501 V) and psat_tt_105c_3v0_1200 (14.4 dBm). The locked rows and jfwd_pdn still judge every
+    point. signoff run --only faults (this machine, the merged netlists above): all four caught in one
+    run each (15.86 %, -22.25 dBc, 0.501 V, 14.37 dBm), the stage's fault runs done in 3 minutes.
+  - wake_long_900 stands first among the project's rows, so its 40-minute run starts with the first
+    project rows and not in the stage's last third (it started at 43 minutes and ended at 86 of 89).
