@@ -1236,10 +1236,10 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
 - Fix:
   - tools/merge_fingers.py also merges parallel devices of one gate size whose junctions differ (a row's
     end fingers), with the mean of ad, as, pd and ps (m times it is their sum; BSIM4's junction terms are
-    linear in them): 431 MOS devices in the pa deck in place of 486 (the core's 200 to 145). sim pa tt/900 (both
-    runs side by side, ngspice alone on each deck): 93.6 s against 106.7 s; Pout 18.68135 against
-    18.68129 dBm, PAE 23.6887 against 23.6886 %, H2 -40.339 against -40.342 dBc, H3 -21.2558 against
-    -21.2559 dBc, stress 0.834090 against 0.834088, jfwd 0.348697 against 0.348685 V.
+    linear in them): 431 MOS devices in the pa deck in place of 486 (the core's 200 to 145). sim pa
+    tt/900 (both runs side by side, ngspice alone on each deck): 93.6 s against 106.7 s; Pout 18.68135
+    against 18.68129 dBm, PAE 23.6887 against 23.6886 %, H2 -40.339 against -40.342 dBc, H3 -21.2558
+    against -21.2559 dBc, stress 0.834090 against 0.834088, jfwd 0.348697 against 0.348685 V.
   - stress_ss_cold_vdd36 judges the driver's start at its eight phases on a new bench, pa_start: the pa
     deck cut to 60 cycles (ncyc, a row's `at`), stress and junctions only (mirrortank.pa --start). Read
     from the 24 full records of the clean-clone run of 905b6c0, stress over cycles 20-40, 40-80, 80-160
@@ -1254,3 +1254,13 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
     run each (15.86 %, -22.25 dBc, 0.501 V, 14.37 dBm), the stage's fault runs done in 3 minutes.
   - wake_long_900 stands first among the project's rows, so its 40-minute run starts with the first
     project rows and not in the stage's last third (it started at 43 minutes and ended at 86 of 89).
+- The clean-clone CI run of b1a941b (the fix above): 4298 s against 6333 s for 905b6c0's, the macro's
+  spec stage 4094 s (5379) and its fault stage 141 s (888); its runs' durations sum to 533 minutes of
+  one core against 701 (the same reading of the run folders). wake_long ran from 25.6 to 63.8 minutes
+  of the 67.5-minute spec stage. The same misses with the same figures to the printed digits (pae_1200
+  18.70 / 19.38 %, pae_tt_105c_3v0 19.18 %, h3_tt_m40c_3v6 -19.96 dBc, stress_ss_cold_vdd36 1.032,
+  stress_mismatch 1.0005-1.0301), gate_step 187-582 mV with points moved by up to 19 mV (ss_hot 700 MHz
+  443 against 462; the merged junctions are the only change to what the wake bench simulates); faults
+  6 of 6 caught.
+  The machine's own spread (4306-6333 s for one piece of work) is larger than the gain; what the gain
+  leaves is about a quarter less work.

@@ -30,4 +30,4 @@ review's cases are in the document "mirrortank: second design review".
 | R20 | Junction forward bias is not checked | mirrortank.stress prints jfwd_v, the largest forward bias of any MOS source or drain against its body and of any n-well against the substrate; bank_sec's gate-line buffer widened (drawn), a capacitor on each level shifter's latch node, keepers on bias_gen's switched mirrors, capacitors on its nand gates' inner nodes (design notes, "Junctions opened where stress did not look") | pytest: a known junction voltage (tests/cases/stress_tiny), a pfet's drain over its well, a well under the substrate, a body not saved; the rows jfwd_pa, jfwd_wake, jfwd_sleep at every corner and band (CI); the circuit fault bias_keepers_dropped, caught by jfwd_wake | yes |
 | R21 | Load mismatch overstresses the cell | Step 6: a mismatch bench (benches/mismatch.sp: 50 ohm line of 48 LC sections into 150 ohm, eight phases) and rows stress_mismatch, jfwd_mismatch, pout_mismatch at ff_cold and ff_hot, 900 and 1200 MHz; the swing limiter is not built | rows stress_mismatch and jfwd_mismatch (clean-clone CI runs of 5833544 and 2588cd9: stress 0.77-1.0314, 4 of 32 points over at ff_cold; jfwd at most 0.361 V) | no (stress_mismatch, swing_limiter, mismatch_circuit_fault on pending) |
 | R22 | The network has no tolerance for the MIM spread | Step 5: a three-bit trim, tune[2:0], on both banks (cells trim_pri and trim_sec, drawn), nine band-qualified lines latched with the band in IDLE and LOAD; every deck measures one cap_mim_m3_1 unit at its corner and maps it by one fixed table to the code before its analysis (benches/inc/trim.spice; the co-simulated decks read the unit's instance, design notes, "The MIM monitor in the decks that co-simulate the sequencer"); the banks are re-centred so that code 3 gives the nominal network. Crossed corners run with the trim in scratch configurations (design notes, "The MIM trim"): ff_hot with cap high PAE 19.76 % at 900 MHz (17.1 % without), tt with cap low H2 -34.3 and H3 -19.9 dBc at 700 MHz (-22.7 and -18.2 without), tt with cap high PAE 23.1 % at 900 MHz | every row at the five corners and the between-corner points with the code from the monitor (CI); the sequencer's bench and proof cover the trim lines as the bank bits (p1_trim_hold); the crossed pairs by hand while designing | partly: the crossed pairs have no CI row; what still misses is on signoff/pending |
-| S1 | Secondary off switch over its gate rating at ss_cold, 3.6 V (1.020) | vsoff 0.62 vdd (design notes, "The secondary's off nodes at ss_cold and 3.6 V") | stress_ss_cold_vdd36 and stress_wake_ss_cold_vdd36 (CI) | in part: trim_sec 1.032 pending (CI run of a087cc5) |
+| S1 | Secondary off switch over its gate rating at ss_cold, 3.6 V (1.020) | vsoff 0.62 vdd (design notes, "The secondary's off nodes at ss_cold and 3.6 V") | stress_ss_cold_vdd36, stress_ss_cold_vdd36_settled, stress_wake_ss_cold_vdd36 (CI) | in part: trim_sec 1.032 pending (CI run of b1a941b) |
