@@ -52,8 +52,9 @@ GATE_SWING_MIN = 0.1
 REPLICA_SHARE = 0.25
 REPLICA_MIN = 0.2
 OFFSET_MATCH = 2e-3
-# --start: the driver's start transient is over within 20 cycles (stress over cycles 20-40 within 0.001
-# of the settled run's at every drv_ph, ss_cold 3.6 V, the pa records of the clean-clone CI run of 905b6c0)
+# --start: the driver's start transient is over within 20 cycles: over cycles 20-40 the eight drv_ph
+# records' stress agree within 0.0013, over 40-80 within 0.0008 (ss_cold 3.6 V, every band, the pa
+# records of the clean-clone CI run of 905b6c0), against 0.074 over the first 20
 START_CYCLES = 40
 
 

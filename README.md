@@ -36,7 +36,7 @@ narrows a return. The macro has a three-bit MIM trim, tune[2:0]: cells trim_pri 
 layout/trim.tcl) beside the banks, nine band-qualified lines latched by the sequencer with the band,
 and every deck measures one cap_mim_m3_1 unit at its corner and sets the code from one fixed table
 (benches/inc/trim.spice) before its own analysis, as production sets it from its MIM monitor. A short
-power-down bench (pdn) carries the junction fault, so that CI fits in an hour.
+power-down bench (pdn) carries the junction fault, so that it runs in minutes.
 
 Step 6 (ramped power control and load mismatch, review R21) is begun. The sequencer takes pwr[2:0]
 and ramp[1:0], latched with the band and frozen while active, and gives a level code lvl[2:0]: with

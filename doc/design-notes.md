@@ -1242,11 +1242,13 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
     against -21.2559 dBc, stress 0.834090 against 0.834088, jfwd 0.348697 against 0.348685 V.
   - stress_ss_cold_vdd36 judges the driver's start at its eight phases on a new bench, pa_start: the pa
     deck cut to 60 cycles (ncyc, a row's `at`), stress and junctions only (mirrortank.pa --start). Read
-    from the 24 full records of the clean-clone run of 905b6c0, stress over cycles 20-40, 40-80, 80-160
-    and 160-320 agrees between the phases within 0.001 at each band (the start's overshoot lies in the
-    first 20 cycles), so the settled run is judged once a band, at phase 0, by the new row
+    from the 24 full records of the clean-clone run of 905b6c0, the eight phases' stress agrees within
+    0.0013 over cycles 20-40, 0.0008 over 40-80, 0.0005 over 80-160 and 0.0001 over 160-320 at each band,
+    against 0.0087 / 0.0071 / 0.0741 (700 / 900 / 1200 MHz) over the first 20, where the start's
+    overshoot lies; so the settled run is judged once a band, at phase 0, by the new row
     stress_ss_cold_vdd36_settled. signoff sim pa_start --corner ss_cold: the 24 points in 9.3 minutes of
-    CPU (about 50 before), the same figures (1.0319 at 1200 MHz drv_ph 3, 0.962-0.977 at the other 23).
+    user time (the 24 full runs: about 50 minutes of one core in the clean-clone run of 905b6c0), the
+    same figures (1.0319 at 1200 MHz drv_ph 3, 0.962-0.977 at the other 23).
   - Each circuit fault names a row of one point where it bites, from the fault stage of the clean-clone
     run of 905b6c0: pae_900_ss_hot (15.9 %), h2_900_tt (-22.2 dBc), jfwd_pdn_900 narrowed to ff_cold
     (0.501 V) and psat_tt_105c_3v0_1200 (14.4 dBm). The locked rows and jfwd_pdn still judge every
