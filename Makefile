@@ -41,8 +41,10 @@ layout:
 # Magic's extraction of the drawn core (signoff extract, with capacitance, on signoff/core_extract.toml,
 # which names no netlist of its own; signoff/core.toml extracts with resistance for its own rows), then
 # each cell's parallel devices of one gate size merged into one instance with m, their junctions summed
-# (tools/merge_fingers.py): the same devices and every capacitance, simulated some 14 times faster
-# (sim pa tt/900: 75 s against 17.5 min, figures within 0.01 dB). signoff/mirrortank.toml simulates these.
+# (tools/merge_fingers.py): the same devices and every capacitance, in a fraction of the time (sim pa
+# tt/900 with identical fingers merged: 75 s against 17.5 min unmerged, figures within 0.01 dB, design
+# notes, "The extracted core detuned the output network"; with the end fingers merged too: 93.6 s against
+# 106.7 s on a later deck, design notes, "CI time, again"). signoff/mirrortank.toml simulates these.
 extracted: layout
 	rm -rf build/extracted/magic build/extracted/merged
 	signoff extract signoff/core_extract.toml $(LAYOUT_CELLS) --to build/extracted/magic

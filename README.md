@@ -90,7 +90,7 @@ which runs `make test`: pytest (160 passed), then `signoff run signoff/mirrortan
 spec stage 4094 s and its faults stage 141 s), printed by `python3 tools/results.py` from that run's
 spec/ folder (generated; rerun it after a run that moves them). Verdicts: SIGNOFF OPEN for the macro
 (spec 86 of 92 items; faults 6 of 6 caught; the lock was not compared in that clone, which had no
-specification folder beside it) and SIGNOFF OPEN for the drawn core (DRC, LVS, extraction passed;
+specification folder beside it; `signoff lock` in the working checkout of e11cd31 gave LOCK PASS) and SIGNOFF OPEN for the drawn core (DRC, LVS, extraction passed;
 loss_core 3 of 15 points over and open3_900_core at the two cap-low corners; its layout fault open
 while its row misses): everything that failed is on `signoff/pending`, and only SIGNOFF PASS is
 signed off. signoff/pending, the datasheet and this table were written from that run afterwards;
