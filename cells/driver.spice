@@ -16,8 +16,8 @@
 *     average will be, while fc pins vgb: the coupling cap charges to its running value;
 *   CASC (cas_en high): stages 1-3 are powered and switch; the last stage is held tri-stated (its p
 *     device behind a header, its n device above a footer), so the divider keeps the output there;
-*   ON (drv_en high): the last stage's header and footer close, the divider opens: the output switches
-*     about the level the coupling cap already holds.
+*   ON (drv_en high): the last stage's header and footer close over several cycles (the soft start,
+*     below), the divider opens: the output switches about the level the coupling cap already holds.
 * Power-down order (review R5): drv_en low opens the last stage's header and footer within a
 * nanosecond, and the clamp takes the output to vss as bias_en falls: a step down, which only speeds the
 * fall of vgb that bias_gen already starts.
@@ -137,23 +137,32 @@ XIap ban bank_a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 * Power-down clamp: holds the coupling cap's driver side at vss when bias_en is low.
 XMcl out bb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * Enable logic (static CMOS at vdd, no standing current):
-* cb = not cas_en (headers of stages 1-3); db = not drv_en (last stage's header): 72/180 um, three times
-* step 2's with the tripled header, so that its p device still opens that header within about a
-* nanosecond; bb = not bias_en (clamp); sbb = not standby, sby = standby.
+* cb = not cas_en (headers of stages 1-3); bb = not bias_en (clamp); sbb = not standby, sby = standby.
 XIcn cb cas_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIcp cb cas_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XIdn db drv_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=0.5 nf=6 ad=10.44 as=10.44 pd=82.5 ps=82.5
+* The last stage's soft start. db = not drv_en (the header's gate) and dg (the footer's gate, from dbf)
+* are driven strongly towards off and weakly towards on, so on drv_en's rise db falls and dg rises as
+* ramps of several ns: header and footer close together and by degrees, and the last stage's swing and
+* the port's envelope rise over several cycles. Whatever the drive's phase at drv_en, no first pulse
+* is wider than the rest: a header closed within a nanosecond, as the last stage's p device began a
+* half period from the held level, gave a first pulse that rang the output network 0.45 V over its
+* settled swing, and the secondary's off switches rode it past their gate rating at ss_cold and 3.6 V
+* (design notes, "The driver's start at ss_cold and 3.6 V").
+* db: a 6 um n device discharges the three headers' gates: db falls from 3.6 to 0.2 V in about 7 ns,
+*   eight cycles at 1200 MHz (sim pa_start ss_cold/1200 at 3.6 V); its 180 um p device opens the
+*   header within about a nanosecond when drv_en falls (review R5's power-down order).
+* dg: a 12 um p device charges the footer's gates; a p device carries about 2.5 times less current a
+*   um, so dg rises about as db falls and the header's onset (db a threshold under vdd) and the
+*   footer's (dg a threshold over vss) fall in the same cycle; its 72 um n device opens the footer
+*   within about a nanosecond when drv_en falls.
+* dbf: 8/20 um, a fast copy of db for dg's inverter alone, so that dg starts with db and does not wait
+*   for db's ramp to cross the inverter's threshold (which would close the footer after the header).
+XIdn db drv_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XIdp db drv_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 nf=12 ad=26.1 as=26.1 pd=195.6 ps=195.6
-* dg = not db (the footer's gate), the mirror of db's inverter and tripled with it (its p device charges
-* the footer's 6 pF as db's n device discharges the header's): header and footer close together. Its p
-* device is 360 um, twice the mirror's: dg starts to rise as the header opens (both are pfets on db), and
-* with 180 um the tripled header closed about 0.4 ns before the footer and recharged its rail (sagged to
-* 0.94 V in CASC) first: the output rose for a cycle and gate_step read 458 mV at tt 900 MHz, against
-* 161 mV with 360 um (133 mV before this change; sim wake tt/900, design note 29). With
-* the footer on drv_en itself it closed about 1 ns before the header, the output fell to vss for a cycle
-* and the gate dipped to -0.39 V (sim wake tt/900: one cycle's mean of vgb 1.1 V low, review R13's figure).
-XIgn dg db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=0.5 nf=6 ad=10.44 as=10.44 pd=82.5 ps=82.5
-XIgp dg db vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=360 l=0.5 nf=24 ad=52.2 as=52.2 pd=391 ps=391
+XIfn dbf drv_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIfp dbf drv_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=23 ps=23
+XIgn dg dbf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=0.5 nf=6 ad=10.44 as=10.44 pd=82.5 ps=82.5
+XIgp dg dbf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XIbn bb bias_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIbp bb bias_en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * sbb = nand(bias_en, db)

@@ -69,7 +69,7 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 | block | file | what |
 |---|---|---|
 | in_match | cells/in_match.spice | 52 ohm poly shunt to an AC ground, 30 ohm stabilising series resistor |
-| driver | cells/driver.spice | AC-coupled self-biased inverter and a tapered chain (L 0.5 um): stages 1-2 16/40 um, each on its own rail and header (a shared rail closed a loop at ss_cold), stage 3 72/180 um, last stage n 216 / p 270 um behind a 2.7 mm header and footer; the last stage is tri-stated and its output held at its running average until ON, its header and footer close together, so the gate does not step |
+| driver | cells/driver.spice | AC-coupled self-biased inverter and a tapered chain (L 0.5 um): stages 1-2 16/40 um, each on its own rail and header (a shared rail closed a loop at ss_cold), stage 3 72/180 um, last stage n 216 / p 270 um behind a 2.7 mm header and footer; the last stage is tri-stated and its output held at its running average until ON, then its header and footer close together over several cycles (a soft start), so that no first pulse is wider than the rest |
 | pa_cell | cells/pa_cell.spice | cascode of two 2.25 mm nfet_g5v0d10v5, 20 pF gate coupling, 20 pF cascode decoupling (drawn) |
 | bank_pri | cells/bank_pri.spice | fixed + bit a + bit b MIM sections; two series switches each, upper gate at vdd (drawn) |
 | bank_sec | cells/bank_sec.spice | the same across the secondary; one switch each, off node charged to vsoff through a per-bit inverter; a 400 um gate-line buffer n device, so the port's swing does not bounce the gate line under vss (drawn) |

@@ -70,7 +70,8 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
   ramp set to 00 with en low stops that at once). With a ramp set, en falling in CASC powers down
   three or four clock edges later (62.5-125 ns), through the en synchroniser, not at once.
 - Wake-up: IDLE, LOAD (2 cycles), BIAS (6), CASC (4), ON, after a 2-3 cycle synchroniser: drv_en
-  about 440-470 ns after en; the output envelope then settles within the 1 us budget.
+  about 440-470 ns after en; the driver's last stage then comes on over several cycles (a soft start)
+  and the output envelope settles within the 1 us budget.
 - In power-down the sequencer's clock gate stops every flop once the banks show the band; the logic's
   power-down current comes from the flow's power report (below), not from the co-simulation, whose
   logic draws a modelled zero.

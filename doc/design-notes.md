@@ -1266,3 +1266,54 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   6 of 6 caught.
   The machine's own spread (4306-6333 s for one piece of work) is larger than the gain; what the gain
   leaves is about a quarter less work.
+
+## 53. The driver's start at ss_cold and 3.6 V
+- Failed (stress_ss_cold_vdd36, after note 51): 1.032 at 1200 MHz, drv_ph 3. Read over every device of
+  that record (sim pa_start ss_cold/1200 at 3.6 V, a scratch script on the run's record): at drv_ph 3
+  all nine of trim_sec's off switches are over the rating, 1.012-1.032 (f2 1.032, a2 1.029, b1 1.026,
+  b0 1.022, b2 1.020, a1 1.020, f1 1.016, a0 1.016, f0 1.012), bank_sec's bit-a switch 0.9985, bit b
+  0.980, the cascode 0.976; at the other seven phases the worst is trim_sec's f2 switch at 0.966-0.968.
+- Cause: the driver's start. At drv_ph 3 the last stage's header closes as its p device begins a half
+  period from the held level (1.3-1.6 V): the driver's output reaches 3.43 V against 3.22 V settled,
+  the cell's gate 2.74 V against 2.56, the drain 7.67 V against 6.8, the port 3.82 V against 3.31 and
+  trim_sec's f2 node 5.19 V against 4.83. The settled swing leaves the trim's off nodes 0.17 V under
+  the rating, so every device that rides the port's swing goes over in that cycle.
+- Attempt 1, trim_sec's gate lines let to follow their nodes (inverter 2's n devices at 0.4 and 0.2 of
+  their width, on scratch copies of the schematic and the extracted netlist; sim pa_start ss_cold/1200 at
+  3.6 V, drv_ph 0 and 3): stress 1.0094 and 0.9998 at drv_ph 3 (0.9465 and 0.9370 at drv_ph 0), but
+  the gate lines dip under vss and jfwd reads 0.380 and 0.523 V (0.249 V before, 0.4 at most). Not
+  kept.
+- Analysis, not run: an off step that keeps more of its capacitance. The a and b steps are off at 1200
+  MHz whatever the code, so all nine would change. For the node's swing to fall from 0.8 to 0.72 of the
+  port's (what the start's 0.33 V needs) each step must keep 0.28 of its capacitance against 0.2, and
+  be scaled up 1.11 times to keep the code step: about 0.98 pF more on the secondary at every code and
+  band, which bank_sec's fixed section (about 1.49 pF) would have to give back; for 0.67 of the swing,
+  1.77 pF, more than that section holds.
+- Attempt 2, the driver's soft start (kept, cells/driver.spice): db's n device 6 um (72 before), so db
+  falls from 3.6 to 0.2 V over about 7 ns (eight cycles at 1200 MHz), and the footer's gate dg rises
+  through a 12 um p device (360 before) from a fast copy of db of its own (dbf, 8/20 um), so the footer
+  comes on with the header; the off direction keeps its 180 um and 72 um devices. The port's envelope
+  rises over about four cycles at 1200 MHz and no first pulse is wider than the rest. Figures, scratch
+  runs on this machine (signoff sim, extracted core and trim cells):
+  - sim pa_start ss_cold at 3.6 V, the row's 24 points: 1200 MHz 0.9666-0.9668 (1.032 at drv_ph 3 and
+    0.966-0.968 before), 700 MHz 0.9703-0.9742 (0.970-0.977), 900 MHz 0.9624-0.9626 (0.962-0.967); jfwd
+    0.249 / 0.289 / 0.392 V at 1200 / 700 / 900 MHz (0.391 V at 900 MHz, drv_ph 0, on the cells before:
+    bank_pri's x1, the settled run's).
+  - With 3 / 6 um in place of 6 / 12 um: 0.967 at drv_ph 3 and a start twice as long. With the footer's
+    p device smaller (4, 6, 8 um) the header comes on first, the output's mean rises and the first
+    cycles overshoot again: drv_ph 0 at 1200 MHz 1.0089, 1.0122, 1.0059 (sim pa_start ss_cold/1200 at
+    3.6 V); with it on db (as before, both p devices on one gate) at 20, 60, 180 um: 0.961-1.009 at
+    drv_ph 0 and 3. Read from those records (the gate's whole-cycle means in the first 14 cycles after
+    drv_en against the mean of the last ten, a scratch script): up to +1.49, +1.09, +0.38 V and +1.63,
+    +1.44, +0.44 V, against -0.40 V with 12 um from dbf: the header first lifts the output's mean.
+  - sim wake (gate_step, the row's point at the corner's own supply): tt 900 MHz 170.7 mV (412 in the
+    clean-clone CI run of b1a941b), ff_cold 1200 MHz 383.6 mV (582), ss_cold 1200 MHz 250.8 mV (198):
+    the start's dip now falls within the ramp, 3-5 ns after drv_en; wake 0.456 / 0.452 / 0.469 us;
+    stress_wake_ss_cold_vdd36 at 1200 MHz 0.9612 (0.961).
+  - sim pa ss_hot/1200: PAE 18.699 % (18.698 in the CI run of b1a941b), Pout 16.089 dBm: the settled
+    run does not change. sim pdn ff_cold/900: jfwd 0.342 V (0.343): the power-down edge does not change.
+  - sim mismatch ff_cold, ph 5-7: 900 MHz 0.9889 / 0.9996 / 1.0003, 1200 MHz 1.0318 / 0.9893 / 1.0062
+    (1.0021 at 900 MHz ph 6, 1.0005 at ph 7, 1.0301 at 1200 MHz ph 5, 1.0040 at ph 7 before): the
+    cascode's settled swing, as note 49 has it.
+  - sim pa_start at tt, ff_cold, ff_hot and ss_hot at 3.6 V, 700 and 1200 MHz, drv_ph 0: stress
+    0.83-0.93, the worst device settled.
