@@ -2,12 +2,12 @@
 * Coding as the primary: 1200 MHz no bit, 900 MHz bit a, 700 MHz bits a and b.
 * One nfet_g5v0d10v5 a switch; its off node is held at vsoff, 0.62 vdd from bias_gen (1.86-2.23 V, review
 * R4), and swings 0.73 of the port's swing about it. The largest swing is at ss_cold with vdd 3.6 V: the
-* port 3.4 V peak settled at 1200 MHz (the node 4.86 V peak to peak) and up to 0.45 V more in the first
-* cycles after drv_en at the drive's worst phase. Its peak is then 5.06 V against a gate line within
-* 0.06 V of vss (Vgd at most 5.0 V, stress 0.9985; sim pa ss_cold/1200 at 3.6 V, drv_ph 3), and its
-* trough -0.18 V in the first cycles of a wake-up, when the node still sits under vsoff (sim wake, the
-* same corner, CI run of a087cc5), within the junction row's 0.4 V (design notes, "The secondary's off
-* nodes at ss_cold and 3.6 V").
+* port 3.4 V peak at 1200 MHz, its node -0.12 to 4.74 V against a gate line within 0.19 V of vss
+* (stress 0.937 at every phase of drv_en, sim pa_start ss_cold/1200 at 3.6 V: the driver's soft start
+* adds nothing over the settled swing), and its trough -0.18 V in the first cycles of a wake-up, when
+* the node still sits under vsoff (sim wake, the same corner, CI run of a087cc5), within the junction
+* row's 0.4 V (design notes, "The secondary's off nodes at ss_cold and 3.6 V", "The driver's start at
+* ss_cold and 3.6 V").
 * Off-node bias (review R11): each bit has a small inverter supplied from vsoff, driven by the bit
 * itself, and 2.2 kohm from its output to the off node. An off bit's node charges to vsoff through
 * about 2.5 kohm (inverter and resistor) on 12-18 pF (section plus switch) within the BIAS and CASC

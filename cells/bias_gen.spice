@@ -186,12 +186,12 @@ XCs vsoff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
 *
 * vsofft (design notes, "The trim's off switches at ss_cold and 3.6 V" and "The secondary's off nodes
 * at ss_cold and 3.6 V"): trim_sec's off steps keep 0.2 of their capacitance, so their nodes swing 0.8
-* of the port's swing, 5.0-5.2 V peak to peak settled at ss_cold with vdd 3.6 V, with their gates held
-* hard at vss (review R20). At 0.63 vdd (2.27 V there; sim pa ss_cold/1200 at 3.6 V) the settled node
-* spans -0.16 to 4.84 V (700 MHz: about -0.26 to 4.89 V, stress at most 0.977 in the CI run of a087cc5),
-* which fills the window of 5.0 V of gate
-* rating and the junction row's 0.4 V: the first cycles after drv_en at the drive's worst phase take the
-* largest step's node to 5.19 V (stress 1.032, on signoff/pending), and no level clears both ends.
+* of the port's swing, 5.0-5.2 V peak to peak at ss_cold with vdd 3.6 V, with their gates held hard at
+* vss (review R20). At 0.63 vdd (2.27 V there) the largest step's node spans -0.17 to 4.86 V at 1200
+* MHz (stress 0.967 at every phase of drv_en, sim pa_start ss_cold/1200 at 3.6 V; at 700 MHz -0.25 to
+* 4.88 V, stress at most 0.974), which fills most of the window of 5.0 V of gate rating and the
+* junction row's 0.4 V: the node has no room for an overshoot of the port's swing, which the driver's
+* soft start avoids (design notes, "The driver's start at ss_cold and 3.6 V").
 * Estimated, not separately run: Thevenin about 2.4 kohm (0.8 kohm while fc holds vsoff), so the trim's
 * off nodes (under 10 pF, each through its 10 kohm) charge in the BIAS and CASC steps; 5.4 pF holds the
 * nodes' RF current through their resistors (under 0.3 mA each) to a few tens of mV of ripple. The tap

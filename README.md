@@ -84,17 +84,18 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
 
 ## Results
 
-Figures from the clean-clone run of CI on commit b1a941b (`.ci/run` on 2026-12-25 with an empty HOME,
+Figures from the clean-clone run of CI on commit b27ec5e (`.ci/run` on 2026-12-26 with an empty HOME,
 which runs `make test`: pytest (160 passed), then `signoff run signoff/mirrortank.toml` beside
-`signoff run signoff/core.toml`; the whole run took 4298 s (72 min) on 8 cores, of which the macro's
-spec stage 4094 s and its faults stage 141 s), printed by `python3 tools/results.py` from that run's
+`signoff run signoff/core.toml`; the whole run took 4910 s (82 min) on 8 cores, of which the macro's
+spec stage 4640 s and its faults stage 203 s), printed by `python3 tools/results.py` from that run's
 spec/ folder (generated; rerun it after a run that moves them). Verdicts: SIGNOFF OPEN for the macro
-(spec 86 of 92 items; faults 6 of 6 caught; the lock was not compared in that clone, which had no
-specification folder beside it; `signoff lock` in the working checkout of e11cd31 gave LOCK PASS) and SIGNOFF OPEN for the drawn core (DRC, LVS, extraction passed;
-loss_core 3 of 15 points over and open3_900_core at the two cap-low corners; its layout fault open
-while its row misses): everything that failed is on `signoff/pending`, and only SIGNOFF PASS is
-signed off. signoff/pending, the datasheet and this table were written from that run afterwards;
-nothing that runs changed.
+(spec 87 of 92 items; faults 6 of 6 caught; the lock was not compared in that clone, which had no
+specification folder beside it; `signoff lock` in the working checkout of b27ec5e gave LOCK PASS) and
+SIGNOFF OPEN for the drawn core (DRC, LVS, extraction passed; loss_core 3 of 15 points over and
+open3_900_core at the two cap-low corners; its layout fault open while its row misses): everything
+that failed is on `signoff/pending`, and only SIGNOFF PASS is signed off. signoff/pending, the
+datasheet and this table were written from that run afterwards, with comments and documents; nothing
+that runs changed.
 
 Each cell is one corner; rows with several bands give 700 / 900 / 1200 MHz; rows with several points
 in a band (mismatch samples, or the mismatched load's eight phases) give the least and greatest of them
@@ -112,15 +113,15 @@ leaves are simulated from their schematics.
 | pae_700: Power-added efficiency at saturation, 700 MHz | >= 20 % | 24.1 | 20.6 | 24.8 | 25.2 | 21.5 | met on the schematic |
 | pae_900: Power-added efficiency at saturation, 900 MHz | >= 20 % | 23.7 | 20.0 | 24.6 | 24.7 | 20.8 | met on the schematic |
 | pae_1200: Power-added efficiency at saturation, 1200 MHz | >= 20 % | 22.5 | 18.7 | 23.8 | 22.9 | 19.4 | missed on the schematic |
-| h2_700: Second harmonic at the port, 700 MHz | <= -25 dBc | -39.4 | -32.1 | -38.2 | -36.2 | -41.0 | met on the schematic |
-| h2_900: Second harmonic at the port, 900 MHz | <= -25 dBc | -40.3 | -32.1 | -37.3 | -34.0 | -43.8 | met on the schematic |
-| h2_1200: Second harmonic at the port, 1200 MHz | <= -25 dBc | -30.1 | -37.6 | -29.0 | -36.8 | -35.2 | met on the schematic |
+| h2_700: Second harmonic at the port, 700 MHz | <= -25 dBc | -39.4 | -32.1 | -38.3 | -36.2 | -41.0 | met on the schematic |
+| h2_900: Second harmonic at the port, 900 MHz | <= -25 dBc | -40.4 | -32.1 | -37.3 | -34.0 | -43.8 | met on the schematic |
+| h2_1200: Second harmonic at the port, 1200 MHz | <= -25 dBc | -30.1 | -37.6 | -29.0 | -36.7 | -35.2 | met on the schematic |
 | h3_700: Third harmonic at the port, 700 MHz | <= -20 dBc | -20.6 | -24.3 | -20.4 | -21.8 | -22.5 | met on the schematic |
 | h3_900: Third harmonic at the port, 900 MHz | <= -20 dBc | -21.3 | -24.7 | -21.4 | -22.0 | -22.3 | met on the schematic |
 | h3_1200: Third harmonic at the port, 1200 MHz | <= -20 dBc | -22.0 | -24.5 | -22.5 | -22.3 | -21.8 | met on the schematic |
-| k_700: Least Rollet K, 300 kHz to 6 GHz, 700 MHz band | >= 1 | 1.14e+07 | 1.14e+07 | 1.35e+07 | 2.45e+08 | 9.94e+06 | met on the schematic |
-| k_900: Least Rollet K, 300 kHz to 6 GHz, 900 MHz band | >= 1 | 7.26e+06 | 7.97e+06 | 8.62e+06 | 1.32e+08 | 6.42e+06 | met on the schematic |
-| k_1200: Least Rollet K, 300 kHz to 6 GHz, 1200 MHz band | >= 1 | 4.05e+06 | 4.41e+06 | 4.65e+06 | 6.1e+07 | 3.73e+06 | met on the schematic |
+| k_700: Least Rollet K, 300 kHz to 6 GHz, 700 MHz band | >= 1 | 1.14e+07 | 1.14e+07 | 1.35e+07 | 2.44e+08 | 9.92e+06 | met on the schematic |
+| k_900: Least Rollet K, 300 kHz to 6 GHz, 900 MHz band | >= 1 | 7.24e+06 | 7.96e+06 | 8.6e+06 | 1.32e+08 | 6.41e+06 | met on the schematic |
+| k_1200: Least Rollet K, 300 kHz to 6 GHz, 1200 MHz band | >= 1 | 4.04e+06 | 4.41e+06 | 4.64e+06 | 6.08e+07 | 3.72e+06 | met on the schematic |
 | b1_700: Least stability measure B1, 300 kHz to 6 GHz, 700 MHz band | >= 0 | 0.0087 | 0.0128 | 0.00821 | 0.00613 | 0.00924 | met on the schematic |
 | b1_900: Least stability measure B1, 300 kHz to 6 GHz, 900 MHz band | >= 0 | 0.0128 | 0.0169 | 0.0119 | 0.0102 | 0.0139 | met on the schematic |
 | b1_1200: Least stability measure B1, 300 kHz to 6 GHz, 1200 MHz band | >= 0 | 0.0188 | 0.0154 | 0.0164 | 0.0202 | 0.0215 | met on the schematic |
@@ -130,13 +131,13 @@ leaves are simulated from their schematics.
 | open3_700: Drain impedance at 3 f0 over that at 2 f0, 700 MHz | >= 3 | 4.44 | 3.93 | 4.48 | 5.00 | 4.38 | met on the schematic |
 | open3_900: Drain impedance at 3 f0 over that at 2 f0, 900 MHz | >= 3 | 4.07 | 3.75 | 4.09 | 4.47 | 4.02 | met on the schematic |
 | open3_1200: Drain impedance at 3 f0 over that at 2 f0, 1200 MHz | >= 3 | 3.99 | 3.91 | 3.97 | 4.00 | 3.96 | met on the schematic |
-| stress_700: Worst device voltage over its rating, 700 MHz at full drive | <= 1 | 0.846 | 0.715 | 0.795 | 0.924 | 0.829 | met on the schematic |
+| stress_700: Worst device voltage over its rating, 700 MHz at full drive | <= 1 | 0.847 | 0.715 | 0.795 | 0.924 | 0.829 | met on the schematic |
 | stress_900: Worst device voltage over its rating, 900 MHz at full drive | <= 1 | 0.834 | 0.698 | 0.782 | 0.928 | 0.841 | met on the schematic |
-| stress_1200: Worst device voltage over its rating, 1200 MHz at full drive | <= 1 | 0.829 | 0.68 | 0.777 | 0.913 | 0.842 | met on the schematic |
-| stress_wake: Worst device voltage over its rating, through wake-up and power-down, every band | <= 1 | 0.845 / 0.833 / 0.827 | 0.715 / 0.697 / 0.677 | 0.793 / 0.781 / 0.776 | 0.932 / 0.936 / 0.943 | 0.844 / 0.837 / 0.825 | met on the schematic |
+| stress_1200: Worst device voltage over its rating, 1200 MHz at full drive | <= 1 | 0.829 | 0.68 | 0.777 | 0.912 | 0.843 | met on the schematic |
+| stress_wake: Worst device voltage over its rating, through wake-up and power-down, every band | <= 1 | 0.845 / 0.833 / 0.827 | 0.715 / 0.697 / 0.677 | 0.793 / 0.781 / 0.776 | 0.935 / 0.936 / 0.942 | 0.844 / 0.837 / 0.825 | met on the schematic |
 | stress_sleep: Worst device voltage over its rating, powered down with full drive applied, every band | <= 1 | 0.812 / 0.753 / 0.675 | 0.7 / 0.664 / 0.615 | 0.738 / 0.689 / 0.612 | 0.916 / 0.846 / 0.735 | 0.844 / 0.791 / 0.734 | met on the schematic |
-| wake_900: Wake-up time, enable edge to envelope within 1 dB of settled, 900 MHz | <= 1 us | 0.454 | 0.51 | 0.468 | 0.451 | 0.509 | met on the schematic |
-| sleep_current: Power-down supply current | <= 5 uA |  |  |  |  | 0.298 / 0.498 / 0.619 | met on the schematic |
+| wake_900: Wake-up time, enable edge to envelope within 1 dB of settled, 900 MHz | <= 1 us | 0.456 | 0.51 | 0.468 | 0.453 | 0.508 | met on the schematic |
+| sleep_current: Power-down supply current | <= 5 uA |  |  |  |  | 0.29 / 0.49 / 0.611 | met on the schematic |
 | supply_power: Supply power, 900 MHz, full drive | <= 360 mW | 301 |  |  |  |  | met on the schematic |
 | model_pout: Model output power against the transistors, 900 MHz | <= 1 dB | 0.0779 | 0.143 | 0.0762 | 0.111 | 0.107 | met on the schematic |
 | seq_failures: Failed checks in the sequencer's bench and proof | <= 0 | 0 |  |  |  |  | met |
@@ -152,25 +153,25 @@ leaves are simulated from their schematics.
 | kzero_high: Shift of the 2 f0 zero with k 10% high, 900 MHz | report % | 22.2 |  |  |  |  | measured on the schematic (stretch) |
 | kpole_low: Shift of the 3 f0 pole with k 10% low, 900 MHz | report % | -15.1 |  |  |  |  | measured on the schematic (stretch) |
 | kpole_high: Shift of the 3 f0 pole with k 10% high, 900 MHz | report % | 27.9 |  |  |  |  | measured on the schematic (stretch) |
-| wake_long_900: Wake-up against the level of a burst of over 10 us, 900 MHz | <= 1 us | 0.454 |  |  |  |  | met on the schematic |
-| vgb_offset_ff_hot: Gate mean against the bias replica at full drive, ff_hot | >= -10 and <= 10 mV |  |  |  |  | 0.194 / 0.144 / 0.169 | met on the schematic |
-| gate_step: Gate mean's largest per-cycle excursion in the 150 ns after drv_en rises | <= 50 mV | 257 / 412 / 272 | 443 / 230 / 187 | 306 / 577 / 198 | 405 / 411 / 582 | 267 / 380 / 210 | missed on the schematic |
+| wake_long_900: Wake-up against the level of a burst of over 10 us, 900 MHz | <= 1 us | 0.456 |  |  |  |  | met on the schematic |
+| vgb_offset_ff_hot: Gate mean against the bias replica at full drive, ff_hot | >= -10 and <= 10 mV |  |  |  |  | 0.195 / 0.219 / 0.172 | met on the schematic |
+| gate_step: Gate mean's largest per-cycle excursion in the 150 ns after drv_en rises | <= 50 mV | 131 / 171 / 396 | 184 / 349 / 514 | 71.8 / 91.7 / 251 | 396 / 375 / 384 | 109 / 120 / 361 | missed on the schematic |
 | seq_model_wake: Wake-up on the model's envelope with the sequencer, every band, random en and band timing | <= 1000 ns | 691 |  |  |  |  | met |
-| model_pout_bands: Model output power against the transistors, 700 and 1200 MHz | <= 1 dB | 0.0401 / 0.106 | 0.0905 / 0.268 | 0.0421 / 0.0995 | 0.0326 / 0.195 | 0.0651 / 0.153 | met on the schematic |
+| model_pout_bands: Model output power against the transistors, 700 and 1200 MHz | <= 1 dB | 0.0402 / 0.106 | 0.0905 / 0.268 | 0.0419 / 0.0996 | 0.0324 / 0.195 | 0.0656 / 0.153 | met on the schematic |
 | model_pout_vdd36: Model output power against the transistors at vdd 3.6 V, characterised at the corner's own supply, 900 MHz | <= 1 dB | 0.0385 | 0.566 | 0.11 |  |  | met on the schematic |
 | model_pout_vdd30: Model output power against the transistors at vdd 3.0 V, characterised at the corner's own supply, 900 MHz | <= 1 dB | 0.281 |  |  | 0.217 | 0.21 | met on the schematic |
 | soff_err: Secondary bank's off nodes against vsoff when drv_en rises (bands with a bit off) | <= 100 mV | 18.6 / 30.7 | 52.0 / 70.4 | 47.9 / 77.9 | 3.33 / 8.90 | 7.40 / 14.7 | met on the schematic |
-| wake_ss_cold_vdd36: Wake-up at ss_cold with vdd 3.6 V (the level shifters' hardest flip), 900 MHz | <= 1 us |  |  | 0.451 |  |  | met on the schematic |
+| wake_ss_cold_vdd36: Wake-up at ss_cold with vdd 3.6 V (the level shifters' hardest flip), 900 MHz | <= 1 us |  |  | 0.454 |  |  | met on the schematic |
 | stress_wake_ss_cold_vdd36: Stress over wake-up and power-down at ss_cold with vdd 3.6 V, every band | <= 1 |  |  | 0.968 / 0.959 / 0.961 |  |  | met on the schematic |
 | stress_sleep_late: Stress over power-up with vddd rising after vdd, en low, drive applied | <= 1 | 0.812 / 0.752 / 0.671 | 0.697 / 0.662 / 0.602 | 0.736 / 0.686 / 0.601 | 0.91 / 0.84 / 0.732 | 0.88 / 0.816 / 0.731 | met on the schematic |
-| idd_sleep_late: Power-down current after vddd rose after vdd (ff_hot) | <= 5 uA |  |  |  |  | 0.263 / 0.462 / 0.584 | met on the schematic |
-| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 29.3..31.2 (20) |  |  |  |  | met on the schematic |
-| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 33.7..35.9 (20) |  |  |  |  | met on the schematic |
+| idd_sleep_late: Power-down current after vddd rose after vdd (ff_hot) | <= 5 uA |  |  |  |  | 0.254 / 0.454 / 0.576 | met on the schematic |
+| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 29.2..31.0 (20) |  |  |  |  | met on the schematic |
+| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 33.6..35.7 (20) |  |  |  |  | met on the schematic |
 | bias_vgb_mismatch: Gate bias at no drive, 20 mismatch samples, tt | >= 0.95 and <= 1.16 V | 1.05..1.06 (20) |  |  |  |  | met on the schematic |
 | psat_900_mismatch: Saturated output power, 900 MHz, 3 mismatch samples, tt | >= 16 dBm | 18.7..18.7 (3) |  |  |  |  | met on the schematic |
-| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -41.5..-39.9 (3) |  |  |  |  | met on the schematic |
+| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -41.8..-40.9 (3) |  |  |  |  | met on the schematic |
 | pae_900_ss_hot: Power-added efficiency at saturation, 900 MHz, ss_hot (the swapped-bits fault's row) | >= 20 % |  | 20.0 |  |  |  | met on the schematic |
-| h2_900_tt: Second harmonic at the port, 900 MHz, tt (the long-channel replica fault's row) | <= -25 dBc | -40.3 |  |  |  |  | met on the schematic |
+| h2_900_tt: Second harmonic at the port, 900 MHz, tt (the long-channel replica fault's row) | <= -25 dBc | -40.4 |  |  |  |  | met on the schematic |
 | psat_tt_105c_3v0: Saturated output power, tt at 3.0 V and 105 C, every band | >= 16 dBm | 17.0 / 16.8 / 16.4 |  |  |  |  | met on the schematic |
 | pae_tt_105c_3v0: Power-added efficiency at saturation, tt at 3.0 V and 105 C, every band | >= 20 % | 21.4 / 20.7 / 19.2 |  |  |  |  | missed on the schematic |
 | h2_tt_105c_3v0: Second harmonic at the port, tt at 3.0 V and 105 C, every band | <= -25 dBc | -34.6 / -35.3 / -43.2 |  |  |  |  | met on the schematic |
@@ -178,42 +179,42 @@ leaves are simulated from their schematics.
 | stress_tt_105c_3v0: Worst device voltage over its rating, at full drive, tt at 3.0 V and 105 C, every band | <= 1 | 0.718 / 0.701 / 0.686 |  |  |  |  | met on the schematic |
 | psat_tt_m40c_3v6: Saturated output power, tt at 3.6 V and -40 C, every band | >= 16 dBm | 19.7 / 19.7 / 19.7 |  |  |  |  | met on the schematic |
 | pae_tt_m40c_3v6: Power-added efficiency at saturation, tt at 3.6 V and -40 C, every band | >= 20 % | 25.2 / 25.0 / 23.7 |  |  |  |  | met on the schematic |
-| h2_tt_m40c_3v6: Second harmonic at the port, tt at 3.6 V and -40 C, every band | <= -25 dBc | -36.1 / -34.9 / -28.6 |  |  |  |  | met on the schematic |
+| h2_tt_m40c_3v6: Second harmonic at the port, tt at 3.6 V and -40 C, every band | <= -25 dBc | -36.1 / -35.0 / -28.6 |  |  |  |  | met on the schematic |
 | h3_tt_m40c_3v6: Third harmonic at the port, tt at 3.6 V and -40 C, every band | <= -20 dBc | -20.0 / -20.3 / -21.0 |  |  |  |  | missed on the schematic |
-| stress_tt_m40c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and -40 C, every band | <= 1 | 0.945 / 0.942 / 0.944 |  |  |  |  | met on the schematic |
-| stress_ss_cold_vdd36: Worst device voltage over its rating, ss_cold at 3.6 V, every band, over the driver's start (the first 60 cycles) with drv_en at eight phases of the drive | <= 1 |  |  | 0.97..0.977 (8) / 0.962..0.967 (8) / 0.966..1.03 (8) |  |  | missed on the schematic |
-| stress_ss_cold_vdd36_settled: Worst device voltage over its rating, at full drive, ss_cold at 3.6 V, every band, over the whole settled run (drv_en at phase 0) | <= 1 |  |  | 0.976 / 0.963 / 0.966 |  |  | met on the schematic |
+| stress_tt_m40c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and -40 C, every band | <= 1 | 0.945 / 0.94 / 0.941 |  |  |  |  | met on the schematic |
+| stress_ss_cold_vdd36: Worst device voltage over its rating, ss_cold at 3.6 V, every band, over the driver's start (the first 60 cycles) with drv_en at eight phases of the drive | <= 1 |  |  | 0.97..0.974 (8) / 0.962..0.963 (8) / 0.967..0.967 (8) |  |  | met on the schematic |
+| stress_ss_cold_vdd36_settled: Worst device voltage over its rating, at full drive, ss_cold at 3.6 V, every band, over the whole settled run (drv_en at phase 0) | <= 1 |  |  | 0.97 / 0.963 / 0.967 |  |  | met on the schematic |
 | psat_ff_40c_3v0: Saturated output power, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | >= 16 dBm |  |  |  |  | 17.2 / 17.1 / 16.9 | met on the schematic |
 | pae_ff_40c_3v0: Power-added efficiency at saturation, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | >= 20 % |  |  |  |  | 22.7 / 22.3 / 21.2 | met on the schematic |
 | h2_ff_40c_3v0: Second harmonic at the port, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= -25 dBc |  |  |  |  | -37.0 / -35.1 / -38.7 | met on the schematic |
 | h3_ff_40c_3v0: Third harmonic at the port, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= -20 dBc |  |  |  |  | -22.4 / -22.6 / -22.4 | met on the schematic |
 | stress_ff_40c_3v0: Worst device voltage over its rating, at full drive, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= 1 |  |  |  |  | 0.67 / 0.705 / 0.697 | met on the schematic |
-| jfwd_pa: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), at full drive, every band | <= 0.4 V | 0.292 / 0.349 / 0.304 | 0.252 / 0.328 / 0.238 | 0.241 / 0.32 / 0.216 | 0.2 / 0.248 / 0.223 | 0.266 / 0.32 / 0.284 | met on the schematic |
-| jfwd_wake: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), through wake-up and power-down, every band | <= 0.4 V | 0.335 / 0.35 / 0.303 | 0.281 / 0.33 / 0.281 | 0.24 / 0.322 / 0.345 | 0.394 / 0.28 / 0.343 | 0.272 / 0.319 / 0.275 | met on the schematic |
+| jfwd_pa: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), at full drive, every band | <= 0.4 V | 0.293 / 0.349 / 0.304 | 0.251 / 0.328 / 0.238 | 0.242 / 0.32 / 0.216 | 0.2 / 0.248 / 0.224 | 0.267 / 0.32 / 0.284 | met on the schematic |
+| jfwd_wake: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), through wake-up and power-down, every band | <= 0.4 V | 0.335 / 0.35 / 0.303 | 0.253 / 0.33 / 0.24 | 0.348 / 0.373 / 0.235 | 0.394 / 0.342 / 0.266 | 0.271 / 0.319 / 0.275 | met on the schematic |
 | jfwd_sleep: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), powered down with full drive applied, every band | <= 0.4 V | 0.336 / 0.243 / 0.114 | 0.183 / 0.149 / 0.107 | 0.187 / 0.141 / 0.0944 | 0.394 / 0.244 / 0.117 | 0.18 / 0.135 / 0.114 | met on the schematic |
-| jfwd_pdn: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), power-down from full drive, every band | <= 0.4 V | 0.289 / 0.338 / 0.316 | 0.242 / 0.291 / 0.271 | 0.315 / 0.302 / 0.309 | 0.338 / 0.266 / 0.338 | 0.269 / 0.315 / 0.272 | met on the schematic |
-| jfwd_pdn_900: Largest junction forward bias at the power-down edge from full drive, 900 MHz (the keeper fault's row) | <= 0.4 V |  |  |  | 0.266 |  | met on the schematic |
+| jfwd_pdn: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), power-down from full drive, every band | <= 0.4 V | 0.29 / 0.338 / 0.278 | 0.28 / 0.291 / 0.24 | 0.236 / 0.349 / 0.235 | 0.344 / 0.342 / 0.266 | 0.269 / 0.315 / 0.272 | met on the schematic |
+| jfwd_pdn_900: Largest junction forward bias at the power-down edge from full drive, 900 MHz (the keeper fault's row) | <= 0.4 V |  |  |  | 0.342 |  | met on the schematic |
 | psat_tt_105c_3v0_1200: Saturated output power, tt at 3.0 V and 105 C, 1200 MHz (the extension resistor fault's row) | >= 16 dBm | 16.4 |  |  |  |  | met on the schematic |
 | psat_ff_10c_3v6: Saturated output power, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | >= 16 dBm |  |  |  | 18.8 / 18.7 / 18.5 |  | met on the schematic |
 | pae_ff_10c_3v6: Power-added efficiency at saturation, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | >= 20 % |  |  |  | 22.8 / 22.2 / 20.6 |  | met on the schematic |
 | h2_ff_10c_3v6: Second harmonic at the port, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= -25 dBc |  |  |  | -41.3 / -42.4 / -39.1 |  | met on the schematic |
 | h3_ff_10c_3v6: Third harmonic at the port, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= -20 dBc |  |  |  | -22.1 / -21.8 / -21.3 |  | met on the schematic |
-| stress_ff_10c_3v6: Worst device voltage over its rating, at full drive, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= 1 |  |  |  | 0.898 / 0.905 / 0.889 |  | met on the schematic |
+| stress_ff_10c_3v6: Worst device voltage over its rating, at full drive, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= 1 |  |  |  | 0.898 / 0.905 / 0.888 |  | met on the schematic |
 | psat_tt_20c_3v6: Saturated output power, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | >= 16 dBm | 19.5 / 19.5 / 19.4 |  |  |  |  | met on the schematic |
 | pae_tt_20c_3v6: Power-added efficiency at saturation, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | >= 20 % | 24.3 / 24.0 / 22.8 |  |  |  |  | met on the schematic |
 | h2_tt_20c_3v6: Second harmonic at the port, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= -25 dBc | -38.7 / -37.9 / -29.4 |  |  |  |  | met on the schematic |
 | h3_tt_20c_3v6: Third harmonic at the port, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= -20 dBc | -20.4 / -20.8 / -21.4 |  |  |  |  | met on the schematic |
-| stress_tt_20c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= 1 | 0.928 / 0.919 / 0.918 |  |  |  |  | met on the schematic |
-| stress_mismatch: Device stress at full drive into a VSWR 3:1 load, eight phases of the reflection | <= 1 |  |  |  | 0.769..1.00 (8) / 0.767..1.03 (8) | 0.766..0.91 (8) / 0.761..0.966 (8) | missed on the schematic |
-| jfwd_mismatch: Largest junction forward bias at full drive into a VSWR 3:1 load, eight phases of the reflection | <= 0.4 V |  |  |  | 0.209..0.279 (8) / 0.203..0.256 (8) | 0.23..0.361 (8) / 0.203..0.337 (8) | met on the schematic |
+| stress_tt_20c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= 1 | 0.929 / 0.919 / 0.919 |  |  |  |  | met on the schematic |
+| stress_mismatch: Device stress at full drive into a VSWR 3:1 load, eight phases of the reflection | <= 1 |  |  |  | 0.765..1.00 (8) / 0.759..1.03 (8) | 0.766..0.91 (8) / 0.761..0.967 (8) | missed on the schematic |
+| jfwd_mismatch: Largest junction forward bias at full drive into a VSWR 3:1 load, eight phases of the reflection | <= 0.4 V |  |  |  | 0.178..0.279 (8) / 0.156..0.256 (8) | 0.229..0.361 (8) / 0.204..0.337 (8) | met on the schematic |
 | pout_mismatch: Output power delivered into the VSWR 3:1 load, eight phases (printed beside the matched psat rows: the power lost to the mismatch) | >= 16 dBm |  |  |  | 15.5..19.8 (8) / 15.5..19.6 (8) | 15.0..19.2 (8) / 14.9..18.9 (8) | missed on the schematic (stretch) |
 
 Missed in that run, each on `signoff/pending` with its reason and attempts: PAE at 1200 MHz at ss_hot
-(18.70 %) and ff_hot (19.38 %) and at tt, 3.0 V, 105 C (19.18 %); the gate step (187-582 mV); H3 at tt,
-3.6 V, -40 C, 700 MHz (-19.96 dBc); the stress at ss_cold with vdd 3.6 V, 1200 MHz, with drv_en at one
-of its eight phases (1.032: trim_sec's largest step's off switch in the first cycles after drv_en); and
-step 6's stress into the mismatched load at ff_cold (1.0005-1.0301 at 4 of 32 points: the cascode's
-gate-drain, with no swing limiter yet).
+(18.70 %) and ff_hot (19.37 %) and at tt, 3.0 V, 105 C (19.18 %); the gate step (72-514 mV); H3 at tt,
+3.6 V, -40 C, 700 MHz (-19.96 dBc); and step 6's stress into the mismatched load at ff_cold
+(1.0003-1.0318 at 3 of 32 points: the cascode's gate-drain, with no swing limiter yet). The stress at
+ss_cold with vdd 3.6 V over the driver's start holds at every band and each of its eight phases
+(0.962-0.974) since the driver's soft start (design notes, "The driver's start at ss_cold and 3.6 V").
 
 ### The same rows on the schematic core
 

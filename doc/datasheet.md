@@ -9,7 +9,7 @@ L2 1.2 nH, k 0.79, winding Q 8; a lumped model outside the drawn core) with a sw
 bank on each winding puts the drain impedance's poles at f0 and 3 f0 and its zero near 2 f0 in every
 band.
 
-Figures from one run: the clean-clone CI run of commit b1a941b (.ci/run, 2026-12-25, empty HOME, 4298 s on 8 cores; signoff run signoff/mirrortank.toml and signoff/core.toml); this datasheet came after it, from the same run. Verdicts: `signoff run signoff/mirrortank.toml`: SIGNOFF OPEN; `signoff run signoff/core.toml`: SIGNOFF OPEN. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed under "What stays unmet".
+Figures from one run: the clean-clone CI run of commit b27ec5e (.ci/run, 2026-12-26, empty HOME, 4910 s on 8 cores; signoff run signoff/mirrortank.toml and signoff/core.toml); this datasheet came after it, from the same run. Verdicts: `signoff run signoff/mirrortank.toml`: SIGNOFF OPEN; `signoff run signoff/core.toml`: SIGNOFF OPEN. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed under "What stays unmet".
 
 ## Block diagram and pins
 
@@ -70,7 +70,8 @@ rfin -[in_match]--[driver]--Cc--+--[pa_cell]--drain--)||(------+  primary L1 1.9
   ramp set to 00 with en low stops that at once). With a ramp set, en falling in CASC powers down
   three or four clock edges later (62.5-125 ns), through the en synchroniser, not at once.
 - Wake-up: IDLE, LOAD (2 cycles), BIAS (6), CASC (4), ON, after a 2-3 cycle synchroniser: drv_en
-  about 440-470 ns after en; the output envelope then settles within the 1 us budget.
+  about 440-470 ns after en; the driver's last stage then comes on over several cycles (a soft start)
+  and the output envelope settles within the 1 us budget.
 - In power-down the sequencer's clock gate stops every flop once the banks show the band; the logic's
   power-down current comes from the flow's power report (below), not from the co-simulation, whose
   logic draws a modelled zero.
@@ -87,15 +88,15 @@ Each cell is one corner; rows with several bands give 700 / 900 / 1200 MHz; rows
 | pae_700: Power-added efficiency at saturation, 700 MHz | >= 20 % | 24.1 | 20.6 | 24.8 | 25.2 | 21.5 | met on the schematic |
 | pae_900: Power-added efficiency at saturation, 900 MHz | >= 20 % | 23.7 | 20.0 | 24.6 | 24.7 | 20.8 | met on the schematic |
 | pae_1200: Power-added efficiency at saturation, 1200 MHz | >= 20 % | 22.5 | 18.7 | 23.8 | 22.9 | 19.4 | missed on the schematic |
-| h2_700: Second harmonic at the port, 700 MHz | <= -25 dBc | -39.4 | -32.1 | -38.2 | -36.2 | -41.0 | met on the schematic |
-| h2_900: Second harmonic at the port, 900 MHz | <= -25 dBc | -40.3 | -32.1 | -37.3 | -34.0 | -43.8 | met on the schematic |
-| h2_1200: Second harmonic at the port, 1200 MHz | <= -25 dBc | -30.1 | -37.6 | -29.0 | -36.8 | -35.2 | met on the schematic |
+| h2_700: Second harmonic at the port, 700 MHz | <= -25 dBc | -39.4 | -32.1 | -38.3 | -36.2 | -41.0 | met on the schematic |
+| h2_900: Second harmonic at the port, 900 MHz | <= -25 dBc | -40.4 | -32.1 | -37.3 | -34.0 | -43.8 | met on the schematic |
+| h2_1200: Second harmonic at the port, 1200 MHz | <= -25 dBc | -30.1 | -37.6 | -29.0 | -36.7 | -35.2 | met on the schematic |
 | h3_700: Third harmonic at the port, 700 MHz | <= -20 dBc | -20.6 | -24.3 | -20.4 | -21.8 | -22.5 | met on the schematic |
 | h3_900: Third harmonic at the port, 900 MHz | <= -20 dBc | -21.3 | -24.7 | -21.4 | -22.0 | -22.3 | met on the schematic |
 | h3_1200: Third harmonic at the port, 1200 MHz | <= -20 dBc | -22.0 | -24.5 | -22.5 | -22.3 | -21.8 | met on the schematic |
-| k_700: Least Rollet K, 300 kHz to 6 GHz, 700 MHz band | >= 1 | 1.14e+07 | 1.14e+07 | 1.35e+07 | 2.45e+08 | 9.94e+06 | met on the schematic |
-| k_900: Least Rollet K, 300 kHz to 6 GHz, 900 MHz band | >= 1 | 7.26e+06 | 7.97e+06 | 8.62e+06 | 1.32e+08 | 6.42e+06 | met on the schematic |
-| k_1200: Least Rollet K, 300 kHz to 6 GHz, 1200 MHz band | >= 1 | 4.05e+06 | 4.41e+06 | 4.65e+06 | 6.1e+07 | 3.73e+06 | met on the schematic |
+| k_700: Least Rollet K, 300 kHz to 6 GHz, 700 MHz band | >= 1 | 1.14e+07 | 1.14e+07 | 1.35e+07 | 2.44e+08 | 9.92e+06 | met on the schematic |
+| k_900: Least Rollet K, 300 kHz to 6 GHz, 900 MHz band | >= 1 | 7.24e+06 | 7.96e+06 | 8.6e+06 | 1.32e+08 | 6.41e+06 | met on the schematic |
+| k_1200: Least Rollet K, 300 kHz to 6 GHz, 1200 MHz band | >= 1 | 4.04e+06 | 4.41e+06 | 4.64e+06 | 6.08e+07 | 3.72e+06 | met on the schematic |
 | b1_700: Least stability measure B1, 300 kHz to 6 GHz, 700 MHz band | >= 0 | 0.0087 | 0.0128 | 0.00821 | 0.00613 | 0.00924 | met on the schematic |
 | b1_900: Least stability measure B1, 300 kHz to 6 GHz, 900 MHz band | >= 0 | 0.0128 | 0.0169 | 0.0119 | 0.0102 | 0.0139 | met on the schematic |
 | b1_1200: Least stability measure B1, 300 kHz to 6 GHz, 1200 MHz band | >= 0 | 0.0188 | 0.0154 | 0.0164 | 0.0202 | 0.0215 | met on the schematic |
@@ -105,13 +106,13 @@ Each cell is one corner; rows with several bands give 700 / 900 / 1200 MHz; rows
 | open3_700: Drain impedance at 3 f0 over that at 2 f0, 700 MHz | >= 3 | 4.44 | 3.93 | 4.48 | 5.00 | 4.38 | met on the schematic |
 | open3_900: Drain impedance at 3 f0 over that at 2 f0, 900 MHz | >= 3 | 4.07 | 3.75 | 4.09 | 4.47 | 4.02 | met on the schematic |
 | open3_1200: Drain impedance at 3 f0 over that at 2 f0, 1200 MHz | >= 3 | 3.99 | 3.91 | 3.97 | 4.00 | 3.96 | met on the schematic |
-| stress_700: Worst device voltage over its rating, 700 MHz at full drive | <= 1 | 0.846 | 0.715 | 0.795 | 0.924 | 0.829 | met on the schematic |
+| stress_700: Worst device voltage over its rating, 700 MHz at full drive | <= 1 | 0.847 | 0.715 | 0.795 | 0.924 | 0.829 | met on the schematic |
 | stress_900: Worst device voltage over its rating, 900 MHz at full drive | <= 1 | 0.834 | 0.698 | 0.782 | 0.928 | 0.841 | met on the schematic |
-| stress_1200: Worst device voltage over its rating, 1200 MHz at full drive | <= 1 | 0.829 | 0.68 | 0.777 | 0.913 | 0.842 | met on the schematic |
-| stress_wake: Worst device voltage over its rating, through wake-up and power-down, every band | <= 1 | 0.845 / 0.833 / 0.827 | 0.715 / 0.697 / 0.677 | 0.793 / 0.781 / 0.776 | 0.932 / 0.936 / 0.943 | 0.844 / 0.837 / 0.825 | met on the schematic |
+| stress_1200: Worst device voltage over its rating, 1200 MHz at full drive | <= 1 | 0.829 | 0.68 | 0.777 | 0.912 | 0.843 | met on the schematic |
+| stress_wake: Worst device voltage over its rating, through wake-up and power-down, every band | <= 1 | 0.845 / 0.833 / 0.827 | 0.715 / 0.697 / 0.677 | 0.793 / 0.781 / 0.776 | 0.935 / 0.936 / 0.942 | 0.844 / 0.837 / 0.825 | met on the schematic |
 | stress_sleep: Worst device voltage over its rating, powered down with full drive applied, every band | <= 1 | 0.812 / 0.753 / 0.675 | 0.7 / 0.664 / 0.615 | 0.738 / 0.689 / 0.612 | 0.916 / 0.846 / 0.735 | 0.844 / 0.791 / 0.734 | met on the schematic |
-| wake_900: Wake-up time, enable edge to envelope within 1 dB of settled, 900 MHz | <= 1 us | 0.454 | 0.51 | 0.468 | 0.451 | 0.509 | met on the schematic |
-| sleep_current: Power-down supply current | <= 5 uA |  |  |  |  | 0.298 / 0.498 / 0.619 | met on the schematic |
+| wake_900: Wake-up time, enable edge to envelope within 1 dB of settled, 900 MHz | <= 1 us | 0.456 | 0.51 | 0.468 | 0.453 | 0.508 | met on the schematic |
+| sleep_current: Power-down supply current | <= 5 uA |  |  |  |  | 0.29 / 0.49 / 0.611 | met on the schematic |
 | supply_power: Supply power, 900 MHz, full drive | <= 360 mW | 301 |  |  |  |  | met on the schematic |
 | model_pout: Model output power against the transistors, 900 MHz | <= 1 dB | 0.0779 | 0.143 | 0.0762 | 0.111 | 0.107 | met on the schematic |
 | seq_failures: Failed checks in the sequencer's bench and proof | <= 0 | 0 |  |  |  |  | met |
@@ -127,25 +128,25 @@ Each cell is one corner; rows with several bands give 700 / 900 / 1200 MHz; rows
 | kzero_high: Shift of the 2 f0 zero with k 10% high, 900 MHz | report % | 22.2 |  |  |  |  | measured on the schematic (stretch) |
 | kpole_low: Shift of the 3 f0 pole with k 10% low, 900 MHz | report % | -15.1 |  |  |  |  | measured on the schematic (stretch) |
 | kpole_high: Shift of the 3 f0 pole with k 10% high, 900 MHz | report % | 27.9 |  |  |  |  | measured on the schematic (stretch) |
-| wake_long_900: Wake-up against the level of a burst of over 10 us, 900 MHz | <= 1 us | 0.454 |  |  |  |  | met on the schematic |
-| vgb_offset_ff_hot: Gate mean against the bias replica at full drive, ff_hot | >= -10 and <= 10 mV |  |  |  |  | 0.194 / 0.144 / 0.169 | met on the schematic |
-| gate_step: Gate mean's largest per-cycle excursion in the 150 ns after drv_en rises | <= 50 mV | 257 / 412 / 272 | 443 / 230 / 187 | 306 / 577 / 198 | 405 / 411 / 582 | 267 / 380 / 210 | missed on the schematic |
+| wake_long_900: Wake-up against the level of a burst of over 10 us, 900 MHz | <= 1 us | 0.456 |  |  |  |  | met on the schematic |
+| vgb_offset_ff_hot: Gate mean against the bias replica at full drive, ff_hot | >= -10 and <= 10 mV |  |  |  |  | 0.195 / 0.219 / 0.172 | met on the schematic |
+| gate_step: Gate mean's largest per-cycle excursion in the 150 ns after drv_en rises | <= 50 mV | 131 / 171 / 396 | 184 / 349 / 514 | 71.8 / 91.7 / 251 | 396 / 375 / 384 | 109 / 120 / 361 | missed on the schematic |
 | seq_model_wake: Wake-up on the model's envelope with the sequencer, every band, random en and band timing | <= 1000 ns | 691 |  |  |  |  | met |
-| model_pout_bands: Model output power against the transistors, 700 and 1200 MHz | <= 1 dB | 0.0401 / 0.106 | 0.0905 / 0.268 | 0.0421 / 0.0995 | 0.0326 / 0.195 | 0.0651 / 0.153 | met on the schematic |
+| model_pout_bands: Model output power against the transistors, 700 and 1200 MHz | <= 1 dB | 0.0402 / 0.106 | 0.0905 / 0.268 | 0.0419 / 0.0996 | 0.0324 / 0.195 | 0.0656 / 0.153 | met on the schematic |
 | model_pout_vdd36: Model output power against the transistors at vdd 3.6 V, characterised at the corner's own supply, 900 MHz | <= 1 dB | 0.0385 | 0.566 | 0.11 |  |  | met on the schematic |
 | model_pout_vdd30: Model output power against the transistors at vdd 3.0 V, characterised at the corner's own supply, 900 MHz | <= 1 dB | 0.281 |  |  | 0.217 | 0.21 | met on the schematic |
 | soff_err: Secondary bank's off nodes against vsoff when drv_en rises (bands with a bit off) | <= 100 mV | 18.6 / 30.7 | 52.0 / 70.4 | 47.9 / 77.9 | 3.33 / 8.90 | 7.40 / 14.7 | met on the schematic |
-| wake_ss_cold_vdd36: Wake-up at ss_cold with vdd 3.6 V (the level shifters' hardest flip), 900 MHz | <= 1 us |  |  | 0.451 |  |  | met on the schematic |
+| wake_ss_cold_vdd36: Wake-up at ss_cold with vdd 3.6 V (the level shifters' hardest flip), 900 MHz | <= 1 us |  |  | 0.454 |  |  | met on the schematic |
 | stress_wake_ss_cold_vdd36: Stress over wake-up and power-down at ss_cold with vdd 3.6 V, every band | <= 1 |  |  | 0.968 / 0.959 / 0.961 |  |  | met on the schematic |
 | stress_sleep_late: Stress over power-up with vddd rising after vdd, en low, drive applied | <= 1 | 0.812 / 0.752 / 0.671 | 0.697 / 0.662 / 0.602 | 0.736 / 0.686 / 0.601 | 0.91 / 0.84 / 0.732 | 0.88 / 0.816 / 0.731 | met on the schematic |
-| idd_sleep_late: Power-down current after vddd rose after vdd (ff_hot) | <= 5 uA |  |  |  |  | 0.263 / 0.462 / 0.584 | met on the schematic |
-| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 29.3..31.2 (20) |  |  |  |  | met on the schematic |
-| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 33.7..35.9 (20) |  |  |  |  | met on the schematic |
+| idd_sleep_late: Power-down current after vddd rose after vdd (ff_hot) | <= 5 uA |  |  |  |  | 0.254 / 0.454 / 0.576 | met on the schematic |
+| bias_icell_mismatch: Cell and bias current at no drive, 20 mismatch samples, tt | >= 22.9 and <= 42.5 mA | 29.2..31.0 (20) |  |  |  |  | met on the schematic |
+| bias_idq_mismatch: Supply current at no drive, 20 mismatch samples, tt | <= 57.4 mA | 33.6..35.7 (20) |  |  |  |  | met on the schematic |
 | bias_vgb_mismatch: Gate bias at no drive, 20 mismatch samples, tt | >= 0.95 and <= 1.16 V | 1.05..1.06 (20) |  |  |  |  | met on the schematic |
 | psat_900_mismatch: Saturated output power, 900 MHz, 3 mismatch samples, tt | >= 16 dBm | 18.7..18.7 (3) |  |  |  |  | met on the schematic |
-| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -41.5..-39.9 (3) |  |  |  |  | met on the schematic |
+| h2_900_mismatch: Second harmonic at the port, 900 MHz, 3 mismatch samples, tt | <= -25 dBc | -41.8..-40.9 (3) |  |  |  |  | met on the schematic |
 | pae_900_ss_hot: Power-added efficiency at saturation, 900 MHz, ss_hot (the swapped-bits fault's row) | >= 20 % |  | 20.0 |  |  |  | met on the schematic |
-| h2_900_tt: Second harmonic at the port, 900 MHz, tt (the long-channel replica fault's row) | <= -25 dBc | -40.3 |  |  |  |  | met on the schematic |
+| h2_900_tt: Second harmonic at the port, 900 MHz, tt (the long-channel replica fault's row) | <= -25 dBc | -40.4 |  |  |  |  | met on the schematic |
 | psat_tt_105c_3v0: Saturated output power, tt at 3.0 V and 105 C, every band | >= 16 dBm | 17.0 / 16.8 / 16.4 |  |  |  |  | met on the schematic |
 | pae_tt_105c_3v0: Power-added efficiency at saturation, tt at 3.0 V and 105 C, every band | >= 20 % | 21.4 / 20.7 / 19.2 |  |  |  |  | missed on the schematic |
 | h2_tt_105c_3v0: Second harmonic at the port, tt at 3.0 V and 105 C, every band | <= -25 dBc | -34.6 / -35.3 / -43.2 |  |  |  |  | met on the schematic |
@@ -153,34 +154,34 @@ Each cell is one corner; rows with several bands give 700 / 900 / 1200 MHz; rows
 | stress_tt_105c_3v0: Worst device voltage over its rating, at full drive, tt at 3.0 V and 105 C, every band | <= 1 | 0.718 / 0.701 / 0.686 |  |  |  |  | met on the schematic |
 | psat_tt_m40c_3v6: Saturated output power, tt at 3.6 V and -40 C, every band | >= 16 dBm | 19.7 / 19.7 / 19.7 |  |  |  |  | met on the schematic |
 | pae_tt_m40c_3v6: Power-added efficiency at saturation, tt at 3.6 V and -40 C, every band | >= 20 % | 25.2 / 25.0 / 23.7 |  |  |  |  | met on the schematic |
-| h2_tt_m40c_3v6: Second harmonic at the port, tt at 3.6 V and -40 C, every band | <= -25 dBc | -36.1 / -34.9 / -28.6 |  |  |  |  | met on the schematic |
+| h2_tt_m40c_3v6: Second harmonic at the port, tt at 3.6 V and -40 C, every band | <= -25 dBc | -36.1 / -35.0 / -28.6 |  |  |  |  | met on the schematic |
 | h3_tt_m40c_3v6: Third harmonic at the port, tt at 3.6 V and -40 C, every band | <= -20 dBc | -20.0 / -20.3 / -21.0 |  |  |  |  | missed on the schematic |
-| stress_tt_m40c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and -40 C, every band | <= 1 | 0.945 / 0.942 / 0.944 |  |  |  |  | met on the schematic |
-| stress_ss_cold_vdd36: Worst device voltage over its rating, ss_cold at 3.6 V, every band, over the driver's start (the first 60 cycles) with drv_en at eight phases of the drive | <= 1 |  |  | 0.97..0.977 (8) / 0.962..0.967 (8) / 0.966..1.03 (8) |  |  | missed on the schematic |
-| stress_ss_cold_vdd36_settled: Worst device voltage over its rating, at full drive, ss_cold at 3.6 V, every band, over the whole settled run (drv_en at phase 0) | <= 1 |  |  | 0.976 / 0.963 / 0.966 |  |  | met on the schematic |
+| stress_tt_m40c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and -40 C, every band | <= 1 | 0.945 / 0.94 / 0.941 |  |  |  |  | met on the schematic |
+| stress_ss_cold_vdd36: Worst device voltage over its rating, ss_cold at 3.6 V, every band, over the driver's start (the first 60 cycles) with drv_en at eight phases of the drive | <= 1 |  |  | 0.97..0.974 (8) / 0.962..0.963 (8) / 0.967..0.967 (8) |  |  | met on the schematic |
+| stress_ss_cold_vdd36_settled: Worst device voltage over its rating, at full drive, ss_cold at 3.6 V, every band, over the whole settled run (drv_en at phase 0) | <= 1 |  |  | 0.97 / 0.963 / 0.967 |  |  | met on the schematic |
 | psat_ff_40c_3v0: Saturated output power, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | >= 16 dBm |  |  |  |  | 17.2 / 17.1 / 16.9 | met on the schematic |
 | pae_ff_40c_3v0: Power-added efficiency at saturation, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | >= 20 % |  |  |  |  | 22.7 / 22.3 / 21.2 | met on the schematic |
 | h2_ff_40c_3v0: Second harmonic at the port, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= -25 dBc |  |  |  |  | -37.0 / -35.1 / -38.7 | met on the schematic |
 | h3_ff_40c_3v0: Third harmonic at the port, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= -20 dBc |  |  |  |  | -22.4 / -22.6 / -22.4 | met on the schematic |
 | stress_ff_40c_3v0: Worst device voltage over its rating, at full drive, ff at 3.0 V and 40 C (ff_hot's models, MIM low), every band | <= 1 |  |  |  |  | 0.67 / 0.705 / 0.697 | met on the schematic |
-| jfwd_pa: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), at full drive, every band | <= 0.4 V | 0.292 / 0.349 / 0.304 | 0.252 / 0.328 / 0.238 | 0.241 / 0.32 / 0.216 | 0.2 / 0.248 / 0.223 | 0.266 / 0.32 / 0.284 | met on the schematic |
-| jfwd_wake: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), through wake-up and power-down, every band | <= 0.4 V | 0.335 / 0.35 / 0.303 | 0.281 / 0.33 / 0.281 | 0.24 / 0.322 / 0.345 | 0.394 / 0.28 / 0.343 | 0.272 / 0.319 / 0.275 | met on the schematic |
+| jfwd_pa: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), at full drive, every band | <= 0.4 V | 0.293 / 0.349 / 0.304 | 0.251 / 0.328 / 0.238 | 0.242 / 0.32 / 0.216 | 0.2 / 0.248 / 0.224 | 0.267 / 0.32 / 0.284 | met on the schematic |
+| jfwd_wake: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), through wake-up and power-down, every band | <= 0.4 V | 0.335 / 0.35 / 0.303 | 0.253 / 0.33 / 0.24 | 0.348 / 0.373 / 0.235 | 0.394 / 0.342 / 0.266 | 0.271 / 0.319 / 0.275 | met on the schematic |
 | jfwd_sleep: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), powered down with full drive applied, every band | <= 0.4 V | 0.336 / 0.243 / 0.114 | 0.183 / 0.149 / 0.107 | 0.187 / 0.141 / 0.0944 | 0.394 / 0.244 / 0.117 | 0.18 / 0.135 / 0.114 | met on the schematic |
-| jfwd_pdn: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), power-down from full drive, every band | <= 0.4 V | 0.289 / 0.338 / 0.316 | 0.242 / 0.291 / 0.271 | 0.315 / 0.302 / 0.309 | 0.338 / 0.266 / 0.338 | 0.269 / 0.315 / 0.272 | met on the schematic |
-| jfwd_pdn_900: Largest junction forward bias at the power-down edge from full drive, 900 MHz (the keeper fault's row) | <= 0.4 V |  |  |  | 0.266 |  | met on the schematic |
+| jfwd_pdn: Largest junction forward bias (MOS source or drain against its body, n-well against the substrate), power-down from full drive, every band | <= 0.4 V | 0.29 / 0.338 / 0.278 | 0.28 / 0.291 / 0.24 | 0.236 / 0.349 / 0.235 | 0.344 / 0.342 / 0.266 | 0.269 / 0.315 / 0.272 | met on the schematic |
+| jfwd_pdn_900: Largest junction forward bias at the power-down edge from full drive, 900 MHz (the keeper fault's row) | <= 0.4 V |  |  |  | 0.342 |  | met on the schematic |
 | psat_tt_105c_3v0_1200: Saturated output power, tt at 3.0 V and 105 C, 1200 MHz (the extension resistor fault's row) | >= 16 dBm | 16.4 |  |  |  |  | met on the schematic |
 | psat_ff_10c_3v6: Saturated output power, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | >= 16 dBm |  |  |  | 18.8 / 18.7 / 18.5 |  | met on the schematic |
 | pae_ff_10c_3v6: Power-added efficiency at saturation, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | >= 20 % |  |  |  | 22.8 / 22.2 / 20.6 |  | met on the schematic |
 | h2_ff_10c_3v6: Second harmonic at the port, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= -25 dBc |  |  |  | -41.3 / -42.4 / -39.1 |  | met on the schematic |
 | h3_ff_10c_3v6: Third harmonic at the port, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= -20 dBc |  |  |  | -22.1 / -21.8 / -21.3 |  | met on the schematic |
-| stress_ff_10c_3v6: Worst device voltage over its rating, at full drive, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= 1 |  |  |  | 0.898 / 0.905 / 0.889 |  | met on the schematic |
+| stress_ff_10c_3v6: Worst device voltage over its rating, at full drive, ff at 3.6 V and 10 C (ff_cold's models, MIM low), where the cold-fast flag of steps 1-3 tripped, every band | <= 1 |  |  |  | 0.898 / 0.905 / 0.888 |  | met on the schematic |
 | psat_tt_20c_3v6: Saturated output power, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | >= 16 dBm | 19.5 / 19.5 / 19.4 |  |  |  |  | met on the schematic |
 | pae_tt_20c_3v6: Power-added efficiency at saturation, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | >= 20 % | 24.3 / 24.0 / 22.8 |  |  |  |  | met on the schematic |
 | h2_tt_20c_3v6: Second harmonic at the port, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= -25 dBc | -38.7 / -37.9 / -29.4 |  |  |  |  | met on the schematic |
 | h3_tt_20c_3v6: Third harmonic at the port, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= -20 dBc | -20.4 / -20.8 / -21.4 |  |  |  |  | met on the schematic |
-| stress_tt_20c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= 1 | 0.928 / 0.919 / 0.918 |  |  |  |  | met on the schematic |
-| stress_mismatch: Device stress at full drive into a VSWR 3:1 load, eight phases of the reflection | <= 1 |  |  |  | 0.769..1.00 (8) / 0.767..1.03 (8) | 0.766..0.91 (8) / 0.761..0.966 (8) | missed on the schematic |
-| jfwd_mismatch: Largest junction forward bias at full drive into a VSWR 3:1 load, eight phases of the reflection | <= 0.4 V |  |  |  | 0.209..0.279 (8) / 0.203..0.256 (8) | 0.23..0.361 (8) / 0.203..0.337 (8) | met on the schematic |
+| stress_tt_20c_3v6: Worst device voltage over its rating, at full drive, tt at 3.6 V and 20 C, where the hot-fast flag of steps 1-3 tripped, every band | <= 1 | 0.929 / 0.919 / 0.919 |  |  |  |  | met on the schematic |
+| stress_mismatch: Device stress at full drive into a VSWR 3:1 load, eight phases of the reflection | <= 1 |  |  |  | 0.765..1.00 (8) / 0.759..1.03 (8) | 0.766..0.91 (8) / 0.761..0.967 (8) | missed on the schematic |
+| jfwd_mismatch: Largest junction forward bias at full drive into a VSWR 3:1 load, eight phases of the reflection | <= 0.4 V |  |  |  | 0.178..0.279 (8) / 0.156..0.256 (8) | 0.229..0.361 (8) / 0.204..0.337 (8) | met on the schematic |
 | pout_mismatch: Output power delivered into the VSWR 3:1 load, eight phases (printed beside the matched psat rows: the power lost to the mismatch) | >= 16 dBm |  |  |  | 15.5..19.8 (8) / 15.5..19.6 (8) | 15.0..19.2 (8) / 14.9..18.9 (8) | missed on the schematic (stretch) |
 
 ## The schematic core
@@ -199,10 +200,10 @@ driven by ideal gate sources. At tt 700 MHz it comes out 4.1 dB below the transi
 points it lies within 1.6 dB (the table below; design notes, "The model's envelope, its H2, and the
 three bands"). No row reads the model's H2.
 
-- model_pout: the model's output power against the transistors, 900 MHz (dB): tt band=900: 0.0779, ss_hot band=900: 0.1431, ss_cold band=900: 0.07617, ff_cold band=900: 0.1107, ff_hot band=900: 0.107
-- model_pout_bands: likewise, 700 and 1200 MHz (dB): tt band=700: 0.04015, tt band=1200: 0.1059, ss_hot band=700: 0.09049, ss_hot band=1200: 0.2679, ss_cold band=700: 0.04208, ss_cold band=1200: 0.09953, ff_cold band=700: 0.03258, ff_cold band=1200: 0.1948, ff_hot band=700: 0.06512, ff_hot band=1200: 0.1529
-- model_pout_vdd36: likewise at vdd 3.6 V, characterised at the corner's own supply, 900 MHz (dB): tt band=900 vdd=3.6: 0.03854, ss_hot band=900 vdd=3.6: 0.5657, ss_cold band=900 vdd=3.6: 0.1104
-- model_pout_vdd30: likewise at vdd 3.0 V (dB): tt band=900 vdd=3.0: 0.2806, ff_cold band=900 vdd=3.0: 0.217, ff_hot band=900 vdd=3.0: 0.2099
+- model_pout: the model's output power against the transistors, 900 MHz (dB): tt band=900: 0.07788, ss_hot band=900: 0.143, ss_cold band=900: 0.07618, ff_cold band=900: 0.1105, ff_hot band=900: 0.1067
+- model_pout_bands: likewise, 700 and 1200 MHz (dB): tt band=700: 0.04017, tt band=1200: 0.1058, ss_hot band=700: 0.09049, ss_hot band=1200: 0.2679, ss_cold band=700: 0.04194, ss_cold band=1200: 0.09962, ff_cold band=700: 0.03238, ff_cold band=1200: 0.1947, ff_hot band=700: 0.06559, ff_hot band=1200: 0.1525
+- model_pout_vdd36: likewise at vdd 3.6 V, characterised at the corner's own supply, 900 MHz (dB): tt band=900 vdd=3.6: 0.03845, ss_hot band=900 vdd=3.6: 0.5659, ss_cold band=900 vdd=3.6: 0.1105
+- model_pout_vdd30: likewise at vdd 3.0 V (dB): tt band=900 vdd=3.0: 0.2806, ff_cold band=900 vdd=3.0: 0.2168, ff_hot band=900 vdd=3.0: 0.21
 - seq_failures: failed checks of the sequencer's bench and proof: tt: 0
 - seq_band_hold: band changes reaching the banks while active: tt: 0
 - seq_model_wake: the longest wake-up on the model's envelope in the sequencer's bench, every band, the tt parameter sets (ns): tt: 691.3
@@ -216,30 +217,30 @@ The model against the transistors, each corner and band of the same run (the mod
 | corner | MHz | Pout (dBm) | H2 (dBc) | H3 (dBc) | supply (mW) | model wake-up (ns) |
 |---|---|---|---|---|---|---|
 | tt | 700 | 18.78 / 18.74 | -42.9 / -39.4 | -20.4 / -20.6 | 297 / 300 | 676 |
-| tt | 900 | 18.76 / 18.68 | -38.9 / -40.3 | -20.8 / -21.3 | 301 / 301 | 666 |
-| tt | 1200 | 18.66 / 18.56 | -29.1 / -30.1 | -21.5 / -22.0 | 309 / 307 | 642 |
+| tt | 900 | 18.76 / 18.68 | -38.9 / -40.4 | -20.8 / -21.3 | 301 / 301 | 665 |
+| tt | 1200 | 18.66 / 18.56 | -29.2 / -30.1 | -21.5 / -22.0 | 309 / 307 | 642 |
 | ss_hot | 700 | 16.90 / 16.81 | -32.2 / -32.1 | -23.9 / -24.3 | 220 / 220 | 608 |
 | ss_hot | 900 | 16.73 / 16.59 | -32.6 / -32.1 | -24.2 / -24.7 | 217 / 215 | 600 |
-| ss_hot | 1200 | 16.36 / 16.09 | -38.8 / -37.6 | -24.2 / -24.5 | 210 / 204 | 578 |
-| ss_cold | 700 | 18.24 / 18.20 | -40.1 / -38.2 | -20.2 / -20.4 | 254 / 256 | 606 |
+| ss_hot | 1200 | 16.36 / 16.09 | -38.8 / -37.6 | -24.2 / -24.5 | 210 / 204 | 582 |
+| ss_cold | 700 | 18.24 / 18.20 | -40.1 / -38.3 | -20.2 / -20.4 | 254 / 256 | 606 |
 | ss_cold | 900 | 18.23 / 18.15 | -35.3 / -37.3 | -20.9 / -21.4 | 256 / 255 | 600 |
-| ss_cold | 1200 | 18.14 / 18.04 | -27.9 / -29.0 | -22.1 / -22.5 | 261 / 258 | 586 |
-| ff_cold | 700 | 19.23 / 19.20 | -33.7 / -36.2 | -21.8 / -21.8 | 317 / 321 | 448 |
-| ff_cold | 900 | 19.26 / 19.15 | -33.6 / -34.0 | -21.6 / -22.0 | 324 / 323 | 503 |
-| ff_cold | 1200 | 19.13 / 18.94 | -38.5 / -36.8 | -21.6 / -22.3 | 337 / 332 | 564 |
+| ss_cold | 1200 | 18.14 / 18.04 | -27.9 / -29.0 | -22.1 / -22.5 | 260 / 257 | 587 |
+| ff_cold | 700 | 19.23 / 19.20 | -33.7 / -36.2 | -21.8 / -21.8 | 317 / 321 | 452 |
+| ff_cold | 900 | 19.26 / 19.15 | -33.6 / -34.0 | -21.6 / -22.0 | 324 / 323 | 495 |
+| ff_cold | 1200 | 19.13 / 18.94 | -38.5 / -36.7 | -21.6 / -22.3 | 337 / 332 | 452 |
 | ff_hot | 700 | 18.64 / 18.57 | -39.8 / -41.0 | -22.2 / -22.5 | 322 / 323 | 605 |
-| ff_hot | 900 | 18.60 / 18.49 | -44.5 / -43.8 | -21.8 / -22.3 | 328 / 327 | 601 |
-| ff_hot | 1200 | 18.44 / 18.29 | -35.5 / -35.2 | -21.3 / -21.8 | 338 / 335 | 589 |
+| ff_hot | 900 | 18.60 / 18.49 | -44.5 / -43.8 | -21.8 / -22.3 | 328 / 327 | 600 |
+| ff_hot | 1200 | 18.44 / 18.29 | -35.5 / -35.2 | -21.3 / -21.8 | 338 / 335 | 588 |
 
 ## The drawn core
 
 Drawn in Magic Tcl from the kit's generators (layout/core.tcl); DRC, LVS and extraction of capacitance by `signoff run signoff/core.toml`:
 
-- bank_pri: 30,591 um2
 - pa_cell: 35,544 um2
 - bank_sec: 57,404 um2
-- trim_pri: 19,925 um2
+- bank_pri: 30,591 um2
 - trim_sec: 42,063 um2
+- trim_pri: 19,925 um2
 
 ![The drawn core: pa_cell, bank_pri, bank_sec](img/core.png)
 
@@ -258,11 +259,10 @@ The curves are drawn by `make plots` (tools/plots.py) from the records of the ru
 From signoff/pending (rows measured and not met, and parts not built):
 
 - mirrortank:spec:pae_1200: 18.70 % at ss_hot and 19.38 % at ff_hot (18.77 / 19.43 in the CI run of 5833544, before vsoff fell from 0.7 to 0.62 vdd; 18.78 / 19.43 in that of 7261bde) (20 at least), 2 outside: the trimmed network centred at every MIM; before the trim ss_hot read 17.7 % and ff_hot, whose cap-low network then sat high, 21.9 %; attempts: the trim itself (design notes, "The MIM trim"), trim_sec's off-node resistors four times longer (+0.12 points, not kept), and step 4's three (design notes, "PAE at ss_hot with candidate D")
-- mirrortank:spec:gate_step: 187-582 mV (50 at most; 700 / 900 / 1200 MHz in the clean-clone CI run of b1a941b: tt 257 / 412 / 272, ss_hot 443 / 230 / 187, ss_cold 306 / 577 / 198, ff_cold 405 / 411 / 582, ff_hot 267 / 380 / 210 mV; the same range in the CI run of 094e4b6), 15 outside, every corner and band: the first cycle in which the driver's last stage starts steps the gate's mean, set by the start's phase against f0; three recorded attempts (design notes, "Misses of the whole macro at the corners")
+- mirrortank:spec:gate_step: 72-514 mV (50 at most; 700 / 900 / 1200 MHz in the clean-clone CI run of b27ec5e: tt 131 / 171 / 396, ss_hot 184 / 349 / 514, ss_cold 72 / 92 / 251, ff_cold 396 / 375 / 384, ff_hot 109 / 120 / 361 mV; 187-582 mV in the CI run of b1a941b, before the driver's soft start), 15 outside, every corner and band: the cycles in which the driver's last stage comes on move the gate's mean; three recorded attempts (design notes, "Misses of the whole macro at the corners")
 - mirrortank:spec:h3_tt_m40c_3v6: -19.96 dBc at 700 MHz (-19.88 at T/200 in the run of 094e4b6) (-20 at most), tt at 3.6 V and -40 C: attempts: bit b sections +2 % (-19.71) and +4 % (-19.88, kept) (design notes, "H3 at 700 MHz with the trimmed network"), and step 4's three (design notes, "H3 at two points between the corners after the merge")
 - mirrortank:spec:pae_tt_105c_3v0: 19.18 % at 1200 MHz (20 at least; 21.38 / 20.67 % at 700 / 900; 19.24 % in the CI run of 5833544, before vsoff fell to 0.62 vdd), tt at 3.0 V and 105 C: as pae_1200, the trimmed network at 1200 MHz (it met before the trim); one attempt, the off-node resistors above (design notes, "The MIM trim")
-- mirrortank:spec:stress_ss_cold_vdd36: 1.032 at 1200 MHz, drv_ph 3 (1 at most; 0.966-0.968 at the other seven phases, 700 MHz 0.970-0.977, 900 MHz 0.962-0.967), 1 of 24 outside: trim_sec's largest fixed step's off switch (Vgs 5.16 V: its node 5.19 V against its gate line at 0.03 V, 2 ns after drv_en, where the port's first cycles overshoot by 0.45 V at this phase); bank_sec's bit-a switch, the review's device, 0.9985 there (1.059 before vsoff fell to 0.62 vdd; scratch runs of sim pa ss_cold/1200 at 3.6 V, drv_ph 3); three recorded attempts, vsoff 0.59, 0.65 and 0.62 vdd (design notes, "The secondary's off nodes at ss_cold and 3.6 V"), none moves the trim's node: its settled swing fills the window between the gate rating and the junction row
-- mirrortank:spec:stress_mismatch: 1.0021 (ph 6) and 1.0005 (ph 7) at ff_cold 900 MHz, 1.0301 (ph 5) and 1.0040 (ph 7) at ff_cold 1200 MHz (1 at most; ff_hot 0.76-0.97 at both), 4 of 32 outside: every miss is the cascode's gate-drain (5.0-5.16 V of 5 V) with the port's impedance at 51-150 ohm; the limiter is not built (swing_limiter below), no attempt yet
+- mirrortank:spec:stress_mismatch: 1.0003 (ph 7) at ff_cold 900 MHz, 1.0318 (ph 5) and 1.0062 (ph 7) at ff_cold 1200 MHz in the clean-clone CI run of b27ec5e (1 at most; ff_cold 900 MHz ph 6 0.9996; ff_hot 0.76-0.97 at both), 3 of 32 outside: every miss is the cascode's gate-drain with the port's impedance at 51-150 ohm; the limiter is not built (swing_limiter below), no attempt yet
 - core:spec:loss_core: 0.255 dB at ss_hot 700 MHz, 0.251 at ss_cold 700 and 0.212 at ss_cold 900 (the same in the CI run of 7261bde) (0.2 at most; 3 outside; tt 0.177 / 0.130 / -0.096, ff_hot -0.159 at 1200 MHz): no single net carries it; attempts: via arrays tiled, wider drain straps, bank_pri's vdd bus and feeds (design notes, "The core redrawn for its currents")
 - core:spec:open3_900_core: 2.45 at ff_hot and 2.60 at ff_cold (3 at least; tt 3.17, ss_hot 3.31, ss_cold 3.68), 2 outside: the core's row holds pa_cell and both banks but not the trim cells, and at the cap-low corners the trim's code 7 switches in the steps the bench leaves out (the macro's open3_900, with the trim, 4.02-4.47 at the five corners); mended with loss_core_trim_cells below, not attempted
 - core:faults:sec_return_narrow: its row loss_core misses without the fault, so the fault (0.45-1.11 dB with bit a's return narrowed) can't be judged until the row passes

@@ -1317,3 +1317,20 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
     cascode's settled swing, as note 49 has it.
   - sim pa_start at tt, ff_cold, ff_hot and ss_hot at 3.6 V, 700 and 1200 MHz, drv_ph 0: stress
     0.83-0.93, the worst device settled.
+- The clean-clone CI run of b27ec5e (4910 s, exit 0; the macro's spec 87 of 92 in 4640 s, faults 6 of
+  6): stress_ss_cold_vdd36 0.962-0.974 at its 24 points (met), stress_ss_cold_vdd36_settled
+  0.963-0.970, stress_wake_ss_cold_vdd36 0.959-0.968. gate_step 72-514 mV against 187-582 in the CI run
+  of b1a941b: lower at 10 of the 15 points (ss_cold 700 MHz 72 against 306, tt 900 MHz 171 against
+  412, ff_cold 1200 MHz 384 against 582) and higher at five (ss_hot 1200 MHz 514 against 187, tt 1200
+  MHz 396 against 272, ff_hot 1200 MHz 361 against 210, ss_cold 1200 MHz 251 against 198, ss_hot 900
+  MHz 349 against 230). Each of those five is a dip of the gate's mean (the wake runs' comment lines)
+  in the cycles in which the stage comes on, 3-5 ns after drv_en; at ff_cold the excursions are rises
+  (+375 to +396 mV). stress_mismatch: 3 of 32 over (1.0003-1.0318) against 4
+  (1.0005-1.0301). The settled rows move by at most the last printed digit (PAE at ss_hot 1200 MHz
+  18.699 %). The junction rows hold, but the power-down edge now forward-biases the last stage's n
+  device's source (the footer node vs4) further: jfwd_pdn at ff_cold 900 MHz 0.342 V (0.266 before; the
+  keeper fault's row, which still catches its fault), jfwd_wake at ss_cold 700 / 900 MHz 0.348 / 0.373 V
+  (0.240 / 0.322), against 0.4 at most; other points fell (jfwd_pdn at ss_cold 700 MHz 0.236 against
+  0.315). Read from the run's post logs (the worst junction's name); the timing of the footer's
+  opening against the header's at power-down (dg now falls through dbf's 20 um p device) is the likely
+  lever, not tried.
