@@ -1311,7 +1311,9 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
     the start's dip now falls within the ramp, 3-5 ns after drv_en; wake 0.456 / 0.452 / 0.469 us;
     stress_wake_ss_cold_vdd36 at 1200 MHz 0.9612 (0.961).
   - sim pa ss_hot/1200: PAE 18.699 % (18.698 in the CI run of b1a941b), Pout 16.089 dBm: the settled
-    run does not change. sim pdn ff_cold/900: jfwd 0.342 V (0.343): the power-down edge does not change.
+    run does not change. sim pdn ff_cold/900: jfwd 0.342 V, against 0.266 V in the CI run of b1a941b
+    (read wrongly at the time as unchanged, against a figure of another run; the CI run below shows the
+    rise: the footer node at the power-down edge).
   - sim mismatch ff_cold, ph 5-7: 900 MHz 0.9889 / 0.9996 / 1.0003, 1200 MHz 1.0318 / 0.9893 / 1.0062
     (1.0021 at 900 MHz ph 6, 1.0005 at ph 7, 1.0301 at 1200 MHz ph 5, 1.0040 at ph 7 before): the
     cascode's settled swing, as note 49 has it.
@@ -1332,5 +1334,7 @@ gate_step (86-575 mV against 50) and soff_err at ss_hot and ss_cold (105-127 mV 
   keeper fault's row, which still catches its fault), jfwd_wake at ss_cold 700 / 900 MHz 0.348 / 0.373 V
   (0.240 / 0.322), against 0.4 at most; other points fell (jfwd_pdn at ss_cold 700 MHz 0.236 against
   0.315). Read from the run's post logs (the worst junction's name); the timing of the footer's
-  opening against the header's at power-down (dg now falls through dbf's 20 um p device) is the likely
-  lever, not tried.
+  opening at power-down is the likely lever, not tried: dg's 72 um n device is now driven by dbf, whose
+  edge is faster than db's was (in this run's pdn record at ff_cold 900 MHz dbf crosses mid-rail 130 ps
+  after drv_en falls, db 296 ps, dg 444 ps; vs4 reaches -0.342 V at 0.72 ns), so the footer's gate may
+  fall faster and kick vs4 harder through its gate-drain capacitance.
